@@ -1,0 +1,33 @@
+# lahar: 16 Gb/s NRZ receiver slice on ASAP7.
+#   make lane      the whole transistor lane at typical, printing its figures (signoff's lane bench)
+#   make test      the project's sign-off: every bench at every corner, then the verdict
+#   make channel   the channel bench
+#   make lane-dev CORNER=typical BEHAV="sampler align"   a working run with named behavioural blocks
+#   make plots     the channel loss and eye plots under docs/plots
+PYTHON ?= python3
+CONFIG := signoff/lahar.toml
+CORNER ?= typical
+BEHAV ?=
+RUN ?= build/lane-dev/$(CORNER)
+
+.PHONY: setup lane test channel lane-dev plots
+
+# the Python packages that the benches and the model import, from the registry
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@$(PYTHON) tools/check_tools.py
+
+lane: setup
+	signoff sim $(CONFIG) lane --corner typical
+
+channel: setup
+	signoff sim $(CONFIG) channel
+
+test: setup
+	signoff run $(CONFIG)
+
+lane-dev: setup
+	$(PYTHON) benches/lane.py --corner $(CORNER) --dir $(RUN) $(if $(BEHAV),--behav $(BEHAV))
+
+plots:
+	$(PYTHON) model/channel.py --plot docs/plots/channel_loss.png
