@@ -247,6 +247,7 @@ def main():
     ap.add_argument("--behav", nargs="*", default=[], help="blocks taken from cells/behavioural")
     ap.add_argument("--bits", type=int, default=384, help="bits simulated in the lane run (<= 400)")
     ap.add_argument("--code", type=int, help="skip the placement run and use this code")
+    ap.add_argument("--plot", help="write the eye at the sampler input to this PNG (working runs)")
     ap.add_argument("--channel", default=os.path.join(ROOT, "benches", "channel.sp"),
                     help="the channel subcircuit (working runs only)")
     a = ap.parse_args()
@@ -358,6 +359,31 @@ def main():
         print(f"energy_pj_bit_{m} = {energy[m]:.4f}")
     print(f"energy_pj_bit = {total:.4f}")
     print("trained = 0")
+    if a.plot:
+        plot_eye(a.plot, t, vd, inst, eye, corner, code)
+
+
+def plot_eye(png, t, vd, inst, eye, corner, code):
+    """The differential eye at the data sampler input, folded on the data clock, two UI wide."""
+    import datetime
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    ref = inst[0]
+    win = t > T_SETTLE
+    ph = np.mod(t[win] - ref + UI / 2, 2 * UI) - UI / 2
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
+    brk = np.nonzero(np.diff(ph) < 0)[0] + 1
+    for seg_t, seg_v in zip(np.split(ph, brk), np.split(vd[win], brk)):
+        ax.plot(seg_t * 1e12, seg_v, color="C0", lw=0.4, alpha=0.5)
+    ax.axvline(0, color="C3", lw=0.8)
+    ax.axvline(UI * 1e12, color="C3", lw=0.8)
+    ax.set_xlabel("time from the data clock edge at the sampler pin (ps)")
+    ax.set_ylabel("sampler input, differential (mV)")
+    day = datetime.date.today().isoformat()
+    ax.set_title(f"lane bench, {corner}, PI code {code}: eye {eye:.0f} mV ({day})", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
 
 
 if __name__ == "__main__":
