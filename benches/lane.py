@@ -36,6 +36,7 @@ TX_EDGE = 15e-12 / 0.6      # 15 ps 20-80 % as a linear ramp
 CK_CM, CK_SWING, CK_EDGE = 0.45, 0.125, 25e-12   # 0.5 Vppd, 20 ps 20-80 % edges
 T_RELEASE = 1.5e-9          # divider reset released
 T_SETTLE = 5.0e-9           # first 1 GHz capture that counts
+TMAX = 5e-12                # largest time step (edges and breakpoints set the finer ones)
 CTLE_CODE = 8               # register-set CTLE code of this issue (mid-scale)
 TRIM = 64                   # mid-scale trims: no mismatch in this run
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_mixer", "c2mos", "clkbuf", "align",
@@ -127,8 +128,7 @@ X1 padp padn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 + {sels}
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck1g ckword
 + vdd_term vdd_bias vdd_ctle vdd_samp vdd_pi vdd_c2mos vdd_clk vdd_align vdd_div vdd_demux 0 rx_afe
-.options interp
-.tran 1p {tstop:.4e} 0 1p
+.tran 1p {tstop:.4e} 0 {TMAX:.1e}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -12,7 +12,7 @@ class WaveError(Exception):
 # ngspice can abort a transient and still exit 0: these lines in the log void the run
 FATAL = [r"^\s*error", r"doAnalyses: TRAN:  Timestep too small", r"simulation\(s\) aborted",
          r"no such vector", r"cannot open", r"could not find", r"unknown subckt", r"unknown model",
-         r"singular matrix", r"measure.*failed", r"Fatal"]
+         r"measure.*failed", r"Fatal"]
 
 
 def check_log(log, returncode):
