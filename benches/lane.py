@@ -31,13 +31,13 @@ import spicewave as wave  # noqa: E402
 UI = 62.5e-12               # 16 Gb/s
 T8 = 2 * UI                 # 8 GHz clock period
 TX_CM = 0.50                # the termination's common mode (docs/blocks.md)
-TX_SWING = 0.2              # open-circuit swing a side: 0.4 Vppd into 100 ohm from 50 ohm a side
+TX_SWING = 0.4              # open-circuit swing a side (pp): 0.4 Vppd into 100 ohm from 50 ohm a side
 TX_EDGE = 15e-12 / 0.6      # 15 ps 20-80 % as a linear ramp
 CK_CM, CK_SWING, CK_EDGE = 0.45, 0.125, 25e-12   # 0.5 Vppd, 20 ps 20-80 % edges
 T_RELEASE = 1.5e-9          # divider reset released
 T_SETTLE = 5.0e-9           # first 1 GHz capture that counts
 TMAX = 5e-12                # largest time step (edges and breakpoints set the finer ones)
-CTLE_CODE = 8               # register-set CTLE code of this issue (mid-scale)
+CTLE_CODE = 6               # register-set CTLE code: the one code that holds every corner (CTLE bench)
 TRIM = 64                   # mid-scale trims: no mismatch in this run
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_mixer", "c2mos", "clkbuf", "align",
           "div2", "demux12"]

@@ -20,7 +20,7 @@ first; every subcircuit ends `vdd vss`.
 | Net | Level | Notes |
 |---|---|---|
 | pads `inp`, `inn` | 0.4 Vppd at the TX, CM 0.50 V (DC coupled, the TX's CM equals the termination's) | channel, 150 fF pad capacitance inside the channel model |
-| `nbias` | gate of an `nmos_lvt` diode carrying 10 uA a fin | from `bias`; every tail mirrors it by fin count |
+| `nbias` | gate of an `nmos_lvt` diode carrying 10 uA a fin | from `bias`; every tail mirrors it by fin count (the CTLE mirrors 70 % of its tails and trims the rest with a common-mode loop: a fixed current into resistive loads can't hold 0.45 to 0.55 V over R +-15 % and vdd +-5 %) |
 | CTLE out | differential, CM 0.45 to 0.55 V at every corner | drives the four samplers |
 | bench I/Q clocks | 8 GHz, 0.5 Vppd, CM 0.45 V, 20 ps edges, 50 ohm a side | into both PI mixers |
 | PI out | CML differential | into `c2mos` |
