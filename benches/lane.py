@@ -104,7 +104,8 @@ def deck_text(run, nbits, code, header, cells, tstop, channel):
 .include {cells}
 .include {channel}
 .include {ROOT}/cells/rx_afe.sp
-Vdd vdd 0 {{vdd}}
+* the supply ramps up over 150 ps so that the latches and dividers find an operating point
+Vdd vdd 0 pwl(0 0 150p {{vdd}})
 {meters}
 * bench transmitter: 0.4 Vppd into 100 ohm, 50 ohm a side, 15 ps edges, CM equal to the termination's
 Vtxp txp_s 0 pwl({p})

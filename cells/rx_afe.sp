@@ -37,26 +37,29 @@ Xsd1 sp sn ckib td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_6 qd1 qd1b pd vdd_samp v
 Xse1 sp sn ckqb te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6 qe1 qe1b pd vdd_samp vss sampler
 * ---- retiming onto CKI ----
 Xal qd0 qe0 qd1 qe1 cki ckib a0 a1 a2 a3 vdd_align vss align
-* ---- dividers, each clocked on the complement of the clock before it, so that every divided edge
-* falls mid-window of the stream that it captures (design review R1, R2) ----
+* ---- dividers: the first from CKIb, so its edges fall mid-window of align's CKI-launched streams;
+* each 1:2 stage is clocked by the complement (qb) of its divider, so it launches on the edge opposite
+* to the next divider's toggle and every divided edge falls mid-window of the stream that it captures
+* (design review R1, R2; demux12 header) ----
 Xdv4 ckib cki k4 k4b rstb vdd_div vss div2
-Xdv2 k4b k4 k2 k2b rstb vdd_div vss div2
-Xdv1 k2b k2 ck1g k1b rstb vdd_div vss div2
-Xdv0 k1b ck1g ckword kwb rstb vdd_div vss div2
-Xb4 k4 c4g vdd_clk vss clkbuf n=4
-Xb2 k2 c2g vdd_clk vss clkbuf n=4
-* ---- 1:2 at 4 GHz on each aligned stream, then 1:2 at 2 GHz ----
-Xm4_0 a0 c4g h00 h01 vdd_demux vss demux12
-Xm4_1 a1 c4g h10 h11 vdd_demux vss demux12
-Xm4_2 a2 c4g h20 h21 vdd_demux vss demux12
-Xm4_3 a3 c4g h30 h31 vdd_demux vss demux12
+Xdv2 k4 k4b k2 k2b rstb vdd_div vss div2
+Xdv1 k2 k2b ck1g k1b rstb vdd_div vss div2
+Xdv0 ck1g k1b ckword kwb rstb vdd_div vss div2
+Xb4 k4b c4g vdd_clk vss clkbuf n=4
+Xb2 k2b c2g vdd_clk vss clkbuf n=4
+* ---- 1:2 at 4 GHz on each aligned stream (8 Gb/s in: nf=2), then 1:2 at 2 GHz (nf=1, per-stage
+* scaling of the tree deserialiser) ----
+Xm4_0 a0 c4g h00 h01 vdd_demux vss demux12 nf=2
+Xm4_1 a1 c4g h10 h11 vdd_demux vss demux12 nf=2
+Xm4_2 a2 c4g h20 h21 vdd_demux vss demux12 nf=2
+Xm4_3 a3 c4g h30 h31 vdd_demux vss demux12 nf=2
 * stream s, 2 GHz cells on its two 4 GHz outputs: cycle order q0 of (h s0), q0 of (h s1), q1 (h s0), q1 (h s1)
-Xm2_00 h00 c2g d0 d4 vdd_demux vss demux12
-Xm2_01 h01 c2g d2 d6 vdd_demux vss demux12
-Xm2_20 h20 c2g d1 d5 vdd_demux vss demux12
-Xm2_21 h21 c2g d3 d7 vdd_demux vss demux12
-Xm2_30 h30 c2g e0 e4 vdd_demux vss demux12
-Xm2_31 h31 c2g e2 e6 vdd_demux vss demux12
-Xm2_10 h10 c2g e1 e5 vdd_demux vss demux12
-Xm2_11 h11 c2g e3 e7 vdd_demux vss demux12
+Xm2_00 h00 c2g d0 d4 vdd_demux vss demux12 nf=1
+Xm2_01 h01 c2g d2 d6 vdd_demux vss demux12 nf=1
+Xm2_20 h20 c2g d1 d5 vdd_demux vss demux12 nf=1
+Xm2_21 h21 c2g d3 d7 vdd_demux vss demux12 nf=1
+Xm2_30 h30 c2g e0 e4 vdd_demux vss demux12 nf=1
+Xm2_31 h31 c2g e2 e6 vdd_demux vss demux12 nf=1
+Xm2_10 h10 c2g e1 e5 vdd_demux vss demux12 nf=1
+Xm2_11 h11 c2g e3 e7 vdd_demux vss demux12 nf=1
 .ends rx_afe

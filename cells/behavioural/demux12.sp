@@ -1,6 +1,6 @@
 * demux12, behavioural: the tree cell. q1 takes d on ck rising; q0 takes d on ck falling, retimed to
 * the next rising edge, so q0 is the earlier bit of each pair and both change on ck rising.
-.subckt demux12 d ck q0 q1 vdd vss
+.subckt demux12 d ck q0 q1 vdd vss nf=2
 Ain [d ck] [dd dck] demux_adc
 Ainv dck dckb demux_inv
 Af dd dckb NULL NULL f f_b demux_ff
