@@ -36,7 +36,9 @@ TX_EDGE = 15e-12 / 0.6      # 15 ps 20-80 % as a linear ramp
 CK_CM, CK_SWING, CK_EDGE = 0.45, 0.125, 25e-12   # 0.5 Vppd, 20 ps 20-80 % edges
 T_RELEASE = 1.5e-9          # divider reset released
 T_SETTLE = 5.0e-9           # first 1 GHz capture that counts
-TMAX = 5e-12                # largest time step (edges and breakpoints set the finer ones)
+PLACE_BITS = 112            # placement run: 7 ns, crossings counted after T_PLACE
+T_PLACE = 2.5e-9            # the channel's 1.25 ns and the CTLE's start-up are over by then
+TMAXES = (2e-12, 1e-12, 0.5e-12)   # largest time step; a run that ngspice aborts is repeated finer
 CTLE_CODE = 6               # register-set CTLE code: the one code that holds every corner (CTLE bench)
 TRIM = 64                   # mid-scale trims: no mismatch in this run
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_mixer", "c2mos", "clkbuf", "align",
@@ -69,7 +71,7 @@ def pwl_nrz(bits, t0, ui, edge, lo, hi):
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in pts)
 
 
-def deck_text(run, nbits, code, header, cells, tstop, channel):
+def deck_text(run, nbits, code, header, cells, tstop, channel, tmax):
     bits = prbs7(nbits)
     t0 = 0.2e-9
     p = pwl_nrz(bits, t0, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
@@ -129,7 +131,7 @@ X1 padp padn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 + {sels}
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck1g ckword
 + vdd_term vdd_bias vdd_ctle vdd_samp vdd_pi vdd_c2mos vdd_clk vdd_align vdd_div vdd_demux 0 rx_afe
-.tran 1p {tstop:.4e} 0 {TMAX:.1e}
+.tran 1p {tstop:.4e} 0 {tmax:.1e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -142,15 +144,37 @@ quit
 """
 
 
-def simulate(d, name, text):
-    deck = os.path.join(d, name + ".sp")
-    with open(deck, "w") as f:
-        f.write(text)
-    log = os.path.join(d, name + ".log")
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", deck], cwd=d, stdout=f, stderr=subprocess.STDOUT)
-    wave.check_log(log, r.returncode)
-    return wave.read_wrdata(os.path.join(d, name + ".dat"))
+def deck_maker(run, nbits, code, header, cells, channel):
+    """The deck as a function of the largest time step, with its stop time."""
+    tstop = nbits * UI + 0.3e-9
+
+    def make(tmax):
+        return deck_text(run, nbits, code, header, cells, tstop, channel, tmax)
+    make.tstop = tstop
+    return make
+
+
+def simulate(d, name, make_text):
+    """Run the deck that make_text(tmax) gives; where ngspice aborts on a time step too small, run it
+    again with a smaller largest step. No figure comes from an aborted run."""
+    for tmax in TMAXES:
+        deck = os.path.join(d, name + ".sp")
+        with open(deck, "w") as f:
+            f.write(make_text(tmax))
+        log = os.path.join(d, name + ".log")
+        with open(log, "w") as f:
+            r = subprocess.run(["ngspice", "-b", deck], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+        with open(log, errors="replace") as f:
+            stalled = "Timestep too small" in f.read()
+        if stalled and tmax != TMAXES[-1]:
+            print(f"# {name}: ngspice stalled at a largest step of {tmax * 1e12:g} ps; again finer")
+            os.replace(log, os.path.join(d, f"{name}.{tmax * 1e12:g}ps.log"))
+            continue
+        wave.check_log(log, r.returncode)
+        w = wave.read_wrdata(os.path.join(d, name + ".dat"))
+        if w["time"][-1] < 0.999 * float(make_text.tstop):
+            raise BenchError(f"{name}: the waveform ends at {w['time'][-1]:.3e} s, short of the stop time")
+        return w
 
 
 
@@ -160,12 +184,12 @@ def pick_code(w, vdd):
     t = w["time"]
     vd = w["v(x1.sp)"] - w["v(x1.sn)"]
     xs = wave.crossings(t, vd, 0.0)
-    xs = xs[xs > T_SETTLE]
+    xs = xs[xs > T_PLACE]
     edges = wave.crossings(t, w["v(x1.cki)"], vdd / 2, rising=True)
-    edges = edges[edges > T_SETTLE]
+    edges = edges[edges > T_PLACE]
     if len(xs) < 20 or len(edges) < 10:
         raise BenchError(f"placement run: {len(xs)} data crossings and {len(edges)} CKI edges after "
-                         f"{T_SETTLE * 1e9:.1f} ns; the lane is not running")
+                         f"{T_PLACE * 1e9:.1f} ns; the lane is not running")
     # phase of each data crossing against the CKI grid, folded onto one UI (CKIb is half a period on)
     ph = np.mod(xs - edges[0], UI) / UI
     mean_crossing = np.angle(np.mean(np.exp(2j * np.pi * ph))) / (2 * np.pi)   # in UI, -0.5..0.5
@@ -246,7 +270,7 @@ def main():
     ap.add_argument("--corner")
     ap.add_argument("--dir")
     ap.add_argument("--behav", nargs="*", default=[], help="blocks taken from cells/behavioural")
-    ap.add_argument("--bits", type=int, default=384, help="bits simulated in the lane run (<= 400)")
+    ap.add_argument("--bits", type=int, default=336, help="bits simulated in the lane run (<= 400)")
     ap.add_argument("--code", type=int, help="skip the placement run and use this code")
     ap.add_argument("--plot", help="write the eye at the sampler input to this PNG (working runs)")
     ap.add_argument("--channel", default=os.path.join(ROOT, "benches", "channel.sp"),
@@ -288,13 +312,13 @@ def main():
                 f.write(f"* {b}\n" + open(src).read() + "\n")
 
     if a.code is None:
-        w0 = simulate(d, "place", deck_text("place", 160, 0, header, cells, 160 * UI + 0.3e-9, a.channel))
+        w0 = simulate(d, "place", deck_maker("place", PLACE_BITS, 0, header, cells, a.channel))
         code, xph = pick_code(w0, vdd)
         print(f"# placement run at code 0: data crossings at {xph:+.3f} UI from CKI; code {code}")
     else:
         code = a.code
     nb = a.bits
-    w = simulate(d, "lane", deck_text("lane", nb, code, header, cells, nb * UI + 0.3e-9, a.channel))
+    w = simulate(d, "lane", deck_maker("lane", nb, code, header, cells, a.channel))
 
     ref = prbs7(127)
     # the data as the RTL takes it, and the edge bits
