@@ -1,6 +1,7 @@
 # lahar: 16 Gb/s NRZ receiver slice on ASAP7.
 #   make lane      the whole transistor lane at typical, printing its figures (signoff's lane bench)
-#   make test      the project's sign-off: every bench at every corner, then the verdict
+#   make test      the listed cells are transistors only; then the project's sign-off: every bench at
+#                  every corner, then the verdict
 #   make channel   the channel bench
 #   make lane-dev CORNER=typical BEHAV="sampler align"   a working run with named behavioural blocks
 #   make plots     the channel loss and eye plots under docs/plots
@@ -24,6 +25,7 @@ channel: setup
 	signoff sim $(CONFIG) channel
 
 test: setup
+	$(PYTHON) tools/check_cells.py
 	signoff run $(CONFIG)
 
 lane-dev: setup

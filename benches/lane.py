@@ -417,3 +417,6 @@ if __name__ == "__main__":
     except (BenchError, wave.WaveError) as e:
         print(f"lane: {e}", file=sys.stderr)
         sys.exit(1)
+    except KeyError as e:
+        print(f"lane: the run wrote no vector {e}", file=sys.stderr)
+        sys.exit(1)
