@@ -16,7 +16,6 @@ yet, so `trained` is 0.
 """
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -50,16 +49,6 @@ class BenchError(Exception):
     pass
 
 
-def prbs7(n, seed=0x7F):
-    """PRBS7, x^7 + x^6 + 1, from a fixed non-zero seed."""
-    s, out = seed, []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return np.array(out, dtype=int)
-
-
 def pwl_nrz(bits, t0, ui, edge, lo, hi):
     """Piecewise-linear NRZ: each bit boundary ramps over `edge`, centred on the boundary."""
     pts = [(0.0, hi if bits[0] else lo)]
@@ -72,7 +61,7 @@ def pwl_nrz(bits, t0, ui, edge, lo, hi):
 
 
 def deck_text(run, nbits, code, header, cells, tstop, channel, tmax):
-    bits = prbs7(nbits)
+    bits = wave.prbs7(nbits)
     t0 = 0.2e-9
     p = pwl_nrz(bits, t0, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
     n = pwl_nrz(1 - bits, t0, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
@@ -158,25 +147,21 @@ def simulate(d, name, make_text):
     """Run the deck that make_text(tmax) gives; where ngspice aborts on a time step too small, run it
     again with a smaller largest step. No figure comes from an aborted run."""
     for tmax in TMAXES:
-        deck = os.path.join(d, name + ".sp")
-        with open(deck, "w") as f:
-            f.write(make_text(tmax))
-        log = os.path.join(d, name + ".log")
-        with open(log, "w") as f:
-            r = subprocess.run(["ngspice", "-b", deck], cwd=d, stdout=f, stderr=subprocess.STDOUT)
-        with open(log, errors="replace") as f:
-            stalled = "Timestep too small" in f.read()
-        if stalled and tmax != TMAXES[-1]:
+        try:
+            wave.run_deck(d, name, make_text(tmax))
+        except wave.WaveError:
+            log = os.path.join(d, name + ".log")
+            with open(log, errors="replace") as f:
+                stalled = "Timestep too small" in f.read()
+            if not stalled or tmax == TMAXES[-1]:
+                raise
             print(f"# {name}: ngspice stalled at a largest step of {tmax * 1e12:g} ps; again finer")
             os.replace(log, os.path.join(d, f"{name}.{tmax * 1e12:g}ps.log"))
             continue
-        wave.check_log(log, r.returncode)
         w = wave.read_wrdata(os.path.join(d, name + ".dat"))
         if w["time"][-1] < 0.999 * float(make_text.tstop):
             raise BenchError(f"{name}: the waveform ends at {w['time'][-1]:.3e} s, short of the stop time")
         return w
-
-
 
 
 def pick_code(w, vdd):
@@ -320,7 +305,7 @@ def main():
     nb = a.bits
     w = simulate(d, "lane", deck_maker("lane", nb, code, header, cells, a.channel))
 
-    ref = prbs7(127)
+    ref = wave.prbs7(127)
     # the data as the RTL takes it, and the edge bits
     rx, cap = rebuild(w, vdd, "v(ck1g)", [f"v(d{i})" for i in range(8)], T_SETTLE)
     # leave the last capture, whose bits left the samplers after the transmitter stopped

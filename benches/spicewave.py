@@ -1,6 +1,8 @@
-"""Reading ngspice runs for the benches: the log's verdict, wrdata tables and threshold crossings."""
+"""Running and reading ngspice for the benches: a deck's run and its log's verdict, wrdata tables,
+threshold crossings, and the PRBS7 that every bench sends."""
 import os
 import re
+import subprocess
 
 import numpy as np
 
@@ -9,7 +11,9 @@ class WaveError(Exception):
     pass
 
 
-# ngspice can abort a transient and still exit 0: these lines in the log void the run
+# ngspice can abort a transient and still exit 0: these lines in the log void the run. A "singular
+# matrix" warning that gmin stepping resolves is not among them: a run that fails to converge ends
+# with "Timestep too small" or "aborted".
 FATAL = [r"^\s*error", r"doAnalyses: TRAN:  Timestep too small", r"simulation\(s\) aborted",
          r"no such vector", r"cannot open", r"could not find", r"unknown subckt", r"unknown model",
          r"measure.*failed", r"Fatal"]
@@ -24,6 +28,29 @@ def check_log(log, returncode):
     if returncode != 0 or bad:
         tail = "\n".join(bad[:5]) if bad else text.strip().splitlines()[-5:]
         raise WaveError(f"ngspice run {log} failed (exit {returncode}): {tail}")
+
+
+def run_deck(d, name, text):
+    """Write NAME.sp in the run folder d, run ngspice there (its .spiceinit applies) and check the log.
+    Returns the log's text; raises WaveError on a failed run."""
+    with open(os.path.join(d, name + ".sp"), "w") as f:
+        f.write(text)
+    log = os.path.join(d, name + ".log")
+    with open(log, "w") as f:
+        r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+    check_log(log, r.returncode)
+    with open(log, errors="replace") as f:
+        return f.read()
+
+
+def prbs7(n, seed=0x7F):
+    """PRBS7, x^7 + x^6 + 1, from a fixed non-zero seed."""
+    s, out = seed, []
+    for _ in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        s = ((s << 1) | b) & 0x7F
+        out.append(b)
+    return np.array(out, dtype=int)
 
 
 def read_wrdata(path):
