@@ -16,6 +16,7 @@ yet, so `trained` is 0.
 """
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -258,12 +259,20 @@ def main():
     ap.add_argument("--bits", type=int, default=336, help="bits simulated in the lane run (<= 400)")
     ap.add_argument("--code", type=int, help="skip the placement run and use this code")
     ap.add_argument("--plot", help="write the eye at the sampler input to this PNG (working runs)")
+    ap.add_argument("--analyse", metavar="RUNDIR",
+                    help="measure a finished lane run in RUNDIR again (its lane.sp and lane.dat), "
+                         "simulating nothing; with --corner, for --plot")
     ap.add_argument("--channel", default=os.path.join(ROOT, "benches", "channel.sp"),
                     help="the channel subcircuit (working runs only)")
     a = ap.parse_args()
     if a.bits > 400:
         raise BenchError("the lane is limited to 400 simulated bits a run")
     under_signoff = "SIGNOFF_DIR" in os.environ
+    if a.analyse:
+        if under_signoff or not a.corner:
+            raise BenchError("--analyse is a working option: give --corner, outside signoff")
+        analyse(a, a.analyse, a.corner, corner_header.corner(a.corner)["vdd"])
+        return
     if under_signoff:
         if a.behav or a.channel != os.path.join(ROOT, "benches", "channel.sp"):
             raise BenchError("behavioural blocks and stand-in channels are never used under signoff")
@@ -302,8 +311,19 @@ def main():
         print(f"# placement run at code 0: data crossings at {xph:+.3f} UI from CKI; code {code}")
     else:
         code = a.code
-    nb = a.bits
-    w = simulate(d, "lane", deck_maker("lane", nb, code, header, cells, a.channel))
+    simulate(d, "lane", deck_maker("lane", a.bits, code, header, cells, a.channel))
+    analyse(a, d, corner, vdd)
+
+
+def analyse(a, d, corner, vdd):
+    """Every figure of a finished lane run, from its deck's title (the code) and its waveforms."""
+    with open(os.path.join(d, "lane.sp")) as f:
+        title = f.readline()
+    m = re.search(r"interpolator code (\d+)$", title.strip())
+    if not m:
+        raise BenchError(f"{d}/lane.sp: no interpolator code in its title line")
+    code = int(m.group(1))
+    w = wave.read_wrdata(os.path.join(d, "lane.dat"))
 
     ref = wave.prbs7(127)
     # the data as the RTL takes it, and the edge bits
