@@ -216,8 +216,8 @@ def handoff_margins(w, vdd):
     t = w["time"]
     after = T_SETTLE
     cases = [
-        ("samplers->align (CKIb)", "v(x1.ckib)", True, False, ["v(x1.qd0)", "v(x1.qe1)"]),
-        ("samplers->align (CKI)", "v(x1.cki)", True, False, ["v(x1.qe0)", "v(x1.qd1)"]),
+        ("samplers->align (CKIb)", "v(x1.ckib)", True, False, ["v(x1.qd1)", "v(x1.qe1)"]),
+        ("samplers->align (CKI)", "v(x1.cki)", True, False, ["v(x1.qd0)", "v(x1.qe0)"]),
         ("align->1:2 at 4 GHz", "v(x1.c4g)", True, True, [f"v(x1.a{i})" for i in range(4)]),
         ("4 GHz->1:2 at 2 GHz", "v(x1.c2g)", True, True, [f"v(x1.h{s}{q})" for s in range(4)
                                                             for q in range(2)]),
@@ -333,7 +333,7 @@ def analyse(a, d, corner, vdd):
     if len(rx) < 127:
         raise BenchError(f"only {len(rx)} bits reached the 1:8 outputs after settling")
     errors, off = align_prbs(rx, ref)
-    # edge bits at the 1:8 outputs against the edge samplers' own decisions, interleaved E1, E0
+    # edge bits at the 1:8 outputs against the edge samplers' own decisions, in time order
     ex, _ = rebuild(w, vdd, "v(ck1g)", [f"v(e{i})" for i in range(8)], T_SETTLE)
     qe0, te0 = decisions(w, vdd, "v(x1.ckq)", "v(x1.qe0)", 1.0e-9)
     qe1, te1 = decisions(w, vdd, "v(x1.ckqb)", "v(x1.qe1)", 1.0e-9)

@@ -1,19 +1,20 @@
 * align: retimes the four sampler outputs onto CKI (design review R1; lahar, ASAP7, 0.7 V).
 *
-*   a1 = E0 and a2 = D1: one CKI flop each.
-*   a0 = D0 and a3 = E1: a CKIb flop, then a CKI flop.
+*   a0 = D0 and a1 = E0: one CKI flop each.
+*   a2 = D1 and a3 = E1: a CKIb flop, then a CKI flop.
 *
 * Sampling phases (t = 0 at a CKI rise, 125 ps period): D0 at 0, E0 at 31.25, D1 at 62.5, E1 at
-* 93.75 ps; each sampler output changes one clk->q (20 to 36 ps over the corners) after its edge
-* and holds for a period. Capture edges: D0 at CKIb 62.5, E0 at CKI 125, D1 at CKI 125, E1 at CKIb
-* 187.5; the two CKIb flops hand on to CKI at 125 and 250 ps.
+* 93.75 ps; each sampler output changes one clk->q (20 ps at fast_cold to 41 ps at slow_hot in the
+* lane) after its edge and holds for a period. Capture edges: D0 and E0 at the next CKI (125), D1 and
+* E1 at the next CKIb (187.5 and 187.5), whose flops hand on to CKI at 250. Each sample so has 94 to
+* 125 ps less its clk->q of setup, and its clk->q of hold (at least 20 ps). The plan's first choice,
+* D0 on CKIb and D1 on CKI, left 62.5 ps less clk->q (21 to 23 ps at the slow corners), under this
+* flop's setup there: the lane lost 2 to 22 bits at slow (notes, "align: setup at the slow corners").
 *
-* Output order: on one CKI edge, a0, a1, a2 carry D0, E0, D1 of the 8 GHz cycle before it, and a3
-* carries the E1 of the cycle before that one. E1 leaves align one CKI cycle after the D0, E0, D1 of
-* its own 8 GHz cycle, so each output group (a3, a0, a1, a2) is E1, D0, E0, D1 in time: the E1 of a
-* group precedes its D0. RTL or demux logic that pairs an edge sample with its data must pair a3
-* with the a0, a1, a2 of the same output word (E1 lies between the previous D1 and this D0), not
-* with the D0 of the next word.
+* Output order: on one CKI edge, a0, a1 carry D0, E0 of the 8 GHz cycle before it, and a2, a3 carry
+* D1, E1 of the cycle before that one. In time each output group (a2, a3, a0, a1) is D1, E1, D0, E0:
+* E1 lies between the D1 and the D0 of the same group, and E0 follows the group's D0 (between it and
+* the D1 of the next group). Logic that pairs an edge with its data must use this order.
 *
 * Flops: static master-slave, transmission gates, positive edge on C. C and CB are the two clock
 * ports themselves (CKI and CKIb, or CKIb and CKI for the two CKIb flops), so there is no local
@@ -32,9 +33,9 @@
 *                                      (feedback closes while C low)
 *   Q = D, delayed to the rising edge of C.
 
-* -- f0: D0 on CKIb -> m0 -------------------------------------------------------
-Nf0_1 f0_ma cki d0 vss nmos_lvt nfin=2 $ input TG, open while C low
-Nf0_2 f0_ma ckib d0 vdd pmos_lvt nfin=2
+* -- f0: D1 on CKIb -> m0 -------------------------------------------------------
+Nf0_1 f0_ma cki d1 vss nmos_lvt nfin=2 $ input TG, open while C low
+Nf0_2 f0_ma ckib d1 vdd pmos_lvt nfin=2
 Nf0_3 f0_mb f0_ma vdd vdd pmos_lvt nfin=2 $ master inverter, drives the slave TG
 Nf0_4 f0_mb f0_ma vss vss nmos_lvt nfin=2
 Nf0_5 f0_mc f0_mb vdd vdd pmos_lvt nfin=1 $ master keeper inverter, minimum
@@ -50,7 +51,7 @@ Nf0_14 f0_sc m0 vss vss nmos_lvt nfin=1
 Nf0_15 f0_sa cki f0_sc vss nmos_lvt nfin=1 $ slave feedback TG, closed while C low
 Nf0_16 f0_sa ckib f0_sc vdd pmos_lvt nfin=1
 
-* -- g0: m0 on CKI -> a0 --------------------------------------------------------
+* -- g0: m0 on CKI -> a2 --------------------------------------------------------
 Ng0_1 g0_ma ckib m0 vss nmos_lvt nfin=2
 Ng0_2 g0_ma cki m0 vdd pmos_lvt nfin=2
 Ng0_3 g0_mb g0_ma vdd vdd pmos_lvt nfin=2
@@ -61,8 +62,8 @@ Ng0_7 g0_ma cki g0_mc vss nmos_lvt nfin=1
 Ng0_8 g0_ma ckib g0_mc vdd pmos_lvt nfin=1
 Ng0_9 g0_sa cki g0_mb vss nmos_lvt nfin=2
 Ng0_10 g0_sa ckib g0_mb vdd pmos_lvt nfin=2
-Ng0_11 a0 g0_sa vdd vdd pmos_lvt nfin=3
-Ng0_12 a0 g0_sa vss vss nmos_lvt nfin=3 $ a0..a3: 3 fins for the 4 GHz demux input
+Ng0_11 a2 g0_sa vdd vdd pmos_lvt nfin=3
+Ng0_12 a2 g0_sa vss vss nmos_lvt nfin=3 $ a0..a3: 3 fins for the 4 GHz demux input
 Ng0_13 g0_sc a0 vdd vdd pmos_lvt nfin=1
 Ng0_14 g0_sc a0 vss vss nmos_lvt nfin=1
 Ng0_15 g0_sa ckib g0_sc vss nmos_lvt nfin=1
@@ -86,9 +87,9 @@ Ng1_14 g1_sc a1 vss vss nmos_lvt nfin=1
 Ng1_15 g1_sa ckib g1_sc vss nmos_lvt nfin=1
 Ng1_16 g1_sa cki g1_sc vdd pmos_lvt nfin=1
 
-* -- g2: D1 on CKI -> a2 --------------------------------------------------------
-Ng2_1 g2_ma ckib d1 vss nmos_lvt nfin=2
-Ng2_2 g2_ma cki d1 vdd pmos_lvt nfin=2
+* -- g2: D0 on CKI -> a0 --------------------------------------------------------
+Ng2_1 g2_ma ckib d0 vss nmos_lvt nfin=2
+Ng2_2 g2_ma cki d0 vdd pmos_lvt nfin=2
 Ng2_3 g2_mb g2_ma vdd vdd pmos_lvt nfin=2
 Ng2_4 g2_mb g2_ma vss vss nmos_lvt nfin=2
 Ng2_5 g2_mc g2_mb vdd vdd pmos_lvt nfin=1
@@ -97,8 +98,8 @@ Ng2_7 g2_ma cki g2_mc vss nmos_lvt nfin=1
 Ng2_8 g2_ma ckib g2_mc vdd pmos_lvt nfin=1
 Ng2_9 g2_sa cki g2_mb vss nmos_lvt nfin=2
 Ng2_10 g2_sa ckib g2_mb vdd pmos_lvt nfin=2
-Ng2_11 a2 g2_sa vdd vdd pmos_lvt nfin=3
-Ng2_12 a2 g2_sa vss vss nmos_lvt nfin=3
+Ng2_11 a0 g2_sa vdd vdd pmos_lvt nfin=3
+Ng2_12 a0 g2_sa vss vss nmos_lvt nfin=3
 Ng2_13 g2_sc a2 vdd vdd pmos_lvt nfin=1
 Ng2_14 g2_sc a2 vss vss nmos_lvt nfin=1
 Ng2_15 g2_sa ckib g2_sc vss nmos_lvt nfin=1

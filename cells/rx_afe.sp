@@ -4,9 +4,10 @@
 * trims, the 32 interpolator lines), the 1:8 outputs d[7:0] and e[7:0] at 2 Gb/s with the 1 GHz and
 * 500 MHz clocks, and one supply a block group so that each is metered on its own.
 *
-* Order of the 1:8 outputs (time order within a 500 ps group; docs/blocks.md and the demux12 header):
-* d[2i] = D0 of CKI cycle i, d[2i+1] = D1 of cycle i; e[2i] = E1 of cycle i-1 (align delays E1 by one
-* cycle), e[2i+1] = E0 of cycle i. So e[j] is the edge just before data bit d[j].
+* Order of the 1:8 outputs (time order within a 500 ps group; docs/blocks.md, the align and demux12
+* headers): align gives a2 = D1 and a3 = E1 one CKI cycle behind a0 = D0 and a1 = E0, so in time each
+* group of its outputs is D1, E1, D0, E0. d[2i] = D1 of CKI cycle i-1, d[2i+1] = D0 of cycle i;
+* e[2i] = E1 of cycle i-1, e[2i+1] = E0 of cycle i. So e[j] is the edge just after data bit d[j].
 .subckt rx_afe inp inn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 + td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6
 + te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6
@@ -35,7 +36,7 @@ Xsd0 sp sn cki td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6 qd0 qd0b pd vdd_samp vs
 Xse0 sp sn ckq te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 qe0 qe0b pd vdd_samp vss sampler
 Xsd1 sp sn ckib td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_6 qd1 qd1b pd vdd_samp vss sampler
 Xse1 sp sn ckqb te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6 qe1 qe1b pd vdd_samp vss sampler
-* ---- retiming onto CKI ----
+* ---- retiming onto CKI: D0, E0 by one CKI flop; D1, E1 by a CKIb flop then a CKI flop ----
 Xal qd0 qe0 qd1 qe1 cki ckib a0 a1 a2 a3 vdd_align vss align
 * ---- dividers: the first from CKIb, so its edges fall mid-window of align's CKI-launched streams;
 * each 1:2 stage is clocked by the complement (qb) of its divider, so it launches on the edge opposite
@@ -54,10 +55,10 @@ Xm4_1 a1 c4g h10 h11 vdd_demux vss demux12 nf=2
 Xm4_2 a2 c4g h20 h21 vdd_demux vss demux12 nf=2
 Xm4_3 a3 c4g h30 h31 vdd_demux vss demux12 nf=2
 * stream s, 2 GHz cells on its two 4 GHz outputs: cycle order q0 of (h s0), q0 of (h s1), q1 (h s0), q1 (h s1)
-Xm2_00 h00 c2g d0 d4 vdd_demux vss demux12 nf=1
-Xm2_01 h01 c2g d2 d6 vdd_demux vss demux12 nf=1
-Xm2_20 h20 c2g d1 d5 vdd_demux vss demux12 nf=1
-Xm2_21 h21 c2g d3 d7 vdd_demux vss demux12 nf=1
+Xm2_00 h00 c2g d1 d5 vdd_demux vss demux12 nf=1
+Xm2_01 h01 c2g d3 d7 vdd_demux vss demux12 nf=1
+Xm2_20 h20 c2g d0 d4 vdd_demux vss demux12 nf=1
+Xm2_21 h21 c2g d2 d6 vdd_demux vss demux12 nf=1
 Xm2_30 h30 c2g e0 e4 vdd_demux vss demux12 nf=1
 Xm2_31 h31 c2g e2 e6 vdd_demux vss demux12 nf=1
 Xm2_10 h10 c2g e1 e5 vdd_demux vss demux12 nf=1

@@ -23,13 +23,15 @@ with mute off and zero differential input. Status: rule set in the CTLE as built
 2. E1 leaves align one cycle late
 ---------------------------------
 Plan: the CKI edge that outputs D0, E0 and D1 of one 8 GHz cycle outputs the E1 of the cycle before, so
-each group is E1, D0, E0, D1 in time. Logic written to the order D0, E0, D1, E1 compares each E1 with
+each group was E1, D0, E0, D1 in time. Logic written to the order D0, E0, D1, E1 compares each E1 with
 the wrong data bits: on 0011 data with every transition at E1 its votes reverse.
 
 Rule: the order is stated where it is made (``cells/align.sp`` header) and where the 1:8 outputs leave
-the analog (``cells/rx_afe.sp``: ``e[j]`` is the edge just before data bit ``d[j]``); the lane bench
-rebuilds the edge stream in that order and compares it with the edge samplers' own decisions. Status:
-rule set; the logic and its 0011 cases in both alignments are not built yet (pending).
+the analog (``cells/rx_afe.sp``); the lane bench rebuilds the edge stream in that order and compares it
+with the edge samplers' own decisions. Since align was changed for setup at the slow corners (D1 and E1
+now go through CKIb, D0 and E0 take the next CKI edge), each group is D1, E1, D0, E0 in time and
+``e[j]`` is the edge just after data bit ``d[j]``. Status: rule set; the logic and its 0011 cases in
+both alignments are not built yet (pending).
 
 3. A dead, all-zero lane passes a self-synchronising checker
 ------------------------------------------------------------

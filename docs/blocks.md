@@ -41,7 +41,7 @@ Sampling phases, of an 8 GHz period (125 ps): D0 on CKI rising (0 deg), E0 on CK
 | pi_mixer | ip in qp qn ckc sel0..sel31 outp outn pd nbias | 16 unit cells, code below; lines latched on `ckc` rising |
 | c2mos | inp inn out outb pd | CML to CMOS at 8 GHz |
 | clkbuf | a y | CMOS buffer; subcircuit parameter `n` (fins of the last stage) sizes it per branch |
-| align | d0 e0 d1 e1 cki ckib a0 a1 a2 a3 | a1=E0, a2=D1 by one CKI flop; a0=D0, a3=E1 by a CKIb flop then a CKI flop |
+| align | d0 e0 d1 e1 cki ckib a0 a1 a2 a3 | a0=D0, a1=E0 by one CKI flop; a2=D1, a3=E1 by a CKIb flop then a CKI flop; each output group is D1, E1, D0, E0 in time |
 | div2 | ck ckb q qb rstb | static CMOS divide by 2 on `ck` rising; `rstb`=0 parks q=0 |
 | demux12 | d ck q0 q1 | the tree cell: two flops and a latch; q0, q1 change together on `ck` rising |
 
