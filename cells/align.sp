@@ -64,8 +64,8 @@ Ng0_9 g0_sa cki g0_mb vss nmos_lvt nfin=2
 Ng0_10 g0_sa ckib g0_mb vdd pmos_lvt nfin=2
 Ng0_11 a2 g0_sa vdd vdd pmos_lvt nfin=3
 Ng0_12 a2 g0_sa vss vss nmos_lvt nfin=3 $ a0..a3: 3 fins for the 4 GHz demux input
-Ng0_13 g0_sc a0 vdd vdd pmos_lvt nfin=1
-Ng0_14 g0_sc a0 vss vss nmos_lvt nfin=1
+Ng0_13 g0_sc a2 vdd vdd pmos_lvt nfin=1
+Ng0_14 g0_sc a2 vss vss nmos_lvt nfin=1
 Ng0_15 g0_sa ckib g0_sc vss nmos_lvt nfin=1
 Ng0_16 g0_sa cki g0_sc vdd pmos_lvt nfin=1
 
@@ -100,8 +100,8 @@ Ng2_9 g2_sa cki g2_mb vss nmos_lvt nfin=2
 Ng2_10 g2_sa ckib g2_mb vdd pmos_lvt nfin=2
 Ng2_11 a0 g2_sa vdd vdd pmos_lvt nfin=3
 Ng2_12 a0 g2_sa vss vss nmos_lvt nfin=3
-Ng2_13 g2_sc a2 vdd vdd pmos_lvt nfin=1
-Ng2_14 g2_sc a2 vss vss nmos_lvt nfin=1
+Ng2_13 g2_sc a0 vdd vdd pmos_lvt nfin=1
+Ng2_14 g2_sc a0 vss vss nmos_lvt nfin=1
 Ng2_15 g2_sa ckib g2_sc vss nmos_lvt nfin=1
 Ng2_16 g2_sa cki g2_sc vdd pmos_lvt nfin=1
 
