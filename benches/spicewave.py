@@ -77,3 +77,32 @@ def crossings(t, v, level, rising=None):
     elif rising is False:
         i = i[s[i] >= 0]
     return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def log_values(text):
+    """The "name = value" lines of a log (print and meas output) as {name (lower case): value}; a later
+    line overwrites an earlier one. A meas line that also gives "at=X" adds X under "name@"."""
+    vals = {}
+    for ln in text.split("\n"):
+        m = re.match(r"^\s*([\w().,\[\]]+)\s*=\s*([-+0-9.eE]+)", ln)
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+            at = re.search(r"\bat=\s*([-+0-9.eE]+)", ln)
+            if at:
+                vals[m.group(1).lower() + "@"] = float(at.group(1))
+    return vals
+
+
+def wrdata_columns(path):
+    """A wrdata table written with wr_vecnames, with or without wr_singlescale and with any scale
+    (time, frequency): a dict of columns keyed by the vector names without '(', ')' and '#' (v(q) ->
+    vq, i(vdd) -> ivdd); where a name repeats (the scale without wr_singlescale), its first column."""
+    with open(path) as f:
+        names = f.readline().split()
+    a = np.loadtxt(path, skiprows=1)
+    out = {}
+    for i, n in enumerate(names):
+        key = re.sub(r"[()#]", "", n)
+        if key not in out:
+            out[key] = a[:, i]
+    return out

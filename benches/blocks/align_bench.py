@@ -16,7 +16,7 @@ Measures, over all captures after the first two periods:
   both over the four sampler -> align handoffs (lane.handoff_margin_ps, >= 15 ps at every corner);
   the two internal CKIb -> CKI handoffs are printed as well;
   function: every output equals the sampler decision that it must carry, in the order of the
-  header comment of cells/align.sp (a3 one CKI cycle after a0, a1, a2 of its own 8 GHz cycle);
+  header comment of cells/align.sp (a2, a3 one CKI cycle after a0, a1: each group D1, E1, D0, E0);
   the samplers' D decisions equal the PRBS bits; align power at 8 GHz.
 Exits non-zero on a failed simulation, a missing measure, a wrong bit or a margin below 15 ps.
 """
@@ -29,6 +29,9 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import spicewave as wave  # noqa: E402
+
 T = 125e-12
 UI = T / 2
 TR = 20e-12
@@ -42,37 +45,10 @@ def fail(msg):
     print(f"FAIL: {msg}")
 
 
-def prbs7(n, seed=0x7F):
-    s, out = seed, []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return out
-
-
-def load(path):
-    with open(path) as f:
-        names = f.readline().split()
-    a = np.loadtxt(path, skiprows=1)
-    out = {}
-    for i, n in enumerate(names):
-        key = re.sub(r"[()#]", "", n)
-        if key not in out:
-            out[key] = a[:, i]
-    return out
-
-
 def crossings(t, v, th):
     s = v - th
     idx = np.where(np.sign(s[:-1]) != np.sign(s[1:]))[0]
     idx = idx[s[idx] != s[idx + 1]]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
-
-
-def rising(t, v, th):
-    s = v - th
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
     return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
 
 
@@ -88,7 +64,7 @@ def main():
     vdd = float(re.search(r"\.param vdd=([\d.]+)",
                           open(os.path.join(rundir, "header.spice")).read()).group(1))
     nb = a.bits
-    bits = prbs7(nb + 4)
+    bits = wave.prbs7(nb + 4).tolist()
     # bit k is centred on the D instant tc0 + k*UI; the boundary between bits k-1 and k lies 6 ps
     # before the E instant between them (tc0 + (k-1)*UI + T/4), so E decides bit k at ~10 mV
     tc0 = T0 + TR / 2
@@ -121,28 +97,28 @@ def main():
     deck += f".tran 1p {tstop:.5e}\n.control\nrun\nset wr_vecnames\noption numdgt=6\n"
     deck += ("wrdata align.dat v(cki) v(ckq) v(ckib) v(ckqb) v(d0) v(e0) v(d1) v(e1) v(xal.m0) "
              "v(xal.m3) v(a0) v(a1) v(a2) v(a3) i(vdda) i(vmcki) i(vmckib)\n.endc\n.end\n")
-    with open(os.path.join(rundir, "align.sp"), "w") as f:
-        f.write(deck)
-    p = subprocess.run(["ngspice", "-b", "align.sp"], cwd=rundir, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    open(os.path.join(rundir, "align.log"), "w").write(log)
+    try:
+        log = wave.run_deck(rundir, "align", deck)
+    except wave.WaveError as e:
+        fail(str(e))
+        sys.exit(1)
     bad = [l for l in log.splitlines() if re.search(r"(?i)(error|abort|too small|could not)", l)
            and "unrecognized parameter" not in l]
-    if p.returncode != 0 or bad or not os.path.exists(os.path.join(rundir, "align.dat")):
-        fail(f"ngspice rc={p.returncode} {bad[:3]}")
+    if bad or not os.path.exists(os.path.join(rundir, "align.dat")):
+        fail(f"ngspice rc=0 {bad[:3]}")
         sys.exit(1)
-    d = load(os.path.join(rundir, "align.dat"))
+    d = wave.wrdata_columns(os.path.join(rundir, "align.dat"))
     t = d["time"]
     th = vdd / 2
-    edges = {c: rising(t, d["v" + c], th) for c in PHASE}
+    edges = {c: wave.crossings(t, d["v" + c], th, rising=True) for c in PHASE}
 
     def val(sig, at):
         return int(np.interp(at, t, d["v" + sig]) > th)
 
     # --- margins: each flop, each capture edge after the first two periods ----------------------
-    flops = [("d0", "ckib", "sampler D0 -> align (CKIb)"), ("e0", "cki", "sampler E0 -> align (CKI)"),
-             ("d1", "cki", "sampler D1 -> align (CKI)"), ("e1", "ckib", "sampler E1 -> align (CKIb)"),
-             ("xal.m0", "cki", "align CKIb -> CKI (D0)"), ("xal.m3", "cki", "align CKIb -> CKI (E1)")]
+    flops = [("d0", "cki", "sampler D0 -> align (CKI)"), ("e0", "cki", "sampler E0 -> align (CKI)"),
+             ("d1", "ckib", "sampler D1 -> align (CKIb)"), ("e1", "ckib", "sampler E1 -> align (CKIb)"),
+             ("xal.m0", "cki", "align CKIb -> CKI (D1)"), ("xal.m3", "cki", "align CKIb -> CKI (E1)")]
     least = None
     tmin = T0 + 2 * T
     for sig, ck, label in flops:
@@ -184,11 +160,12 @@ def main():
         dd0 = val("d0", prev + T / 2)                       # D0 of edge k-1, read at CKIb of k-1
         de0 = val("e0", e)                                  # E0 of CKQ k-1, read at CKI k
         dd1 = val("d1", e)                                  # D1 of CKIb k-1, read at CKI k
+        dd1_prev = val("d1", prev)                          # D1 of CKIb k-2, read at CKI k-1
         de1 = val("e1", prev + T / 2 + T)                   # E1 of CKQb k-1, at CKIb k (187.5)
         de1_prev = val("e1", prev + T / 2)                  # E1 of CKQb k-2, at CKIb k-1
         after = e + T - 3e-12                               # outputs settled before next CKI
         got = [val("a0", after), val("a1", after), val("a2", after), val("a3", after)]
-        want = [dd0, de0, dd1, de1_prev]
+        want = [dd0, de0, dd1_prev, de1_prev]          # a2, a3 one CKI cycle behind a0, a1
         if got != want:
             errs_a += 1
         # bits: D0 at CKI k-1 samples bit 2(k-1), D1 at CKIb k-1 samples bit 2(k-1)+1

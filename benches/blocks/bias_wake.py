@@ -13,8 +13,6 @@ current within 1 % of its final value. Exits non-zero on a failed run, a wake ov
 """
 import argparse
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -68,19 +66,7 @@ quit
 
 
 def run(d, name, text):
-    with open(os.path.join(d, name + ".sp"), "w") as f:
-        f.write(text)
-    log = os.path.join(d, name + ".log")
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
-    wave.check_log(log, r.returncode)
-    vals = {}
-    with open(log) as f:
-        for ln in f:
-            m = re.match(r"^\s*([\w().]+)\s*=\s*([-+0-9.eE]+)", ln)
-            if m:
-                vals[m.group(1).lower()] = float(m.group(2))
-    return vals
+    return wave.log_values(wave.run_deck(d, name, text))
 
 
 def main():

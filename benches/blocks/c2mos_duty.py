@@ -21,15 +21,11 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import spicewave as wave  # noqa: E402
+
 T = 125e-12
 AMPS = (0.25, 0.35, 0.5)
-
-
-def crossings(t, v, level, rising=True):
-    s = v - level
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
-        np.where((s[:-1] >= 0) & (s[1:] < 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
 
 
 def main():
@@ -64,15 +60,14 @@ def main():
     d += [".tran 1p 4n", ".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
           "run", "wrdata c2mos.dat " + " ".join(vecs),
           f"alter Vpd dc = {vdd}", "op", "print i(Vm2)", "quit", ".endc", ".end"]
-    with open(os.path.join(rundir, "c2mos.sp"), "w") as f:
-        f.write("\n".join(d) + "\n")
     dat = os.path.join(rundir, "c2mos.dat")
     if os.path.exists(dat):
         os.remove(dat)
-    r = subprocess.run(["ngspice", "-b", "c2mos.sp"], cwd=rundir,
-                       stdout=open(os.path.join(rundir, "c2mos.log"), "w"), stderr=subprocess.STDOUT)
-    log = open(os.path.join(rundir, "c2mos.log")).read()
-    if r.returncode or "Timestep too small" in log or not os.path.exists(dat):
+    try:
+        log = wave.run_deck(rundir, "c2mos", "\n".join(d) + "\n")
+        if not os.path.exists(dat):
+            raise wave.WaveError("no table")
+    except wave.WaveError:
         print("c2mos: simulation failed")
         sys.exit(2)
     data = np.loadtxt(dat, skiprows=1)
@@ -86,12 +81,12 @@ def main():
     worst_duty = 0.0
     print(f"# c2mos bench, corner {corner}")
     for i, a in enumerate(AMPS):
-        ref = crossings(t, col[f"v(p{i})-v(n{i})"], 0.0)
+        ref = wave.crossings(t, col[f"v(p{i})-v(n{i})"], 0.0, True)
         ref = ref[ref > w0]
         res = {}
         for node in (f"o{i}", f"ob{i}", f"yo{i}", f"yob{i}"):
-            up = crossings(t, col[f"v({node})"], vdd / 2, True)
-            dn = crossings(t, col[f"v({node})"], vdd / 2, False)
+            up = wave.crossings(t, col[f"v({node})"], vdd / 2, True)
+            dn = wave.crossings(t, col[f"v({node})"], vdd / 2, False)
             up = up[up > w0]
             hi = [dn[dn > u][0] - u for u in up[:-1] if np.any(dn > u)]
             res[node] = (np.mean(hi) / T * 100, up, dn[dn > w0])

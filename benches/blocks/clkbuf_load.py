@@ -18,17 +18,13 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import spicewave as wave  # noqa: E402
+
 T = 125e-12
 NS = (2, 3, 4, 6, 8)      # n = 1 is not offered: its 1-fin first stage moves the duty > 1 % at 3 pins
 KS = (1, 2, 3, 4)
 PIN = 3          # fins of each device of a modelled flop clock pin (3 n + 3 p, ~0.33 fF of gate)
-
-
-def crossings(t, v, level, rising=True):
-    s = v - level
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
-        np.where((s[:-1] >= 0) & (s[1:] < 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
 
 
 def main():
@@ -61,15 +57,14 @@ def main():
             vecs += [f"v(a{tag})", f"v(y{tag})", f"i(Vm{tag})"]
     d += [".tran 1p 2n", ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "run",
           "wrdata clkbuf.dat " + " ".join(vecs), "quit", ".endc", ".end"]
-    with open(os.path.join(rundir, "clkbuf.sp"), "w") as f:
-        f.write("\n".join(d) + "\n")
     dat = os.path.join(rundir, "clkbuf.dat")
     if os.path.exists(dat):
         os.remove(dat)
-    r = subprocess.run(["ngspice", "-b", "clkbuf.sp"], cwd=rundir,
-                       stdout=open(os.path.join(rundir, "clkbuf.log"), "w"), stderr=subprocess.STDOUT)
-    log = open(os.path.join(rundir, "clkbuf.log")).read()
-    if r.returncode or "Timestep too small" in log or not os.path.exists(dat):
+    try:
+        wave.run_deck(rundir, "clkbuf", "\n".join(d) + "\n")
+        if not os.path.exists(dat):
+            raise wave.WaveError("no table")
+    except wave.WaveError:
         print("clkbuf: simulation failed")
         sys.exit(2)
     data = np.loadtxt(dat, skiprows=1)
@@ -83,10 +78,10 @@ def main():
     for n in NS:
         for k in KS:
             tag = f"n{n}k{k}"
-            au = crossings(t, col[f"v(a{tag})"], vdd / 2, True)
-            ad = crossings(t, col[f"v(a{tag})"], vdd / 2, False)
-            yu = crossings(t, col[f"v(y{tag})"], vdd / 2, True)
-            yd = crossings(t, col[f"v(y{tag})"], vdd / 2, False)
+            au = wave.crossings(t, col[f"v(a{tag})"], vdd / 2, True)
+            ad = wave.crossings(t, col[f"v(a{tag})"], vdd / 2, False)
+            yu = wave.crossings(t, col[f"v(y{tag})"], vdd / 2, True)
+            yd = wave.crossings(t, col[f"v(y{tag})"], vdd / 2, False)
             au, ad = au[au > w0], ad[ad > w0]
             dr = np.mean([yu[yu > x][0] - x for x in au if np.any(yu > x)])
             df = np.mean([yd[yd > x][0] - x for x in ad if np.any(yd > x)])

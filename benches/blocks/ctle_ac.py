@@ -16,8 +16,6 @@ stage, mute rejection >= 20 dB, code 15 peaking above code 0).
 """
 import argparse
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -105,22 +103,7 @@ meas ac m_max max vdb(g1)
 
 
 def run(d, name, text):
-    with open(os.path.join(d, name + ".sp"), "w") as f:
-        f.write(text)
-    log = os.path.join(d, name + ".log")
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
-    wave.check_log(log, r.returncode)
-    vals = {}
-    with open(log) as f:
-        for ln in f:
-            m = re.match(r"^\s*([\w().,\[\]]+)\s*=\s*([-+0-9.eE]+)", ln)
-            if m:
-                vals[m.group(1).lower()] = float(m.group(2))
-                at = re.search(r"\bat=\s*([-+0-9.eE]+)", ln)
-                if at:
-                    vals[m.group(1).lower() + "@"] = float(at.group(1))
-    return vals
+    return wave.log_values(wave.run_deck(d, name, text))
 
 
 def need(vals, key, name):

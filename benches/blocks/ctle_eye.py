@@ -16,7 +16,6 @@ Exits non-zero on a failed run, a missing figure or a best eye under --min-eye-m
 """
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -33,16 +32,6 @@ TX_EDGE = 15e-12 / 0.6          # 15 ps 20-80 % as a linear ramp
 T0 = 0.2003e-9                  # first bit boundary; off the 1 ps grid (a breakpoint on the grid can stall ngspice)
 SKIP_BITS = 40                  # bits left out of the eye while the channel and the bias settle
 SAMPLER_C = 4 * 3e-15           # four samplers a side (sampler designer to report the real figure)
-
-
-def prbs7(n, seed=0x7F):
-    """PRBS7, x^7 + x^6 + 1, from a fixed non-zero seed."""
-    s, out = seed, []
-    for _ in range(n):
-        b = ((s >> 6) ^ (s >> 5)) & 1
-        s = ((s << 1) | b) & 0x7F
-        out.append(b)
-    return np.array(out, dtype=int)
 
 
 def pwl_nrz(bits, lo, hi):
@@ -155,17 +144,13 @@ def main():
         f.write(corner_header.header_text(a.corner))
     with open(os.path.join(d, ".spiceinit"), "w") as f:
         f.write(corner_header.spiceinit_text())
-    bits = prbs7(a.bits)
+    bits = wave.prbs7(a.bits)
     tstop = T0 + a.bits * UI + 0.5e-9
     res = {}
     for c in codes:
         name = f"eye_c{c}"
-        with open(os.path.join(d, name + ".sp"), "w") as f:
-            f.write(deck(c, bits, os.path.abspath(a.channel), a.tx_vppd, tstop))
-        with open(os.path.join(d, name + ".log"), "w") as log:
-            r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
         try:
-            wave.check_log(os.path.join(d, name + ".log"), r.returncode)
+            wave.run_deck(d, name, deck(c, bits, os.path.abspath(a.channel), a.tx_vppd, tstop))
             w = wave.read_wrdata(os.path.join(d, name + ".dat"))
         except wave.WaveError as e:
             print(f"ctle_eye: {e}", file=sys.stderr)
@@ -189,12 +174,9 @@ def main():
     print(f"ctle.eye_width_ui = {res[best][1]/UI:.3f}")
     if a.mute_check:
         name = "mute"
-        with open(os.path.join(d, name + ".sp"), "w") as f:
-            f.write(deck(best, bits, os.path.abspath(a.channel), a.tx_vppd, tstop, mute=1, name=name))
-        with open(os.path.join(d, name + ".log"), "w") as log:
-            r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT)
         try:
-            wave.check_log(os.path.join(d, name + ".log"), r.returncode)
+            wave.run_deck(d, name, deck(best, bits, os.path.abspath(a.channel), a.tx_vppd, tstop,
+                                        mute=1, name=name))
             w = wave.read_wrdata(os.path.join(d, name + ".dat"))
         except wave.WaveError as e:
             print(f"ctle_eye: {e}", file=sys.stderr)

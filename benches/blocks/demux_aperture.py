@@ -15,27 +15,21 @@ next rising edge.
 Both data polarities are run. Prints t_setup, t_hold (the most the cell needs over the polarities)
 for nf=2 at 4 GHz and nf=1 at 2 GHz. Exit 1 on a failed simulation or a non-monotonic result.
 """
-import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from demux_common import read_raw, crossings  # noqa: E402
+from demux_common import (  # noqa: E402
+    BENCH_INV, WaveError, bench_args, crossings,
+    run_folder, run_raw, verdict)
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("corner")
-    ap.add_argument("rundir")
-    a = ap.parse_args()
-    rd = os.path.abspath(a.rundir)
-    os.makedirs(rd, exist_ok=True)
-    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "corner_header.py"), a.corner, "--dir", rd],
-                   check=True)
+    a = bench_args().parse_args()
+    rd = run_folder(a)
     deltas = np.arange(-36, 12.1, 3.0) * 1e-12
     fails = []
     print(f"corner = {a.corner}")
@@ -44,8 +38,7 @@ def main():
         # capture edges studied: the rising edge near t_r and the falling edge near t_f = t_r + per/2
         t_r0 = 0.3e-9 + 2 * per
         L = ["* demux12 aperture", ".include header.spice", f".include {ROOT}/cells/demux12.sp",
-             ".subckt binv a y vdd vss nf=1", "Nn y a vss vss nmos_lvt nfin={nf}",
-             "Np y a vdd vdd pmos_lvt nfin={nf}", "Cw y vss {cwire}", ".ends",
+             *BENCH_INV,
              "Vdd vdd 0 pwl(0 0 150p {vdd})",
              f"Vck cks 0 pulse(0 {{vdd}} 0.3n 20p 20p {per / 2 - 20e-12:.4g} {per:.4g})",
              "* reference copy of the clock buffer, loaded by one cell, where the pin edge is measured",
@@ -70,17 +63,11 @@ def main():
         tstop = t_r0 + 1.5 * per + 100e-12
         L += [f".tran 0.5p {tstop:.5g} 0 1p", ".control", "run",
               "write ap.raw v(ck) " + " ".join(f"v(q0{n}) v(q1{n})" for n in names), ".endc", ".end"]
-        deck = os.path.join(rd, f"ap_nf{nf}.sp")
-        with open(deck, "w") as f:
-            f.write("\n".join(L) + "\n")
-        log = os.path.join(rd, f"ap_nf{nf}.log")
-        with open(log, "w") as f:
-            r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=rd, stdout=f,
-                               stderr=subprocess.STDOUT)
-        if r.returncode != 0 or not os.path.isfile(os.path.join(rd, "ap.raw")):
-            print(f"FAIL: ngspice failed on {deck}")
+        try:
+            d = run_raw(rd, f"ap_nf{nf}", "\n".join(L) + "\n", "ap.raw")
+        except WaveError:
+            print(f"FAIL: ngspice failed on {os.path.join(rd, f'ap_nf{nf}.sp')}")
             return 1
-        d = read_raw(os.path.join(rd, "ap.raw"))
         os.rename(os.path.join(rd, "ap.raw"), os.path.join(rd, f"ap_nf{nf}.raw"))
         t = d["time"]
         vdd = float(np.max(d["v(ck)"]))
@@ -116,10 +103,7 @@ def main():
                 name = "rise" if edge == "r" else "fall"
                 print(f"demux12.nf{nf}.{name}.setup_need_ps = {max(su) * 1e12:.1f}")
                 print(f"demux12.nf{nf}.{name}.hold_need_ps = {max(ho) * 1e12:.1f}")
-    for f_ in fails:
-        print("FAIL:", f_)
-    print(f"result = {'FAIL' if fails else 'PASS'}")
-    return 1 if fails else 0
+    return verdict(fails)
 
 
 if __name__ == "__main__":

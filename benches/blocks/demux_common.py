@@ -1,5 +1,64 @@
-"""Shared helpers of the div_ and demux_ benches: ngspice raw reader, crossings, PRBS7, margins."""
+"""Shared helpers of the div_ and demux_ benches: command line and run folder, ngspice runs to a raw
+file and its reader, crossings, PRBS7, margins, the verdict."""
+import argparse
+import os
+import subprocess
+import sys
+
 import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import spicewave as wave  # noqa: E402
+
+WaveError = wave.WaveError
+
+# deck lines: the bench inverter (nf fins a side, with its wire) and the two-inverter clock buffer
+# (n = last-stage fins), the stand-in for the lane's clkbuf
+BENCH_INV = [".subckt binv a y vdd vss nf=1",
+             "Nn y a vss vss nmos_lvt nfin={nf}",
+             "Np y a vdd vdd pmos_lvt nfin={nf}",
+             "Cw y vss {cwire}",
+             ".ends"]
+BENCH_BUFFERS = BENCH_INV + [".subckt bbuf a y vdd vss n=4",
+                             "X1 a m vdd vss binv nf={max(1,floor(n/2))}",
+                             "X2 m y vdd vss binv nf={n}",
+                             ".ends"]
+
+
+def bench_args():
+    """The command line's CORNER RUNDIR; a bench adds its own options."""
+    ap = argparse.ArgumentParser()
+    ap.add_argument("corner")
+    ap.add_argument("rundir")
+    return ap
+
+
+def run_folder(a):
+    """Make the run folder a.rundir with the corner header and .spiceinit of a.corner; its absolute path."""
+    rd = os.path.abspath(a.rundir)
+    os.makedirs(rd, exist_ok=True)
+    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "corner_header.py"), a.corner, "--dir", rd],
+                   check=True)
+    return rd
+
+
+def run_raw(rd, name, text, raw):
+    """Run the deck NAME in rd (spicewave.run_deck) that writes the raw file raw there; read it.
+    Raises spicewave.WaveError on a failed run or a missing raw file."""
+    wave.run_deck(rd, name, text)
+    path = os.path.join(rd, raw)
+    if not os.path.isfile(path):
+        raise wave.WaveError(f"{name}: no {raw} written, see {os.path.join(rd, name + '.log')}")
+    return read_raw(path)
+
+
+def verdict(fails):
+    """Print each failure and the result line; the exit status."""
+    for f_ in fails:
+        print("FAIL:", f_)
+    print(f"result = {'FAIL' if fails else 'PASS'}")
+    return 1 if fails else 0
 
 
 def read_raw(path):

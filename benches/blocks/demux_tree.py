@@ -21,16 +21,16 @@ Checks and figures (printed "name = value"):
 - power from separate supplies: dividers, 4G cells, 2G cells, bench clock buffers.
 Exit status 1 on a failed simulation or any failed check (margins below 15 ps included).
 """
-import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from demux_common import read_raw, crossings, prbs7, margins  # noqa: E402
+from demux_common import (  # noqa: E402
+    BENCH_BUFFERS, WaveError, bench_args, crossings, margins,
+    prbs7, run_folder, run_raw, verdict)
 
 T8 = 125e-12          # 8 GHz period
 T0 = 300e-12          # first CKI rising crossing (the supplies ramp from 0 over the first 150 ps)
@@ -38,22 +38,14 @@ TREL = 1.037e-9       # rstb release (mid-rail), not aligned to any clock edge
 MIN_MARGIN = 15e-12   # design review R1, R2
 
 
-def deck(corner_dir, tdat, tstop, buf4, buf2):
+def deck(tdat, tstop, buf4, buf2):
     vdd = "{vdd}"
     L = ["* demux tree bench: div2 x4, demux12 4 @ 4 GHz (nf=2) + 8 @ 2 GHz (nf=1)",
          ".include header.spice",
          f".include {ROOT}/cells/div2.sp",
          f".include {ROOT}/cells/demux12.sp",
          "* bench inverter and two-inverter clock buffer (stand-in for the lane's clkbuf, n = last-stage fins)",
-         ".subckt binv a y vdd vss nf=1",
-         "Nn y a vss vss nmos_lvt nfin={nf}",
-         "Np y a vdd vdd pmos_lvt nfin={nf}",
-         "Cw y vss {cwire}",
-         ".ends",
-         ".subckt bbuf a y vdd vss n=4",
-         "X1 a m vdd vss binv nf={max(1,floor(n/2))}",
-         "X2 m y vdd vss binv nf={n}",
-         ".ends",
+         *BENCH_BUFFERS,
          "* supplies ramp from 0: the operating point of the latches with a flat supply fails at slow_cold",
          "Vdiv vdd_div 0 pwl(0 0 150p {vdd})",
          "Vdm4 vdd_dm4 0 pwl(0 0 150p {vdd})",
@@ -107,36 +99,26 @@ def deck(corner_dir, tdat, tstop, buf4, buf2):
           + " i(Vdiv) i(Vdm4) i(Vdm2) i(Vbuf) i(Vcki) i(Vckib)",
           ".endc",
           ".end"]
-    with open(os.path.join(corner_dir, "deck.sp"), "w") as f:
-        f.write("\n".join(L) + "\n")
-    return streams
+    return "\n".join(L) + "\n", streams
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("corner")
-    ap.add_argument("rundir")
+    ap = bench_args()
     ap.add_argument("--tdat", type=float, default=20.0, help="align output crossing after CKI rising, ps")
     ap.add_argument("--ns", type=float, default=12.0, help="simulated time, ns")
     ap.add_argument("--buf4", type=int, default=4, help="last-stage fins of the 4 GHz clock buffer")
     ap.add_argument("--buf2", type=int, default=4, help="last-stage fins of the 2 GHz clock buffer")
     a = ap.parse_args()
-    rd = os.path.abspath(a.rundir)
-    os.makedirs(rd, exist_ok=True)
-    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "corner_header.py"), a.corner, "--dir", rd],
-                   check=True)
+    rd = run_folder(a)
     tstop = a.ns * 1e-9
-    streams = deck(rd, a.tdat * 1e-12, tstop, a.buf4, a.buf2)
-    log = os.path.join(rd, "ngspice.log")
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rd, stdout=f, stderr=subprocess.STDOUT)
-    text = open(log).read()
+    text, streams = deck(a.tdat * 1e-12, tstop, a.buf4, a.buf2)
+    log = os.path.join(rd, "deck.log")
     fails = []
-    if r.returncode != 0 or "rror" in text and "simulation(s) aborted" in text or not os.path.isfile(
-            os.path.join(rd, "out.raw")):
-        print(f"demux_tree: ngspice failed (rc {r.returncode}), see {log}")
+    try:
+        d = run_raw(rd, "deck", text, "out.raw")
+    except WaveError as e:
+        print(f"demux_tree: ngspice failed ({e}), see {log}")
         return 1
-    d = read_raw(os.path.join(rd, "out.raw"))
     t = d["time"]
     if t[-1] < 0.999 * tstop:
         print(f"demux_tree: simulation stopped at {t[-1]:.4g} s of {tstop:.4g} s, see {log}")
@@ -262,10 +244,7 @@ def main():
     if p["demux_4g"] + p["demux_2g"] > 2.2e-3:
         fails.append("demux power > 2.2 mW")
 
-    for f_ in fails:
-        print("FAIL:", f_)
-    print(f"result = {'FAIL' if fails else 'PASS'}")
-    return 1 if fails else 0
+    return verdict(fails)
 
 
 if __name__ == "__main__":

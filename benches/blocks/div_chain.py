@@ -16,52 +16,34 @@ Three decks, one ngspice run each, all in RUNDIR:
    input frequency at which it still divides by two (the speed margin over 8 GHz).
 Exit status 1 on a failed simulation or a failed check (8 GHz must work, q parked, phase known).
 """
-import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from demux_common import read_raw, crossings  # noqa: E402
+from demux_common import (  # noqa: E402
+    BENCH_BUFFERS, WaveError, bench_args, crossings,
+    run_folder, run_raw, verdict)
 
 T8 = 125e-12
 HEAD = [".include header.spice",
         f".include {ROOT}/cells/div2.sp",
-        ".subckt binv a y vdd vss nf=1",
-        "Nn y a vss vss nmos_lvt nfin={nf}",
-        "Np y a vdd vdd pmos_lvt nfin={nf}",
-        "Cw y vss {cwire}",
-        ".ends",
-        ".subckt bbuf a y vdd vss n=4",
-        "X1 a m vdd vss binv nf={max(1,floor(n/2))}",
-        "X2 m y vdd vss binv nf={n}",
-        ".ends"]
+        *BENCH_BUFFERS]
 
 
 def run(rd, name, lines):
-    with open(os.path.join(rd, name + ".sp"), "w") as f:
-        f.write("\n".join([f"* div2 bench: {name}"] + HEAD + lines + [".end"]) + "\n")
-    log = os.path.join(rd, name + ".log")
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rd, stdout=f, stderr=subprocess.STDOUT)
-    raw = os.path.join(rd, name + ".raw")
-    if r.returncode != 0 or not os.path.isfile(raw):
-        raise RuntimeError(f"ngspice failed on {name} (rc {r.returncode}), see {log}")
-    return read_raw(raw)
+    text = "\n".join([f"* div2 bench: {name}"] + HEAD + lines + [".end"]) + "\n"
+    try:
+        return run_raw(rd, name, text, name + ".raw")
+    except WaveError as e:
+        raise RuntimeError(f"ngspice failed on {name}: {e}")
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("corner")
-    ap.add_argument("rundir")
-    a = ap.parse_args()
-    rd = os.path.abspath(a.rundir)
-    os.makedirs(rd, exist_ok=True)
-    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "corner_header.py"), a.corner, "--dir", rd],
-                   check=True)
+    a = bench_args().parse_args()
+    rd = run_folder(a)
     fails = []
     print(f"corner = {a.corner}")
 
@@ -259,10 +241,7 @@ def main():
     if fok < 8e9:
         fails.append("stage 1 does not divide 8 GHz")
 
-    for f_ in fails:
-        print("FAIL:", f_)
-    print(f"result = {'FAIL' if fails else 'PASS'}")
-    return 1 if fails else 0
+    return verdict(fails)
 
 
 if __name__ == "__main__":

@@ -18,23 +18,20 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 from pi_code import lines  # noqa: E402
+import spicewave as wave  # noqa: E402
 
 PINS = ("ip", "in", "qp", "qn")
 F = 8e9
 
 
 def run(rundir, name, text):
-    with open(os.path.join(rundir, name + ".sp"), "w") as f:
-        f.write(text)
-    r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    with open(os.path.join(rundir, name + ".log"), "w") as f:
-        f.write(out)
-    if r.returncode or "Timestep too small" in out or "\nError" in out:
+    try:
+        return wave.run_deck(rundir, name, text)
+    except wave.WaveError:
         print(f"pi_cin: {name} failed")
         sys.exit(2)
-    return out
 
 
 def main():

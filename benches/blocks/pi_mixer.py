@@ -39,7 +39,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 from pi_code import lines  # noqa: E402
+import spicewave as wave  # noqa: E402
 
 T = 125e-12          # 8 GHz
 TR = 20e-12          # bench clock edges
@@ -114,15 +116,6 @@ def deck(corner_dir, seq, hold, mixers, cells=os.path.join(ROOT, "cells")):
     return "\n".join(d) + "\n", vecs, phases, tstop
 
 
-def crossings(t, v, level, rising=True):
-    s = v - level
-    if rising:
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.where((s[:-1] >= 0) & (s[1:] < 0))[0]
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
-
-
 def wrap180(x):
     return (x + 180.0) % 360.0 - 180.0
 
@@ -143,29 +136,26 @@ def main():
     subprocess.run([sys.executable, os.path.join(ROOT, "tools", "corner_header.py"), a.corner,
                     "--dir", a.rundir], check=True)
     text, vecs, phases, tstop = deck(a.rundir, seq, hold, a.mixers, a.cells)
-    with open(os.path.join(a.rundir, "pi.sp"), "w") as f:
-        f.write(text)
     vdd = float([ln for ln in open(os.path.join(a.rundir, "header.spice"))
                  if ln.startswith(".param vdd=")][0].split("=")[1])
     if not a.reuse:
         if os.path.exists(os.path.join(a.rundir, "pi.dat")):
             os.remove(os.path.join(a.rundir, "pi.dat"))
-        r = subprocess.run(["ngspice", "-b", "pi.sp"], cwd=a.rundir,
-                           stdout=open(os.path.join(a.rundir, "pi.log"), "w"),
-                           stderr=subprocess.STDOUT)
-        log = open(os.path.join(a.rundir, "pi.log")).read()
-        bad = [m for m in ("Timestep too small", "simulation(s) aborted", "\nError")
-               if m in log]
-        if r.returncode != 0 or bad:
-            print(f"pi: simulation failed (rc {r.returncode}; {', '.join(bad)})")
+        try:
+            wave.run_deck(a.rundir, "pi", text)
+        except wave.WaveError as e:
+            print(f"pi: simulation failed ({e})")
             sys.exit(2)
+    else:
+        with open(os.path.join(a.rundir, "pi.sp"), "w") as f:
+            f.write(text)
     data = np.loadtxt(os.path.join(a.rundir, "pi.dat"), skiprows=1)
     t = data[:, 0]
     if t[-1] < tstop * 0.999:
         print(f"pi: simulation stopped at {t[-1] * 1e9:.3f} ns of {tstop * 1e9:.3f}")
         sys.exit(2)
     col = {name: data[:, i + 1] for i, name in enumerate(vecs)}
-    tref = crossings(t, col["v(ckip)-v(ckin)"], 0.0)
+    tref = wave.crossings(t, col["v(ckip)-v(ckin)"], 0.0, True)
     tref0 = tref[0]
 
     def phase_of(edges):
@@ -182,8 +172,8 @@ def main():
     ph = {}      # node -> array over windows of mean phase (deg, circular mean)
     duty = {}
     for node, (vec, lvl) in nodes.items():
-        up = crossings(t, col[vec], lvl, True)
-        dn = crossings(t, col[vec], lvl, False)
+        up = wave.crossings(t, col[vec], lvl, True)
+        dn = wave.crossings(t, col[vec], lvl, False)
         pw, dw = [], []
         for (w0, w1) in win:
             e = up[(up >= w0) & (up < w1)]
@@ -278,8 +268,8 @@ def main():
     tmin_pw = 1.0
     for p in phases:
         vec = f"v(y{p})"
-        up = crossings(t, col[vec], vdd / 2, True)
-        dn = crossings(t, col[vec], vdd / 2, False)
+        up = wave.crossings(t, col[vec], vdd / 2, True)
+        dn = wave.crossings(t, col[vec], vdd / 2, False)
         up = up[up > T0]
         dn = dn[dn > T0]
         per = np.diff(up)

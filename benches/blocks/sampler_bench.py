@@ -38,6 +38,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CELL = os.path.join(ROOT, "cells", "sampler.sp")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import spicewave as wave  # noqa: E402
+
 T = 125e-12          # 8 GHz
 TR = 20e-12          # clock edges
 T0 = 100e-12         # first clk rising starts here
@@ -50,17 +53,15 @@ def fail(msg):
 
 
 def run(rundir, name, deck):
-    path = os.path.join(rundir, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    with open(os.path.join(rundir, name + ".log"), "w") as f:
-        f.write(log)
+    try:
+        log = wave.run_deck(rundir, name, deck)
+    except wave.WaveError as e:
+        fail(f"{name}: {e}")
+        return None
     bad = [l for l in log.splitlines() if re.search(r"(?i)(error|abort|too small|could not)", l)
            and "unrecognized parameter" not in l]
-    if p.returncode != 0 or bad:
-        fail(f"{name}: ngspice rc={p.returncode} {bad[:3]}")
+    if bad:
+        fail(f"{name}: ngspice rc=0 {bad[:3]}")
         return None
     # a transient must reach its stop time (an aborted run can exit 0)
     m = re.search(r"^\.tran\s+\S+\s+(\S+)", deck, re.M)
@@ -107,19 +108,6 @@ def stair(values, cm):
         pp += [(tc, cm + values[k - 1] / 2), (tc + 5e-12, cm + values[k] / 2)]
         pn += [(tc, cm - values[k - 1] / 2), (tc + 5e-12, cm - values[k] / 2)]
     return pwl(pp), pwl(pn)
-
-
-def load(path):
-    """wrdata file -> dict of columns, keyed 'time' and the vector names without '(', ')', '#'."""
-    with open(path) as f:
-        names = f.readline().split()
-    a = np.loadtxt(path, skiprows=1)
-    out = {}
-    for i, n in enumerate(names):
-        key = re.sub(r"[()#]", "", n)
-        if key not in out:
-            out[key] = a[:, i]
-    return out
 
 
 def cross(t, v, th, t0, t1, rise):
@@ -173,7 +161,7 @@ def part_tran(rundir, corner, vdd):
     deck += ".endc\n.end\n"
     if run(rundir, "tran", deck) is None:
         return None
-    d = load(os.path.join(rundir, "tran.dat"))
+    d = wave.wrdata_columns(os.path.join(rundir, "tran.dat"))
     t = d["time"]
     res = {}
     ckq_all = []
@@ -287,7 +275,7 @@ def thresholds(rundir, name, centres, half, step):
     deck += "wrdata " + name + ".dat " + " ".join(f"v(q{k})" for k in range(len(INST))) + "\n.endc\n.end\n"
     if run(rundir, name, deck) is None:
         return None
-    d = load(os.path.join(rundir, name + ".dat"))
+    d = wave.wrdata_columns(os.path.join(rundir, name + ".dat"))
     t = d["time"]
     out = []
     bands = []
@@ -410,7 +398,7 @@ def part_mismatch(rundir, vdd, n=8, seed=11):
     deck += "wrdata mism.dat " + " ".join(f"v(q{k})" for k in range(n)) + "\n.endc\n.end\n"
     if run(rundir, "mism", deck) is None:
         return
-    d = load(os.path.join(rundir, "mism.dat"))
+    d = wave.wrdata_columns(os.path.join(rundir, "mism.dat"))
     t = d["time"]
     offs = []
     for k in range(n):
@@ -446,7 +434,7 @@ def part_settle(rundir, vdd):
     deck += "wrdata settle.dat v(xu0.tp,xu0.tn) v(xu1.tp,xu1.tn)\n.endc\n.end\n"
     if run(rundir, "settle", deck) is None:
         return
-    d = load(os.path.join(rundir, "settle.dat"))
+    d = wave.wrdata_columns(os.path.join(rundir, "settle.dat"))
     t = d["time"]
     for key, tag in [("vxu0.tp,xu0.tn", "code_step"), ("vxu1.tp,xu1.tn", "pd_wake")]:
         v = d[key]
@@ -505,7 +493,7 @@ wrdata noise.dat onoise_spectrum
         fail("noise: no Gm")
         return None
     gm = abs(float(m.group(1)))
-    d = load(os.path.join(rundir, "noise.dat"))
+    d = wave.wrdata_columns(os.path.join(rundir, "noise.dat"))
     f, so = d["frequency"], d["onoise_spectrum"] ** 2      # A^2/Hz through the 1-ohm CCVS
     var_q = np.trapezoid(so * tint ** 2 * np.sinc(f * tint) ** 2, f)
     sig = np.sqrt(var_q) / (gm * tint)

@@ -9,8 +9,6 @@ a leg under 25 kohm, or a termination that changes in idle.
 """
 import argparse
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -48,18 +46,7 @@ print zc
 
 
 def run(d, name, text):
-    with open(os.path.join(d, name + ".sp"), "w") as f:
-        f.write(text)
-    log = os.path.join(d, name + ".log")
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
-    wave.check_log(log, r.returncode)
-    vals = {}
-    with open(log) as f:
-        for ln in f:
-            m = re.match(r"^\s*([\w().]+)\s*=\s*([-+0-9.eE]+)", ln)
-            if m:
-                vals[m.group(1).lower()] = float(m.group(2))
+    vals = wave.log_values(wave.run_deck(d, name, text))
     for k in ("rp", "v(ucm)", "i(vddu)", "zd", "zc"):
         if k not in vals:
             raise wave.WaveError(f"{name}: no figure {k}")

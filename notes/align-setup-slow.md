@@ -15,3 +15,10 @@
   every sample has 94 to 125 ps less clk->q of setup and its clk->q (at least 20 ps, at fast_cold) of
   hold. Each output group is now D1, E1, D0, E0 in time; rx_afe's 1:8 order, the lane bench and
   docs/blocks.md follow it. Same cell, same flops, inputs swapped.
+- A second failure on the way: the first edit of the swap renamed the output inverters of the a0 and
+  a2 flops but not their slave keepers, so each slave held the other stream's output. The sign-off run
+  of 2026-12-19 on that cell (build/signoff/lahar.run2) lost 28 to 45 bits a corner, with the
+  align-to-4 GHz handoff at 0.1 to 3.5 ps, while the samplers-to-align handoff was 18 to 75 ps. Each
+  keeper now reads its own flop's output; a lane run with align the only transistor block (typical,
+  /tmp/lahar/lead/sw_align2) gave 0 errors and 46 ps of hold into the 4 GHz stage before the next
+  sign-off run.
