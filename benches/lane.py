@@ -402,7 +402,7 @@ def plot_eye(png, t, vd, inst, eye, corner, code):
     ref = inst[0]
     win = t > T_SETTLE
     ph = np.mod(t[win] - ref + UI / 2, 2 * UI) - UI / 2
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=90)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=72)
     brk = np.nonzero(np.diff(ph) < 0)[0] + 1
     for seg_t, seg_v in zip(np.split(ph, brk), np.split(vd[win], brk)):
         ax.plot(seg_t * 1e12, seg_v, color="C0", lw=0.4, alpha=0.5)
@@ -411,9 +411,10 @@ def plot_eye(png, t, vd, inst, eye, corner, code):
     ax.set_xlabel("time from the data clock edge at the sampler pin (ps)")
     ax.set_ylabel("sampler input, differential (mV)")
     day = datetime.date.today().isoformat()
-    ax.set_title(f"lane bench, {corner}, PI code {code}: eye {eye:.0f} mV ({day})", fontsize=8)
+    ax.set_title(f"lane bench, {corner}, PI code {code}: eye {eye:.0f} mV at the clock pin ({day})",
+                 fontsize=7)
     fig.tight_layout()
-    fig.savefig(png)
+    fig.savefig(png, pil_kwargs={"optimize": True})
 
 
 if __name__ == "__main__":

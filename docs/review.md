@@ -8,8 +8,8 @@ yet" means the block, bench or logic that would show it does not exist yet, and 
 
 | ID | Finding | Test or run that shows the fix | Status now |
 |---|---|---|---|
-| R1 | Four sampler phases into one 4 GHz clock | `lane.handoff_margin_ps` >= 15 and `lane.edge_errors` = 0 at every corner (bench `lane`) | see the results table of the README: measured at typical by the lane bench; other corners in the pending list |
-| R2 | Divided clocks and the 1:8 to RTL crossing untimed | `lane.handoff_margin_ps` includes the 2 GHz outputs against both edges of the 1 GHz clock as the RTL takes them; the flow's SDC input delays from it | lane part measured at typical; the flow is not built yet |
+| R1 | Four sampler phases into one 4 GHz clock | `lane.handoff_margin_ps` >= 15 and `lane.edge_errors` = 0 at every corner (bench `lane`) | met at every corner in the sign-off run of 2026-12-20 00:30 (least handoff 18.0 ps at fast_cold, 0 edge errors); align now takes D0, E0 on the next CKI edge and D1, E1 through CKIb (notes, "align: setup at the slow corners") |
+| R2 | Divided clocks and the 1:8 to RTL crossing untimed | `lane.handoff_margin_ps` includes the 2 GHz outputs against both edges of the 1 GHz clock as the RTL takes them; the flow's SDC input delays from it | lane part met at every corner in the same run (the 2 GHz outputs against both 1 GHz edges: 219.5 ps setup, 259.6 ps hold at worst); the flow is not built yet |
 | R3 | Binary PI code glitches on carries and the wrap | `pi.glitches` = 0, every step both ways with clocks running (bench `pi`) | code as built changes one line a step (`tools/pi_code.py --check`); the sign-off `pi` bench is not built yet |
 | R4 | CDR dither ignores the loop delay | model run prints the dither; `lock_range` and `jitter_tolerance` rows | not built yet (logic and model) |
 | R5 | Horizontal budget counts fixed offsets twice, duty and edge offset | PI bench prints A-to-B spacing and duty at the sampler pins; the model's bathtub uses them | not built yet (sign-off `pi` bench and model) |
