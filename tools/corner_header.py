@@ -51,12 +51,13 @@ def header_text(name, cwire=None):
 
 
 def write_run(name, d, cwire=None):
-    """header.spice and .spiceinit of the corner in the run folder d."""
+    """header.spice and .spiceinit of the corner in the run folder d; returns the corner's vdd."""
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, "header.spice"), "w") as f:
         f.write(header_text(name, cwire))
     with open(os.path.join(d, ".spiceinit"), "w") as f:
         f.write(spiceinit_text())
+    return corner(name)["vdd"]
 
 
 def main():

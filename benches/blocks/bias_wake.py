@@ -77,12 +77,7 @@ def main():
     a = ap.parse_args()
     d = os.path.abspath(a.rundir)
     os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, "header.spice"), "w") as f:
-        f.write(corner_header.header_text(a.corner))
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(corner_header.spiceinit_text())
-    with open(os.path.join(ROOT, "signoff", "lahar.limits.toml"), "rb") as f:
-        vdd = {c["name"]: c["vdd"] for c in corner_header.tomllib.load(f)["corner"]}[a.corner]
+    vdd = corner_header.write_run(a.corner, d)
     fails = []
     try:
         for fins in [int(x) for x in a.load_fins.split(",")]:

@@ -15,13 +15,14 @@ measured over the last 2 ns:
 Exits non-zero when the simulation fails or the duty leaves 50 +-1 %.
 """
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import corner_header  # noqa: E402
 import spicewave as wave  # noqa: E402
 
 T = 125e-12
@@ -33,10 +34,7 @@ def main():
         sys.exit(__doc__)
     corner, rundir = sys.argv[1], sys.argv[2]
     os.makedirs(rundir, exist_ok=True)
-    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "corner_header.py"), corner,
-                    "--dir", rundir], check=True)
-    vdd = float([ln for ln in open(os.path.join(rundir, "header.spice"))
-                 if ln.startswith(".param vdd=")][0].split("=")[1])
+    vdd = corner_header.write_run(corner, rundir)
     d = ["* c2mos duty bench", ".include header.spice",
          f".include {ROOT}/cells/c2mos.sp", f".include {ROOT}/cells/clkbuf.sp",
          "Vdd vdd 0 {vdd}", "Vpd pd 0 0"]

@@ -12,13 +12,14 @@ inverter input of PIN+PIN fins lvt, with its wire) for n in NS. Measured over th
 Exits non-zero when the simulation fails or any branch moves the duty by more than 1 %.
 """
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import corner_header  # noqa: E402
 import spicewave as wave  # noqa: E402
 
 T = 125e-12
@@ -32,10 +33,7 @@ def main():
         sys.exit(__doc__)
     corner, rundir = sys.argv[1], sys.argv[2]
     os.makedirs(rundir, exist_ok=True)
-    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "corner_header.py"), corner,
-                    "--dir", rundir], check=True)
-    vdd = float([ln for ln in open(os.path.join(rundir, "header.spice"))
-                 if ln.startswith(".param vdd=")][0].split("=")[1])
+    vdd = corner_header.write_run(corner, rundir)
     d = ["* clkbuf load bench", ".include header.spice", f".include {ROOT}/cells/clkbuf.sp",
          "Vdd vdd 0 {vdd}",
          "Vin src 0 PULSE(0 {vdd} 100p 15p 15p 47.5p 125p)",

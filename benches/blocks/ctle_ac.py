@@ -120,12 +120,7 @@ def main():
     a = ap.parse_args()
     d = os.path.abspath(a.rundir)
     os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, "header.spice"), "w") as f:
-        f.write(corner_header.header_text(a.corner))
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(corner_header.spiceinit_text())
-    vdd = corner_header.tomllib.load(open(os.path.join(ROOT, "signoff", "lahar.limits.toml"), "rb"))
-    vdd = {c["name"]: c["vdd"] for c in vdd["corner"]}[a.corner]
+    vdd = corner_header.write_run(a.corner, d)
     fails = []
     pk = {}
     g1pk = {}

@@ -140,10 +140,7 @@ def main():
     codes = list(range(16)) if a.codes == "all" else [int(c) for c in a.codes.split(",")]
     d = os.path.abspath(a.rundir)
     os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, "header.spice"), "w") as f:
-        f.write(corner_header.header_text(a.corner))
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(corner_header.spiceinit_text())
+    corner_header.write_run(a.corner, d)
     bits = wave.prbs7(a.bits)
     tstop = T0 + a.bits * UI + 0.5e-9
     res = {}

@@ -13,13 +13,13 @@ Exits non-zero on a failed run or when pd = 1 leaves more than 5 uA.
 """
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from pi_code import lines  # noqa: E402
+import corner_header  # noqa: E402
 import spicewave as wave  # noqa: E402
 
 PINS = ("ip", "in", "qp", "qn")
@@ -39,11 +39,8 @@ def main():
         sys.exit(__doc__)
     corner, rundir = sys.argv[1], sys.argv[2]
     os.makedirs(rundir, exist_ok=True)
-    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "corner_header.py"), corner,
-                    "--dir", rundir], check=True)
+    vdd = corner_header.write_run(corner, rundir)
     sel = " ".join(f"sel{k}" for k in range(32))
-    vdd = float([ln for ln in open(os.path.join(rundir, "header.spice"))
-                 if ln.startswith(".param vdd=")][0].split("=")[1])
     fails = []
     print(f"# pi_cin bench, corner {corner}")
     for code in (0, 16):
