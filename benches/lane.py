@@ -311,19 +311,21 @@ def main():
         print(f"# placement run at code 0: data crossings at {xph:+.3f} UI from CKI; code {code}")
     else:
         code = a.code
-    simulate(d, "lane", deck_maker("lane", a.bits, code, header, cells, a.channel))
-    analyse(a, d, corner, vdd)
+    w = simulate(d, "lane", deck_maker("lane", a.bits, code, header, cells, a.channel))
+    analyse(a, d, corner, vdd, w)
 
 
-def analyse(a, d, corner, vdd):
-    """Every figure of a finished lane run, from its deck's title (the code) and its waveforms."""
+def analyse(a, d, corner, vdd, w=None):
+    """Every figure of a finished lane run, from its deck's title (the code) and its waveforms (read
+    from its lane.dat unless the run just gave them)."""
     with open(os.path.join(d, "lane.sp")) as f:
         title = f.readline()
     m = re.search(r"interpolator code (\d+)$", title.strip())
     if not m:
         raise BenchError(f"{d}/lane.sp: no interpolator code in its title line")
     code = int(m.group(1))
-    w = wave.read_wrdata(os.path.join(d, "lane.dat"))
+    if w is None:
+        w = wave.read_wrdata(os.path.join(d, "lane.dat"))
 
     ref = wave.prbs7(127)
     # the data as the RTL takes it, and the edge bits
