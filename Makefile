@@ -4,7 +4,7 @@
 #                  every corner, then the verdict
 #   make channel   the channel bench
 #   make lane-dev CORNER=typical BEHAV="sampler align"   a working run with named behavioural blocks
-#   make plots     the channel loss and eye plots under docs/plots
+#   make plots     the channel loss and eye plots under doc/plots
 PYTHON ?= python3
 CONFIG := signoff/lahar.toml
 CORNER ?= typical
@@ -32,4 +32,4 @@ lane-dev: setup
 	$(PYTHON) benches/lane.py --corner $(CORNER) --dir $(RUN) $(if $(BEHAV),--behav $(BEHAV))
 
 plots:
-	$(PYTHON) model/channel.py --plot docs/plots/channel_loss.png
+	$(PYTHON) model/channel.py --plot doc/plots/channel_loss.png

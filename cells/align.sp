@@ -1,29 +1,4 @@
-* align: retimes the four sampler outputs onto CKI (design review R1; lahar, ASAP7, 0.7 V).
-*
-*   a0 = D0 and a1 = E0: one CKI flop each.
-*   a2 = D1 and a3 = E1: a CKIb flop, then a CKI flop.
-*
-* Sampling phases (t = 0 at a CKI rise, 125 ps period): D0 at 0, E0 at 31.25, D1 at 62.5, E1 at
-* 93.75 ps; each sampler output changes one clk->q (20 ps at fast_cold to 41 ps at slow_hot in the
-* lane) after its edge and holds for a period. Capture edges: D0 and E0 at the next CKI (125), D1 and
-* E1 at the next CKIb (187.5 and 187.5), whose flops hand on to CKI at 250. Each sample so has 94 to
-* 125 ps less its clk->q of setup, and its clk->q of hold (at least 20 ps). The plan's first choice,
-* D0 on CKIb and D1 on CKI, left 62.5 ps less clk->q (21 to 23 ps at the slow corners), under this
-* flop's setup there: the lane lost 2 to 22 bits at slow (notes, "align: setup at the slow corners").
-*
-* Output order: on one CKI edge, a0, a1 carry D0, E0 of the 8 GHz cycle before it, and a2, a3 carry
-* D1, E1 of the cycle before that one. In time each output group (a2, a3, a0, a1) is D1, E1, D0, E0:
-* E1 lies between the D1 and the D0 of the same group, and E0 follows the group's D0 (between it and
-* the D1 of the next group). Logic that pairs an edge with its data must use this order.
-*
-* Flops: static master-slave, transmission gates, positive edge on C. C and CB are the two clock
-* ports themselves (CKI and CKIb, or CKIb and CKI for the two CKIb flops), so there is no local
-* clock inverter: the clock buffer's CKI/CKIb pair (within 1 ps) clocks every gate. Every node is
-* driven at DC (no dynamic node: the TSPC first cut hung on leakage: design note
-* "align: DC operating point does not converge with TSPC flops").
-* Each flop puts 4 gates on C and 4 on CB, so CKI and CKIb carry equal loads (24 gates each).
-*
-* Ports as the block contract (interfaces, Cells): d0 e0 d1 e1 cki ckib a0 a1 a2 a3 vdd vss.
+* align: retimes the four sampler outputs onto CKI
 .subckt align d0 e0 d1 e1 cki ckib a0 a1 a2 a3 vdd vss
 
 * Flop on clock C (complement CB), input D, output Q:

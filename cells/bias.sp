@@ -1,9 +1,4 @@
-* bias: the lane's tail bias. The bench's 20 uA reference flows into a 2-fin nmos_lvt diode (10 uA a
-* fin, kept alive in idle); an NMOS/PMOS mirror pair copies it, x6, into the 12-fin nbias diode.
-* nbias is the gate of an nmos_lvt diode carrying 10 uA a fin: a tail of N fins on nbias carries about
-* N x 10 uA. Output resistance 1/gm of the 12-fin diode, about 0.9 kohm, with 0.5 pF of decoupling.
-* pd = 1: the mirror gate is parted from the reference and grounded, the PMOS gate is pulled to vdd,
-* nbias is grounded; only the reference diode (20 uA) runs.
+* bias: the lane's tail bias, nbias from the bench's 20 uA reference
 .subckt bias iref pd nbias vdd vss
 * power-down control
 Nipn pdb pd vss vss nmos_lvt nfin=1      $ pd inverter; drives static gates only

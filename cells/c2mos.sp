@@ -1,13 +1,4 @@
-* c2mos: CML to CMOS at 8 GHz (block interfaces: c2mos inp inn out outb pd vdd vss).
-* Each input is AC-coupled onto a stage-1 inverter whose input is biased, through a large
-* resistor, at the trip point of a replica inverter (input tied to output). The signal is thus
-* centred on the threshold of stage 1 and of the identical stage 2 at every corner and for any
-* input CM, and no signal reaches the bias (the replica, not the stage's own output, sets it).
-* Two such chains, cross-coupled by weak inverters after stage 2 and 3, make out and outb
-* complementary and take both crossings from the differential signal.
-* out follows inp - inn > 0. pd = 1: stage-1 footer off, stage-1 outputs pulled to vdd, the
-* cross-couples' fighting halves cut (4-fin switches, 2x what they carry): no static current;
-* out = outb = 0.
+* c2mos: CML to CMOS converter for the 8 GHz clocks
 .subckt c2mos inp inn out outb pd vdd vss
 Npdbp pdb pd vdd vdd pmos_lvt nfin=1          $ pd inverter, static line
 Npdbn pdb pd vss vss nmos_lvt nfin=1

@@ -1,14 +1,4 @@
-* ctle_stage: source-degenerated CML stage with resistive loads; two in cascade make the CTLE.
-* Peaking: Rs (fixed) between the two sources sets the DC gain gm*RL/(1+gm*Rs/2); the capacitance from
-* each source to vss, C0 + code-switched binary C, sets the zero 1/(2 pi Rs Cdiff) (Cdiff = Cside/2).
-* Code 0: zero near 4 GHz, least peaking; code 15: zero near 1 GHz, most peaking.
-* Output CM: a fixed tail current into a resistive load moves the CM by +-15 % of the drop with the
-* resistors and +-5 % with vdd, which cannot hold 0.45 to 0.55 V (slow 0.665 - 1.15 x 0.2 = 0.435 V,
-* fast 0.735 - 0.85 x 0.2 = 0.565 V). So 70 % of each tail mirrors nbias by fin count and 30 % is
-* trimmed by a common-mode loop that holds the output CM at 0.714 vdd (0.475 to 0.525 V).
-* Mute: series PMOS switches from the input pins open and a shunt PMOS shorts the pair's gates, which
-* stay at the input pins' common mode through 50 kohm; the live pair (and its offset) stays in the path.
-* Mismatch: every transistor carries delvtrand = mm x agauss(0, 30 mV/sqrt(nfin), 1).
+* ctle_stage: source-degenerated CML stage, one of the two in the CTLE
 .subckt ctle_stage inp inn outp outn code0 code1 code2 code3 mute pd nbias vdd vss mm=0
 * ---- control inverters (static lines) ----
 Nmin muteb mute vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}   $ mute inverter, static

@@ -1,38 +1,4 @@
-* demux12: the 1:2 cell of the tree deserialiser: two flip-flops and a latch (after the 1:2
-* demultiplexer of "A Low Power 2.5 Gbps 1:32 Deserializer in SiGe BiCMOS Technology", Tobajas et al.,
-* Section IV.A, Fig. 7), in static C2MOS.
-*
-* d   : serial input, CMOS, one bit every half period of ck.
-* ck  : CMOS clock; both edges capture d. The pin sees one inverter (2*nf fins a side).
-* q1  : d sampled at ck rising, through a rising-edge flop (latches la, lb): the LATER bit.
-* q0  : d sampled at the previous ck falling, through a latch (lc) and a rising-edge flop (ld, le):
-*       the EARLIER bit. q0 and q1 change together, one C2MOS stage plus one inverter after ck rises
-*       (matched paths: lb and le have the same structure and load).
-*       In time order, a stream d = ..., b(2k), b(2k+1), ... leaves as q0 = b(2k), q1 = b(2k+1).
-*
-* Size parameter nf (fins of every forward device): one cell name serves both stages of the tree,
-* each sized to its rate (per-stage scaling, the same paper, Section IV.E):
-*   nf=2 for the four 4 GHz cells (8 Gb/s in), nf=1 for the eight 2 GHz cells (4 Gb/s in).
-* Keepers are 1 fin at both sizes: they only hold the latch through the opaque phase.
-* At nf=1 the cell's own setup need at slow_hot is 21 ps (rising) / 28 ps (falling capture) against
-* about 120 ps of distance in the 4 GHz -> 2 GHz handoff; nf=2 needs 13 / 16 ps against the 76-78 ps
-* of the align -> 4 GHz handoff; the hold need is negative at both sizes (demux_aperture bench).
-*
-* Bit order through the tree of the lane (align streams a0..a3 at 8 Gb/s, index n = CKI cycle):
-*   first stage  A(k)   = demux12 nf=2, d = a(k),     ck = 4 GHz clock (div2 #1 qb, buffered)
-*   second stage B(k,p) = demux12 nf=1, d = A(k).q(p), ck = 2 GHz clock (div2 #2 qb, buffered)
-*   A(k).q0 = a(k)[2m],      A(k).q1 = a(k)[2m+1]
-*   B(k,0).q0 = a(k)[4j],    B(k,1).q0 = a(k)[4j+1],  B(k,0).q1 = a(k)[4j+2],  B(k,1).q1 = a(k)[4j+3]
-*   so in each 2 GHz cycle j the four outputs of stream k, read B(k,0).q0, B(k,1).q0, B(k,0).q1,
-*   B(k,1).q1, are four consecutive bits of a(k), earliest first; with a0 = D0 and a2 = D1 the data
-*   word of the cycle is a0[4j], a2[4j], a0[4j+1], a2[4j+1], ..., a2[4j+3] (16 Gb/s order).
-*   The cycle boundary (which n is 4j) is set by the dividers' restart phase after rstb. The order is
-*   checked bit for bit, at every corner, by benches/blocks/demux_tree.py.
-*
-* Clocks: ckn = not ck, ckp = not ckn, made here so the pin load is one small inverter. A latch
-* "transparent while ck=1" has its forward clocked inverter on (ckp nmos, ckn pmos) and keeper on
-* (ckn nmos, ckp pmos) swapped; the one-inverter skew between ckn and ckp is the overlap that C2MOS
-* tolerates (only pull-downs, or only pull-ups, of two cascaded stages conduct during it).
+* demux12: 1:2 cell of the tree deserialiser in static C2MOS
 .subckt demux12 d ck q0 q1 vdd vss nf=2
 * --- local clock: 2*nf fins drive 5*nf + 5 fins of clocked devices on each phase
 Nc1p ckn ck  vdd vdd pmos_lvt nfin={2*nf}   $ the pin's only load

@@ -1,27 +1,4 @@
-* div2: static CMOS divide-by-two, toggles on ck rising; rstb=0 parks it at q=0.
-*
-* ck ckb : complementary CMOS clock pair (ckb = not ck); a master-slave toggle flop of C2MOS latches.
-*          C2MOS clocked gates are race-free under the ck/ckb overlap of a one-gate skew (only the
-*          pull-downs or only the pull-ups of master and slave conduct together), so the next stage
-*          may take this stage's q/qb directly as its ck/ckb.
-* q qb   : outputs, q = not qb; both toggle about 2 gate delays after ck rises (qb about one
-*          inverter ahead of q). Chain use: stage 1 ck=CKIb, ckb=CKI; stage n+1 ck=q(n), ckb=qb(n).
-* rstb   : active-low reset, static CMOS. rstb=0 forces mn=1 (both master gates are NANDs with
-*          rstb), hence sb=0, qbi=1, q=0, qb=1 with the clock running or stopped in either state.
-*          On release the master already holds "next q = 1", so q rises on the first ck rising edge
-*          that follows a ck-low phase after the release (all four chained stages rise together on
-*          that edge of stage 1's clock: the divided clocks restart in a known phase).
-*
-* Loop (3 inversions): qbi -> [master clocked NAND, ck low] -> mn -> [slave clocked inverter,
-* ck high] -> sb -> [NAND with rstb] -> qbi.  Keepers make both latches static.
-*
-* Sizes: lvt devices. The forward path (clocked NAND, slave clocked inverter, NAND) has 2 fins a
-* device: at slow_hot ck->q is 29-38 ps and ck->qb 20-23 ps, and stage 1 still divides 16 GHz
-* (twice the 8 GHz it sees); more fins would only add CKI/CKIb load and power. Keepers are 1 fin
-* (they hold against leakage and must not slow the forward gates). The output inverters have 3 fins:
-* each drives the next stage's ck or ckb pin (4 gates, about 0.25 fF) and a clock buffer's input.
-* rstb must rise at least 30 ps before a ck rising edge for that edge to give the first q rise
-* (20 ps is too late and the next edge gives it), at slow_hot and slow_cold.
+* div2: static CMOS divide-by-two on ck rising
 .subckt div2 ck ckb q qb rstb vdd vss
 * --- master: clocked NAND(qbi, rstb), enabled while ck=0 (pmos gate ck, nmos gate ckb)
 Nm1p  mpa  qbi  vdd  vdd pmos_lvt nfin=2   $ parallel pull-up on qbi: forward path

@@ -1,36 +1,4 @@
-* sampler: StrongARM latch with an SR latch and a 7-bit offset trim (lahar, ASAP7, 0.7 V).
-*
-* Decides on the rising edge of clk, resets while clk is low: q = 1 when inp - inn + Vtrim > 0,
-* Vtrim = (trim - 64) x LSB, trim offset-binary with trim0 the LSB (64 = no trim).
-*
-* Trim (design review R7): a second input pair (Ntr_p, Ntr_n), a copy of the input pair in type and
-* fins with a copy of its tail, discharges the same integration nodes. Its gates tp, tn sit near the
-* input common mode (0.714 vdd) and carry a differential voltage from a resistive DAC:
-* Vtp - Vtn = 2 (trim - 64) vdd G0/Gt, G0 the LSB leg and Gt the total conductance at each node. At
-* the decision threshold both pairs are unbalanced by the same amount the other way round, so the
-* threshold is inp - inn = -(Vtp - Vtn) whatever the pairs' nonlinearity. LSB = 2 vdd G0/Gt = vdd/350
-* at unit pair gain: a resistor ratio times the supply, independent of res_scale and cap_scale. Each
-* pair has its own tail, so a trim common mode off the input's (input CM 0.45 to 0.55 V) moves the
-* pair currents little; with one shared tail the lower pair starved and the LSB fell to 1.56 mV at
-* slow_hot (design note "sampler: trim LSB fell out of the window"). Measured LSB 1.82 to 2.18 mV
-* over the corners and input CM 0.45 to 0.55 V; range at least -116..+114 mV.
-* DAC legs are driven in antiphase (t_k to tp, its complement to tn), so the total conductance to the
-* supply does not depend on the code and the header drop does not either. The switch of leg k has
-* fins in step with its weight, so switch resistance scales every weight alike.
-*
-* The DAC is slow on purpose (15 kohm Thevenin on 200 fF a node, kT/C 0.2 mV): a code step of 63 LSB
-* settles to 0.5 LSB in 15 ns at typical, 19 ns at slow; the calibration waits that out.
-*
-* pd = 1: the internal clock stays low (latch in reset, both latch outputs high, the SR latch holds
-* q, qb), the DAC header opens: no static current, only leakage (58 nA typical, 0.58 uA slow_hot).
-* At DC the SR latch may solve to its metastable point (q = qb ~ vdd/2, ~3 uA through its keepers):
-* clock a deck once before reading q or a supply current.
-*
-* Loads (bench figures): clk pin ~9 to 12 fF (tail, resets, pass gate); inp, inn ~2.1 to 2.9 fF a
-* side, clocked; q, qb drive 8-fin slvt pull-ups and pull-downs (1 fF in the bench).
-*
-* Ports as the block contract (interfaces, Cells): inp inn clk trim0..trim6 q qb pd vdd vss.
-* Mismatch: every transistor carries delvtrand = mm * agauss(0, 30 mV/sqrt(nfin), 1).
+* sampler: StrongARM latch with an SR latch and a 7-bit offset trim
 .subckt sampler inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb pd vdd vss mm=0
 
 * -- clock gate: ck = clk while pd = 0, held low while pd = 1 -------------------------------------

@@ -1,9 +1,4 @@
-* term: 50 ohm line termination, each side to the centre tap vcm.
-* inp, inn: pads (the channel's 150 fF pad capacitance is in the channel model).
-* vcm: centre tap on a capacitor, set near 0.50 V by a 30 kohm leg (>= 25 kohm at -15 %) when nothing
-*      drives it; the DC-coupled transmitter (CM 0.50 V through 25 ohm) overrides the leg's 6.1 kohm source.
-* pd: accepted for the common port list and not used: the line stays terminated and the leg stays
-*     on in idle (design review R6: 0.7 V^2 / 30 kohm = 16 uW at typical, 21 uW at fast_cold).
+* term: 50 ohm line termination, each side to the centre tap vcm
 .subckt term inp inn vcm pd vdd vss
 Rtp inp vcm {50*res_scale}        $ 50 ohm a side; the corners' +-15 % spread is the resistor's own
 Rtn inn vcm {50*res_scale}

@@ -1,63 +1,200 @@
-Second review of the plan: cases and where they stand
-=====================================================
+Design review findings
+======================
 
-Five cases from a second read of the architecture plan and the specification, found on paper. Each is
-entered here as it bears on the plan, in the project's words, with what the project did about it and
-the run or pending row that holds it. Status words: *fixed* (the built part keeps the rule, and a run
-shows it), *rule set* (the rule is in the part's description; the part or the check is not built yet,
-and the pending list names it), *open* (listed in ``signoff/pending``).
+This table holds the findings of lahar's design reviews: R1 to R11 from the first review, S1 to S5
+from the second and L1 to L4 from the review of the first transistor lane. Each row gives the case
+that fails, the fix, the test or run that covers it and where it stands in the repository now, where
+*met* means that the named run shows the figure within its limit and *rule set* means that the built
+part keeps the rule while its check is not built yet (``signoff/pending`` lists every such check).
+Later reviews add their rows to the table.
 
-1. Calibration trims the dummy pair, not the live one
-------------------------------------------------------
-Plan: ``mute`` steered the first CTLE stage's tail into a separate dummy pair. The trims then cancel the
-dummy pair's offset; on release the live pair's own, independent offset returns (about 9.5 mV sigma at a
-CTLE gain of one), common to all four samplers, and a bench that measures the residual with the CTLE
-still muted does not see it.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 24 15 16
 
-Rule: ``mute`` keeps the live input pair in the path: it disconnects the pads from the live pair's gates
-and ties both gates to the input common mode, so the calibration sees and cancels the live pair's
-offset (``cells/ctle_stage.sp`` header; docs/blocks.md). The sampler bench must measure the residual
-with mute off and zero differential input. Status: rule set in the CTLE as built; the sign-off
-``sampler`` bench is not built yet (pending).
-
-2. E1 leaves align one cycle late
----------------------------------
-Plan: the CKI edge that outputs D0, E0 and D1 of one 8 GHz cycle outputs the E1 of the cycle before, so
-each group was E1, D0, E0, D1 in time. Logic written to the order D0, E0, D1, E1 compares each E1 with
-the wrong data bits: on 0011 data with every transition at E1 its votes reverse.
-
-Rule: the order is stated where it is made (``cells/align.sp`` header) and where the 1:8 outputs leave
-the analog (``cells/rx_afe.sp``); the lane bench rebuilds the edge stream in that order and compares it
-with the edge samplers' own decisions. Since align was changed for setup at the slow corners (D1 and E1
-now go through CKIb, D0 and E0 take the next CKI edge), each group is D1, E1, D0, E0 in time and
-``e[j]`` is the edge just after data bit ``d[j]``. Status: rule set; the logic and its 0011 cases in
-both alignments are not built yet (pending).
-
-3. A dead, all-zero lane passes a self-synchronising checker
-------------------------------------------------------------
-A checker that predicts each bit from two earlier received bits predicts 0 from zeros, so a muted CTLE,
-stuck samplers or a demultiplexer still holding zeros after a wake counts as error-free, in the
-sequencer's CHECK state and in the relock count.
-
-Rule: the checker counts every all-zero 32-bit word as an error (neither PRBS7 nor PRBS31 holds one), and
-the relock bench compares the received words with the bits sent. Status: rule set; the logic is not
-built yet (pending).
-
-4. The lane run is too short and starts too near lock to show that the logic found the code
---------------------------------------------------------------------------------------------
-At most 400 bits are 12.5 word clocks, six CDR steps, 11.7 ps: a reversed vote or a reversed
-interpolator moves the code away from lock by less than half the eye, so a wrong loop passes.
-
-Rule: with the logic in the loop the lane runs twice, starting 4 codes early and 4 codes late, and
-``lane.trained`` is 1 only if the logic moves the code towards lock in both runs. Status: rule set; in
-this build the lane's code comes from a placement run on the transistor deck and ``lane.trained`` is 0
-(pending).
-
-5. The clk_word qualifier rejects a good clock whose edges sit on clk_ref's
-----------------------------------------------------------------------------
-At 0 ppm with a common source the two word clocks keep a fixed phase; if their edges coincide within
-the jitter, a ``clk_ref`` cycle holds 0, 1 or 2 ``clk_word`` edges at random and sixteen good cycles in a
-row are rare, so a sound clock times out on every exit.
-
-Rule: the qualifier counts ``clk_word`` edges over the whole window of 16 ``clk_ref`` cycles and accepts
-15 to 17. Status: rule set; the logic is not built yet (pending).
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status
+   * - R1
+     - The four samplers switch at 0, 90, 180 and 270 degrees of the 8 GHz clock. A single 4 GHz
+       clock that takes all four outputs lands near some of their transitions, so bits are lost.
+     - high
+     - align retimes all four onto CKI before the 1:2 stage: D0 and E0 on the next CKI edge, D1 and
+       E1 through a CKIb flop and then a CKI flop.
+     - ``lane.handoff_margin_ps`` >= 15 ps and ``lane.edge_errors`` = 0 at every corner (lane bench)
+     - Met at every corner in the sign-off run of 2026-12-20 00:30, cells of 7ca4dac (least
+       handoff 18.0 ps at fast_cold, 0 edge errors).
+   * - R2
+     - The divided clocks and the crossing from the 2 GHz outputs into the RTL's 1 GHz capture were
+       not timed, so a capture edge could sit on a data transition with no check failing.
+     - high
+     - The lane measures every handoff, including the 2 GHz outputs against both edges of the 1 GHz
+       clock as the RTL takes them. The flow takes its SDC input delays from these figures.
+     - ``lane.handoff_margin_ps``; the flow's setup and hold rows
+     - Lane part met at every corner in the sign-off run of 2026-12-20 00:30, cells of 7ca4dac
+       (219.5 ps setup and 259.6 ps hold at worst). The flow is not built yet.
+   * - R3
+     - A binary interpolator code changes several lines at a carry (31 to 32) and at the wrap (63 to
+       0). While they change, the mixers pass through distant codes and the sampling clocks glitch
+       during a CDR step.
+     - high
+     - A code that changes exactly one line a step, the wrap included (block contract, The
+       interpolator code).
+     - Row ``pi_glitch_free`` (pi bench, every step both ways with the clocks running);
+       ``tools/pi_code.py --check``
+     - Rule set: the code as built changes one line a step (``tools/pi_code.py --check``). The
+       sign-off pi bench is not built yet.
+   * - R4
+     - The bang-bang CDR's dither was estimated without the loop delay through the demultiplexer and
+       the logic, so the real dither is larger than the budget.
+     - medium
+     - The model includes the loop delay and prints the dither.
+     - Model run; rows ``lock_range`` and ``jitter_tolerance``
+     - Not built yet (logic and model).
+   * - R5
+     - The horizontal timing budget counted the fixed offsets (the clocks' duty error and the offset
+       between data and edge clocks) twice, so it did not give the true margin.
+     - medium
+     - The pi bench prints the A-to-B spacing and the duty at the sampler pins, and the model's
+       bathtub takes each offset once from them.
+     - pi bench; the model's bathtub
+     - Not built yet (sign-off pi bench and model).
+   * - R6
+     - In idle the termination alone would spend the whole 0.1 mW idle budget.
+     - medium (stretch row)
+     - The centre tap sits on a capacitor with a leg of at least 25 kohm, and idle keeps only the
+       reference diode of the bias.
+     - idle bench (power block by block, wake time); row ``idle_power``
+     - Rule set: term and bias are built to the fix. The idle bench is not built yet.
+   * - R7
+     - The CTLE's offset, referred to the sampler input and added to the sampler's own, lies outside
+       the trim range, and 6 trim bits cannot give both the range and a fine enough step.
+     - high
+     - A 7-bit trim in the sampler, with an LSB of 1.5 to 2.5 mV and a range of at least +-100 mV.
+     - sampler bench with the CTLE in its mismatch; row ``offset_residual``
+     - Rule set: the 7-bit trim is built into the sampler. The sign-off sampler bench is not built
+       yet.
+   * - R8
+     - Offset calibration shorted the sampler input node while the CTLE drove live data onto it.
+     - high
+     - ``mute`` in the first CTLE stage removes the data and keeps the common mode, with the live
+       input pair still in the path (S1).
+     - sampler bench (muted CTLE, four samplers, PRBS at the CTLE input); row ``offset_overrange``
+       with data present
+     - Rule set: ``mute`` is built into the first CTLE stage. The sampler bench and the calibration
+       logic are not built yet.
+   * - R9
+     - The clock mux and the time-outs ran on the clock being switched, so an absent ``clk_word``,
+       or one with runts, stops the logic that should detect it.
+     - high
+     - The clock mux and the time-outs run on ``clk_ref``, with a glitch-free mux and a qualifier on
+       ``clk_word``.
+     - Logic bench cases: ``clk_word`` absent, late with runts, power-down requested early
+     - Not built yet (logic).
+   * - R10
+     - The lane's interpolator code came from the model, untied to the transistors' timing, so the
+       lane could pass at a code that the logic never finds.
+     - medium
+     - The lane runs with the logic in the loop and prints how far its code ends from the eye centre.
+     - lane bench with the logic in the loop; ``lane.code_offset``, ``lane.trained``
+     - Partly: the lane's code comes from a placement run on the transistor deck itself, not from the
+       model. ``lane.trained`` is 0 in the sign-off run of 2026-12-20 00:30, cells of 7ca4dac,
+       because the logic is not built yet.
+   * - R11
+     - The CDR's frequency integrator cannot hold its value over 10 us of idle, so the lane wakes
+       with a frequency error.
+     - high
+     - The integrator is kept over idle and advanced on wake.
+     - Row ``relock``; logic bench case with the integrator kept over idle
+     - Not built yet (logic and model).
+   * - S1
+     - With ``mute`` steering the first stage's tail into a separate dummy pair, the trims cancel the
+       dummy pair's offset. On release the live pair's own offset returns (about 9.5 mV sigma at a
+       CTLE gain of one), common to all four samplers, and a bench that measures the residual while
+       muted does not see it.
+     - high
+     - ``mute`` keeps the live pair in the path. It parts the pads from the pair's gates and ties
+       both gates to the input common mode, so the calibration cancels the live pair's offset.
+     - sampler bench, residual measured with mute off and zero differential input
+       (``offset_residual``)
+     - Rule set in the CTLE as built. The sign-off sampler bench is not built yet.
+   * - S2
+     - In the first retiming, the CKI edge that put out D0, E0 and D1 of one 8 GHz cycle put out the
+       E1 of the cycle before. Logic written to the order D0, E0, D1, E1 then pairs each E1 with the wrong
+       data bits, and on 0011 data with every transition at E1 its votes reverse.
+     - high
+     - The order is stated where it is made (align in the block contract) and where the 1:8 outputs
+       leave the analog (``cells/rx_afe.sp``). Since align takes D1 and E1 through CKIb, each group
+       is D1, E1, D0, E0 in time and ``e[j]`` is the edge just after data bit ``d[j]``.
+     - lane bench, edge stream rebuilt in that order against the edge samplers' own decisions
+       (``lane.edge_errors``); logic bench, 0011 cases in both alignments
+     - Rule set. ``lane.edge_errors`` is 0 at every corner in the sign-off run of 2026-12-20 00:30,
+       cells of 7ca4dac. The logic and its 0011 cases are not built yet.
+   * - S3
+     - A checker that predicts each bit from two earlier received bits predicts 0 from zeros. A dead
+       lane (muted CTLE, stuck samplers, or a demultiplexer still holding zeros after a wake) then
+       counts as error-free in the sequencer's CHECK state and in the relock count.
+     - high
+     - The checker counts every all-zero 32-bit word as an error (neither PRBS7 nor PRBS31 holds
+       one), and the relock bench compares the received words with the bits sent.
+     - logic bench, dead all-zero lane; relock bench
+     - Rule set. The logic is not built yet.
+   * - S4
+     - At most 400 bits are 12.5 word clocks, six CDR steps or 11.7 ps. A reversed vote or a reversed
+       interpolator moves the code away from lock by less than half the eye, so a wrong loop passes.
+     - medium
+     - With the logic in the loop the lane runs twice, starting 4 codes early and 4 codes late, and
+       ``lane.trained`` is 1 only if the code moves towards lock in both runs.
+     - lane bench with the logic in the loop (``lane.trained``)
+     - Rule set. The lane's code comes from a placement run and ``lane.trained`` is 0 in the
+       sign-off run of 2026-12-20 00:30, cells of 7ca4dac.
+   * - S5
+     - At 0 ppm with a common source the two word clocks keep a fixed phase. If their edges coincide
+       within the jitter, a ``clk_ref`` cycle holds 0, 1 or 2 ``clk_word`` edges at random, sixteen
+       good cycles in a row are rare, and a sound clock times out on every exit.
+     - high
+     - The qualifier counts ``clk_word`` edges over the whole window of 16 ``clk_ref`` cycles and
+       accepts 15 to 17.
+     - logic bench, qualifier with coincident edges
+     - Rule set. The logic is not built yet.
+   * - L1
+     - The four 8 GHz phases are unevenly spaced at the sampler pins. At slow_hot (lane bench,
+       placement run at code 0) I to Q is 27.1 ps, Q to Ib 35.4 ps, Ib to Qb 26.9 ps and Qb to I
+       35.3 ps against 31.25 ps, and at typical the spacings are 28.4 and 34.0 ps. CKI and CKIb also
+       drive align and the first divider, while CKQ and CKQb drive a sampler only. A bang-bang loop
+       that locks the edge samplers to the crossings leaves the data samplers 3 to 4 ps off centre.
+     - high
+     - Equal loads on the four fastest clock branches, with each spacing within 1 ps of 31.25 ps at
+       every corner.
+     - lane bench, printing the four spacings at every corner
+     - Open.
+   * - L2
+     - The 8 GHz clocks never reach the rails at the sampler pins (0.063 to 0.521 V on 0.665 V at
+       slow_hot, 0.054 to 0.583 V on 0.70 V at typical), and the duty follows (35.8 to 38.0 % at
+       slow_hot, 41 to 42.5 % at typical). align and the first divider take CKI and CKIb as
+       complementary clocks, which they are not.
+     - high
+     - Buffers sized to the real loads, giving rail-to-rail clocks at the pins with the duty held at
+       50 +-1 %.
+     - lane bench, printing swing and duty at the sampler pins
+     - Open.
+   * - L3
+     - With every wire load doubled (cwire 0.3 fF) the lane loses 9 bits in 248 at slow_hot (7 edge
+       errors) and 4 in 256 at slow_cold, while every sampler decision is right. The hold from align
+       into the 4 GHz stage falls from 21.8 to 10.7 ps.
+     - medium (stretch rows, layout risk)
+     - Retiming whose hold stays at 15 ps or more with doubled wire loads.
+     - lane bench at cwire = 0.3 fF, every corner (stretch rows)
+     - Open. The figures are from the sign-off run of 2026-12-20 00:30, cells of 7ca4dac.
+   * - L4
+     - The lane costs about 4 CPU-seconds a simulated bit, and a CI run from a clean clone took
+       36.5 minutes on 8 cores. With two trained runs a corner the sign-off run would exceed CI's
+       budget.
+     - high (CI)
+     - Fewer devices in the loop at equal behaviour, KLU for the transient, and no placement run
+       once the model gives the start code, so that the whole sign-off run fits in 200 CPU-minutes.
+     - CPU time of the whole sign-off run (``signoff run signoff/lahar.toml``)
+     - Open.

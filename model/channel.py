@@ -28,7 +28,7 @@ below -22 dB above 1 GHz, from R/wL and the dielectric dispersion) is left out; 
 
     python3 model/channel.py                       figures of the model and the fit
     python3 model/channel.py --spice benches/channel.sp
-    python3 model/channel.py --plot docs/plots/channel_loss.png
+    python3 model/channel.py --plot doc/plots/channel_loss.png
 """
 import argparse
 import os

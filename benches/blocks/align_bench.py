@@ -16,7 +16,7 @@ Measures, over all captures after the first two periods:
   both over the four sampler -> align handoffs (lane.handoff_margin_ps, >= 15 ps at every corner);
   the two internal CKIb -> CKI handoffs are printed as well;
   function: every output equals the sampler decision that it must carry, in the order of the
-  header comment of cells/align.sp (a2, a3 one CKI cycle after a0, a1: each group D1, E1, D0, E0);
+  block contract (doc/blocks.md: a2, a3 one CKI cycle after a0, a1: each group D1, E1, D0, E0);
   the samplers' D decisions equal the PRBS bits; align power at 8 GHz.
 Exits non-zero on a failed simulation, a missing measure, a wrong bit or a margin below 15 ps.
 """

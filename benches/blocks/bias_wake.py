@@ -3,7 +3,7 @@
 
     python3 benches/blocks/bias_wake.py CORNER RUNDIR [--load-fins 600,2400]
 
-The bench's reference: 20 uA into iref from a source of 1 Mohm and 1 pF (architecture plan, The bench),
+The bench's reference: 20 uA into iref from a source of 1 Mohm and 1 pF,
 from ground as in the lane deck, so the vdd meter holds the bias cell's own current (the reference's
 20 uA x vdd is reported beside it). Load: N fins of nmos_lvt mirror gates on nbias (tails with their
 drains at 0.25 V); a 10-fin probe tail at 0.25 V gives the current a fin that a tail sees.

@@ -20,15 +20,17 @@ SPICE form. It is a pre-layout design: no analog layout is drawn.
                                                            +--> sampler E1 (CKQb) --+        |
  bench I/Q 8 GHz -> pi_mixer A (I, Q)  -> c2mos -> clkbuf -> CKI, CKIb                      demux12 x4 @4 GHz
                  -> pi_mixer B (Q, Ib) -> c2mos -> clkbuf -> CKQ, CKQb                      demux12 x8 @2 GHz
-                    one 32-line code, one line a step (docs/blocks.md)                         |
+                    one 32-line code, one line a step (doc/blocks.md)                          |
  CKIb -> div2 -> 4 GHz -> div2 -> 2 GHz -> div2 -> 1 GHz -> div2 -> 500 MHz word clock     d[7:0], e[7:0]
  bias: 20 uA reference -> nbias for every tail                                             at 2 Gb/s
 ```
 
 `cells/` holds one leaf block a file (`term`, `bias`, `ctle_stage`, `sampler`, `pi_mixer`, `c2mos`,
-`clkbuf`, `align`, `div2`, `demux12`); `cells/rx_afe.sp` joins them. `docs/blocks.md` is the block
-contract (ports, levels, the interpolator code); `docs/review.md` tracks the design review's findings;
-`notes/` keeps each design failure met, with its cause and fix.
+`clkbuf`, `align`, `div2`, `demux12`); `cells/rx_afe.sp` joins them. The documentation is in `doc/`.
+The block contract (`doc/blocks.md`) gives the ports, levels and interpolator code, and the design of
+each cell. `doc/design_review.rst` holds one table of every design review finding with its fix and
+status, and `doc/bringup.md` records how the lane was first closed. `notes/` keeps each design failure
+met, with its cause and fix.
 
 ## Results
 
@@ -47,13 +49,13 @@ so `lane.trained` is 0: the logic that trains the lane is not built yet.
 | Edge bits against the edge samplers' own decisions | lane.edge_errors | 0 | 0 | lane, every corner |
 | Least setup or hold at every handoff, samplers to the RTL's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 24.5, 21.8, 28.0, 18.0 ps | lane, typical, slow_hot, slow_cold, fast_cold |
 | Eye height at the data sampler input, at the data clocks' pin crossings | lane.eye_mv | >= 40 mV (slow) | 59.8 (slow_hot), 60.0 (slow_cold); 192.8 typical, 171.8 fast_cold | lane |
-| Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.175 pJ/bit (plan 0.83) | lane, typical |
+| Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.175 pJ/bit (budget 0.83) | lane, typical |
 | The lane's code and trims found by the logic | lane.trained | 1 | 0: not built yet | lane |
 | Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 68.5 (slow_hot), 108.7 (slow_cold) | lane at cwire = 0.3 fF |
 
 Every other row (sampler offset, interpolator, relock, lock range, logic, flow, model agreement) has
-no bench yet; `signoff/pending` lists each with its reason. The datasheet (`docs/datasheet.md`) gives
-the handoffs one by one, energy block by block and the doubled-wire runs. Plots: `docs/plots/`
+no bench yet; `signoff/pending` lists each with its reason. The datasheet (`doc/datasheet.md`) gives
+the handoffs one by one, energy block by block and the doubled-wire runs. Plots: `doc/plots/`
 (channel loss from `python3 model/channel.py --plot`; the eyes at typical and slow_hot from
 `python3 benches/lane.py --analyse` of the sign-off run's lane folders).
 

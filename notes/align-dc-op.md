@@ -11,6 +11,5 @@
 - Fix: static master-slave flops with transmission gates clocked by the CKI/CKIb pair itself (no
   local inverter). Every node is driven at DC; the operating point converges at every corner, and
   CKI and CKIb now see equal loads (24 gates each).
-- Runs: /tmp/lahar/sampler/al_typ/aonly.sp; /tmp/lahar/sampler/runs/align_slow_cold/{opt,v}.sp
-  (operating point with and without align); the TSPC version is kept at
-  /tmp/lahar/sampler/align_tspc.sp.
+- Runs: a working deck of align alone at typical, and working decks of four samplers with and
+  without align at slow_cold (operating point only). The TSPC cut is not in the repository.

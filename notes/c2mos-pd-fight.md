@@ -7,5 +7,5 @@
 - Fix: the cross-couples' pull-ups of stage 2 take a 4-fin pmos header (off at pd = 1) and the
   pull-downs of stage 3 a 4-fin nmos footer (off at pd = 1). pd current 0.004 uA typical,
   0.064 uA slow_hot; duty and delay move by < 0.2 % and < 0.1 ps.
-- Runs: benches/blocks/c2mos_duty.py typical /tmp/lahar/pi/c2f_typical (114 uA),
-  /tmp/lahar/pi/c2g_{typical,slow_hot,slow_cold,fast_cold} (fixed).
+- Runs: `benches/blocks/c2mos_duty.py` at typical before the fix (114 uA), and at typical,
+  slow_hot, slow_cold and fast_cold after it.

@@ -9,5 +9,5 @@
 - Fix: bias both inputs through 20 kohm from a replica inverter (input tied to output) that
   carries no signal: the input is centred on the stage-1 trip point at every corner and CM.
   Standalone bench: duty 50.03 to 50.26 % at the c2mos outputs at all four corners.
-- Runs: /tmp/lahar/pi/q1/d6.sp (self-biased, typical); benches/blocks/c2mos_duty.py runs
-  /tmp/lahar/pi/c2t, c2_slow_hot, c2_slow_cold, c2_fast_cold (replica-biased).
+- Runs: a working deck of pi_mixer and c2mos at typical (self-biased); `benches/blocks/c2mos_duty.py`
+  at typical, slow_hot, slow_cold and fast_cold (replica-biased).

@@ -13,7 +13,8 @@ lines with those two resistors taken off (an exact thru at DC, H(0) = 1), so the
 resistors alone. The fit also improved: SDD21 at 8 GHz 14.980 dB against the model's 14.990 (was 14.956),
 pulse error 0.37 % (was 0.44 %).
 
-**Run.** DC operating point, 0.5 V common mode and 0.2 V differential from 50 ohm a side into 57.5 ohm a side
-to a 25 kohm-leg centre tap (the term at +15 %), deck /tmp/lahar/channel/dc/dc_old.sp and dc.sp, against a
-plain 4.998 ohm resistor a side: first form, receiver CM 0.476 V and 1.40 mA from the source (reference
-0.500 V, 0.89 mA); fixed form, 0.500 V and 0.89 mA, equal to the reference to 7 digits.
+**Run.** DC operating point, 0.5 V common mode and 0.2 V differential from 50 ohm a side into 57.5 ohm a
+side to a 25 kohm-leg centre tap (the term at +15 %), in working decks of the channel's first and fixed
+SPICE forms, against a plain 4.998 ohm resistor a side: first form, receiver CM 0.476 V and 1.40 mA from
+the source (reference 0.500 V, 0.89 mA); fixed form, 0.500 V and 0.89 mA, equal to the reference to 7
+digits.

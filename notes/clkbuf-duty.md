@@ -7,5 +7,5 @@
 - Fix: first stage n/2, so both stages see a fan-out near 2 and their opposite asymmetries
   cancel: 50.58 % at slow_hot, 50.18 % typical after c2mos and clkbuf. n = 1 is not offered
   (its 1-fin first stage moves the duty by 1.4 % at 3 pins, typical).
-- Runs: benches/blocks/c2mos_duty.py slow_hot /tmp/lahar/pi/c2_slow_hot (before and after),
-  benches/blocks/clkbuf_load.py typical /tmp/lahar/pi/cb_typ.
+- Runs: `benches/blocks/c2mos_duty.py` at slow_hot (before and after), `benches/blocks/clkbuf_load.py`
+  at typical.

@@ -1,7 +1,7 @@
 # div2 / demux12: operating point fails at slow_cold with a flat supply
 
-- What failed: the first slow_cold run of the tree bench (`benches/blocks/demux_tree.py slow_cold`,
-  run folder /tmp/lahar/div/tree_slow_cold, first attempt) aborted before t=0: "Transient op failed,
+- What failed: the first slow_cold run of the tree bench (`benches/blocks/demux_tree.py` at slow_cold,
+  first attempt) aborted before t=0: "Transient op failed,
   timestep too small ... trouble with node xd1.mpa" (the pull-up stack node of div2's master gate),
   after gmin and source stepping both failed. typical and slow_hot had found the operating point.
 - Cause: four dividers and twelve demux cells are 34 static latches, each bistable; with the supply

@@ -10,4 +10,5 @@
 - Fix: a largest step of 2 ps, which ran through (same placement code, 16, and crossing phase within
   0.16 ps of a 1 ps run); the bench repeats a stalled run at 1 ps, then 0.5 ps, and keeps the logs of
   the stalled tries. A 1 ps step everywhere also runs, at twice the cost.
-- Runs: /tmp/lahar/lead/exp{A..H} (placement decks of one typical run with each variant).
+- Runs: working copies of the placement deck of `benches/lane.py --corner typical`, one for each
+  variant.

@@ -9,5 +9,6 @@
   defining it, and the solver chases it at every input edge.
 - Fix: a 1-fin nmos_lvt bleed (10 uA from nb) on each of the four pair sources. It is equal on +I
   and -I, +Q and -Q, so it cancels in outp - outn; it costs 40 uA a mixer.
-- Runs: /tmp/lahar/pi/q1 (d1..d6: 12-13 iterations a point), /tmp/lahar/pi/dg/a.sp (op failed)
-  against /tmp/lahar/pi/dg/b.sp (bleed: 2.9 iterations a point, 1.5 ns in 12 s), typical corner.
+- Runs, all at typical: six working decks of the mixer with c2mos and clkbuf (12 to 13 iterations
+  a point), and a working deck of the mixer without c2mos, first without the bleed (operating point
+  failed) and then with it (2.9 iterations a point, 1.5 ns in 12 s).

@@ -7,4 +7,4 @@
 - Fix: a transmission gate (16 + 16 fins, on while pd = 0) passes clk to the latch, with a 1-fin
   pull-down that parks the internal clock low in pd. Adds ~3 ps; clk->q 26.4 ps typical, 35.5 ps
   slow_hot. The clk pin now sees the tail and the resets (about 9 to 12 fF, reported by the bench).
-- Run: /tmp/lahar/sampler/dev/{typical,slow_hot}/t1.sp (quick deck before the bench existed).
+- Run: a working deck of the sampler at typical and slow_hot, written before the sampler bench existed.

@@ -6,5 +6,5 @@
 - Cause: 42 ps of clk low is too short for 3 fins to recharge 8 fF from 0 V at ss, 105 C.
 - Fix: reset PMOS in step with the integration capacitance (now 32 fins for 21 fF). The nodes reach
   vdd within a few mV; the remaining memory of the last decision is ~0.1 mV (threshold after a 1
-  against after a 0), measured with /tmp/lahar/sampler/mem/mem.py at typical.
-- Run: /tmp/lahar/sampler/dev/slow_hot/t1.sp.
+  against after a 0), measured with a working deck of the sampler at typical.
+- Run: a working deck of the sampler at slow_hot.

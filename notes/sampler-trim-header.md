@@ -6,4 +6,4 @@
 - Cause: ~20 uA of DAC current through a 1.8 kohm header.
 - Fix: 16-fin header (about 10 mV); the antiphase legs keep the header current independent of the code,
   so what drop remains is a fixed scale, not a nonlinearity.
-- Run: /tmp/lahar/sampler/dev/{typical,slow_hot}/t1.sp (vtcm measure).
+- Run: a working deck of the sampler at typical and slow_hot (vtcm measure).

@@ -44,10 +44,10 @@ delays will take it from this table (not built yet).
 ## Energy per bit at typical, stage by stage
 
 Each block group is fed from its own 0 V meter; energy is vdd times the charge drawn over the counted
-window, per bit at 16 Gb/s. The bench's 20 uA reference is counted with the bias. The plan's figures are
-the architecture plan's power budget at 16 Gb/s.
+window, per bit at 16 Gb/s. The bench's 20 uA reference is counted with the bias. The last column is the
+power budget at 16 Gb/s, set block by block before any circuit was drawn.
 
-| Stage | pJ/bit | mW | Plan (mW) |
+| Stage | pJ/bit | mW | Budget (mW) |
 |---|---|---|---|
 | termination (leg) | 0.0010 | 0.016 | 0.02 |
 | bias, with the 20 uA reference | 0.0110 | 0.18 | 0.20 |
@@ -61,9 +61,8 @@ the architecture plan's power budget at 16 Gb/s.
 | demultiplexer, twelve cells | 0.0044 | 0.070 | 2.2 |
 | **total** | **0.175** | **2.80** | 13.2 (0.83 pJ/bit) |
 
-The row's limit is 1.1 pJ/bit. The plan's budget was written before any circuit; the blocks as built
-run at a fraction of it, the interpolators and CTLE most of all (their own benches: 0.23 mW a mixer,
-0.43 mW a CTLE stage).
+The row's limit is 1.1 pJ/bit. The blocks as built run at a fraction of the budget, the interpolators
+and CTLE most of all (their own benches: 0.23 mW a mixer, 0.43 mW a CTLE stage).
 
 ## With every wire load doubled (cwire 0.3 fF; stretch rows)
 

@@ -20,7 +20,8 @@ README's results table holds those.
 | sw_pa (code 17) | pi_mixer | 0 / 304 | - | - | 143 |
 | full2 (336 bits) | all ten | 0 / 256 | 0 | 34.1 | 201 |
 
-Runs b1 to sw_demux12 used the transmitter at half the specified swing (notes/lane-tx-amplitude.md).
-A transistor c2mos behind the behavioural interpolator did not run (notes/lane-behavioural-mix.md), so
-the clock path went in as one. The last row is the whole transistor lane; its c2mos was the cell of
-22:58 that day, before the converter's last change, so the README's figures come from later runs.
+Runs b1 to sw_demux12 used the transmitter at half the specified swing (note "lane: the bench
+transmitter sent half the specified swing"). A transistor c2mos behind the behavioural interpolator
+did not run (note "lane: a transistor c2mos behind the behavioural interpolator stalled"), so the clock
+path went in as one. The last row is the whole transistor lane; its c2mos was the cell of 22:58 that
+day, before the converter's last change, so the README's figures come from later runs.
