@@ -1,0 +1,172 @@
+"""The logic closing its loops around the link model (cocotb on Verilator), for benches model and lane.
+
+Each test reads the model's parameters from $LAHAR_PARAMS and adds its findings to $LAHAR_RESULT.
+"""
+import json
+import os
+import sys
+
+import cocotb
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tests", "logic"))
+sys.path.insert(0, ROOT)
+from harness import REF_PERIOD_PS, STATE, STATE_NAME, Harness, now_ps  # noqa: E402
+from model.lane_model import LaneModel  # noqa: E402
+
+CTLE_CODE = 6
+BRING_UP_WORDS = 12000          # time-outs of every state together, with room
+SETTLE_WORDS = 512              # after RUN, before the code is read
+LOCK_WORDS = 5000               # the integrator's average is over 4096 words
+IDLE_S = 10e-6
+RELOCK_WATCH_WORDS = 400        # words watched after the exit request
+CLEAN_RUN_WORDS = 64            # the first error-free word must start a clean run this long
+HOLD_WORDS = 2000
+LOCK_SEARCH_PPM = (200, 500, 800, 900, 1000, 1500, 2000)
+
+
+def params():
+    with open(os.environ["LAHAR_PARAMS"]) as f:
+        return json.load(f)
+
+
+def seed():
+    return int(os.environ.get("LAHAR_SEED", "1"))
+
+
+def record(**found):
+    path = os.environ["LAHAR_RESULT"]
+    old = {}
+    if os.path.exists(path):
+        with open(path) as f:
+            old = json.load(f)
+    old.update(found)
+    with open(path, "w") as f:
+        json.dump(old, f, indent=1)
+
+
+def mean_code(codes):
+    """Mean of codes 0..63 about the first, each taken by the shortest way round."""
+    ref = codes[0]
+    offsets = [((c - ref + 32) % 64) - 32 for c in codes]
+    return (ref + sum(offsets) / len(offsets)) % 64
+
+
+async def bring_up(harness, trims=None):
+    """Enable, with the calibration bypassed on given trims; True once RUN is reached."""
+    await harness.write("CTLE", CTLE_CODE)
+    bits = ["enable"]
+    if trims is not None:
+        for name, trim in zip(("TRIM_D0", "TRIM_E0", "TRIM_D1", "TRIM_E1"), trims):
+            await harness.write(name, trim)
+        bits += ["trim_override", "cal_bypass"]
+    await harness.control(*bits)
+    await harness.wait_state(["RUN", "FAILED"], BRING_UP_WORDS)
+    return harness.state() == STATE["RUN"]
+
+
+async def read_trims(harness):
+    return [await harness.read(n) & 0x7F for n in ("TRIM_D0", "TRIM_E0", "TRIM_D1", "TRIM_E1")]
+
+
+def clean_words(harness, first, count):
+    """Words from index first on that match the bits sent, and the first that does not."""
+    words = harness.words[first:first + count]
+    for k, w in enumerate(words):
+        if harness.word_matches(w) is None:
+            return k, words
+    return len(words), words
+
+
+@cocotb.test()
+async def bring_up_on_model(dut):
+    """Bring-up at 0 ppm: the trims, the code about which the loop dithers, and errors after RUN."""
+    lane = LaneModel(params(), seed=seed(), ppm=0.0)
+    harness = Harness(dut, lane, record_words=True)
+    await harness.start()
+    reached = await bring_up(harness)
+    trims = await read_trims(harness)
+    status = await harness.status()
+    if not reached:
+        record(bring_up={"reached_run": False, "state": STATE_NAME[harness.state()], "trims": trims,
+                         "status": status})
+        return
+    start = len(harness.codes)
+    first = len(harness.words)
+    await harness.words_pass(SETTLE_WORDS)
+    codes = [c for _, c in harness.codes[start:]][-256:]
+    clean, words = clean_words(harness, first + 64, SETTLE_WORDS - 64)
+    record(bring_up={"reached_run": True, "trims": trims, "status": status,
+                     "code": int(round(mean_code(codes))) % 64,
+                     "dither_codes": int(max(codes) - min(codes)) if max(codes) - min(codes) < 32 else None,
+                     "clean_words": clean, "words_checked": len(words),
+                     "problems": harness.problems[:5]})
+
+
+async def relock_at(dut, ppm):
+    """Word clocks from the exit request to the first word that matches the bits sent and starts a
+    clean run, after a 10 us idle at ppm; None when no such word comes within the watch."""
+    lane = LaneModel(params(), seed=seed(), ppm=ppm)
+    harness = Harness(dut, lane, record_words=True)
+    await harness.start()
+    if not await bring_up(harness):
+        return None, f"bring-up at {ppm:+g} ppm ended in {STATE_NAME[harness.state()]}"
+    await harness.words_pass(LOCK_WORDS)
+    integrator = await harness.integrator()
+    await harness.control("enable", "idle")
+    if not await harness.wait_state("IDLE", 1000):
+        return None, f"idle not reached at {ppm:+g} ppm ({STATE_NAME[harness.state()]})"
+    await harness.words_pass(int(IDLE_S / (REF_PERIOD_PS * 1e-12)))
+    exit_ps = now_ps()
+    first = len(harness.words)
+    await harness.control("enable")
+    await harness.words_pass(RELOCK_WATCH_WORDS)
+    kept = await harness.integrator()
+    words = harness.words[first:]
+    for k in range(len(words) - CLEAN_RUN_WORDS):
+        if all(harness.word_matches(w) is not None for w in words[k:k + CLEAN_RUN_WORDS]):
+            clocks = (words[k][0] - exit_ps) / REF_PERIOD_PS
+            return clocks, (f"{ppm:+g} ppm: first clean word {clocks:.0f} word clocks after the exit "
+                            f"request; integrator {integrator} before idle, {kept} after")
+    return None, f"{ppm:+g} ppm: no clean run of {CLEAN_RUN_WORDS} words within {RELOCK_WATCH_WORDS}"
+
+
+@cocotb.test()
+async def relock_on_model(dut):
+    found = {}
+    for ppm in (200.0, -200.0):
+        found[f"{ppm:+g}"] = await relock_at(dut, ppm)
+    record(relock={k: {"word_clocks": v[0], "note": v[1]} for k, v in found.items()})
+
+
+async def held_at(dut, ppm, trims):
+    """Lock held at ppm: RUN reached on the trims found, then HOLD_WORDS words with every word
+    matching the bits sent (no error, no slip)."""
+    lane = LaneModel(params(), seed=seed(), ppm=ppm)
+    harness = Harness(dut, lane, record_words=True)
+    await harness.start()
+    if not await bring_up(harness, trims):
+        return False
+    await harness.words_pass(SETTLE_WORDS)
+    first = len(harness.words)
+    await harness.words_pass(HOLD_WORDS)
+    clean, words = clean_words(harness, first, HOLD_WORDS)
+    return clean == len(words) == HOLD_WORDS and harness.state() == STATE["RUN"]
+
+
+@cocotb.test()
+async def lock_range_on_model(dut):
+    """The largest offset, of those searched up to 2000 ppm, held both ways, with every smaller
+    offset searched held too."""
+    with open(os.environ["LAHAR_RESULT"]) as f:
+        trims = json.load(f)["bring_up"]["trims"]
+    held = 0
+    trials = []
+    for ppm in LOCK_SEARCH_PPM:
+        both = all([await held_at(dut, sign * ppm, trims) for sign in (1, -1)])
+        trials.append((ppm, both))
+        if not both:
+            break
+        held = ppm
+    record(lock_range={"lock_ppm": held, "trials": trials})
+

@@ -1,0 +1,785 @@
+#!/usr/bin/env python3
+"""The link model's parameters at one corner, from short ngspice runs of the blocks."""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import corner_header  # noqa: E402
+import pi_code  # noqa: E402
+import spicewave as wave  # noqa: E402
+
+UI = 62.5e-12
+T8 = 2 * UI
+T0 = 0.2e-9                 # first bit boundary of the lane deck
+TX_CM, TX_SWING, TX_EDGE = 0.50, 0.4, 15e-12 / 0.6
+CK_CM, CK_SWING, CK_EDGE = 0.45, 0.125, 25e-12
+I_CROSS = CK_EDGE / 2       # the bench I clock's rising zero crossing in each period, lane deck timing
+CTLE_CODE = 6
+TRIM_MID = 64
+TMAX = 2e-12
+BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf", "clkdummy",
+          "align", "div2", "demux12"]
+
+# pulse run: a lone 1 at bit PULSE_BIT, a pair of ones at PAIR_BIT, zeros elsewhere
+PULSE_BIT = 2
+PAIR_BIT = 42
+H_START = 1.0e-9            # window of h after its bit's start: the channel's own delay is 1.20 ns
+H_SPAN = 40 * UI
+PAIR_SPAN = 20 * UI
+DT = 0.5e-12
+TEMPLATE = (0.5e-9, T0 + PULSE_BIT * UI + 1.1e-9)
+PEAK_GUESS = 1.30e-9        # typical pulse peak after its bit's start; places D0 there
+
+# sampler staircase: (trim, centre of the sweep, half span, steps)
+STAIRS = ((TRIM_MID, 0.0, 8e-3, 41), (0, 128e-3, 34e-3, 41), (127, -126e-3, 34e-3, 41))
+SAMPLER_SOURCE_R = 600      # about the CTLE's output resistance
+
+# interpolator sweep: codes 0 (settling), 1..63, the wrap to 0
+SWEEP = [0] * 4 + list(range(1, 64)) + [0, 0]
+AFE_PERIODS = 7
+AFE_MEASURED = 3            # the last periods of the run, averaged
+PINS = ("cki", "ckq", "ckib", "ckqb")
+WAKE_LOAD_FINS = 600        # nbias load of the bias bench, above the lane's CTLE and mixer tails
+
+
+class RunError(Exception):
+    pass
+
+
+def spice(d, name, text):
+    """Run one deck in d and check its log. Returns (log text, CPU seconds of the ngspice process)."""
+    with open(os.path.join(d, name + ".sp"), "w") as f:
+        f.write(text)
+    log = os.path.join(d, name + ".log")
+    with open(log, "w") as f:
+        proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    wave.check_log(log, proc.returncode)
+    with open(log, errors="replace") as f:
+        return f.read(), usage.ru_utime + usage.ru_stime
+
+
+def transient(d, name, text, tstop):
+    log, cpu = spice(d, name, text)
+    w = wave.read_wrdata(os.path.join(d, name + ".dat"))
+    if w["time"][-1] < 0.999 * tstop:
+        raise RunError(f"{name}: the waveform ends at {w['time'][-1]:.4e} s, short of {tstop:.4e} s")
+    return w, log, cpu
+
+
+def pwl(points):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def nrz(bits, invert=False):
+    lo, hi = TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2
+    b = [1 - x if invert else x for x in bits]
+    pts = [(0.0, hi if b[0] else lo)]
+    for k in range(1, len(b)):
+        if b[k] != b[k - 1]:
+            tb = T0 + k * UI
+            pts += [(tb - TX_EDGE / 2, hi if b[k - 1] else lo), (tb + TX_EDGE / 2, hi if b[k] else lo)]
+    return pwl(pts)
+
+
+def levels(prefix, value, nbits):
+    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {{vdd*{(value >> i) & 1}}}" for i in range(nbits))
+
+
+def nodes(prefix, nbits):
+    return " ".join(f"{prefix}{i}" for i in range(nbits))
+
+
+def head(title, header, cells, *more):
+    return "\n".join([f"* {title}", f".include {header}", f".include {cells}"]
+                     + [f".include {m}" for m in more]) + "\n"
+
+
+def bias_lines():
+    return """Iref 0 iref 20u
+Rref iref 0 1Meg
+Cref iref 0 1p
+Xb iref pd nbias vdd 0 bias
+"""
+
+
+def afe_buffer(afe):
+    """The parameters of rx_afe's CKI buffer (cia to cki), so that the benches' clocks have its edges."""
+    with open(afe) as f:
+        m = re.search(r"^X\S+\s+cia\s+cki\s+\S+\s+\S+\s+clkbuf\b(.*)$", f.read(), re.M)
+    if not m:
+        raise RunError(f"{afe}: no clkbuf from cia to cki")
+    return m.group(1).strip()
+
+
+def cmos_clock(name, node, delay, buffer):
+    """A bench CMOS clock at 8 GHz (20 ps edges, 100 ohm) through a clkbuf sized as rx_afe's onto node."""
+    return (f"V{name} {name}_s 0 pulse(0 {{vdd}} {delay:.4e} 20p 20p {T8 / 2 - 20e-12:.4e} {T8:.4e})\n"
+            f"R{name} {name}_s {name}_a 100\n"
+            f"X{name} {name}_a {node} vdd 0 clkbuf {buffer}\n")
+
+
+def bench_iq(tstop):
+    """The bench's I and Q clocks as the lane makes them (rising ramps from n T8 on ip, 0.5 Vppd, CM
+    0.45 V, 50 ohm a side), except that every side starts at the common mode: the c2mos inputs' AC
+    coupling then starts near its running charge and settles in a few periods."""
+    out = []
+    for name, delay in (("ip", 0.0), ("in", T8 / 2), ("qp", T8 / 4), ("qn", 3 * T8 / 4)):
+        lo, hi = CK_CM - CK_SWING, CK_CM + CK_SWING
+        t = delay if delay >= T8 / 2 else delay + T8
+        pts = [(0.0, CK_CM), (t - T8 / 2 + CK_EDGE / 2, CK_CM), (t - T8 / 2 + CK_EDGE, lo)]
+        while t < tstop + T8:
+            pts += [(t, lo), (t + CK_EDGE, hi), (t + T8 / 2, hi), (t + T8 / 2 + CK_EDGE, lo)]
+            t += T8
+        out.append(f"V{name} ck{name}_s 0 pwl({pwl(pts)})\nR{name} ck{name}_s ck{name} 50")
+    return "\n".join(out) + "\n"
+
+
+# ---- a: the CTLE's pulse response at the data sampler input --------------------------------------------
+
+def pulse_deck(header, cells, channel, afe, tstop):
+    bits = np.zeros(PAIR_BIT + 24, dtype=int)
+    bits[PULSE_BIT] = 1
+    bits[PAIR_BIT:PAIR_BIT + 2] = 1
+    d0 = (T0 + PULSE_BIT * UI + PEAK_GUESS - 25e-12) % T8
+    clocks = "".join(cmos_clock(f"ck{k}", f"ck{k}", (d0 + k * T8 / 4) % T8, afe_buffer(afe)) for k in range(4))
+    samplers = "\n".join(f"Xs{k} sp sn ck{k} {nodes('t', 7)} q{k} qb{k} pd vdd 0 sampler" for k in range(4))
+    return head(f"model run: CTLE pulse response at the data sampler input, CTLE code {CTLE_CODE}",
+                header, cells, channel) + f"""Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Vmute mute 0 0
+{levels('c', CTLE_CODE, 4)}
+{levels('t', TRIM_MID, 7)}
+{bias_lines()}* bench transmitter: 0.4 Vppd into 100 ohm, 50 ohm a side, 15 ps edges, CM 0.50 V
+Vtxp txp_s 0 pwl({nrz(bits)})
+Vtxn txn_s 0 pwl({nrz(bits, True)})
+Rtxp txp_s txp 50
+Rtxn txn_s txn 50
+Xch txp txn padp padn channel
+Xt padp padn vcm pd vdd 0 term
+X1 padp padn m1p m1n c0 c1 c2 c3 mute pd nbias vdd 0 ctle_stage
+X2 m1p m1n sp sn c0 c1 c2 c3 0 pd nbias vdd 0 ctle_stage
+* four samplers clocked as in the lane, D0 near the pulse's peak, E0, D1, E1 a quarter period apart,
+* each clock also loaded as rx_afe's by align and the dividers or their dummy
+{clocks}{samplers}
+Xdi ck0 ck2 vdd 0 clkdummy
+Xdq ck1 ck3 vdd 0 clkdummy
+.options klu
+.tran 1p {tstop:.5e} 0 {TMAX:.1e}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata pulse.dat v(sp) v(sn) v(ck0) v(ck1) v(ck2) v(ck3)
+quit
+.endc
+.end
+"""
+
+
+def lowpass(x, dt, f_pass, f_stop):
+    """x through a raised-cosine low-pass, flat to f_pass and zero from f_stop (zero-phase, by FFT)."""
+    n = 4 * len(x)
+    f = np.fft.rfftfreq(n, dt)
+    gain = np.clip((f_stop - f) / (f_stop - f_pass), 0, 1)
+    gain = 0.5 - 0.5 * np.cos(np.pi * gain)
+    return np.fft.irfft(np.fft.rfft(x, n) * gain, n)[:len(x)]
+
+
+def pulse_params(w, vdd):
+    """h(tau) of the lone 1 against the zero level. The samplers' kickback is periodic in their clocks:
+    a template of whole clock periods from the zeros before the pulse arrives takes out its steady part.
+    What the decisions add while the pulse passes stays in h at this run's clock phase, where it does not
+    belong at another code; it lies around the four phases' 32 GHz, so h is low-passed from 18 to 26 GHz,
+    where the pulse itself has little left. Against PRBS7 runs of this deck with the clocks at two phases
+    (typical: here and 15.6 ps later; slow_hot: 9 and 18 ps early of the best instant), the model's eye at
+    the data pins came within 5 % of the transistors' at all four (the raw h at typical: within 1 % here,
+    9 % off 15.6 ps later).
+
+    The superposition holds to pair_error_pct: the response to two ones against the sum of two lone
+    pulses, worst over 20 UI as a share of the peak (7 % at typical, 11 % at slow_hot, the pair standing
+    5 and 10 % higher than the sum at its peak: the CTLE is not linear at these swings; the same run with
+    the samplers' clocks stopped gave 8 % at typical, so the kickback is not the cause). level_sum_v, the mean over a UI of the sum of all
+    the window's cursors, falls short of the all-ones less the all-zeros level, -2 v0, by what the 40 UI
+    window and the nonlinearity leave out: the model's levels sit about 6 mV low at typical."""
+    t = w["time"]
+    v = w["v(sp)"] - w["v(sn)"]
+    per = int(round(T8 / DT))
+    grid = np.arange(int(t[-1] / DT)) * DT
+    vg = np.interp(grid, t, v)
+    phase = np.arange(len(grid)) % per
+    n0 = int(np.ceil(TEMPLATE[0] / T8)) * per
+    n1 = int(TEMPLATE[1] / T8) * per
+    if n1 - n0 < 4 * per:
+        raise RunError("pulse run: fewer than four clock periods of zeros before the pulse")
+    template = vg[n0:n1].reshape(-1, per).mean(axis=0)
+    h_all = vg - template[phase]
+    v0 = float(template.mean())
+
+    tau = H_START + np.arange(int(round(H_SPAN / DT))) * DT
+    raw = h_all[np.rint((T0 + PULSE_BIT * UI + tau) / DT).astype(int)]
+    tau2 = H_START + np.arange(int(round(PAIR_SPAN / DT))) * DT
+    i2 = np.rint((T0 + PAIR_BIT * UI + tau2) / DT).astype(int)
+    if i2[-1] >= len(grid):
+        raise RunError("pulse run: the waveform ends before the pair's window")
+    pair = h_all[i2]
+    linear = np.interp(tau2, tau, raw, left=0, right=0) + np.interp(tau2 - UI, tau, raw, left=0, right=0)
+    h = lowpass(raw, DT, 18e9, 26e9)
+    peak = float(h.max())
+    if peak < 0.02:
+        raise RunError(f"pulse run: the pulse peaks at {peak * 1e3:.1f} mV; the front end is not working")
+    level_sum = float(h.sum() * DT / UI)
+
+    kick = []
+    for k in range(4):
+        e = wave.crossings(t, w[f"v(ck{k})"], vdd / 2, rising=True)
+        e = e[(e > TEMPLATE[0]) & (e < TEMPLATE[1])]
+        kick.append(float(np.mean(template[np.rint(e / DT).astype(int) % per]) - v0))
+    return {
+        "tau_start_s": H_START, "dt_s": DT, "h_v": [round(float(x), 7) for x in h],
+        "v0_v": v0, "peak_v": peak, "tau_peak_s": float(tau[np.argmax(h)]),
+        "level_sum_v": level_sum, "raw_peak_v": float(raw.max()),
+        "kick_ripple_pp_v": float(template.max() - template.min()),
+        "kick_at_pins_v": kick,
+        "pair_error_pct": float(np.abs(pair - linear).max() / raw.max() * 100),
+        "pair_peak_ratio": float(pair.max() / linear.max()),
+        "ctle_code": CTLE_CODE,
+        "load": "four sampler cells clocked in the lane's four phases by clkbufs sized and loaded as rx_afe's",
+    }
+
+
+# ---- b: the CTLE's noise at the sampler input ---------------------------------------------------------
+
+def noise_deck(header, cells):
+    samplers = "\n".join(f"Xs{k} sp sn ckoff {nodes('t', 7)} q{k} qb{k} pd vdd 0 sampler" for k in range(4))
+    # .noise runs on the default (Sparse) solver: ngspice refuses it with KLU
+    return head(f"model run: noise of term and two CTLE stages at code {CTLE_CODE} at the sampler input",
+                header, cells) + f"""Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Vmute mute 0 0
+{levels('c', CTLE_CODE, 4)}
+{levels('t', TRIM_MID, 7)}
+Vckoff ckoff 0 0
+{bias_lines()}* the receiver sees the channel's 50 ohm a side and its 150 fF pads
+Vsp src_p 0 dc {TX_CM} ac 0.5
+Vsn src_n 0 dc {TX_CM} ac 0.5 180
+Rsp src_p padp 50
+Rsn src_n padn 50
+Cpp padp 0 150f
+Cpn padn 0 150f
+Xt padp padn vcm pd vdd 0 term
+X1 padp padn m1p m1n c0 c1 c2 c3 mute pd nbias vdd 0 ctle_stage
+X2 m1p m1n sp sn c0 c1 c2 c3 0 pd nbias vdd 0 ctle_stage
+* the four samplers' inputs, clock held low: an AC analysis cannot hold a clocked latch
+{samplers}
+.control
+noise v(sp,sn) Vsp dec 20 1e6 1e11
+setplot noise2
+print onoise_total
+setplot noise1
+set wr_vecnames
+wrdata ctle_noise.dat onoise_spectrum
+.endc
+.end
+"""
+
+
+def noise_params(log, spectrum, t_int):
+    """The CTLE's output noise, rms, as the sampler sees it: the density weighted by the sampler's
+    integration window, |sinc(f T)|^2, which the StrongARM's charge integration applies (the density is
+    still 4 nV/sqrt(Hz) at 100 GHz, where the window has cut it). The plain total beside it."""
+    values = wave.log_values(log)
+    if "onoise_total" not in values:
+        raise RunError("noise run: no onoise_total in the log")
+    f, s = spectrum["frequency"], spectrum["onoise_spectrum"]
+    if len(f) < 100 or f[-1] < 0.99e11:
+        raise RunError("noise run: the spectrum does not reach 100 GHz")
+    weighted = np.sqrt(np.trapezoid(s ** 2 * np.sinc(f * t_int) ** 2, f))
+    return {"ctle_rms_v": float(weighted), "ctle_total_rms_v": values["onoise_total"], "band_hz": [1e6, 1e11]}
+
+
+# ---- c: sampler threshold, trim LSB and noise -----------------------------------------------------------
+
+def stair_values(centre, half, steps):
+    v = centre - half + np.arange(steps) * (2 * half / (steps - 1))
+    return np.concatenate([[v[0]], v])
+
+
+def sampler_deck(header, cells, afe):
+    nper = max(s[3] for s in STAIRS) + 1
+    lines = []
+    for k, (trim, centre, half, steps) in enumerate(STAIRS):
+        values = stair_values(centre, half, steps)
+        plus, minus = [(0.0, values[0] / 2)], [(0.0, -values[0] / 2)]
+        for j in range(1, len(values)):
+            change = 100e-12 + j * T8 - 15e-12
+            plus += [(change, values[j - 1] / 2), (change + 5e-12, values[j] / 2)]
+            minus += [(change, -values[j - 1] / 2), (change + 5e-12, -values[j] / 2)]
+        lines.append(f"Vd{k}p dp{k} cm pwl({pwl(plus)})\nVd{k}n dn{k} cm pwl({pwl(minus)})\n"
+                     f"R{k}p dp{k} i{k}p {SAMPLER_SOURCE_R}\nR{k}n dn{k} i{k}n {SAMPLER_SOURCE_R}\n"
+                     f"{levels(f's{k}t', trim, 7)}\n" + cmos_clock(f"ck{k}", f"ck{k}", 100e-12, afe_buffer(afe))
+                     + f"Xs{k} i{k}p i{k}n ck{k} {nodes(f's{k}t', 7)} q{k} qb{k} pd vdd 0 sampler")
+    tstop = 100e-12 + (nper + 2) * T8
+    probes = " ".join(f"v(ck{k}) v(q{k})" for k in range(len(STAIRS)))
+    return head("model run: sampler thresholds at trims 64, 0 and 127 on staircases of inp-inn",
+                header, cells) + f"""Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+* inputs at the CTLE's output common mode through about its output resistance
+Vcm cm 0 {{0.714*vdd}}
+{chr(10).join(lines)}
+.options klu
+.tran 1p {tstop:.5e} 0 {TMAX:.1e}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata sampler.dat {probes} v(xs0.ck) v(xs0.a) v(xs0.b)
+quit
+.endc
+.end
+""", tstop
+
+
+def sampler_params(w, vdd):
+    t = w["time"]
+    out = {}
+    for k, (trim, centre, half, steps) in enumerate(STAIRS):
+        values = stair_values(centre, half, steps)[1:]
+        edges = wave.crossings(t, w[f"v(ck{k})"], vdd / 2, rising=True)
+        if len(edges) < steps + 2:
+            raise RunError(f"sampler run: {len(edges)} clock edges for {steps} steps")
+        # the decision on edge j + 1 is read just before edge j + 2
+        q = np.array([np.interp(edges[j + 2] - 1e-12, t, w[f"v(q{k})"]) > vdd / 2 for j in range(steps)])
+        ones, zeros = np.nonzero(q)[0], np.nonzero(~q)[0]
+        if not len(ones) or not len(zeros) or ones[0] == 0 or zeros[-1] == steps - 1:
+            raise RunError(f"sampler run: trim {trim}: no 0 to 1 change within "
+                           f"{(centre - half) * 1e3:.0f}..{(centre + half) * 1e3:.0f} mV: "
+                           + "".join("1" if x else "0" for x in q))
+        out[trim] = (values[ones[0]] + values[zeros[-1]]) / 2
+    # integration window: the internal clock's 50 % to the latch nodes' mean 5 % below vdd
+    ck, ab = w["v(xs0.ck)"], (w["v(xs0.a)"] + w["v(xs0.b)"]) / 2
+    starts = wave.crossings(t, ck, vdd / 2, rising=True)
+    windows = []
+    for s in starts[2:]:
+        e = wave.crossings(t[(t > s) & (t < s + T8 / 2)], ab[(t > s) & (t < s + T8 / 2)], 0.95 * vdd, False)
+        if len(e):
+            windows.append(e[0] - s)
+    if len(windows) < 10:
+        raise RunError(f"sampler run: the latch regenerated in only {len(windows)} periods")
+    return {"threshold_v": {str(k): float(v) for k, v in out.items()},
+            "offset_v": float(-out[TRIM_MID]),
+            "lsb_v": float((out[0] - out[127]) / 127),
+            "t_integration_s": float(min(windows))}
+
+
+SAMPLER_LATCH_NODES = {"a", "b", "ia", "ib", "q", "qb"}
+
+
+def preamp_subckt(cells):
+    """The netlist's sampler with its latch and SR latch left out and the integration nodes dip, din made
+    ports: the pre-amplifier in its integration phase. Devices are kept by their nets, not their names."""
+    with open(cells) as f:
+        text = f.read().replace("\n+", " ")
+    m = re.search(r"^\.subckt\s+sampler\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise RunError(f"{cells}: no sampler subcircuit")
+    ports = m.group(1).split()
+    params = [p for p in ports if "=" in p]
+    ports = [p for p in ports if "=" not in p]
+    body = []
+    for ln in m.group(2).splitlines():
+        ln = ln.split("$")[0].strip()
+        if not ln or ln.startswith("*"):
+            continue
+        kind = ln[0].upper()
+        count = {"N": 4, "M": 4, "C": 2, "R": 2}.get(kind)
+        if count is None:
+            raise RunError(f"sampler: element {ln.split()[0]} of a kind the noise run does not handle")
+        if SAMPLER_LATCH_NODES & set(ln.split()[1:1 + count]):
+            continue
+        body.append(" ".join(ln.split()))
+    if not any(ln.split()[1:3].count("dip") for ln in body):
+        raise RunError("sampler: no device on dip; the cell's integration nodes are named otherwise")
+    keep = [p for p in ports if p not in SAMPLER_LATCH_NODES]
+    return (f".subckt sampler_preamp {' '.join(keep)} dip din {' '.join(params)}\n"
+            + "\n".join(body) + "\n.ends sampler_preamp\n", keep)
+
+
+def sampler_noise_deck(header, cells):
+    sub, ports = preamp_subckt(cells)
+    conn = {"inp": "inp", "inn": "inn", "clk": "vdd", "pd": "0", "vdd": "vdd", "vss": "0"}
+    conn.update({f"trim{i}": f"t{i}" for i in range(7)})
+    missing = [p for p in ports if p not in conn]
+    if missing:
+        raise RunError(f"sampler: ports {missing} unknown to the noise run")
+    inst = " ".join(conn[p] for p in ports)
+    # dip and din held 0.1 V below vdd (mid-window); their currents read through 1 ohm transresistances
+    return (f"* model run: sampler pre-amplifier noise in its integration phase\n.include {header}\n{sub}"
+            f"""Vdd vdd 0 {{vdd}}
+{levels('t', TRIM_MID, 7)}
+Vip inp 0 dc {{0.714*vdd}} ac 0.5
+Vin inn 0 dc {{0.714*vdd}} ac 0.5 180
+X1 {inst} dip din sampler_preamp
+Vhp hp 0 {{vdd-0.1}}
+Vhn hn 0 {{vdd-0.1}}
+Vmp hp dip 0
+Vmn hn din 0
+Hp op 0 Vmp 1
+Hn on 0 Vmn 1
+.control
+ac lin 1 1e6 1e6
+let gm = real(v(op)-v(on))
+print gm
+noise v(op,on) Vip dec 20 1e6 2e12
+setplot noise1
+set wr_vecnames
+wrdata preamp_noise.dat onoise_spectrum
+.endc
+.end
+""")
+
+
+def sampler_noise(d, log, t_int):
+    values = wave.log_values(log)
+    if "gm" not in values:
+        raise RunError("sampler noise run: no gm in the log")
+    gm = abs(values["gm"])
+    cols = wave.wrdata_columns(os.path.join(d, "preamp_noise.dat"))
+    f, s = cols["frequency"], cols["onoise_spectrum"] ** 2
+    charge = np.trapezoid(s * t_int ** 2 * np.sinc(f * t_int) ** 2, f)
+    return {"noise_rms_v": float(np.sqrt(charge) / (gm * t_int)), "preamp_gm_s": gm}
+
+
+# ---- d: interpolator phase per code and the clock pins ------------------------------------------------
+
+def clock_deck(run, header, cells, codes, tstop, afe):
+    """The clock runs, both transient: an AC run would linearise the mixer and miss the INL that its
+    switched pairs make. "sweep": the line latches, mixer A, its c2mos and the CKI and CKIb buffers as
+    rx_afe sizes them, loaded by a sampler each and the align and divider dummy, the code stepping once
+    a period. "afe": rx_afe itself at codes[0], analog groups on a steady supply, the latches' groups
+    ramped over 150 ps so that their operating point is trivial, dividers held in reset, the pads at the
+    zero level through 50 ohm."""
+    out = head(f"model run: clock path, {run}, codes {codes[0]}..{codes[-1]}", header, cells,
+               *([afe] if run == "afe" else []))
+    out += "Vdd vdd 0 {vdd}\nVpd pd 0 0\n" + bench_iq(tstop)
+    if run == "sweep":
+        buffer = afe_buffer(afe)
+        # code i is set some 45 ps after its predecessor's crossing at the mixer, so that each
+        # crossing sees its code settled for about 80 ps (3 output time constants)
+        sel = []
+        for k in range(32):
+            pts = [(0.0, pi_code.lines(codes[0])[k])]
+            for i in range(1, len(codes)):
+                old, new = pi_code.lines(codes[i - 1])[k], pi_code.lines(codes[i])[k]
+                if old != new:
+                    change = I_CROSS + i * T8 + codes[i - 1] * T8 / 64 + 45e-12
+                    pts += [(change, old), (change + 20e-12, new)]
+            sel.append(f"Vs{k} sel{k} 0 pwl(" + " ".join(f"{t:.6e} {{vdd*{v}}}" for t, v in pts) + ")")
+        out += bias_lines() + "\n".join(sel) + f"""
+* the line latches held transparent
+Vckc ckc 0 0
+Xpl ckc {nodes('sel', 32)} {nodes('l', 32)} {nodes('lb', 32)} vdd 0 pi_latch
+XA ckip ckin ckqp ckqn {nodes('l', 32)} {nodes('lb', 32)} oap oan pd nbias vdd 0 pi_mixer
+XC oap oan cia ciba pd vdd 0 c2mos
+Xbi cia cki vdd 0 clkbuf {buffer}
+Xbib ciba ckib vdd 0 clkbuf {buffer}
+Vcm cm 0 {{0.714*vdd}}
+{levels('t', TRIM_MID, 7)}
+Xsi cm cm cki {nodes('t', 7)} qi qib pd vdd 0 sampler
+Xsib cm cm ckib {nodes('t', 7)} qj qjb pd vdd 0 sampler
+Xdum cki ckib vdd 0 clkdummy
+"""
+        probes = "v(oap)-v(oan) v(cia)"
+    else:
+        lines = pi_code.lines(codes[0])
+        out += f"""Vdr vdd_ramp 0 pwl(0 0 150p {{vdd}})
+Vtxp txp 0 {TX_CM - TX_SWING / 2}
+Vtxn txn 0 {TX_CM + TX_SWING / 2}
+Rtxp txp padp 50
+Rtxn txn padn 50
+Iref 0 iref 20u
+Rref iref 0 1Meg
+Cref iref 0 1p
+{levels('c', CTLE_CODE, 4)}
+{chr(10).join(levels(s, TRIM_MID, 7) for s in ('td0_', 'te0_', 'td1_', 'te1_'))}
+{chr(10).join(f'Vsel{i} sel{i} 0 {{vdd*{v}}}' for i, v in enumerate(lines))}
+Vmute mute 0 0
+Vrstb rstb 0 0
+X1 padp padn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
++ {nodes('td0_', 7)} {nodes('te0_', 7)} {nodes('td1_', 7)} {nodes('te1_', 7)}
++ {nodes('sel', 32)}
++ {nodes('d', 8)} {nodes('e', 8)} ck1g ckword
++ vdd vdd vdd vdd_ramp vdd vdd vdd vdd_ramp vdd_ramp vdd_ramp 0 rx_afe
+"""
+        probes = " ".join(f"v(x1.{p})" for p in PINS)
+    return out + f""".options klu
+.tran 1p {tstop:.5e} 0 {TMAX:.1e}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata {run}.dat {probes}
+quit
+.endc
+.end
+"""
+
+
+def period_phase(edges, refs):
+    """For each reference crossing, the delay (s) of the first edge after it, in [0, T8)."""
+    i = np.searchsorted(edges, refs)
+    ok = i < len(edges)
+    d = np.full(len(refs), np.nan)
+    d[ok] = edges[i[ok]] - refs[ok]
+    return d
+
+
+def sweep_params(w, vdd):
+    """Per code, the delay (s) of the mixer's rising zero crossing and of the c2mos CKI output's rising
+    edge after the I clock's crossing. Only rising edges are taken: CKIb comes from the mixer's falling
+    crossing, which the next code already moves, so it follows CKI by the rx_afe run's spacing."""
+    t = w["time"]
+    refs = I_CROSS + np.arange(1, len(SWEEP) + 1) * T8
+    mixer = wave.crossings(t, w["v(oap)-v(oan)"], 0.0, rising=True)
+    # the mixer crossing of step i is the first one after the code change of step i
+    changes = I_CROSS + np.arange(len(SWEEP)) * T8 + np.r_[0, SWEEP[:-1]] * T8 / 64 + 45e-12
+    m = np.array([mixer[mixer > c][0] if np.any(mixer > c) else np.nan for c in changes])
+    if np.any(np.isnan(m)):
+        raise RunError("clock sweep: the mixer output stopped toggling")
+    steps = {"mixer": m - refs}
+    e = wave.crossings(t, w["v(cia)"], vdd / 2, rising=True)
+    # the c2mos lag behind the mixer where the code stands still, then for each step the edge nearest
+    # to its mixer crossing plus that lag: unambiguous even for a lag over a period
+    lag = np.nanmedian(period_phase(e, m[1:4]))
+    steps["cia"] = e[[np.argmin(np.abs(e - (x + lag))) for x in m]] - refs
+    first = SWEEP.index(1) - 1
+    return {node: np.r_[val[first:first + 64]] for node, val in steps.items()} | \
+        {node + "_wrap": float(val[-1]) for node, val in steps.items()}
+
+
+def afe_params(w, vdd):
+    t = w["time"]
+    refs = I_CROSS + np.arange(AFE_PERIODS) * T8
+    out = {}
+    for p in PINS:
+        rise = wave.crossings(t, w[f"v(x1.{p})"], vdd / 2, rising=True)
+        fall = wave.crossings(t, w[f"v(x1.{p})"], vdd / 2, rising=False)
+        d = period_phase(rise, refs[-AFE_MEASURED - 1:-1])
+        if np.any(np.isnan(d)):
+            raise RunError(f"afe run: {p} does not toggle in the measured periods")
+        edges = rise[(rise > refs[-AFE_MEASURED - 1]) & (rise < refs[-1])]
+        highs = [fall[fall > e][0] - e for e in edges if np.any(fall > e)]
+        out[p] = {"delay_s": float(np.mean(d)), "spread_s": float(np.ptp(d)),
+                  "duty_pct": float(np.mean(highs) / T8 * 100)}
+    return out
+
+
+def clock_params(sweep, afe, code0):
+    """Each pin's delay after the I clock's crossing at every code: the rx_afe run's delay at code0, moved
+    by the sweep's change at the c2mos output. One move serves all four pins: mixer B is mixer A on
+    inputs turned by 90 degrees, so at one code both move alike, and the mixer's duty (CKIb against
+    CKI) held within 0.1 ps over six codes held for eight periods each at typical."""
+    unwrapped = np.unwrap(sweep["cia"] / T8 * 2 * np.pi) / (2 * np.pi) * T8
+    move = unwrapped - unwrapped[code0]
+    cki0 = afe["cki"]["delay_s"]
+    delays, spacing = {}, {}
+    for pin in PINS:
+        # each pin within one period after CKI, so that the four come in order
+        spacing[pin] = afe[pin]["delay_s"] - cki0 - np.floor((afe[pin]["delay_s"] - cki0) / T8) * T8
+        delays[pin] = cki0 + spacing[pin] + move
+    error = unwrapped - np.arange(64) * T8 / 64
+    wrap = (sweep["cia_wrap"] - unwrapped[63] + T8 / 2) % T8 - T8 / 2
+    step = np.r_[np.diff(unwrapped), wrap]
+    drift = (sweep["cia_wrap"] - sweep["cia"][0] + T8 / 2) % T8 - T8 / 2
+    return {
+        "period_s": T8, "i_cross_s": I_CROSS, "code0": code0,
+        "delay_s": {p: [float(x) for x in v] for p, v in delays.items()},
+        "spacing_s": {p: float(v) for p, v in spacing.items()},
+        "duty_pct": {p: afe[p]["duty_pct"] for p in PINS},
+        "afe_spread_s": max(afe[p]["spread_s"] for p in PINS),
+        "mixer_delay_s": [float(x) for x in sweep["mixer"]],
+        "inl_deg": float(np.ptp(error) / 2 / T8 * 360),
+        "least_step_deg": float(step.min() / T8 * 360),
+        "largest_step_deg": float(step.max() / T8 * 360),
+        "sweep_drift_s": float(drift),
+    }
+
+
+# ---- e: bias wake ----------------------------------------------------------------------------------------
+
+def wake_deck(header, cells):
+    title = f"model run: bias wake from pd falling, {WAKE_LOAD_FINS} fins on nbias"
+    return head(title, header, cells) + f"""Vdd vdd 0 {{vdd}}
+Vpd pd 0 pwl(0 {{vdd}} 20n {{vdd}} 20.02n 0)
+Iref 0 iref 20u
+Rref iref 0 1Meg
+Cref iref 0 1p
+Xb iref pd nbias vdd 0 bias
+Vld ld 0 0.25
+Nld ld nbias 0 0 nmos_lvt nfin={WAKE_LOAD_FINS}
+Vpr pr 0 0.25
+Npr pr nbias 0 0 nmos_lvt nfin=10
+.tran 10p 80n 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wake.dat i(Vpr)
+quit
+.endc
+.end
+"""
+
+
+def wake_params(w):
+    w = {k.lower(): v for k, v in w.items()}
+    t, i = w["time"], -w["i(vpr)"]
+    final = i[-1]
+    if not final > 0:
+        raise RunError("wake run: no current in the probe tail at the end")
+    bad = np.nonzero((np.abs(i - final) > 0.01 * final) & (t >= 20e-9))[0]
+    return {"wake_s": float(t[bad[-1] + 1] - 20e-9) if len(bad) else 0.0, "load_fins": WAKE_LOAD_FINS}
+
+
+# ---- the whole set ---------------------------------------------------------------------------------------
+
+def measure(run_dir, header, cells, vdd, corner, jobs=1):
+    """Every run at the corner; the parameters as a JSON-serialisable dict, also saved as
+    run_dir/model_params.json. Raises RunError (or spicewave.WaveError) when a run fails."""
+    d = os.path.abspath(run_dir)
+    os.makedirs(d, exist_ok=True)
+    if not os.path.isfile(os.path.join(d, ".spiceinit")):
+        with open(os.path.join(d, ".spiceinit"), "w") as f:
+            f.write(corner_header.spiceinit_text())
+    header, cells = os.path.abspath(header), os.path.abspath(cells)
+    for path in (header, cells):
+        if not os.path.isfile(path):
+            raise RunError(f"{path} is missing")
+    channel = os.path.join(ROOT, "benches", "channel.sp")
+    afe = os.path.join(ROOT, "cells", "rx_afe.sp")
+    cost = {}
+
+    def timed(name, run):
+        start = time.time()
+        result, cpu = run()
+        cost[name] = {"cpu_s": round(cpu, 2), "wall_s": round(time.time() - start, 2)}
+        return result
+
+    def pulse():
+        tstop = T0 + PAIR_BIT * UI + H_START + PAIR_SPAN + 10e-12
+        w, _, cpu = transient(d, "pulse", pulse_deck(header, cells, channel, afe, tstop), tstop)
+        return pulse_params(w, vdd), cpu
+
+    def noise():
+        log, cpu = spice(d, "ctle_noise", noise_deck(header, cells))
+        return (log, wave.wrdata_columns(os.path.join(d, "ctle_noise.dat"))), cpu
+
+    def sampler():
+        text, tstop = sampler_deck(header, cells, afe)
+        w, _, cpu = transient(d, "sampler", text, tstop)
+        p = sampler_params(w, vdd)
+        log, cpu2 = spice(d, "preamp_noise", sampler_noise_deck(header, cells))
+        p.update(sampler_noise(d, log, p["t_integration_s"]))
+        return p, cpu + cpu2
+
+    def sweep():
+        tstop = I_CROSS + (len(SWEEP) + 1.9) * T8
+        w, _, cpu = transient(d, "sweep", clock_deck("sweep", header, cells, SWEEP, tstop, afe), tstop)
+        return sweep_params(w, vdd), cpu
+
+    def afe_run():
+        tstop = I_CROSS + AFE_PERIODS * T8
+        text = clock_deck("afe", header, cells, [0], tstop, afe=afe)
+        w, _, cpu = transient(d, "afe", text, tstop)
+        return afe_params(w, vdd), cpu
+
+    def wake():
+        w, _, cpu = transient(d, "wake", wake_deck(header, cells), 80e-9)
+        return wake_params(w), cpu
+
+    runs = {"pulse": pulse, "sweep": sweep, "afe": afe_run, "sampler": sampler, "noise": noise, "wake": wake}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {name: pool.submit(timed, name, run) for name, run in runs.items()}
+        results = {name: f.result() for name, f in futures.items()}
+
+    params = {
+        "corner": corner, "vdd": vdd, "ui_s": UI, "t0_s": T0,
+        "pulse": results["pulse"],
+        "noise": dict(noise_params(*results["noise"], results["sampler"]["t_integration_s"]),
+                      sampler_rms_v=results["sampler"]["noise_rms_v"]),
+        "sampler": {k: results["sampler"][k] for k in ("offset_v", "lsb_v", "threshold_v", "t_integration_s",
+                                                    "noise_rms_v", "preamp_gm_s")},
+        "clock": clock_params(results["sweep"], results["afe"], 0),
+        "bias": results["wake"],
+        "cost": cost,
+    }
+    params["cost"]["total_cpu_s"] = round(sum(c["cpu_s"] for c in cost.values()), 1)
+    with open(os.path.join(d, "model_params.json"), "w") as f:
+        json.dump(params, f, indent=1)
+    return params
+
+
+def summary(p):
+    pu, ck, sa = p["pulse"], p["clock"], p["sampler"]
+    rows = [
+        ("pulse peak (mV)", pu["peak_v"] * 1e3), ("pulse peak after its bit's start (ps)", pu["tau_peak_s"] * 1e12),
+        ("zero level v0 (mV)", pu["v0_v"] * 1e3),
+        ("sum of the cursors, mean over a UI (mV)", pu["level_sum_v"] * 1e3),
+        ("kickback at the sampler pins, zero level (mV)", np.mean(pu["kick_at_pins_v"]) * 1e3),
+        ("kickback ripple at the zero level, pp (mV)", pu["kick_ripple_pp_v"] * 1e3),
+        ("pair against two pulses, worst (% of the peak)", pu["pair_error_pct"]),
+        ("pair's peak against two pulses' (ratio)", pu["pair_peak_ratio"]),
+        ("CTLE noise at the sampler input, rms, through its window (mV)", p["noise"]["ctle_rms_v"] * 1e3),
+        ("CTLE noise at the sampler input, rms, 1 MHz to 100 GHz (mV)", p["noise"]["ctle_total_rms_v"] * 1e3),
+        ("sampler noise, input-referred rms (mV)", sa["noise_rms_v"] * 1e3),
+        ("sampler integration window (ps)", sa["t_integration_s"] * 1e12),
+        ("sampler offset at trim 64 (mV)", sa["offset_v"] * 1e3),
+        ("trim LSB (mV)", sa["lsb_v"] * 1e3),
+    ]
+    rows += [(f"{pin.upper()} delay at code 0 (ps)", ck["delay_s"][pin][0] * 1e12) for pin in PINS]
+    rows += [(f"{pin.upper()} after CKI (ps)", ck["spacing_s"][pin] * 1e12) for pin in PINS[1:]]
+    rows += [(f"{pin.upper()} duty (%)", ck["duty_pct"][pin]) for pin in PINS]
+    rows += [("interpolator INL (deg)", ck["inl_deg"]), ("least step (deg)", ck["least_step_deg"]),
+             ("largest step (deg)", ck["largest_step_deg"]), ("bias wake (ns)", p["bias"]["wake_s"] * 1e9)]
+    rows += [(f"cost of {k} (CPU s)", v["cpu_s"]) for k, v in p["cost"].items() if k != "total_cpu_s"]
+    rows.append(("cost, all runs (CPU s)", p["cost"]["total_cpu_s"]))
+    return "\n".join(f"{name:<48} {value:10.3f}" for name, value in rows)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--dir", required=True)
+    ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    a = ap.parse_args()
+    vdd = corner_header.write_run(a.corner, a.dir)
+    cells = os.path.join(a.dir, "cells.spice")
+    with open(cells, "w") as f:
+        for b in BLOCKS:
+            with open(os.path.join(ROOT, "cells", b + ".sp")) as src:
+                f.write(f"* {b}\n" + src.read() + "\n")
+    p = measure(a.dir, os.path.join(a.dir, "header.spice"), cells, vdd, a.corner, jobs=a.jobs)
+    print(f"# corner {a.corner}: {os.path.join(a.dir, 'model_params.json')}")
+    print(summary(p))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, wave.WaveError) as e:
+        print(f"model_runs: {e}", file=sys.stderr)
+        sys.exit(1)
