@@ -1,13 +1,4 @@
-* rx_afe: the lane's analog front end and 1:8 demultiplexer, joining the leaf cells of cells/.
-* Included by the benches, never listed as a cell. Ports: pads, the bench's 8 GHz I/Q clocks, the
-* reference current, the static control lines (CTLE code, mute, power-down, divider reset, four 7-bit
-* trims, the 32 interpolator lines), the 1:8 outputs d[7:0] and e[7:0] at 2 Gb/s with the 1 GHz and
-* 500 MHz clocks, and one supply a block group so that each is metered on its own.
-*
-* Order of the 1:8 outputs (time order within a 500 ps group; docs/blocks.md, the align and demux12
-* headers): align gives a2 = D1 and a3 = E1 one CKI cycle behind a0 = D0 and a1 = E0, so in time each
-* group of its outputs is D1, E1, D0, E0. d[2i] = D1 of CKI cycle i-1, d[2i+1] = D0 of cycle i;
-* e[2i] = E1 of cycle i-1, e[2i+1] = E0 of cycle i. So e[j] is the edge just after data bit d[j].
+* rx_afe: the lane's analog front end and 1:8 demultiplexer, joining the leaf cells
 .subckt rx_afe inp inn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 + td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6
 + te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6
@@ -21,16 +12,18 @@ Xterm inp inn vcm pd vdd_term vss term
 Xbias iref pd nbias vdd_bias vss bias
 Xctle1 inp inn m1p m1n c0 c1 c2 c3 mute pd nbias vdd_ctle vss ctle_stage
 Xctle2 m1p m1n sp sn c0 c1 c2 c3 vss pd nbias vdd_ctle vss ctle_stage
-* ---- interpolators: A on (I, Q), B on (Q, Ib): B is 90 degrees after A at every code ----
-Xpia ckip ckin ckqp ckqn ckword sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 pap pan pd nbias vdd_pi vss pi_mixer
-Xpib ckqp ckqn ckin ckip ckword sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 pbp pbn pd nbias vdd_pi vss pi_mixer
+* ---- interpolators: A on (I, Q), B on (Q, Ib), one latch bank for both ----
+Xpl ckword sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31 lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22 lb23 lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 vdd_pi vss pi_latch
+Xpia ckip ckin ckqp ckqn l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31 lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22 lb23 lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 pap pan pd nbias vdd_pi vss pi_mixer
+Xpib ckqp ckqn ckin ckip l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31 lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 lb8 lb9 lb10 lb11 lb12 lb13 lb14 lb15 lb16 lb17 lb18 lb19 lb20 lb21 lb22 lb23 lb24 lb25 lb26 lb27 lb28 lb29 lb30 lb31 pbp pbn pd nbias vdd_pi vss pi_mixer
 Xc2a pap pan cia ciba pd vdd_c2mos vss c2mos
 Xc2b pbp pbn cqa cqba pd vdd_c2mos vss c2mos
-* ---- 8 GHz clock buffers: the four phases see equal loads (a sampler, align or a divider pin) ----
-Xbi cia cki vdd_clk vss clkbuf n=4
-Xbib ciba ckib vdd_clk vss clkbuf n=4
-Xbq cqa ckq vdd_clk vss clkbuf n=4
-Xbqb cqba ckqb vdd_clk vss clkbuf n=4
+* ---- 8 GHz clock buffers, with the dummy of align and the first divider on CKQ and CKQb ----
+Xbi cia cki vdd_clk vss clkbuf n=16 p=22
+Xbib ciba ckib vdd_clk vss clkbuf n=16 p=22
+Xbq cqa ckq vdd_clk vss clkbuf n=16 p=22
+Xbqb cqba ckqb vdd_clk vss clkbuf n=16 p=22
+Xdq ckq ckqb vdd_clk vss clkdummy
 * ---- samplers: D0 on CKI, E0 on CKQ, D1 on CKIb, E1 on CKQb ----
 Xsd0 sp sn cki td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td0_6 qd0 qd0b pd vdd_samp vss sampler
 Xse0 sp sn ckq te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te0_6 qe0 qe0b pd vdd_samp vss sampler
@@ -38,10 +31,7 @@ Xsd1 sp sn ckib td1_0 td1_1 td1_2 td1_3 td1_4 td1_5 td1_6 qd1 qd1b pd vdd_samp v
 Xse1 sp sn ckqb te1_0 te1_1 te1_2 te1_3 te1_4 te1_5 te1_6 qe1 qe1b pd vdd_samp vss sampler
 * ---- retiming onto CKI: D0, E0 by one CKI flop; D1, E1 by a CKIb flop then a CKI flop ----
 Xal qd0 qe0 qd1 qe1 cki ckib a0 a1 a2 a3 vdd_align vss align
-* ---- dividers: the first from CKIb, so its edges fall mid-window of align's CKI-launched streams;
-* each 1:2 stage is clocked by the complement (qb) of its divider, so it launches on the edge opposite
-* to the next divider's toggle and every divided edge falls mid-window of the stream that it captures
-* (design review R1, R2; demux12 header) ----
+* ---- dividers: the first on CKIb, each 1:2 stage on its divider's qb ----
 Xdv4 ckib cki k4 k4b rstb vdd_div vss div2
 Xdv2 k4 k4b k2 k2b rstb vdd_div vss div2
 Xdv1 k2 k2b ck1g k1b rstb vdd_div vss div2

@@ -5,8 +5,9 @@
 
 Three instances, each from a differential sine at 8 GHz through 1 kohm a side (the PI's load
 resistance), CM 0.55 V: 0.25, 0.35 and 0.5 Vppd (the interpolator's output spans about 0.3 to
-0.5 Vppd over its codes). Each output drives a clkbuf (n=4) into one modelled clock pin. Run 4 ns;
-measured over the last 2 ns:
+0.5 Vppd over its codes). Each output drives a clkbuf sized as rx_afe's 8 GHz branches into the
+lane's load: a sampler clock pin (inputs at the CTLE common mode, 20 mV apart) and one side of a
+clkdummy across out and outb. Run 4 ns; measured over the last 2 ns:
   c2mos.duty_pct          high time of out and of outb over the period, worst over the three
   c2mos.cross_skew_ps     out rising against outb falling (vdd/2 crossings), worst
   c2mos.delay_ps          input differential zero crossing (rising) to out rising
@@ -15,6 +16,7 @@ measured over the last 2 ns:
 Exits non-zero when the simulation fails or the duty leaves 50 +-1 %.
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -27,6 +29,16 @@ import spicewave as wave  # noqa: E402
 
 T = 125e-12
 AMPS = (0.25, 0.35, 0.5)
+SAMPLER_CM = 0.714   # of vdd: the CTLE's output common mode
+
+
+def branch_size():
+    """The size parameters of rx_afe's 8 GHz clock buffer (instance Xbi)."""
+    with open(os.path.join(ROOT, "cells", "rx_afe.sp")) as f:
+        m = re.search(r"^Xbi\s.*\bclkbuf\b(.*)$", f.read(), re.M)
+    if not m:
+        sys.exit("c2mos: rx_afe.sp has no clkbuf instance Xbi")
+    return m.group(1).strip()
 
 
 def main():
@@ -35,9 +47,11 @@ def main():
     corner, rundir = sys.argv[1], sys.argv[2]
     os.makedirs(rundir, exist_ok=True)
     vdd = corner_header.write_run(corner, rundir)
-    d = ["* c2mos duty bench", ".include header.spice",
-         f".include {ROOT}/cells/c2mos.sp", f".include {ROOT}/cells/clkbuf.sp",
-         "Vdd vdd 0 {vdd}", "Vpd pd 0 0"]
+    size = branch_size()
+    d = ["* c2mos duty bench", ".include header.spice"]
+    d += [f".include {ROOT}/cells/{c}.sp" for c in ("c2mos", "clkbuf", "clkdummy", "sampler")]
+    d += ["Vdd vdd 0 {vdd}", "Vpd pd 0 0", "Vhi hi 0 {vdd}",
+          f"Vsp sp 0 {{{SAMPLER_CM}*vdd+0.01}}", f"Vsn sn 0 {{{SAMPLER_CM}*vdd-0.01}}"]
     vecs = []
     for i, a in enumerate(AMPS):
         d.append(f"Vm{i} vdd vd{i} 0")
@@ -49,11 +63,9 @@ def main():
         d.append(f"Cn{i} n{i} 0 3f")
         d.append(f"X{i} p{i} n{i} o{i} ob{i} pd vd{i} 0 c2mos")
         for o in (f"o{i}", f"ob{i}"):
-            d.append(f"XK{o} {o} y{o} vdd 0 clkbuf n=4")
-            d.append(f"NL{o}p l{o} y{o} vdd vdd pmos_lvt nfin=6")
-            d.append(f"NL{o}n l{o} y{o} 0 0 nmos_lvt nfin=6")
-            d.append(f"Cw_l{o} l{o} 0 {{cwire}}")
-            d.append(f"Cw_y{o} y{o} 0 {{cwire}}")
+            d.append(f"XK{o} {o} y{o} vdd 0 clkbuf {size}")
+            d.append(f"XS{o} sp sn y{o} 0 0 0 0 0 0 hi q{o} qb{o} pd vdd 0 sampler")
+        d.append(f"XD{i} yo{i} yob{i} vdd 0 clkdummy")
         vecs += [f"v(p{i})-v(n{i})", f"v(o{i})", f"v(ob{i})", f"v(yo{i})", f"v(yob{i})", f"i(Vm{i})"]
     d += [".tran 1p 4n", ".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
           "run", "wrdata c2mos.dat " + " ".join(vecs),

@@ -4,7 +4,8 @@
     python3 benches/blocks/pi_cin.py CORNER RUNDIR
 
 One pi_mixer with every clock pin at the bench CM (0.45 V), nbias from a 2-fin nmos_lvt diode fed
-20 uA, lines static at code 0 (all units on +I) and at code 16 (all on +Q):
+20 uA, its latched lines and their complements static at code 0 (all units on +I) and at code 16 (all
+on +Q):
   pi.cin_ff.PIN.codeC   small-signal input capacitance of each clock pin at 8 GHz
                         (Im(I)/(2 pi f) with 1 V AC on that pin alone)
   pi.idd_ua.codeC       supply current with the clocks parked at the CM (DC)
@@ -40,19 +41,20 @@ def main():
     corner, rundir = sys.argv[1], sys.argv[2]
     os.makedirs(rundir, exist_ok=True)
     vdd = corner_header.write_run(corner, rundir)
-    sel = " ".join(f"sel{k}" for k in range(32))
+    lat = " ".join(f"l{k}" for k in range(32)) + " " + " ".join(f"lb{k}" for k in range(32))
     fails = []
     print(f"# pi_cin bench, corner {corner}")
     for code in (0, 16):
         d = ["* pi_mixer input capacitance", ".include header.spice",
              f".include {ROOT}/cells/pi_mixer.sp", "Vdd vdd 0 {vdd}", "VmA vdd vda 0",
              "Iref vdd nbias 20u", "Nbd nbias nbias 0 0 nmos_lvt nfin=2",
-             "Vpd pd 0 0", "Vckc ckc 0 0"]
+             "Vpd pd 0 0"]
         for p in PINS:
             d.append(f"V{p} ck{p} 0 DC 0.45 AC 0")
         for k, v in enumerate(lines(code)):
-            d.append(f"Vs{k} sel{k} 0 {{{v}*vdd}}")
-        d.append(f"XA ckip ckin ckqp ckqn ckc {sel} oap oan pd nbias vda 0 pi_mixer")
+            d.append(f"Vl{k} l{k} 0 {{{v}*vdd}}")
+            d.append(f"Vlb{k} lb{k} 0 {{{1 - v}*vdd}}")
+        d.append(f"XA ckip ckin ckqp ckqn {lat} oap oan pd nbias vda 0 pi_mixer")
         ctl = [".control", "op", "print i(VmA)"]
         for p in PINS:
             for q in PINS:
@@ -78,14 +80,15 @@ def main():
         d = ["* pi_mixer clock-pin charge", ".include header.spice",
              f".include {ROOT}/cells/pi_mixer.sp", "Vdd vdd 0 {vdd}",
              "Iref vdd nbias 20u", "Nbd nbias nbias 0 0 nmos_lvt nfin=2",
-             "Vpd pd 0 0", "Vckc ckc 0 0"]
+             "Vpd pd 0 0"]
         for p, inv, dly in (("ip", 0, 0), ("in", 1, 0), ("qp", 0, 31.25), ("qn", 1, 31.25)):
             lo, hi = (0.325, 0.575) if not inv else (0.575, 0.325)
             d.append(f"V{p} {p}o 0 PULSE({lo} {hi} {100 + dly}p 20p 20p 42.5p 125p)")
             d.append(f"R{p} {p}o ck{p} 50")
         for k, v in enumerate(lines(code)):
-            d.append(f"Vs{k} sel{k} 0 {{{v}*vdd}}")
-        d.append(f"XA ckip ckin ckqp ckqn ckc {sel} oap oan pd nbias vdd 0 pi_mixer")
+            d.append(f"Vl{k} l{k} 0 {{{v}*vdd}}")
+            d.append(f"Vlb{k} lb{k} 0 {{{1 - v}*vdd}}")
+        d.append(f"XA ckip ckin ckqp ckqn {lat} oap oan pd nbias vdd 0 pi_mixer")
         d += [".tran 0.5p 0.8n", ".options klu", ".control", "run"]
         for p in PINS:
             d.append(f"let q{p} = integ(abs(v({p}o) - v(ck{p})) / 50)")

@@ -4,9 +4,12 @@
     python3 benches/blocks/pi_mixer.py CORNER RUNDIR [--hold NS] [--codes up|live|LIST] [--mixers AB|A]
 
 The bench's 8 GHz I and Q clocks (0.5 Vppd, CM 0.45 V, 20 ps edges, 50 ohm a side) feed mixer A on
-(I, Q) and mixer B on (Q, Ib). nbias is a 2-fin nmos_lvt diode fed 20 uA, as the bias block makes it.
-The 32 lines come from tools/pi_code.py and change 50 ps after each ckc rising edge (ckc: one
-period a code, so a code change every ckc cycle); the latches pass them at ckc falling.
+(I, Q) and mixer B on (Q, Ib), both on the lines of one pi_latch. nbias is a 2-fin nmos_lvt diode fed
+20 uA, as the bias block makes it. The 32 lines come from tools/pi_code.py and change 50 ps after each
+ckc rising edge (ckc: one period a code, so a code change every ckc cycle); the latch passes them at
+ckc falling. Each c2mos output drives a clkbuf branch sized as rx_afe's (Xbi), loaded as in the lane:
+a sampler clock pin (inputs at the CTLE common mode, 20 mV apart) and one side of a clkdummy on each
+pair of phases (CKI, CKIb and CKQ, CKQb), which stands for align and the first divider.
 
 The default sequence, "live", is 0, 1, .., 63, 0, 63, 62, .., 1, 0: every step up, the wrap
 63 -> 0 included, then every step down, the wrap 0 -> 63 included (128 transitions). Each code is
@@ -16,8 +19,7 @@ up pass, and the down pass is printed against it.
 
 Phase of a clock: its rising crossing of vdd/2 (CMOS) against the rising zero crossing of the bench's
 I clock (ip - in), in degrees of 125 ps. Measured at the PI output (differential zero crossing), at
-the c2mos outputs and at the four clkbuf outputs (the sampler pins, each loaded by one modelled
-sampler clock pin). Figures:
+the c2mos outputs and at the four clkbuf outputs (the sampler pins). Figures:
   pi.reversals   steps of the 64 (wrap included) whose advance at the sampler pins is not positive
   pi.inl_deg     INL over the 64 codes against the ideal 5.625 deg step, offset-only fit:
                  (max - min)/2 of phase(c) - 5.625 c
@@ -25,13 +27,15 @@ sampler clock pin). Figures:
                  low times under 40 ps, over the whole run (all 128 transitions)
   pi.ab_spacing_deg_min/max  CKQ - CKI over the codes, at the sampler pins (--mixers AB only)
   plus duty at the c2mos outputs and at the sampler pins, skew of the four pins against the ideal
-  quarter-period positions, and the supply power of each block (mean over the settled windows).
+  quarter-period positions, and the supply power of each block (mean over the settled windows; the
+  latch is counted with mixer A).
 --mixers A drops mixer B and its branches (half the cost, for corner runs): the spacing is then not
-measured. Cost: about 10 s of CPU a simulated ns a mixer (the default AB run, 131 ns: ~45 min).
+measured.
 Exits non-zero when the simulation fails or a figure misses its limit.
 """
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -47,8 +51,7 @@ T = 125e-12          # 8 GHz
 TR = 20e-12          # bench clock edges
 VCM, VSW = 0.45, 0.25   # CM and single-ended swing (0.5 Vppd)
 T0 = 1.5e-9          # first ckc rising edge: the c2mos AC coupling settles before it
-PIN_FINS = 6         # modelled sampler / flop clock pin: an inverter input of 6+6 fins lvt
-CLKBUF_N = 4         # last-stage fins of each sampler-pin branch
+SAMPLER_CM = 0.714   # of vdd: the CTLE's output common mode
 
 
 def sequence(kind):
@@ -59,13 +62,24 @@ def sequence(kind):
     return [int(c) for c in kind.split(",")]
 
 
+def branch_size(cells):
+    """The size parameters of rx_afe's 8 GHz clock buffer (instance Xbi)."""
+    with open(os.path.join(cells, "rx_afe.sp")) as f:
+        m = re.search(r"^Xbi\s.*\bclkbuf\b(.*)$", f.read(), re.M)
+    if not m:
+        raise SystemExit("pi: rx_afe.sp has no clkbuf instance Xbi")
+    return m.group(1).strip()
+
+
 def deck(corner_dir, seq, hold, mixers, cells=os.path.join(ROOT, "cells")):
     n = len(seq)
     tstop = T0 + n * hold + hold / 2
     sel = " ".join(f"sel{k}" for k in range(32))
+    lat = " ".join(f"l{k}" for k in range(32)) + " " + " ".join(f"lb{k}" for k in range(32))
+    size = branch_size(cells)
     d = [f"* interpolator bench: {n} codes, {hold * 1e9:.3f} ns each",
          ".include header.spice"]
-    for c in ("pi_mixer", "c2mos", "clkbuf"):
+    for c in ("pi_latch", "pi_mixer", "c2mos", "clkbuf", "clkdummy", "sampler"):
         d.append(f".include {cells}/{c}.sp")
     d += ["Vdd vdd 0 {vdd}",
           "VmA vdd vda 0", "VmB vdd vdb 0", "VmC vdd vdc 0", "VmK vdd vdk 0"]
@@ -77,7 +91,8 @@ def deck(corner_dir, seq, hold, mixers, cells=os.path.join(ROOT, "cells")):
                  f"{TR * 1e12:.1f}p {TR * 1e12:.1f}p {(T / 2 - TR) * 1e12:.2f}p {T * 1e12:.1f}p)")
         d.append(f"R{name} {name}o ck{name} 50")
     d += ["Iref vdd nbias 20u", "Nbd nbias nbias 0 0 nmos_lvt nfin=2", "Cw_nbias nbias 0 {cwire}",
-          "Vpd pd 0 0",
+          "Vpd pd 0 0", "Vhi hi 0 {vdd}",
+          f"Vsp sp 0 {{{SAMPLER_CM}*vdd+0.01}}", f"Vsn sn 0 {{{SAMPLER_CM}*vdd-0.01}}",
           f"Vckc ckc 0 PULSE(0 {{vdd}} {T0 * 1e12:.1f}p 20p 20p {(hold / 2 - 20e-12) * 1e12:.1f}p "
           f"{hold * 1e12:.1f}p)"]
     # lines: change 50 ps after each ckc rising edge
@@ -90,19 +105,23 @@ def deck(corner_dir, seq, hold, mixers, cells=os.path.join(ROOT, "cells")):
                 pts += [(tc, v_old), (tc + 20e-12, v_new)]
         pwl = " ".join(f"{t * 1e12:.1f}p {{{v}*vdd}}" for t, v in pts)
         d.append(f"Vs{k} sel{k} 0 PWL({pwl})")
-    d.append(f"XA ckip ckin ckqp ckqn ckc {sel} oap oan pd nbias vda 0 pi_mixer")
+    d.append(f"XL ckc {sel} {lat} vda 0 pi_latch")
+    d.append(f"XA ckip ckin ckqp ckqn {lat} oap oan pd nbias vda 0 pi_mixer")
     d.append("XCA oap oan cki ckib pd vdc 0 c2mos")
     phases = ["cki", "ckib"]
     if mixers == "AB":
-        d.append(f"XB ckqp ckqn ckin ckip ckc {sel} obp obn pd nbias vdb 0 pi_mixer")
+        d.append(f"XB ckqp ckqn ckin ckip {lat} obp obn pd nbias vdb 0 pi_mixer")
         d.append("XCB obp obn ckq ckqb pd vdc 0 c2mos")
         phases += ["ckq", "ckqb"]
+    # trims mid-scale (64: trim6 high)
+    trims = "0 0 0 0 0 0 hi"
     for p in phases:
-        d.append(f"XK{p} {p} y{p} vdk 0 clkbuf n={CLKBUF_N}")
-        d.append(f"NL{p}p l{p} y{p} vdd vdd pmos_lvt nfin={PIN_FINS}")
-        d.append(f"NL{p}n l{p} y{p} 0 0 nmos_lvt nfin={PIN_FINS}")
-        d.append(f"CL{p} l{p} 0 {{cwire}}")
-        d.append(f"Cw_{p} y{p} 0 {{cwire}}")
+        d.append(f"XK{p} {p} y{p} vdk 0 clkbuf {size}")
+        d.append(f"XS{p} sp sn y{p} {trims} q{p} qb{p} pd vds 0 sampler")
+    d.append("Vms vdd vds 0")
+    d.append("XDI ycki yckib vdk 0 clkdummy")
+    if mixers == "AB":
+        d.append("XDQ yckq yckqb vdk 0 clkdummy")
     vecs = ["v(ckip)-v(ckin)", "v(oap)-v(oan)"] + [f"v({p})" for p in phases] + \
            [f"v(y{p})" for p in phases]
     if mixers == "AB":

@@ -40,20 +40,22 @@ Sampling phases, of an 8 GHz period (125 ps): D0 on CKI rising (0 deg), E0 on CK
 | bias | iref pd nbias | 20 uA from the bench into a diode; `nbias` as above; idle keeps only the reference diode |
 | ctle_stage | inp inn outp outn code0 code1 code2 code3 mute pd nbias | source-degenerated stage; code 0 least peaking, 15 most; `mute`=1 removes the data and keeps the common mode, with the live input pair still in the path (design review S1); stage 2 ties `mute` to 0 |
 | sampler | inp inn clk trim0..trim6 q qb pd | StrongARM and SR latch; `q`=1 when inp-inn+Vtrim > 0, Vtrim = (trim-64) x LSB, LSB 1.5 to 2.5 mV, range >= +-100 mV |
-| pi_mixer | ip in qp qn ckc sel0..sel31 outp outn pd nbias | 16 unit cells, code below; lines latched on `ckc` rising |
+| pi_latch | ckc sel0..sel31 l0..l31 lb0..lb31 | the 32 line latches that both mixers share: `l` follows `sel` while `ckc` is low and holds from `ckc` rising; `lb` is its complement |
+| pi_mixer | ip in qp qn l0..l31 lb0..lb31 outp outn pd nbias | 16 unit cells on the latched lines, code below |
 | c2mos | inp inn out outb pd | CML to CMOS at 8 GHz |
-| clkbuf | a y | CMOS buffer; subcircuit parameter `n` (fins of the last stage) sizes it per branch |
+| clkbuf | a y | CMOS buffer; subcircuit parameters `n` (nmos fins of the last stage) and `p` (its pmos fins, `n` when not given) size it per branch |
+| clkdummy | c cb | the clock-pin devices of align and the first div2, as a dummy load on CKQ and CKQb |
 | align | d0 e0 d1 e1 cki ckib a0 a1 a2 a3 | a0=D0, a1=E0 by one CKI flop; a2=D1, a3=E1 by a CKIb flop then a CKI flop; each output group is D1, E1, D0, E0 in time |
 | div2 | ck ckb q qb rstb | static CMOS divide by 2 on `ck` rising; `rstb`=0 parks q=0 |
 | demux12 | d ck q0 q1 | the tree cell: two flops and a latch; q0, q1 change together on `ck` rising |
 
 ## The interpolator code (design review R3)
 A code c in 0..63 moves every sampling clock by c x 5.625 deg (1/32 UI); a larger code is a later clock.
-The mixers take 32 lines: unit cell j (0..15) has sign line `sel[2j]` = x and select line `sel[2j+1]` = y,
-Gray-coded: (x, y) = 00 steers the cell's current to +I, 01 to +Q, 11 to -I, 10 to -Q. Cell j has
-advanced a_j = ceil((c - j) / 16) quarter turns (a_j mod 4 gives its state), so each step of the code,
-the wrap from 63 to 0 included, changes exactly one line. Mixer A takes (I, Q) on (ip/in, qp/qn); mixer B
-takes (Q, Ib), so one code moves all four phases together.
+The latch takes 32 lines and both mixers take its outputs. Unit cell j (0..15) has sign line `sel[2j]` =
+x and select line `sel[2j+1]` = y, Gray-coded: (x, y) = 00 steers the cell's current to +I, 01 to +Q,
+11 to -I, 10 to -Q. Cell j has advanced a_j = ceil((c - j) / 16) quarter turns (a_j mod 4 gives its
+state), so each step of the code, the wrap from 63 to 0 included, changes exactly one line. Mixer A
+takes (I, Q) on (ip/in, qp/qn); mixer B takes (Q, Ib), so one code moves all four phases together.
 
 ## Cell design
 
@@ -118,6 +120,44 @@ The sampler bench gives the pin loads: about 9 to 12 fF on `clk` (tail, resets a
 to 2.9 fF a side on `inp` and `inn`, clocked. `q` and `qb` are driven by 8-fin slvt pull-ups and
 pull-downs and see 1 fF in the bench.
 
+### pi_latch
+The 32 line latches of the interpolator sit in one cell that both mixers share, so that one bank of
+latches, not one in each mixer, is simulated and built. Each line has a 2 + 2 fin pass gate, open while
+`ckc` is low, a 1-fin inverter that gives the complement and a 1-fin rvt keeper that holds the line
+while `ckc` is high. The pass gate writes over the keeper at every corner. `l` and `lb` go straight to
+the switch gates of both mixers, which draw no static current, so the 1-fin inverters are enough. A
+local pair of 2-fin inverters makes the latch clock for the 64 pass-gate fins of each phase. In the
+lane `ckc` is the 500 MHz word clock (`ckword`).
+
+| Timing (pi_latch bench, worst corner) | Value |
+|---|---|
+| `sel` to `l` while `ckc` is low | 9.8 ps (slow_hot) |
+| `ckc` falling to `l`, for a `sel` change held while `ckc` was high | 60 ps (slow_hot) |
+| a `sel` change 50 ps after `ckc` rises | held; a line moves by at most 54 mV (slow_hot) and its keeper restores it |
+
+The logic should therefore change `sel` while `ckc` is high, from 50 ps after its rising edge, so that
+both mixers take the new code together when `ckc` falls.
+
+### pi_mixer
+Each mixer has 16 unit cells. A unit cell is a tail of 2 lvt fins mirrored from `nbias` (20 uA) and a
+two-level switch tree of 12-fin slvt switches that steers the tail to one of four shared pairs (+I,
++Q, -I, -Q). The sign line x sets level 1 (`lb[2j]` to branch p, `l[2j]` to branch m), and the select
+line y sets level 2 (from p, `lb[2j+1]` to +I and `l[2j+1]` to +Q; from m, `l[2j+1]` to -I and
+`lb[2j+1]` to -Q), so the Gray code of the lines needs no decode. Two switches in series drop about
+20 mV at 20 uA, which leaves the tail its headroom under the pair sources.
+
+The pairs are 16-fin slvt devices, 20 uA a fin when all 16 units steer to one pair. Their gates sit at
+the bench's clock CM of 0.45 V, which leaves 0.15 to 0.3 V of source voltage for the switches and the
+tail. The loads are 700 ohm: 16 units drop 0.22 V, so the output CM of about 0.57 V keeps the pairs
+saturated over the swing. With 40 fF on each output the output time constant is about 34 ps, so the I
+and Q edges (20 ps long and 31 ps apart) overlap and their weighted sum interpolates.
+
+Each pair source carries a 1-fin bleed of 10 uA, because a pair that no unit steers to otherwise
+floats and follows its gates exponentially, which stalled the solver (note "pi_mixer: floating pair
+sources stalled the solver"). The bleeds are equal on +I and -I, +Q and -Q, so they cancel in
+`outp` - `outn`. `nb` is decoupled by 50 fF against the tails' drain kick at 16 GHz. With `pd` = 1 the
+tail gates are parked at vss, and the lines hold their state in the latch.
+
 ### c2mos
 Each input is AC-coupled onto a stage-1 inverter whose input is biased, through a large resistor, at
 the trip point of a replica inverter with its input tied to its output. The signal is thus centred on
@@ -129,6 +169,33 @@ take both crossings from the differential signal. `out` follows inp - inn > 0.
 With `pd` = 1 the stage-1 footer is off, the stage-1 outputs are pulled to vdd and the fighting halves
 of the cross-couples are cut by 4-fin switches (twice the fins that they carry), so there is no static
 current and `out` = `outb` = 0.
+
+### clkbuf
+clkbuf is two inverters, so `y` follows `a`. The first stage has n/2 fins of each type, so that both
+stages work at a similar fan-out and their rise and fall asymmetries, which move the duty in opposite
+senses, cancel (note "clkbuf: a small first stage moved the duty at slow"). The last stage has `n`
+nmos fins and `p` pmos fins (`p` = `n` when it is not given).
+
+| Branch in rx_afe | n | p | Load |
+|---|---|---|---|
+| CKI, CKIb, CKQ, CKQb (8 GHz) | 16 | 22 | a sampler clock pin, and align and the first div2 or their dummy |
+| 4 GHz and 2 GHz tree clocks | 4 | n | four or eight demux12 clock pins |
+
+The 8 GHz branches take 16 fins, which bring the sampler pins within 3 % of vdd of both rails at every
+corner, where 4 fins left them up to 24 % short at slow_hot (note "clkbuf: the 8 GHz buffers were too
+weak for the sampler pins"). Their pull-up is stronger than their pull-down, because the sampler's
+pin loads its rising edge more than its falling edge (note "clkbuf: equal fins left the duty low at
+the sampler pins").
+
+### clkdummy
+A dummy load for CKQ and CKQb, so that the four 8 GHz branches carry equal loads. CKI and CKIb each
+drive align and the first div2 besides their sampler. Each align flop puts 3 nmos and 3 pmos fins of
+transmission gate on each of its two clocks, and the div2 puts 3 + 3 fins of clocked C2MOS devices on
+each, so each of CKI and CKIb carries 21 nmos and 21 pmos fins of gate. clkdummy puts the same fins on
+`c` and on `cb`. Because the flops' data leave a real device's channel at vss or at vdd about half the
+time each, the dummy ties the channels of 11 fins of each type to the rail where that device conducts
+(nmos at vss, pmos at vdd) and of the other 10 fins to the opposite rail. Devices with the same
+terminals are merged into one, which is the same circuit at a fraction of the simulation cost.
 
 ### align
 The table gives the edges of each sample through align (design review R1), with t = 0 at a CKI rise
@@ -226,3 +293,51 @@ Because a2 runs one CKI cycle behind a0 (see align), the data word of the cycle 
 a2[4j], a0[4j], a2[4j+1], a0[4j+1], ..., a0[4j+3]. The cycle boundary (which CKI cycle is 4j) is set by
 the dividers' restart phase after `rstb`. `benches/blocks/demux_tree.py` checks the order bit for bit
 at every corner.
+
+### rx_afe
+rx_afe joins the leaf cells into the lane's analog front end and 1:8 demultiplexer. It is included by
+the decks and is never listed as a cell. Each block group has its own supply port, so that the
+benches can meter it on its own.
+
+| Ports | What they carry |
+|---|---|
+| inp inn | the pads |
+| ckip ckin ckqp ckqn | the bench's 8 GHz I and Q clocks |
+| iref | the 20 uA reference |
+| c0..c3, mute, pd, rstb | CTLE code (both stages), mute, power-down, divider reset |
+| td0_0..6, te0_0..6, td1_0..6, te1_0..6 | the trims of the samplers D0, E0, D1 and E1 |
+| sel0..sel31 | the interpolator's lines, latched on `ckword` rising |
+| d0..d7, e0..e7 | the 1:8 outputs at 2 Gb/s |
+| ck1g, ckword | the 1 GHz and 500 MHz clocks |
+| vdd_term, vdd_bias, vdd_ctle, vdd_samp, vdd_pi, vdd_c2mos, vdd_clk, vdd_align, vdd_div, vdd_demux | one supply a block group |
+
+The 1:8 outputs follow align's order, so each output group is D1, E1, D0, E0 in time. `d[2i]` is D1 of
+CKI cycle i-1 and `d[2i+1]` is D0 of cycle i, `e[2i]` is E1 of cycle i-1 and `e[2i+1]` is E0 of cycle
+i, so `e[j]` is the edge just after data bit `d[j]`.
+
+One pi_latch on `ckword` feeds both mixers. Each c2mos output drives one 8 GHz clkbuf branch (n = 16,
+p = 22) to one sampler. The four fastest branches see equal loads, as in the tree deserialiser: CKI
+and CKIb also drive align and the first divider, so CKQ and CKQb carry a clkdummy. align and the
+first divider take CKI and CKIb as their complementary pair. The two come from one c2mos's
+complementary outputs through equal branches, so CKI rises within 0.7 ps of CKIb's fall at every
+corner (clock-tree bench). The first divider runs on CKIb, so its edges fall mid-window of align's
+CKI-launched streams. Each 1:2 stage is clocked by the complement (`qb`) of its divider, so it
+launches on the edge opposite to the next divider's toggle and every divided edge falls mid-window of
+the stream that it captures (design review R1, R2).
+
+The clock-tree bench (`benches/blocks/clock_tree.py`) takes the clock section of rx_afe with its
+real loads and measures the 8 GHz phases at the sampler pins at codes 0, 21 and 42. Verification
+requires, at every corner, each spacing (CKI to CKQ, CKQ to CKIb, CKIb to CKQb, CKQb to CKI, rising
+crossings of vdd/2) within 1 ps of 31.25 ps, both levels within 5 % of vdd of the rails and the duty
+at vdd/2 within 50 +-1 %.
+
+| Corner | Spacings (ps) | Levels (V) | Duty (%) | Clock buffers, all branches (mW) |
+|---|---|---|---|---|
+| typical | 31.20 to 31.29 | -0.015 to 0.718 | 50.08 to 50.24 | 0.249 |
+| slow_hot | 31.20 to 31.29 | -0.004 to 0.678 | 49.99 to 50.05 | 0.193 |
+| slow_cold | 31.23 to 31.28 | -0.013 to 0.683 | 50.09 to 50.22 | 0.189 |
+| fast_cold | 31.18 to 31.31 | -0.019 to 0.757 | 50.17 to 50.35 | 0.328 |
+
+Note that the hold from the data samplers into align equals the samplers' clk->q, which the sharp
+clock edges shorten. At fast_cold it is 15.4 ps in the clock-tree bench and 15.0 ps in the lane
+(18.1 and 18.0 ps with the former 4-fin buffers), right at the 15 ps that the lane requires.
