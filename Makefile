@@ -1,7 +1,7 @@
 # lahar: 16 Gb/s NRZ receiver slice on ASAP7.
 #   make lane      the whole transistor lane at typical, printing its figures (signoff's lane bench)
-#   make test      the listed cells are transistors only; then the project's sign-off: every bench at
-#                  every corner, then the verdict
+#   make test      the listed cells are transistors only and the measurements' own tests pass; then
+#                  the project's sign-off: every bench at every corner, then the verdict
 #   make channel   the channel bench
 #   make lane-dev CORNER=typical BEHAV="sampler align"   a working run with named behavioural blocks
 #   make plots     the channel loss and eye plots under doc/plots
@@ -26,6 +26,7 @@ channel: setup
 
 test: setup
 	$(PYTHON) tools/check_cells.py
+	$(PYTHON) -m unittest discover -s tests -p "test_*.py"
 	signoff run $(CONFIG)
 
 lane-dev: setup

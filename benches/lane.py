@@ -1,22 +1,10 @@
 #!/usr/bin/env python3
-"""Bench `lane`: the corner's whole transistor lane carrying PRBS7 at 16 Gb/s through the channel.
-
-Under signoff it runs in $SIGNOFF_DIR on $SIGNOFF_HEADER and $SIGNOFF_NETLIST (every leaf cell) and
-prints its figures as "name = number". While working, `--corner C --dir D` builds the same deck from
-tools/corner_header.py and cells/, and `--behav BLOCK ...` takes the named blocks from
-cells/behavioural/ (never under signoff).
-
-Two ngspice runs a corner, both on the whole deck:
-  1. a placement run at interpolator code 0: the data crossings at the sampler input against the CKI
-     and CKIb edges at the sampler clock pins give the code that puts the data clocks mid-eye;
-  2. the lane run at that code: PRBS7 from the bench transmitter, the 1:8 outputs captured on both
-     edges of the 1 GHz clock as the RTL takes them, compared with the bits sent.
-The trims are mid-scale and the circuit has no mismatch: the logic's calibration and CDR are not built
-yet, so `trained` is 0.
-"""
+"""Benches `model` and `lane`: the link model at the corner, the logic on it, then the transistor lane."""
 import argparse
+import json
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -24,26 +12,35 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+import clockpins  # noqa: E402
 import corner_header  # noqa: E402
+import model_runs  # noqa: E402
 import pi_code  # noqa: E402
 import spicewave as wave  # noqa: E402
+import model_loop  # noqa: E402
+from model import lane_model, pulse, stateye  # noqa: E402
 
 UI = 62.5e-12               # 16 Gb/s
 T8 = 2 * UI                 # 8 GHz clock period
-TX_CM = 0.50                # the termination's common mode (docs/blocks.md)
+T_TX = 0.2e-9               # the transmitter's first bit starts here
+TX_CM = 0.50                # the termination's common mode
 TX_SWING = 0.4              # open-circuit swing a side (pp): 0.4 Vppd into 100 ohm from 50 ohm a side
 TX_EDGE = 15e-12 / 0.6      # 15 ps 20-80 % as a linear ramp
 CK_CM, CK_SWING, CK_EDGE = 0.45, 0.125, 25e-12   # 0.5 Vppd, 20 ps 20-80 % edges
 T_RELEASE = 1.5e-9          # divider reset released
+T_TRACK = 4.0e-9            # the logic's CDR starts tracking
 T_SETTLE = 5.0e-9           # first 1 GHz capture that counts
-PLACE_BITS = 112            # placement run: 7 ns, crossings counted after T_PLACE
-T_PLACE = 2.5e-9            # the channel's 1.25 ns and the CTLE's start-up are over by then
 TMAXES = (2e-12, 1e-12, 0.5e-12)   # largest time step; a run that ngspice aborts is repeated finer
-CTLE_CODE = 6               # register-set CTLE code: the one code that holds every corner (CTLE bench)
-TRIM = 64                   # mid-scale trims: no mismatch in this run
-BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_mixer", "c2mos", "clkbuf", "align",
-          "div2", "demux12"]
+LANE_BITS = 256             # bits a transistor run
+START_OFFSET = 4            # the two runs start this many codes early and late of the model's code
+CTLE_CODE = 6               # the one code that holds every corner (CTLE bench)
+LOGIC_OUT_PS = 100          # the logic's clock to output into the interpolator's lines
+RTL_COSIM = ["deser.sv", "cdr.sv", "pi_code.sv"]
+BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf",
+          "clkdummy", "align", "div2", "demux12"]
 METERS = ["term", "bias", "ctle", "samp", "pi", "c2mos", "clk", "align", "div", "demux"]
+TRIM_NAMES = ("td0_", "te0_", "td1_", "te1_")      # trims in the order (D0, E0, D1, E1)
 
 
 class BenchError(Exception):
@@ -61,12 +58,28 @@ def pwl_nrz(bits, t0, ui, edge, lo, hi):
     return " ".join(f"{t:.4e} {v:.4f}" for t, v in pts)
 
 
-def deck_text(run, nbits, code, header, cells, tstop, channel, tmax):
-    bits = wave.prbs7(nbits)
-    t0 = 0.2e-9
-    p = pwl_nrz(bits, t0, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
-    n = pwl_nrz(1 - bits, t0, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
-    lines = pi_code.lines(code)
+def logic_lines(vvp, vdd):
+    """The logic's clock recovery in d_cosim: the lane's 1:8 outputs and clocks in, the 32 lines and
+    the code out (bridges at vdd/2, 20 ps edges out)."""
+    ins = ["ck1g", "ckword"] + [f"d{i}" for i in range(7, -1, -1)] + [f"e{i}" for i in range(7, -1, -1)]
+    sels = [f"lsel{i}" for i in range(31, -1, -1)]
+    codes = [f"lcode{i}" for i in range(5, -1, -1)]
+    return "\n".join([
+        "* the logic's clock recovery (deser, cdr, pi_code) on the lane's own outputs and clocks",
+        f"Ato_logic [{' '.join(ins)}] [{' '.join('l' + n for n in ins)}] to_logic",
+        f".model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
+        f"Alogic [{' '.join('l' + n for n in ins)}] [{' '.join(sels + codes)}] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f"Afrom_logic [{' '.join(sels + codes)}] [{' '.join(s[1:] for s in sels + codes)}] from_logic",
+        f".model from_logic dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p",
+    ])
+
+
+def deck_text(name, title, bits, trims, header, cells, tstop, channel, tmax, vdd, code=None, vvp=None):
+    """The whole lane at the corner: the bench transmitter through the channel, the 8 GHz clocks,
+    the trims as static lines, and the interpolator's lines either from the logic (vvp) or static."""
+    p = pwl_nrz(bits, T_TX, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
+    n = pwl_nrz(1 - bits, T_TX, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
     ck_lo, ck_hi = CK_CM - CK_SWING, CK_CM + CK_SWING
     width = T8 / 2 - CK_EDGE
 
@@ -74,14 +87,13 @@ def deck_text(run, nbits, code, header, cells, tstop, channel, tmax):
         return (f"V{name} {node}_s 0 pulse({ck_lo} {ck_hi} {delay:.4e} {CK_EDGE:.3e} {CK_EDGE:.3e} "
                 f"{width:.4e} {T8:.4e})\nR{name} {node}_s {node} 50\n")
 
-    statics = []
-    for i in range(4):
-        statics.append(f"Vc{i} c{i} 0 {{vdd*{(CTLE_CODE >> i) & 1}}}")
-    for s in ("td0_", "te0_", "td1_", "te1_"):
-        for i in range(7):
-            statics.append(f"V{s}{i} {s}{i} 0 {{vdd*{(TRIM >> i) & 1}}}")
-    for i, v in enumerate(lines):
-        statics.append(f"Vsel{i} sel{i} 0 {{vdd*{v}}}")
+    statics = [f"Vc{i} c{i} 0 {{vdd*{(CTLE_CODE >> i) & 1}}}" for i in range(4)]
+    for s, trim in zip(TRIM_NAMES, trims):
+        statics += [f"V{s}{i} {s}{i} 0 {{vdd*{(trim >> i) & 1}}}" for i in range(7)]
+    if vvp:
+        lines = logic_lines(vvp, vdd)
+    else:
+        lines = "\n".join(f"Vsel{i} sel{i} 0 {{vdd*{v}}}" for i, v in enumerate(pi_code.lines(code)))
     t = lambda pre: " ".join(f"{pre}{i}" for i in range(7))
     sels = " ".join(f"sel{i}" for i in range(32))
     meters = "\n".join(f"Vm_{m} vdd vdd_{m} 0" for m in METERS)
@@ -90,12 +102,14 @@ def deck_text(run, nbits, code, header, cells, tstop, channel, tmax):
                "v(x1.a0)", "v(x1.a1)", "v(x1.a2)", "v(x1.a3)", "v(x1.c4g)", "v(x1.c2g)"]
               + [f"v(x1.h{s}{q})" for s in range(4) for q in range(2)]
               + [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
-              + ["v(ck1g)", "v(ckword)"] + [f"i(vm_{m})" for m in METERS])
-    return f"""* lahar lane: PRBS7 at 16 Gb/s through the channel, interpolator code {code}
+              + ["v(ck1g)", "v(ckword)"] + [f"i(vm_{m})" for m in METERS]
+              + ([f"v(code{i})" for i in range(6)] if vvp else []))
+    return f"""* {title}
 .include {header}
 .include {cells}
 .include {channel}
 .include {ROOT}/cells/rx_afe.sp
+.option klu
 * the supply ramps up over 150 ps so that the latches and dividers find an operating point
 Vdd vdd 0 pwl(0 0 150p {{vdd}})
 {meters}
@@ -111,8 +125,9 @@ Xch txp txn padp padn channel
 Iref 0 iref 20u
 Rref iref 0 1Meg
 Cref iref 0 1p
-* control lines: CTLE code {CTLE_CODE}, trims {TRIM}, mute and power-down off, dividers released at {T_RELEASE}
+* CTLE code {CTLE_CODE} and the trims (D0, E0, D1, E1) {' '.join(map(str, trims))}; mute and power-down off
 {chr(10).join(statics)}
+{lines}
 Vmute mute 0 0
 Vpd pd 0 0
 Vrstb rstb 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 20e-12:.4e} {{vdd}})
@@ -127,24 +142,26 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=6
 run
-wrdata {run}.dat {' '.join(probes)}
+wrdata {name}.dat {' '.join(probes)}
 quit
 .endc
 .end
 """
 
 
-def deck_maker(run, nbits, code, header, cells, channel):
-    """The deck as a function of the largest time step, with its stop time."""
-    tstop = nbits * UI + 0.3e-9
+def compile_logic(d, name, start_code):
+    """The co-simulated logic for one run, compiled by Icarus into the run folder."""
+    src = [os.path.join(ROOT, "benches", "lane_cosim.sv")] + [os.path.join(ROOT, "rtl", f) for f in RTL_COSIM]
+    cmd = ["iverilog", "-g2012", "-s", "lane_cosim", "-o", os.path.join(d, name),
+           f"-Plane_cosim.START_CODE={start_code}", f"-Plane_cosim.TRACK_PS={T_TRACK * 1e12:.0f}",
+           ] + src
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise BenchError(f"iverilog failed on the co-simulated logic: {r.stderr.strip()[:400]}")
+    return name
 
-    def make(tmax):
-        return deck_text(run, nbits, code, header, cells, tstop, channel, tmax)
-    make.tstop = tstop
-    return make
 
-
-def simulate(d, name, make_text):
+def simulate(d, name, make_text, tstop):
     """Run the deck that make_text(tmax) gives; where ngspice aborts on a time step too small, run it
     again with a smaller largest step. No figure comes from an aborted run."""
     for tmax in TMAXES:
@@ -160,33 +177,13 @@ def simulate(d, name, make_text):
             os.replace(log, os.path.join(d, f"{name}.{tmax * 1e12:g}ps.log"))
             continue
         w = wave.read_wrdata(os.path.join(d, name + ".dat"))
-        if w["time"][-1] < 0.999 * float(make_text.tstop):
+        if w["time"][-1] < 0.999 * tstop:
             raise BenchError(f"{name}: the waveform ends at {w['time'][-1]:.3e} s, short of the stop time")
         return w
 
 
-def pick_code(w, vdd):
-    """Code that puts CKI and CKIb mid-way between the data crossings at the sampler input."""
-    t = w["time"]
-    vd = w["v(x1.sp)"] - w["v(x1.sn)"]
-    xs = wave.crossings(t, vd, 0.0)
-    xs = xs[xs > T_PLACE]
-    edges = wave.crossings(t, w["v(x1.cki)"], vdd / 2, rising=True)
-    edges = edges[edges > T_PLACE]
-    if len(xs) < 20 or len(edges) < 10:
-        raise BenchError(f"placement run: {len(xs)} data crossings and {len(edges)} CKI edges after "
-                         f"{T_PLACE * 1e9:.1f} ns; the lane is not running")
-    # phase of each data crossing against the CKI grid, folded onto one UI (CKIb is half a period on)
-    ph = np.mod(xs - edges[0], UI) / UI
-    mean_crossing = np.angle(np.mean(np.exp(2j * np.pi * ph))) / (2 * np.pi)   # in UI, -0.5..0.5
-    # CKI should sit half a UI after a crossing; a larger code is a later clock, 32 codes a UI
-    shift_ui = np.mod(mean_crossing + 0.5, 1.0)          # how far the clock must move later
-    code = int(round(shift_ui * 32)) % 64
-    return code, float(mean_crossing)
-
-
 def rebuild(w, vdd, clk, names, t_from):
-    """Sample the 2 Gb/s outputs at both edges of the 1 GHz clock, as the RTL's 1:2 stage takes them,
+    """Sample the 2 Gb/s outputs at both edges of the 1 GHz clock, as the logic's deser takes them,
     at the edge itself: by design every 1 GHz edge falls mid-window of the 2 Gb/s outputs."""
     t = w["time"]
     e = np.sort(np.concatenate([wave.crossings(t, w[clk], vdd / 2, rising=True),
@@ -214,22 +211,19 @@ def handoff_margins(w, vdd):
     """Least distance from each capturing clock edge (50 % at the cell's clock pin) to the nearest
     transition (50 %) of the data that it captures, before and after, in ps."""
     t = w["time"]
-    after = T_SETTLE
     cases = [
-        ("samplers->align (CKIb)", "v(x1.ckib)", True, False, ["v(x1.qd1)", "v(x1.qe1)"]),
-        ("samplers->align (CKI)", "v(x1.cki)", True, False, ["v(x1.qd0)", "v(x1.qe0)"]),
-        ("align->1:2 at 4 GHz", "v(x1.c4g)", True, True, [f"v(x1.a{i})" for i in range(4)]),
-        ("4 GHz->1:2 at 2 GHz", "v(x1.c2g)", True, True, [f"v(x1.h{s}{q})" for s in range(4)
-                                                            for q in range(2)]),
-        ("2 GHz->RTL 1 GHz", "v(ck1g)", True, True, [f"v(d{i})" for i in range(8)]
-         + [f"v(e{i})" for i in range(8)]),
+        ("samplers->align (CKIb)", "v(x1.ckib)", False, ["v(x1.qd1)", "v(x1.qe1)"]),
+        ("samplers->align (CKI)", "v(x1.cki)", False, ["v(x1.qd0)", "v(x1.qe0)"]),
+        ("align->1:2 at 4 GHz", "v(x1.c4g)", True, [f"v(x1.a{i})" for i in range(4)]),
+        ("4 GHz->1:2 at 2 GHz", "v(x1.c2g)", True, [f"v(x1.h{s}{q})" for s in range(4) for q in range(2)]),
+        ("2 GHz->logic 1 GHz", "v(ck1g)", True, [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]),
     ]
     out = {}
-    for label, clk, rise, both, datas in cases:
+    for label, clk, both, datas in cases:
         ce = wave.crossings(t, w[clk], vdd / 2, rising=True)
         if both:
             ce = np.concatenate([ce, wave.crossings(t, w[clk], vdd / 2, rising=False)])
-        ce = np.sort(ce[ce > after])
+        ce = np.sort(ce[ce > T_SETTLE])
         worst_setup = worst_hold = np.inf
         for dn in datas:
             dx = wave.crossings(t, w[dn], vdd / 2)
@@ -244,38 +238,118 @@ def handoff_margins(w, vdd):
 
 
 def decisions(w, vdd, clk, q, t_from):
-    """A sampler's own decisions: its q just before its next clock edge."""
+    """A sampler's own decisions: its q just before its next clock edge, with the edge's time."""
     t = w["time"]
     ce = wave.crossings(t, w[clk], vdd / 2, rising=True)
     ce = ce[ce > t_from]
     return np.array([int(np.interp(c - 2e-12, t, w[q]) > vdd / 2) for c in ce[1:]]), ce[:-1]
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner")
-    ap.add_argument("--dir")
-    ap.add_argument("--behav", nargs="*", default=[], help="blocks taken from cells/behavioural")
-    ap.add_argument("--bits", type=int, default=336, help="bits simulated in the lane run (<= 400)")
-    ap.add_argument("--code", type=int, help="skip the placement run and use this code")
-    ap.add_argument("--plot", help="write the eye at the sampler input to this PNG (working runs)")
-    ap.add_argument("--analyse", metavar="RUNDIR",
-                    help="measure a finished lane run in RUNDIR again (its lane.sp and lane.dat), "
-                         "simulating nothing; with --corner, for --plot")
-    ap.add_argument("--channel", default=os.path.join(ROOT, "benches", "channel.sp"),
-                    help="the channel subcircuit (working runs only)")
-    a = ap.parse_args()
-    if a.bits > 400:
-        raise BenchError("the lane is limited to 400 simulated bits a run")
-    under_signoff = "SIGNOFF_DIR" in os.environ
-    if a.analyse:
-        if under_signoff or not a.corner:
-            raise BenchError("--analyse is a working option: give --corner, outside signoff")
-        analyse(a, a.analyse, a.corner, corner_header.corner(a.corner)["vdd"])
-        return
-    if under_signoff:
-        if a.behav or a.channel != os.path.join(ROOT, "benches", "channel.sp"):
-            raise BenchError("behavioural blocks and stand-in channels are never used under signoff")
+def code_trace(w, vdd, settle=100e-12):
+    """The logic's code over the run, from its six code lines: (times of change, codes). A code that
+    lasts less than `settle` is a bridge's lines passing through their 20 ps edges one by one, not a
+    code of the logic, and is left out."""
+    levels = np.stack([w[f"v(code{i})"] > vdd / 2 for i in range(6)])
+    code = np.sum(levels * (1 << np.arange(6))[:, None], axis=0)
+    t = w["time"]
+    change = np.r_[0, np.nonzero(np.diff(code))[0] + 1]
+    ends = np.r_[t[change[1:]], t[-1] + settle]
+    keep = (ends - t[change]) >= settle
+    times, codes = t[change][keep], code[change][keep]
+    merged = np.r_[True, np.diff(codes) != 0]
+    return times[merged], codes[merged]
+
+
+def measure_run(w, vdd, bits, params):
+    """The figures of one transistor run: errors at the 1:8 outputs, edge bits against the edge
+    samplers' own decisions, the eye at the data clocks' pin crossings (transistors and model at the
+    same instants), handoffs, energy and the clock pins."""
+    ref = wave.prbs7(127)
+    rx, _ = rebuild(w, vdd, "v(ck1g)", [f"v(d{i})" for i in range(8)], T_SETTLE)
+    # the last capture's bits left the samplers after the transmitter stopped
+    rx = rx[:-8]
+    if len(rx) < 127:
+        raise BenchError(f"only {len(rx)} bits reached the 1:8 outputs after settling")
+    errors, offset = align_prbs(rx, ref)
+
+    ex, _ = rebuild(w, vdd, "v(ck1g)", [f"v(e{i})" for i in range(8)], T_SETTLE)
+    ex = ex[:-8]
+    qe0, te0 = decisions(w, vdd, "v(x1.ckq)", "v(x1.qe0)", 1.0e-9)
+    qe1, te1 = decisions(w, vdd, "v(x1.ckqb)", "v(x1.qe1)", 1.0e-9)
+    own = np.array([b for _, b in sorted(list(zip(te0, qe0)) + list(zip(te1, qe1)))])
+    if len(own) < len(ex):
+        raise BenchError("fewer edge decisions than edge bits at the outputs")
+    edge_errors = min(int(np.sum(own[k:k + len(ex)] != ex)) for k in range(len(own) - len(ex) + 1))
+
+    # eye at the data sampler input at the data samplers' own instants, each labelled by the bit
+    # sent: the decision stream is aligned to the PRBS, so a wrong decision closes the eye
+    t = w["time"]
+    vd = (w["v(x1.sp)"] - w["v(x1.sn)"]) * 1e3
+    qd0, td0 = decisions(w, vdd, "v(x1.cki)", "v(x1.qd0)", T_SETTLE)
+    qd1, td1 = decisions(w, vdd, "v(x1.ckib)", "v(x1.qd1)", T_SETTLE)
+    inst = np.concatenate([td0, td1])
+    dec = np.concatenate([qd0, qd1])
+    order = np.argsort(inst)
+    inst, dec = inst[order], dec[order]
+    sampler_errors, off_dec = align_prbs(dec, ref)
+    sent = ref[(np.arange(len(dec)) + off_dec) % 127]
+    v_at = np.interp(inst, t, vd)
+    eye = float(np.min(v_at[sent == 1]) - np.max(v_at[sent == 0]))
+    # the model's voltage at the same instants, for the same pattern, noise off
+    v_model = pulse.waveform(params, bits, inst) * 1e3
+    eye_model = float(np.min(v_model[sent == 1]) - np.max(v_model[sent == 0]))
+
+    margins = handoff_margins(w, vdd)
+    win = (t > T_SETTLE) & (t < t[-1] - 0.2e-9)
+    nbits = (t[win][-1] - t[win][0]) / UI
+    energy = {m: vdd * np.trapezoid(w[f"i(vm_{m})"][win], t[win]) / nbits * 1e12 for m in METERS}
+    energy["bias"] += vdd * 20e-6 * UI * 1e12      # the bench's reference current, counted as bias
+    return {"errors": errors, "bits_checked": len(rx), "prbs_offset": offset,
+            "sampler_errors": sampler_errors, "edge_errors": edge_errors, "eye_mv": eye,
+            "eye_model_mv": eye_model, "margins": margins, "energy": energy,
+            "pins": clockpins.measure(w, vdd, T_SETTLE), "instants": inst, "vd": vd, "time": t}
+
+
+def logic_on_model(d, params, tests, seed):
+    """The logic (the RTL in Verilator, through cocotb) closing its loops around the link model at
+    the corner: the tests of benches/model_loop.py, whose findings come back in a JSON file."""
+    import cocotb_tools.runner as runner
+    from xml.etree import ElementTree
+    d = os.path.abspath(d)
+    param_path, result_path = os.path.join(d, "model_params.json"), os.path.join(d, "logic_on_model.json")
+    with open(param_path, "w") as f:
+        json.dump(params, f)
+    if os.path.exists(result_path):
+        os.remove(result_path)
+    rtl = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl")) if f.endswith(".sv"))
+    sim = runner.get_runner("verilator")
+    build = os.path.join(d, "logic_build")
+    sim.build(sources=rtl, hdl_toplevel="lahar_logic", build_dir=build, build_args=["-Wno-fatal", "-O2"],
+              timescale=("1ps", "1ps"), always=True, log_file=os.path.join(d, "logic_build.log"))
+    xml = os.path.join(d, "logic_on_model.xml")
+    if os.path.exists(xml):
+        os.remove(xml)
+    sim.test(test_module="model_loop", hdl_toplevel="lahar_logic", build_dir=build, testcase=tests,
+             test_dir=os.path.join(d, "logic_run"), results_xml=xml, timescale=("1ps", "1ps"), seed=seed,
+             extra_env={"LAHAR_PARAMS": param_path, "LAHAR_RESULT": result_path, "LAHAR_SEED": str(seed),
+                        "PYTHONPATH": os.pathsep.join([os.path.join(ROOT, "benches"), ROOT])},
+             log_file=os.path.join(d, "logic_on_model.log"))
+    if not os.path.exists(xml):
+        raise BenchError("the logic on the model wrote no results; see logic_on_model.log")
+    failed = [tc.get("name") for tc in ElementTree.parse(xml).getroot().iter("testcase")
+              if tc.find("failure") is not None or tc.find("error") is not None]
+    if failed or not os.path.exists(result_path):
+        raise BenchError(f"the logic on the model did not finish {failed or tests}; see logic_on_model.log")
+    with open(result_path) as f:
+        return json.load(f)
+
+
+def setup(a):
+    """Run folder, corner, header, cell netlist and vdd, under signoff or for a working run."""
+    if "SIGNOFF_DIR" in os.environ:
+        if a.behav or a.code is not None or a.params:
+            raise BenchError("behavioural blocks, fixed codes and earlier parameters are never used under "
+                             "signoff")
         d, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
         header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -286,124 +360,184 @@ def main():
         missing = [b for b in BLOCKS if b not in present]
         if missing:
             raise BenchError(f"the netlist lacks the cells {', '.join(missing)}")
-    else:
-        if not (a.corner and a.dir):
-            raise BenchError("outside signoff give --corner and --dir")
-        d, corner = a.dir, a.corner
-        os.makedirs(d, exist_ok=True)
-        corner_header.write_run(corner, d)
-        header = os.path.join(d, "header.spice")
-        cells = os.path.join(d, "cells.spice")
-        vdd = corner_header.corner(corner)["vdd"]
-        unknown = [b for b in a.behav if b not in BLOCKS]
-        if unknown:
-            raise BenchError(f"unknown blocks {unknown}")
-        with open(cells, "w") as f:
-            for b in BLOCKS:
-                src = os.path.join(ROOT, "cells", "behavioural" if b in a.behav else "", b + ".sp")
-                if not os.path.isfile(src):
-                    raise BenchError(f"{src} is missing")
-                f.write(f"* {b}\n" + open(src).read() + "\n")
-
-    if a.code is None:
-        w0 = simulate(d, "place", deck_maker("place", PLACE_BITS, 0, header, cells, a.channel))
-        code, xph = pick_code(w0, vdd)
-        print(f"# placement run at code 0: data crossings at {xph:+.3f} UI from CKI; code {code}")
-    else:
-        code = a.code
-    w = simulate(d, "lane", deck_maker("lane", a.bits, code, header, cells, a.channel))
-    analyse(a, d, corner, vdd, w)
+        return d, corner, header, cells, vdd
+    if not (a.corner and a.dir):
+        raise BenchError("outside signoff give --corner and --dir")
+    d, corner = os.path.abspath(a.dir), a.corner
+    vdd = corner_header.write_run(corner, d, a.cwire)
+    header, cells = os.path.join(d, "header.spice"), os.path.join(d, "cells.spice")
+    unknown = [b for b in a.behav if b not in BLOCKS]
+    if unknown:
+        raise BenchError(f"unknown blocks {unknown}")
+    with open(cells, "w") as f:
+        for b in BLOCKS:
+            src = os.path.join(ROOT, "cells", "behavioural" if b in a.behav else "", b + ".sp")
+            if not os.path.isfile(src):
+                raise BenchError(f"{src} is missing")
+            f.write(f"* {b}\n" + open(src).read() + "\n")
+    return d, corner, header, cells, vdd
 
 
-def analyse(a, d, corner, vdd, w=None):
-    """Every figure of a finished lane run, from its deck's title (the code) and its waveforms (read
-    from its lane.dat unless the run just gave them)."""
-    with open(os.path.join(d, "lane.sp")) as f:
-        title = f.readline()
-    m = re.search(r"interpolator code (\d+)$", title.strip())
-    if not m:
-        raise BenchError(f"{d}/lane.sp: no interpolator code in its title line")
-    code = int(m.group(1))
-    if w is None:
-        w = wave.read_wrdata(os.path.join(d, "lane.dat"))
+def unwrap(codes):
+    """Codes 0..63 unwrapped by the shortest step between neighbours."""
+    steps = (np.diff(codes) + 32) % 64 - 32
+    return np.concatenate([[codes[0]], codes[0] + np.cumsum(steps)])
 
-    ref = wave.prbs7(127)
-    # the data as the RTL takes it, and the edge bits
-    rx, cap = rebuild(w, vdd, "v(ck1g)", [f"v(d{i})" for i in range(8)], T_SETTLE)
-    # leave the last capture, whose bits left the samplers after the transmitter stopped
-    rx = rx[:-8]
-    if len(rx) < 127:
-        raise BenchError(f"only {len(rx)} bits reached the 1:8 outputs after settling")
-    errors, off = align_prbs(rx, ref)
-    # edge bits at the 1:8 outputs against the edge samplers' own decisions, in time order
-    ex, _ = rebuild(w, vdd, "v(ck1g)", [f"v(e{i})" for i in range(8)], T_SETTLE)
-    qe0, te0 = decisions(w, vdd, "v(x1.ckq)", "v(x1.qe0)", 1.0e-9)
-    qe1, te1 = decisions(w, vdd, "v(x1.ckqb)", "v(x1.qe1)", 1.0e-9)
-    own = np.array([b for _, b in sorted(list(zip(te0, qe0)) + list(zip(te1, qe1)))])
-    ex = ex[:-8]
-    best = None
-    for off_e in range(len(own) - len(ex) + 1):
-        err = int(np.sum(own[off_e:off_e + len(ex)] != ex))
-        best = err if best is None else min(best, err)
-    if best is None:
-        raise BenchError("fewer edge decisions than edge bits at the outputs")
-    edge_errors = best
-    # eye at the data sampler input at the data samplers' own instants (clock pin crossing)
-    t = w["time"]
-    vd = (w["v(x1.sp)"] - w["v(x1.sn)"]) * 1e3
-    qd0, td0 = decisions(w, vdd, "v(x1.cki)", "v(x1.qd0)", T_SETTLE)
-    qd1, td1 = decisions(w, vdd, "v(x1.ckib)", "v(x1.qd1)", T_SETTLE)
-    inst = np.concatenate([td0, td1])
-    dec = np.concatenate([qd0, qd1])
-    # label each instant by the bit sent: the decision stream is aligned to the PRBS above, so a
-    # decision that disagrees with its neighbours' sequence is an error and closes the eye
-    order = np.argsort(inst)
-    inst, dec = inst[order], dec[order]
-    e_dec, off_dec = align_prbs(dec, ref)
-    sent = ref[(np.arange(len(dec)) + off_dec) % 127]
-    v_at = np.interp(inst, t, vd)
-    eye = float(np.min(v_at[sent == 1]) - np.max(v_at[sent == 0]))
-    margins = handoff_margins(w, vdd)
-    hm = min(min(s, h) for s, h in margins.values())
-    # energy: every block's supply current over the counted window
-    win = (t > T_SETTLE) & (t < t[-1] - 0.2e-9)
-    dt = t[win][-1] - t[win][0]
-    nbits = dt / UI
-    energy = {}
-    for m in METERS:
-        i = w[f"i(vm_{m})"][win]           # into the meter's + node, on to the block
-        energy[m] = vdd * np.trapezoid(i, t[win]) / nbits * 1e12
-    energy["bias"] += vdd * 20e-6 * UI * 1e12      # the bench's reference current, counted as bias
-    total = sum(energy.values())
 
-    print(f"# corner {corner}, code {code}, CTLE code {CTLE_CODE}, trims {TRIM}, "
-          f"PRBS offset {off}, {len(rx)} bits at the 1:8 outputs")
-    for label, (s, h) in margins.items():
-        print(f"# handoff {label}: setup {s:.1f} ps, hold {h:.1f} ps")
+def transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, code=None, start=None):
+    """One run of the whole transistor lane, with the logic's clock recovery from `start` or at the
+    static `code`, and its figures."""
+    tstop = len(bits) * UI + T_TX + 0.1e-9
+    vvp = compile_logic(d, f"{name}_logic", start) if start is not None else None
+    title = (f"lahar lane: PRBS7 at 16 Gb/s through the channel, "
+             + (f"the logic's CDR from code {start}" if vvp else f"interpolator code {code}"))
+    w = simulate(d, name, lambda tmax: deck_text(name, title, bits, trims, header, cells, tstop, channel,
+                                                 tmax, vdd, code=code, vvp=vvp), tstop)
+    r = measure_run(w, vdd, bits, params)
+    if vvp:
+        times, codes = code_trace(w, vdd)
+        # from the code in effect when the CDR starts tracking
+        first = max(0, int(np.searchsorted(times, T_TRACK, side="right")) - 1)
+        times, codes = times[first:], codes[first:]
+        path = unwrap(codes)
+        r["start_code"] = int(codes[0])
+        r["final_code"] = int(codes[-1])
+        r["moved"] = int(path[-1] - path[0])
+        r["code_times_ns"] = [round(x * 1e9, 3) for x in times]
+        r["codes"] = [int(c) for c in codes]
+    return r
+
+
+def print_run(name, r):
+    print(f"# {name}: {r['errors']} errors in {r['bits_checked']} bits, {r['edge_errors']} edge errors, "
+          f"{r['sampler_errors']} sampler decision errors, eye {r['eye_mv']:.1f} mV "
+          f"(model {r['eye_model_mv']:.1f} mV at the same instants)")
+    if "codes" in r:
+        trace = ", ".join(f"{c} at {t:.1f} ns" for t, c in zip(r["code_times_ns"], r["codes"]))
+        print(f"# {name}: code {trace}; moved {r['moved']:+d}")
+    for label, (s, h) in r["margins"].items():
+        print(f"# {name}: handoff {label}: setup {s:.1f} ps, hold {h:.1f} ps")
+    for line in clockpins.report_lines(r["pins"]):
+        print(f"{name}_{line}")
+
+
+def print_model(found, params, code):
+    """The model bench's figures: relock, lock range, the model's eye at the code the logic found."""
+    relock = found.get("relock", {})
+    worst = None
+    for ppm, r in relock.items():
+        print(f"# relock at {ppm} ppm: {r['note']}")
+        clocks = r["word_clocks"] if r["word_clocks"] is not None else model_loop.RELOCK_WATCH_WORDS + 1
+        worst = clocks if worst is None else max(worst, clocks)
+    if worst is not None:
+        if any(r["word_clocks"] is None for r in relock.values()):
+            print(f"# relock: no clean word within {model_loop.RELOCK_WATCH_WORDS} word clocks, so the "
+                  f"figure is a lower bound")
+        print(f"relock_word_clocks = {worst:.0f}")
+    lock = found.get("lock_range", {"lock_ppm": 0, "trials": []})
+    print("# lock range trials (ppm, held both ways): " + ", ".join(f"{p} {h}" for p, h in lock["trials"]))
+    print(f"lock_ppm = {lock['lock_ppm']}")
+    if code is None:
+        return
+    taus = lane_model.sampling_taus(params, code)
+    eye = lane_model.data_clock_eye(params, code)
+    height = min(stateye.eye_height(params, taus[0]), stateye.eye_height(params, taus[2]))
+    print(f"# model eye at code {code}: {stateye.assumptions(params)}")
+    print(f"eye_mv = {eye * 1e3:.2f}")
+    print(f"eye_1e12_mv = {height * 1e3:.2f}")
     print(f"code = {code}")
-    print(f"errors = {errors}")
-    print(f"bits_checked = {len(rx)}")
-    print(f"sampler_errors = {e_dec}")
-    print(f"edge_errors = {edge_errors}")
-    print(f"handoff_margin_ps = {hm:.2f}")
-    print(f"eye_mv = {eye:.2f}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--model", action="store_true", help="bench model: stop before the transistor lane")
+    ap.add_argument("--corner")
+    ap.add_argument("--dir")
+    ap.add_argument("--cwire", type=float, help="wire load a net (working runs)")
+    ap.add_argument("--behav", nargs="*", default=[], help="blocks taken from cells/behavioural (working runs)")
+    ap.add_argument("--bits", type=int, default=LANE_BITS, help="bits a transistor run (<= 400)")
+    ap.add_argument("--code", type=int, help="one transistor run at this static code and mid-scale "
+                    "trims, no model and no logic (working runs)")
+    ap.add_argument("--plot", help="write the eye of the first transistor run to this PNG")
+    ap.add_argument("--params", help="take the model's parameters from this file of an earlier run "
+                    "instead of measuring them (working runs)")
+    a = ap.parse_args()
+    if a.bits > 400:
+        raise BenchError("the lane is limited to 400 simulated bits a run")
+    d, corner, header, cells, vdd = setup(a)
+    channel = os.path.join(ROOT, "benches", "channel.sp")
+    bits = wave.prbs7(a.bits)
+
+    if a.code is not None:
+        params = model_runs.measure(d, header, cells, vdd, corner)
+        r = transistor_run(d, "lane", bits, (64,) * 4, header, cells, channel, vdd, params, code=a.code)
+        print_run("lane", r)
+        return
+
+    # the model at the corner and the logic on it
+    if a.params:
+        with open(a.params) as f:
+            params = json.load(f)
+    else:
+        params = model_runs.measure(d, header, cells, vdd, corner)
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    found = logic_on_model(d, params, ["bring_up_on_model"]
+                           + (["relock_on_model", "lock_range_on_model"] if a.model else []), seed)
+    bring = found["bring_up"]
+    trims = tuple(bring["trims"])
+    if not bring["reached_run"]:
+        print(f"# the logic on the model at {corner} ended its bring-up in {bring['state']} "
+              f"(status {bring['status']:#06x}), trims (D0, E0, D1, E1) {trims}")
+        if a.model:
+            print_model(found, params, None)
+        else:
+            print("trained = 0")
+        return
+    code = bring["code"]
+    print(f"# the logic on the model at {corner}: RUN with trims (D0, E0, D1, E1) {trims}, code {code} "
+          f"(mean of the last 256 words), {bring['clean_words']} of {bring['words_checked']} words "
+          f"clean after RUN")
+    if a.model:
+        print_model(found, params, code)
+        return
+
+    # the transistor lane, twice, with the logic's CDR from 4 codes early and 4 codes late
+    runs = {}
+    for name, start in (("early", (code - START_OFFSET) % 64), ("late", (code + START_OFFSET) % 64)):
+        runs[name] = transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, start=start)
+        print_run(name, runs[name])
+    early, late = runs["early"], runs["late"]
+    error_free = all(r["errors"] == 0 and r["bits_checked"] >= 127 for r in runs.values())
+    trained = int(early["moved"] > 0 and late["moved"] < 0 and error_free)
+    lock = (early["start_code"] + early["moved"] + late["start_code"] + late["moved"]) / 2
+    eye_error = max(abs(r["eye_model_mv"] - r["eye_mv"]) / abs(r["eye_mv"]) * 100 for r in runs.values())
+    energy = {m: (early["energy"][m] + late["energy"][m]) / 2 for m in METERS}
+    margins = [min(s, h) for r in runs.values() for s, h in r["margins"].values()]
+
+    print(f"errors = {sum(r['errors'] for r in runs.values())}")
+    print(f"bits_checked = {min(r['bits_checked'] for r in runs.values())}")
+    print(f"sampler_errors = {sum(r['sampler_errors'] for r in runs.values())}")
+    print(f"edge_errors = {sum(r['edge_errors'] for r in runs.values())}")
+    print(f"handoff_margin_ps = {min(margins):.2f}")
+    print(f"eye_mv = {min(r['eye_mv'] for r in runs.values()):.2f}")
+    print(f"eye_error_pct = {eye_error:.2f}")
+    print(f"code_offset = {code - lock:.1f}")
     for m in METERS:
         print(f"energy_pj_bit_{m} = {energy[m]:.4f}")
-    print(f"energy_pj_bit = {total:.4f}")
-    print("trained = 0")
+    print(f"energy_pj_bit = {sum(energy.values()):.4f}")
+    print(f"trained = {trained}")
     if a.plot:
-        plot_eye(a.plot, t, vd, inst, eye, corner, code)
+        plot_eye(a.plot, early, corner)
 
 
-def plot_eye(png, t, vd, inst, eye, corner, code):
+def plot_eye(png, r, corner):
     """The differential eye at the data sampler input, folded on the data clock, two UI wide."""
-    import datetime
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    ref = inst[0]
+    t, vd, inst = r["time"], r["vd"], r["instants"]
     win = t > T_SETTLE
-    ph = np.mod(t[win] - ref + UI / 2, 2 * UI) - UI / 2
+    ph = np.mod(t[win] - inst[0] + UI / 2, 2 * UI) - UI / 2
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=72)
     brk = np.nonzero(np.diff(ph) < 0)[0] + 1
     for seg_t, seg_v in zip(np.split(ph, brk), np.split(vd[win], brk)):
@@ -412,9 +546,8 @@ def plot_eye(png, t, vd, inst, eye, corner, code):
     ax.axvline(UI * 1e12, color="C3", lw=0.8)
     ax.set_xlabel("time from the data clock edge at the sampler pin (ps)")
     ax.set_ylabel("sampler input, differential (mV)")
-    day = datetime.date.today().isoformat()
-    ax.set_title(f"lane bench, {corner}, PI code {code}: eye {eye:.0f} mV at the clock pin ({day})",
-                 fontsize=7)
+    ax.set_title(f"lane bench, {corner}, logic's CDR from {r.get('start_code')}: eye {r['eye_mv']:.0f} mV "
+                 f"at the clock pin", fontsize=7)
     fig.tight_layout()
     fig.savefig(png, pil_kwargs={"optimize": True})
 
@@ -422,7 +555,7 @@ def plot_eye(png, t, vd, inst, eye, corner, code):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, wave.WaveError) as e:
+    except (BenchError, wave.WaveError, clockpins.ClockPinError) as e:
         print(f"lane: {e}", file=sys.stderr)
         sys.exit(1)
     except KeyError as e:

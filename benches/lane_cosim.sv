@@ -19,12 +19,13 @@ module lane_cosim #(
     logic        started = 1'b0;
 
     // The CDR holds the start code until the front end has settled, then tracks with the
-    // registers' reset gains.
+    // registers' reset gains. The reset ends at 10 ps: d_cosim passes the outputs on only at an
+    // event, and this first one puts the start code on the lines.
     initial begin
         rst_n = 1'b0;
         track = 1'b0;
-        #1000 rst_n = 1'b1;
-        #(TRACK_PS - 1000) track = 1'b1;
+        #10 rst_n = 1'b1;
+        #(TRACK_PS - 10) track = 1'b1;
     end
 
     deser deser (.clk_1g, .clk_word, .rst_n, .d, .e, .data_word, .edge_word, .word_valid);

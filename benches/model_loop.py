@@ -103,12 +103,18 @@ async def bring_up_on_model(dut):
                      "problems": harness.problems[:5]})
 
 
-async def relock_at(dut, ppm):
+async def fresh_lane(harness, ppm):
+    """Reset the logic and give the harness a new lane at ppm: one harness serves a test's trials, so
+    that only one set of clocks and drivers ever runs."""
+    await harness.reset()
+    harness.lane = LaneModel(params(), seed=seed(), ppm=ppm)
+    harness.lane_time_ps = None
+
+
+async def relock_at(harness, ppm):
     """Word clocks from the exit request to the first word that matches the bits sent and starts a
     clean run, after a 10 us idle at ppm; None when no such word comes within the watch."""
-    lane = LaneModel(params(), seed=seed(), ppm=ppm)
-    harness = Harness(dut, lane, record_words=True)
-    await harness.start()
+    await fresh_lane(harness, ppm)
     if not await bring_up(harness):
         return None, f"bring-up at {ppm:+g} ppm ended in {STATE_NAME[harness.state()]}"
     await harness.words_pass(LOCK_WORDS)
@@ -133,18 +139,18 @@ async def relock_at(dut, ppm):
 
 @cocotb.test()
 async def relock_on_model(dut):
+    harness = Harness(dut, LaneModel(params(), seed=seed()), record_words=True)
+    await harness.start()
     found = {}
     for ppm in (200.0, -200.0):
-        found[f"{ppm:+g}"] = await relock_at(dut, ppm)
+        found[f"{ppm:+g}"] = await relock_at(harness, ppm)
     record(relock={k: {"word_clocks": v[0], "note": v[1]} for k, v in found.items()})
 
 
-async def held_at(dut, ppm, trims):
+async def held_at(harness, ppm, trims):
     """Lock held at ppm: RUN reached on the trims found, then HOLD_WORDS words with every word
     matching the bits sent (no error, no slip)."""
-    lane = LaneModel(params(), seed=seed(), ppm=ppm)
-    harness = Harness(dut, lane, record_words=True)
-    await harness.start()
+    await fresh_lane(harness, ppm)
     if not await bring_up(harness, trims):
         return False
     await harness.words_pass(SETTLE_WORDS)
@@ -160,10 +166,12 @@ async def lock_range_on_model(dut):
     offset searched held too."""
     with open(os.environ["LAHAR_RESULT"]) as f:
         trims = json.load(f)["bring_up"]["trims"]
+    harness = Harness(dut, LaneModel(params(), seed=seed()), record_words=True)
+    await harness.start()
     held = 0
     trials = []
     for ppm in LOCK_SEARCH_PPM:
-        both = all([await held_at(dut, sign * ppm, trims) for sign in (1, -1)])
+        both = all([await held_at(harness, sign * ppm, trims) for sign in (1, -1)])
         trials.append((ppm, both))
         if not both:
             break

@@ -50,6 +50,7 @@ AFE_PERIODS = 7
 AFE_MEASURED = 3            # the last periods of the run, averaged
 PINS = ("cki", "ckq", "ckib", "ckqb")
 WAKE_LOAD_FINS = 600        # nbias load of the bias bench, above the lane's CTLE and mixer tails
+WAKE_STOP = 1.02e-6         # 1 us after pd falls: a slow wake must still settle inside the run
 
 
 class RunError(Exception):
@@ -353,6 +354,78 @@ quit
 """, tstop
 
 
+APERTURE_STEPS = np.arange(-5, 46) * 1e-12     # input crossing after the bench clock's edge, one a period
+APERTURE_MV = 50.0                              # differential step, each side half of it
+APERTURE_RAMP = 30e-12                          # about the CTLE's output edge at that swing
+
+
+def aperture_deck(header, cells, afe):
+    """One sampler whose input toggles once a period, its zero crossing placed APERTURE_STEPS after the
+    bench clock's rising edge: the decision takes the new level while the crossing comes before the
+    sampler's own instant and the old one after it."""
+    t_edge = 100e-12 + np.arange(1, len(APERTURE_STEPS) + 1) * T8
+    half = APERTURE_MV * 1e-3 / 2
+    plus, level = [(0.0, -half / 2)], -half / 2
+    for te, delta in zip(t_edge, APERTURE_STEPS):
+        cross = te + delta
+        plus += [(cross - APERTURE_RAMP / 2, level), (cross + APERTURE_RAMP / 2, -level)]
+        level = -level
+    minus = [(t, -v) for t, v in plus]
+    tstop = t_edge[-1] + 2 * T8
+    return head("model run: the sampler's own sampling instant against its clock pin", header, cells) + f"""Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Vcm cm 0 {{0.714*vdd}}
+Vdp dp cm pwl({pwl(plus)})
+Vdn dn cm pwl({pwl(minus)})
+Rp dp ip {SAMPLER_SOURCE_R}
+Rn dn in {SAMPLER_SOURCE_R}
+{levels('t', TRIM_MID, 7)}
+{cmos_clock("ck", "ck", 100e-12, afe_buffer(afe))}Xs ip in ck {nodes('t', 7)} q qb pd vdd 0 sampler
+.options klu
+.tran 1p {tstop:.5e} 0 {TMAX:.1e}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata aperture.dat v(ck) v(q) v(ip) v(in)
+quit
+.endc
+.end
+""", tstop
+
+
+def aperture_params(w, vdd):
+    """The sampler's instant after its clock pin's crossing of vdd/2 (s): the input crossing time, from
+    the pin's edge, at which the decision changes from the new level to the old one."""
+    t = w["time"]
+    edges = wave.crossings(t, w["v(ck)"], vdd / 2, rising=True)
+    vin = w["v(ip)"] - w["v(in)"]
+    cross = wave.crossings(t, vin, 0.0)
+    if len(edges) < len(APERTURE_STEPS) + 1 or len(cross) < len(APERTURE_STEPS):
+        raise RunError(f"aperture run: {len(edges)} clock edges and {len(cross)} input crossings for "
+                       f"{len(APERTURE_STEPS)} steps")
+    offset, new = [], []
+    for k in range(len(APERTURE_STEPS)):
+        pin = edges[k]
+        after = cross[np.argmin(np.abs(cross - pin))]
+        level_after = vin[np.searchsorted(t, after + APERTURE_RAMP)] > 0
+        q = np.interp(edges[k + 1] - 1e-12, t, w["v(q)"]) > vdd / 2
+        offset.append(after - pin)
+        new.append(q == level_after)
+    offset, new = np.array(offset), np.array(new)
+    order = np.argsort(offset)
+    offset, new = offset[order], new[order]
+    # new decisions while the crossing leads the sampler's instant, old ones after it
+    if not new[0] or new[-1]:
+        raise RunError("aperture run: the sweep does not bracket the sampler's instant")
+    flips = np.nonzero(new[:-1] & ~new[1:])[0]
+    if len(flips) != 1:
+        raise RunError(f"aperture run: the decision changes {len(flips)} times across the sweep")
+    i = flips[0]
+    return {"aperture_s": float((offset[i] + offset[i + 1]) / 2)}
+
+
 def sampler_params(w, vdd):
     t = w["time"]
     out = {}
@@ -633,7 +706,7 @@ Vld ld 0 0.25
 Nld ld nbias 0 0 nmos_lvt nfin={WAKE_LOAD_FINS}
 Vpr pr 0 0.25
 Npr pr nbias 0 0 nmos_lvt nfin=10
-.tran 10p 80n 0 20p
+.tran 10p {WAKE_STOP * 1e9:.0f}n 0 50p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -651,6 +724,9 @@ def wake_params(w):
     final = i[-1]
     if not final > 0:
         raise RunError("wake run: no current in the probe tail at the end")
+    tail = t > t[-1] - 100e-9
+    if np.ptp(i[tail]) > 0.002 * final:
+        raise RunError("wake run: the probe current still moves in the run's last 100 ns")
     bad = np.nonzero((np.abs(i - final) > 0.01 * final) & (t >= 20e-9))[0]
     return {"wake_s": float(t[bad[-1] + 1] - 20e-9) if len(bad) else 0.0, "load_fins": WAKE_LOAD_FINS}
 
@@ -708,10 +784,16 @@ def measure(run_dir, header, cells, vdd, corner, jobs=1):
         return afe_params(w, vdd), cpu
 
     def wake():
-        w, _, cpu = transient(d, "wake", wake_deck(header, cells), 80e-9)
+        w, _, cpu = transient(d, "wake", wake_deck(header, cells), WAKE_STOP)
         return wake_params(w), cpu
 
-    runs = {"pulse": pulse, "sweep": sweep, "afe": afe_run, "sampler": sampler, "noise": noise, "wake": wake}
+    def aperture():
+        text, tstop = aperture_deck(header, cells, afe)
+        w, _, cpu = transient(d, "aperture", text, tstop)
+        return aperture_params(w, vdd), cpu
+
+    runs = {"pulse": pulse, "sweep": sweep, "afe": afe_run, "sampler": sampler, "noise": noise, "wake": wake,
+            "aperture": aperture}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {name: pool.submit(timed, name, run) for name, run in runs.items()}
         results = {name: f.result() for name, f in futures.items()}
@@ -721,8 +803,9 @@ def measure(run_dir, header, cells, vdd, corner, jobs=1):
         "pulse": results["pulse"],
         "noise": dict(noise_params(*results["noise"], results["sampler"]["t_integration_s"]),
                       sampler_rms_v=results["sampler"]["noise_rms_v"]),
-        "sampler": {k: results["sampler"][k] for k in ("offset_v", "lsb_v", "threshold_v", "t_integration_s",
-                                                    "noise_rms_v", "preamp_gm_s")},
+        "sampler": dict({k: results["sampler"][k] for k in ("offset_v", "lsb_v", "threshold_v", "t_integration_s",
+                                                         "noise_rms_v", "preamp_gm_s")},
+                        aperture_s=results["aperture"]["aperture_s"]),
         "clock": clock_params(results["sweep"], results["afe"], 0),
         "bias": results["wake"],
         "cost": cost,
@@ -749,6 +832,7 @@ def summary(p):
         ("sampler integration window (ps)", sa["t_integration_s"] * 1e12),
         ("sampler offset at trim 64 (mV)", sa["offset_v"] * 1e3),
         ("trim LSB (mV)", sa["lsb_v"] * 1e3),
+        ("sampler's instant after its clock pin (ps)", sa["aperture_s"] * 1e12),
     ]
     rows += [(f"{pin.upper()} delay at code 0 (ps)", ck["delay_s"][pin][0] * 1e12) for pin in PINS]
     rows += [(f"{pin.upper()} after CKI (ps)", ck["spacing_s"][pin] * 1e12) for pin in PINS[1:]]

@@ -115,7 +115,8 @@ class LaneModel:
         clock = params["clock"]
         self.period = clock["period_s"]
         self.t_i = clock["i_cross_s"]
-        self.delay = np.array([clock["delay_s"][pin] for pin in PIN_OF]).T.copy()
+        # a sampler decides its aperture after its clock pin's crossing
+        self.delay = np.array([clock["delay_s"][pin] for pin in PIN_OF]).T + params["sampler"]["aperture_s"]
         self.base = self.t_i + EDGE_OF * self.period
         self.rng = np.random.default_rng(seed)
         self.sigma_v = math.hypot(params["noise"]["ctle_rms_v"], params["noise"]["sampler_rms_v"]) if noise else 0.0
@@ -255,13 +256,14 @@ def unpack(word):
 
 
 def sampling_taus(params, code):
-    """tau (s after the decided bit's start) of each pin's edge at a code, in the order (D0, E0, D1, E1),
+    """tau (s after the decided bit's start) of each sampler's instant at a code (its pin's edge and its
+    aperture), in the order (D0, E0, D1, E1),
     each within [tau_low, tau_low + UI)."""
     clock = params["clock"]
     ui, low = params["ui_s"], pulse.tau_low(params)
     out = []
     for pin in ("cki", "ckq", "ckib", "ckqb"):
-        t = clock["i_cross_s"] + clock["delay_s"][pin][code] - params["t0_s"]
+        t = clock["i_cross_s"] + clock["delay_s"][pin][code] + params["sampler"]["aperture_s"] - params["t0_s"]
         out.append(low + (t - low) % ui)
     return out
 

@@ -67,7 +67,7 @@ def check(params):
         if _number(params, path) < 0:
             raise ParamsError(f"model parameters: {'.'.join(path)} must not be negative")
     for path in (("t0_s",), ("pulse", "tau_start_s"), ("pulse", "v0_v"), ("pulse", "tau_peak_s"),
-                 ("sampler", "offset_v"), ("clock", "i_cross_s")):
+                 ("sampler", "offset_v"), ("sampler", "aperture_s"), ("clock", "i_cross_s")):
         _number(params, path)
     h = _series(params, ("pulse", "h_v"), least=16)
     start, dt = params["pulse"]["tau_start_s"], params["pulse"]["dt_s"]

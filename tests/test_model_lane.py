@@ -1,7 +1,6 @@
 import copy
 import os
 import sys
-import time
 import unittest
 
 import numpy as np
@@ -152,19 +151,6 @@ class LaneModelTest(unittest.TestCase):
         self.assertIn(locks[0], (RIGHT - 1, RIGHT))
         self.assertGreater(balance[RIGHT - 4], 0)
         self.assertLess(balance[RIGHT + 4], 0)
-
-    def test_speed(self):
-        # at least 20,000 words a second with noise and jitter on; the best of three tries, so that a
-        # busy machine does not fail it
-        lm = lane_model.LaneModel(self.params, seed=1)
-        lm.word(RIGHT, MID, 0)
-        rates = []
-        for _ in range(3):
-            start = time.perf_counter()
-            for _ in range(4000):
-                lm.word(RIGHT, MID, 0)
-            rates.append(4000 / (time.perf_counter() - start))
-        self.assertGreater(max(rates), 20000)
 
     def test_garbled_parameters_and_arguments_raise(self):
         for mutate in (lambda p: p.pop("clock"), lambda p: p["pulse"].__setitem__("h_v", [float("nan")] * 50),

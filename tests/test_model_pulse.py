@@ -32,7 +32,7 @@ def synthetic(shape, v0, ctle_noise=1e-3, sampler_noise=0.5e-3, cki0=60e-12, wak
         "pulse": {"tau_start_s": START, "dt_s": DT, "h_v": list(h), "v0_v": v0,
                   "tau_peak_s": float(tau[np.argmax(h)])},
         "noise": {"ctle_rms_v": ctle_noise, "sampler_rms_v": sampler_noise},
-        "sampler": {"offset_v": offset, "lsb_v": lsb},
+        "sampler": {"offset_v": offset, "lsb_v": lsb, "aperture_s": 0.0},
         "clock": {"period_s": T8, "i_cross_s": 12.5e-12,
                   "delay_s": {"cki": list(cki), "ckq": list(cki + T8 / 4), "ckib": list(cki + T8 / 2),
                               "ckqb": list(cki + 3 * T8 / 4)}},

@@ -121,6 +121,36 @@ class SamplerRunTest(unittest.TestCase):
             mr.sampler_params(self.waves({64: 0.0, 0: 0.130, 127: -0.124}, invert=True), VDD)
 
 
+class ApertureRunTest(unittest.TestCase):
+    def waves(self, aperture, edge_delay=20e-12):
+        """The aperture deck's waveforms for an ideal sampler that decides `aperture` after its pin."""
+        t = np.arange(0, 100e-12 + (len(mr.APERTURE_STEPS) + 3) * 125e-12, 0.5e-12)
+        source = 100e-12 + np.arange(1, len(mr.APERTURE_STEPS) + 2) * 125e-12
+        pins = source + edge_delay
+        ck = np.zeros_like(t)
+        for p in pins:
+            ck += 0.7 * ((t >= p - 5e-12) & (t < p + 57.5e-12)) * np.clip((t - p + 5e-12) / 10e-12, 0, 1)
+        crossings = source[:-1] + mr.APERTURE_STEPS
+        level = np.where(np.searchsorted(crossings, t) % 2 == 0, -0.025, 0.025)
+        vin = np.interp(t, t, level)
+        q = np.zeros_like(t)
+        for k, p in enumerate(pins[:-1]):
+            decided = vin[np.searchsorted(t, p + aperture)] > 0
+            q[(t >= p + 20e-12) & (t < pins[k + 1] + 20e-12)] = 0.7 * decided
+        return {"time": t, "v(ck)": ck, "v(q)": q, "v(ip)": vin / 2 + 0.5, "v(in)": -vin / 2 + 0.5}
+
+    def test_known_aperture_both_signs_of_the_edge(self):
+        for aperture in (6e-12, 13e-12):
+            got = mr.aperture_params(self.waves(aperture), 0.7)["aperture_s"]
+            self.assertAlmostEqual(got, aperture, delta=1.0e-12)
+
+    def test_a_sampler_that_never_flips_fails(self):
+        w = self.waves(8e-12)
+        w["v(q)"] = w["v(q)"] * 0
+        with self.assertRaises(mr.RunError):
+            mr.aperture_params(w, 0.7)
+
+
 class ClockRunTest(unittest.TestCase):
     def test_phase_per_code_and_pins(self):
         inl = lambda c: 2e-12 * np.sin(2 * np.pi * np.asarray(c) / 16)
@@ -173,12 +203,17 @@ class ClockRunTest(unittest.TestCase):
 
 class SmallRunsTest(unittest.TestCase):
     def test_wake_time(self):
-        t = np.arange(0, 80e-9, 10e-12)
-        i = np.where(t < 20e-9, 0.0, 100e-6 * (1 - np.exp(-(t - 20e-9) / 0.5e-9)))
-        p = mr.wake_params({"time": t, "i(Vpr)": -i})
-        self.assertAlmostEqual(p["wake_s"], 0.5e-9 * np.log(100), delta=20e-12)
+        t = np.arange(0, mr.WAKE_STOP, 10e-12)
+        for tau in (0.5e-9, 45e-9):
+            i = np.where(t < 20e-9, 0.0, 100e-6 * (1 - np.exp(-(t - 20e-9) / tau)))
+            p = mr.wake_params({"time": t, "i(Vpr)": -i})
+            self.assertAlmostEqual(p["wake_s"], tau * np.log(100), delta=max(20e-12, 0.005 * tau * np.log(100)))
         with self.assertRaises(mr.RunError):
             mr.wake_params({"time": t, "i(Vpr)": np.zeros_like(t)})
+        # still rising at the end of the run: no wake time can be read
+        i = np.where(t < 20e-9, 0.0, 100e-6 * (1 - np.exp(-(t - 20e-9) / 200e-9)))
+        with self.assertRaises(mr.RunError):
+            mr.wake_params({"time": t, "i(Vpr)": -i})
 
     def test_noise_through_the_window(self):
         f = np.logspace(6, 11, 401)

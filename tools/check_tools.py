@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Fail with a clear line when a tool that the benches need is missing: ngspice 45, the ASAP7 models
-and their BSIM-CMG OSDI, signoff, and the Python packages that the benches import."""
+and their BSIM-CMG OSDI, Icarus and Verilator, signoff, and the Python packages that the benches import."""
 import importlib
 import os
 import shutil
@@ -20,9 +20,12 @@ for rel in ("asap7/models/ngspice/7nm_TT.pm", "asap7/models/ngspice/7nm_SS.pm",
             "asap7/models/ngspice/7nm_FF.pm", "asap7/models/osdi/bsimcmg.osdi"):
     if not pdk or not os.path.isfile(os.path.join(pdk, rel)):
         problems.append(f"the ASAP7 file $PDK_ROOT/{rel} is missing (PDK_ROOT={pdk!r})")
+for tool in ("iverilog", "vvp", "verilator"):
+    if not shutil.which(tool):
+        problems.append(f"{tool} is not on PATH (the logic's benches need it)")
 if not shutil.which("signoff"):
     problems.append("signoff is not on PATH: the project's sign-off command is needed")
-for mod in ("numpy", "scipy", "matplotlib", "skrf"):
+for mod in ("numpy", "scipy", "matplotlib", "skrf", "cocotb"):
     try:
         importlib.import_module(mod)
     except ImportError:
@@ -31,4 +34,4 @@ if problems:
     for p in problems:
         print(f"check_tools: {p}", file=sys.stderr)
     sys.exit(1)
-print("check_tools: ngspice 45, ASAP7 models, signoff and the Python packages are present")
+print("check_tools: ngspice 45, ASAP7 models, Icarus, Verilator, signoff and the Python packages are present")

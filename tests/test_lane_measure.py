@@ -1,0 +1,115 @@
+"""Known answers for the lane bench's measurements: PRBS lock, capture, decisions, handoffs, codes."""
+import os
+import sys
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import lane  # noqa: E402
+import spicewave as wave  # noqa: E402
+
+VDD = 0.7
+DT = 1e-12
+
+
+def square(t, period, delay, vdd=VDD):
+    """A clock of 50 % duty with 10 ps linear edges, rising at delay + k period."""
+    phase = np.mod(t - delay, period)
+    edge = 10e-12
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - period / 2) / edge, 0, 1)
+    return vdd * (up - down)
+
+
+def nrz(t, bits, t0, ui, vdd=VDD):
+    """NRZ levels with 10 ps edges, bit k over [t0 + k ui, t0 + (k + 1) ui)."""
+    k = np.clip(np.floor((t - t0) / ui).astype(int), 0, len(bits) - 1)
+    v = vdd * np.asarray(bits)[k].astype(float)
+    return np.convolve(v, np.ones(10) / 10, mode="same")
+
+
+class PrbsLock(unittest.TestCase):
+    def test_offset_and_errors(self):
+        ref = wave.prbs7(127)
+        rx = ref[(np.arange(300) + 40) % 127].copy()
+        rx[[10, 200]] ^= 1
+        self.assertEqual(lane.align_prbs(rx, ref), (2, 40))
+
+    def test_inverted_stream_is_all_errors_at_best(self):
+        ref = wave.prbs7(127)
+        errors, _ = lane.align_prbs(1 - ref, ref)
+        self.assertGreater(errors, 40)
+
+
+class Capture(unittest.TestCase):
+    def setUp(self):
+        self.t = np.arange(0, 12e-9, DT)
+
+    def test_both_edges_in_time_order(self):
+        bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0]
+        # data changes 250 ps after each 1 GHz edge, so every edge falls mid-window
+        w = {"time": self.t, "v(ck)": square(self.t, 1e-9, 0.0),
+             "v(q)": nrz(self.t, bits, 0.25e-9 - 0.5e-9, 0.5e-9)}
+        got, edges = lane.rebuild(w, VDD, "v(ck)", ["v(q)"], 0.4e-9)
+        # first edge after 0.4 ns is the falling one at 0.505 ns: bit 1 of the stream
+        self.assertAlmostEqual(edges[0], 0.505e-9, delta=2e-12)
+        self.assertEqual(list(got[:6]), bits[1:7])
+
+    def test_missing_vector_raises(self):
+        w = {"time": self.t, "v(ck)": square(self.t, 1e-9, 0.0)}
+        with self.assertRaises(KeyError):
+            lane.rebuild(w, VDD, "v(ck)", ["v(q)"], 0.0)
+
+
+class Handoff(unittest.TestCase):
+    def test_setup_and_hold_unequal_both_orders(self):
+        t = np.arange(0, 12e-9, DT)
+        period = 250e-12
+        waves = {"time": t}
+        clocks = {"v(x1.ckib)": 0.0, "v(x1.cki)": 0.0, "v(x1.c4g)": 0.0, "v(x1.c2g)": 0.0, "v(ck1g)": 0.0}
+        for name in clocks:
+            waves[name] = square(t, period, 0.0)
+        data = ["v(x1.qd1)", "v(x1.qe1)", "v(x1.qd0)", "v(x1.qe0)"] + [f"v(x1.a{i})" for i in range(4)] \
+            + [f"v(x1.h{s}{q})" for s in range(4) for q in range(2)] \
+            + [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
+        rng = np.random.default_rng(3)
+        bits = rng.integers(0, 2, 200)
+        for name in data:
+            # toggles 40 ps after every clock edge (rising and falling): setup 85 ps, hold 40 ps
+            waves[name] = nrz(t, bits, 40e-12 + 0.005e-9, period / 2)
+        # one stream later by 20 ps: its hold grows, its setup shrinks to 65 ps
+        waves["v(x1.qe0)"] = nrz(t, bits, 60e-12 + 0.005e-9, period / 2)
+        m = lane.handoff_margins(waves, VDD)
+        s, h = m["samplers->align (CKI)"]
+        self.assertAlmostEqual(s, 65.0, delta=2.0)
+        self.assertAlmostEqual(h, 40.0, delta=2.0)
+        s, h = m["align->1:2 at 4 GHz"]
+        self.assertAlmostEqual(s, 85.0, delta=2.0)
+        self.assertAlmostEqual(h, 40.0, delta=2.0)
+
+
+class Codes(unittest.TestCase):
+    def test_unwrap_across_the_wrap(self):
+        self.assertEqual(list(lane.unwrap(np.array([62, 63, 0, 1, 0, 63]))), [62, 63, 64, 65, 64, 63])
+
+    def test_code_trace_from_lines(self):
+        t = np.arange(0, 3e-9, DT)
+        codes = np.where(t < 1e-9, 5, np.where(t < 2e-9, 6, 4))
+        w = {"time": t}
+        for i in range(6):
+            w[f"v(code{i})"] = VDD * ((codes >> i) & 1)
+        times, seen = lane.code_trace(w, VDD)
+        self.assertEqual(list(seen), [5, 6, 4])
+        self.assertAlmostEqual(times[1], 1e-9, delta=2e-12)
+
+    def test_code_trace_missing_line_raises(self):
+        t = np.arange(0, 1e-9, DT)
+        w = {"time": t, **{f"v(code{i})": t * 0 for i in range(5)}}
+        with self.assertRaises(KeyError):
+            lane.code_trace(w, VDD)
+
+
+if __name__ == "__main__":
+    unittest.main()
