@@ -99,6 +99,7 @@ def deck_text(name, title, bits, trims, header, cells, tstop, channel, tmax, vdd
     meters = "\n".join(f"Vm_{m} vdd vdd_{m} 0" for m in METERS)
     probes = (["v(x1.sp)", "v(x1.sn)", "v(x1.cki)", "v(x1.ckib)", "v(x1.ckq)", "v(x1.ckqb)",
                "v(x1.qd0)", "v(x1.qe0)", "v(x1.qd1)", "v(x1.qe1)",
+               "v(x1.xal.d0_h)", "v(x1.xal.e0_h)", "v(x1.xal.d1_h)", "v(x1.xal.e1_h)",
                "v(x1.a0)", "v(x1.a1)", "v(x1.a2)", "v(x1.a3)", "v(x1.c4g)", "v(x1.c2g)"]
               + [f"v(x1.h{s}{q})" for s in range(4) for q in range(2)]
               + [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
@@ -209,11 +210,12 @@ def align_prbs(rx, ref):
 
 def handoff_margins(w, vdd):
     """Least distance from each capturing clock edge (50 % at the cell's clock pin) to the nearest
-    transition (50 %) of the data that it captures, before and after, in ps."""
+    transition (50 %) of the data that it captures, before and after, in ps. align's flops take the
+    samplers' outputs through its hold buffers, so their data is read at the buffers' outputs."""
     t = w["time"]
     cases = [
-        ("samplers->align (CKIb)", "v(x1.ckib)", False, ["v(x1.qd1)", "v(x1.qe1)"]),
-        ("samplers->align (CKI)", "v(x1.cki)", False, ["v(x1.qd0)", "v(x1.qe0)"]),
+        ("samplers->align (CKIb)", "v(x1.ckib)", False, ["v(x1.xal.d1_h)", "v(x1.xal.e1_h)"]),
+        ("samplers->align (CKI)", "v(x1.cki)", False, ["v(x1.xal.d0_h)", "v(x1.xal.e0_h)"]),
         ("align->1:2 at 4 GHz", "v(x1.c4g)", True, [f"v(x1.a{i})" for i in range(4)]),
         ("4 GHz->1:2 at 2 GHz", "v(x1.c2g)", True, [f"v(x1.h{s}{q})" for s in range(4) for q in range(2)]),
         ("2 GHz->logic 1 GHz", "v(ck1g)", True, [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]),

@@ -80,7 +80,9 @@ def main():
     deck = "* align bench: four samplers on PRBS7 into align\n"
     deck += ".include header.spice\n"
     deck += f".include {ROOT}/cells/sampler.sp\n.include {ROOT}/cells/align.sp\n"
-    deck += "Vdda vdda 0 {vdd}\nVpd pd 0 0\n"
+    # supplies ramp up over 150 ps, as in the lane deck: at a flat supply the operating point of
+    # align's hold buffers, fed by latches with no clock yet, does not converge
+    deck += "Vdda vdda 0 pwl(0 0 150p {vdd})\nVpd pd 0 0\n"
     for k in range(7):
         deck += f"Vt{k} t{k} 0 {{vdd*{1 if k == 6 else 0}}}\n"
     for name, ph in PHASE.items():
@@ -89,14 +91,15 @@ def main():
     tr = " ".join(f"t{k}" for k in range(7))
     for s, ck in [("d0", "cki"), ("e0", "ckq"), ("d1", "ckib"), ("e1", "ckqb")]:
         # each sampler on its own supply source, as the lane deck meters each block
-        deck += f"Vdd{s} vdd{s} 0 {{vdd}}\nX{s} inp inn {ck} {tr} {s} {s}b pd vdd{s} 0 sampler\n"
+        deck += f"Vdd{s} vdd{s} 0 pwl(0 0 150p {{vdd}})\nX{s} inp inn {ck} {tr} {s} {s}b pd vdd{s} 0 sampler\n"
     deck += "Vmcki cki acki 0\nVmckib ckib ackib 0\n"
     deck += "Xal d0 e0 d1 e1 acki ackib a0 a1 a2 a3 vdda 0 align\n"
     for o in ["a0", "a1", "a2", "a3"]:
         deck += f"Cl{o} {o} 0 1f\n"
     deck += f".tran 1p {tstop:.5e}\n.control\nrun\nset wr_vecnames\noption numdgt=6\n"
     deck += ("wrdata align.dat v(cki) v(ckq) v(ckib) v(ckqb) v(d0) v(e0) v(d1) v(e1) v(xal.m0) "
-             "v(xal.m3) v(a0) v(a1) v(a2) v(a3) i(vdda) i(vmcki) i(vmckib)\n.endc\n.end\n")
+             "v(xal.m3) v(xal.d0_h) v(xal.e0_h) v(xal.d1_h) v(xal.e1_h) v(a0) v(a1) v(a2) v(a3) "
+             "i(vdda) i(vmcki) i(vmckib)\n.endc\n.end\n")
     try:
         log = wave.run_deck(rundir, "align", deck)
     except wave.WaveError as e:
@@ -116,8 +119,9 @@ def main():
         return int(np.interp(at, t, d["v" + sig]) > th)
 
     # --- margins: each flop, each capture edge after the first two periods ----------------------
-    flops = [("d0", "cki", "sampler D0 -> align (CKI)"), ("e0", "cki", "sampler E0 -> align (CKI)"),
-             ("d1", "ckib", "sampler D1 -> align (CKIb)"), ("e1", "ckib", "sampler E1 -> align (CKIb)"),
+    # align's flops take the samplers' outputs through its hold buffers
+    flops = [("xal.d0_h", "cki", "sampler D0 -> align (CKI)"), ("xal.e0_h", "cki", "sampler E0 -> align (CKI)"),
+             ("xal.d1_h", "ckib", "sampler D1 -> align (CKIb)"), ("xal.e1_h", "ckib", "sampler E1 -> align (CKIb)"),
              ("xal.m0", "cki", "align CKIb -> CKI (D1)"), ("xal.m3", "cki", "align CKIb -> CKI (E1)")]
     least = None
     tmin = T0 + 2 * T
@@ -137,10 +141,10 @@ def main():
             fail(f"{label}: no transitions to measure")
             continue
         s, h = min(su), min(ho)
-        key = sig.replace("xal.", "")
+        key = sig.replace("xal.", "").replace("_h", "")
         print(f"align.setup_ps.{key} = {s * 1e12:.2f}")
         print(f"align.hold_ps.{key} = {h * 1e12:.2f}")
-        if not sig.startswith("xal."):
+        if not sig.startswith("xal.m"):
             m = min(s, h)
             least = m if least is None else min(least, m)
         if min(s, h) < 15e-12:

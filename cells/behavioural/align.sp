@@ -9,6 +9,11 @@ Aa1 de0 dcki NULL NULL o1 o1b align_ff
 Aa2 m2 dcki NULL NULL o2 o2b align_ff
 Aa3 m3 dcki NULL NULL o3 o3b align_ff
 Aout [o0 o1 o2 o3] [a0 a1 a2 a3] align_dac
+* the transistor cell's hold-buffered flop inputs, as plain nodes, for the benches' probes
+Rh_d0 d0 d0_h 1
+Rh_e0 e0 e0_h 1
+Rh_d1 d1 d1_h 1
+Rh_e1 e1 e1_h 1
 .model align_adc adc_bridge(in_low=0.34 in_high=0.36 rise_delay=0.1p fall_delay=0.1p)
 .model align_ff d_dff(clk_delay=15p set_delay=15p reset_delay=15p rise_delay=0.1p fall_delay=0.1p ic=0)
 .model align_dac dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=8p t_fall=8p)

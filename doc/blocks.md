@@ -210,7 +210,10 @@ and a 125 ps period.
 
 Each sampler output changes one clk->q after its edge (20 ps at fast_cold to 41 ps at slow_hot in the
 lane) and holds for a period. Each sample so has 94 to 125 ps less its clk->q of setup, and its clk->q
-of hold (at least 20 ps). The first retiming, D0 on CKIb and D1 on CKI, left 62.5 ps less clk->q (21 to
+of hold. Once the 8 GHz buffers drove the pins rail to rail, the samplers' clk->q at fast_cold left
+only 15 ps of hold, so two minimum inverters now sit in front of each flop and add about 7 ps there
+(note "align: hold from the samplers at its limit at fast_cold"). The benches read this handoff at the
+flops' inputs, after the buffers. The first retiming, D0 on CKIb and D1 on CKI, left 62.5 ps less clk->q (21 to
 23 ps at the slow corners), under this flop's setup there, and the lane lost 2 to 22 bits at the slow
 corners (note "align: setup at the slow corners").
 
@@ -221,8 +224,8 @@ data must use this order (design review S2).
 
 The flops are static master-slave flops with transmission gates, positive edge on C. C and CB are the
 two clock ports themselves (CKI and CKIb, swapped for the two CKIb flops), so there is no local clock
-inverter and the flops rely on CKI and CKIb being complementary, which they are not yet (design review
-L2). Every node is driven at DC, because the first cut with TSPC flops held nodes on leakage alone and
+inverter and the flops rely on CKI and CKIb being complementary, which the clock repair of design
+review L2 made them (CKI rises within 0.63 ps of CKIb's fall at every corner). Every node is driven at DC, because the first cut with TSPC flops held nodes on leakage alone and
 did not find its operating point (note "align: DC operating point does not converge with TSPC flops").
 Each flop puts 4 gates on C and 4 on CB, so CKI and CKIb carry equal loads (24 gates each).
 
