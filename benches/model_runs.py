@@ -354,7 +354,7 @@ quit
 """, tstop
 
 
-APERTURE_STEPS = np.arange(-5, 46) * 1e-12     # input crossing after the bench clock's edge, one a period
+APERTURE_STEPS = np.arange(-5, 61) * 1e-12     # input crossing after the bench clock's edge, one a period
 APERTURE_MV = 50.0                              # differential step, each side half of it
 APERTURE_RAMP = 30e-12                          # about the CTLE's output edge at that swing
 
@@ -397,7 +397,9 @@ quit
 
 def aperture_params(w, vdd):
     """The sampler's instant after its clock pin's crossing of vdd/2 (s): the input crossing time, from
-    the pin's edge, at which the decision changes from the new level to the old one."""
+    the pin's edge, at which the decision changes from the new level to the old one. Within a ps or two
+    of that instant the sampler sees almost nothing and may decide either way, so the instant is the
+    split of the sweep that the fewest decisions contradict."""
     t = w["time"]
     edges = wave.crossings(t, w["v(ck)"], vdd / 2, rising=True)
     vin = w["v(ip)"] - w["v(in)"]
@@ -406,24 +408,28 @@ def aperture_params(w, vdd):
         raise RunError(f"aperture run: {len(edges)} clock edges and {len(cross)} input crossings for "
                        f"{len(APERTURE_STEPS)} steps")
     offset, new = [], []
-    for k in range(len(APERTURE_STEPS)):
+    for k in range(len(edges) - 1):
         pin = edges[k]
         after = cross[np.argmin(np.abs(cross - pin))]
-        level_after = vin[np.searchsorted(t, after + APERTURE_RAMP)] > 0
+        # a pin edge with no input crossing within half a period belongs to no step
+        if abs(after - pin) > T8 / 2:
+            continue
+        level_after = vin[min(np.searchsorted(t, after + APERTURE_RAMP), len(t) - 1)] > 0
         q = np.interp(edges[k + 1] - 1e-12, t, w["v(q)"]) > vdd / 2
         offset.append(after - pin)
         new.append(q == level_after)
+    if len(offset) < len(APERTURE_STEPS) - 2:
+        raise RunError(f"aperture run: only {len(offset)} of {len(APERTURE_STEPS)} steps paired with a clock edge")
     offset, new = np.array(offset), np.array(new)
     order = np.argsort(offset)
     offset, new = offset[order], new[order]
-    # new decisions while the crossing leads the sampler's instant, old ones after it
-    if not new[0] or new[-1]:
-        raise RunError("aperture run: the sweep does not bracket the sampler's instant")
-    flips = np.nonzero(new[:-1] & ~new[1:])[0]
-    if len(flips) != 1:
-        raise RunError(f"aperture run: the decision changes {len(flips)} times across the sweep")
-    i = flips[0]
-    return {"aperture_s": float((offset[i] + offset[i + 1]) / 2)}
+    # misses of each split i: old decisions before it and new ones from it on
+    misses = np.array([np.sum(~new[:i]) + np.sum(new[i:]) for i in range(1, len(new))])
+    i = int(np.argmin(misses)) + 1
+    if not new[:i].any() or new[i:].all() or misses[i - 1] > 2:
+        raise RunError("aperture run: the sweep does not show one change from the new level to the old: "
+                       + "".join("n" if x else "o" for x in new))
+    return {"aperture_s": float((offset[i - 1] + offset[i]) / 2)}
 
 
 def sampler_params(w, vdd):

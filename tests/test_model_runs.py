@@ -144,6 +144,18 @@ class ApertureRunTest(unittest.TestCase):
             got = mr.aperture_params(self.waves(aperture), 0.7)["aperture_s"]
             self.assertAlmostEqual(got, aperture, delta=1.0e-12)
 
+    def test_one_contradicted_decision_at_the_instant(self):
+        w = self.waves(10e-12)
+        # the decision on the pin edge whose input crosses 2 ps after the instant goes the other way
+        t = w["time"]
+        source = 100e-12 + np.arange(1, len(mr.APERTURE_STEPS) + 2) * 125e-12
+        k = int(np.argmin(np.abs(mr.APERTURE_STEPS - (10e-12 + 20e-12 + 2e-12))))
+        pin = source[k] + 20e-12
+        span = (t >= pin + 20e-12) & (t < pin + 125e-12 + 20e-12)
+        w["v(q)"][span] = 0.7 - w["v(q)"][span]
+        got = mr.aperture_params(w, 0.7)["aperture_s"]
+        self.assertAlmostEqual(got, 10e-12, delta=1.0e-12)
+
     def test_a_sampler_that_never_flips_fails(self):
         w = self.waves(8e-12)
         w["v(q)"] = w["v(q)"] * 0
