@@ -4,12 +4,14 @@
 #                  the project's sign-off: every bench at every corner, then the verdict
 #   make channel   the channel bench
 #   make lane-dev CORNER=typical BEHAV="sampler align"   a working run with named behavioural blocks
-#   make plots     the channel loss and eye plots under doc/plots
+#   make plots     the channel loss plot, and the eye and training plots of the sign-off run's lane
+#                  folders (LANE_RUN, one corner), under doc/plots
 PYTHON ?= python3
 CONFIG := signoff/lahar.toml
 CORNER ?= typical
 BEHAV ?=
 RUN ?= build/lane-dev/$(CORNER)
+LANE_RUN ?= build/signoff/lahar/spec/lane/$(CORNER)
 
 .PHONY: setup lane test channel lane-dev plots
 
@@ -34,3 +36,4 @@ lane-dev: setup
 
 plots:
 	$(PYTHON) model/channel.py --plot doc/plots/channel_loss.png
+	$(PYTHON) tools/lane_plots.py $(LANE_RUN) doc/plots/lane_eye_$(CORNER).png doc/plots/lane_training_$(CORNER).png

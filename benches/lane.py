@@ -31,8 +31,8 @@ CK_CM, CK_SWING, CK_EDGE = 0.45, 0.125, 25e-12   # 0.5 Vppd, 20 ps 20-80 % edges
 T_RELEASE = 1.5e-9          # divider reset released
 T_TRACK = 4.0e-9            # the logic's CDR starts tracking
 T_SETTLE = 5.0e-9           # first 1 GHz capture that counts
-TMAXES = (2e-12, 1e-12, 0.5e-12)   # largest time step; a run that ngspice aborts is repeated finer
-LANE_BITS = 256             # bits a transistor run
+TMAXES = (3e-12, 2e-12, 1e-12)   # largest time step; a run that ngspice aborts is repeated finer
+LANE_BITS = 256             # bits a transistor run: the slow corners' first CDR step comes at about 13.5 ns
 START_OFFSET = 4            # the two runs start this many codes early and late of the model's code
 CTLE_CODE = 6               # the one code that holds every corner (CTLE bench)
 LOGIC_OUT_PS = 100          # the logic's clock to output into the interpolator's lines
@@ -346,6 +346,12 @@ def logic_on_model(d, params, tests, seed):
         return json.load(f)
 
 
+def doubled_wire(a, corner):
+    """True where every wire load is above the corner's own, the configuration of the stretch rows."""
+    cwire = float(os.environ["SIGNOFF_CWIRE"]) if "SIGNOFF_DIR" in os.environ else a.cwire
+    return cwire is not None and cwire > 1.01 * corner_header.corner(corner)["params"]["cwire"]
+
+
 def setup(a):
     """Run folder, corner, header, cell netlist and vdd, under signoff or for a working run."""
     if "SIGNOFF_DIR" in os.environ:
@@ -460,7 +466,6 @@ def main():
     ap.add_argument("--bits", type=int, default=LANE_BITS, help="bits a transistor run (<= 400)")
     ap.add_argument("--code", type=int, help="one transistor run at this static code and mid-scale "
                     "trims, no model and no logic (working runs)")
-    ap.add_argument("--plot", help="write the eye of the first transistor run to this PNG")
     ap.add_argument("--params", help="take the model's parameters from this file of an earlier run "
                     "instead of measuring them (working runs)")
     a = ap.parse_args()
@@ -503,17 +508,18 @@ def main():
         print_model(found, params, code)
         return
 
-    # the transistor lane, twice, with the logic's CDR from 4 codes early and 4 codes late
+    # the transistor lane, twice, with the logic's CDR from 4 codes early and 4 codes late; with every
+    # wire load doubled only the eye is judged (stretch rows), so once, from the model's code
+    if doubled_wire(a, corner):
+        starts = (("lock", code),)
+    else:
+        starts = (("early", (code - START_OFFSET) % 64), ("late", (code + START_OFFSET) % 64))
     runs = {}
-    for name, start in (("early", (code - START_OFFSET) % 64), ("late", (code + START_OFFSET) % 64)):
+    for name, start in starts:
         runs[name] = transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, start=start)
         print_run(name, runs[name])
-    early, late = runs["early"], runs["late"]
-    error_free = all(r["errors"] == 0 and r["bits_checked"] >= 127 for r in runs.values())
-    trained = int(early["moved"] > 0 and late["moved"] < 0 and error_free)
-    lock = (early["start_code"] + early["moved"] + late["start_code"] + late["moved"]) / 2
     eye_error = max(abs(r["eye_model_mv"] - r["eye_mv"]) / abs(r["eye_mv"]) * 100 for r in runs.values())
-    energy = {m: (early["energy"][m] + late["energy"][m]) / 2 for m in METERS}
+    energy = {m: np.mean([r["energy"][m] for r in runs.values()]) for m in METERS}
     margins = [min(s, h) for r in runs.values() for s, h in r["margins"].values()]
 
     print(f"errors = {sum(r['errors'] for r in runs.values())}")
@@ -523,35 +529,16 @@ def main():
     print(f"handoff_margin_ps = {min(margins):.2f}")
     print(f"eye_mv = {min(r['eye_mv'] for r in runs.values()):.2f}")
     print(f"eye_error_pct = {eye_error:.2f}")
-    print(f"code_offset = {code - lock:.1f}")
     for m in METERS:
         print(f"energy_pj_bit_{m} = {energy[m]:.4f}")
     print(f"energy_pj_bit = {sum(energy.values()):.4f}")
-    print(f"trained = {trained}")
-    if a.plot:
-        plot_eye(a.plot, early, corner)
-
-
-def plot_eye(png, r, corner):
-    """The differential eye at the data sampler input, folded on the data clock, two UI wide."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    t, vd, inst = r["time"], r["vd"], r["instants"]
-    win = t > T_SETTLE
-    ph = np.mod(t[win] - inst[0] + UI / 2, 2 * UI) - UI / 2
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=72)
-    brk = np.nonzero(np.diff(ph) < 0)[0] + 1
-    for seg_t, seg_v in zip(np.split(ph, brk), np.split(vd[win], brk)):
-        ax.plot(seg_t * 1e12, seg_v, color="C0", lw=0.4, alpha=0.5)
-    ax.axvline(0, color="C3", lw=0.8)
-    ax.axvline(UI * 1e12, color="C3", lw=0.8)
-    ax.set_xlabel("time from the data clock edge at the sampler pin (ps)")
-    ax.set_ylabel("sampler input, differential (mV)")
-    ax.set_title(f"lane bench, {corner}, logic's CDR from {r.get('start_code')}: eye {r['eye_mv']:.0f} mV "
-                 f"at the clock pin", fontsize=7)
-    fig.tight_layout()
-    fig.savefig(png, pil_kwargs={"optimize": True})
+    if "early" in runs:
+        early, late = runs["early"], runs["late"]
+        error_free = all(r["errors"] == 0 and r["bits_checked"] >= 127 for r in runs.values())
+        # each run's final code taken the short way round from the model's code
+        ends = [(r["final_code"] - code + 32) % 64 - 32 for r in runs.values()]
+        print(f"code_offset = {-sum(ends) / 2:.1f}")
+        print(f"trained = {int(early['moved'] > 0 and late['moved'] < 0 and error_free)}")
 
 
 if __name__ == "__main__":

@@ -19,8 +19,8 @@ module lane_cosim #(
     logic        started = 1'b0;
 
     // The CDR holds the start code until the front end has settled, then tracks with the
-    // registers' reset gains. The reset ends at 10 ps: d_cosim passes the outputs on only at an
-    // event, and this first one puts the start code on the lines.
+    // registers' reset gains. d_cosim passes the outputs on only at an input event, so the lines
+    // take the start code at the first one, about 1 ns in as the front end powers up.
     initial begin
         rst_n = 1'b0;
         track = 1'b0;
