@@ -12,6 +12,9 @@ CORNER ?= typical
 BEHAV ?=
 RUN ?= build/lane-dev/$(CORNER)
 LANE_RUN ?= build/signoff/lahar/spec/lane/$(CORNER)
+# benches at once: eight whole-lane decks side by side slow each other down, so each costs about twice
+# the CPU that it costs alone
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 .PHONY: setup lane test channel lane-dev plots
 
@@ -29,7 +32,7 @@ channel: setup
 test: setup
 	$(PYTHON) tools/check_cells.py
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py"
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 lane-dev: setup
 	$(PYTHON) benches/lane.py --corner $(CORNER) --dir $(RUN) $(if $(BEHAV),--behav $(BEHAV))

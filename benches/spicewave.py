@@ -65,7 +65,11 @@ def read_wrdata(path):
     cols = {n: data[:, i] for i, n in enumerate(names)}
     if "time" not in cols:
         raise WaveError(f"{path}: no time column")
-    return cols
+    # ngspice can write a breakpoint's time twice; the later row stands
+    keep = np.r_[np.diff(cols["time"]) != 0, True]
+    if np.any(np.diff(cols["time"][keep]) <= 0):
+        raise WaveError(f"{path}: the time column runs backwards")
+    return {n: v[keep] for n, v in cols.items()}
 
 
 def crossings(t, v, level, rising=None):
