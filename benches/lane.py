@@ -110,7 +110,8 @@ def deck_text(name, title, bits, trims, header, cells, tstop, channel, tmax, vdd
 .include {cells}
 .include {channel}
 .include {ROOT}/cells/rx_afe.sp
-.option klu
+* no KLU: with the logic's bridges in the deck it took five times the Newton iterations of the
+* default solver for the same waveforms (note "lane: KLU against the co-simulated logic")
 * the supply ramps up over 150 ps so that the latches and dividers find an operating point
 Vdd vdd 0 pwl(0 0 150p {{vdd}})
 {meters}
