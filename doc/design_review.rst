@@ -53,7 +53,10 @@ Later reviews add their rows to the table.
      - medium
      - The model includes the loop delay and prints the dither.
      - Model run; rows ``lock_range`` and ``jitter_tolerance``
-     - Not built yet (logic and model).
+     - Partly: the model bench closes the logic's loop, with its delay through the deserialiser and the
+       registered lines, around the lane model and gives ``lock_range`` at every corner (sign-off run
+       of 788f831). The bring-up records the dither in its result file but the bench does not print
+       it yet, and ``jitter_tolerance`` is not built yet.
    * - R5
      - The horizontal timing budget counted the fixed offsets (the clocks' duty error and the offset
        between data and edge clocks) twice, so it did not give the true margin.
@@ -93,23 +96,28 @@ Later reviews add their rows to the table.
      - The clock mux and the time-outs run on ``clk_ref``, with a glitch-free mux and a qualifier on
        ``clk_word``.
      - Logic bench cases: ``clk_word`` absent, late with runts, power-down requested early
-     - Not built yet (logic).
+     - Met: logic bench cases 3, 4, 5 and 14 (the watchdog) pass (sign-off run of 788f831).
    * - R10
      - The lane's interpolator code came from the model, untied to the transistors' timing, so the
        lane could pass at a code that the logic never finds.
      - medium
      - The lane runs with the logic in the loop and prints how far its code ends from the eye centre.
      - lane bench with the logic in the loop; ``lane.code_offset``, ``lane.trained``
-     - Partly: the lane's code comes from a placement run on the transistor deck itself, not from the
-       model. ``lane.trained`` is 0 in the sign-off run of 2026-12-20 00:30, cells of 7ca4dac,
-       because the logic is not built yet.
+     - Met: the lane runs twice with the logic's CDR in the loop through d_cosim, from the model's code
+       less and plus 4, on the trims that the logic found on the model. ``lane.code_offset`` is 0.5
+       codes at every corner; the early runs moved +2, +1, +1, +2 and the late runs -3, -2, -2, -3
+       (typical, slow_hot, slow_cold, fast_cold; sign-off run of 788f831). The model first left out
+       the samplers' own sampling instant and was 5 codes late (note "model: the sampling instant left
+       out of the lane model").
    * - R11
      - The CDR's frequency integrator cannot hold its value over 10 us of idle, so the lane wakes
        with a frequency error.
      - high
      - The integrator is kept over idle and advanced on wake.
      - Row ``relock``; logic bench case with the integrator kept over idle
-     - Not built yet (logic and model).
+     - Met: the integrator is averaged over 4096 words and kept over idle (logic bench cases 9 and 10),
+       and ``relock`` is 86 word clocks at typical, slow_hot and slow_cold and 111 at fast_cold
+       (sign-off run of 788f831).
    * - S1
      - With ``mute`` steering the first stage's tail into a separate dummy pair, the trims cancel the
        dummy pair's offset. On release the live pair's own offset returns (about 9.5 mV sigma at a
@@ -131,8 +139,8 @@ Later reviews add their rows to the table.
        is D1, E1, D0, E0 in time and ``e[j]`` is the edge just after data bit ``d[j]``.
      - lane bench, edge stream rebuilt in that order against the edge samplers' own decisions
        (``lane.edge_errors``); logic bench, 0011 cases in both alignments
-     - Rule set. ``lane.edge_errors`` is 0 at every corner in the sign-off run of 2026-12-20 00:30,
-       cells of 7ca4dac. The logic and its 0011 cases are not built yet.
+     - Met: ``lane.edge_errors`` is 0 at every corner and logic bench case 6 moves the code the right
+       way in both alignments, early and late (sign-off run of 788f831).
    * - S3
      - A checker that predicts each bit from two earlier received bits predicts 0 from zeros. A dead
        lane (muted CTLE, stuck samplers, or a demultiplexer still holding zeros after a wake) then
@@ -141,7 +149,8 @@ Later reviews add their rows to the table.
      - The checker counts every all-zero 32-bit word as an error (neither PRBS7 nor PRBS31 holds
        one), and the relock bench compares the received words with the bits sent.
      - logic bench, dead all-zero lane; relock bench
-     - Rule set. The logic is not built yet.
+     - Met: logic bench case 7, and the model bench's relock compares the words with the bits sent
+       (sign-off run of 788f831). A planted fault that drops the rule is caught by the logic bench.
    * - S4
      - At most 400 bits are 12.5 word clocks, six CDR steps or 11.7 ps. A reversed vote or a reversed
        interpolator moves the code away from lock by less than half the eye, so a wrong loop passes.
@@ -149,8 +158,7 @@ Later reviews add their rows to the table.
      - With the logic in the loop the lane runs twice, starting 4 codes early and 4 codes late, and
        ``lane.trained`` is 1 only if the code moves towards lock in both runs.
      - lane bench with the logic in the loop (``lane.trained``)
-     - Rule set. The lane's code comes from a placement run and ``lane.trained`` is 0 in the
-       sign-off run of 2026-12-20 00:30, cells of 7ca4dac.
+     - Met: ``lane.trained`` is 1 at every corner (sign-off run of 788f831).
    * - S5
      - At 0 ppm with a common source the two word clocks keep a fixed phase. If their edges coincide
        within the jitter, a ``clk_ref`` cycle holds 0, 1 or 2 ``clk_word`` edges at random, sixteen
@@ -159,7 +167,7 @@ Later reviews add their rows to the table.
      - The qualifier counts ``clk_word`` edges over the whole window of 16 ``clk_ref`` cycles and
        accepts 15 to 17.
      - logic bench, qualifier with coincident edges
-     - Rule set. The logic is not built yet.
+     - Met: logic bench case 8 (sign-off run of 788f831).
    * - L1
      - The four 8 GHz phases are unevenly spaced at the sampler pins. At slow_hot (lane bench,
        placement run at code 0) I to Q is 27.1 ps, Q to Ib 35.4 ps, Ib to Qb 26.9 ps and Qb to I
@@ -170,7 +178,8 @@ Later reviews add their rows to the table.
      - Equal loads on the four fastest clock branches, with each spacing within 1 ps of 31.25 ps at
        every corner.
      - lane bench, printing the four spacings at every corner
-     - Open.
+     - Met: a dummy of align's and the first divider's clock pins (clkdummy) on CKQ and CKQb;
+       spacings 31.19 to 31.32 ps at every corner (sign-off run of 788f831).
    * - L2
      - The 8 GHz clocks never reach the rails at the sampler pins (0.063 to 0.521 V on 0.665 V at
        slow_hot, 0.054 to 0.583 V on 0.70 V at typical), and the duty follows (35.8 to 38.0 % at
@@ -180,7 +189,9 @@ Later reviews add their rows to the table.
      - Buffers sized to the real loads, giving rail-to-rail clocks at the pins with the duty held at
        50 +-1 %.
      - lane bench, printing swing and duty at the sampler pins
-     - Open.
+     - Met: buffers of 16 nmos and 22 pmos fins; the pins swing rail to rail (each pin's mean low at
+       most 0 mV, its mean high at least 8 mV above the supply) with duty 50.02 to 50.25 % at every
+       corner (sign-off run of 788f831).
    * - L3
      - With every wire load doubled (cwire 0.3 fF) the lane loses 9 bits in 248 at slow_hot (7 edge
        errors) and 4 in 256 at slow_cold, while every sampler decision is right. The hold from align
@@ -188,13 +199,36 @@ Later reviews add their rows to the table.
      - medium (stretch rows, layout risk)
      - Retiming whose hold stays at 15 ps or more with doubled wire loads.
      - lane bench at cwire = 0.3 fF, every corner (stretch rows)
-     - Open. The figures are from the sign-off run of 2026-12-20 00:30, cells of 7ca4dac.
+     - Open: with doubled wire loads the eye is 138.2 and 156.2 mV at slow_hot and slow_cold and the
+       least handoff 26.4 and 26.9 ps, but slow_cold loses 1 bit in 176 with no sampler or edge error
+       (sign-off run of 788f831). The cause is not found yet.
    * - L4
      - The lane costs about 4 CPU-seconds a simulated bit, and a CI run from a clean clone took
        36.5 minutes on 8 cores. With two trained runs a corner the sign-off run would exceed CI's
        budget.
      - high (CI)
-     - Fewer devices in the loop at equal behaviour, KLU for the transient, and no placement run
-       once the model gives the start code, so that the whole sign-off run fits in 200 CPU-minutes.
+     - Fewer devices in the loop at equal behaviour (one latch bank for both interpolators), no
+       placement run once the model gives the start code, and ngspice's default solver in the
+       co-simulated deck, so that the whole sign-off run fits in 200 CPU-minutes.
      - CPU time of the whole sign-off run (``signoff run signoff/lahar.toml``)
-     - Open.
+     - Met: the whole of ``make test`` took 168.1 CPU minutes (52.2 wall minutes on 8 cores,
+       sign-off run of 788f831). The co-simulated lane deck runs on ngspice's default solver: with
+       KLU the same run took 271.0 CPU minutes (sign-off run of 7f8a076, on a machine shared with
+       other runs; note "lane: KLU against the co-simulated logic").
+   * - T1
+     - The link model placed each sampler's decision at its clock pin's crossing, while a StrongARM
+       decides about 10 ps later at typical. The logic's code on the model was then 5 codes late of
+       the transistors' lock, and both transistor runs moved the code the same way.
+     - high
+     - A block run measures the sampler's own instant against its clock pin (aperture run), and the
+       model adds it to every sampler.
+     - lane bench, ``lane.code_offset`` and ``lane.trained``
+     - Met: ``lane.code_offset`` is 0.5 codes at every corner, and both runs move toward the
+       model's code at every corner (sign-off run of 788f831).
+   * - T2
+     - Once the 8 GHz pins swung rail to rail, the samplers' faster clock to output left 14.85 ps of
+       hold into align at fast_cold (lane bench with the logic's CDR), under the 15 ps limit.
+     - high
+     - Two minimum inverters in front of each align flop (about 7 ps at fast_cold).
+     - ``lane.handoff_margin_ps`` at fast_cold; align bench
+     - Met: the least hold into align at fast_cold is 21.7 ps (sign-off run of 788f831).

@@ -4,9 +4,12 @@ lahar is a 16 Gb/s NRZ receiver slice for the line-side ports of a network switc
 ASAP7 predictive 7 nm FinFET kit at 0.7 V +-5 %, 0 to 105 C. It takes the pad of a lossy backplane-class
 channel (15 dB at 8 GHz) through a 50 ohm termination, a two-stage CTLE, four StrongARM samplers clocked
 at half rate by a 6-bit phase interpolator, and a CMOS tree demultiplexer to 16 streams at 2 Gb/s, which
-the logic (RTL, to come) takes to a 32-bit word at 500 MHz and trains. Every block of the data path is a
-hand-written transistor subcircuit simulated in ngspice 45; the channel is a scikit-rf model with a
-SPICE form. It is a pre-layout design: no analog layout is drawn.
+the logic takes to a 32-bit word at 500 MHz. The logic also trains the lane: it calibrates the samplers'
+offsets with the CTLE muted, runs a bang-bang CDR with a frequency integrator on the interpolator code,
+checks PRBS7 or PRBS31, and sequences power-up and idle. Every block of the data path is a hand-written
+transistor subcircuit simulated in ngspice 45, the logic is synthesisable SystemVerilog, the channel is a
+scikit-rf model with a SPICE form, and a link model in NumPy, with parameters from block runs at each
+corner, carries the logic's long runs. It is a pre-layout design: no analog layout is drawn.
 
 ## Block diagram
 
@@ -19,14 +22,19 @@ SPICE form. It is a pre-layout design: no analog layout is drawn.
                                                            +--> sampler D1 (CKIb) --+     a0..a3 at 8 Gb/s
                                                            +--> sampler E1 (CKQb) --+        |
  bench I/Q 8 GHz -> pi_mixer A (I, Q)  -> c2mos -> clkbuf -> CKI, CKIb                      demux12 x4 @4 GHz
-                 -> pi_mixer B (Q, Ib) -> c2mos -> clkbuf -> CKQ, CKQb                      demux12 x8 @2 GHz
-                    one 32-line code, one line a step (doc/blocks.md)                          |
+                 -> pi_mixer B (Q, Ib) -> c2mos -> clkbuf -> CKQ, CKQb (+ clkdummy)         demux12 x8 @2 GHz
+                    pi_latch: one 32-line code, one line a step, latched on the word clock      |
  CKIb -> div2 -> 4 GHz -> div2 -> 2 GHz -> div2 -> 1 GHz -> div2 -> 500 MHz word clock     d[7:0], e[7:0]
  bias: 20 uA reference -> nbias for every tail                                             at 2 Gb/s
+                                                                                                |
+ logic (rtl/): 8:32 in 1:2 stages -> 32-bit data and edge words on the word clock; PRBS checker,
+   offset calibration (trims), bang-bang CDR (pi_sel), sequencer, registers on clk_ref
 ```
 
-`cells/` holds one leaf block a file (`term`, `bias`, `ctle_stage`, `sampler`, `pi_mixer`, `c2mos`,
-`clkbuf`, `align`, `div2`, `demux12`); `cells/rx_afe.sp` joins them. The documentation is in `doc/`.
+`cells/` holds one leaf block a file (`term`, `bias`, `ctle_stage`, `sampler`, `pi_latch`, `pi_mixer`,
+`c2mos`, `clkbuf`, `clkdummy`, `align`, `div2`, `demux12`); `cells/rx_afe.sp` joins them. The logic is
+in `rtl/` and the link model in `model/`. The documentation is in `doc/`, where `doc/logic.md`
+describes the logic and its registers.
 The block contract (`doc/blocks.md`) gives the ports, levels and interpolator code, and the design of
 each cell. `doc/design_review.rst` holds one table of every design review finding with its fix and
 status, and `doc/bringup.md` records how the lane was first closed. `notes/` keeps each design failure
@@ -34,42 +42,61 @@ met, with its cause and fix.
 
 ## Results
 
-From the sign-off run `signoff run signoff/lahar.toml` of 2026-12-20 (00:30 to 00:56 UTC, on the
-cells and benches of commit 7ca4dac; SIGNOFF OPEN), bench and corner as named. The lane's
-interpolator code comes from a placement run on the same transistor deck and its trims are mid-scale,
-so `lane.trained` is 0: the logic that trains the lane is not built yet.
+From the sign-off run of commit 788f831 (`.ci/run` from a clean clone with an empty HOME, 2026-12-20
+from 18:07 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
+runs of the schematic with estimated wire loads; "model" is the link model with parameters from block
+runs at the same corner.
 
-| Row | Figure | Limit | Result | Bench, corner |
+| Row | Figure | Limit | Result | Bench, corners |
 |---|---|---|---|---|
 | Channel loss at 8 GHz, pads included | channel.loss_db | 15 +-0.5 dB | 14.98 dB (model 14.99) | channel |
 | Channel pulse against the inverse FFT of S21 | channel.pulse_error_pct | <= 5 % | 0.37 % | channel |
-| PRBS7 at typical (first milestone) | lane.errors | 0 | 0 errors in 256 bits | lane, typical |
-| PRBS7 at every corner | lane.errors | 0 | 0 in 256, 256, 248, 256 bits | lane, typical, slow_hot, slow_cold, fast_cold |
-| Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 248 to 256 | lane, every corner |
-| Edge bits against the edge samplers' own decisions | lane.edge_errors | 0 | 0 | lane, every corner |
-| Least setup or hold at every handoff, samplers to the RTL's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 24.5, 21.8, 28.0, 18.0 ps | lane, typical, slow_hot, slow_cold, fast_cold |
-| Eye height at the data sampler input, at the data clocks' pin crossings | lane.eye_mv | >= 40 mV (slow) | 59.8 (slow_hot), 60.0 (slow_cold); 192.8 typical, 171.8 fast_cold | lane |
-| Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.175 pJ/bit (budget 0.83) | lane, typical |
-| The lane's code and trims found by the logic | lane.trained | 1 | 0: not built yet | lane |
-| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 68.5 (slow_hot), 108.7 (slow_cold) | lane at cwire = 0.3 fF |
+| PRBS7 at typical, trained lane (first milestone) | lane.errors | 0 | 0 errors in two runs of 176 bits checked | lane, typical |
+| PRBS7 at every corner on the logic's codes and trims | lane.errors | 0 | 0 at every corner, in both runs | lane, typical, slow_hot, slow_cold, fast_cold |
+| Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 176 a run, at every corner | lane, every corner |
+| The lane's code and trims are the logic's own | lane.trained | 1 | 1 at every corner | lane, every corner |
+| Edge bits against the edge samplers' own decisions | lane.edge_errors | 0 | 0 at every corner | lane, every corner |
+| Least setup or hold at every handoff, samplers to the logic's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 21.7 ps at fast_cold (28.1, 33.7, 35.5 ps at typical, slow_hot, slow_cold) | lane, every corner |
+| Eye height at the data sampler input | lane.eye_mv | >= 40 mV (slow) | 71.3 mV (slow_hot), 66.8 mV (slow_cold), in the run that starts 4 codes early | lane, slow_hot, slow_cold |
+| Model eye against the transistors | lane.eye_error_pct | <= 20 % | 5.6, 6.5, 4.8, 4.2 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
+| Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.181 pJ/bit (budget 0.83) | lane, typical |
+| Residual sampler offset after trim | sampler.residual_mv | <= 12 mV | not built yet | sampler bench (pending) |
+| Offset beyond the trim range times out, flagged | sampler.overrange_flagged | 1 | not built yet (the logic bench's case 2 shows it on a lane stub) | sampler bench (pending) |
+| Interpolator monotonic, glitch-free, INL | pi.reversals, pi.glitches, pi.inl_deg | 0, 0, <= 12 deg | not built yet | pi bench (pending) |
+| First error-free word after a 10 us idle at 200 ppm | model.relock_word_clocks | <= 128 | 86 word clocks at typical, slow_hot and slow_cold, 111 at fast_cold | model, every corner |
+| Lock held at a frequency offset, both ways | model.lock_ppm | >= 200 ppm | 900 ppm at every corner (the search's next step, 1000, fails) | model, every corner |
+| Logic bench | logic.failures | 0 | 0 of 15 cases | logic |
+| Routed logic: setup, hold, DRC | flow.* | >= 0, >= 0, 0 | not built yet | flow (pending) |
+| Idle power (stretch) | idle.power_mw | <= 0.1 mW | not built yet | idle (pending) |
+| Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | not built yet | model (pending) |
+| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 138.2 mV (slow_hot), 156.2 mV (slow_cold); 0 and 1 errors in 176 bits (design review L3) | lane at cwire = 0.3 fF |
 
-Every other row (sampler offset, interpolator, relock, lock range, logic, flow, model agreement) has
-no bench yet; `signoff/pending` lists each with its reason. The datasheet (`doc/datasheet.md`) gives
-the handoffs one by one, energy block by block and the doubled-wire runs. Plots: `doc/plots/`
-(channel loss from `python3 model/channel.py --plot`; the eyes at typical and slow_hot from
-`python3 benches/lane.py --analyse` of the sign-off run's lane folders).
+`signoff/pending` lists every row and part that is not built yet, with its reason. Both planted faults
+are caught in the same run: `tests/faults/checker_zero_word.patch` (the checker takes an all-zero word
+as good) fails `logic_bench` with 1 failing case, and `tests/faults/bias_decap_slow_wake.patch` (a bias
+decoupling capacitor written 50 pF for 0.5 pF) fails `relock` at every corner, 147 to 239 word clocks. The
+datasheet (`doc/datasheet.md`) gives each trained run, the clock pins, the handoffs one by one, energy
+block by block, the model's parameters at each corner and the doubled-wire runs. The run took 52.2 wall
+minutes and 168.1 CPU minutes for the whole of `make test` on 8 cores, four benches at once (`.ci/run`'s
+own figures). Plots in `doc/plots/`: the channel loss (`python3 model/channel.py --plot`), and the eye
+and the CDR's training trace at typical and slow_hot from the run's lane folders (`make plots
+CORNER=...`).
 
 ## Commands
 
 On a fresh machine each of these does its own set-up (the Python packages of `requirements.txt` from the
 registry) and checks for ngspice 45, the ASAP7 models under `$PDK_ROOT` and `signoff`:
 
-    make lane     # the whole transistor lane at typical, printing its figures
+    make lane     # the model, the logic on it, and the whole transistor lane at typical
     make test     # the project's sign-off: signoff run signoff/lahar.toml (CI runs this)
 
-While working: `make lane-dev CORNER=slow_hot BEHAV="sampler align"` runs the lane with the named blocks
-taken from `cells/behavioural/`; each block's own bench is under `benches/blocks/`
-(`python3 benches/blocks/NAME.py CORNER RUNDIR`).
+The sign-off also needs Icarus Verilog and Verilator for the logic; `make setup` checks for them. While
+working, `make lane-dev CORNER=slow_hot` runs the lane bench in a folder of its own
+(`BEHAV="sampler align"` takes the named blocks from `cells/behavioural/`);
+`python3 benches/lane.py --model --corner C --dir D` stops after the model bench's figures, and
+`python3 benches/logic.py --dir D` runs the logic bench. Each block's own bench is under
+`benches/blocks/` (`python3 benches/blocks/NAME.py CORNER RUNDIR`). `make plots` draws the channel
+loss and, from a sign-off run's lane folder, the eye and the CDR's training trace.
 
 ## Sign-off
 
