@@ -263,14 +263,36 @@ def code_trace(w, vdd, settle=100e-12):
     return times[merged], codes[merged]
 
 
+def output_lag(out_offset, decision_offset, period=127):
+    """Output bits ahead of the first counted decision. The 1:8 outputs carry the data samplers'
+    decisions some bits later, so the difference of the two streams' PRBS offsets counts the output
+    bits that were decided before the count began."""
+    return (decision_offset - out_offset) % period
+
+
 def measure_run(w, vdd, bits, params):
     """The figures of one transistor run: errors at the 1:8 outputs, edge bits against the edge
     samplers' own decisions, the eye at the data clocks' pin crossings (transistors and model at the
     same instants), handoffs, energy and the clock pins."""
     ref = wave.prbs7(127)
+
+    # the data samplers' own decisions from the settling time on
+    qd0, td0 = decisions(w, vdd, "v(x1.cki)", "v(x1.qd0)", T_SETTLE)
+    qd1, td1 = decisions(w, vdd, "v(x1.ckib)", "v(x1.qd1)", T_SETTLE)
+    inst = np.concatenate([td0, td1])
+    dec = np.concatenate([qd0, qd1])
+    order = np.argsort(inst)
+    inst, dec = inst[order], dec[order]
+    sampler_errors, off_dec = align_prbs(dec, ref)
+
+    # the same bits at the 1:8 outputs: the first captures after the settling time still carry
+    # decisions made before it (at slow_cold the samplers' clocks start only at about 3.7 ns after
+    # the supply ramp), so the outputs are counted from the first counted decision
     rx, _ = rebuild(w, vdd, "v(ck1g)", [f"v(d{i})" for i in range(8)], T_SETTLE)
     # the last capture's bits left the samplers after the transmitter stopped
     rx = rx[:-8]
+    _, off_out = align_prbs(rx, ref)
+    rx = rx[output_lag(off_out, off_dec):]
     if len(rx) < 127:
         raise BenchError(f"only {len(rx)} bits reached the 1:8 outputs after settling")
     errors, offset = align_prbs(rx, ref)
@@ -288,13 +310,6 @@ def measure_run(w, vdd, bits, params):
     # sent: the decision stream is aligned to the PRBS, so a wrong decision closes the eye
     t = w["time"]
     vd = (w["v(x1.sp)"] - w["v(x1.sn)"]) * 1e3
-    qd0, td0 = decisions(w, vdd, "v(x1.cki)", "v(x1.qd0)", T_SETTLE)
-    qd1, td1 = decisions(w, vdd, "v(x1.ckib)", "v(x1.qd1)", T_SETTLE)
-    inst = np.concatenate([td0, td1])
-    dec = np.concatenate([qd0, qd1])
-    order = np.argsort(inst)
-    inst, dec = inst[order], dec[order]
-    sampler_errors, off_dec = align_prbs(dec, ref)
     sent = ref[(np.arange(len(dec)) + off_dec) % 127]
     v_at = np.interp(inst, t, vd)
     eye = float(np.min(v_at[sent == 1]) - np.max(v_at[sent == 0]))

@@ -43,6 +43,22 @@ class PrbsLock(unittest.TestCase):
         self.assertGreater(errors, 40)
 
 
+class OutputLag(unittest.TestCase):
+    def test_outputs_behind_the_decisions(self):
+        ref = wave.prbs7(127)
+        decided = ref[(np.arange(200) + 100) % 127]
+        # the outputs start 16 bits earlier in the same stream, across the period's wrap
+        out = ref[(np.arange(216) + 84) % 127]
+        _, off_dec = lane.align_prbs(decided, ref)
+        _, off_out = lane.align_prbs(out, ref)
+        lag = lane.output_lag(off_out, off_dec)
+        self.assertEqual(lag, 16)
+        np.testing.assert_array_equal(out[lag:], decided)
+
+    def test_no_lag(self):
+        self.assertEqual(lane.output_lag(5, 5), 0)
+
+
 class Capture(unittest.TestCase):
     def setUp(self):
         self.t = np.arange(0, 12e-9, DT)
