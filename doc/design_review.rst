@@ -55,7 +55,7 @@ Later reviews add their rows to the table.
      - Model run; rows ``lock_range`` and ``jitter_tolerance``
      - Partly: the model bench closes the logic's loop, with its delay through the deserialiser and the
        registered lines, around the lane model and gives ``lock_range`` at every corner (sign-off run
-       of 788f831). The bring-up records the dither in its result file but the bench does not print
+       of 8caa3ed). The bring-up records the dither in its result file but the bench does not print
        it yet, and ``jitter_tolerance`` is not built yet.
    * - R5
      - The horizontal timing budget counted the fixed offsets (the clocks' duty error and the offset
@@ -96,7 +96,7 @@ Later reviews add their rows to the table.
      - The clock mux and the time-outs run on ``clk_ref``, with a glitch-free mux and a qualifier on
        ``clk_word``.
      - Logic bench cases: ``clk_word`` absent, late with runts, power-down requested early
-     - Met: logic bench cases 3, 4, 5 and 14 (the watchdog) pass (sign-off run of 788f831).
+     - Met: logic bench cases 3, 4, 5 and 14 (the watchdog) pass (sign-off run of 8caa3ed).
    * - R10
      - The lane's interpolator code came from the model, untied to the transistors' timing, so the
        lane could pass at a code that the logic never finds.
@@ -106,7 +106,7 @@ Later reviews add their rows to the table.
      - Met: the lane runs twice with the logic's CDR in the loop through d_cosim, from the model's code
        less and plus 4, on the trims that the logic found on the model. ``lane.code_offset`` is 0.5
        codes at every corner; the early runs moved +2, +1, +1, +2 and the late runs -3, -2, -2, -3
-       (typical, slow_hot, slow_cold, fast_cold; sign-off run of 788f831). The model first left out
+       (typical, slow_hot, slow_cold, fast_cold; sign-off run of 8caa3ed). The model first left out
        the samplers' own sampling instant and was 5 codes late (note "model: the sampling instant left
        out of the lane model").
    * - R11
@@ -117,7 +117,7 @@ Later reviews add their rows to the table.
      - Row ``relock``; logic bench case with the integrator kept over idle
      - Met: the integrator is averaged over 4096 words and kept over idle (logic bench cases 9 and 10),
        and ``relock`` is 86 word clocks at typical, slow_hot and slow_cold and 111 at fast_cold
-       (sign-off run of 788f831).
+       (sign-off run of 8caa3ed).
    * - S1
      - With ``mute`` steering the first stage's tail into a separate dummy pair, the trims cancel the
        dummy pair's offset. On release the live pair's own offset returns (about 9.5 mV sigma at a
@@ -140,7 +140,7 @@ Later reviews add their rows to the table.
      - lane bench, edge stream rebuilt in that order against the edge samplers' own decisions
        (``lane.edge_errors``); logic bench, 0011 cases in both alignments
      - Met: ``lane.edge_errors`` is 0 at every corner and logic bench case 6 moves the code the right
-       way in both alignments, early and late (sign-off run of 788f831).
+       way in both alignments, early and late (sign-off run of 8caa3ed).
    * - S3
      - A checker that predicts each bit from two earlier received bits predicts 0 from zeros. A dead
        lane (muted CTLE, stuck samplers, or a demultiplexer still holding zeros after a wake) then
@@ -150,7 +150,7 @@ Later reviews add their rows to the table.
        one), and the relock bench compares the received words with the bits sent.
      - logic bench, dead all-zero lane; relock bench
      - Met: logic bench case 7, and the model bench's relock compares the words with the bits sent
-       (sign-off run of 788f831). A planted fault that drops the rule is caught by the logic bench.
+       (sign-off run of 8caa3ed). A planted fault that drops the rule is caught by the logic bench.
    * - S4
      - At most 400 bits are 12.5 word clocks, six CDR steps or 11.7 ps. A reversed vote or a reversed
        interpolator moves the code away from lock by less than half the eye, so a wrong loop passes.
@@ -158,7 +158,7 @@ Later reviews add their rows to the table.
      - With the logic in the loop the lane runs twice, starting 4 codes early and 4 codes late, and
        ``lane.trained`` is 1 only if the code moves towards lock in both runs.
      - lane bench with the logic in the loop (``lane.trained``)
-     - Met: ``lane.trained`` is 1 at every corner (sign-off run of 788f831).
+     - Met: ``lane.trained`` is 1 at every corner (sign-off run of 8caa3ed).
    * - S5
      - At 0 ppm with a common source the two word clocks keep a fixed phase. If their edges coincide
        within the jitter, a ``clk_ref`` cycle holds 0, 1 or 2 ``clk_word`` edges at random, sixteen
@@ -167,7 +167,7 @@ Later reviews add their rows to the table.
      - The qualifier counts ``clk_word`` edges over the whole window of 16 ``clk_ref`` cycles and
        accepts 15 to 17.
      - logic bench, qualifier with coincident edges
-     - Met: logic bench case 8 (sign-off run of 788f831).
+     - Met: logic bench case 8 (sign-off run of 8caa3ed).
    * - L1
      - The four 8 GHz phases are unevenly spaced at the sampler pins. At slow_hot (lane bench,
        placement run at code 0) I to Q is 27.1 ps, Q to Ib 35.4 ps, Ib to Qb 26.9 ps and Qb to I
@@ -179,7 +179,7 @@ Later reviews add their rows to the table.
        every corner.
      - lane bench, printing the four spacings at every corner
      - Met: a dummy of align's and the first divider's clock pins (clkdummy) on CKQ and CKQb;
-       spacings 31.19 to 31.32 ps at every corner (sign-off run of 788f831).
+       spacings 31.19 to 31.32 ps at every corner (sign-off run of 8caa3ed).
    * - L2
      - The 8 GHz clocks never reach the rails at the sampler pins (0.063 to 0.521 V on 0.665 V at
        slow_hot, 0.054 to 0.583 V on 0.70 V at typical), and the duty follows (35.8 to 38.0 % at
@@ -191,17 +191,20 @@ Later reviews add their rows to the table.
      - lane bench, printing swing and duty at the sampler pins
      - Met: buffers of 16 nmos and 22 pmos fins; the pins swing rail to rail (each pin's mean low at
        most 0 mV, its mean high at least 8 mV above the supply) with duty 50.02 to 50.25 % at every
-       corner (sign-off run of 788f831).
+       corner (sign-off run of 8caa3ed).
    * - L3
      - With every wire load doubled (cwire 0.3 fF) the lane loses 9 bits in 248 at slow_hot (7 edge
        errors) and 4 in 256 at slow_cold, while every sampler decision is right. The hold from align
        into the 4 GHz stage falls from 21.8 to 10.7 ps.
      - medium (stretch rows, layout risk)
-     - Retiming whose hold stays at 15 ps or more with doubled wire loads.
-     - lane bench at cwire = 0.3 fF, every corner (stretch rows)
-     - Open: with doubled wire loads the eye is 138.2 and 156.2 mV at slow_hot and slow_cold and the
-       least handoff 26.4 and 26.9 ps, but slow_cold loses 1 bit in 176 with no sampler or edge error
-       (sign-off run of 788f831). The cause is not found yet.
+     - The clock repair of L1 and L2, which holds the align to 4 GHz hold at 29.8 ps with doubled
+       loads. The bench counts the 1:8 outputs from the first counted sampler decision.
+     - lane bench at cwire = 0.3 fF, slow_hot and slow_cold (stretch rows)
+     - Met: with doubled loads 0 errors at slow_hot and slow_cold, least handoff 26.4 ps
+       (sign-off run of 8caa3ed). The one bit that the sign-off run of 788f831 still counted wrong at
+       slow_cold was not a retiming fault: it was the D1 sampler's first decision after the 8 GHz clocks started
+       at 3.95 ns, which the count at the outputs took in through the tree's latency (note "lane:
+       the bit lost with doubled wire loads at slow_cold was decided before the count began").
    * - L4
      - The lane costs about 4 CPU-seconds a simulated bit, and a CI run from a clean clone took
        36.5 minutes on 8 cores. With two trained runs a corner the sign-off run would exceed CI's
@@ -211,8 +214,9 @@ Later reviews add their rows to the table.
        placement run once the model gives the start code, and ngspice's default solver in the
        co-simulated deck, so that the whole sign-off run fits in 200 CPU-minutes.
      - CPU time of the whole sign-off run (``signoff run signoff/lahar.toml``)
-     - Met: the whole of ``make test`` took 168.1 CPU minutes (52.2 wall minutes on 8 cores,
-       sign-off run of 788f831). The co-simulated lane deck runs on ngspice's default solver: with
+     - Met: the whole of ``make test`` took 183.5 CPU minutes (56.7 wall minutes on 8 cores shared
+       with three other simulations, sign-off run of 8caa3ed; 168.1 CPU minutes in the sign-off run
+       of 788f831 with less else running). The co-simulated lane deck runs on ngspice's default solver: with
        KLU the same run took 271.0 CPU minutes (sign-off run of 7f8a076, on a machine shared with
        other runs; note "lane: KLU against the co-simulated logic").
    * - T1
@@ -224,11 +228,44 @@ Later reviews add their rows to the table.
        model adds it to every sampler.
      - lane bench, ``lane.code_offset`` and ``lane.trained``
      - Met: ``lane.code_offset`` is 0.5 codes at every corner, and both runs move toward the
-       model's code at every corner (sign-off run of 788f831).
+       model's code at every corner (sign-off run of 8caa3ed).
    * - T2
      - Once the 8 GHz pins swung rail to rail, the samplers' faster clock to output left 14.85 ps of
        hold into align at fast_cold (lane bench with the logic's CDR), under the 15 ps limit.
      - high
      - Two minimum inverters in front of each align flop (about 7 ps at fast_cold).
      - ``lane.handoff_margin_ps`` at fast_cold; align bench
-     - Met: the least hold into align at fast_cold is 21.7 ps (sign-off run of 788f831).
+     - Met: the least hold into align at fast_cold is 21.7 ps (sign-off run of 8caa3ed).
+   * - C1
+     - At the crossing of fast devices with 105 C and a 0.665 V supply (fast_hot_low), the sampler's
+       held decision glitches by 67.6 to 75.7 mV against the sampler bench's 10 % of vdd (66.5 mV);
+       the decisions stay right.
+     - medium
+     - None yet. align takes the decision on the next clock edge, so the glitch bears on its hold
+       window; the sampler's SR latch is where a fix would go.
+     - sampler block bench at fast_hot_low (doc/crossed_corners.md)
+     - Open (crossed-corner runs on the cells of 49f3695).
+   * - C2
+     - At fast_hot_low a powered-down sampler draws 1.08 uA against its bench's 1 uA.
+     - low
+     - None: four samplers draw under 3 uW in idle, a small share of the idle power row's 0.1 mW.
+       The idle bench will count it.
+     - sampler block bench at fast_hot_low
+     - Open (crossed-corner runs on the cells of 49f3695).
+   * - C3
+     - The sampler's input-referred noise is 1.046 mV at fast_hot_low and 1.011 mV at slow_fast_rc
+       (slow devices at 105 C with passives at 0.85) against its bench's 1 mV.
+     - low
+     - None yet. The link model takes the sampler's noise from its own block run at each corner,
+       so the eye estimates carry it.
+     - sampler block bench at fast_hot_low and slow_fast_rc
+     - Open (crossed-corner runs on the cells of 49f3695).
+   * - C4
+     - After the supply ramp the 8 GHz clocks at the sampler pins start only at 3.68 ns at slow_cold
+       (3.95 ns with doubled wire loads), their first periods 117 to 123 ps, from the c2mos's slow
+       start. With doubled loads the D1 sampler's first decision after that start was wrong.
+     - medium
+     - The lane bench counts from 5 ns. The wake of the interpolator and c2mos after power-up and
+       after idle is for the idle bench to measure against the sequencer's time-out.
+     - idle bench (not built yet)
+     - Open (lane waveforms of the sign-off run of 8caa3ed).

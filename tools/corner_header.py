@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Write the ngspice header of one corner (models, temperature, supply and passive scales).
 
-Reads the corners from signoff/lahar.limits.toml, the one place they are defined, and prints the
-same lines that signoff puts in $SIGNOFF_HEADER, so that a block's working deck runs at a corner
-outside signoff. Also writes the .spiceinit that loads the kit's BSIM-CMG model with one thread.
+Reads the corners from signoff/lahar.limits.toml, the one place the locked corners are defined, and
+prints the same lines that signoff puts in $SIGNOFF_HEADER, so that a block's working deck runs at a
+corner outside signoff. A name that is not a locked corner is looked up in
+benches/blocks/crossed_corners.toml, the crossings run by hand. Also writes the .spiceinit that loads
+the kit's BSIM-CMG model with one thread.
 
     python3 tools/corner_header.py CORNER [--cwire F] [--dir RUNDIR]
 """
@@ -14,6 +16,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+CROSSED = os.path.join(ROOT, "benches", "blocks", "crossed_corners.toml")
 
 
 def spiceinit_text():
@@ -27,10 +30,14 @@ def spiceinit_text():
 
 
 def corner(name):
-    """The corner's entry of the locked limits: process, vdd, temp, params."""
+    """The corner's entry of the locked limits, else of the crossed corners: process, vdd, temp, params."""
     with open(os.path.join(ROOT, "signoff", "lahar.limits.toml"), "rb") as f:
         limits = tomllib.load(f)
     corners = {c["name"]: c for c in limits["corner"]}
+    if name not in corners and os.path.isfile(CROSSED):
+        with open(CROSSED, "rb") as f:
+            for c in tomllib.load(f).get("corner", []):
+                corners.setdefault(c["name"], c)
     if name not in corners:
         sys.exit(f"corner_header: unknown corner '{name}' (known: {', '.join(corners)})")
     return corners[name]

@@ -42,8 +42,8 @@ met, with its cause and fix.
 
 ## Results
 
-From the sign-off run of commit 788f831 (`.ci/run` from a clean clone with an empty HOME, 2026-12-20
-from 18:07 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
+From the sign-off run of commit 8caa3ed (`.ci/run` from a clean clone with an empty HOME, 2026-12-20
+from 19:06 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
 runs of the schematic with estimated wire loads; "model" is the link model with parameters from block
 runs at the same corner.
 
@@ -51,9 +51,9 @@ runs at the same corner.
 |---|---|---|---|---|
 | Channel loss at 8 GHz, pads included | channel.loss_db | 15 +-0.5 dB | 14.98 dB (model 14.99) | channel |
 | Channel pulse against the inverse FFT of S21 | channel.pulse_error_pct | <= 5 % | 0.37 % | channel |
-| PRBS7 at typical, trained lane (first milestone) | lane.errors | 0 | 0 errors in two runs of 176 bits checked | lane, typical |
+| PRBS7 at typical, trained lane (first milestone) | lane.errors | 0 | 0 errors in two runs of 161 and 160 bits checked | lane, typical |
 | PRBS7 at every corner on the logic's codes and trims | lane.errors | 0 | 0 at every corner, in both runs | lane, typical, slow_hot, slow_cold, fast_cold |
-| Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 176 a run, at every corner | lane, every corner |
+| Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 159 to 163 a run at nominal loads | lane, every corner |
 | The lane's code and trims are the logic's own | lane.trained | 1 | 1 at every corner | lane, every corner |
 | Edge bits against the edge samplers' own decisions | lane.edge_errors | 0 | 0 at every corner | lane, every corner |
 | Least setup or hold at every handoff, samplers to the logic's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 21.7 ps at fast_cold (28.1, 33.7, 35.5 ps at typical, slow_hot, slow_cold) | lane, every corner |
@@ -69,18 +69,20 @@ runs at the same corner.
 | Routed logic: setup, hold, DRC | flow.* | >= 0, >= 0, 0 | not built yet | flow (pending) |
 | Idle power (stretch) | idle.power_mw | <= 0.1 mW | not built yet | idle (pending) |
 | Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | not built yet | model (pending) |
-| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 138.2 mV (slow_hot), 156.2 mV (slow_cold); 0 and 1 errors in 176 bits (design review L3) | lane at cwire = 0.3 fF |
+| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 138.2 mV (slow_hot), 156.2 mV (slow_cold), with no error in either run | lane at cwire = 0.3 fF |
 
 `signoff/pending` lists every row and part that is not built yet, with its reason. Both planted faults
 are caught in the same run: `tests/faults/checker_zero_word.patch` (the checker takes an all-zero word
 as good) fails `logic_bench` with 1 failing case, and `tests/faults/bias_decap_slow_wake.patch` (a bias
 decoupling capacitor written 50 pF for 0.5 pF) fails `relock` at every corner, 147 to 239 word clocks. The
 datasheet (`doc/datasheet.md`) gives each trained run, the clock pins, the handoffs one by one, energy
-block by block, the model's parameters at each corner and the doubled-wire runs. The run took 52.2 wall
-minutes and 168.1 CPU minutes for the whole of `make test` on 8 cores, four benches at once (`.ci/run`'s
-own figures). Plots in `doc/plots/`: the channel loss (`python3 model/channel.py --plot`), and the eye
-and the CDR's training trace at typical and slow_hot from the run's lane folders (`make plots
-CORNER=...`).
+block by block, the model's parameters at each corner and the doubled-wire runs. The run took 56.7 wall
+minutes and 183.5 CPU minutes for the whole of `make test` on 8 cores, four benches at once, with three
+other simulations sharing the machine (`.ci/run`'s own figures; the same benches took 168.1 CPU
+minutes in the sign-off run of 788f831 with less else running). Plots in `doc/plots/`: the channel
+loss (`python3 model/channel.py --plot`), and the eye and the CDR's training trace at typical and
+slow_hot from the run's lane folders (`make plots CORNER=...`). `doc/crossed_corners.md` gives each
+block bench once at the crossings of the specification's ranges that the four corners leave out.
 
 ## Commands
 

@@ -1,8 +1,8 @@
 # lahar: datasheet (pre-layout, transistor lane trained by its logic)
 
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
-at 500 MHz. Every figure below comes from the sign-off run of commit 788f831 (`.ci/run` from a clean
-clone, 2026-12-20 from 18:07 UTC: `signoff run -j 4 signoff/lahar.toml`), bench as named. The
+at 500 MHz. Every figure below comes from the sign-off run of commit 8caa3ed (`.ci/run` from a clean
+clone, 2026-12-20 from 19:06 UTC: `signoff run -j 4 signoff/lahar.toml`), bench as named. The
 transistor figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net),
 the model figures from the link model with parameters from block runs at the same corner, and every
 error rate of the model is an estimate with the noise and jitter that it states.
@@ -22,18 +22,19 @@ carry PRBS7 with no error.
 
 | Corner | Model's code; trims (D0, E0, D1, E1) | Early run: code, errors / bits | Late run: code, errors / bits | Edge errors | Eye, transistors / model (mV) | Eye error | Code offset | Trained |
 |---|---|---|---|---|---|---|---|---|
-| typical | 53; 65, 63, 63, 65 | 49 -> 51 (+2), 0 / 176 | 57 -> 54 (-3), 0 / 176 | 0 | 122.4 / 119.5 | 5.6 % | 0.5 | 1 |
-| slow_hot | 13; 65, 65, 64, 66 | 9 -> 10 (+1), 0 / 176 | 17 -> 15 (-2), 0 / 176 | 0 | 71.3 / 67.5 | 6.5 % | 0.5 | 1 |
-| slow_cold | 12; 65, 63, 63, 65 | 8 -> 9 (+1), 0 / 176 | 16 -> 14 (-2), 0 / 176 | 0 | 66.8 / 68.6 | 4.8 % | 0.5 | 1 |
-| fast_cold | 59; 65, 63, 63, 65 | 55 -> 57 (+2), 0 / 176 | 63 -> 60 (-3), 0 / 176 | 0 | 150.7 / 144.4 | 4.2 % | 0.5 | 1 |
+| typical | 53; 65, 63, 63, 65 | 49 -> 51 (+2), 0 / 161 | 57 -> 54 (-3), 0 / 160 | 0 | 122.4 / 119.5 | 5.6 % | 0.5 | 1 |
+| slow_hot | 13; 65, 65, 64, 66 | 9 -> 10 (+1), 0 / 162 | 17 -> 15 (-2), 0 / 159 | 0 | 71.3 / 67.5 | 6.5 % | 0.5 | 1 |
+| slow_cold | 12; 65, 63, 63, 65 | 8 -> 9 (+1), 0 / 160 | 16 -> 14 (-2), 0 / 163 | 0 | 66.8 / 68.6 | 4.8 % | 0.5 | 1 |
+| fast_cold | 59; 65, 63, 63, 65 | 55 -> 57 (+2), 0 / 161 | 63 -> 60 (-3), 0 / 161 | 0 | 150.7 / 144.4 | 4.2 % | 0.5 | 1 |
 
-Each run simulates 256 bits; the errors are counted at the 1:8 outputs on both edges of the 1 GHz
-clock from 5 ns on, against PRBS7 at its best offset, and the edge bits against the edge samplers' own
-decisions. The eye is the differential sampler input at the data clocks' pin crossings over the run,
-least one less greatest zero, in the run with the smaller eye (the one that starts further from the
-centre). The model's eye is taken at the same instants for the same pattern with its noise off, and
-the agreement row is the larger of the two runs' differences. The code offset is the model's code less
-the mean of the two runs' final codes.
+Each run simulates 256 bits. The data samplers' decisions are counted from 5 ns on, and the errors at
+the 1:8 outputs, taken on both edges of the 1 GHz clock against PRBS7 at its best offset, from the bit
+that the first counted decision became (the outputs lag the samplers by about 16 bits). The edge bits
+at the outputs are compared with the edge samplers' own decisions. The eye is the differential sampler
+input at the data clocks' pin crossings over the run, least one less greatest zero, in the run with
+the smaller eye (the one that starts further from the centre). The model's eye is taken at the same
+instants for the same pattern with its noise off, and the agreement row is the larger of the two runs'
+differences. The code offset is the model's code less the mean of the two runs' final codes.
 
 ## Clock pins (design review L1, L2)
 
@@ -134,18 +135,18 @@ register writes, lock at +-200 ppm, the PRBS generator and checker, the watchdog
 
 | Corner | Loads | Model's code | Run: code, errors / bits | Sampler errors | Edge errors | Least handoff (ps) | Eye (mV) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot | nominal (two runs) | 13 | 9 -> 10, 0 / 176; 17 -> 15, 0 / 176 | 0 | 0 | 33.7 | 71.3 | 0.155 |
-| slow_hot | doubled (one run) | 8 | 8 -> 6, 0 / 176 | 0 | 0 | 26.4 | 138.2 | 0.160 |
-| slow_cold | nominal (two runs) | 12 | 8 -> 9, 0 / 176; 16 -> 14, 0 / 176 | 0 | 0 | 35.5 | 66.8 | 0.153 |
-| slow_cold | doubled (one run) | 7 | 7 -> 5, 1 / 176 | 0 | 0 | 26.9 | 156.2 | 0.158 |
+| slow_hot | nominal (two runs) | 13 | 9 -> 10, 0 / 162; 17 -> 15, 0 / 159 | 0 | 0 | 33.7 | 71.3 | 0.155 |
+| slow_hot | doubled (one run) | 8 | 8 -> 6, 0 / 160 | 0 | 0 | 26.4 | 138.2 | 0.160 |
+| slow_cold | nominal (two runs) | 12 | 8 -> 9, 0 / 160; 16 -> 14, 0 / 163 | 0 | 0 | 35.5 | 66.8 | 0.153 |
+| slow_cold | doubled (one run) | 7 | 7 -> 5, 0 / 158 | 0 | 0 | 26.9 | 156.2 | 0.158 |
 
 With doubled wire loads the lane bench runs once, from the model's code, because only the eye is
 judged there. The align to 4 GHz hold, 10.7 ps at slow_hot before the clock repair, is now 29.8 ps at
-both slow corners.
-At slow_cold one bit in 176 is still wrong at the 1:8 outputs while every sampler decision and every
-edge bit is right and no handoff is under 26 ps, so the cause lies elsewhere in the retiming or the
-clock path; it has not been analysed yet (design review L3). The offset and interpolator rows with
-doubled wire loads have no bench yet.
+both slow corners, and the lane carries PRBS7 with no error at both. The one bit that the sign-off run
+of 788f831 counted wrong at slow_cold with doubled loads was the D1 sampler's first decision after the
+8 GHz clocks started, at 3.95 ns, which the count at the outputs took in through the tree's latency
+(design review L3, note "lane: the bit lost with doubled wire loads at slow_cold was decided before the
+count began"). The offset and interpolator rows with doubled wire loads have no bench yet.
 
 ## Idle entry and exit
 

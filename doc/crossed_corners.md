@@ -1,0 +1,106 @@
+# lahar: block benches at the crossed corners
+
+The four locked corners pair slow transistors with slow passives and fast transistors with fast
+passives, each at the supply and temperature that go with them. The specification's ranges (supply
+0.7 V +-5 %, 0 to 105 C, ASAP7 tt, ss and ff, passives +-15 % through `res_scale` and `cap_scale`, with
+`cwire` at 0.15 fF on every net) also allow the crossings in the table below. Each leaf cell's shortest
+block bench was run once at each crossing, outside CI, on the cells of commit 49f3695, with one ngspice
+thread a run and at most three runs at a time. Each was also run once at the locked corners slow_hot
+and fast_cold, which are the nearest locked corners of the new crossings. The three new crossings are
+defined in `benches/blocks/crossed_corners.toml`. `tools/corner_header.py` looks a name up there only
+when it is not a locked corner, so they are not signoff corners.
+
+| Corner | Process | vdd (V) | Temperature (C) | res_scale, cap_scale | Nearest locked corner |
+|---|---|---|---|---|---|
+| slow_cold | ss | 0.665 | 0 | 1.15 | itself (locked) |
+| fast_hot_low | ff | 0.665 | 105 | 0.85 | fast_cold (same transistors and passives) |
+| slow_fast_rc | ss | 0.665 | 105 | 0.85 | slow_hot (passives differ) |
+| fast_slow_rc | ff | 0.735 | 0 | 1.15 | fast_cold (passives differ) |
+
+Each bench was run as `python3 benches/blocks/BENCH.py CORNER RUNDIR` with its default options. We
+chose ctle_ac over ctle_eye for ctle_stage, pi_cin over pi_mixer for pi_mixer and demux_aperture over
+demux_tree for demux12, because they are the shorter benches of those cells. clkdummy has no bench and
+no target of its own. It is part of the load in clkbuf_load and c2mos_duty. No bench took more than
+10 minutes at any corner (the longest was sampler_bench at slow_fast_rc, 550 s).
+
+## Results
+
+Every value is printed by the named bench at the corner of its column. In the target column, a section
+name (Cells, Levels and timing, Cell design) refers to that section of the block interfaces document.
+"Bench" marks the bench's own pass limit, which that document does not give. Where a row combines
+two printed figures, they are separated by a slash.
+
+| Block | Bench | Figure | slow_cold | fast_hot_low | slow_fast_rc | fast_slow_rc | slow_hot | fast_cold | Target |
+|---|---|---|---|---|---|---|---|---|---|
+| term | term_check | `term.r_side_ohm[run]` | 57.50 | 42.50 | 42.50 | 57.50 | 57.50 | 42.50 | 42.5 to 57.5 (Cells) |
+| term | term_check | `term.leg_kohm[run]` | 34.50 | 25.50 | 25.50 | 34.50 | 34.50 | 25.50 | >= 25 (Cells) |
+| term | term_check | `term.vcm_undriven_v[run]` | 0.4748 | 0.4748 | 0.4748 | 0.5248 | 0.4748 | 0.5248 | 0.45 to 0.55 (bench) |
+| bias | bias_wake | `bias.tail_ua_per_fin[load=600]` | 8.346 | 9.542 | 8.511 | 9.663 | 8.511 | 9.663 | about 10 (Levels and timing), 8 to 12 (bench) |
+| bias | bias_wake | `bias.wake_ns[load=600]` | 4.36 | 2.74 | 3.40 | 3.36 | 4.52 | 2.54 | <= 40 (bench) |
+| ctle_stage | ctle_ac | `ctle.stage2.out_cm_v[code=0]` | 0.4864 | 0.4823 | 0.5038 | 0.5188 | 0.4857 | 0.5281 | 0.45 to 0.55 (Levels and timing) |
+| ctle_stage | ctle_ac | `ctle.stage1.peaking_db`, code 0 / code 15 | 6.27 / 6.93 | 4.69 / 6.04 | 4.10 / 4.83 | 7.00 / 8.47 | 5.54 / 6.07 | 5.32 / 7.02 | code 15 above code 0 (Cells) |
+| ctle_stage | ctle_ac | `ctle.mute.rejection_db` | 44.8 | 44.6 | 40.5 | 48.7 | 43.1 | 46.1 | >= 20 (bench) |
+| sampler | sampler_bench | `sampler.clk_q_ps` | 34.43 | 23.35 | 32.09 | 22.42 | 35.48 | 20.20 | <= 40 at slow (Levels and timing) |
+| sampler | sampler_bench | `sampler.trim_lsb_mv.cm45`, `.cm50`, `.cm55`, least / most | 1.819 / 1.898 | 1.859 / 1.897 | 1.817 / 1.860 | 2.062 / 2.200 | 1.825 / 1.881 | 2.064 / 2.178 | 1.5 to 2.5 (Cells) |
+| sampler | sampler_bench | `sampler.trim_range_mv.cm50` | -116.7 .. 114.9 | -119.0 .. 117.2 | -116.2 .. 114.5 | -133.4 .. 131.5 | -117.2 .. 114.5 | -133.2 .. 130.8 | at least -100 .. 100 (Cells) |
+| sampler | sampler_bench | `sampler.cm55.hold_glitch_mv` | 26.1 | 75.7 | 58.7 | 38.4 | 50.8 | 44.4 | <= 10 % of vdd (bench) |
+| sampler | sampler_bench | `sampler.pd_current_na.clk_high` | 18.19 | 1087.71 | 576.00 | 33.44 | 577.47 | 29.63 | <= 1000 (bench) |
+| sampler | sampler_bench | `sampler.noise_mv_rms` | 0.697 | 1.046 | 1.011 | 0.770 | 0.948 | 0.839 | <= 1 (bench) |
+| pi_latch | pi_latch | `pi_latch.transparent_delay_ps_max` | 9.23 | 7.95 | 9.75 | 7.20 | 9.75 | 7.20 | 9.8 at slow_hot (Cell design) |
+| pi_latch | pi_latch | `pi_latch.pass_after_ckc_fall_ps_max.code42` | 55.46 | 43.51 | 59.71 | 36.66 | 59.71 | 36.66 | 60 at slow_hot (Cell design) |
+| pi_latch | pi_latch | `pi_latch.held_drift_v.code63` | 0.0243 | 0.0119 | 0.0537 | 0.0041 | 0.0537 | 0.0041 | 0.054 at slow_hot (Cell design), <= 10 % of vdd (bench) |
+| pi_mixer | pi_cin | `pi.idd_ua.code0` | 259.21 | 308.08 | 257.79 | 308.68 | 257.25 | 309.05 | none |
+| pi_mixer | pi_cin | `pi.idd_pd_ua` | 0.002 | 0.103 | 0.044 | 0.005 | 0.044 | 0.005 | <= 5 (bench) |
+| c2mos | c2mos_duty | `c2mos.duty_err_pct` | 0.305 | 0.292 | 0.200 | 0.285 | 0.198 | 0.287 | <= 1 (Levels and timing) |
+| c2mos | c2mos_duty | `c2mos.idd_pd_ua` | 0.0008 | 0.1230 | 0.0641 | 0.0019 | 0.0641 | 0.0019 | <= 2 (bench) |
+| clkbuf | clkbuf_load | `clkbuf.lane_duty_change_pct` | 0.249 | 0.461 | 0.144 | 0.587 | 0.146 | 0.609 | <= 1 (bench) |
+| clkbuf | clkbuf_load | low_v / high_v of the rx_afe row (V) | -0.013 / 0.680 | -0.012 / 0.682 | -0.007 / 0.676 | -0.017 / 0.755 | -0.006 / 0.676 | -0.017 / 0.757 | within 5 % of vdd of each rail (bench) |
+| clkdummy | none (load in clkbuf_load) | none | - | - | - | - | - | - | none |
+| align | align_bench | `lane.handoff_margin_ps` | 38.89 | 27.25 | 37.75 | 26.00 | 36.87 | 23.37 | >= 15 (bench) |
+| align | align_bench | `align.output_errors` | 0 | 0 | 0 | 0 | 0 | 0 | 0 (bench) |
+| div2 | div_chain | `div.fmax_checked_ghz` | 16 | 18 | 16 | 18 | 16 | 18 | divides 16 GHz (Cell design) |
+| div2 | div_chain | `div.rstb_setup_taken_min_ps` | 30.0 | 30.0 | 30.0 | 20.0 | 30.0 | 20.0 | 30 at the slow corners (Cell design) |
+| div2 | div_chain | `div1.ck_to_q_rise_ps` | 35.1 | 29.2 | 38.0 | 24.7 | 38.0 | 24.7 | 29 to 38 at slow_hot (Cell design) |
+| demux12 | demux_aperture | `demux12.nf2.rise` / `.fall.setup_need_ps` | 12.2 / 15.9 | 10.1 / 13.8 | 12.6 / 16.4 | 8.9 / 12.5 | 12.6 / 16.4 | 8.9 / 12.5 | 13 / 16 at slow_hot, under 76 to 78 (Cell design) |
+| demux12 | demux_aperture | `demux12.nf1.rise` / `.fall.setup_need_ps` | 20.5 / 24.2 | 15.5 / 19.2 | 20.8 / 27.6 | 14.3 / 18.0 | 20.8 / 27.6 | 14.3 / 18.0 | 21 / 28 at slow_hot, under about 120 (Cell design) |
+| demux12 | demux_aperture | `demux12.nf2.fall.hold_need_ps` | -3.9 | -1.8 | -4.4 | -3.5 | -4.4 | -3.5 | negative (Cell design) |
+
+The sampler rows take the worst of the three input common modes where the bench prints one figure
+for each. `cm55` had the largest held-decision glitch and `clk_high` the largest power-down current
+at every corner, and `nf2.fall` the largest of the four hold needs of demux12. The bench exited
+non-zero only for sampler_bench at fast_hot_low and at slow_fast_rc. Every other run passed its own
+checks.
+
+## What failed or missed its target
+
+Every target of the block interfaces document was met at all four crossings. The failures are the
+sampler bench's own limits, and all three are at the hot crossings with fast passives.
+
+- Held-decision glitch, sampler_bench at fast_hot_low: `sampler.cm45`, `.cm50` and
+  `.cm55.hold_glitch_mv` = 67.6, 71.4 and 75.7 mV, over the bench's 10 % of vdd (66.5 mV at 0.665 V).
+  The nearest locked corner, fast_cold, printed 40.3 to 44.4 mV and slow_hot 46.6 to 50.8 mV.
+  The decisions themselves were right (`sampler.cm45`, `.cm50`, `.cm55.errors` = 0).
+- Power-down current, sampler_bench at fast_hot_low: `sampler.pd_current_na.clk_low` = 1083.94 nA
+  and `.clk_high` = 1087.71 nA, over the bench's 1 uA. fast_cold printed 29.63 nA and slow_hot
+  577.47 nA.
+- Input-referred noise, sampler_bench at fast_hot_low and at slow_fast_rc: `sampler.noise_mv_rms` =
+  1.046 mV and 1.011 mV, over the bench's 1 mV. slow_hot printed 0.948 mV and fast_cold 0.839 mV.
+
+The following runs passed but sit at or near a limit, and are listed for the record.
+
+- term_check: `term.r_side_ohm[run]` is 42.50 ohm wherever `res_scale` is 0.85 and 57.50 ohm wherever
+  it is 1.15, exactly the ends of 50 ohm +-15 %. `term.leg_kohm[run]` is 25.50 kohm at fast_hot_low,
+  slow_fast_rc and fast_cold, against the 25 kohm minimum.
+- sampler_bench at fast_slow_rc: `sampler.trim_lsb_mv.cm45` = 2.200 mV, inside the 1.5 to 2.5 mV
+  target but above the 1.82 to 2.18 mV that Cell design quotes over the locked corners (fast_cold
+  printed 2.178 mV).
+- ctle_ac at fast_cold: `ctle.stage2.out_cm_v[code=0]` = 0.5281 V, inside the 0.45 to 0.55 V target
+  but above the 0.525 V that Cell design gives for the common-mode loop. fast_slow_rc printed 0.5188 V.
+
+## What was not run
+
+The longer benches of the same cells were not run at the crossings, because this pass takes only each
+cell's shortest bench. These are ctle_eye (the CTLE eye through the channel), pi_mixer (interpolator
+phase, INL and reversals), clock_tree (the 8 GHz phases with the lane's loads) and demux_tree (the
+1:8 bit order and handoffs). The lane bench and the typical corner were not run either. clkdummy has
+no bench and no target, so it has no row of its own.
