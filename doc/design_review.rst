@@ -214,9 +214,9 @@ Later reviews add their rows to the table.
        placement run once the model gives the start code, and ngspice's default solver in the
        co-simulated deck, so that the whole sign-off run fits in 200 CPU-minutes.
      - CPU time of the whole sign-off run (``signoff run signoff/lahar.toml``)
-     - Met: the whole of ``make test`` took 183.5 CPU minutes (56.7 wall minutes on 8 cores shared
-       with three other simulations, sign-off run of 8caa3ed; 168.1 CPU minutes in the sign-off run
-       of 788f831 with less else running). The co-simulated lane deck runs on ngspice's default solver: with
+     - Met: the whole of ``make test`` took 183.5 CPU minutes (56.7 wall minutes on 8 cores,
+       sign-off run of 8caa3ed), 183.7 in the run of ffb08a4 and 168.1 in the run of 788f831. The
+       co-simulated lane deck runs on ngspice's default solver: with
        KLU the same run took 271.0 CPU minutes (sign-off run of 7f8a076, on a machine shared with
        other runs; note "lane: KLU against the co-simulated logic").
    * - T1

@@ -77,9 +77,10 @@ as good) fails `logic_bench` with 1 failing case, and `tests/faults/bias_decap_s
 decoupling capacitor written 50 pF for 0.5 pF) fails `relock` at every corner, 147 to 239 word clocks. The
 datasheet (`doc/datasheet.md`) gives each trained run, the clock pins, the handoffs one by one, energy
 block by block, the model's parameters at each corner and the doubled-wire runs. The run took 56.7 wall
-minutes and 183.5 CPU minutes for the whole of `make test` on 8 cores, four benches at once, with three
-other simulations sharing the machine (`.ci/run`'s own figures; the same benches took 168.1 CPU
-minutes in the sign-off run of 788f831 with less else running). Plots in `doc/plots/`: the channel
+minutes and 183.5 CPU minutes for the whole of `make test` on 8 cores, four benches at once
+(`.ci/run`'s own figures). The run of the next commit, ffb08a4 (documents and the crossed corners only,
+the same figures), took 55.9 and 183.7 with nothing else on the machine, and the run of 788f831 took
+168.1 CPU minutes, so the figure moves by about a tenth from run to run. Plots in `doc/plots/`: the channel
 loss (`python3 model/channel.py --plot`), and the eye and the CDR's training trace at typical and
 slow_hot from the run's lane folders (`make plots CORNER=...`). `doc/crossed_corners.md` gives each
 block bench once at the crossings of the specification's ranges that the four corners leave out.

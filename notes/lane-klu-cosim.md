@@ -2,7 +2,7 @@
 
 - What failed: the budget. With the logic's clock recovery in the deck through d_cosim, a lane run cost
   several times a run at a static code: the early run at slow_cold took 39 minutes of wall time in the
-  sign-off run of 7f8a076, and the whole run came to about 250 CPU-minutes against 200.
+  sign-off run of 7f8a076, and the whole of `make test` took 271.0 CPU-minutes against 200.
 - Cause: `.option klu` with XSPICE's bridges. The early deck of bench lane at slow_cold (start code 8),
   cut to 3 ns: with KLU 1477 CPU-s, 92,454 Newton iterations over 3,347 timepoints (504 rejected); the
   same deck with ngspice's default solver 146.5 CPU-s, 8,486 iterations over 1,654 timepoints (27
