@@ -6,6 +6,8 @@
 #   make lane-dev CORNER=typical BEHAV="sampler align"   a working run with named behavioural blocks
 #   make plots     the channel loss plot, and the eye and training plots of the sign-off run's lane
 #                  folders (LANE_RUN, one corner), under doc/plots
+#   make -j6 sampler-seeds   the sampler bench with all 16 named seeds at every corner and with doubled
+#                  wire loads at the slow corners (sign-off runs the first 4), under build/sampler-seeds
 PYTHON ?= python3
 CONFIG := signoff/lahar.toml
 CORNER ?= typical
@@ -16,7 +18,9 @@ LANE_RUN ?= build/signoff/lahar/spec/lane/$(CORNER)
 # the CPU that it costs alone
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
-.PHONY: setup lane test channel lane-dev plots
+SEED_RUNS := typical slow_hot slow_cold fast_cold slow_hot_wire2x slow_cold_wire2x
+
+.PHONY: setup lane test channel lane-dev plots sampler-seeds
 
 # the Python packages that the benches and the model import, from the registry
 setup:
@@ -40,3 +44,10 @@ lane-dev: setup
 plots:
 	$(PYTHON) model/channel.py --plot doc/plots/channel_loss.png
 	$(PYTHON) tools/lane_plots.py $(LANE_RUN) doc/plots/lane_eye_$(CORNER).png doc/plots/lane_training_$(CORNER).png
+
+sampler-seeds: $(SEED_RUNS:%=sampler-seeds-%)
+
+sampler-seeds-%: setup
+	@mkdir -p build/sampler-seeds
+	$(PYTHON) benches/sampler.py --corner $(firstword $(subst _wire2x, ,$*)) \
+		$(if $(findstring _wire2x,$*),--cwire 3e-16) --dir build/sampler-seeds/$* > build/sampler-seeds/$*.log

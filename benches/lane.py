@@ -29,10 +29,10 @@ TX_SWING = 0.4              # open-circuit swing a side (pp): 0.4 Vppd into 100 
 TX_EDGE = 15e-12 / 0.6      # 15 ps 20-80 % as a linear ramp
 CK_CM, CK_SWING, CK_EDGE = 0.45, 0.125, 25e-12   # 0.5 Vppd, 20 ps 20-80 % edges
 T_RELEASE = 1.5e-9          # divider reset released
-T_TRACK = 4.0e-9            # the logic's CDR starts tracking
-T_SETTLE = 5.0e-9           # first 1 GHz capture that counts
+T_TRACK = 3.0e-9            # the logic's CDR starts tracking
+T_SETTLE = 3.0e-9           # first 1 GHz capture that counts: the 8 GHz pins settle by 2.3 ns
 TMAXES = (3e-12, 2e-12, 1e-12)   # largest time step; a run that ngspice aborts is repeated finer
-LANE_BITS = 256             # bits a transistor run: the slow corners' first CDR step comes at about 13.5 ns
+LANE_BITS = 200             # bits a transistor run: the first CDR step comes 8.7 ns after T_TRACK, the run ends at 12.7 ns
 START_OFFSET = 4            # the two runs start this many codes early and late of the model's code
 CTLE_CODE = 6               # the one code that holds every corner (CTLE bench)
 LOGIC_OUT_PS = 100          # the logic's clock to output into the interpolator's lines
@@ -40,6 +40,7 @@ RTL_COSIM = ["deser.sv", "cdr.sv", "pi_code.sv"]
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf",
           "clkdummy", "align", "div2", "demux12"]
 METERS = ["term", "bias", "ctle", "samp", "pi", "c2mos", "clk", "align", "div", "demux"]
+RAMPED = ("samp", "align", "div", "demux")
 TRIM_NAMES = ("td0_", "te0_", "td1_", "te1_")      # trims in the order (D0, E0, D1, E1)
 
 
@@ -80,13 +81,6 @@ def deck_text(name, title, bits, trims, header, cells, tstop, channel, tmax, vdd
     the trims as static lines, and the interpolator's lines either from the logic (vvp) or static."""
     p = pwl_nrz(bits, T_TX, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
     n = pwl_nrz(1 - bits, T_TX, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
-    ck_lo, ck_hi = CK_CM - CK_SWING, CK_CM + CK_SWING
-    width = T8 / 2 - CK_EDGE
-
-    def ck(name, node, delay):
-        return (f"V{name} {node}_s 0 pulse({ck_lo} {ck_hi} {delay:.4e} {CK_EDGE:.3e} {CK_EDGE:.3e} "
-                f"{width:.4e} {T8:.4e})\nR{name} {node}_s {node} 50\n")
-
     statics = [f"Vc{i} c{i} 0 {{vdd*{(CTLE_CODE >> i) & 1}}}" for i in range(4)]
     for s, trim in zip(TRIM_NAMES, trims):
         statics += [f"V{s}{i} {s}{i} 0 {{vdd*{(trim >> i) & 1}}}" for i in range(7)]
@@ -96,7 +90,7 @@ def deck_text(name, title, bits, trims, header, cells, tstop, channel, tmax, vdd
         lines = "\n".join(f"Vsel{i} sel{i} 0 {{vdd*{v}}}" for i, v in enumerate(pi_code.lines(code)))
     t = lambda pre: " ".join(f"{pre}{i}" for i in range(7))
     sels = " ".join(f"sel{i}" for i in range(32))
-    meters = "\n".join(f"Vm_{m} vdd vdd_{m} 0" for m in METERS)
+    meters = "\n".join(f"Vm_{m} {'vdd_ramp' if m in RAMPED else 'vdd'} vdd_{m} 0" for m in METERS)
     probes = (["v(x1.sp)", "v(x1.sn)", "v(x1.cki)", "v(x1.ckib)", "v(x1.ckq)", "v(x1.ckqb)",
                "v(x1.qd0)", "v(x1.qe0)", "v(x1.qd1)", "v(x1.qe1)",
                "v(x1.xal.d0_h)", "v(x1.xal.e0_h)", "v(x1.xal.d1_h)", "v(x1.xal.e1_h)",
@@ -112,8 +106,10 @@ def deck_text(name, title, bits, trims, header, cells, tstop, channel, tmax, vdd
 .include {ROOT}/cells/rx_afe.sp
 * no KLU: with the logic's bridges in the deck it took five times the Newton iterations of the
 * default solver for the same waveforms (note "lane: KLU against the co-simulated logic")
-* the supply ramps up over 150 ps so that the latches and dividers find an operating point
-Vdd vdd 0 pwl(0 0 150p {{vdd}})
+* the analog groups on a steady supply; the groups with latches ramp up over 150 ps so that their
+* operating point is trivial (a full ramp held the c2mos back until 3.7 ns at slow_cold)
+Vdd vdd 0 {{vdd}}
+Vdr vdd_ramp 0 pwl(0 0 150p {{vdd}})
 {meters}
 * bench transmitter: 0.4 Vppd into 100 ohm, 50 ohm a side, 15 ps edges, CM equal to the termination's
 Vtxp txp_s 0 pwl({p})
@@ -121,8 +117,9 @@ Vtxn txn_s 0 pwl({n})
 Rtxp txp_s txp 50
 Rtxn txn_s txn 50
 Xch txp txn padp padn channel
-* bench clocks: I and Q at 8 GHz, 0.5 Vppd, CM 0.45 V, 50 ohm a side; Q a quarter period after I
-{ck('ip', 'ckip', 0.0)}{ck('in', 'ckin', T8 / 2)}{ck('qp', 'ckqp', T8 / 4)}{ck('qn', 'ckqn', 3 * T8 / 4)}
+* bench clocks: I and Q at 8 GHz, 0.5 Vppd, CM 0.45 V, 50 ohm a side, Q a quarter period after I;
+* every side starts at the common mode, near the c2mos inputs' running charge
+{model_runs.bench_iq(tstop)}
 * reference current: 20 uA from a source of 1 Mohm and 1 pF
 Iref 0 iref 20u
 Rref iref 0 1Meg
@@ -138,6 +135,8 @@ X1 padp padn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 + {sels}
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck1g ckword
 + vdd_term vdd_bias vdd_ctle vdd_samp vdd_pi vdd_c2mos vdd_clk vdd_align vdd_div vdd_demux 0 rx_afe
+* only the vectors written are kept: the same waveforms for about 5 % less CPU
+.save {' '.join(probes)}
 .tran 1p {tstop:.4e} 0 {tmax:.1e}
 .control
 set wr_singlescale

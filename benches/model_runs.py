@@ -26,7 +26,11 @@ CK_CM, CK_SWING, CK_EDGE = 0.45, 0.125, 25e-12
 I_CROSS = CK_EDGE / 2       # the bench I clock's rising zero crossing in each period, lane deck timing
 CTLE_CODE = 6
 TRIM_MID = 64
-TMAX = 2e-12
+TMAX = 2e-12                # the sampler's own runs
+# The pulse and clock runs at the lane's 3 ps ceiling. At typical, against 2 ps, the pulse's peak moved
+# 0.05 %, the clock delays 0.2 ps and the interpolator's INL 0.2 deg (4.83 against 4.60, well inside
+# the one-period settling error that the pi bench found), for 37 of the set's 190 CPU-s.
+WIDE_TMAX = 3e-12
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf", "clkdummy",
           "align", "div2", "demux12"]
 
@@ -77,6 +81,12 @@ def transient(d, name, text, tstop):
     if w["time"][-1] < 0.999 * tstop:
         raise RunError(f"{name}: the waveform ends at {w['time'][-1]:.4e} s, short of {tstop:.4e} s")
     return w, log, cpu
+
+
+def save_line(probes):
+    """A .save of the vectors that the probes read: the deck keeps no others, which costs less CPU
+    for the same waveforms."""
+    return ".save " + " ".join(dict.fromkeys(re.findall(r"[vi]\([^()]*\)", probes))) + "\n"
 
 
 def pwl(points):
@@ -177,7 +187,7 @@ X2 m1p m1n sp sn c0 c1 c2 c3 0 pd nbias vdd 0 ctle_stage
 Xdi ck0 ck2 vdd 0 clkdummy
 Xdq ck1 ck3 vdd 0 clkdummy
 .options klu
-.tran 1p {tstop:.5e} 0 {TMAX:.1e}
+{save_line("v(sp) v(sn) v(ck0) v(ck1) v(ck2) v(ck3)")}.tran 1p {tstop:.5e} 0 {WIDE_TMAX:.1e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -341,7 +351,7 @@ Vpd pd 0 0
 Vcm cm 0 {{0.714*vdd}}
 {chr(10).join(lines)}
 .options klu
-.tran 1p {tstop:.5e} 0 {TMAX:.1e}
+{save_line(probes + " v(xs0.ck) v(xs0.a) v(xs0.b)")}.tran 1p {tstop:.5e} 0 {TMAX:.1e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -382,7 +392,7 @@ Rn dn in {SAMPLER_SOURCE_R}
 {levels('t', TRIM_MID, 7)}
 {cmos_clock("ck", "ck", 100e-12, afe_buffer(afe))}Xs ip in ck {nodes('t', 7)} q qb pd vdd 0 sampler
 .options klu
-.tran 1p {tstop:.5e} 0 {TMAX:.1e}
+{save_line("v(ck) v(q) v(ip) v(in)")}.tran 1p {tstop:.5e} 0 {TMAX:.1e}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -605,7 +615,7 @@ X1 padp padn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 """
         probes = " ".join(f"v(x1.{p})" for p in PINS)
     return out + f""".options klu
-.tran 1p {tstop:.5e} 0 {TMAX:.1e}
+{save_line(probes)}.tran 1p {tstop:.5e} 0 {WIDE_TMAX:.1e}
 .control
 set wr_singlescale
 set wr_vecnames

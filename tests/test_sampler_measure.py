@@ -1,0 +1,212 @@
+"""Known answers for the sampler bench's measurements, its DAC table and its co-simulated logic."""
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import sampler  # noqa: E402
+
+VDD = 0.7
+T8 = sampler.T8
+DT = 1e-12
+
+
+def clocked(vd_of_t, threshold, periods, delay=10e-12):
+    """A clock of 8 GHz and a sampler that decides vd > threshold at each rising edge, holding q
+    until the next edge, as the transistor runs give them."""
+    t = np.arange(0, periods * T8, DT)
+    phase = np.mod(t - delay, T8)
+    ck = VDD * np.clip(phase / 10e-12, 0, 1) * (phase < T8 / 2)
+    edges = delay + np.arange(periods) * T8 + 5e-12
+    q = np.zeros_like(t)
+    for e in edges:
+        q[t >= e + 20e-12] = VDD * (vd_of_t(e) > threshold)
+    return t, vd_of_t(t), ck, q
+
+
+class Threshold(unittest.TestCase):
+    def test_ramp_threshold(self):
+        ramp = lambda t: -20e-3 + 40e-3 * t / (30 * T8)
+        t, vd, ck, q = clocked(ramp, 3.3e-3, 32)
+        _, values, dec = sampler.decisions(t, vd, ck, q, VDD, 0, 30 * T8)
+        thr = sampler.threshold(values, dec)
+        step = 40e-3 / 30
+        self.assertLess(abs(thr - 3.3e-3), step / 2 + 1e-6)
+
+    def test_middle_of_last_zero_and_first_one(self):
+        self.assertAlmostEqual(sampler.threshold([1, 2, 3, 4], [0, 0, 1, 1]), 2.5)
+        # a decision that chatters: the band from the last 0 to the first 1
+        self.assertAlmostEqual(sampler.threshold([1, 2, 3, 4, 5], [0, 1, 0, 1, 1]), 2.5)
+
+    def test_no_change_fails(self):
+        with self.assertRaises(sampler.BenchError):
+            sampler.threshold([1, 2, 3], [1, 1, 1])
+        with self.assertRaises(sampler.BenchError):
+            sampler.threshold([1, 2, 3], [0, 0, 0])
+        # falling decisions on a rising ramp are no threshold either
+        with self.assertRaises(sampler.BenchError):
+            sampler.threshold([1, 2, 3, 4], [1, 1, 0, 0])
+
+    def test_falling_ramp_fails(self):
+        with self.assertRaises(sampler.BenchError):
+            sampler.threshold([4, 3, 2, 1], [0, 0, 1, 1])
+
+    def test_level_reads_the_sampler_instants(self):
+        t, vd, ck, q = clocked(lambda t: 5e-3 + 0 * t, 0.0, 6)
+        inst, values, dec = sampler.decisions(t, vd, ck, q, VDD, T8, 5 * T8)
+        self.assertEqual(len(inst), 4)
+        self.assertAlmostEqual(sampler.level(values), 5e-3)
+        self.assertTrue(np.all(dec == 1))
+        with self.assertRaises(sampler.BenchError):
+            sampler.level([])
+
+
+class Worst(unittest.TestCase):
+    def test_largest_magnitude_in_both_orders(self):
+        self.assertEqual(sampler.worst([[1e-3, -4e-3], [2e-3, 3e-3]]), 4e-3)
+        self.assertEqual(sampler.worst([[2e-3, 3e-3], [-4e-3, 1e-3]]), 4e-3)
+
+    def test_nothing_measured_fails(self):
+        with self.assertRaises(sampler.BenchError):
+            sampler.worst([])
+
+
+class Dac(unittest.TestCase):
+    def test_threshold_falls_as_tp_rises(self):
+        dac = (np.arange(128) - 64) * 2e-3
+        steps = sampler.threshold_steps(dac)
+        self.assertAlmostEqual(steps[64], 0.0)
+        self.assertAlmostEqual(steps[74], -20e-3)
+        self.assertAlmostEqual(steps[54], 20e-3)
+
+    def test_table_from_bit_steps(self):
+        weights = [2e-3 * (1 << i) * (1 + 0.01 * i) for i in range(7)]
+        full = lambda c: -0.128 + sum(w for i, w in enumerate(weights) if (c >> i) & 1)
+        table = sampler.dac_table({c: full(c) for c in sampler.DAC_CODES})
+        self.assertAlmostEqual(table[37], full(37))
+        self.assertAlmostEqual(table[100], full(100))
+
+    def test_inconsistent_sum_fails(self):
+        points = {c: 2e-3 * c for c in sampler.DAC_CODES}
+        points[127] += 1e-3
+        with self.assertRaises(sampler.BenchError):
+            sampler.dac_table(points)
+
+    def test_non_monotonic_fails(self):
+        dac = np.arange(128) * 2e-3
+        dac[70] = dac[68]
+        with self.assertRaises(sampler.BenchError):
+            sampler.threshold_steps(dac)
+        with self.assertRaises(sampler.BenchError):
+            sampler.threshold_steps(dac[:100])
+
+
+class DacLog(unittest.TestCase):
+    def log(self, skip=None):
+        lines = []
+        for c in sampler.DAC_CODES:
+            for k, inst in enumerate(sampler.INSTANCES):
+                if (c, inst) == skip:
+                    continue
+                lines.append(f"v({inst}.tp) = {0.5 + 1e-3 * c + 1e-4 * k:.8e}")
+                lines.append(f"v({inst}.tn) = {0.5 - 1e-3 * c:.8e}")
+        return "\n".join(lines)
+
+    def test_points_in_order(self):
+        points = sampler.dac_points(self.log())
+        self.assertAlmostEqual(points[2][64], 0.128 + 2e-4)
+        self.assertAlmostEqual(points[0][0], 0.0)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(sampler.BenchError):
+            sampler.dac_points(self.log(skip=(32, "xse1")))
+
+
+class Packing(unittest.TestCase):
+    def test_signed_words(self):
+        self.assertEqual(sampler.hex_words([-1, 2]), "64'h00000002ffffffff")
+        with self.assertRaises(sampler.BenchError):
+            sampler.hex_words([1 << 31])
+
+    def test_register_reset(self):
+        text = "            cal_timeout        <= 20'd4096;\n            settle_words       <= 8'd16;\n"
+        self.assertEqual(sampler.register_reset("cal_timeout", text), 4096)
+        self.assertEqual(sampler.register_reset("settle_words", text), 16)
+        with self.assertRaises(sampler.BenchError):
+            sampler.register_reset("wake_time", text)
+
+
+class CosimResult(unittest.TestCase):
+    def test_trims_and_flags(self):
+        w = {f"v(trim{s}_{i})": np.array([0.0, float((t >> i) & 1)])
+             for s, t in enumerate((5, 64, 127, 0)) for i in range(7)}
+        w.update({"v(done)": np.array([0.0, 1.0]), "v(timed_out)": np.array([1.0, 0.0]),
+                  "v(overrange)": np.array([0.0, 0.0])})
+        r = sampler.cosim_result(w)
+        self.assertEqual(r["trims"], [5, 64, 127, 0])
+        self.assertEqual((r["done"], r["timed_out"], r["overrange"]), (1, 0, 0))
+
+    def test_missing_vector_fails(self):
+        with self.assertRaises(KeyError):
+            sampler.cosim_result({"v(done)": np.array([1.0])})
+
+
+TESTBENCH = """`timescale 1ps/1ps
+module tb #(parameter logic [127:0] V_ON = '0, parameter logic [127:0] THRESHOLD = '0,
+            parameter logic [16383:0] STEP = '0);
+    logic clk = 1'b0;
+    logic [6:0] t0, t1, t2, t3;
+    logic done, timed_out, overrange;
+    always #1000 clk = ~clk;
+    sampler_cosim #(.V_ON_UV(V_ON), .THRESHOLD_UV(THRESHOLD), .STEP_UV(STEP), .CAL_TIMEOUT(600)) dut (
+        .clk, .trim0(t0), .trim1(t1), .trim2(t2), .trim3(t3), .done, .timed_out, .overrange);
+    initial begin
+        #3000000;
+        $display("result %0d %0d %0d %0d %0d %0d %0d", t0, t1, t2, t3, done, timed_out, overrange);
+        $finish;
+    end
+endmodule
+"""
+
+
+class Logic(unittest.TestCase):
+    """The wrapper around the product's calibration, in Icarus, on samplers of known thresholds: the
+    threshold falls 2 mV a code, so a sampler balances where V_on meets it."""
+
+    def calibrate(self, thresholds_mv):
+        steps = [-(c - 64) * 2000 for c in range(128)] * 4
+        with tempfile.TemporaryDirectory() as d:
+            with open(os.path.join(d, "tb.sv"), "w") as f:
+                f.write(TESTBENCH)
+            vvp = os.path.join(d, "tb.vvp")
+            cmd = ["iverilog", "-g2012", "-s", "tb", "-o", vvp,
+                   "-Ptb.V_ON=" + sampler.hex_words([0] * 4),
+                   "-Ptb.THRESHOLD=" + sampler.hex_words([t * 1000 for t in thresholds_mv]),
+                   "-Ptb.STEP=" + sampler.hex_words(steps),
+                   os.path.join(d, "tb.sv"), os.path.join(ROOT, "benches", "sampler_cosim.sv"),
+                   os.path.join(ROOT, "rtl", "offset_cal.sv"), os.path.join(ROOT, "rtl", "sequencer.sv")]
+            subprocess.run(cmd, check=True, capture_output=True)
+            out = subprocess.run(["vvp", vvp], check=True, capture_output=True, text=True).stdout
+        line = [ln for ln in out.splitlines() if ln.startswith("result")]
+        self.assertEqual(len(line), 1, out)
+        return [int(x) for x in line[0].split()[1:]]
+
+    def test_balance_within_one_code(self):
+        r = self.calibrate([10.0, -21.0, 1.0, 60.0])
+        for trim, balance in zip(r[:4], (69, 53.5, 64.5, 94)):
+            self.assertLessEqual(abs(trim - balance), 1.0)
+        self.assertEqual(r[4:], [1, 0, 0])
+
+    def test_overrange_times_out_and_flags(self):
+        r = self.calibrate([10.0, -21.0, 1.0, 200.0])
+        self.assertEqual(r[3], 127)
+        self.assertEqual(r[4:], [0, 1, 1])
+
+
+if __name__ == "__main__":
+    unittest.main()
