@@ -294,14 +294,15 @@ quit
 
 
 def cosim_deck(name, vvp, tstop):
-    # d_cosim takes the ports in their declared order, each vector from its top bit
+    # d_cosim takes the ports in their declared order, each vector from its top bit. The logic is
+    # named relative to the run folder, because ngspice lowercases the model's strings.
     order = [f"trim{s}_{i}" for s in range(4) for i in range(6, -1, -1)] + ["done", "timed_out", "overrange"]
     return f"""* sampler bench: the logic's calibration in d_cosim on one seed's samplers
 Vclk clk 0 pulse(0 1 1n 50p 50p {WORD_PERIOD / 2 - 50e-12:.4e} {WORD_PERIOD:.4e})
 Ato [clk] [dclk] to_logic
 .model to_logic adc_bridge in_low=0.5 in_high=0.5
 Alogic [dclk] [{' '.join('d' + n for n in order)}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model logic d_cosim simulation="ivlng" sim_args=["{os.path.basename(vvp)}"]
 Afrom [{' '.join('d' + n for n in order)}] [{' '.join(order)}] from_logic
 .model from_logic dac_bridge out_low=0 out_high=1
 * only the end is kept: the trims and flags are read there
