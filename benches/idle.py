@@ -27,11 +27,11 @@ PINS = ("cki", "ckq", "ckib", "ckqb")
 RELEASE_PERIODS = 12        # dividers released at 1.5 ns, as in the lane deck
 RUN_PERIODS = 24            # idle entry at 3 ns; slow_cold's clocks run cleanly from about 1.3 ns
 CHECK_PERIODS = 8           # the run's last periods, where the clocks must run cleanly
-IDLE_PERIODS = 32          # 4 ns: nbias falls with a time constant of about 1.6 ns
+IDLE_PERIODS = 32           # 4 ns: nbias falls with a time constant of about 1.6 ns
 POWER_PERIODS = 8           # the idle's last periods, where the power is taken
 # rstb rises well inside the sequencer's WAKE_TIME, because 40 ns would cost over 1000 CPU-s to
 # simulate. The bench checks instead that every analog block has woken before it.
-WAKE_PERIODS = 32
+WAKE_PERIODS = 40
 AFTER_PERIODS = 10          # after rstb: 90 % of the first ckword high phase of 1 ns
 
 # the sequencer, in clk_ref cycles of 2 ns

@@ -367,10 +367,12 @@ def doubled_wire(a, corner):
     return cwire is not None and cwire > 1.01 * corner_header.corner(corner)["params"]["cwire"]
 
 
-def setup(a):
-    """Run folder, corner, header, cell netlist and vdd, under signoff or for a working run."""
+def setup(a, blocks=BLOCKS):
+    """Run folder, corner, header, cell netlist (of `blocks`) and vdd, under signoff or for a working
+    run. The other benches of the lane's cells take theirs here too."""
+    behav = getattr(a, "behav", [])
     if "SIGNOFF_DIR" in os.environ:
-        if a.behav or a.code is not None or a.params:
+        if behav or getattr(a, "code", None) is not None or getattr(a, "params", None):
             raise BenchError("behavioural blocks, fixed codes and earlier parameters are never used under "
                              "signoff")
         d, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
@@ -380,21 +382,21 @@ def setup(a):
             f.write(corner_header.spiceinit_text())
         with open(cells) as f:
             present = {ln.split()[1] for ln in f if ln.lower().startswith(".subckt")}
-        missing = [b for b in BLOCKS if b not in present]
+        missing = [b for b in blocks if b not in present]
         if missing:
             raise BenchError(f"the netlist lacks the cells {', '.join(missing)}")
-        return d, corner, header, cells, vdd
+        return os.path.abspath(d), corner, header, cells, vdd
     if not (a.corner and a.dir):
         raise BenchError("outside signoff give --corner and --dir")
     d, corner = os.path.abspath(a.dir), a.corner
     vdd = corner_header.write_run(corner, d, a.cwire)
     header, cells = os.path.join(d, "header.spice"), os.path.join(d, "cells.spice")
-    unknown = [b for b in a.behav if b not in BLOCKS]
+    unknown = [b for b in behav if b not in blocks]
     if unknown:
         raise BenchError(f"unknown blocks {unknown}")
     with open(cells, "w") as f:
-        for b in BLOCKS:
-            src = os.path.join(ROOT, "cells", "behavioural" if b in a.behav else "", b + ".sp")
+        for b in blocks:
+            src = os.path.join(ROOT, "cells", "behavioural" if b in behav else "", b + ".sp")
             if not os.path.isfile(src):
                 raise BenchError(f"{src} is missing")
             f.write(f"* {b}\n" + open(src).read() + "\n")

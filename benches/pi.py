@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "blocks"))
 import clock_tree  # noqa: E402
 import corner_header  # noqa: E402
+import lane  # noqa: E402
 import model_runs  # noqa: E402
 import pi_code  # noqa: E402
 import spicewave as wave  # noqa: E402
@@ -61,12 +62,6 @@ def sequence(hold=2, upto=63, backward=True):
         seq += list(range(63, -1, -1))
     return seq
 
-
-def doubled_wire(a, corner):
-    """True where every wire load is above the corner's own: only the stretch row pi_inl_wire2x is
-    judged there, so the run leaves out the backward pass, which serves the glitch count alone."""
-    cwire = float(os.environ["SIGNOFF_CWIRE"]) if "SIGNOFF_DIR" in os.environ else a.cwire
-    return cwire is not None and cwire > 1.01 * corner_header.corner(corner)["params"]["cwire"]
 
 
 def ideal_edges(seq):
@@ -297,32 +292,6 @@ def write_table(path, codes, phases, st, spacing, duty):
 
 # ---- run ------------------------------------------------------------------------------------------------
 
-def setup(a):
-    """Run folder, corner, header, cell netlist and vdd, under signoff or for a working run."""
-    if "SIGNOFF_DIR" in os.environ:
-        d, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
-        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        with open(os.path.join(d, ".spiceinit"), "w") as f:
-            f.write(corner_header.spiceinit_text())
-        with open(cells) as f:
-            present = {ln.split()[1] for ln in f if ln.lower().startswith(".subckt")}
-        missing = [c for c in NEEDED if c not in present]
-        if missing:
-            raise BenchError(f"the netlist lacks the cells {', '.join(missing)}")
-        return d, corner, header, cells, vdd
-    if not (a.corner and a.dir):
-        raise BenchError("outside signoff give --corner and --dir")
-    d = os.path.abspath(a.dir)
-    vdd = corner_header.write_run(a.corner, d, a.cwire)
-    header, cells = os.path.join(d, "header.spice"), os.path.join(d, "cells.spice")
-    with open(cells, "w") as f:
-        for c in NEEDED:
-            with open(os.path.join(ROOT, "cells", c + ".sp")) as src:
-                f.write(src.read() + "\n")
-    return d, a.corner, header, cells, vdd
-
-
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner")
@@ -335,8 +304,10 @@ def main():
         raise BenchError("--hold and --upto are never used under signoff")
     if a.hold < 1 or not 1 <= a.upto <= 63:
         raise BenchError("--hold must be 1 or more and --upto 1 to 63")
-    d, corner, header, cells, vdd = setup(a)
-    backward = not doubled_wire(a, corner)
+    d, corner, header, cells, vdd = lane.setup(a, NEEDED)
+    # with doubled wire loads only the stretch row pi_inl_wire2x is judged, so the run leaves out the
+    # backward pass, which serves the glitch count alone
+    backward = not lane.doubled_wire(a, corner)
     seq = sequence(a.hold, a.upto, backward)
     text, tstop = deck(header, cells, os.path.join(ROOT, "cells", "rx_afe.sp"), seq, vdd)
     dat = os.path.join(d, "pi.dat")
@@ -405,7 +376,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, clock_tree.BenchError, model_runs.RunError, wave.WaveError, OSError) as e:
+    except (BenchError, lane.BenchError, clock_tree.BenchError, model_runs.RunError, wave.WaveError,
+            OSError) as e:
         print(f"pi: {e}", file=sys.stderr)
         sys.exit(2)
     except KeyError as e:

@@ -36,6 +36,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import corner_header  # noqa: E402
+import lane  # noqa: E402
 import model_runs  # noqa: E402
 import spicewave as wave  # noqa: E402
 
@@ -527,34 +528,6 @@ class Run:
                 print(f"# seed {seed}: {e}; step C{suffix} again with {2 * widen} times the margin")
 
 
-def setup(a):
-    """Run folder, corner, header, cell netlist and vdd, under signoff or for a working run."""
-    if "SIGNOFF_DIR" in os.environ:
-        d, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
-        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        with open(os.path.join(d, ".spiceinit"), "w") as f:
-            f.write(corner_header.spiceinit_text())
-        with open(cells) as f:
-            present = {ln.split()[1] for ln in f if ln.lower().startswith(".subckt")}
-        missing = [b for b in BLOCKS if b not in present]
-        if missing:
-            raise BenchError(f"the netlist lacks the cells {', '.join(missing)}")
-        return os.path.abspath(d), corner, header, cells, vdd
-    if not (a.corner and a.dir):
-        raise BenchError("outside signoff give --corner and --dir")
-    d, corner = os.path.abspath(a.dir), a.corner
-    vdd = corner_header.write_run(corner, d, a.cwire)
-    header, cells = os.path.join(d, "header.spice"), os.path.join(d, "cells.spice")
-    with open(cells, "w") as f:
-        for b in BLOCKS:
-            src = os.path.join(ROOT, "cells", b + ".sp")
-            if not os.path.isfile(src):
-                raise BenchError(f"{src} is missing")
-            f.write(f"* {b}\n" + open(src).read() + "\n")
-    return d, corner, header, cells, vdd
-
-
 def overrange(run, first):
     """Mute off, a DC offset at the input beyond the trim range; the logic must time out and flag it."""
     d = run.folder("overrange")
@@ -577,7 +550,7 @@ def main():
     a = ap.parse_args()
     if not 1 <= a.seeds <= len(SEEDS):
         raise BenchError(f"--seeds takes 1 to {len(SEEDS)}")
-    d, corner, header, cells, vdd = setup(a)
+    d, corner, header, cells, vdd = lane.setup(a, BLOCKS)
     with open(os.path.join(ROOT, "rtl", "regs.sv")) as f:
         regs = f.read()
     run = Run(d, header, cells, vdd, os.path.join(ROOT, "cells", "rx_afe.sp"), regs)
@@ -619,7 +592,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, wave.WaveError, model_runs.RunError) as e:
+    except (BenchError, lane.BenchError, wave.WaveError, model_runs.RunError) as e:
         print(f"sampler: {e}", file=sys.stderr)
         sys.exit(1)
     except KeyError as e:

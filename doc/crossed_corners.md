@@ -104,3 +104,12 @@ cell's shortest bench. These are ctle_eye (the CTLE eye through the channel), pi
 phase, INL and reversals), clock_tree (the 8 GHz phases with the lane's loads) and demux_tree (the
 1:8 bit order and handoffs). The lane bench and the typical corner were not run either. clkdummy has
 no bench and no target, so it has no row of its own.
+
+## Outcome
+
+None of the three misses touches a row of the specification, which is judged at the four locked
+corners, and the sampler's decisions stayed right at every crossing. The held-decision glitch falls
+in align's hold window, and a fix would go into the sampler's SR latch. The power-down current is a
+few microwatts of the idle budget. The link model takes the sampler's noise from its own block run
+at each corner. None of the three was mended, and each stands in `signoff/pending` as a listed miss
+with its figure (review rows C1 to C3).
