@@ -2,10 +2,11 @@ Design review findings
 ======================
 
 This table holds the findings of lahar's design reviews: R1 to R11 from the first review, S1 to S5
-from the second and L1 to L4 from the review of the first transistor lane. Each row gives the case
-that fails, the fix, the test or run that covers it and where it stands in the repository now, where
-*met* means that the named run shows the figure within its limit and *rule set* means that the built
-part keeps the rule while its check is not built yet (``signoff/pending`` lists every such check).
+from the second, L1 to L4 from the review of the first transistor lane, T1 to T3 from the trained
+lane, and C1 to C4 from the crossed corners. Each row gives the case that fails, the fix, the test or
+run that covers it and where it stands in the repository now, where *met* means that the named run
+shows the figure within its limit and *rule set* means that the built part keeps the rule while its
+check is not built yet (``signoff/pending`` lists every such check).
 Later reviews add their rows to the table.
 
 .. list-table::
@@ -45,8 +46,9 @@ Later reviews add their rows to the table.
        interpolator code).
      - Row ``pi_glitch_free`` (pi bench, every step both ways with the clocks running);
        ``tools/pi_code.py --check``
-     - Rule set: the code as built changes one line a step (``tools/pi_code.py --check``). The
-       sign-off pi bench is not built yet.
+     - Met: the code changes one line a step (``tools/pi_code.py --check``), and the pi bench counts
+       no missing, extra or short period at the four sampler pins over every step both ways at every
+       corner (``pi.glitches`` = 0, sign-off run of 73a4af6).
    * - R4
      - The bang-bang CDR's dither was estimated without the loop delay through the demultiplexer and
        the logic, so the real dither is larger than the budget.
@@ -64,22 +66,29 @@ Later reviews add their rows to the table.
      - The pi bench prints the A-to-B spacing and the duty at the sampler pins, and the model's
        bathtub takes each offset once from them.
      - pi bench; the model's bathtub
-     - Not built yet (sign-off pi bench and model).
+     - Partly: the pi bench prints the four spacings and the duty at the pins at each code (live,
+       26.98 to 38.07 ps and 46.40 to 55.15 % with the code stepping every other period; at a steady
+       code the lane bench gives 31.19 to 31.30 ps and 50.06 to 50.27 %, sign-off run of 73a4af6). The model takes
+       them from its own run of rx_afe at the corner, and its bathtub (``jitter_tolerance``) is not
+       built yet.
    * - R6
      - In idle the termination alone would spend the whole 0.1 mW idle budget.
      - medium (stretch row)
      - The centre tap sits on a capacitor with a leg of at least 25 kohm, and idle keeps only the
        reference diode of the bias.
      - idle bench (power block by block, wake time); row ``idle_power``
-     - Rule set: term and bias are built to the fix. The idle bench is not built yet.
+     - Met: the idle bench gives 35.2 uW in idle at typical, an upper bound, of which the
+       termination's leg is 16.3 uW and the 20 uA reference 14.0 uW (sign-off run of 73a4af6).
    * - R7
      - The CTLE's offset, referred to the sampler input and added to the sampler's own, lies outside
        the trim range, and 6 trim bits cannot give both the range and a fine enough step.
      - high
      - A 7-bit trim in the sampler, with an LSB of 1.5 to 2.5 mV and a range of at least +-100 mV.
      - sampler bench with the CTLE in its mismatch; row ``offset_residual``
-     - Rule set: the 7-bit trim is built into the sampler. The sign-off sampler bench is not built
-       yet.
+     - Met: the sampler bench draws the CTLE's and the samplers' mismatch together; over its 16
+       seeds the trims range from 49 to 85 and the worst residual is 6.58 mV at slow_cold (``make
+       sampler-seeds``), 2.42 mV over the sign-off's two seeds (sign-off run of 73a4af6). The LSB with no mismatch is
+       1.86 to 2.07 mV.
    * - R8
      - Offset calibration shorted the sampler input node while the CTLE drove live data onto it.
      - high
@@ -87,8 +96,11 @@ Later reviews add their rows to the table.
        input pair still in the path (S1).
      - sampler bench (muted CTLE, four samplers, PRBS at the CTLE input); row ``offset_overrange``
        with data present
-     - Rule set: ``mute`` is built into the first CTLE stage. The sampler bench and the calibration
-       logic are not built yet.
+     - Partly: the logic calibrates with the CTLE muted, and a 500 mV offset at the CTLE input ends
+       in the calibration's time-out with the over-range flag at every corner (sign-off run of 73a4af6). The sampler
+       bench reads the muted levels with no data at the CTLE input, so the case with data present is
+       not run there; the CTLE's block bench gives the mute's rejection, 40.5 to 48.7 dB over the
+       corners and crossings (``ctle.mute.rejection_db``, doc/crossed_corners.md).
    * - R9
      - The clock mux and the time-outs ran on the clock being switched, so an absent ``clk_word``,
        or one with runts, stops the logic that should detect it.
@@ -128,7 +140,10 @@ Later reviews add their rows to the table.
        both gates to the input common mode, so the calibration cancels the live pair's offset.
      - sampler bench, residual measured with mute off and zero differential input
        (``offset_residual``)
-     - Rule set in the CTLE as built. The sign-off sampler bench is not built yet.
+     - Met: the residual, read with mute off and zero differential input after a calibration with
+       mute on, is at most 2.42 mV over the sign-off's two seeds (sign-off run of 73a4af6) and 6.58 mV over 16 seeds
+       (``make sampler-seeds``) against 12 mV. The CTLE's own offset reached 18 mV at its output
+       (seed 113 at typical) and the trims took it out with the samplers' own.
    * - S2
      - In the first retiming, the CKI edge that put out D0, E0 and D1 of one 8 GHz cycle put out the
        E1 of the cycle before. Logic written to the order D0, E0, D1, E1 then pairs each E1 with the wrong
@@ -244,14 +259,14 @@ Later reviews add their rows to the table.
      - None yet. align takes the decision on the next clock edge, so the glitch bears on its hold
        window; the sampler's SR latch is where a fix would go.
      - sampler block bench at fast_hot_low (doc/crossed_corners.md)
-     - Open (crossed-corner runs on the cells of 49f3695).
+     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695).
    * - C2
      - At fast_hot_low a powered-down sampler draws 1.08 uA against its bench's 1 uA.
      - low
      - None: four samplers draw under 3 uW in idle, a small share of the idle power row's 0.1 mW.
        The idle bench will count it.
      - sampler block bench at fast_hot_low
-     - Open (crossed-corner runs on the cells of 49f3695).
+     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695).
    * - C3
      - The sampler's input-referred noise is 1.046 mV at fast_hot_low and 1.011 mV at slow_fast_rc
        (slow devices at 105 C with passives at 0.85) against its bench's 1 mV.
@@ -259,13 +274,28 @@ Later reviews add their rows to the table.
      - None yet. The link model takes the sampler's noise from its own block run at each corner,
        so the eye estimates carry it.
      - sampler block bench at fast_hot_low and slow_fast_rc
-     - Open (crossed-corner runs on the cells of 49f3695).
+     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695).
    * - C4
      - After the supply ramp the 8 GHz clocks at the sampler pins start only at 3.68 ns at slow_cold
        (3.95 ns with doubled wire loads), their first periods 117 to 123 ps, from the c2mos's slow
        start. With doubled loads the D1 sampler's first decision after that start was wrong.
      - medium
-     - The lane bench counts from 5 ns. The wake of the interpolator and c2mos after power-up and
-       after idle is for the idle bench to measure against the sequencer's time-out.
-     - idle bench (not built yet)
-     - Open (lane waveforms of the sign-off run of 8caa3ed).
+     - The lane deck keeps the analog groups on a steady supply, ramps only the groups with latches,
+       and starts the bench's I/Q clocks from their common mode. The idle bench measures the wake of
+       the interpolators and c2mos from ``pd`` against the sequencer's time-out.
+     - lane bench waveforms; idle bench
+     - Met: every 8 GHz period at the pins is within 2 ps of 125 ps from 1.2 to 2.7 ns on at every
+       corner and load, and the lane counts from 3 ns (sign-off run of 73a4af6). After idle the four pins are clean
+       2.82 ns after ``pd`` falls at typical (sign-off run of 73a4af6) and 4.08 ns at slow_cold (idle bench, working run
+       at edb0d39), against WAKE_TIME's 40 ns.
+   * - T3
+     - The model's interpolator phase a code comes from a sweep that steps the code once a period.
+       The pi bench found that the first crossing after a code change lies up to 5.5 degrees off the
+       settled phase at the mixer (typical), and a one-period sweep at the pins read an INL of 5.8
+       degrees and a DNL of 6.1 degrees where two periods a code read 4.4 and 2.1.
+     - medium
+     - The model's sweep holds each code two periods, as the pi bench does, once the sign-off run has
+       the CPU for it (about 70 CPU-s more a corner set, 14 sets a run).
+     - model bench against the pi bench's static phases; ``lane.code_offset``
+     - Open. ``lane.code_offset`` is 0.0 codes at every corner (sign-off run of 73a4af6), so the training does not show
+       the error yet (note "pi: one period a code did not give the static phase").
