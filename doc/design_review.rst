@@ -229,11 +229,13 @@ Later reviews add their rows to the table.
        placement run once the model gives the start code, and ngspice's default solver in the
        co-simulated deck, so that the whole sign-off run fits in 200 CPU-minutes.
      - CPU time of the whole sign-off run (``signoff run signoff/lahar.toml``)
-     - Met: the whole of ``make test`` took 183.5 CPU minutes (56.7 wall minutes on 8 cores,
-       sign-off run of 8caa3ed), 183.7 in the run of ffb08a4 and 168.1 in the run of 788f831. The
-       co-simulated lane deck runs on ngspice's default solver: with
-       KLU the same run took 271.0 CPU minutes (sign-off run of 7f8a076, on a machine shared with
-       other runs; note "lane: KLU against the co-simulated logic").
+     - Missed since the sampler, pi and idle benches and the pi fault came in: the whole of ``make
+       test`` took 206.4 CPU minutes (sign-off run of 73a4af6, on a machine shared with other runs)
+       and 242.7 (run of 8814ee8, the same figures, nothing else on the machine), against 183.5 for
+       the lane, model and logic alone (8caa3ed). The lane deck itself got cheaper: 200 bits a run
+       from 3 ns in place of 256 from 5 ns, and only the written vectors saved. The pi bench holds each
+       code two periods because one is not static (35 CPU minutes over six runs), and the sampler
+       bench runs 2 of its 16 seeds a corner. Listed in ``signoff/pending`` (ci-budget).
    * - T1
      - The link model placed each sampler's decision at its clock pin's crossing, while a StrongARM
        decides about 10 ps later at typical. The logic's code on the model was then 5 codes late of

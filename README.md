@@ -86,10 +86,13 @@ trained run, the clock pins, the handoffs one by one, energy block by block, the
 interpolator benches, the model's parameters at each corner, the margins at every corner, the
 doubled-wire runs and idle entry and exit. The run took 58.1 wall minutes and 206.4 CPU minutes for the
 whole of `make test` on 8 cores, four benches at once, while the machine ran up to six other simulations
-(`.ci/run`'s own figures), over the budget of 200. Plots in `doc/plots/`: the channel loss (`python3
-model/channel.py --plot`), and the eye and the CDR's training trace at typical and slow_hot from the
-run's lane folders (`make plots CORNER=...`). `doc/crossed_corners.md` gives each block bench once at
-the crossings of the specification's ranges that the four corners leave out.
+(`.ci/run`'s own figures). The run of the next commit, 8814ee8 (documents only, the same figures to the
+last digit), took 66.0 and 242.7 with nothing else on the machine, so the same work cost up to a fifth
+more CPU from one hour to the next. Both are over the budget of 200 CPU minutes (`signoff/pending`, row
+ci-budget). Plots in `doc/plots/`: the channel loss (`python3 model/channel.py --plot`), and the eye and
+the CDR's training trace at typical and slow_hot from the run's lane folders (`make plots CORNER=...`).
+`doc/crossed_corners.md` gives each block bench once at the crossings of the specification's ranges that
+the four corners leave out.
 
 ## Commands
 

@@ -3,7 +3,7 @@
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
 73a4af6 (`.ci/run` from a clean clone, 2026-12-20 from 23:44 UTC: `signoff run -j 4
-signoff/lahar.toml`), bench as named. The transistor figures are from ngspice runs of the schematic
+signoff/lahar.toml`), bench as named; the run of 8814ee8 an hour later gave the same figures. The transistor figures are from ngspice runs of the schematic
 with estimated wire loads (0.15 fF a net), the model figures from the link model with parameters from
 block runs at the same corner, and every error rate of the model is an estimate with the noise and
 jitter that it states.
@@ -128,11 +128,11 @@ the over-range flag set.
 | slow_hot | doubled | 2 | 0.81 | 1.856 | 1 |
 | slow_cold | doubled | 2 | 2.42 | 1.864 | 1 |
 
-The sign-off runs the first two of the 16 named seeds at each corner, to keep its whole run within
-200 CPU-minutes. `make -j6 sampler-seeds` runs all 16 at the same corners; the next table is its run
-on the benches of commits 73a4af6 to edb0d39, whose sampler bench differs only in how it sets up its
-run folder. Residuals are signed (threshold less level), and the trims range over all four samplers
-and seeds.
+The sign-off runs the first two of the 16 named seeds at each corner, to hold down the CPU of its
+whole run (its budget is 200 CPU minutes). `make -j6 sampler-seeds` runs all 16 at the same corners;
+the next table is its run on the benches of commits 73a4af6 to edb0d39, whose sampler bench differs
+only in how it sets up its run folder. Residuals are signed (threshold less level), and the trims
+range over all four samplers and seeds.
 
 | Corner | Loads | Seeds | Worst residual (mV) | Residuals within (mV) | Trims, least / most | LSB (mV) | Over-range flagged |
 |---|---|---|---|---|---|---|---|
@@ -144,8 +144,8 @@ and seeds.
 | slow_cold | doubled | 16 | 6.20 | -6.20 to +3.86 | 49 / 84 | 1.864 | 1 |
 
 The worst residual, 6.58 mV at slow_cold, is a little over three LSB. The CTLE's own offset moves
-every sampler's level alike (up to 18 mV at the CTLE output in seed 113), and the trims take it out
-with the samplers' own offsets, since the mute keeps the live pair in the path.
+every sampler's level alike (up to 18 mV at the CTLE output in seed 113 at typical), and the trims
+take it out with the samplers' own offsets, since the mute keeps the live pair in the path.
 
 ## The interpolators at the sampler pins (design review R3, R5)
 
