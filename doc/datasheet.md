@@ -3,10 +3,10 @@
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
 73a4af6 (`.ci/run` from a clean clone, 2026-12-20 from 23:44 UTC: `signoff run -j 4
-signoff/lahar.toml`), bench as named; the run of 8814ee8 an hour later gave the same figures. The transistor figures are from ngspice runs of the schematic
-with estimated wire loads (0.15 fF a net), the model figures from the link model with parameters from
-block runs at the same corner, and every error rate of the model is an estimate with the noise and
-jitter that it states.
+signoff/lahar.toml`), bench as named; the run of 8814ee8 an hour later gave the same figures. The
+transistor figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net), the
+model figures from the link model with parameters from block runs at the same corner, and every error
+rate of the model is an estimate with the noise and jitter that it states.
 
 ## How the lane is trained
 
