@@ -7,7 +7,7 @@
 #   make plots     the channel loss plot, and the eye and training plots of the sign-off run's lane
 #                  folders (LANE_RUN, one corner), under doc/plots
 #   make -j6 sampler-seeds   the sampler bench with all 16 named seeds at every corner and with doubled
-#                  wire loads at the slow corners (sign-off runs the first 4), under build/sampler-seeds
+#                  wire loads at the slow corners (sign-off runs the first 2), under build/sampler-seeds
 PYTHON ?= python3
 CONFIG := signoff/lahar.toml
 CORNER ?= typical

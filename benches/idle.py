@@ -108,17 +108,7 @@ X1 padp padn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 + {sels}
 + {outs} ck1g ckword
 + {supplies} 0 rx_afe
-.save {' '.join(probes)}
-.tran 1p {times['stop']:.4e} 0 {TMAX:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=6
-run
-wrdata {name}.dat {' '.join(probes)}
-quit
-.endc
-.end
+{model_runs.tran_tail(name, ' '.join(probes), times['stop'], TMAX, digits=6)}.end
 """
 
 

@@ -27,10 +27,9 @@ T_TX = 0.2e-9               # the transmitter's first bit starts here
 TX_CM = 0.50                # the termination's common mode
 TX_SWING = 0.4              # open-circuit swing a side (pp): 0.4 Vppd into 100 ohm from 50 ohm a side
 TX_EDGE = 15e-12 / 0.6      # 15 ps 20-80 % as a linear ramp
-CK_CM, CK_SWING, CK_EDGE = 0.45, 0.125, 25e-12   # 0.5 Vppd, 20 ps 20-80 % edges
 T_RELEASE = 1.5e-9          # divider reset released
 T_TRACK = 3.0e-9            # the logic's CDR starts tracking
-T_SETTLE = 3.0e-9           # first 1 GHz capture that counts: the 8 GHz pins settle by 2.3 ns
+T_SETTLE = 3.0e-9           # first 1 GHz capture that counts: the 8 GHz pins settle by 2.7 ns
 TMAXES = (3e-12, 2e-12, 1e-12)   # largest time step; a run that ngspice aborts is repeated finer
 LANE_BITS = 200             # bits a transistor run: the first CDR step comes 8.7 ns after T_TRACK, the run ends at 12.7 ns
 START_OFFSET = 4            # the two runs start this many codes early and late of the model's code
@@ -136,17 +135,7 @@ X1 padp padn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck1g ckword
 + vdd_term vdd_bias vdd_ctle vdd_samp vdd_pi vdd_c2mos vdd_clk vdd_align vdd_div vdd_demux 0 rx_afe
 * only the vectors written are kept: the same waveforms for about 5 % less CPU
-.save {' '.join(probes)}
-.tran 1p {tstop:.4e} 0 {tmax:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=6
-run
-wrdata {name}.dat {' '.join(probes)}
-quit
-.endc
-.end
+{model_runs.tran_tail(name, ' '.join(probes), tstop, tmax, digits=6)}.end
 """
 
 

@@ -89,6 +89,13 @@ def save_line(probes):
     return ".save " + " ".join(dict.fromkeys(re.findall(r"[vi]\([^()]*\)", probes))) + "\n"
 
 
+def tran_tail(name, probes, tstop, tmax, digits=7):
+    """A deck's end: the .save of what it writes, the transient, and the wrdata of the probes into
+    NAME.dat."""
+    return (f"{save_line(probes)}.tran 1p {tstop:.5e} 0 {tmax:.1e}\n.control\nset wr_singlescale\n"
+            f"set wr_vecnames\noption numdgt={digits}\nrun\nwrdata {name}.dat {probes}\nquit\n.endc\n")
+
+
 def pwl(points):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
@@ -187,16 +194,7 @@ X2 m1p m1n sp sn c0 c1 c2 c3 0 pd nbias vdd 0 ctle_stage
 Xdi ck0 ck2 vdd 0 clkdummy
 Xdq ck1 ck3 vdd 0 clkdummy
 .options klu
-{save_line("v(sp) v(sn) v(ck0) v(ck1) v(ck2) v(ck3)")}.tran 1p {tstop:.5e} 0 {WIDE_TMAX:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata pulse.dat v(sp) v(sn) v(ck0) v(ck1) v(ck2) v(ck3)
-quit
-.endc
-.end
+{tran_tail("pulse", "v(sp) v(sn) v(ck0) v(ck1) v(ck2) v(ck3)", tstop, WIDE_TMAX)}.end
 """
 
 
@@ -351,16 +349,7 @@ Vpd pd 0 0
 Vcm cm 0 {{0.714*vdd}}
 {chr(10).join(lines)}
 .options klu
-{save_line(probes + " v(xs0.ck) v(xs0.a) v(xs0.b)")}.tran 1p {tstop:.5e} 0 {TMAX:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata sampler.dat {probes} v(xs0.ck) v(xs0.a) v(xs0.b)
-quit
-.endc
-.end
+{tran_tail("sampler", probes + " v(xs0.ck) v(xs0.a) v(xs0.b)", tstop, TMAX)}.end
 """, tstop
 
 
@@ -392,16 +381,7 @@ Rn dn in {SAMPLER_SOURCE_R}
 {levels('t', TRIM_MID, 7)}
 {cmos_clock("ck", "ck", 100e-12, afe_buffer(afe))}Xs ip in ck {nodes('t', 7)} q qb pd vdd 0 sampler
 .options klu
-{save_line("v(ck) v(q) v(ip) v(in)")}.tran 1p {tstop:.5e} 0 {TMAX:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata aperture.dat v(ck) v(q) v(ip) v(in)
-quit
-.endc
-.end
+{tran_tail("aperture", "v(ck) v(q) v(ip) v(in)", tstop, TMAX)}.end
 """, tstop
 
 
@@ -615,16 +595,7 @@ X1 padp padn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 """
         probes = " ".join(f"v(x1.{p})" for p in PINS)
     return out + f""".options klu
-{save_line(probes)}.tran 1p {tstop:.5e} 0 {WIDE_TMAX:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata {run}.dat {probes}
-quit
-.endc
-.end
+{tran_tail(run, probes, tstop, WIDE_TMAX)}.end
 """
 
 

@@ -156,17 +156,7 @@ Rsn sn_s sn {{650*res_scale}}
 {trims}
 X1 {' '.join('0' if p == 'vss' else p for p in ports)} clock_section
 .options klu
-.save {' '.join(f'v(x1.{n})' for n in ('pap', 'pan') + PINS)}
-.tran 1p {tstop:.5e} 0 {TMAX:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata pi.dat v(x1.pap)-v(x1.pan) {' '.join(f'v(x1.{p})' for p in PINS)}
-quit
-.endc
-.end
+{model_runs.tran_tail("pi", "v(x1.pap)-v(x1.pan) " + " ".join(f"v(x1.{p})" for p in PINS), tstop, TMAX)}.end
 """
     return text, tstop
 

@@ -280,17 +280,7 @@ def tran_deck(name, title, header, cells, afe, seed, trims, mute, vin_points, ts
     probes = "v(sp) v(sn) " + " ".join(f"v({p}) v(q{s})" for s, p in enumerate(PINS))
     return head(title, header, cells, seed) + front_end(
         1, trims, mute, f"pwl({model_runs.pwl(vin_points)})", afe) + f"""
-.save {probes}
-.tran 1p {tstop:.5e} 0 {tmax:.1e}
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-run
-wrdata {name}.dat {probes}
-quit
-.endc
-.end
+{model_runs.tran_tail(name, probes, tstop, tmax)}.end
 """
 
 
