@@ -212,8 +212,10 @@ def static_trims(trims):
 
 
 def head(title, header, cells, seed):
-    return (f"* {title}\n.include {header}\n.include {cells}\n"
-            + (f".option seed={seed}\n" if seed is not None else ""))
+    # The seed goes ahead of the corner's header: signoff's header sets a seed of its own, and ngspice
+    # keeps the first, so a seed after it left every named seed with the same draws.
+    return (f"* {title}\n" + (f".option seed={seed}\n" if seed is not None else "")
+            + f".include {header}\n.include {cells}\n")
 
 
 DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
