@@ -87,7 +87,7 @@ Later reviews add their rows to the table.
      - sampler bench with the CTLE in its mismatch; row ``offset_residual``
      - Met: the sampler bench draws the CTLE's and the samplers' mismatch together; over its 16
        seeds the trims range from 49 to 85 and the worst residual is 6.58 mV at slow_cold (``make
-       sampler-seeds``), 2.42 mV over the sign-off's two seeds (sign-off run of 73a4af6). The LSB with no mismatch is
+       sampler-seeds``), 2.42 mV in the sign-off run of 73a4af6, whose two seeds drew the same offsets (fixed in 057a1eb). The LSB with no mismatch is
        1.86 to 2.07 mV.
    * - R8
      - Offset calibration shorted the sampler input node while the CTLE drove live data onto it.
@@ -141,7 +141,7 @@ Later reviews add their rows to the table.
      - sampler bench, residual measured with mute off and zero differential input
        (``offset_residual``)
      - Met: the residual, read with mute off and zero differential input after a calibration with
-       mute on, is at most 2.42 mV over the sign-off's two seeds (sign-off run of 73a4af6) and 6.58 mV over 16 seeds
+       mute on, is at most 2.42 mV in the sign-off run of 73a4af6 (one draw: its two seeds drew the same offsets, fixed in 057a1eb) and 6.58 mV over 16 seeds
        (``make sampler-seeds``) against 12 mV. The CTLE's own offset reached 18 mV at its output
        (seed 113 at typical) and the trims took it out with the samplers' own.
    * - S2

@@ -60,7 +60,7 @@ runs at the same corner.
 | Eye height at the data sampler input | lane.eye_mv | >= 40 mV (slow) | 69.6 mV (slow_hot), 67.2 mV (slow_cold), in the run that starts 4 codes early | lane, slow_hot, slow_cold |
 | Model eye against the transistors | lane.eye_error_pct | <= 20 % | 4.7, 3.0, 1.4, 5.2 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
 | Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.180 pJ/bit (budget 0.83) | lane, typical |
-| Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 1.69, 1.82, 2.42, 1.78 mV over 2 seeds; 4.48, 4.03, 6.58, 2.59 mV over 16 seeds (`make sampler-seeds`) | sampler, every corner |
+| Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 1.69, 1.82, 2.42, 1.78 mV in the sign-off run, where both of its seeds drew the same offsets (fixed in 057a1eb, not run in sign-off since); 4.48, 4.03, 6.58, 2.59 mV over 16 seeds (`make sampler-seeds`) | sampler, every corner |
 | Offset beyond the trim range times out, flagged | sampler.overrange_flagged | 1 | 1 at every corner | sampler, every corner |
 | Interpolator steps whose phase does not advance | pi.reversals | 0 | 0 at every corner | pi, every corner |
 | Missing, extra or short clock periods, every step both ways | pi.glitches | 0 | 0 at every corner | pi, every corner |
@@ -72,7 +72,7 @@ runs at the same corner.
 | Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.035 mW, an upper bound (the currents still fall after 4 ns of idle) | idle, typical |
 | Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | not built yet | model (pending) |
 | Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 128.6 mV (slow_hot), 171.4 mV (slow_cold), with no error in either run | lane at cwire = 0.3 fF |
-| Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 0.81 mV (slow_hot), 2.42 mV (slow_cold) over 2 seeds; 4.71 and 6.20 mV over 16 | sampler at cwire = 0.3 fF |
+| Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 0.81 mV (slow_hot), 2.42 mV (slow_cold) in the sign-off run (one draw, as above); 4.71 and 6.20 mV over 16 seeds | sampler at cwire = 0.3 fF |
 | Interpolator INL with every wire load doubled (stretch) | pi.inl_deg | <= 12 deg | 6.32 deg (slow_hot), 7.08 deg (slow_cold) | pi at cwire = 0.3 fF |
 
 `signoff/pending` lists every row and part that is not built yet, and each count short of the

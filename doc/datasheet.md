@@ -119,7 +119,7 @@ at 8 GHz and the DAC's settling waits). The over-range case holds 500 mV at the 
 off because the mute would part it from the pair, and must end in the calibration's time-out with
 the over-range flag set.
 
-| Corner | Loads | Seeds | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged |
+| Corner | Loads | Seeds run (one draw) | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged |
 |---|---|---|---|---|---|
 | typical | nominal | 2 | 1.69 | 1.964 | 1 |
 | slow_hot | nominal | 2 | 1.82 | 1.856 | 1 |
@@ -129,10 +129,15 @@ the over-range flag set.
 | slow_cold | doubled | 2 | 2.42 | 1.864 | 1 |
 
 The sign-off runs the first two of the 16 named seeds at each corner, to hold down the CPU of its
-whole run (its budget is 200 CPU minutes). `make -j6 sampler-seeds` runs all 16 at the same corners;
-the next table is its run on the benches of commits 73a4af6 to edb0d39, whose sampler bench differs
-only in how it sets up its run folder. Residuals are signed (threshold less level), and the trims
-range over all four samplers and seeds.
+whole run (its budget is 200 CPU minutes). In the sign-off runs of 73a4af6 and 8814ee8 both seeds drew
+the same offsets, those of signoff's own seed: the bench set its seed after the corner's header, which
+sets one too, and ngspice keeps the first (fixed in 057a1eb, not yet run in sign-off). The table above
+is therefore one draw at each corner. Working runs, whose header sets no seed, were not affected.
+After the fix `signoff sim signoff/lahar.toml sampler --corner slow_cold` gave 3.34 mV, and 4.09 mV
+with doubled loads, the worst of seeds 11 and 23 in the next table. `make -j6 sampler-seeds` runs all
+16 at the same corners; the next table is its run on the benches of commits 73a4af6 to edb0d39, whose
+sampler bench differs only in how it sets up its run folder. Residuals are signed (threshold less
+level), and the trims range over all four samplers and seeds.
 
 | Corner | Loads | Seeds | Worst residual (mV) | Residuals within (mV) | Trims, least / most | LSB (mV) | Over-range flagged |
 |---|---|---|---|---|---|---|---|
@@ -221,8 +226,8 @@ register writes, lock at +-200 ppm, the PRBS generator and checker, the watchdog
 
 Each figure against its limit, from the sign-off run unless marked. The eye is that of the run that
 starts 4 codes early, and with doubled loads that of the one run from the model's code. The residual
-offset is the worst of the sign-off's two seeds, and in parentheses of the 16 seeds of `make
-sampler-seeds`.
+offset is that of the sign-off run (one draw, see the sampler section), and in parentheses the worst
+of the 16 seeds of `make sampler-seeds`.
 
 | Corner | Loads | Eye (mV) | Least handoff (ps) | Residual offset (mV) | INL (deg) | Relock, +200 / -200 ppm (word clocks) | Lock range (ppm) | Model eye error (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -259,15 +264,16 @@ where the table says.
 
 With doubled loads the lane bench runs once, from the model's code, because only the eye is judged
 there. Its eye is therefore the eye near lock, while the nominal eye is that of the run that starts 4
-codes early, and the two columns are not alike. The residual offset is the worst over the sign-off's
-two seeds, and the pi bench leaves its backward pass out with doubled loads (only the INL is judged).
-The INL grows by 1.7 and 2.6 degrees, the least handoff falls by 8.5 and 5.8 ps and the energy rises
-by 3 to 4 %. The align to 4 GHz hold, 10.7 ps at slow_hot before the clock repair of L1 and L2, is 29.8 ps
-at slow_hot and 33.3 ps at slow_cold, and the lane carries PRBS7 with no error at both. The one bit that
-the sign-off run of 788f831 counted wrong at slow_cold with doubled loads was the D1 sampler's first
-decision after the 8 GHz clocks started, at 3.95 ns, which the count at the outputs took in through the
-tree's latency (design review L3, note "lane: the bit lost with doubled wire loads at slow_cold was
-decided before the count began"). With doubled loads the 8 GHz periods now settle by 2.2 ns.
+codes early, and the two columns are not alike. The residual offset is that of the sign-off run (one
+draw, see the sampler section), and the pi bench leaves its backward pass out with doubled loads (only
+the INL is judged). The INL grows by 1.7 and 2.6 degrees, the least handoff falls by 8.5 and 5.8 ps
+and the energy rises by 3 to 4 %. The align to 4 GHz hold, 10.7 ps at slow_hot before the clock repair
+of L1 and L2, is 29.8 ps at slow_hot and 33.3 ps at slow_cold, and the lane carries PRBS7 with no
+error at both. The one bit that the sign-off run of 788f831 counted wrong at slow_cold with doubled
+loads was the D1 sampler's first decision after the 8 GHz clocks started, at 3.95 ns, which the count
+at the outputs took in through the tree's latency (design review L3, note "lane: the bit lost with
+doubled wire loads at slow_cold was decided before the count began"). With doubled loads the 8 GHz
+periods now settle by 2.2 ns.
 
 ## Idle entry and exit
 
