@@ -5,7 +5,10 @@
 #   make channel   the channel bench
 #   make lane-dev CORNER=typical BEHAV="sampler align"   a working run with named behavioural blocks
 #   make plots     the channel loss plot, and the eye and training plots of the sign-off run's lane
-#                  folders (LANE_RUN, one corner), under doc/plots
+#                  folder (LANE_RUN, one corner), under doc/plots; PULLIN_RUN=build/lane-pullin adds
+#                  the pull-in run's code to the training plot
+#   make lane-pullin   the transistor lane at typical started 4 codes early of the logic's code, 480 bits,
+#                  under build/lane-pullin: where the loop takes the code and how many updates it needs
 #   make -j6 sampler-seeds   the sampler bench with all 16 named seeds at every corner and with doubled
 #                  wire loads at the slow corners (sign-off runs the first 2), under build/sampler-seeds
 PYTHON ?= python3
@@ -20,7 +23,7 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 SEED_RUNS := typical slow_hot slow_cold fast_cold slow_hot_wire2x slow_cold_wire2x
 
-.PHONY: setup lane test channel lane-dev plots sampler-seeds
+.PHONY: setup lane test channel lane-dev lane-pullin plots sampler-seeds
 
 # the Python packages that the benches and the model import, from the registry
 setup:
@@ -41,9 +44,16 @@ test: setup
 lane-dev: setup
 	$(PYTHON) benches/lane.py --corner $(CORNER) --dir $(RUN) $(if $(BEHAV),--behav $(BEHAV))
 
+lane-pullin: setup
+	@mkdir -p build
+	$(PYTHON) benches/lane.py --corner typical --start-offset -4 --bits 480 --dir build/lane-pullin \
+		> build/lane-pullin.log
+	@grep -E "pull-in|code |updates|errors =|trained" build/lane-pullin.log
+
 plots:
 	$(PYTHON) model/channel.py --plot doc/plots/channel_loss.png
-	$(PYTHON) tools/lane_plots.py $(LANE_RUN) doc/plots/lane_eye_$(CORNER).png doc/plots/lane_training_$(CORNER).png
+	$(PYTHON) tools/lane_plots.py $(LANE_RUN) doc/plots/lane_eye_$(CORNER).png doc/plots/lane_training_$(CORNER).png \
+		$(if $(PULLIN_RUN),--pullin $(PULLIN_RUN))
 
 sampler-seeds: $(SEED_RUNS:%=sampler-seeds-%)
 

@@ -92,7 +92,7 @@ Vpadn padn_s 0 {lane.TX_CM}
 Rpadp padp_s padp 50
 Rpadn padn_s padn 50
 * bench clocks: I and Q at 8 GHz, 0.5 Vppd, CM 0.45 V, 50 ohm a side, from the common mode
-{model_runs.bench_iq(times['stop'])}
+{model_runs.bench_iq()}
 * reference current
 Iref 0 iref {IREF:.3e}
 Rref iref 0 1Meg

@@ -28,11 +28,14 @@ TX_CM = 0.50                # the termination's common mode
 TX_SWING = 0.4              # open-circuit swing a side (pp): 0.4 Vppd into 100 ohm from 50 ohm a side
 TX_EDGE = 15e-12 / 0.6      # 15 ps 20-80 % as a linear ramp
 T_RELEASE = 1.5e-9          # divider reset released
-T_TRACK = 3.0e-9            # the logic's CDR starts tracking
-T_SETTLE = 3.0e-9           # first 1 GHz capture that counts: the 8 GHz pins settle by 2.7 ns
+T_SETTLE = 3.0e-9           # first 1 GHz capture read: the 8 GHz pins settle by 2.7 ns
 TMAXES = (3e-12, 2e-12, 1e-12)   # largest time step; a run that ngspice aborts is repeated finer
-LANE_BITS = 200             # bits a transistor run: the first CDR step comes 8.7 ns after T_TRACK, the run ends at 12.7 ns
-START_OFFSET = 4            # the two runs start this many codes early and late of the model's code
+LANE_BITS = 320             # bits a transistor run: see LOOP_UPDATES
+LOOP_UPDATES = 3            # loop updates the counted window must hold; the first comes near 9.8 ns and
+                            # one follows every two words (4 ns), so the third is taken near 17.8 ns and
+                            # the last decision that reaches the outputs comes near 19.2 ns
+HOLD_CODES = 2              # the loop holds when its code stays this near its mean over the window
+WORD = 2e-9                 # word clock period
 CTLE_CODE = 6               # the one code that holds every corner (CTLE bench)
 LOGIC_OUT_PS = 100          # the logic's clock to output into the interpolator's lines
 RTL_COSIM = ["deser.sv", "cdr.sv", "pi_code.sv"]
@@ -48,28 +51,30 @@ class BenchError(Exception):
 
 
 def pwl_nrz(bits, t0, ui, edge, lo, hi):
-    """Piecewise-linear NRZ: each bit boundary ramps over `edge`, centred on the boundary."""
+    """Piecewise-linear NRZ as a B source's pwl of time: each bit boundary ramps over `edge`, centred
+    on the boundary."""
     pts = [(0.0, hi if bits[0] else lo)]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             tb = t0 + k * ui
             pts.append((tb - edge / 2, hi if bits[k - 1] else lo))
             pts.append((tb + edge / 2, hi if bits[k] else lo))
-    return " ".join(f"{t:.4e} {v:.4f}" for t, v in pts)
+    return model_runs.pwl_of_time(pts)
 
 
 def logic_lines(vvp, vdd):
-    """The logic's clock recovery in d_cosim: the lane's 1:8 outputs and clocks in, the 32 lines and
-    the code out (bridges at vdd/2, 20 ps edges out)."""
+    """The logic's clock recovery in d_cosim: the lane's 1:8 outputs and clocks in, the 32 lines, the
+    code and the update toggle out (bridges at vdd/2, 20 ps edges out). d_cosim's own output delay
+    defaults to 1 ns, so it is set to the logic's clock to output."""
     ins = ["ck1g", "ckword"] + [f"d{i}" for i in range(7, -1, -1)] + [f"e{i}" for i in range(7, -1, -1)]
     sels = [f"lsel{i}" for i in range(31, -1, -1)]
-    codes = [f"lcode{i}" for i in range(5, -1, -1)]
+    codes = [f"lcode{i}" for i in range(5, -1, -1)] + ["lupdate"]
     return "\n".join([
         "* the logic's clock recovery (deser, cdr, pi_code) on the lane's own outputs and clocks",
         f"Ato_logic [{' '.join(ins)}] [{' '.join('l' + n for n in ins)}] to_logic",
         f".model to_logic adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
         f"Alogic [{' '.join('l' + n for n in ins)}] [{' '.join(sels + codes)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_OUT_PS}p',
         f"Afrom_logic [{' '.join(sels + codes)}] [{' '.join(s[1:] for s in sels + codes)}] from_logic",
         f".model from_logic dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p",
     ])
@@ -97,7 +102,8 @@ def deck_text(name, title, bits, trims, header, cells, tstop, channel, tmax, vdd
               + [f"v(x1.h{s}{q})" for s in range(4) for q in range(2)]
               + [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
               + ["v(ck1g)", "v(ckword)"] + [f"i(vm_{m})" for m in METERS]
-              + ([f"v(code{i})" for i in range(6)] if vvp else []))
+              + ([f"v(code{i})" for i in range(6)] + ["v(update)"] + [f"v(x1.l{i})" for i in range(32)]
+                 if vvp else []))
     return f"""* {title}
 .include {header}
 .include {cells}
@@ -111,14 +117,14 @@ Vdd vdd 0 {{vdd}}
 Vdr vdd_ramp 0 pwl(0 0 150p {{vdd}})
 {meters}
 * bench transmitter: 0.4 Vppd into 100 ohm, 50 ohm a side, 15 ps edges, CM equal to the termination's
-Vtxp txp_s 0 pwl({p})
-Vtxn txn_s 0 pwl({n})
+Btxp txp_s 0 V={p}
+Btxn txn_s 0 V={n}
 Rtxp txp_s txp 50
 Rtxn txn_s txn 50
 Xch txp txn padp padn channel
 * bench clocks: I and Q at 8 GHz, 0.5 Vppd, CM 0.45 V, 50 ohm a side, Q a quarter period after I;
 * every side starts at the common mode, near the c2mos inputs' running charge
-{model_runs.bench_iq(tstop)}
+{model_runs.bench_iq()}
 * reference current: 20 uA from a source of 1 Mohm and 1 pF
 Iref 0 iref 20u
 Rref iref 0 1Meg
@@ -143,8 +149,7 @@ def compile_logic(d, name, start_code):
     """The co-simulated logic for one run, compiled by Icarus into the run folder."""
     src = [os.path.join(ROOT, "benches", "lane_cosim.sv")] + [os.path.join(ROOT, "rtl", f) for f in RTL_COSIM]
     cmd = ["iverilog", "-g2012", "-s", "lane_cosim", "-o", os.path.join(d, name),
-           f"-Plane_cosim.START_CODE={start_code}", f"-Plane_cosim.TRACK_PS={T_TRACK * 1e12:.0f}",
-           ] + src
+           f"-Plane_cosim.START_CODE={start_code}"] + src
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0:
         raise BenchError(f"iverilog failed on the co-simulated logic: {r.stderr.strip()[:400]}")
@@ -197,10 +202,11 @@ def align_prbs(rx, ref):
     return best
 
 
-def handoff_margins(w, vdd):
-    """Least distance from each capturing clock edge (50 % at the cell's clock pin) to the nearest
-    transition (50 %) of the data that it captures, before and after, in ps. align's flops take the
-    samplers' outputs through its hold buffers, so their data is read at the buffers' outputs."""
+def handoff_margins(w, vdd, t_from=T_SETTLE, t_to=np.inf):
+    """Least distance from each capturing clock edge (50 % at the cell's clock pin) between t_from and
+    t_to to the nearest transition (50 %) of the data that it captures, before and after, in ps.
+    align's flops take the samplers' outputs through its hold buffers, so their data is read at the
+    buffers' outputs."""
     t = w["time"]
     cases = [
         ("samplers->align (CKIb)", "v(x1.ckib)", False, ["v(x1.xal.d1_h)", "v(x1.xal.e1_h)"]),
@@ -214,7 +220,9 @@ def handoff_margins(w, vdd):
         ce = wave.crossings(t, w[clk], vdd / 2, rising=True)
         if both:
             ce = np.concatenate([ce, wave.crossings(t, w[clk], vdd / 2, rising=False)])
-        ce = np.sort(ce[ce > T_SETTLE])
+        ce = np.sort(ce[(ce > t_from) & (ce < t_to)])
+        if len(ce) == 0:
+            raise BenchError(f"handoff {label}: no clock edge in the window")
         worst_setup = worst_hold = np.inf
         for dn in datas:
             dx = wave.crossings(t, w[dn], vdd / 2)
@@ -258,62 +266,112 @@ def output_lag(out_offset, decision_offset, period=127):
     return (decision_offset - out_offset) % period
 
 
-def measure_run(w, vdd, bits, params):
-    """The figures of one transistor run: errors at the 1:8 outputs, edge bits against the edge
-    samplers' own decisions, the eye at the data clocks' pin crossings (transistors and model at the
-    same instants), handoffs, energy and the clock pins."""
-    ref = wave.prbs7(127)
+def held_codes(times, codes, t_open, t_close):
+    """The codes in effect over [t_open, t_close] from a code trace: (lowest, highest, time-weighted
+    mean, largest distance from that mean), unwrapped the short way round from the first."""
+    if len(times) == 0 or t_close <= t_open:
+        raise BenchError("no code trace over the counted window")
+    first = max(0, int(np.searchsorted(times, t_open, side="right")) - 1)
+    inside = np.nonzero(times[first:] < t_close)[0] + first
+    path = unwrap(np.asarray(codes)[inside])
+    starts = np.r_[t_open, times[inside[1:]]]
+    ends = np.r_[times[inside[1:]], t_close]
+    mean = float(np.sum(path * (ends - starts)) / (t_close - t_open))
+    return int(path.min()), int(path.max()), mean, float(np.max(np.abs(path - mean)))
 
-    # the data samplers' own decisions from the settling time on
+
+def vote_ends(updates, word_rises, capture_falls):
+    """For each loop update, the last 1 GHz capture in the vote it took. The update at a word clock
+    edge votes on the word that the previous edge loaded, whose newest pair the deser took on the last
+    falling 1 GHz edge before that. Returns the capture times (NaN where the run holds no such edge)."""
+    out = []
+    for u in updates:
+        prev = word_rises[word_rises < u - WORD / 4]
+        if len(prev) == 0:
+            out.append(np.nan)
+            continue
+        falls = capture_falls[capture_falls < prev[-1]]
+        out.append(falls[-1] if len(falls) else np.nan)
+    return np.array(out)
+
+
+def line_changes(w, vdd, lines):
+    """Times at which any of the latched interpolator lines crosses mid-rail, sorted."""
+    t = w["time"]
+    return np.sort(np.concatenate([wave.crossings(t, w[n], vdd / 2) for n in lines]))
+
+
+def measure_run(w, vdd, bits, params, t_open):
+    """The figures of one transistor run over its counted window, which opens at t_open and closes at
+    the last decision whose bit reached the 1:8 outputs: errors at those outputs, edge bits against
+    the edge samplers' own decisions, the eye at the data samplers' own instants (transistors and
+    model at the same instants), handoffs, energy and the clock pins."""
+    ref = wave.prbs7(127)
+    aperture = params["sampler"]["aperture_s"]
+
+    # the data samplers' own decisions from the settling time on, at their clock pins' crossings
     qd0, td0 = decisions(w, vdd, "v(x1.cki)", "v(x1.qd0)", T_SETTLE)
     qd1, td1 = decisions(w, vdd, "v(x1.ckib)", "v(x1.qd1)", T_SETTLE)
     inst = np.concatenate([td0, td1])
     dec = np.concatenate([qd0, qd1])
     order = np.argsort(inst)
     inst, dec = inst[order], dec[order]
-    sampler_errors, off_dec = align_prbs(dec, ref)
+    _, off_dec = align_prbs(dec, ref)
 
-    # the same bits at the 1:8 outputs: the first captures after the settling time still carry
-    # decisions made before it (at slow_cold the samplers' clocks start only at about 3.7 ns after
-    # the supply ramp), so the outputs are counted from the first counted decision
-    rx, _ = rebuild(w, vdd, "v(ck1g)", [f"v(d{i})" for i in range(8)], T_SETTLE)
+    # the same bits at the 1:8 outputs, which still carry decisions made before the settling time:
+    # rx[k] is dec[k] once the outputs' lead is dropped
+    rx_all, captures = rebuild(w, vdd, "v(ck1g)", [f"v(d{i})" for i in range(8)], T_SETTLE)
     # the last capture's bits left the samplers after the transmitter stopped
-    rx = rx[:-8]
+    rx = rx_all[:-8]
     _, off_out = align_prbs(rx, ref)
-    rx = rx[output_lag(off_out, off_dec):]
-    if len(rx) < 127:
-        raise BenchError(f"only {len(rx)} bits reached the 1:8 outputs after settling")
-    errors, offset = align_prbs(rx, ref)
+    lead = output_lag(off_out, off_dec)
+    rx = rx[lead:]
+    k = np.arange(min(len(rx), len(dec)))
+    counted = k[inst[k] >= t_open]
+    if len(counted) < 127:
+        raise BenchError(f"only {len(counted)} bits decided after {t_open * 1e9:.2f} ns reached the 1:8 outputs")
+    t_close = inst[counted[-1]]
+    errors, offset = align_prbs(rx[counted], ref)
+    sampler_errors, _ = align_prbs(dec[counted], ref)
 
+    # edge bits: the edge samplers' decisions in the window, found in the edge outputs
     ex, _ = rebuild(w, vdd, "v(ck1g)", [f"v(e{i})" for i in range(8)], T_SETTLE)
     ex = ex[:-8]
-    qe0, te0 = decisions(w, vdd, "v(x1.ckq)", "v(x1.qe0)", 1.0e-9)
-    qe1, te1 = decisions(w, vdd, "v(x1.ckqb)", "v(x1.qe1)", 1.0e-9)
-    own = np.array([b for _, b in sorted(list(zip(te0, qe0)) + list(zip(te1, qe1)))])
-    if len(own) < len(ex):
-        raise BenchError("fewer edge decisions than edge bits at the outputs")
-    edge_errors = min(int(np.sum(own[k:k + len(ex)] != ex)) for k in range(len(own) - len(ex) + 1))
+    qe0, te0 = decisions(w, vdd, "v(x1.ckq)", "v(x1.qe0)", T_SETTLE)
+    qe1, te1 = decisions(w, vdd, "v(x1.ckqb)", "v(x1.qe1)", T_SETTLE)
+    own = sorted(list(zip(te0, qe0)) + list(zip(te1, qe1)))
+    own = np.array([b for te, b in own if t_open <= te <= t_close - T8])
+    if len(own) == 0 or len(own) > len(ex):
+        raise BenchError(f"{len(own)} edge decisions in the window against {len(ex)} edge bits at the outputs")
+    edge_errors = min(int(np.sum(own != ex[j:j + len(own)])) for j in range(len(ex) - len(own) + 1))
 
-    # eye at the data sampler input at the data samplers' own instants, each labelled by the bit
-    # sent: the decision stream is aligned to the PRBS, so a wrong decision closes the eye
+    # eye at the data sampler input where the samplers decide (their aperture after the pin), each
+    # decision labelled by the bit sent: a wrong decision closes the eye
     t = w["time"]
     vd = (w["v(x1.sp)"] - w["v(x1.sn)"]) * 1e3
-    sent = ref[(np.arange(len(dec)) + off_dec) % 127]
-    v_at = np.interp(inst, t, vd)
+    sent = ref[(counted + off_dec) % 127]
+    at = inst[counted] + aperture
+    v_at = np.interp(at, t, vd)
     eye = float(np.min(v_at[sent == 1]) - np.max(v_at[sent == 0]))
     # the model's voltage at the same instants, for the same pattern, noise off
-    v_model = pulse.waveform(params, bits, inst) * 1e3
+    v_model = pulse.waveform(params, bits, at) * 1e3
     eye_model = float(np.min(v_model[sent == 1]) - np.max(v_model[sent == 0]))
 
-    margins = handoff_margins(w, vdd)
-    win = (t > T_SETTLE) & (t < t[-1] - 0.2e-9)
+    t_end = t[-1] - 0.2e-9
+    margins = handoff_margins(w, vdd, t_open, t_end)
+    win = (t > t_open) & (t < t_end)
     nbits = (t[win][-1] - t[win][0]) / UI
     energy = {m: vdd * np.trapezoid(w[f"i(vm_{m})"][win], t[win]) / nbits * 1e12 for m in METERS}
     energy["bias"] += vdd * 20e-6 * UI * 1e12      # the bench's reference current, counted as bias
-    return {"errors": errors, "bits_checked": len(rx), "prbs_offset": offset,
+    # the newest decision in each 1 GHz capture: its eight bits are rx_all[8 c .. 8 c + 7], and the
+    # outputs lead the decisions by `lead` bits
+    j = 8 * np.arange(len(captures)) + 7 - lead
+    newest = np.where((j >= 0) & (j < len(inst)), inst[np.clip(j, 0, len(inst) - 1)], np.nan)
+    return {"errors": errors, "bits_checked": len(counted), "prbs_offset": offset,
             "sampler_errors": sampler_errors, "edge_errors": edge_errors, "eye_mv": eye,
-            "eye_model_mv": eye_model, "margins": margins, "energy": energy,
-            "pins": clockpins.measure(w, vdd, T_SETTLE), "instants": inst, "vd": vd, "time": t}
+            "eye_model_mv": eye_model, "eye_after_pin_ps": aperture * 1e12, "margins": margins,
+            "energy": energy, "pins": clockpins.measure(w, vdd, t_open), "window": (t_open, t_close),
+            "captures": captures, "newest": newest, "instants": at, "vd": vd, "time": t}
 
 
 def logic_on_model(d, params, tests, seed):
@@ -361,9 +419,10 @@ def setup(a, blocks=BLOCKS):
     run. The other benches of the lane's cells take theirs here too."""
     behav = getattr(a, "behav", [])
     if "SIGNOFF_DIR" in os.environ:
-        if behav or getattr(a, "code", None) is not None or getattr(a, "params", None):
-            raise BenchError("behavioural blocks, fixed codes and earlier parameters are never used under "
-                             "signoff")
+        if (behav or getattr(a, "code", None) is not None or getattr(a, "params", None)
+                or getattr(a, "start_offset", 0)):
+            raise BenchError("behavioural blocks, fixed codes, start offsets and earlier parameters are "
+                             "never used under signoff")
         d, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
         header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -400,35 +459,60 @@ def unwrap(codes):
 
 def transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, code=None, start=None):
     """One run of the whole transistor lane, with the logic's clock recovery from `start` or at the
-    static `code`, and its figures."""
+    static `code`, and its figures. With the logic in the loop the window opens at the loop's first
+    update; at a static code it opens at the settling time."""
     tstop = len(bits) * UI + T_TX + 0.1e-9
     vvp = compile_logic(d, f"{name}_logic", start) if start is not None else None
     title = (f"lahar lane: PRBS7 at 16 Gb/s through the channel, "
              + (f"the logic's CDR from code {start}" if vvp else f"interpolator code {code}"))
     w = simulate(d, name, lambda tmax: deck_text(name, title, bits, trims, header, cells, tstop, channel,
                                                  tmax, vdd, code=code, vvp=vvp), tstop)
-    r = measure_run(w, vdd, bits, params)
-    if vvp:
-        times, codes = code_trace(w, vdd)
-        # from the code in effect when the CDR starts tracking
-        first = max(0, int(np.searchsorted(times, T_TRACK, side="right")) - 1)
-        times, codes = times[first:], codes[first:]
-        path = unwrap(codes)
-        r["start_code"] = int(codes[0])
-        r["final_code"] = int(codes[-1])
-        r["moved"] = int(path[-1] - path[0])
-        r["code_times_ns"] = [round(x * 1e9, 3) for x in times]
-        r["codes"] = [int(c) for c in codes]
+    if not vvp:
+        return measure_run(w, vdd, bits, params, T_SETTLE)
+
+    t = w["time"]
+    updates = wave.crossings(t, w["v(update)"], vdd / 2)
+    if len(updates) == 0:
+        raise BenchError(f"{name}: the loop took no vote in {tstop * 1e9:.1f} ns")
+    r = measure_run(w, vdd, bits, params, updates[0])
+    t_open, t_close = r["window"]
+    times, codes = code_trace(w, vdd)
+    low, high, mean, spread = held_codes(times, codes, t_open, t_close)
+    inside = updates[(updates >= t_open) & (updates <= t_close)]
+
+    # loop delay: the newest decision in each vote to the first latched line that moves after it
+    word_rises = wave.crossings(t, w["v(ckword)"], vdd / 2, rising=True)
+    falls = wave.crossings(t, w["v(ck1g)"], vdd / 2, rising=False)
+    ends = vote_ends(inside, word_rises, falls)
+    moved = line_changes(w, vdd, [f"v(x1.l{i})" for i in range(32)])
+    delays = []
+    for u, fall in zip(inside, ends):
+        later = moved[(moved > u) & (moved < u + WORD)]
+        if np.isnan(fall) or len(later) == 0:
+            continue
+        newest = r["newest"][np.argmin(np.abs(r["captures"] - fall))]
+        if not np.isnan(newest):
+            delays.append(later[0] - newest)
+
+    r.update({"start_code": int(start), "updates": updates, "cdr_updates": len(inside),
+              "code_low": low, "code_high": high, "code_mean": mean, "code_spread": spread,
+              "loop_delay_s": max(delays) if delays else None,
+              "code_times_ns": [round(x * 1e9, 3) for x in times], "codes": [int(c) for c in codes]})
     return r
 
 
 def print_run(name, r):
+    t_open, t_close = r["window"]
+    print(f"# {name}: counted window {t_open * 1e9:.3f} to {t_close * 1e9:.3f} ns, "
+          f"{r['bits_checked']} bits")
     print(f"# {name}: {r['errors']} errors in {r['bits_checked']} bits, {r['edge_errors']} edge errors, "
           f"{r['sampler_errors']} sampler decision errors, eye {r['eye_mv']:.1f} mV "
-          f"(model {r['eye_model_mv']:.1f} mV at the same instants)")
+          f"(model {r['eye_model_mv']:.1f} mV at the same instants, {r['eye_after_pin_ps']:.1f} ps after "
+          f"the clock pins)")
     if "codes" in r:
-        trace = ", ".join(f"{c} at {t:.1f} ns" for t, c in zip(r["code_times_ns"], r["codes"]))
-        print(f"# {name}: code {trace}; moved {r['moved']:+d}")
+        trace = ", ".join(f"{c} at {t:.2f} ns" for t, c in zip(r["code_times_ns"], r["codes"]))
+        print(f"# {name}: code {trace}")
+        print(f"# {name}: loop updates at " + ", ".join(f"{u * 1e9:.2f}" for u in r["updates"]) + " ns")
     for label, (s, h) in r["margins"].items():
         print(f"# {name}: handoff {label}: setup {s:.1f} ps, hold {h:.1f} ps")
     for line in clockpins.report_lines(r["pins"]):
@@ -469,14 +553,16 @@ def main():
     ap.add_argument("--dir")
     ap.add_argument("--cwire", type=float, help="wire load a net (working runs)")
     ap.add_argument("--behav", nargs="*", default=[], help="blocks taken from cells/behavioural (working runs)")
-    ap.add_argument("--bits", type=int, default=LANE_BITS, help="bits a transistor run (<= 400)")
+    ap.add_argument("--bits", type=int, default=LANE_BITS, help="bits a transistor run (<= 512)")
     ap.add_argument("--code", type=int, help="one transistor run at this static code and mid-scale "
                     "trims, no model and no logic (working runs)")
     ap.add_argument("--params", help="take the model's parameters from this file of an earlier run "
                     "instead of measuring them (working runs)")
+    ap.add_argument("--start-offset", type=int, default=0, help="start the loop this many codes off the "
+                    "logic's code (working runs)")
     a = ap.parse_args()
-    if a.bits > 400:
-        raise BenchError("the lane is limited to 400 simulated bits a run")
+    if a.bits > 512:
+        raise BenchError("the lane is limited to 512 simulated bits a run")
     d, corner, header, cells, vdd = setup(a)
     channel = os.path.join(ROOT, "benches", "channel.sp")
     bits = wave.prbs7(a.bits)
@@ -514,37 +600,53 @@ def main():
         print_model(found, params, code)
         return
 
-    # the transistor lane, twice, with the logic's CDR from 4 codes early and 4 codes late; with every
-    # wire load doubled only the eye is judged (stretch rows), so once, from the model's code
-    if doubled_wire(a, corner):
-        starts = (("lock", code),)
-    else:
-        starts = (("early", (code - START_OFFSET) % 64), ("late", (code + START_OFFSET) % 64))
-    runs = {}
-    for name, start in starts:
-        runs[name] = transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, start=start)
-        print_run(name, runs[name])
-    eye_error = max(abs(r["eye_model_mv"] - r["eye_mv"]) / abs(r["eye_mv"]) * 100 for r in runs.values())
-    energy = {m: np.mean([r["energy"][m] for r in runs.values()]) for m in METERS}
-    margins = [min(s, h) for r in runs.values() for s, h in r["margins"].values()]
+    # the transistor lane once, from the code and trims that the logic found on the model, with its
+    # loop closed through the transistors; a working run may start some codes off to watch the pull-in
+    start = (code + a.start_offset) % 64
+    name = "lane" if a.start_offset == 0 else f"pullin{a.start_offset:+d}"
+    r = transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, start=start)
+    print_run(name, r)
+    margins = [min(s, h) for s, h in r["margins"].values()]
+    # the mean code over the window against the model's, the short way round
+    offset = (r["code_mean"] - code + 32) % 64 - 32
+    held = r["code_spread"] <= HOLD_CODES
+    error_free = r["errors"] == 0 and r["bits_checked"] >= 127
+    enough = r["cdr_updates"] >= LOOP_UPDATES
 
-    print(f"errors = {sum(r['errors'] for r in runs.values())}")
-    print(f"bits_checked = {min(r['bits_checked'] for r in runs.values())}")
-    print(f"sampler_errors = {sum(r['sampler_errors'] for r in runs.values())}")
-    print(f"edge_errors = {sum(r['edge_errors'] for r in runs.values())}")
+    print(f"errors = {r['errors']}")
+    print(f"bits_checked = {r['bits_checked']}")
+    print(f"sampler_errors = {r['sampler_errors']}")
+    print(f"edge_errors = {r['edge_errors']}")
     print(f"handoff_margin_ps = {min(margins):.2f}")
-    print(f"eye_mv = {min(r['eye_mv'] for r in runs.values()):.2f}")
-    print(f"eye_error_pct = {eye_error:.2f}")
+    print(f"eye_mv = {r['eye_mv']:.2f}")
+    print(f"eye_model_mv = {r['eye_model_mv']:.2f}")
+    print(f"eye_after_pin_ps = {r['eye_after_pin_ps']:.2f}")
+    print(f"eye_error_pct = {abs(r['eye_model_mv'] - r['eye_mv']) / abs(r['eye_mv']) * 100:.2f}")
     for m in METERS:
-        print(f"energy_pj_bit_{m} = {energy[m]:.4f}")
-    print(f"energy_pj_bit = {sum(energy.values()):.4f}")
-    if "early" in runs:
-        early, late = runs["early"], runs["late"]
-        error_free = all(r["errors"] == 0 and r["bits_checked"] >= 127 for r in runs.values())
-        # each run's final code taken the short way round from the model's code
-        ends = [(r["final_code"] - code + 32) % 64 - 32 for r in runs.values()]
-        print(f"code_offset = {-sum(ends) / 2:.1f}")
-        print(f"trained = {int(early['moved'] > 0 and late['moved'] < 0 and error_free)}")
+        print(f"energy_pj_bit_{m} = {r['energy'][m]:.4f}")
+    print(f"energy_pj_bit = {sum(r['energy'].values()):.4f}")
+    print(f"window_start_ns = {r['window'][0] * 1e9:.3f}")
+    print(f"window_end_ns = {r['window'][1] * 1e9:.3f}")
+    print(f"cdr_updates = {r['cdr_updates']}")
+    print(f"code_low = {r['code_low'] % 64}")
+    print(f"code_high = {r['code_high'] % 64}")
+    print(f"code_dither = {r['code_high'] - r['code_low']}")
+    print(f"code_offset = {offset:.2f}")
+    if r["loop_delay_s"] is None:
+        print("# no update in the window moved a latched line, so no loop delay was seen")
+    else:
+        print(f"loop_delay_ps = {r['loop_delay_s'] * 1e12:.1f}")
+        print(f"loop_delay_words = {r['loop_delay_s'] / WORD:.2f}")
+    if a.start_offset:
+        path = unwrap(np.array(r["codes"]))
+        near = np.nonzero(np.abs(path - path[0] - ((code - start + 32) % 64 - 32)) <= 1)[0]
+        if len(near):
+            reached = r["code_times_ns"][near[0]] * 1e-9
+            print(f"# pull-in: within one code of the model's {code} at {reached * 1e9:.2f} ns, after "
+                  f"{int(np.sum(r['updates'] <= reached))} updates")
+        else:
+            print(f"# pull-in: the loop did not come within one code of the model's {code}")
+    print(f"trained = {int(a.start_offset == 0 and held and error_free and enough)}")
 
 
 if __name__ == "__main__":

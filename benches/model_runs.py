@@ -100,7 +100,17 @@ def pwl(points):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
+def pwl_of_time(points):
+    """A B source's pwl of time through (t, v) points; v may be a {parameter} expression. A B source
+    sets no breakpoints at the corners, and its pwl carries the last segment's slope on past the last
+    point, so a point one second later holds the last value."""
+    pts = list(points) + [(1.0, points[-1][1])]
+    return "pwl(time," + ",".join(f"{t:.6e},{v:.6g}" if not isinstance(v, str) else f"{t:.6e},{v}"
+                                  for t, v in pts) + ")"
+
+
 def nrz(bits, invert=False):
+    """The transmitter's NRZ as the points of a B source's pwl of time, which sets no breakpoints."""
     lo, hi = TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2
     b = [1 - x if invert else x for x in bits]
     pts = [(0.0, hi if b[0] else lo)]
@@ -108,7 +118,7 @@ def nrz(bits, invert=False):
         if b[k] != b[k - 1]:
             tb = T0 + k * UI
             pts += [(tb - TX_EDGE / 2, hi if b[k - 1] else lo), (tb + TX_EDGE / 2, hi if b[k] else lo)]
-    return pwl(pts)
+    return pwl_of_time(pts)
 
 
 def levels(prefix, value, nbits):
@@ -141,26 +151,36 @@ def afe_buffer(afe):
     return m.group(1).strip()
 
 
+def trapezoid(lo, hi, edge, delay):
+    """A bench clock at 8 GHz as a function of time: ramps of `edge` up from delay + k T8 and down from
+    delay + T8 / 2 + k T8. A B source of this function sets no breakpoints, where a pulse or pwl source
+    sets one at every corner and ngspice restarts its step small after each (the four I/Q clocks made
+    eight restarts a period); the waveform is the same."""
+    phase = f"(time-{delay:.6e}-{T8:.6e}*floor((time-{delay:.6e})/{T8:.6e}))"
+    return f"pwl({phase},0,{lo},{edge:.6e},{hi},{T8 / 2:.6e},{hi},{T8 / 2 + edge:.6e},{lo},{T8:.6e},{lo})"
+
+
 def cmos_clock(name, node, delay, buffer):
     """A bench CMOS clock at 8 GHz (20 ps edges, 100 ohm) through a clkbuf sized as rx_afe's onto node."""
-    return (f"V{name} {name}_s 0 pulse(0 {{vdd}} {delay:.4e} 20p 20p {T8 / 2 - 20e-12:.4e} {T8:.4e})\n"
+    return (f"B{name} {name}_s 0 V=time<{delay:.6e} ? 0 : {trapezoid(0, '{vdd}', 20e-12, delay)}\n"
             f"R{name} {name}_s {name}_a 100\n"
             f"X{name} {name}_a {node} vdd 0 clkbuf {buffer}\n")
 
 
-def bench_iq(tstop):
+def bench_iq():
     """The bench's I and Q clocks as the lane makes them (rising ramps from n T8 on ip, 0.5 Vppd, CM
     0.45 V, 50 ohm a side), except that every side starts at the common mode: the c2mos inputs' AC
     coupling then starts near its running charge and settles in a few periods."""
     out = []
+    lo, hi = CK_CM - CK_SWING, CK_CM + CK_SWING
     for name, delay in (("ip", 0.0), ("in", T8 / 2), ("qp", T8 / 4), ("qn", 3 * T8 / 4)):
-        lo, hi = CK_CM - CK_SWING, CK_CM + CK_SWING
+        # from the common mode down to the low level, joining the clock half a period before its
+        # first rising ramp
         t = delay if delay >= T8 / 2 else delay + T8
-        pts = [(0.0, CK_CM), (t - T8 / 2 + CK_EDGE / 2, CK_CM), (t - T8 / 2 + CK_EDGE, lo)]
-        while t < tstop + T8:
-            pts += [(t, lo), (t + CK_EDGE, hi), (t + T8 / 2, hi), (t + T8 / 2 + CK_EDGE, lo)]
-            t += T8
-        out.append(f"V{name} ck{name}_s 0 pwl({pwl(pts)})\nR{name} ck{name}_s ck{name} 50")
+        join = t - T8 / 2 + CK_EDGE
+        start = pwl_of_time([(0.0, CK_CM), (join - CK_EDGE / 2, CK_CM), (join, lo)])
+        out.append(f"B{name} ck{name}_s 0 V=time<{join:.6e} ? {start} : {trapezoid(lo, hi, CK_EDGE, delay)}\n"
+                   f"R{name} ck{name}_s ck{name} 50")
     return "\n".join(out) + "\n"
 
 
@@ -180,8 +200,8 @@ Vmute mute 0 0
 {levels('c', CTLE_CODE, 4)}
 {levels('t', TRIM_MID, 7)}
 {bias_lines()}* bench transmitter: 0.4 Vppd into 100 ohm, 50 ohm a side, 15 ps edges, CM 0.50 V
-Vtxp txp_s 0 pwl({nrz(bits)})
-Vtxn txn_s 0 pwl({nrz(bits, True)})
+Btxp txp_s 0 V={nrz(bits)}
+Btxn txn_s 0 V={nrz(bits, True)}
 Rtxp txp_s txp 50
 Rtxn txn_s txn 50
 Xch txp txn padp padn channel
@@ -543,7 +563,7 @@ def clock_deck(run, header, cells, codes, tstop, afe):
     zero level through 50 ohm."""
     out = head(f"model run: clock path, {run}, codes {codes[0]}..{codes[-1]}", header, cells,
                *([afe] if run == "afe" else []))
-    out += "Vdd vdd 0 {vdd}\nVpd pd 0 0\n" + bench_iq(tstop)
+    out += "Vdd vdd 0 {vdd}\nVpd pd 0 0\n" + bench_iq()
     if run == "sweep":
         buffer = afe_buffer(afe)
         # code i is set some 45 ps after its predecessor's crossing at the mixer, so that each
@@ -556,7 +576,7 @@ def clock_deck(run, header, cells, codes, tstop, afe):
                 if old != new:
                     change = I_CROSS + i * T8 + codes[i - 1] * T8 / 64 + 45e-12
                     pts += [(change, old), (change + 20e-12, new)]
-            sel.append(f"Vs{k} sel{k} 0 pwl(" + " ".join(f"{t:.6e} {{vdd*{v}}}" for t, v in pts) + ")")
+            sel.append(f"Bs{k} sel{k} 0 V=" + pwl_of_time([(t, f"{{vdd*{v}}}") for t, v in pts]))
         out += bias_lines() + "\n".join(sel) + f"""
 * the line latches held transparent
 Vckc ckc 0 0

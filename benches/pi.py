@@ -89,8 +89,8 @@ def line_sources(seq):
             if new != level:
                 pts += [(t, level), (t + LINE_EDGE, new)]
                 level = new
-        pwl = " ".join(f"{t:.6e} {{vdd*{v}}}" for t, v in pts)
-        out.append(f"Vsel{j} sel{j}_s 0 pwl({pwl})\nRsel{j} sel{j}_s sel{j} {LINE_R}")
+        pwl = model_runs.pwl_of_time([(t, f"{{vdd*{v}}}") for t, v in pts])
+        out.append(f"Bsel{j} sel{j}_s 0 V={pwl}\nRsel{j} sel{j}_s sel{j} {LINE_R}")
     return "\n".join(out)
 
 
@@ -141,7 +141,7 @@ Vdd vdd 0 {{vdd}}
 * align have no operating point
 Vdd_ramp vdd_ramp 0 pwl(0 0 150p {{vdd}})
 {supplies}
-{model_runs.bench_iq(tstop)}{model_runs.bias_lines()}Vpd pd 0 0
+{model_runs.bench_iq()}{model_runs.bias_lines()}Vpd pd 0 0
 Vrstb rstb 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 20e-12:.4e} {{vdd}})
 * the latch bank held transparent, so each code reaches the mixers as it arrives
 Vckc ckc 0 0

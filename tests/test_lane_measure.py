@@ -127,5 +127,44 @@ class Codes(unittest.TestCase):
             lane.code_trace(w, VDD)
 
 
+class HeldCodes(unittest.TestCase):
+    def test_time_weighted_mean_and_spread(self):
+        # 52 until 2 ns, 53 for 1 ns, 51 for 3 ns, then 52: over [1, 7] ns the mean is
+        # (52 * 1 + 53 * 1 + 51 * 3 + 52 * 1) / 6
+        times = np.array([0.0, 2e-9, 3e-9, 6e-9])
+        low, high, mean, spread = lane.held_codes(times, [52, 53, 51, 52], 1e-9, 7e-9)
+        self.assertEqual((low, high), (51, 53))
+        self.assertAlmostEqual(mean, (52 + 53 + 51 * 3 + 52) / 6, places=9)
+        self.assertAlmostEqual(spread, 53 - mean, places=9)
+
+    def test_across_the_wrap(self):
+        times = np.array([0.0, 1e-9, 2e-9])
+        low, high, mean, _ = lane.held_codes(times, [63, 0, 1], 0.0, 3e-9)
+        self.assertEqual((low, high), (63, 65))
+        self.assertAlmostEqual(mean, 64.0, places=9)
+
+    def test_codes_before_the_window_are_left_out(self):
+        times = np.array([0.0, 5e-9])
+        low, high, mean, _ = lane.held_codes(times, [40, 44], 6e-9, 8e-9)
+        self.assertEqual((low, high, mean), (44, 44, 44.0))
+
+    def test_empty_window_raises(self):
+        with self.assertRaises(lane.BenchError):
+            lane.held_codes(np.array([0.0]), [3], 2e-9, 2e-9)
+
+
+class VoteEnds(unittest.TestCase):
+    def test_last_falling_capture_before_the_previous_word_edge(self):
+        word = np.arange(1, 10) * 2e-9 + 30e-12          # word clock rises 30 ps after a 1 GHz rise
+        falls = np.arange(0, 20) * 1e-9 + 0.5e-9
+        # the update at 8.03 ns votes on the word loaded at 6.03 ns, whose newest pair came at 5.5 ns
+        np.testing.assert_allclose(lane.vote_ends(np.array([8.03e-9, 12.03e-9]), word, falls),
+                                   [5.5e-9, 9.5e-9])
+
+    def test_no_earlier_word_is_nan(self):
+        word = np.array([2.03e-9, 4.03e-9])
+        self.assertTrue(np.isnan(lane.vote_ends(np.array([2.03e-9]), word, np.array([1.5e-9]))[0]))
+
+
 if __name__ == "__main__":
     unittest.main()

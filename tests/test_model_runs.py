@@ -283,5 +283,25 @@ Rt tp trim0 10k
                 mr.measure(d, os.path.join(d, "header.spice"), os.path.join(d, "cells.spice"), VDD, "typical")
 
 
+class BenchSources(unittest.TestCase):
+    def test_pwl_of_time_holds_its_last_value(self):
+        text = mr.pwl_of_time([(0.0, 0.3), (1e-9, 0.3), (1.02e-9, 0.7)])
+        pairs = text[len("pwl(time,"):-1].split(",")
+        self.assertEqual(len(pairs), 8)
+        self.assertEqual((float(pairs[-2]), float(pairs[-1])), (1.0, 0.7))
+        self.assertEqual((float(pairs[4]), float(pairs[5])), (1.02e-9, 0.7))
+
+    def test_pwl_of_time_keeps_parameter_expressions(self):
+        text = mr.pwl_of_time([(0.0, "{vdd*0}"), (2e-9, "{vdd*1}")])
+        self.assertTrue(text.endswith("1.000000e+00,{vdd*1})"))
+
+    def test_trapezoid_corners_within_one_period(self):
+        text = mr.trapezoid(0.1, 0.6, 25e-12, 31.25e-12)
+        corners = [float(x) for x in text.split("),", 1)[1].rstrip(")").split(",")]
+        times, values = corners[0::2], corners[1::2]
+        self.assertEqual(values, [0.1, 0.6, 0.6, 0.1, 0.1])
+        np.testing.assert_allclose(times, [0, 25e-12, mr.T8 / 2, mr.T8 / 2 + 25e-12, mr.T8], rtol=1e-6)
+
+
 if __name__ == "__main__":
     unittest.main()

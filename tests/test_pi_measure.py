@@ -143,7 +143,8 @@ class Stimulus(unittest.TestCase):
         seq = pi.sequence(hold=2, upto=5)
         self.assertEqual(seq[pi.SETTLE:], [1, 1, 2, 2, 3, 3, 4, 4, 5, 5])
         text = pi.line_sources(pi.sequence(hold=3))
-        moves = sum(ln.count("{vdd*") - 1 for ln in text.splitlines() if ln.startswith("Vsel")) // 2
+        # the first point and the hold after the last are no moves
+        moves = sum(ln.count("{vdd*") - 2 for ln in text.splitlines() if ln.startswith("Bsel")) // 2
         self.assertEqual(moves, 128)
         for k, time in pi.changes(seq):
             self.assertNotEqual(pi_code.lines(seq[k]), pi_code.lines(seq[k - 1]))

@@ -255,29 +255,48 @@ clock pins (4 gates, about 0.25 fF) and a clock buffer's input.
 
 ### demux12
 demux12 is the 1:2 demultiplexer of "A Low Power 2.5 Gbps 1:32 Deserializer in SiGe BiCMOS
-Technology" (Tobajas et al., Section IV.A, Fig. 7) in static C2MOS, with two flip-flops and a latch.
-Both edges of `ck` capture `d`, which carries one bit every half period. `q1` is `d` sampled at ck
-rising, through a rising-edge flop (latches la, lb), and is the later bit. `q0` is `d` sampled at the
-previous ck falling, through a latch (lc) and a rising-edge flop (ld, le), and is the earlier bit. A
-stream ..., b(2k), b(2k+1), ... so leaves as `q0` = b(2k), `q1` = b(2k+1). Both outputs change together,
-one C2MOS stage plus one inverter after `ck` rises, because lb and le have the same structure and load.
+Technology" (Tobajas et al., Section IV.A, Fig. 7) in static transmission-gate latches, with two
+flip-flops and a latch. Both edges of `ck` capture `d`, which carries one bit every half period. `q1`
+is `d` sampled at ck rising, through a rising-edge flop (latches la, lb), and is the later bit. `q0` is
+`d` sampled at the previous ck falling, through a latch (lc) and a rising-edge flop (ld, le), and is the
+earlier bit. A stream ..., b(2k), b(2k+1), ... so leaves as `q0` = b(2k), `q1` = b(2k+1). Both outputs
+change together, one pass gate plus one inverter after `ck` rises, because lb and le have the same
+structure and load.
+
+Each latch is a pass gate into its storage node, an inverter, and a clocked inverter from the inverter's
+output back to the storage node, which is on only while the pass gate is off. That is 8 devices a latch
+against 10 for a C2MOS latch, and the cell has 44 devices, so the tree has 528. Such a latch inverts,
+so path 1 (two latches) keeps the polarity of `d` and path 0 (three latches) would not. ld therefore
+has two inverters in series and closes its loop with a pass gate from the second one. It is the latch
+with half a period to settle (it takes lc's held bit while ck = 0), so the extra inverter costs no
+timing. Every storage node is driven, through its pass gate or its keeper, with `ck` stopped at either
+level.
+
+A weak unclocked keeper, as in pi_latch (6 devices a latch), cannot be used. A 1-fin rvt keeper holds
+the storage node at 0.29 to 0.31 vdd against a 1-fin inverter writing a 1 through a 1-fin pass gate,
+and at 0.56 to 0.58 vdd with 2 fins, at every corner. So the nf = 1 cells would not write at all and
+the nf = 2 cells would write slowly (note "demux12: a weak keeper does not write at one fin").
 
 The pin `ck` sees one local inverter (2 nf fins a side), which makes ckn, and a second inverter makes
-ckp from it. In a latch transparent while ck = 1 the forward clocked inverter takes ckp on its nmos and
-ckn on its pmos, and the keeper takes them the other way round. The one-inverter skew between ckn and
-ckp is an overlap that C2MOS tolerates, because only the pull-downs, or only the pull-ups, of two
-cascaded stages conduct during it.
+ckp from it. In a latch transparent while ck = 1 the pass gate takes ckp on its nmos and ckn on its
+pmos, and the keeper takes them the other way round. Each phase carries 5 nf + 5 fins of gate, as in the
+C2MOS cell, and the pin sees the same inverter. During the one-inverter skew between ckn and ckp both
+pass gates of a master and its slave conduct through one device each. A bit that races through must also
+cross the master's inverter within that skew, which it does not at any corner
+(`benches/blocks/demux_tree.py` checks every bit, and the hold need is at most 2.4 ps at every corner).
 
-The parameter `nf` sets the fins of every forward device, so one cell serves both stages of the tree,
-each sized to its rate (per-stage scaling, the same paper, Section IV.E). The four 4 GHz cells (8 Gb/s
-in) take nf = 2 and the eight 2 GHz cells (4 Gb/s in) take nf = 1. The keepers are 1 fin at both sizes.
-The cell's own setup need at slow_hot (`benches/blocks/demux_aperture.py`) is well inside the distance
-that its handoff gives, and its hold need is negative at both sizes.
+The parameter `nf` sets the fins of every forward device (the pass gates, the storage and output
+inverters, and ld's second inverter), so one cell serves both stages of the tree, each sized to its
+rate (per-stage scaling, the same paper, Section IV.E). The four 4 GHz cells (8 Gb/s in) take nf = 2
+and the eight 2 GHz cells (4 Gb/s in) take nf = 1. The keepers, ld's first inverter and its feedback
+gate are 1 fin at both sizes. The cell's own setup and hold needs at slow_hot
+(`benches/blocks/demux_aperture.py`) are well inside the distances that the tree gives them
+(`benches/blocks/demux_tree.py` at slow_hot).
 
-| Size | Setup need, rising / falling capture | Distance in the lane's handoff |
-|---|---|---|
-| nf = 2 | 13 / 16 ps | 76 to 78 ps (align to 4 GHz) |
-| nf = 1 | 21 / 28 ps | about 120 ps (4 GHz to 2 GHz) |
+| Size | Setup need, rising / falling capture | Hold need, rising / falling capture | Distance, setup / hold |
+|---|---|---|---|
+| nf = 2 | 3.6 / 4.4 ps | 2.4 / 1.6 ps | 78.2 / 42.6 ps (align to 4 GHz) |
+| nf = 1 | 5.8 / 6.6 ps | 0.2 / -0.6 ps | 125.3 / 109.0 ps (4 GHz to 2 GHz) |
 
 In the tree, the first stage A(k) is a demux12 with nf = 2 on align's stream a(k) (k = 0 to 3, 8 Gb/s),
 clocked by the 4 GHz clock (qb of the first div2, buffered). The second stage B(k, p) has nf = 1 and
