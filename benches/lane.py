@@ -30,10 +30,12 @@ TX_EDGE = 15e-12 / 0.6      # 15 ps 20-80 % as a linear ramp
 T_RELEASE = 1.5e-9          # divider reset released
 T_SETTLE = 3.0e-9           # first 1 GHz capture read: the 8 GHz pins settle by 2.7 ns
 TMAXES = (3e-12, 2e-12, 1e-12)   # largest time step; a run that ngspice aborts is repeated finer
-LANE_BITS = 320             # bits a transistor run: see LOOP_UPDATES
-LOOP_UPDATES = 3            # loop updates the counted window must hold; the first comes near 9.8 ns and
-                            # one follows every two words (4 ns), so the third is taken near 17.8 ns and
-                            # the last decision that reaches the outputs comes near 19.2 ns
+LANE_BITS = 344             # bits a transistor run: see LOOP_UPDATES
+LOOP_UPDATES = 3            # loop updates the counted window must hold. The first comes three word clocks
+                            # after the deser's first valid word, near 9.8 ns at typical and up to about
+                            # 1.5 ns later where the 8 GHz clocks start late (slow_cold); one follows every
+                            # two words (4 ns), and the last decision that reaches the outputs comes about
+                            # 1.25 ns before the run ends (21.8 ns)
 HOLD_CODES = 2              # the loop holds when its code stays this near its mean over the window
 WORD = 2e-9                 # word clock period
 CTLE_CODE = 6               # the one code that holds every corner (CTLE bench)
