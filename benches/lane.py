@@ -30,12 +30,11 @@ TX_EDGE = 15e-12 / 0.6      # 15 ps 20-80 % as a linear ramp
 T_RELEASE = 1.5e-9          # divider reset released
 T_SETTLE = 3.0e-9           # first 1 GHz capture read: the 8 GHz pins settle by 2.7 ns
 TMAXES = (3e-12, 2e-12, 1e-12)   # largest time step; a run that ngspice aborts is repeated finer
-LANE_BITS = 344             # bits a transistor run: see LOOP_UPDATES
-LOOP_UPDATES = 3            # loop updates the counted window must hold. The first comes three word clocks
-                            # after the deser's first valid word, near 9.8 ns at typical and up to about
-                            # 1.5 ns later where the 8 GHz clocks start late (slow_cold); one follows every
-                            # two words (4 ns), and the last decision that reaches the outputs comes about
-                            # 1.25 ns before the run ends (21.8 ns)
+LANE_BITS = 320             # bits a transistor run: see LOOP_UPDATES
+LOOP_UPDATES = 3            # loop updates the counted window must hold. The first comes two word clocks
+                            # after the deser's first valid word, 9.76 to 9.81 ns at every corner and load;
+                            # one follows every two words (4 ns), and the last decision that reaches the
+                            # outputs comes about 1.25 ns before the run ends (20.3 ns)
 HOLD_CODES = 2              # the loop holds when its code stays this near its mean over the window
 WORD = 2e-9                 # word clock period
 CTLE_CODE = 6               # the one code that holds every corner (CTLE bench)
@@ -99,7 +98,7 @@ def deck_text(name, title, bits, trims, header, cells, tstop, channel, tmax, vdd
     meters = "\n".join(f"Vm_{m} {'vdd_ramp' if m in RAMPED else 'vdd'} vdd_{m} 0" for m in METERS)
     probes = (["v(x1.sp)", "v(x1.sn)", "v(x1.cki)", "v(x1.ckib)", "v(x1.ckq)", "v(x1.ckqb)",
                "v(x1.qd0)", "v(x1.qe0)", "v(x1.qd1)", "v(x1.qe1)",
-               "v(x1.xal.d0_h)", "v(x1.xal.e0_h)", "v(x1.xal.d1_h)", "v(x1.xal.e1_h)",
+               "v(x1.xal.d0_h)", "v(x1.xal.d1_h)",
                "v(x1.a0)", "v(x1.a1)", "v(x1.a2)", "v(x1.a3)", "v(x1.c4g)", "v(x1.c2g)"]
               + [f"v(x1.h{s}{q})" for s in range(4) for q in range(2)]
               + [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
@@ -207,12 +206,12 @@ def align_prbs(rx, ref):
 def handoff_margins(w, vdd, t_from=T_SETTLE, t_to=np.inf):
     """Least distance from each capturing clock edge (50 % at the cell's clock pin) between t_from and
     t_to to the nearest transition (50 %) of the data that it captures, before and after, in ps.
-    align's flops take the samplers' outputs through its hold buffers, so their data is read at the
-    buffers' outputs."""
+    align's data flops take the samplers' outputs through its hold buffers, so their data is read at
+    the buffers' outputs; its edge flops take the edge samplers' outputs straight."""
     t = w["time"]
     cases = [
-        ("samplers->align (CKIb)", "v(x1.ckib)", False, ["v(x1.xal.d1_h)", "v(x1.xal.e1_h)"]),
-        ("samplers->align (CKI)", "v(x1.cki)", False, ["v(x1.xal.d0_h)", "v(x1.xal.e0_h)"]),
+        ("samplers->align (CKIb)", "v(x1.ckib)", False, ["v(x1.xal.d1_h)", "v(x1.qe1)"]),
+        ("samplers->align (CKI)", "v(x1.cki)", False, ["v(x1.xal.d0_h)", "v(x1.qe0)"]),
         ("align->1:2 at 4 GHz", "v(x1.c4g)", True, [f"v(x1.a{i})" for i in range(4)]),
         ("4 GHz->1:2 at 2 GHz", "v(x1.c2g)", True, [f"v(x1.h{s}{q})" for s in range(4) for q in range(2)]),
         ("2 GHz->logic 1 GHz", "v(ck1g)", True, [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]),
@@ -479,6 +478,11 @@ def transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, co
     r = measure_run(w, vdd, bits, params, updates[0])
     t_open, t_close = r["window"]
     times, codes = code_trace(w, vdd)
+    # the bridges hold 0 until the logic's first output, which is the start code
+    first = np.nonzero(codes == start)[0]
+    if len(first) == 0:
+        raise BenchError(f"{name}: the code lines never showed the start code {start}")
+    times, codes = times[first[0]:], codes[first[0]:]
     low, high, mean, spread = held_codes(times, codes, t_open, t_close)
     inside = updates[(updates >= t_open) & (updates <= t_close)]
 

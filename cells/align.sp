@@ -8,23 +8,18 @@
 *                                      (feedback closes while C low)
 *   Q = D, delayed to the rising edge of C.
 
-* -- hold buffers: two minimum inverters before each flop --------------------------------------
+* -- hold buffers: two minimum inverters before each data flop ----------------------------------
+* The edge flops take E0 and E1 straight from their samplers: an edge sample changes a quarter period
+* after the edge that takes it, so its hold is long, and its setup is short whenever the sampler
+* resolves a crossing slowly (E0 into CKI left 14.0 ps at slow_hot through the buffers).
 Nh_d0_1 d0_i d0 vdd vdd pmos_lvt nfin=1 $ minimum: the pair delays the sampler's output into the flop
 Nh_d0_2 d0_i d0 vss vss nmos_lvt nfin=1 $ by 7 ps at fast_cold, where the sharp 8 GHz edges leave the least hold
 Nh_d0_3 d0_h d0_i vdd vdd pmos_lvt nfin=1
 Nh_d0_4 d0_h d0_i vss vss nmos_lvt nfin=1
-Nh_e0_1 e0_i e0 vdd vdd pmos_lvt nfin=1
-Nh_e0_2 e0_i e0 vss vss nmos_lvt nfin=1
-Nh_e0_3 e0_h e0_i vdd vdd pmos_lvt nfin=1
-Nh_e0_4 e0_h e0_i vss vss nmos_lvt nfin=1
 Nh_d1_1 d1_i d1 vdd vdd pmos_lvt nfin=1
 Nh_d1_2 d1_i d1 vss vss nmos_lvt nfin=1
 Nh_d1_3 d1_h d1_i vdd vdd pmos_lvt nfin=1
 Nh_d1_4 d1_h d1_i vss vss nmos_lvt nfin=1
-Nh_e1_1 e1_i e1 vdd vdd pmos_lvt nfin=1
-Nh_e1_2 e1_i e1 vss vss nmos_lvt nfin=1
-Nh_e1_3 e1_h e1_i vdd vdd pmos_lvt nfin=1
-Nh_e1_4 e1_h e1_i vss vss nmos_lvt nfin=1
 
 * -- f0: D1 on CKIb -> m0 -------------------------------------------------------
 Nf0_1 f0_ma cki d1_h vss nmos_lvt nfin=2 $ input TG, open while C low
@@ -63,8 +58,8 @@ Ng0_15 g0_sa ckib g0_sc vss nmos_lvt nfin=1
 Ng0_16 g0_sa cki g0_sc vdd pmos_lvt nfin=1
 
 * -- g1: E0 on CKI -> a1 --------------------------------------------------------
-Ng1_1 g1_ma ckib e0_h vss nmos_lvt nfin=2
-Ng1_2 g1_ma cki e0_h vdd pmos_lvt nfin=2
+Ng1_1 g1_ma ckib e0 vss nmos_lvt nfin=2
+Ng1_2 g1_ma cki e0 vdd pmos_lvt nfin=2
 Ng1_3 g1_mb g1_ma vdd vdd pmos_lvt nfin=2
 Ng1_4 g1_mb g1_ma vss vss nmos_lvt nfin=2
 Ng1_5 g1_mc g1_mb vdd vdd pmos_lvt nfin=1
@@ -99,8 +94,8 @@ Ng2_15 g2_sa ckib g2_sc vss nmos_lvt nfin=1
 Ng2_16 g2_sa cki g2_sc vdd pmos_lvt nfin=1
 
 * -- f3: E1 on CKIb -> m3 -------------------------------------------------------
-Nf3_1 f3_ma cki e1_h vss nmos_lvt nfin=2
-Nf3_2 f3_ma ckib e1_h vdd pmos_lvt nfin=2
+Nf3_1 f3_ma cki e1 vss nmos_lvt nfin=2
+Nf3_2 f3_ma ckib e1 vdd pmos_lvt nfin=2
 Nf3_3 f3_mb f3_ma vdd vdd pmos_lvt nfin=2
 Nf3_4 f3_mb f3_ma vss vss nmos_lvt nfin=2
 Nf3_5 f3_mc f3_mb vdd vdd pmos_lvt nfin=1
@@ -137,12 +132,8 @@ Ng3_16 g3_sa cki g3_sc vdd pmos_lvt nfin=1
 * -- wire load on every net ---------------------------------------------------------------------
 Cw_d0_i d0_i vss {cwire}
 Cw_d0_h d0_h vss {cwire}
-Cw_e0_i e0_i vss {cwire}
-Cw_e0_h e0_h vss {cwire}
 Cw_d1_i d1_i vss {cwire}
 Cw_d1_h d1_h vss {cwire}
-Cw_e1_i e1_i vss {cwire}
-Cw_e1_h e1_h vss {cwire}
 Cw_f0_ma f0_ma vss {cwire}
 Cw_f0_mb f0_mb vss {cwire}
 Cw_f0_mc f0_mc vss {cwire}

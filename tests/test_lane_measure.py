@@ -87,7 +87,7 @@ class Handoff(unittest.TestCase):
         clocks = {"v(x1.ckib)": 0.0, "v(x1.cki)": 0.0, "v(x1.c4g)": 0.0, "v(x1.c2g)": 0.0, "v(ck1g)": 0.0}
         for name in clocks:
             waves[name] = square(t, period, 0.0)
-        data = ["v(x1.xal.d1_h)", "v(x1.xal.e1_h)", "v(x1.xal.d0_h)", "v(x1.xal.e0_h)"] + [f"v(x1.a{i})" for i in range(4)] \
+        data = ["v(x1.xal.d1_h)", "v(x1.qe1)", "v(x1.xal.d0_h)", "v(x1.qe0)"] + [f"v(x1.a{i})" for i in range(4)] \
             + [f"v(x1.h{s}{q})" for s in range(4) for q in range(2)] \
             + [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)]
         rng = np.random.default_rng(3)
@@ -96,7 +96,7 @@ class Handoff(unittest.TestCase):
             # toggles 40 ps after every clock edge (rising and falling): setup 85 ps, hold 40 ps
             waves[name] = nrz(t, bits, 40e-12 + 0.005e-9, period / 2)
         # one stream later by 20 ps: its hold grows, its setup shrinks to 65 ps
-        waves["v(x1.xal.e0_h)"] = nrz(t, bits, 60e-12 + 0.005e-9, period / 2)
+        waves["v(x1.qe0)"] = nrz(t, bits, 60e-12 + 0.005e-9, period / 2)
         m = lane.handoff_margins(waves, VDD)
         s, h = m["samplers->align (CKI)"]
         self.assertAlmostEqual(s, 65.0, delta=2.0)

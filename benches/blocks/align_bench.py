@@ -98,7 +98,7 @@ def main():
         deck += f"Cl{o} {o} 0 1f\n"
     deck += f".tran 1p {tstop:.5e}\n.control\nrun\nset wr_vecnames\noption numdgt=6\n"
     deck += ("wrdata align.dat v(cki) v(ckq) v(ckib) v(ckqb) v(d0) v(e0) v(d1) v(e1) v(xal.m0) "
-             "v(xal.m3) v(xal.d0_h) v(xal.e0_h) v(xal.d1_h) v(xal.e1_h) v(a0) v(a1) v(a2) v(a3) "
+             "v(xal.m3) v(xal.d0_h) v(xal.d1_h) v(a0) v(a1) v(a2) v(a3) "
              "i(vdda) i(vmcki) i(vmckib)\n.endc\n.end\n")
     try:
         log = wave.run_deck(rundir, "align", deck)
@@ -119,9 +119,9 @@ def main():
         return int(np.interp(at, t, d["v" + sig]) > th)
 
     # --- margins: each flop, each capture edge after the first two periods ----------------------
-    # align's flops take the samplers' outputs through its hold buffers
-    flops = [("xal.d0_h", "cki", "sampler D0 -> align (CKI)"), ("xal.e0_h", "cki", "sampler E0 -> align (CKI)"),
-             ("xal.d1_h", "ckib", "sampler D1 -> align (CKIb)"), ("xal.e1_h", "ckib", "sampler E1 -> align (CKIb)"),
+    # align's data flops take the samplers' outputs through its hold buffers, its edge flops straight
+    flops = [("xal.d0_h", "cki", "sampler D0 -> align (CKI)"), ("e0", "cki", "sampler E0 -> align (CKI)"),
+             ("xal.d1_h", "ckib", "sampler D1 -> align (CKIb)"), ("e1", "ckib", "sampler E1 -> align (CKIb)"),
              ("xal.m0", "cki", "align CKIb -> CKI (D1)"), ("xal.m3", "cki", "align CKIb -> CKI (E1)")]
     least = None
     tmin = T0 + 2 * T

@@ -105,7 +105,9 @@ registry) and checks for ngspice 45, the ASAP7 models under `$PDK_ROOT` and `sig
 The sign-off also needs Icarus Verilog and Verilator for the logic; `make setup` checks for them. While
 working, `make lane-dev CORNER=slow_hot` runs the lane bench in a folder of its own
 (`BEHAV="sampler align"` takes the named blocks from `cells/behavioural/`);
-`python3 benches/lane.py --model --corner C --dir D` stops after the model bench's figures, and
+`python3 benches/lane.py --model --corner C --dir D` stops after the model bench's figures,
+`make lane-pullin` starts the transistor lane at typical 4 codes early of the logic's code and shows
+where its loop takes the code, and
 `python3 benches/logic.py --dir D` runs the logic bench. The sampler, interpolator and idle benches run
 the same way (`python3 benches/sampler.py --corner C --dir D`, and `pi.py`, `idle.py`), and
 `make -j6 sampler-seeds` runs the sampler bench with all 16 of its named seeds at every corner. Each block's own bench is under

@@ -209,11 +209,15 @@ and a 125 ps period.
 | E1 | 93.75 (CKQb) | 187.5 (CKIb) | 250 | a3 |
 
 Each sampler output changes one clk->q after its edge (20 ps at fast_cold to 41 ps at slow_hot in the
-lane) and holds for a period. Each sample so has 94 to 125 ps less its clk->q of setup, and its clk->q
-of hold. Once the 8 GHz buffers drove the pins rail to rail, the samplers' clk->q at fast_cold left
-only 15 ps of hold, so two minimum inverters now sit in front of each flop and add about 7 ps there
-(note "align: hold from the samplers at its limit at fast_cold"). The benches read this handoff at the
-flops' inputs, after the buffers. The first retiming, D0 on CKIb and D1 on CKI, left 62.5 ps less clk->q (21 to
+lane) and holds for a period. A data sample so has 125 ps less its clk->q of setup and its clk->q of
+hold, and an edge sample 94 ps less its clk->q of setup and 31 ps more than its clk->q of hold. Once
+the 8 GHz buffers drove the pins rail to rail, the samplers' clk->q at fast_cold left only 15 ps of
+hold on the data flops, so two minimum inverters now sit in front of each data flop and add about 7 ps
+there (note "align: hold from the samplers at its limit at fast_cold"). The edge flops take their
+samplers' outputs directly. In lock the edge samplers decide on the data crossings, where a small input
+makes their clk->q long, and one E0 decision of about 62 ps at slow_hot left 14.0 ps of setup through
+the inverters (46.6 ps without them, lane bench with the loop closed). The benches read this handoff at
+the flops' inputs. The first retiming, D0 on CKIb and D1 on CKI, left 62.5 ps less clk->q (21 to
 23 ps at the slow corners), under this flop's setup there, and the lane lost 2 to 22 bits at the slow
 corners (note "align: setup at the slow corners").
 

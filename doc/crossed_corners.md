@@ -6,9 +6,17 @@ passives, each at the supply and temperature that go with them. The specificatio
 `cwire` at 0.15 fF on every net) also allow the crossings in the table below. Each leaf cell's shortest
 block bench was run once at each crossing, outside CI, on the cells of commit 49f3695, with one ngspice
 thread a run and at most three runs at a time. Each was also run once at the locked corners slow_hot
-and fast_cold, which are the nearest locked corners of the new crossings. The three new crossings are
-defined in `benches/blocks/crossed_corners.toml`. `tools/corner_header.py` looks a name up there only
-when it is not a locked corner, so they are not signoff corners.
+and fast_cold, which are the nearest locked corners of the new crossings. The demux12 rows were rerun
+at all six corners after the cell was redesigned (latches closed by clocked keepers, 44 devices a cell
+in place of 54). They come from working runs of demux_aperture, made in the same way on the cells of
+the current work tree after that redesign (its demux12 is the one of commit 25b2168), one run folder a
+corner (`build/crossed-demux/aperture-CORNER`). The align rows were rerun at all six corners after
+the cell changed (its edge flops now take E0 and E1 directly, without the two minimum inverters that
+the data flops keep). They come from working runs of align_bench, made in the same way on the cells
+and benches of the current work tree after that change, one run folder a corner
+(`build/crossed-align/bench-CORNER`). The three new crossings are defined in
+`benches/blocks/crossed_corners.toml`. `tools/corner_header.py` looks a name up there only when it is
+not a locked corner, so they are not signoff corners.
 
 | Corner | Process | vdd (V) | Temperature (C) | res_scale, cap_scale | Nearest locked corner |
 |---|---|---|---|---|---|
@@ -21,7 +29,9 @@ Each bench was run as `python3 benches/blocks/BENCH.py CORNER RUNDIR` with its d
 chose ctle_ac over ctle_eye for ctle_stage, pi_cin over pi_mixer for pi_mixer and demux_aperture over
 demux_tree for demux12, because they are the shorter benches of those cells. clkdummy has no bench and
 no target of its own. It is part of the load in clkbuf_load and c2mos_duty. No bench took more than
-10 minutes at any corner (the longest was sampler_bench at slow_fast_rc, 550 s).
+10 minutes at any corner. The longest runs were demux_aperture at slow_cold (593 s, of which 576 s
+were CPU time) and sampler_bench at slow_fast_rc (550 s). The six demux_aperture runs took 477 to
+576 CPU seconds each, and the six align_bench runs 131 to 145 CPU seconds each.
 
 ## Results
 
@@ -56,20 +66,24 @@ two printed figures, they are separated by a slash.
 | clkbuf | clkbuf_load | `clkbuf.lane_duty_change_pct` | 0.249 | 0.461 | 0.144 | 0.587 | 0.146 | 0.609 | <= 1 (bench) |
 | clkbuf | clkbuf_load | low_v / high_v of the rx_afe row (V) | -0.013 / 0.680 | -0.012 / 0.682 | -0.007 / 0.676 | -0.017 / 0.755 | -0.006 / 0.676 | -0.017 / 0.757 | within 5 % of vdd of each rail (bench) |
 | clkdummy | none (load in clkbuf_load) | none | - | - | - | - | - | - | none |
-| align | align_bench | `lane.handoff_margin_ps` | 38.89 | 27.25 | 37.75 | 26.00 | 36.87 | 23.37 | >= 15 (bench) |
+| align | align_bench | `lane.handoff_margin_ps` | 40.75 | 27.25 | 37.75 | 26.00 | 41.80 | 23.37 | >= 15 (bench) |
 | align | align_bench | `align.output_errors` | 0 | 0 | 0 | 0 | 0 | 0 | 0 (bench) |
 | div2 | div_chain | `div.fmax_checked_ghz` | 16 | 18 | 16 | 18 | 16 | 18 | divides 16 GHz (Cell design) |
 | div2 | div_chain | `div.rstb_setup_taken_min_ps` | 30.0 | 30.0 | 30.0 | 20.0 | 30.0 | 20.0 | 30 at the slow corners (Cell design) |
 | div2 | div_chain | `div1.ck_to_q_rise_ps` | 35.1 | 29.2 | 38.0 | 24.7 | 38.0 | 24.7 | 29 to 38 at slow_hot (Cell design) |
-| demux12 | demux_aperture | `demux12.nf2.rise` / `.fall.setup_need_ps` | 12.2 / 15.9 | 10.1 / 13.8 | 12.6 / 16.4 | 8.9 / 12.5 | 12.6 / 16.4 | 8.9 / 12.5 | 13 / 16 at slow_hot, under 76 to 78 (Cell design) |
-| demux12 | demux_aperture | `demux12.nf1.rise` / `.fall.setup_need_ps` | 20.5 / 24.2 | 15.5 / 19.2 | 20.8 / 27.6 | 14.3 / 18.0 | 20.8 / 27.6 | 14.3 / 18.0 | 21 / 28 at slow_hot, under about 120 (Cell design) |
-| demux12 | demux_aperture | `demux12.nf2.fall.hold_need_ps` | -3.9 | -1.8 | -4.4 | -3.5 | -4.4 | -3.5 | negative (Cell design) |
+| demux12 | demux_aperture | `demux12.nf2.rise` / `.fall.setup_need_ps` | 6.2 / 3.9 | 4.1 / 4.8 | 3.6 / 4.4 | 2.9 / 3.5 | 3.6 / 4.4 | 2.9 / 3.5 | 3.6 / 4.4 at slow_hot, under 78.2 (Cell design) |
+| demux12 | demux_aperture | `demux12.nf1.rise` / `.fall.setup_need_ps` | 5.5 / 6.2 | 6.5 / 4.2 | 5.8 / 6.6 | 5.3 / 6.0 | 5.8 / 6.6 | 5.3 / 6.0 | 5.8 / 6.6 at slow_hot, under 125.3 (Cell design) |
+| demux12 | demux_aperture | `demux12.nf2.rise` / `.fall.hold_need_ps` | -0.2 / 2.1 | 1.9 / 1.2 | 2.4 / 1.6 | 0.1 / -0.5 | 2.4 / 1.6 | 0.1 / -0.5 | at most 2.4, under 42.6 (Cell design) |
+| demux12 | demux_aperture | `demux12.nf1.rise` / `.fall.hold_need_ps` | 0.5 / -0.2 | -0.5 / -1.2 | 0.2 / -0.6 | 0.7 / 0.0 | 0.2 / -0.6 | 0.7 / 0.0 | at most 2.4, under 109.0 (Cell design) |
 
 The sampler rows take the worst of the three input common modes where the bench prints one figure
 for each. `cm55` had the largest held-decision glitch and `clk_high` the largest power-down current
-at every corner, and `nf2.fall` the largest of the four hold needs of demux12. The bench exited
-non-zero only for sampler_bench at fast_hot_low and at slow_fast_rc. Every other run passed its own
-checks.
+at every corner. The demux12 distances (78.2, 125.3, 42.6 and 109.0 ps) are those that demux_tree gives
+at slow_hot, because demux_tree was not run at the crossings. In every align run the least handoff
+margin is the hold of D1 into its flop, and the edge flops kept at least 47.89 ps (E0 hold at
+fast_cold). The align margin rose from 38.89 ps at slow_cold and from 36.87 ps at slow_hot with the
+change, and it is the same as before at the other four corners. The bench exited non-zero only for
+sampler_bench at fast_hot_low and at slow_fast_rc. Every other run passed its own checks.
 
 ## What failed or missed its target
 
@@ -96,6 +110,14 @@ The following runs passed but sit at or near a limit, and are listed for the rec
   printed 2.178 mV).
 - ctle_ac at fast_cold: `ctle.stage2.out_cm_v[code=0]` = 0.5281 V, inside the 0.45 to 0.55 V target
   but above the 0.525 V that Cell design gives for the common-mode loop. fast_slow_rc printed 0.5188 V.
+- demux_aperture at slow_fast_rc: `demux12.nf2.rise.hold_need_ps` = 2.4 ps, as at slow_hot, which is
+  the 2.4 ps that Cell design gives as the most the cell needs. The bench steps the data by 3 ps, so
+  each need is known only to within 3 ps.
+- demux_aperture at slow_cold and fast_hot_low: four setup needs are above the figures that Cell
+  design gives at slow_hot. `demux12.nf2.rise.setup_need_ps` = 6.2 ps at slow_cold and 4.1 ps at
+  fast_hot_low (3.6 ps at slow_hot), `demux12.nf2.fall.setup_need_ps` = 4.8 ps at fast_hot_low
+  (4.4 ps) and `demux12.nf1.rise.setup_need_ps` = 6.5 ps at fast_hot_low (5.8 ps). The largest is
+  under a tenth of the distance that the tree gives it.
 
 ## What was not run
 

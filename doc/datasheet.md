@@ -16,14 +16,21 @@ trim step, noise and sampling instant, the interpolator's phase at each of its 6
 path's delay and the bias wake) and build the link model from them. The logic (`rtl/`, in Verilator)
 then brings the lane up on the model: it calibrates the four samplers with the CTLE muted, acquires
 lock with its bang-bang CDR and checks PRBS7. The lane bench takes the trims and the code that the
-logic found and runs the corner's whole transistor deck twice, with the logic's deserialiser, CDR and
-code map co-simulated in Icarus through ngspice's d_cosim, starting 4 codes early and 4 codes late of
-the model's code. The lane is trained (`lane.trained` = 1) when both runs move the code toward lock and
-carry PRBS7 with no error. The deck keeps the analog groups on a steady supply and ramps only the
-groups with latches, and the bench's I/Q clocks start from their common mode, so every period at the
-8 GHz pins is within 2 ps of 125 ps from 2.7 ns on at the latest (1.2 to 2.7 ns over the corners
-and loads), where a full supply ramp held the c2mos back until 3.7 ns at slow_cold. The logic's CDR tracks from 3 ns and takes its
-first step 8.7 ns later.
+logic found and runs the corner's whole transistor deck once from that code, with the logic's
+deserialiser, CDR and code map co-simulated in Icarus through ngspice's d_cosim. The CDR tracks from
+the deserialiser's first valid word with the registers' reset gains (an update every two words), so
+its loop is closed through the transistors for the rest of the run.
+
+Every figure of the run is counted in a window that opens at the loop's first update and closes at
+the last data decision that reached the 1:8 outputs: errors at those outputs against PRBS7 at its best
+offset, the edge bits against the edge samplers' own decisions, the eye, the handoffs and the energy.
+The lane is trained (`lane.trained` = 1) when the run started at the logic's own code and trims, the
+window holds at least 127 bits and three loop updates, the code stays within 2 codes of its mean over
+the window, and PRBS7 has no error there. The code offset is the window's time-weighted mean code less
+the model's code. The eye is the differential sampler input at the data samplers' own instants, that
+is each data clock pin's crossing plus the sampling instant that the aperture run measured at the
+corner (`eye_after_pin_ps`), least one less greatest zero over the window, and the model's eye is
+taken at the same instants for the same pattern with its noise off.
 
 | Corner | Model's code; trims (D0, E0, D1, E1) | Early run: code, errors / bits | Late run: code, errors / bits | Edge errors | Eye, transistors / model (mV) | Eye error | Code offset | Trained |
 |---|---|---|---|---|---|---|---|---|
