@@ -3,7 +3,8 @@ Design review findings
 
 This table holds the findings of lahar's design reviews: R1 to R11 from the first review, S1 to S5
 from the second, L1 to L4 from the review of the first transistor lane, T1 to T3 from the trained
-lane, and C1 to C4 from the crossed corners. Each row gives the case that fails, the fix, the test or
+lane, C1 to C4 from the crossed corners, and V1, V2 and V6 from the review of the trained lane's
+runs (V3 to V5 are taken with the idle, trim DAC and over-range work and are not in this table yet). Each row gives the case that fails, the fix, the test or
 run that covers it and where it stands in the repository now, where *met* means that the named run
 shows the figure within its limit and *rule set* means that the built part keeps the rule while its
 check is not built yet (``signoff/pending`` lists every such check).
@@ -57,8 +58,10 @@ Later reviews add their rows to the table.
      - Model run; rows ``lock_range`` and ``jitter_tolerance``
      - Partly: the model bench closes the logic's loop, with its delay through the deserialiser and the
        registered lines, around the lane model and gives ``lock_range`` at every corner (sign-off run
-       of 8caa3ed). The bring-up records the dither in its result file but the bench does not print
-       it yet, and ``jitter_tolerance`` is not built yet.
+       of 8caa3ed). The bring-up records the dither in its result file but the model bench does not
+       print it yet, and ``jitter_tolerance`` is not built yet. The lane bench prints the dither and
+       the loop delay of the loop closed on the transistors: 2 to 3 codes and 2.13 to 2.17 word clocks
+       at every corner and load (sign-off run of 50847eb, V1).
    * - R5
      - The horizontal timing budget counted the fixed offsets (the clocks' duty error and the offset
        between data and edge clocks) twice, so it did not give the true margin.
@@ -115,12 +118,11 @@ Later reviews add their rows to the table.
      - medium
      - The lane runs with the logic in the loop and prints how far its code ends from the eye centre.
      - lane bench with the logic in the loop; ``lane.code_offset``, ``lane.trained``
-     - Met: the lane runs twice with the logic's CDR in the loop through d_cosim, from the model's code
-       less and plus 4, on the trims that the logic found on the model. ``lane.code_offset`` is 0.5
-       codes at every corner; the early runs moved +2, +1, +1, +2 and the late runs -3, -2, -2, -3
-       (typical, slow_hot, slow_cold, fast_cold; sign-off run of 8caa3ed). The model first left out
-       the samplers' own sampling instant and was 5 codes late (note "model: the sampling instant left
-       out of the lane model").
+     - Met: the lane runs once a corner from the model's code and the logic's trims, with the logic's
+       CDR in the loop through d_cosim (V1). ``lane.code_offset``, the mean code over the window less
+       the model's, is -2.00 codes at typical, slow_hot and slow_cold and +1.32 at fast_cold (sign-off
+       run of 50847eb). The model first left out the samplers' own sampling instant and was 5 codes
+       late (note "model: the sampling instant left out of the lane model").
    * - R11
      - The CDR's frequency integrator cannot hold its value over 10 us of idle, so the lane wakes
        with a frequency error.
@@ -170,10 +172,14 @@ Later reviews add their rows to the table.
      - At most 400 bits are 12.5 word clocks, six CDR steps or 11.7 ps. A reversed vote or a reversed
        interpolator moves the code away from lock by less than half the eye, so a wrong loop passes.
      - medium
-     - With the logic in the loop the lane runs twice, starting 4 codes early and 4 codes late, and
-       ``lane.trained`` is 1 only if the code moves towards lock in both runs.
-     - lane bench with the logic in the loop (``lane.trained``)
-     - Met: ``lane.trained`` is 1 at every corner (sign-off run of 8caa3ed).
+     - With the logic in the loop the lane ran twice, starting 4 codes early and 4 codes late, and
+       ``lane.trained`` was 1 only if the code moved towards lock in both runs. Since V1 the lane runs
+       once from the logic's own code with its loop closed, and ``make lane-pullin`` starts it 4 codes
+       early outside CI.
+     - lane bench with the logic in the loop (``lane.trained``); ``make lane-pullin``
+     - Met in the sign-off run of 8caa3ed (both runs moved toward lock at every corner). Under V1 the
+       sign-off run shows the loop holding its code, not the direction of a pull-in, which the pull-in
+       run and the logic bench's 0011 cases show.
    * - S5
      - At 0 ppm with a common source the two word clocks keep a fixed phase. If their edges coincide
        within the jitter, a ``clk_ref`` cycle holds 0, 1 or 2 ``clk_word`` edges at random, sixteen
@@ -229,13 +235,9 @@ Later reviews add their rows to the table.
        placement run once the model gives the start code, and ngspice's default solver in the
        co-simulated deck, so that the whole sign-off run fits in 200 CPU-minutes.
      - CPU time of the whole sign-off run (``signoff run signoff/lahar.toml``)
-     - Missed since the sampler, pi and idle benches and the pi fault came in: the whole of ``make
-       test`` took 206.4 CPU minutes (sign-off run of 73a4af6, on a machine shared with other runs)
-       and 242.7 (run of 8814ee8, the same figures, nothing else on the machine), against 183.5 for
-       the lane, model and logic alone (8caa3ed). The lane deck itself got cheaper: 200 bits a run
-       from 3 ns in place of 256 from 5 ns, and only the written vectors saved. The pi bench holds each
-       code two periods because one is not static (35 CPU minutes over six runs), and the sampler
-       bench runs 2 of its 16 seeds a corner. Listed in ``signoff/pending`` (ci-budget).
+     - Missed from the sampler, pi and idle benches on (206.4 and 242.7 CPU minutes for the runs of
+       73a4af6 and 8814ee8, 302.5 for 4be8b22); met again under V6, 191.6 CPU minutes for the run of
+       50847eb.
    * - T1
      - The link model placed each sampler's decision at its clock pin's crossing, while a StrongARM
        decides about 10 ps later at typical. The logic's code on the model was then 5 codes late of
@@ -244,8 +246,10 @@ Later reviews add their rows to the table.
      - A block run measures the sampler's own instant against its clock pin (aperture run), and the
        model adds it to every sampler.
      - lane bench, ``lane.code_offset`` and ``lane.trained``
-     - Met: ``lane.code_offset`` is 0.5 codes at every corner, and both runs move toward the
-       model's code at every corner (sign-off run of 8caa3ed).
+     - Met: ``lane.code_offset`` was 0.5 codes at every corner in the sign-off run of 8caa3ed. With
+       the loop closed through the transistors (V1) it is -2.00 codes at three corners and +1.32 at
+       fast_cold (sign-off run of 50847eb), within the 2-code hold, and the eye at the samplers'
+       instants agrees with the model within 8.2 %.
    * - T2
      - Once the 8 GHz pins swung rail to rail, the samplers' faster clock to output left 14.85 ps of
        hold into align at fast_cold (lane bench with the logic's CDR), under the 15 ps limit.
@@ -299,5 +303,67 @@ Later reviews add their rows to the table.
      - The model's sweep holds each code two periods, as the pi bench does, once the sign-off run has
        the CPU for it (about 70 CPU-s more a corner set, 14 sets a run).
      - model bench against the pi bench's static phases; ``lane.code_offset``
-     - Open. ``lane.code_offset`` is 0.0 codes at every corner (sign-off run of 73a4af6), so the training does not show
-       the error yet (note "pi: one period a code did not give the static phase").
+     - Open. With the loop closed through the transistors (V1) ``lane.code_offset`` is -2.00 codes at
+       typical, slow_hot and slow_cold and +1.32 at fast_cold (sign-off run of 50847eb); part of it
+       may be this error (note "pi: one period a code did not give the static phase").
+   * - V1
+     - Each lane run simulated 200 bits with tracking from 3 ns, and the CDR's first step came at
+       about 11.7 ns, so every run took exactly one step and almost every counted bit was decided at
+       the bench's start code, 4 codes off the model's. ``lane.trained`` was the sign of one vote and
+       ``lane.code_offset`` was 0.0 by construction. The edge samplers never sat on the data
+       crossings, so E0 and E1 into align were never timed in lock.
+     - high
+     - One run a corner from the code and trims that the logic found on the model, the CDR tracking
+       from the first valid word, and every figure counted in a window from the loop's first update
+       that holds at least 127 bits and three updates. ``trained`` is 1 only when the loop stays
+       within 2 codes of its mean there with no error, and ``code_offset`` is the window's mean code
+       less the model's. The closed loop showed two more faults, both mended: d_cosim's default 1 ns
+       output delay made the logic's lines miss the latches' open phase (note "lane: the co-simulated
+       logic's lines a nanosecond late"), and one slow E0 decision at slow_hot left 14.0 ps of setup
+       into align through its hold inverters, which the edge flops no longer have (align in the block
+       contract).
+     - lane bench (``cdr_updates``, ``code_low``, ``code_high``, ``code_offset``, ``loop_delay_ps``,
+       ``trained``); ``make lane-pullin`` outside CI
+     - Met at every corner and with doubled loads in the sign-off run of 50847eb: 148 or 149 bits
+       and three updates in each window, no error and no edge error, codes held within 2 to 3 of
+       each other (49 to 52, 10 to 13, 9 to 12, 58 to 60 at typical, slow_hot, slow_cold,
+       fast_cold), ``code_offset`` -2.00, -2.00, -2.00 and +1.32 codes, loop delay 2.13 to 2.17 word
+       clocks against the budget's 3, least handoff 21.7 ps (fast_cold) and 46.6 ps of setup from
+       E0 into align at slow_hot, ``trained`` 1 in all six runs.
+       ``make lane-pullin`` (typical, 4 codes early, commit 50847eb) stepped the code up at each of
+       its five updates, 48 to 53, with no error in 308 bits.
+   * - V2
+     - The eye was read at each data clock pin's crossing, 7 to 13 ps before the samplers decide
+       (their aperture), and in the run that started 4 codes early, so the eye rows were read 15 to
+       21 ps off the decision point (69.6 mV at slow_hot where the model gave 169.1 mV at its own
+       instant). The doubled-load eye came from a run at another code, so the two eyes compared two
+       instants.
+     - medium
+     - The eye is read at the pin crossing plus the aperture that the model's block run measures at
+       the corner (``eye_after_pin_ps``), over the window of V1, with the model at the same instants.
+       Nominal and doubled loads are read the same way at their own trained code.
+     - lane bench, ``lane.eye_mv`` and ``lane.eye_error_pct`` at every corner and load
+     - Met in the sign-off run of 50847eb: 160.3 and 207.8 mV at slow_hot and slow_cold, 157.5 and
+       208.5 mV with doubled loads, read 11.7, 13.3, 11.2 and 12.8 ps after the pins; the model
+       agrees within 1.9 to 8.2 % at every corner and load.
+   * - V6
+     - A clean-clone ``.ci/run`` of 4be8b22 took 87.3 wall minutes and 302.5 CPU minutes on 8 cores,
+       against CI's 120 minutes on a machine that may have 2 cores, with the flow and the jitter
+       tolerance still to come. The lane's transistor runs were most of it, the faults next.
+     - high (CI)
+     - The bench clocks, the transmitter and the pi bench's lines became B sources of time, the same
+       waveforms with no breakpoints (ngspice restarted its step small at each of the I/Q clocks'
+       eight corners a period), which cut the steps by about 40 % at equal accuracy (note "bench
+       clocks: breakpoints at every corner of the I/Q pwl"). demux12 went from 54 to 44 devices at
+       every margin (note "demux12: a weak keeper does not write at one fin"), and align lost the
+       edge path's 8 hold devices, so the lane deck has 1618 devices in place of 1746. One lane run a
+       corner in place of two. The faults stay on the pi bench (2 corners) and the model bench, both
+       now cheaper.
+     - CPU and wall minutes of ``.ci/run`` (printed at its end)
+     - Met: ``.ci/run`` from a clean clone of 50847eb took 53.6 wall minutes and 191.6 CPU minutes
+       on 8 cores, four benches at once, with SIGNOFF OPEN (only the flow rows open) and all three
+       faults caught; a run of b247012 with other simulations on the machine took 56.0 and 190.4.
+       The flow and the jitter tolerance have about 8 CPU minutes left in the budget, so they will
+       need savings of their own or more here; the largest remaining items are the six lane runs
+       (each about 13 CPU minutes with its model set) and the pi bench with its fault.
+

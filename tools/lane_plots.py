@@ -77,7 +77,9 @@ def plot_training(png, traces, model_code, corner):
 def trace(d, name, vdd):
     w = wave.read_wrdata(os.path.join(d, name + ".dat"))
     times, codes = lane.code_trace(w, vdd)
-    return w, (times[1:], codes[1:], wave.crossings(w["time"], w["v(update)"], vdd / 2))
+    # from the code in effect when the dividers start: the bridges hold 0 until the logic's first output
+    first = max(0, int(np.searchsorted(times, lane.T_RELEASE, side="right")) - 1)
+    return w, (times[first:], codes[first:], wave.crossings(w["time"], w["v(update)"], vdd / 2))
 
 
 def main():

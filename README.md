@@ -42,55 +42,57 @@ met, with its cause and fix.
 
 ## Results
 
-From the sign-off run of commit 73a4af6 (`.ci/run` from a clean clone with an empty HOME, 2026-12-20
-from 23:44 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
+From the sign-off run of commit 50847eb (`.ci/run` from a clean clone with an empty HOME, 2026-12-21
+from 07:50 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
 runs of the schematic with estimated wire loads; "model" is the link model with parameters from block
-runs at the same corner.
+runs at the same corner. Each lane run starts at the code and trims that the logic found on the model
+and closes the logic's CDR through the transistors; its figures are counted from the loop's first
+update.
 
 | Row | Figure | Limit | Result | Bench, corners |
 |---|---|---|---|---|
 | Channel loss at 8 GHz, pads included | channel.loss_db | 15 +-0.5 dB | 14.98 dB (model 14.99) | channel |
 | Channel pulse against the inverse FFT of S21 | channel.pulse_error_pct | <= 5 % | 0.37 % | channel |
-| PRBS7 at typical, trained lane (first milestone) | lane.errors | 0 | 0 errors in two runs of 137 and 138 bits checked | lane, typical |
-| PRBS7 at every corner on the logic's codes and trims | lane.errors | 0 | 0 at every corner, in both runs | lane, typical, slow_hot, slow_cold, fast_cold |
-| Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 136 to 138 a run | lane, every corner |
-| The lane's code and trims are the logic's own | lane.trained | 1 | 1 at every corner | lane, every corner |
-| Edge bits against the edge samplers' own decisions | lane.edge_errors | 0 | 0 at every corner | lane, every corner |
-| Least setup or hold at every handoff, samplers to the logic's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 21.8 ps at fast_cold (28.3, 34.1, 35.2 ps at typical, slow_hot, slow_cold) | lane, every corner |
-| Eye height at the data sampler input | lane.eye_mv | >= 40 mV (slow) | 69.6 mV (slow_hot), 67.2 mV (slow_cold), in the run that starts 4 codes early | lane, slow_hot, slow_cold |
-| Model eye against the transistors | lane.eye_error_pct | <= 20 % | 4.7, 3.0, 1.4, 5.2 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
-| Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.180 pJ/bit (budget 0.83) | lane, typical |
-| Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 1.69, 1.82, 2.42, 1.78 mV in the sign-off run, where both of its seeds drew the same offsets (fixed in 057a1eb, not run in sign-off since); 4.48, 4.03, 6.58, 2.59 mV over 16 seeds (`make sampler-seeds`) | sampler, every corner |
+| PRBS7 at typical, trained lane (first milestone) | lane.errors | 0 | 0 errors in 148 bits counted after the loop's first update, three updates in the window | lane, typical |
+| PRBS7 at every corner on the logic's codes and trims | lane.errors | 0 | 0 at every corner and with doubled loads | lane, typical, slow_hot, slow_cold, fast_cold |
+| Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 148 or 149 a run, in a window of 9.2 to 9.3 ns from the loop's first update | lane, every corner |
+| The lane's code and trims are the logic's own, its loop holds | lane.trained | 1 | 1 at every corner: the code within 2 of its mean (codes held 49 to 52, 10 to 13, 9 to 12, 58 to 60), mean 2.00 codes below the model's at three corners and 1.32 above at fast_cold | lane, every corner |
+| Edge bits against the edge samplers' own decisions | lane.edge_errors | 0 | 0 at every corner, with the edge samplers on the crossings in lock | lane, every corner |
+| Least setup or hold at every handoff, samplers to the logic's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 21.7 ps at fast_cold (28.4, 36.5, 36.0 ps at typical, slow_hot, slow_cold) | lane, every corner |
+| Eye height at the data sampler input, at the samplers' own instants | lane.eye_mv | >= 40 mV (slow) | 160.3 mV (slow_hot), 207.8 mV (slow_cold), 11.7 and 13.3 ps after the clock pins | lane, slow_hot, slow_cold |
+| Model eye against the transistors | lane.eye_error_pct | <= 20 % | 6.0, 2.3, 5.1, 8.2 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
+| Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.179 pJ/bit (budget 0.83) | lane, typical |
+| Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 1.26, 2.33, 3.35, 2.33 mV over seeds 11 and 23; 4.48, 4.03, 6.58, 2.59 mV over 16 seeds in an earlier run (`make sampler-seeds`) | sampler, every corner |
 | Offset beyond the trim range times out, flagged | sampler.overrange_flagged | 1 | 1 at every corner | sampler, every corner |
 | Interpolator steps whose phase does not advance | pi.reversals | 0 | 0 at every corner | pi, every corner |
 | Missing, extra or short clock periods, every step both ways | pi.glitches | 0 | 0 at every corner | pi, every corner |
-| Interpolator INL | pi.inl_deg | <= 12 deg (slow) | 4.61 deg (slow_hot), 4.53 deg (slow_cold); 4.33 and 6.42 at typical and fast_cold | pi, slow_hot, slow_cold |
-| First error-free word after a 10 us idle at 200 ppm | model.relock_word_clocks | <= 128 | 86 word clocks at typical, slow_hot and slow_cold, 98 at fast_cold | model, every corner |
+| Interpolator INL | pi.inl_deg | <= 12 deg (slow) | 4.05 deg (slow_hot), 4.49 deg (slow_cold); 3.63 and 5.86 at typical and fast_cold | pi, slow_hot, slow_cold |
+| First error-free word after a 10 us idle at 200 ppm | model.relock_word_clocks | <= 128 | 86 word clocks at typical, slow_hot and slow_cold, 95 at fast_cold | model, every corner |
 | Lock held at a frequency offset, both ways | model.lock_ppm | >= 200 ppm | 900 ppm at every corner (the search's next step, 1000, fails) | model, every corner |
 | Logic bench | logic.failures | 0 | 0 of 15 cases | logic |
 | Routed logic: setup, hold, DRC | flow.* | >= 0, >= 0, 0 | not built yet | flow (pending) |
-| Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.035 mW, an upper bound (the currents still fall after 4 ns of idle) | idle, typical |
+| Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.035 mW after 4 ns of idle, while the currents still fall; the state after a long idle is not simulated (review V3, pending row idle-long-wake) | idle, typical |
 | Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | not built yet | model (pending) |
-| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 128.6 mV (slow_hot), 171.4 mV (slow_cold), with no error in either run | lane at cwire = 0.3 fF |
-| Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 0.81 mV (slow_hot), 2.42 mV (slow_cold) in the sign-off run (one draw, as above); 4.71 and 6.20 mV over 16 seeds | sampler at cwire = 0.3 fF |
-| Interpolator INL with every wire load doubled (stretch) | pi.inl_deg | <= 12 deg | 6.32 deg (slow_hot), 7.08 deg (slow_cold) | pi at cwire = 0.3 fF |
+| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 157.5 mV (slow_hot), 208.5 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
+| Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 3.08 mV (slow_hot), 4.17 mV (slow_cold) over seeds 11 and 23; 4.71 and 6.20 mV over 16 seeds in the earlier run | sampler at cwire = 0.3 fF |
+| Interpolator INL with every wire load doubled (stretch) | pi.inl_deg | <= 12 deg | 6.25 deg (slow_hot), 7.25 deg (slow_cold) | pi at cwire = 0.3 fF |
 
 `signoff/pending` lists every row and part that is not built yet, and each count short of the
 specification's, with its reason. The three planted faults are caught in the same run:
 `tests/faults/checker_zero_word.patch` (the checker takes an all-zero word as good) fails `logic_bench`
 with 1 failing case, `tests/faults/bias_decap_slow_wake.patch` (a bias decoupling capacitor written 50
-pF for 0.5 pF) fails `relock` at every corner, 156 to 239 word clocks, and
+pF for 0.5 pF) fails `relock` at every corner, 148 to 239 word clocks, and
 `tests/faults/pi_bleed_upsized.patch` (one of the mixer's four bleeds written 8 fins for 1) fails
-`pi_inl` at both slow corners, 25.3 and 27.0 degrees. The datasheet (`doc/datasheet.md`) gives each
-trained run, the clock pins, the handoffs one by one, energy block by block, the sampler and
-interpolator benches, the model's parameters at each corner, the margins at every corner, the
-doubled-wire runs and idle entry and exit. The run took 58.1 wall minutes and 206.4 CPU minutes for the
-whole of `make test` on 8 cores, four benches at once, while the machine ran up to six other simulations
-(`.ci/run`'s own figures). The run of the next commit, 8814ee8 (documents only, the same figures to the
-last digit), took 66.0 and 242.7 with nothing else on the machine, so the same work cost up to a fifth
-more CPU from one hour to the next. Both are over the budget of 200 CPU minutes (`signoff/pending`, row
-ci-budget). Plots in `doc/plots/`: the channel loss (`python3 model/channel.py --plot`), and the eye and
-the CDR's training trace at typical and slow_hot from the run's lane folders (`make plots CORNER=...`).
+`pi_inl` at both slow corners, 25.4 and 26.9 degrees. The datasheet (`doc/datasheet.md`) gives each
+trained run with its loop's codes, updates and delay, the clock pins, the handoffs one by one, energy
+block by block, the sampler and interpolator benches, the model's parameters at each corner, the
+margins at every corner, the doubled-wire runs and idle entry and exit. The run took 53.6 wall
+minutes and 191.6 CPU minutes for the whole of `make test` on 8 cores, four benches at once
+(`.ci/run`'s own figures), against a budget of 200 CPU minutes and 60 wall minutes; the flow and the
+jitter tolerance are still to come within it. Plots in `doc/plots/`: the channel loss (`python3
+model/channel.py --plot`), and the eye and the CDR's training trace at typical and slow_hot from the
+run's lane folders (`make plots CORNER=...`), the typical one with the pull-in run of `make
+lane-pullin`.
 `doc/crossed_corners.md` gives each block bench once at the crossings of the specification's ranges that
 the four corners leave out.
 

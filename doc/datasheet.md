@@ -2,8 +2,8 @@
 
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
-73a4af6 (`.ci/run` from a clean clone, 2026-12-20 from 23:44 UTC: `signoff run -j 4
-signoff/lahar.toml`), bench as named; the run of 8814ee8 an hour later gave the same figures. The
+50847eb (`.ci/run` from a clean clone, 2026-12-21 from 07:50 UTC: `signoff run -j 4
+signoff/lahar.toml` on 8 cores), bench as named. The
 transistor figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net), the
 model figures from the link model with parameters from block runs at the same corner, and every error
 rate of the model is an estimate with the noise and jitter that it states.
@@ -32,77 +32,100 @@ is each data clock pin's crossing plus the sampling instant that the aperture ru
 corner (`eye_after_pin_ps`), least one less greatest zero over the window, and the model's eye is
 taken at the same instants for the same pattern with its noise off.
 
-| Corner | Model's code; trims (D0, E0, D1, E1) | Early run: code, errors / bits | Late run: code, errors / bits | Edge errors | Eye, transistors / model (mV) | Eye error | Code offset | Trained |
-|---|---|---|---|---|---|---|---|---|
-| typical | 52; 65, 63, 63, 65 | 48 -> 49 (+1), 0 / 137 | 56 -> 55 (-1), 0 / 138 | 0 | 96.0 / 94.6 | 4.7 % | 0.0 | 1 |
-| slow_hot | 13; 65, 65, 64, 66 | 9 -> 10 (+1), 0 / 136 | 17 -> 16 (-1), 0 / 137 | 0 | 69.6 / 67.5 | 3.0 % | 0.0 | 1 |
-| slow_cold | 12; 65, 63, 63, 65 | 8 -> 9 (+1), 0 / 136 | 16 -> 15 (-1), 0 / 136 | 0 | 67.2 / 67.9 | 1.4 % | 0.0 | 1 |
-| fast_cold | 59; 65, 63, 63, 65 | 55 -> 56 (+1), 0 / 137 | 63 -> 62 (-1), 0 / 137 | 0 | 145.3 / 137.7 | 5.2 % | 0.0 | 1 |
+| Corner | Loads | Model's code; trims (D0, E0, D1, E1) | Window (ns), bits, updates | Codes held, offset | Loop delay (word clocks) | Errors / bits, edge errors | Eye, transistors / model (mV), after the pin | Eye error | Trained |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | nominal | 52; 65, 63, 63, 65 | 9.81 to 19.05, 148, 3 | 49 to 52, -2.00 | 2.13 | 0 / 148, 0 | 182.7 / 193.8, 9.8 ps | 6.0 % | 1 |
+| slow_hot | nominal | 13; 65, 65, 64, 66 | 9.77 to 18.99, 148, 3 | 10 to 13, -2.00 | 2.15 | 0 / 148, 0 | 160.3 / 163.9, 11.7 ps | 2.3 % | 1 |
+| slow_cold | nominal | 12; 65, 63, 63, 65 | 9.76 to 18.99, 148, 3 | 9 to 12, -2.00 | 2.14 | 0 / 148, 0 | 207.8 / 218.4, 13.3 ps | 5.1 % | 1 |
+| fast_cold | nominal | 58; 65, 63, 63, 65 | 9.79 to 19.05, 149, 3 | 58 to 60, +1.32 | 2.13 | 0 / 149, 0 | 160.9 / 174.0, 7.2 ps | 8.2 % | 1 |
+| slow_hot | doubled | 7; 66, 66, 66, 66 | 9.80 to 18.99, 148, 3 | 4 to 7, -2.00 | 2.17 | 0 / 148, 0 | 157.5 / 160.4, 11.2 ps | 1.9 % | 1 |
+| slow_cold | doubled | 7; 65, 65, 65, 65 | 9.79 to 18.99, 148, 3 | 4 to 7, -2.00 | 2.16 | 0 / 148, 0 | 208.5 / 218.5, 12.8 ps | 4.8 % | 1 |
 
-Each run simulates 200 bits. The data samplers' decisions are counted from 3 ns on, and the errors at
-the 1:8 outputs, taken on both edges of the 1 GHz clock against PRBS7 at its best offset, from the bit
-that the first counted decision became (the outputs lag the samplers by about 16 bits). The edge bits
-at the outputs are compared with the edge samplers' own decisions. The eye is the differential sampler
-input at the data clocks' pin crossings over the run, least one less greatest zero, in the run with
-the smaller eye (the one that starts further from the centre). The model's eye is taken at the same
-instants for the same pattern with its noise off, and the agreement row is the larger of the two runs'
-differences. The code offset is the model's code less the mean of the two runs' final codes.
+Each run simulates 320 bits (20.3 ns). The CDR sees the deserialiser's first valid word at the fourth
+word clock edge and takes its first vote at the fifth, near 9.8 ns at every corner and load, and one
+every 4 ns after that. At typical the code went 52 to 51 at 10.81 ns, 50 at 12.81, 49 at 14.81 and
+back to 50 at 18.81 ns. The step at 12.81 ns follows no vote: the integrator's phase accumulator starts at zero when
+the code is loaded, so the first negative rate carries one code at once, while a positive one needs
+512 words to carry. The same three steps down and one up came at slow_hot, slow_cold and both
+doubled-load runs, and at fast_cold the code went 58, 59, 60 and back to 59.
+
+The loop delay is the time from the newest decision in a vote to the first interpolator line that
+moves at the latches' outputs, the largest over the window's updates: 2.13 to 2.17 word clocks at every
+corner and load. The horizontal timing budget counts a dither of 4 codes (7.8 ps pp) from a loop delay
+of at most 3 word clocks, and the runs held 2 to 3 codes (`code_high` less `code_low`) with a loop
+delay of at most 2.17 word clocks, so the budget holds. With three updates in the window these are
+the dither that the runs saw, not its long-run value.
+
+Pull-in from far off is the model's job. `make lane-pullin` starts the transistor lane at typical 4
+codes early of the logic's code, 480 bits. Its run on commit 50847eb started at 48 and stepped up
+once at each of the loop's five updates, to 49 at 10.81 ns, 50, 51 (within one code of the model's 52
+after three updates, at 18.81 ns), 52 at 22.81 ns and 53 at 26.82 ns, with no error in the 308 bits
+counted from the first update and a least handoff of 28.3 ps. The run ends before the code turns, so
+it shows the loop moving the right way from 4 codes early, not where it settles. The two typical runs
+cross the same codes in opposite directions (49 to 52 down, 48 to 53 up): over a window of two words
+the bang-bang votes near the centre of this wide eye depend on which stretch of PRBS7 they see, and
+the loop wanders over a few codes there, inside the dither budget above.
 
 ## Clock pins (design review L1, L2)
 
-The four 8 GHz phases at the samplers' clock pins, averaged over every whole cycle after the front end
-has settled, in both runs: the spacing from each pin's rising crossing of vdd/2 to the next pin's
-(31.25 ps ideal), each pin's low and high level (the table gives the highest low and the lowest high of
-the four pins), and the duty at vdd/2.
+The four 8 GHz phases at the samplers' clock pins, averaged over every whole cycle of the counted
+window: the spacing from each pin's rising crossing of vdd/2 to the next pin's (31.25 ps ideal),
+each pin's low and high level (the table gives the highest low and the lowest high of the four pins),
+and the duty at vdd/2.
 
 | Corner | Spacing I-Q, Q-Ib, Ib-Qb, Qb-I (ps) | Low, high at the pins (V) | Duty (%) |
 |---|---|---|---|
-| typical | 31.22 to 31.28 | -0.014 / 0.718 (vdd 0.700) | 50.06 to 50.17 |
-| slow_hot | 31.24 to 31.26 | -0.001 / 0.674 (vdd 0.665) | 50.09 to 50.19 |
-| slow_cold | 31.24 to 31.27 | -0.008 / 0.677 (vdd 0.665) | 50.15 to 50.19 |
-| fast_cold | 31.19 to 31.30 | -0.011 / 0.750 (vdd 0.735) | 50.20 to 50.27 |
+| typical | 31.17 to 31.29 | -0.011 / 0.715 (vdd 0.700) | 50.06 to 50.10 |
+| slow_hot | 31.23 to 31.25 | 0.000 / 0.673 (vdd 0.665) | 50.13 to 50.16 |
+| slow_cold | 31.22 to 31.25 | -0.007 / 0.678 (vdd 0.665) | 50.22 to 50.26 |
+| fast_cold | 31.24 to 31.26 | -0.016 / 0.754 (vdd 0.735) | 50.25 to 50.27 |
 
 ## Retiming handoffs (design review R1, R2)
 
-Least distance, in ps, from each capturing clock edge (50 % at the cell's clock pin) to the nearest
-transition of the data that it takes (50 %), before (setup) and after (hold), the lesser of the two
-runs. align's flops are read after their hold buffers. The flops' own setup and hold needs are not
-subtracted (align: a few ps; demux12 at slow_hot: setup 12.6 to 27.6 ps, hold negative,
-`benches/blocks/demux_aperture.py`).
+Least distance, in ps, from each capturing clock edge (50 % at the cell's clock pin) in the counted
+window to the nearest transition of the data that it takes (50 %), before (setup) and after (hold).
+align's data flops are read after their hold inverters and its edge flops at the edge samplers'
+outputs. The flops' own setup and hold needs are not subtracted (align: a few ps; demux12 at
+slow_hot: setup 3.6 to 6.6 ps, hold at most 2.4 ps, `benches/blocks/demux_aperture.py`).
 
 | Handoff (setup / hold, ps) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| samplers->align (CKIb) | 59.0 / 28.5 | 34.1 / 38.3 | 35.2 / 36.1 | 68.1 / 21.8 |
-| samplers->align (CKI) | 50.2 / 28.3 | 37.8 / 38.3 | 41.5 / 35.9 | 62.9 / 21.8 |
-| align->1:2 at 4 GHz | 78.7 / 42.9 | 83.1 / 36.3 | 81.2 / 39.1 | 75.9 / 46.3 |
-| 4 GHz->1:2 at 2 GHz | 120.5 / 115.2 | 120.8 / 112.2 | 120.4 / 113.3 | 120.8 / 116.2 |
-| 2 GHz->logic 1 GHz | 226.0 / 262.7 | 220.4 / 266.6 | 222.2 / 265.3 | 229.7 / 260.2 |
+| samplers->align (CKIb) | 67.5 / 28.5 | 55.5 / 38.5 | 55.5 / 36.2 | 72.3 / 21.8 |
+| samplers->align (CKI) | 66.1 / 28.4 | 46.6 / 38.4 | 57.2 / 36.0 | 74.1 / 21.7 |
+| align->1:2 at 4 GHz | 77.7 / 42.7 | 79.3 / 36.4 | 77.3 / 39.3 | 75.8 / 46.7 |
+| 4 GHz->1:2 at 2 GHz | 123.5 / 111.0 | 124.9 / 106.3 | 124.1 / 107.8 | 123.6 / 113.8 |
+| 2 GHz->logic 1 GHz | 231.2 / 258.7 | 227.8 / 260.6 | 228.6 / 260.0 | 234.1 / 257.2 |
 
-The logic's clock tree delay comes off the last hold figure, and the flow's SDC input delays will
-take it from this table (the flow is not built yet).
+With the loop closed the edge samplers decide on the data crossings. In the first such run one E0
+decision at slow_hot took about 62 ps, and through the hold inverters that align then had on its edge
+flops it left 14.0 ps of setup into CKI (`.ci/run` from a clean clone of b247012, which failed on it).
+The edge flops now take E0 and E1 straight from their samplers, where the edge samples have a quarter
+period more hold than the data samples, and the least setup into align at slow_hot is 46.6 ps. The
+logic's clock tree delay comes off the last hold figure, and the flow's SDC input delays will take it
+from this table (the flow is not built yet).
 
 ## Energy per bit at typical, stage by stage
 
-Each block group is fed from its own 0 V meter; energy is vdd times the charge drawn over the counted
-window, per bit at 16 Gb/s, the mean of the two runs. The bench's 20 uA reference is counted with the
-bias. The last column is the power budget at 16 Gb/s, set block by block before any circuit was drawn.
+Each block group is fed from its own 0 V meter, and its energy is vdd times the charge drawn over
+the counted window, per bit at 16 Gb/s. The bench's 20 uA reference is counted with the bias. The
+last column is the power budget at 16 Gb/s, set block by block before any circuit was drawn.
 
 | Stage | pJ/bit | mW | Budget (mW) |
 |---|---|---|---|
 | termination (leg) | 0.0010 | 0.016 | 0.02 |
 | bias, with the 20 uA reference | 0.0110 | 0.176 | 0.2 |
 | CTLE, two stages | 0.0538 | 0.861 | 3.0 |
-| samplers, four | 0.0600 | 0.960 | 1.2 |
-| interpolators, two | 0.0269 | 0.430 | 3.0 |
+| samplers, four | 0.0598 | 0.957 | 1.2 |
+| interpolators, two | 0.0268 | 0.429 | 3.0 |
 | C2MOS, two | 0.0048 | 0.077 | 0.8 |
-| clock buffers (8 GHz phases, 4 and 2 GHz trees) | 0.0161 | 0.258 | 1.5 |
+| clock buffers (8 GHz phases, 4 and 2 GHz trees) | 0.0162 | 0.259 | 1.5 |
 | align | 0.0012 | 0.019 | 0.4 |
 | dividers, four | 0.0012 | 0.019 | 0.8 |
-| demultiplexer, twelve cells | 0.0043 | 0.069 | 2.2 |
-| **total** | **0.180** | **2.88** | 13.2 (0.83 pJ/bit) |
+| demultiplexer, twelve cells | 0.0033 | 0.053 | 2.2 |
+| **total** | **0.179** | **2.87** | 13.2 (0.83 pJ/bit) |
 
 The row's limit is 1.1 pJ/bit. The clock buffers grew with the repair of L1 and L2 and are still a
-small share.
+small share. The demultiplexer's share fell by a fifth with the 44-device demux12.
 
 ## Sampler offset and its calibration (design review R7, R8, S1)
 
@@ -126,25 +149,24 @@ at 8 GHz and the DAC's settling waits). The over-range case holds 500 mV at the 
 off because the mute would part it from the pair, and must end in the calibration's time-out with
 the over-range flag set.
 
-| Corner | Loads | Seeds run (one draw) | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged |
+| Corner | Loads | Seeds run | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged |
 |---|---|---|---|---|---|
-| typical | nominal | 2 | 1.69 | 1.964 | 1 |
-| slow_hot | nominal | 2 | 1.82 | 1.856 | 1 |
-| slow_cold | nominal | 2 | 2.42 | 1.864 | 1 |
-| fast_cold | nominal | 2 | 1.78 | 2.066 | 1 |
-| slow_hot | doubled | 2 | 0.81 | 1.856 | 1 |
-| slow_cold | doubled | 2 | 2.42 | 1.864 | 1 |
+| typical | nominal | 2 | 1.26 | 1.964 | 1 |
+| slow_hot | nominal | 2 | 2.33 | 1.856 | 1 |
+| slow_cold | nominal | 2 | 3.35 | 1.864 | 1 |
+| fast_cold | nominal | 2 | 2.33 | 2.066 | 1 |
+| slow_hot | doubled | 2 | 3.08 | 1.856 | 1 |
+| slow_cold | doubled | 2 | 4.17 | 1.864 | 1 |
 
-The sign-off runs the first two of the 16 named seeds at each corner, to hold down the CPU of its
-whole run (its budget is 200 CPU minutes). In the sign-off runs of 73a4af6 and 8814ee8 both seeds drew
-the same offsets, those of signoff's own seed: the bench set its seed after the corner's header, which
-sets one too, and ngspice keeps the first (fixed in 057a1eb, not yet run in sign-off). The table above
-is therefore one draw at each corner. Working runs, whose header sets no seed, were not affected.
-After the fix `signoff sim signoff/lahar.toml sampler --corner slow_cold` gave 3.34 mV, and 4.09 mV
-with doubled loads, the worst of seeds 11 and 23 in the next table. `make -j6 sampler-seeds` runs all
-16 at the same corners; the next table is its run on the benches of commits 73a4af6 to edb0d39, whose
-sampler bench differs only in how it sets up its run folder. Residuals are signed (threshold less
-level), and the trims range over all four samplers and seeds.
+The sign-off runs the first two of the 16 named seeds (11 and 23) at each corner, to hold down the CPU
+of its whole run (its budget is 200 CPU minutes). In the sign-off runs of 73a4af6 and 8814ee8 both
+seeds drew the same offsets, because the bench set its seed after the corner's header, which sets one
+too, and ngspice keeps the first (fixed in 057a1eb). The table above is the first sign-off run with
+two draws a corner. `make -j6 sampler-seeds` runs all 16 at the same corners; the next table is its
+run on the benches of commits 73a4af6 to edb0d39, whose sampler bench differs from today's in how it
+sets up its run folder and in its bench clocks, which were pwl sources then (note "bench clocks:
+breakpoints at every corner of the I/Q pwl"). It was not run again. Residuals are signed (threshold
+less level), and the trims range over all four samplers and seeds.
 
 | Corner | Loads | Seeds | Worst residual (mV) | Residuals within (mV) | Trims, least / most | LSB (mV) | Over-range flagged |
 |---|---|---|---|---|---|---|---|
@@ -174,17 +196,20 @@ every wire load doubled only the INL is judged, so that run leaves the backward 
 
 The spacing and duty in the table are read in each code's second period, where CKIb and CKQb (from
 the mixers' falling crossings) already carry part of the next change, so they are the live figures
-of a code stepping every other period. At a steady code the lane bench gives 31.19 to 31.30 ps and
-50.06 to 50.27 % (clock pins, above).
+of a code stepping every other period. At a steady code the lane bench gives 31.17 to 31.29 ps and
+50.06 to 50.27 % (clock pins, above). The bench's clocks and lines are B sources with no breakpoints
+since this run's commit; at typical the same bench gave 4.33 degrees with pwl sources and 3.63 with B
+sources at its 3 ps step ceiling, against 3.96 and 3.89 degrees at a 1 ps ceiling (note "bench clocks:
+breakpoints at every corner of the I/Q pwl"), so the INL is known to about half a degree.
 
 | Corner | Loads | Reversals | Glitches | INL (deg) | DNL (deg) | Spacing, live (ps) | Duty, live (%) |
 |---|---|---|---|---|---|---|---|
-| typical | nominal | 0 | 0 | 4.33 | 1.94 | 28.31 to 38.07 | 48.30 to 53.92 |
-| slow_hot | nominal | 0 | 0 | 4.61 | 2.34 | 29.55 to 36.55 | 47.55 to 52.93 |
-| slow_cold | nominal | 0 | 0 | 4.53 | 2.26 | 29.81 to 36.99 | 47.76 to 52.80 |
-| fast_cold | nominal | 0 | 0 | 6.42 | 2.35 | 26.98 to 37.93 | 48.84 to 53.87 |
-| slow_hot | doubled | 0 | not run | 6.32 | 3.18 | 28.94 to 36.86 | 46.40 to 55.12 |
-| slow_cold | doubled | 0 | not run | 7.08 | 3.22 | 29.20 to 37.44 | 46.53 to 55.15 |
+| typical | nominal | 0 | 0 | 3.63 | 1.42 | 28.59 to 37.59 | 48.53 to 53.62 |
+| slow_hot | nominal | 0 | 0 | 4.05 | 1.96 | 29.56 to 36.56 | 47.48 to 52.90 |
+| slow_cold | nominal | 0 | 0 | 4.49 | 2.35 | 29.67 to 36.94 | 47.64 to 52.76 |
+| fast_cold | nominal | 0 | 0 | 5.86 | 3.02 | 27.04 to 37.92 | 48.79 to 53.69 |
+| slow_hot | doubled | 0 | not run | 6.25 | 2.74 | 28.93 to 36.83 | 46.44 to 55.09 |
+| slow_cold | doubled | 0 | not run | 7.25 | 3.09 | 29.13 to 37.42 | 46.57 to 55.12 |
 
 The INL is against 5.625 degrees a code through the mean of the 64 phases, and the DNL is each step's
 advance less 5.625 degrees, the wrap from 63 to 0 included. The limit on the INL is 12 degrees at the
@@ -194,10 +219,10 @@ slow corners. Each run writes its per-code table to `pi_codes.csv` in its folder
 
 | Corner | Code found | Model eye (mV) | Eye at 1e-12, estimate (mV) | Noise at the sampler input, CTLE / sampler (mV rms) | Sampling instant after the clock pin (ps) | Trim LSB (mV) |
 |---|---|---|---|---|---|---|
-| typical | 52 | 192.0 | 146.8 | 2.73 / 0.82 | 9.9 | 2.09 |
-| slow_hot | 13 | 169.1 | 129.2 | 2.58 / 0.93 | 11.8 | 1.91 |
-| slow_cold | 12 | 210.7 | 170.4 | 2.54 / 0.69 | 13.4 | 1.93 |
-| fast_cold | 59 | 178.0 | 126.3 | 2.79 / 0.84 | 7.3 | 2.35 |
+| typical | 52 | 190.9 | 145.7 | 2.74 / 0.82 | 9.8 | 2.09 |
+| slow_hot | 13 | 168.5 | 128.8 | 2.58 / 0.93 | 11.7 | 1.91 |
+| slow_cold | 12 | 209.4 | 169.3 | 2.54 / 0.69 | 13.3 | 1.93 |
+| fast_cold | 58 | 179.2 | 127.9 | 2.80 / 0.85 | 7.2 | 2.35 |
 
 The model's eye is PRBS7 at the data samplers' own instants at the code that the logic found, noise
 off. The eye at 1e-12 is an estimate from the statistical eye: the ISI distribution of the measured
@@ -215,7 +240,7 @@ compresses; `model_params.json` of each run gives the figure).
 | typical | 52 | 65, 63, 63, 65 | 86 / 86 | 900 |
 | slow_hot | 13 | 65, 65, 64, 66 | 86 / 86 | 900 |
 | slow_cold | 12 | 65, 63, 63, 65 | 86 / 86 | 900 |
-| fast_cold | 59 | 65, 63, 63, 65 | 98 / 86 | 900 |
+| fast_cold | 58 | 65, 63, 63, 65 | 95 / 86 | 900 |
 
 Relock counts reference word clocks from the exit request to the first received word that matches the
 bits sent and starts a clean run of 64 words; the limit is 128. The lock search holds each offset for
@@ -231,23 +256,23 @@ register writes, lock at +-200 ppm, the PRBS generator and checker, the watchdog
 
 ## Margins at every corner
 
-Each figure against its limit, from the sign-off run unless marked. The eye is that of the run that
-starts 4 codes early, and with doubled loads that of the one run from the model's code. The residual
-offset is that of the sign-off run (one draw, see the sampler section), and in parentheses the worst
-of the 16 seeds of `make sampler-seeds`.
+Each figure against its limit, from the sign-off run unless marked. The eye is read at the samplers'
+own instants in the counted window of the one run from the logic's code, at nominal and at doubled
+loads alike. The residual offset is the worst of the sign-off run's two seeds, and in parentheses the
+worst of the 16 seeds of `make sampler-seeds` (an earlier run, see the sampler section).
 
 | Corner | Loads | Eye (mV) | Least handoff (ps) | Residual offset (mV) | INL (deg) | Relock, +200 / -200 ppm (word clocks) | Lock range (ppm) | Model eye error (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|
 | Limit | | >= 40 (slow) | >= 15 | <= 12 | <= 12 (slow) | <= 128 | >= 200 | <= 20 | <= 1.1 (typical) |
-| typical | nominal | 96.0 | 28.3 | 1.69 (4.48) | 4.33 | 86 / 86 | 900 | 4.7 | 0.180 |
-| slow_hot | nominal | 69.6 | 34.1 | 1.82 (4.03) | 4.61 | 86 / 86 | 900 | 3.0 | 0.155 |
-| slow_cold | nominal | 67.2 | 35.2 | 2.42 (6.58) | 4.53 | 86 / 86 | 900 | 1.4 | 0.153 |
-| fast_cold | nominal | 145.3 | 21.8 | 1.78 (2.59) | 6.42 | 98 / 86 | 900 | 5.2 | 0.214 |
-| slow_hot | doubled | 128.6 | 25.6 | 0.81 (4.71) | 6.32 | | | 1.8 | 0.161 |
-| slow_cold | doubled | 171.4 | 29.4 | 2.42 (6.20) | 7.08 | | | 0.3 | 0.158 |
+| typical | nominal | 182.7 | 28.4 | 1.26 (4.48) | 3.63 | 86 / 86 | 900 | 6.0 | 0.179 |
+| slow_hot | nominal | 160.3 | 36.5 | 2.33 (4.03) | 4.05 | 86 / 86 | 900 | 2.3 | 0.155 |
+| slow_cold | nominal | 207.8 | 36.0 | 3.35 (6.58) | 4.49 | 86 / 86 | 900 | 5.1 | 0.153 |
+| fast_cold | nominal | 160.9 | 21.7 | 2.33 (2.59) | 5.86 | 95 / 86 | 900 | 8.2 | 0.213 |
+| slow_hot | doubled | 157.5 | 27.4 | 3.08 (4.71) | 6.25 | | | 1.9 | 0.159 |
+| slow_cold | doubled | 208.5 | 32.6 | 4.17 (6.20) | 7.25 | | | 4.8 | 0.156 |
 
-The smallest margins, as fractions of their limits, are the relock at fast_cold (98 against 128 word
-clocks) and the hold into align at fast_cold (21.8 ps against 15 ps).
+The smallest margins, as fractions of their limits, are the relock at fast_cold (95 against 128 word
+clocks) and the hold into align at fast_cold (21.7 ps against 15 ps).
 
 ## With every wire load doubled (cwire 0.3 fF; stretch rows)
 
@@ -255,32 +280,24 @@ No analog layout is drawn on ASAP7, so every net's estimated wire load is double
 both slow corners. The lane, sampler and pi benches run again there, each as at nominal loads except
 where the table says.
 
-| Corner | Loads | Eye (mV) | Residual offset, worst (mV) | Interpolator INL (deg) | Least handoff (ps) | Energy (pJ/bit) |
-|---|---|---|---|---|---|---|
-| slow_hot | nominal | 69.6 | 1.82 | 4.61 | 34.1 | 0.155 |
-| slow_hot | doubled | 128.6 | 0.81 | 6.32 | 25.6 | 0.161 |
-| slow_cold | nominal | 67.2 | 2.42 | 4.53 | 35.2 | 0.153 |
-| slow_cold | doubled | 171.4 | 2.42 | 7.08 | 29.4 | 0.158 |
+| Corner | Loads | Model's code | Eye at the samplers' instants (mV) | Residual offset, worst (mV) | Interpolator INL (deg) | Least handoff (ps) | align to 4 GHz hold (ps) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|
+| slow_hot | nominal | 13 | 160.3 | 2.33 | 4.05 | 36.5 | 36.4 | 0.155 |
+| slow_hot | doubled | 7 | 157.5 | 3.08 | 6.25 | 27.4 | 27.4 | 0.159 |
+| slow_cold | nominal | 12 | 207.8 | 3.35 | 4.49 | 36.0 | 39.3 | 0.153 |
+| slow_cold | doubled | 7 | 208.5 | 4.17 | 7.25 | 32.6 | 32.6 | 0.156 |
 
-| Corner | Loads | Model's code | Run: code, errors / bits | Sampler errors | Edge errors |
-|---|---|---|---|---|---|
-| slow_hot | nominal (two runs) | 13 | 9 -> 10, 0 / 136; 17 -> 16, 0 / 137 | 0 | 0 |
-| slow_hot | doubled (one run) | 7 | 7 -> 6, 0 / 136 | 0 | 0 |
-| slow_cold | nominal (two runs) | 12 | 8 -> 9, 0 / 136; 16 -> 15, 0 / 136 | 0 | 0 |
-| slow_cold | doubled (one run) | 7 | 7 -> 6, 0 / 136 | 0 | 0 |
-
-With doubled loads the lane bench runs once, from the model's code, because only the eye is judged
-there. Its eye is therefore the eye near lock, while the nominal eye is that of the run that starts 4
-codes early, and the two columns are not alike. The residual offset is that of the sign-off run (one
-draw, see the sampler section), and the pi bench leaves its backward pass out with doubled loads (only
-the INL is judged). The INL grows by 1.7 and 2.6 degrees, the least handoff falls by 8.5 and 5.8 ps
-and the energy rises by 3 to 4 %. The align to 4 GHz hold, 10.7 ps at slow_hot before the clock repair
-of L1 and L2, is 29.8 ps at slow_hot and 33.3 ps at slow_cold, and the lane carries PRBS7 with no
-error at both. The one bit that the sign-off run of 788f831 counted wrong at slow_cold with doubled
-loads was the D1 sampler's first decision after the 8 GHz clocks started, at 3.95 ns, which the count
-at the outputs took in through the tree's latency (design review L3, note "lane: the bit lost with
-doubled wire loads at slow_cold was decided before the count began"). With doubled loads the 8 GHz
-periods now settle by 2.2 ns.
+Both loads are read the same way: one run from the code and trims that the logic found on the model
+at that load, the eye at the samplers' own instants (11.7 and 11.2 ps after the pins at slow_hot, 13.3
+and 12.8 ps at slow_cold) over the window that opens at the loop's first update, 148 bits and three
+updates in each, with no error, no edge error and `trained` 1 in all four. With doubled loads the
+eye moves by -2.8 and +0.7 mV, the residual offset (two seeds) by +0.75 and +0.82 mV, the INL by
++2.2 and +2.8 degrees, the least handoff by -9.0 and -3.4 ps, and the energy by +2 %. The least
+handoff with doubled loads is the hold from align into the 4 GHz cells, 27.4 ps at slow_hot, where
+it was 10.7 ps before the clock repair of L1 and L2. The pi bench leaves its backward pass out with
+doubled loads, since only the INL is judged there. The bit that the sign-off run of 788f831 counted
+wrong at slow_cold with doubled loads was decided before the count began (design review L3, note
+"lane: the bit lost with doubled wire loads at slow_cold was decided before the count began").
 
 ## Idle entry and exit
 
@@ -297,7 +314,7 @@ common mode: running from 0 to 3 ns, then `pd` and `rstb` as the sequencer drive
 and the wake. The power is taken over the idle's last nanosecond, block by block from each group's
 own supply meter, with the bench's 20 uA reference counted at vdd. Every block's current is still
 falling there (21.5 and then 20.8 uW over the two halves of that nanosecond at typical, 16.2 and 15.4
-uW at slow_cold), so the figure is an upper bound. `rstb` rises 5 ns after `pd` falls, not after the sequencer's 40 ns, because the
+uW at slow_cold), so the figure bounds only that instant; the state after a long idle, where the first divider's slave node floats (review V3), is not simulated. `rstb` rises 5 ns after `pd` falls, not after the sequencer's 40 ns, because the
 deck costs about 35 CPU-s a simulated nanosecond whether the lane runs or idles. The bench fails unless
 every analog block has woken by then.
 
@@ -309,7 +326,7 @@ every analog block has woken by then.
 | samplers | 0.24 | 0.11 |
 | interpolators and latches | 0.03 | 0.06 |
 | c2mos | 0.53 | 0.38 |
-| clock buffers, align, dividers, demultiplexer | 0.10 | 0.03 |
+| clock buffers, align, dividers, demultiplexer | 0.07 | 0.02 |
 | reference, 20 uA at vdd | 14.00 | 13.30 |
 | **total** (`idle.power_mw`, limit 0.1 mW at typical) | **35.2 (0.035 mW)** | **29.1 (0.029 mW)** |
 
@@ -320,8 +337,8 @@ every analog block has woken by then.
 | interpolators and c2mos: all four sampler pins rail to rail, duty 50 +-2 %, spacing 31.25 +-2 ps | 2.82 | 4.08 | WAKE_TIME, 40 ns |
 | dividers: first good ck1g and ckword edges, from `rstb` rising | 0.21 | 0.24 | first qualifier window, 32 ns |
 
-The typical column is the sign-off run of 73a4af6 (which released `rstb` 4 ns after `pd`), the slow_cold
-column a working run of the bench at commit edb0d39 (`python3 benches/idle.py --corner slow_cold`).
+The typical column is this datasheet's sign-off run, the slow_cold column a working run of the same
+bench on the same commit (`python3 benches/idle.py --corner slow_cold`).
 After 4 ns of idle nbias had fallen to 6.5 % of its running value at typical and 16 % at slow_cold.
 After the specified 10 us idle it starts from 0 V, so the bias, CTLE and clock wakes will be somewhat
 longer. The first 8 GHz cycle at CKI comes 1.46 ns (typical) and 1.73 ns (slow_cold) after `pd`
