@@ -139,15 +139,15 @@ The sampler bench (`benches/sampler.py`) takes the bias, both CTLE stages at cod
 samplers on their shared node, with every transistor's threshold offset drawn (sigma 30 mV/sqrt(nfin))
 under one of 16 named seeds. On the transistors it reads each sampler's threshold at trim 64 with a
 slow ramp at the CTLE input and the CTLE's output with mute on. The logic's offset calibration and
-sequencer, in Icarus through ngspice's d_cosim, find the trims on those thresholds and the DAC's
-steps. The transistors then give the thresholds at the trims found, the loop is closed once more
-through both measured points of each sampler (the trim's own gain is 0.94 to 1.24 of the DAC's step
-at typical), and the residual is read on the transistors at the final trims with mute off and zero
-differential input at the CTLE input: the threshold less the output's level, per sampler. Closing
-the logic's loop on the transistors themselves would cost about 15 CPU-minutes a seed (320 decisions
-at 8 GHz and the DAC's settling waits). The over-range case holds 500 mV at the CTLE input, with mute
-off because the mute would part it from the pair, and must end in the calibration's time-out with
-the over-range flag set.
+sequencer, in Icarus through ngspice's d_cosim, find the trims on those thresholds and the DAC's steps.
+The transistors then give the thresholds at the trims found, the loop is closed once more through both
+measured points of each sampler (the trim's own gain is 1.00 to 1.08 of the DAC's step at typical and
+up to 1.40 at slow_cold with doubled loads in the sign-off run), and the residual is read on the
+transistors at the final trims with mute off and zero differential input at the CTLE input: the
+threshold less the output's level, per sampler. Closing the logic's loop on the transistors themselves
+would cost about 15 CPU-minutes a seed (320 decisions at 8 GHz and the DAC's settling waits). The over-
+range case holds 500 mV at the CTLE input, with mute off because the mute would part it from the pair,
+and must end in the calibration's time-out with the over-range flag set.
 
 | Corner | Loads | Seeds run | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged |
 |---|---|---|---|---|---|
