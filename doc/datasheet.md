@@ -145,8 +145,8 @@ measured points of each sampler (the trim's own gain is 1.00 to 1.08 of the DAC'
 up to 1.40 at slow_cold with doubled loads in the sign-off run), and the residual is read on the
 transistors at the final trims with mute off and zero differential input at the CTLE input: the
 threshold less the output's level, per sampler. Closing the logic's loop on the transistors themselves
-would cost about 15 CPU-minutes a seed (320 decisions at 8 GHz and the DAC's settling waits). The over-
-range case holds 500 mV at the CTLE input, with mute off because the mute would part it from the pair,
+would cost about 15 CPU-minutes a seed (320 decisions at 8 GHz and the DAC's settling waits). The
+over-range case holds 500 mV at the CTLE input, with mute off because the mute would part it from the pair,
 and must end in the calibration's time-out with the over-range flag set.
 
 | Corner | Loads | Seeds run | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged |
