@@ -87,8 +87,8 @@ Vdd vdd 0 {{vdd}}
 Vdr vdd_ramp 0 pwl(0 0 150p {{vdd}})
 {chr(10).join(meters)}
 * pads at the termination's common mode, 50 ohm a side
-Vpadp padp_s 0 {lane.TX_CM}
-Vpadn padn_s 0 {lane.TX_CM}
+Vpadp padp_s 0 {model_runs.TX_CM}
+Vpadn padn_s 0 {model_runs.TX_CM}
 Rpadp padp_s padp 50
 Rpadn padn_s padn 50
 * bench clocks: I and Q at 8 GHz, 0.5 Vppd, CM 0.45 V, 50 ohm a side, from the common mode

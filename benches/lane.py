@@ -23,10 +23,6 @@ from model import lane_model, pulse, stateye  # noqa: E402
 
 UI = 62.5e-12               # 16 Gb/s
 T8 = 2 * UI                 # 8 GHz clock period
-T_TX = 0.2e-9               # the transmitter's first bit starts here
-TX_CM = 0.50                # the termination's common mode
-TX_SWING = 0.4              # open-circuit swing a side (pp): 0.4 Vppd into 100 ohm from 50 ohm a side
-TX_EDGE = 15e-12 / 0.6      # 15 ps 20-80 % as a linear ramp
 T_RELEASE = 1.5e-9          # divider reset released
 T_SETTLE = 3.0e-9           # first 1 GHz capture read: the 8 GHz pins settle by 2.7 ns
 TMAXES = (3e-12, 2e-12, 1e-12)   # largest time step; a run that ngspice aborts is repeated finer
@@ -51,18 +47,6 @@ class BenchError(Exception):
     pass
 
 
-def pwl_nrz(bits, t0, ui, edge, lo, hi):
-    """Piecewise-linear NRZ as a B source's pwl of time: each bit boundary ramps over `edge`, centred
-    on the boundary."""
-    pts = [(0.0, hi if bits[0] else lo)]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            tb = t0 + k * ui
-            pts.append((tb - edge / 2, hi if bits[k - 1] else lo))
-            pts.append((tb + edge / 2, hi if bits[k] else lo))
-    return model_runs.pwl_of_time(pts)
-
-
 def logic_lines(vvp, vdd):
     """The logic's clock recovery in d_cosim: the lane's 1:8 outputs and clocks in, the 32 lines, the
     code and the update toggle out (bridges at vdd/2, 20 ps edges out). d_cosim's own output delay
@@ -84,8 +68,7 @@ def logic_lines(vvp, vdd):
 def deck_text(name, title, bits, trims, header, cells, tstop, channel, tmax, vdd, code=None, vvp=None):
     """The whole lane at the corner: the bench transmitter through the channel, the 8 GHz clocks,
     the trims as static lines, and the interpolator's lines either from the logic (vvp) or static."""
-    p = pwl_nrz(bits, T_TX, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
-    n = pwl_nrz(1 - bits, T_TX, UI, TX_EDGE, TX_CM - TX_SWING / 2, TX_CM + TX_SWING / 2)
+    p, n = model_runs.nrz(bits), model_runs.nrz(bits, invert=True)
     statics = [f"Vc{i} c{i} 0 {{vdd*{(CTLE_CODE >> i) & 1}}}" for i in range(4)]
     for s, trim in zip(TRIM_NAMES, trims):
         statics += [f"V{s}{i} {s}{i} 0 {{vdd*{(trim >> i) & 1}}}" for i in range(7)]
@@ -243,6 +226,14 @@ def decisions(w, vdd, clk, q, t_from):
     ce = wave.crossings(t, w[clk], vdd / 2, rising=True)
     ce = ce[ce > t_from]
     return np.array([int(np.interp(c - 2e-12, t, w[q]) > vdd / 2) for c in ce[1:]]), ce[:-1]
+
+
+def loop_trace(w, vdd):
+    """The logic's code over a run from the one in effect when the dividers start (the bridges hold 0
+    until the logic's first output, which is the start code), and the loop's update times."""
+    times, codes = code_trace(w, vdd)
+    first = max(0, int(np.searchsorted(times, T_RELEASE, side="right")) - 1)
+    return times[first:], codes[first:], wave.crossings(w["time"], w["v(update)"], vdd / 2)
 
 
 def code_trace(w, vdd, settle=100e-12):
@@ -462,7 +453,7 @@ def transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, co
     """One run of the whole transistor lane, with the logic's clock recovery from `start` or at the
     static `code`, and its figures. With the logic in the loop the window opens at the loop's first
     update; at a static code it opens at the settling time."""
-    tstop = len(bits) * UI + T_TX + 0.1e-9
+    tstop = len(bits) * UI + model_runs.T0 + 0.1e-9
     vvp = compile_logic(d, f"{name}_logic", start) if start is not None else None
     title = (f"lahar lane: PRBS7 at 16 Gb/s through the channel, "
              + (f"the logic's CDR from code {start}" if vvp else f"interpolator code {code}"))
@@ -472,17 +463,13 @@ def transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, co
         return measure_run(w, vdd, bits, params, T_SETTLE)
 
     t = w["time"]
-    updates = wave.crossings(t, w["v(update)"], vdd / 2)
+    times, codes, updates = loop_trace(w, vdd)
     if len(updates) == 0:
         raise BenchError(f"{name}: the loop took no vote in {tstop * 1e9:.1f} ns")
+    if len(codes) == 0 or codes[0] != start:
+        raise BenchError(f"{name}: the code lines did not hold the start code {start} when the dividers started")
     r = measure_run(w, vdd, bits, params, updates[0])
     t_open, t_close = r["window"]
-    times, codes = code_trace(w, vdd)
-    # the bridges hold 0 until the logic's first output, which is the start code
-    first = np.nonzero(codes == start)[0]
-    if len(first) == 0:
-        raise BenchError(f"{name}: the code lines never showed the start code {start}")
-    times, codes = times[first[0]:], codes[first[0]:]
     low, high, mean, spread = held_codes(times, codes, t_open, t_close)
     inside = updates[(updates >= t_open) & (updates <= t_close)]
 

@@ -76,10 +76,7 @@ def plot_training(png, traces, model_code, corner):
 
 def trace(d, name, vdd):
     w = wave.read_wrdata(os.path.join(d, name + ".dat"))
-    times, codes = lane.code_trace(w, vdd)
-    # from the code in effect when the dividers start: the bridges hold 0 until the logic's first output
-    first = max(0, int(np.searchsorted(times, lane.T_RELEASE, side="right")) - 1)
-    return w, (times[first:], codes[first:], wave.crossings(w["time"], w["v(update)"], vdd / 2))
+    return w, lane.loop_trace(w, vdd)
 
 
 def main():
