@@ -1,7 +1,9 @@
 # lahar: 16 Gb/s NRZ receiver slice on ASAP7.
+#   make help      this list
 #   make lane      the whole transistor lane at typical, printing its figures (signoff's lane bench)
 #   make test      the listed cells are transistors only and the measurements' own tests pass; then
 #                  the project's sign-off: every bench at every corner, then the verdict
+#   make bench BENCH=pi CORNER=slow_hot   one sign-off bench at one corner, under build/bench
 #   make channel   the channel bench
 #   make lane-dev CORNER=typical BEHAV="sampler align"   a working run with named behavioural blocks
 #   make plots     the channel loss plot, and the eye and training plots of the sign-off run's lane
@@ -9,6 +11,10 @@
 #                  the pull-in run's code to the training plot
 #   make lane-pullin   the transistor lane at typical started 4 codes early of the logic's code, 480 bits,
 #                  under build/lane-pullin: where the loop takes the code and how many updates it needs
+#   make jtol      the jitter tolerance at CORNER from 1 to 100 MHz on the model with the logic in the
+#                  loop, under build/jtol, and its plot doc/plots/jtol_CORNER.png
+#   make flow      the logic through the whole ASAP7 flow to the routed layout, timed on its extracted
+#                  parasitics, with the router's DRC count, under build/flow (about an hour of CPU)
 #   make -j6 sampler-seeds   the sampler bench with all 16 named seeds at every corner and with doubled
 #                  wire loads at the slow corners (sign-off runs the first 2), under build/sampler-seeds
 PYTHON ?= python3
@@ -21,9 +27,15 @@ LANE_RUN ?= build/signoff/lahar/spec/lane/$(CORNER)
 # the CPU that it costs alone
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
+JTOL_HZ := 1e6,2e6,5e6,10e6,20e6,50e6,100e6
 SEED_RUNS := typical slow_hot slow_cold fast_cold slow_hot_wire2x slow_cold_wire2x
 
-.PHONY: setup lane test channel lane-dev lane-pullin plots sampler-seeds
+BENCH ?= lane
+
+.PHONY: help setup lane test bench channel lane-dev lane-pullin plots jtol flow sampler-seeds
+
+help:
+	@sed -n '2,/^PYTHON/{/^#/s/^# \{0,1\}//p}' Makefile
 
 # the Python packages that the benches and the model import, from the registry
 setup:
@@ -32,6 +44,9 @@ setup:
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner typical
+
+bench: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench
 
 channel: setup
 	signoff sim $(CONFIG) channel
@@ -54,6 +69,19 @@ plots:
 	$(PYTHON) model/channel.py --plot doc/plots/channel_loss.png
 	$(PYTHON) tools/lane_plots.py $(LANE_RUN) doc/plots/lane_eye_$(CORNER).png doc/plots/lane_training_$(CORNER).png \
 		$(if $(PULLIN_RUN),--pullin $(PULLIN_RUN))
+
+jtol: setup
+	@mkdir -p build/jtol
+	$(PYTHON) benches/lane.py --corner $(CORNER) --dir build/jtol/$(CORNER) --jtol-hz $(JTOL_HZ) \
+		> build/jtol/$(CORNER).log
+	@grep "jitter tolerance at\|jtol_uipp" build/jtol/$(CORNER).log | cut -c1-160
+	$(PYTHON) tools/jtol_plot.py build/jtol/$(CORNER) doc/plots/jtol_$(CORNER).png \
+		"make jtol on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ', modified')"
+
+flow: setup
+	@mkdir -p build
+	$(PYTHON) benches/flow.py --routed --dir build/flow > build/flow.log
+	@grep -v "^#.*unconstrained" build/flow.log
 
 sampler-seeds: $(SEED_RUNS:%=sampler-seeds-%)
 

@@ -118,4 +118,6 @@ def main():
 
 
 if __name__ == "__main__":
+    import cost
+    cost.report_at_exit()
     sys.exit(main())

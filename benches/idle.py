@@ -391,6 +391,8 @@ def main():
 
 
 if __name__ == "__main__":
+    import cost
+    cost.report_at_exit()
     try:
         main()
     except (BenchError, lane.BenchError, wave.WaveError, clockpins.ClockPinError, OSError) as e:

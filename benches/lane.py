@@ -35,7 +35,7 @@ HOLD_CODES = 2              # the loop holds when its code stays this near its m
 WORD = 2e-9                 # word clock period
 CTLE_CODE = 6               # the one code that holds every corner (CTLE bench)
 LOGIC_OUT_PS = 100          # the logic's clock to output into the interpolator's lines
-RTL_COSIM = ["deser.sv", "cdr.sv", "pi_code.sv"]
+RTL_COSIM = ["deser.sv", "cdr.sv", "ones_count.sv", "pi_code.sv"]
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf",
           "clkdummy", "align", "div2", "demux12"]
 METERS = ["term", "bias", "ctle", "samp", "pi", "c2mos", "clk", "align", "div", "demux"]
@@ -366,7 +366,7 @@ def measure_run(w, vdd, bits, params, t_open):
             "captures": captures, "newest": newest, "instants": at, "vd": vd, "time": t}
 
 
-def logic_on_model(d, params, tests, seed):
+def logic_on_model(d, params, tests, seed, jtol_hz=None):
     """The logic (the RTL in Verilator, through cocotb) closing its loops around the link model at
     the corner: the tests of benches/model_loop.py, whose findings come back in a JSON file."""
     import cocotb_tools.runner as runner
@@ -388,6 +388,7 @@ def logic_on_model(d, params, tests, seed):
     sim.test(test_module="model_loop", hdl_toplevel="lahar_logic", build_dir=build, testcase=tests,
              test_dir=os.path.join(d, "logic_run"), results_xml=xml, timescale=("1ps", "1ps"), seed=seed,
              extra_env={"LAHAR_PARAMS": param_path, "LAHAR_RESULT": result_path, "LAHAR_SEED": str(seed),
+                        "LAHAR_JTOL_HZ": jtol_hz or model_loop.JTOL_HZ,
                         "PYTHONPATH": os.pathsep.join([os.path.join(ROOT, "benches"), ROOT])},
              log_file=os.path.join(d, "logic_on_model.log"))
     if not os.path.exists(xml):
@@ -412,7 +413,7 @@ def setup(a, blocks=BLOCKS):
     behav = getattr(a, "behav", [])
     if "SIGNOFF_DIR" in os.environ:
         if (behav or getattr(a, "code", None) is not None or getattr(a, "params", None)
-                or getattr(a, "start_offset", 0)):
+                or getattr(a, "start_offset", 0) or getattr(a, "jtol_hz", None)):
             raise BenchError("behavioural blocks, fixed codes, start offsets and earlier parameters are "
                              "never used under signoff")
         d, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
@@ -512,6 +513,32 @@ def print_run(name, r):
         print(f"{name}_{line}")
 
 
+def print_jitter_tolerance(found, params):
+    """The tolerance at each frequency run, and the row's figure at 10 MHz."""
+    if "jitter_tolerance" not in found:
+        return
+    print(f"# jitter tolerance: sinusoidal jitter on the transmitter's edges, the logic's CDR tracking it "
+          f"on the model; tolerated while the mean BER of the bathtub at every data sample's instant is "
+          f"at most {stateye.BER_TARGET:g} and no bit of the run is wrong; "
+          f"{stateye.assumptions(params)}; sampler thresholds at the trims found")
+    by_hz = found["jitter_tolerance"]["by_hz"]
+    for hz, r in by_hz.items():
+        steps = r.get("steps", [])
+        print(f"# jitter tolerance at {float(hz) / 1e6:g} MHz: " + "; ".join(
+            f"{t['uipp']:.3f} UIpp {'pass' if t['passed'] else 'miss'} BER {t['ber']:.1e}, {t['wrong']} wrong "
+            f"of {t['bits']}, tracking {t['tracking_pp_ps']:.1f} ps pp" for t in steps))
+    row = by_hz.get(f"{10e6:g}")
+    if row is None:
+        return
+    if row["uipp"] is None:
+        print(f"# jitter tolerance at 10 MHz: the first step, {model_loop.JTOL_FIRST_UIPP} UIpp, missed")
+        print("jtol_uipp = 0")
+        return
+    if not row["below_max"]:
+        print(f"# jitter tolerance at 10 MHz: no miss up to {model_loop.JTOL_MAX_UIPP} UIpp, a lower bound")
+    print(f"jtol_uipp = {row['uipp']:.3f}")
+
+
 def print_model(found, params, code):
     """The model bench's figures: relock, lock range, the model's eye at the code the logic found."""
     relock = found.get("relock", {})
@@ -525,9 +552,11 @@ def print_model(found, params, code):
             print(f"# relock: no clean word within {model_loop.RELOCK_WATCH_WORDS} word clocks, so the "
                   f"figure is a lower bound")
         print(f"relock_word_clocks = {worst:.0f}")
-    lock = found.get("lock_range", {"lock_ppm": 0, "trials": []})
-    print("# lock range trials (ppm, held both ways): " + ", ".join(f"{p} {h}" for p, h in lock["trials"]))
-    print(f"lock_ppm = {lock['lock_ppm']}")
+    if "lock_range" in found:
+        lock = found["lock_range"]
+        print("# lock range trials (ppm, held both ways): " + ", ".join(f"{p} {h}" for p, h in lock["trials"]))
+        print(f"lock_ppm = {lock['lock_ppm']}")
+    print_jitter_tolerance(found, params)
     if code is None:
         return
     taus = lane_model.sampling_taus(params, code)
@@ -553,7 +582,10 @@ def main():
                     "instead of measuring them (working runs)")
     ap.add_argument("--start-offset", type=int, default=0, help="start the loop this many codes off the "
                     "logic's code (working runs)")
+    ap.add_argument("--jtol-hz", help="bench model with the jitter tolerance alone, at these frequencies "
+                    "(Hz, comma-separated; working runs)")
     a = ap.parse_args()
+    a.model = a.model or bool(a.jtol_hz)
     if a.bits > 512:
         raise BenchError("the lane is limited to 512 simulated bits a run")
     d, corner, header, cells, vdd = setup(a)
@@ -573,8 +605,13 @@ def main():
     else:
         params = model_runs.measure(d, header, cells, vdd, corner)
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    found = logic_on_model(d, params, ["bring_up_on_model"]
-                           + (["relock_on_model", "lock_range_on_model"] if a.model else []), seed)
+    if a.jtol_hz:
+        tests = ["bring_up_on_model", "jitter_tolerance_on_model"]
+    elif a.model:
+        tests = ["bring_up_on_model", "relock_on_model", "lock_range_on_model", "jitter_tolerance_on_model"]
+    else:
+        tests = ["bring_up_on_model"]
+    found = logic_on_model(d, params, tests, seed, a.jtol_hz)
     bring = found["bring_up"]
     trims = tuple(bring["trims"])
     if not bring["reached_run"]:
@@ -643,6 +680,8 @@ def main():
 
 
 if __name__ == "__main__":
+    import cost
+    cost.report_at_exit()
     try:
         main()
     except (BenchError, wave.WaveError, clockpins.ClockPinError) as e:

@@ -3,16 +3,19 @@
 Each test reads the model's parameters from $LAHAR_PARAMS and adds its findings to $LAHAR_RESULT.
 """
 import json
+import math
 import os
 import sys
 
 import cocotb
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tests", "logic"))
 sys.path.insert(0, ROOT)
 from harness import REF_PERIOD_PS, STATE, STATE_NAME, Harness, now_ps  # noqa: E402
-from model.lane_model import LaneModel  # noqa: E402
+from model import stateye  # noqa: E402
+from model.lane_model import SAMPLER_OF, WORD, LaneModel  # noqa: E402
 
 CTLE_CODE = 6
 BRING_UP_WORDS = 12000          # time-outs of every state together, with room
@@ -23,6 +26,13 @@ RELOCK_WATCH_WORDS = 400        # words watched after the exit request
 CLEAN_RUN_WORDS = 64            # the first error-free word must start a clean run this long
 HOLD_WORDS = 2000
 LOCK_SEARCH_PPM = (200, 500, 800, 900, 1000, 1500, 2000)
+JTOL_HZ = "10e6"                # the row's frequency; $LAHAR_JTOL_HZ names others, comma-separated
+JTOL_FIRST_UIPP = 0.05
+JTOL_RATIO = 2 ** 0.25          # the amplitude's step while the lane passes
+JTOL_BISECTIONS = 3             # between the last pass and the first miss
+JTOL_MAX_UIPP = 40.0
+JTOL_SETTLE = (2, 64)           # a step's settling: jitter periods, and words at least
+JTOL_MEASURE = (4, 256)         # a step's count: jitter periods, and words at least
 
 
 def params():
@@ -103,11 +113,11 @@ async def bring_up_on_model(dut):
                      "problems": harness.problems[:5]})
 
 
-async def fresh_lane(harness, ppm):
+async def fresh_lane(harness, ppm, sj_hz=10e6):
     """Reset the logic and give the harness a new lane at ppm: one harness serves a test's trials, so
     that only one set of clocks and drivers ever runs."""
     await harness.reset()
-    harness.lane = LaneModel(params(), seed=seed(), ppm=ppm)
+    harness.lane = LaneModel(params(), seed=seed(), ppm=ppm, sj_hz=sj_hz)
     harness.lane_time_ps = None
 
 
@@ -178,3 +188,81 @@ async def lock_range_on_model(dut):
         held = ppm
     record(lock_range={"lock_ppm": held, "trials": trials})
 
+
+
+async def jitter_step(harness, tables, hz, uipp):
+    """One amplitude of sinusoidal jitter at hz: settle, then count. The estimate is the mean of the
+    bathtub's BER at every data sample's instant as the loop left it, random jitter and noise taken by
+    the bathtub; the lane's own decisions are counted too."""
+    lane = harness.lane
+    lane.sj_uipp = uipp
+    period_words = 1.0 / (hz * REF_PERIOD_PS * 1e-12)
+    lane.watch = None
+    await harness.words_pass(max(JTOL_SETTLE[1], math.ceil(JTOL_SETTLE[0] * period_words)))
+    lane.watch = []
+    await harness.words_pass(max(JTOL_MEASURE[1], math.ceil(JTOL_MEASURE[0] * period_words)))
+    watch, lane.watch = lane.watch, None
+    taus = np.stack([tau for tau, _ in watch])
+    wrong = sum(w for _, w in watch)
+    rates = np.concatenate([tables[s].rate(taus[:, SAMPLER_OF[:WORD] == s]).ravel() for s in tables])
+    ber = float(rates.mean())
+    # the loop's tracking error: each data sampler's instants about their median, the short way round
+    ui = lane.ui
+    spread = 0.0
+    for s in tables:
+        t = taus[:, SAMPLER_OF[:WORD] == s].ravel()
+        dev = (t - np.median(t) + ui / 2) % ui - ui / 2
+        spread = max(spread, float(dev.max() - dev.min()))
+    return {"uipp": uipp, "ber": ber, "wrong": wrong, "bits": int(taus.size), "tracking_pp_ps": spread * 1e12,
+            "passed": ber <= stateye.BER_TARGET and wrong == 0}
+
+
+async def tolerance_at(harness, tables, hz):
+    """The largest amplitude at hz with every step below it passing: up in steps of JTOL_RATIO from
+    JTOL_FIRST_UIPP, then bisected between the last pass and the first miss."""
+    steps = []
+    passed, missed = None, None
+    uipp = JTOL_FIRST_UIPP
+    while uipp <= JTOL_MAX_UIPP:
+        steps.append(await jitter_step(harness, tables, hz, uipp))
+        if not steps[-1]["passed"]:
+            missed = uipp
+            break
+        passed = uipp
+        uipp *= JTOL_RATIO
+    if passed is not None and missed is not None:
+        for _ in range(JTOL_BISECTIONS):
+            uipp = math.sqrt(passed * missed)
+            steps.append(await jitter_step(harness, tables, hz, uipp))
+            if steps[-1]["passed"]:
+                passed = uipp
+            else:
+                missed = uipp
+    harness.lane.sj_uipp = 0.0
+    return {"uipp": passed, "below_max": missed is not None, "steps": steps}
+
+
+@cocotb.test()
+async def jitter_tolerance_on_model(dut):
+    """Sinusoidal jitter tolerated at an estimated BER of 1e-12, at each frequency of $LAHAR_JTOL_HZ,
+    with the loop brought up afresh on the trims found at each."""
+    with open(os.environ["LAHAR_RESULT"]) as f:
+        trims = json.load(f)["bring_up"]["trims"]
+    p = params()
+    harness = Harness(dut, LaneModel(p, seed=seed()), record_words=True)
+    await harness.start()
+    found = {}
+    tables = None
+    for hz in (float(f) for f in os.environ.get("LAHAR_JTOL_HZ", JTOL_HZ).split(",")):
+        await fresh_lane(harness, 0.0, sj_hz=hz)
+        if not await bring_up(harness, trims):
+            found[f"{hz:g}"] = {"uipp": None, "note": f"bring-up ended in {STATE_NAME[harness.state()]}"}
+            continue
+        await harness.words_pass(SETTLE_WORDS)
+        if tables is None:
+            # each data sampler's bathtub at its own threshold: the offset left after its trim
+            lane = harness.lane
+            tables = {s: stateye.Bathtub(p, threshold=-float(lane.threshold[list(SAMPLER_OF).index(s)]))
+                      for s in (0, 2)}
+        found[f"{hz:g}"] = await tolerance_at(harness, tables, hz)
+    record(jitter_tolerance={"trims": trims, "by_hz": found})

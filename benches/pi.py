@@ -364,6 +364,8 @@ def main():
 
 
 if __name__ == "__main__":
+    import cost
+    cost.report_at_exit()
     try:
         main()
     except (BenchError, lane.BenchError, clock_tree.BenchError, model_runs.RunError, wave.WaveError,

@@ -425,7 +425,7 @@ class Run:
         """The logic's calibration in d_cosim; its trims and flags at the end."""
         vvp = os.path.join(d, name + ".vvp")
         src = [os.path.join(ROOT, "benches", "sampler_cosim.sv")] + [
-            os.path.join(ROOT, "rtl", f) for f in ("offset_cal.sv", "sequencer.sv")]
+            os.path.join(ROOT, "rtl", f) for f in ("offset_cal.sv", "ones_count.sv", "sequencer.sv")]
         params = {"V_ON_UV": hex_words([v * 1e6 for v in v_on]),
                   "THRESHOLD_UV": hex_words([v * 1e6 for v in thresholds]),
                   "STEP_UV": hex_words([x * 1e6 for s in steps for x in s]),
@@ -582,6 +582,8 @@ def main():
 
 
 if __name__ == "__main__":
+    import cost
+    cost.report_at_exit()
     try:
         main()
     except (BenchError, lane.BenchError, wave.WaveError, model_runs.RunError) as e:

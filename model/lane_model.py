@@ -25,6 +25,9 @@ clock's random jitter in quadrature, as the statistical eye takes them. It decid
 With mute = 1, and for the bias cell's wake time after an idle, the data leaves v and only the CTLE's
 output offset remains. The sinusoidal jitter is taken as constant over the pulse's window (2.5 ns),
 which holds for f_sj well under 100 MHz.
+
+A lane with a watch (a list) adds to it, for every word, the data samples' instants tau with the random
+jitter left out, as the statistical eye takes them, and the count of data bits decided wrong.
 """
 import math
 
@@ -141,6 +144,15 @@ class LaneModel:
         self.sent_store = np.zeros(WORD * 1024, dtype=np.uint8)
         self.index_store = np.zeros(WORD * 1024, dtype=np.int64)
         self.count = 0
+        self.watch = None
+
+    @property
+    def sj_uipp(self):
+        return 2 * self.sj_amp / self.ui
+
+    @sj_uipp.setter
+    def sj_uipp(self, value):
+        self.sj_amp = value * self.ui / 2
 
     # ---- the cursor table: h on PHASES instants of one UI_tx, columns from the oldest bit ----------
     def _tables(self):
@@ -216,6 +228,13 @@ class LaneModel:
             self.index_store = np.resize(self.index_store, 2 * len(self.index_store))
         self.index_store[self.count:self.count + WORD] = n[:WORD]
         self.sent_store[self.count:self.count + WORD] = self.bits[n[:WORD] - self.first]
+        if self.watch is not None:
+            steady = t[:WORD] - self.t0 - self.tau_low
+            if self.sj_amp:
+                steady = steady - self.sj_amp * np.sin(self.sj_w * t[:WORD])
+            tau = self.tau_low + np.mod(steady, self.ui_tx)
+            wrong = int(np.sum((level[:WORD] > 0) != self.sent_store[self.count:self.count + WORD]))
+            self.watch.append((tau, wrong))
         self.count += WORD
         self.n_word += WORD // 2
         return int(data), int(edge)

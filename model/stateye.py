@@ -168,6 +168,23 @@ def bathtub(params, taus, threshold=0.0, sigma_v=None, sigma_t=None):
     return np.array([error_rate(params, t, threshold, sigma_v, sigma_t) for t in taus])
 
 
+class Bathtub:
+    """The BER of one sampler against its instant tau, tabulated over one UI and read for any tau: a
+    sample a whole UI later decides the next bit at the same odds, so the table wraps. Read on log10 of
+    the rate between the grid's points."""
+
+    def __init__(self, params, threshold=0.0, step=1e-12, sigma_v=None, sigma_t=None):
+        self.low, self.ui = pulse.tau_low(params), params["ui_s"]
+        n = int(round(self.ui / step))
+        self.taus = self.low + np.arange(n + 1) * (self.ui / n)
+        rates = bathtub(params, self.taus[:-1], threshold, sigma_v, sigma_t)
+        self.logs = np.log10(np.maximum(np.append(rates, rates[0]), 1e-300))
+
+    def rate(self, taus):
+        x = self.low + np.mod(np.asarray(taus, dtype=float) - self.low, self.ui)
+        return 10 ** np.interp(x, self.taus, self.logs)
+
+
 def horizontal_opening(params, ber=BER_TARGET, centre=None, step=0.5e-12, threshold=0.0, sigma_v=None,
                        sigma_t=None):
     """(left, right): the instants around `centre` (default the best phase) between which the BER stays

@@ -34,6 +34,7 @@ module cdr (
 
     logic               last_data, last_edge, last_valid;
     logic [31:0]        prior, crossing, usable, early, late;
+    logic [5:0]         early_count, late_count;
     logic signed [6:0]  word_vote;
     logic [2:0]         period_count;
     logic signed [8:0]  period_acc, period_total;
@@ -54,12 +55,6 @@ module cdr (
     logic [4:0]         run, run_next;
     logic [5:0]         calm;
 
-    function automatic logic [5:0] count_ones(input logic [31:0] bits);
-        count_ones = '0;
-        for (int k = 0; k < 32; k++)
-            count_ones = count_ones + 6'(bits[k]);
-    endfunction
-
     function automatic logic signed [1:0] sign_of(input logic signed [8:0] value);
         if (value > 0)      sign_of = 2'sd1;
         else if (value < 0) sign_of = -2'sd1;
@@ -73,7 +68,9 @@ module cdr (
     assign usable  = {31'h7fff_ffff, last_valid};
     assign early    = usable & (prior ^ data_word) & ~(crossing ^ prior);
     assign late     = usable & (prior ^ data_word) & (crossing ^ prior);
-    assign word_vote = $signed({1'b0, count_ones(early)}) - $signed({1'b0, count_ones(late)});
+    ones_count #(.WIDTH(32)) u_early (.bits(early), .count(early_count));
+    ones_count #(.WIDTH(32)) u_late  (.bits(late),  .count(late_count));
+    assign word_vote = $signed({1'b0, early_count}) - $signed({1'b0, late_count});
 
     // update period
     assign period_end   = track && word_valid && (period_count + 3'd1 >= update_period);

@@ -44,12 +44,6 @@ module offset_cal (
     logic [3:0][5:0]  ones_next;
     logic [3:0]       crossed_next, last_up_next, moved_next;
 
-    function automatic logic [4:0] count_ones(input logic [15:0] bits);
-        count_ones = '0;
-        for (int k = 0; k < 16; k++)
-            count_ones = count_ones + 5'(bits[k]);
-    endfunction
-
     // decisions of each sampler in one word
     always_comb begin
         for (int k = 0; k < 16; k++) begin
@@ -58,10 +52,12 @@ module offset_cal (
             decisions[2][k] = data_word[2*k];
             decisions[3][k] = edge_word[2*k];
         end
-        for (int s = 0; s < 4; s++) begin
-            word_ones[s]    = count_ones(decisions[s]);
+        for (int s = 0; s < 4; s++)
             majority_one[s] = (ones[s] + 6'(word_ones[s])) > HALF;
-        end
+    end
+
+    for (genvar s = 0; s < 4; s++) begin : g_ones
+        ones_count #(.WIDTH(16)) u_count (.bits(decisions[s]), .count(word_ones[s]));
     end
 
     // decision at the end of a measurement

@@ -73,6 +73,32 @@ class LaneModelTest(unittest.TestCase):
             self.assertEqual(lane_model.edge_votes(self.params, code, 20),
                              (early, late))
 
+    def test_watch_gives_the_data_instants_with_the_sinusoidal_jitter(self):
+        lm = lane_model.LaneModel(self.params, noise=False, jitter=False)
+        lm.watch = []
+        run(lm, 3)
+        taus = np.concatenate([tau for tau, _ in lm.watch])
+        d0, _, d1, _ = lane_model.sampling_taus(self.params, RIGHT)
+        np.testing.assert_allclose(taus[1::2], d0, atol=1e-15)
+        np.testing.assert_allclose(taus[0::2], d1, atol=1e-15)
+        self.assertEqual(sum(wrong for _, wrong in lm.watch), 0)
+        # 0.4 UIpp at 20 MHz over two of its periods: the instants swing +-0.2 UI about the same points
+        jittered = lane_model.LaneModel(self.params, noise=False, jitter=False, sj_uipp=0.4, sj_hz=20e6)
+        jittered.watch = []
+        run(jittered, 50)
+        swing = np.concatenate([tau for tau, _ in jittered.watch]) - np.tile([d1, d0], 800)
+        swing = (swing + UI / 2) % UI - UI / 2
+        self.assertAlmostEqual(swing.max() / UI, 0.2, delta=0.005)
+        self.assertAlmostEqual(swing.min() / UI, -0.2, delta=0.005)
+        self.assertAlmostEqual(jittered.sj_uipp, 0.4)
+        # half a UI late every data sample sits on a crossing and some decide wrong
+        late = lane_model.LaneModel(self.params, noise=False, jitter=True, seed=2)
+        late.watch = []
+        data, _ = run(late, 20, code=RIGHT + 16)
+        wrong = sum(w for _, w in late.watch)
+        self.assertEqual(wrong, int(np.sum(data != late.sent)))
+        self.assertGreater(wrong, 0)
+
     def test_word_bit_order(self):
         lm = lane_model.LaneModel(self.params, noise=False, jitter=False)
         data, edge = run(lm, 8)

@@ -112,6 +112,21 @@ class EyeTest(unittest.TestCase):
         self.assertAlmostEqual((CENTRE - left) / UI, x12, delta=0.002)
         self.assertAlmostEqual((right - CENTRE) / UI, x12, delta=0.002)
 
+    def test_bathtub_table_reads_between_its_points_and_wraps(self):
+        amplitude, sigma = 0.2, 0.1 / 8.0
+        params = synthetic(triangle(amplitude), v0=-amplitude / 2, ctle_noise=sigma, sampler_noise=0.0)
+        table = stateye.Bathtub(params, step=1e-12, sigma_t=0.0)
+        offsets = np.array([-17.3e-12, -9.6e-12, -2.5e-12, 0.4e-12, 6.7e-12, 13.1e-12])
+        x = np.abs(offsets) / UI
+        want = 0.5 * (q((amplitude / 2 - amplitude * x) / sigma) + q(amplitude / 2 / sigma))
+        got = table.rate(CENTRE + offsets)
+        np.testing.assert_allclose(np.log10(got) / np.log10(want), 1.0, atol=0.05)
+        np.testing.assert_allclose(table.rate(CENTRE + offsets + UI), got, rtol=1e-9)
+        np.testing.assert_allclose(table.rate(CENTRE + offsets - 3 * UI), got, rtol=1e-9)
+        # a threshold off zero raises the rate on both sides
+        shifted = stateye.Bathtub(params, threshold=0.02, step=1e-12, sigma_t=0.0)
+        self.assertTrue(np.all(shifted.rate(CENTRE + offsets) > got))
+
     def test_best_phase_of_a_lopsided_pulse(self):
         # a pulse whose flat top lies 12 ps after its rising half: the best instant is on the top
         def shape(tau):

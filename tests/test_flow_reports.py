@@ -1,0 +1,64 @@
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import flow  # noqa: E402
+
+LOG = """---- check_setup
+Warning: There is 1 unconstrained endpoint.
+  clk_logic
+---- figures
+setup_slack_ps 20.13
+hold_slack_ps -3.50
+"""
+
+
+class TimingFigures(unittest.TestCase):
+    def test_known_figures_and_signs(self):
+        slack, unconstrained = flow.timing_figures(LOG, "log")
+        self.assertEqual(slack, {"setup_slack": 20.13, "hold_slack": -3.5})
+        self.assertEqual(unconstrained, 1)
+
+    def test_missing_garbled_or_doubled_lines_fail(self):
+        for text in (LOG.replace("hold_slack_ps -3.50\n", ""), LOG.replace("20.13", "INF?"),
+                     LOG + "setup_slack_ps 1.0\n", LOG + "[ERROR STA-0001] no design\n",
+                     LOG.replace("20.13", "1e30"), ""):
+            with self.assertRaises(flow.FlowError):
+                flow.timing_figures(text, "log")
+
+
+class RouterDrc(unittest.TestCase):
+    def write(self, route_log, report):
+        d = tempfile.mkdtemp()
+        logs, reports = os.path.join(d, "logs"), os.path.join(d, "reports")
+        os.makedirs(logs)
+        os.makedirs(reports)
+        if route_log is not None:
+            with open(os.path.join(logs, "5_2_route.log"), "w") as f:
+                f.write(route_log)
+        if report is not None:
+            with open(os.path.join(reports, "5_route_drc.rpt"), "w") as f:
+                f.write(report)
+        return logs, reports
+
+    def test_last_count_agrees_with_the_report(self):
+        entry = "violation type: Metal Spacing\n\tsrcs: net:a\n\tbbox = (0, 0) - (1, 1) on Layer M2\n"
+        logs, reports = self.write("Number of violations = 51.\nNumber of violations = 2.\n", entry * 2)
+        self.assertEqual(flow.router_drc(logs, reports), 2)
+        logs, reports = self.write("Number of violations = 7.\nNumber of violations = 0.\n", "")
+        self.assertEqual(flow.router_drc(logs, reports), 0)
+
+    def test_disagreement_or_missing_files_fail(self):
+        entry = "violation type: Metal Spacing\n"
+        for route_log, report in (("Number of violations = 0.\n", entry), ("no count\n", ""),
+                                  (None, ""), ("Number of violations = 0.\n", None)):
+            logs, reports = self.write(route_log, report)
+            with self.assertRaises(flow.FlowError):
+                flow.router_drc(logs, reports)
+
+
+if __name__ == "__main__":
+    unittest.main()
