@@ -23,16 +23,16 @@ CONFIG = os.path.join(ROOT, "flow", "config.mk")
 SDC = os.path.join(ROOT, "flow", "lahar_logic.sdc")
 TIMING = os.path.join(ROOT, "flow", "timing.tcl")
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
-FLOW_CORES = 4
+SIGNOFF_CORES = 1            # one thread: the sign-off run has its other benches beside it
 
 
 class FlowError(Exception):
     pass
 
 
-def make(flow_home, work, *targets, log):
+def make(flow_home, work, *targets, log, cores):
     cmd = ["make", "-f", os.path.join(flow_home, "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-           f"NUM_CORES={FLOW_CORES}", *targets]
+           f"NUM_CORES={cores}", *targets]
     env = dict(os.environ, LAHAR_ROOT=ROOT, TMPDIR="/tmp")
     with open(log, "a") as f:
         r = subprocess.run(cmd, cwd=work, env=env, stdout=f, stderr=subprocess.STDOUT, text=True)
@@ -117,7 +117,8 @@ def main():
     if os.path.exists(log):
         os.remove(log)
 
-    make(flow_home, work, *([] if a.routed else ["cts"]), log=log)
+    make(flow_home, work, *([] if a.routed else ["cts"]), log=log,
+         cores=os.cpu_count() if a.routed else SIGNOFF_CORES)
     stage = "routed, extracted parasitics" if a.routed else "after the clock tree, parasitics estimated from the placement"
     print(f"# timed {stage}")
 

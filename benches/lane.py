@@ -26,6 +26,9 @@ T8 = 2 * UI                 # 8 GHz clock period
 T_RELEASE = 1.5e-9          # divider reset released
 T_SETTLE = 3.0e-9           # first 1 GHz capture read: the 8 GHz pins settle by 2.7 ns
 TMAXES = (3e-12, 2e-12, 1e-12)   # largest time step; a run that ngspice aborts is repeated finer
+# fast_cold's deck stalls at 3 ps as the logic's first line change lands (10.35 ns), so it starts at 2 ps
+# rather than spend half a run finding that again
+FIRST_TMAX = {"fast_cold": 2e-12}
 LANE_BITS = 320             # bits a transistor run: see LOOP_UPDATES
 LOOP_UPDATES = 3            # loop updates the counted window must hold. The first comes two word clocks
                             # after the deser's first valid word, 9.76 to 9.81 ns at every corner and load;
@@ -140,10 +143,11 @@ def compile_logic(d, name, start_code):
     return name
 
 
-def simulate(d, name, make_text, tstop):
-    """Run the deck that make_text(tmax) gives; where ngspice aborts on a time step too small, run it
-    again with a smaller largest step. No figure comes from an aborted run."""
-    for tmax in TMAXES:
+def simulate(d, name, make_text, tstop, first_tmax=TMAXES[0]):
+    """Run the deck that make_text(tmax) gives, from the largest step first_tmax; where ngspice aborts
+    on a time step too small, run it again with a smaller largest step. No figure comes from an
+    aborted run."""
+    for tmax in (t for t in TMAXES if t <= first_tmax):
         try:
             wave.run_deck(d, name, make_text(tmax))
         except wave.WaveError:
@@ -459,7 +463,8 @@ def transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, co
     title = (f"lahar lane: PRBS7 at 16 Gb/s through the channel, "
              + (f"the logic's CDR from code {start}" if vvp else f"interpolator code {code}"))
     w = simulate(d, name, lambda tmax: deck_text(name, title, bits, trims, header, cells, tstop, channel,
-                                                 tmax, vdd, code=code, vvp=vvp), tstop)
+                                                 tmax, vdd, code=code, vvp=vvp), tstop,
+                 FIRST_TMAX.get(params.get("corner"), TMAXES[0]))
     if not vvp:
         return measure_run(w, vdd, bits, params, T_SETTLE)
 

@@ -31,3 +31,5 @@ export GPL_ROUTABILITY_DRIVEN = 0
 export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_LAST_GASP = 1
 export MIN_CLK_ROUTING_LAYER = M2
+# flow/timing.tcl writes the timing reports that count
+export SKIP_REPORT_METRICS = 1

@@ -99,22 +99,26 @@ the four corners leave out.
 ## Commands
 
 On a fresh machine each of these does its own set-up (the Python packages of `requirements.txt` from the
-registry) and checks for ngspice 45, the ASAP7 models under `$PDK_ROOT` and `signoff`:
+registry) and checks for ngspice 45, the ASAP7 models under `$PDK_ROOT`, Icarus Verilog, Verilator,
+OpenROAD, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and `signoff`:
 
     make lane     # the model, the logic on it, and the whole transistor lane at typical
     make test     # the project's sign-off: signoff run signoff/lahar.toml (CI runs this)
+    make help     # the working targets
 
-The sign-off also needs Icarus Verilog and Verilator for the logic; `make setup` checks for them. While
-working, `make lane-dev CORNER=slow_hot` runs the lane bench in a folder of its own
-(`BEHAV="sampler align"` takes the named blocks from `cells/behavioural/`);
+While working, `make bench BENCH=pi CORNER=slow_hot` runs one sign-off bench at one corner,
+`make lane-dev CORNER=slow_hot` runs the lane bench in a folder of its own
+(`BEHAV="sampler align"` takes the named blocks from `cells/behavioural/`),
 `python3 benches/lane.py --model --corner C --dir D` stops after the model bench's figures,
 `make lane-pullin` starts the transistor lane at typical 4 codes early of the logic's code and shows
-where its loop takes the code, and
-`python3 benches/logic.py --dir D` runs the logic bench. The sampler, interpolator and idle benches run
-the same way (`python3 benches/sampler.py --corner C --dir D`, and `pi.py`, `idle.py`), and
-`make -j6 sampler-seeds` runs the sampler bench with all 16 of its named seeds at every corner. Each block's own bench is under
-`benches/blocks/` (`python3 benches/blocks/NAME.py CORNER RUNDIR`). `make plots` draws the channel
-loss and, from a sign-off run's lane folder, the eye and the CDR's training trace.
+where its loop takes the code, `make jtol` gives the jitter tolerance from 1 to 100 MHz with its plot,
+and `make flow` takes the logic through the whole ASAP7 flow to the routed layout (about an hour of
+CPU). `python3 benches/logic.py --dir D` runs the logic bench. The sampler, interpolator and idle
+benches run the same way (`python3 benches/sampler.py --corner C --dir D`, and `pi.py`, `idle.py`),
+and `make -j6 sampler-seeds` runs the sampler bench with all 16 of its named seeds at every corner.
+Each block's own bench is under `benches/blocks/` (`python3 benches/blocks/NAME.py CORNER RUNDIR`).
+`make plots` draws the channel loss and, from a sign-off run's lane folder, the eye and the CDR's
+training trace.
 
 ## Sign-off
 
