@@ -5,7 +5,7 @@ corners with the SDC's 5 % derate.
     python3 benches/flow.py [--dir RUNDIR] [--routed]      (RUNDIR defaults to $SIGNOFF_DIR)
 
 Under signoff the flow stops after the clock tree and its repair, and the placed design is timed on
-wire parasitics estimated from the placement: the detailed route alone costs about an hour of CPU.
+wire parasitics estimated from the placement: the detailed route alone costs over an hour of CPU.
 With --routed (make flow) it runs to the end, times the routed design on the flow's extracted
 parasitics and counts the detailed router's DRC violations. Prints setup_slack_ns and hold_slack_ns,
 the worse of the two corners, and with --routed drc_errors. It exits non-zero when the flow, a timing

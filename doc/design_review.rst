@@ -36,8 +36,13 @@ Later reviews add their rows to the table.
      - The lane measures every handoff, including the 2 GHz outputs against both edges of the 1 GHz
        clock as the RTL takes them. The flow takes its SDC input delays from these figures.
      - ``lane.handoff_margin_ps``; the flow's setup and hold rows
-     - Lane part met at every corner in the sign-off run of 2026-12-20 00:30, cells of 7ca4dac
-       (219.5 ps setup and 259.6 ps hold at worst). The flow is not built yet.
+     - Lane part met at every corner (227.8 ps setup and 257.2 ps hold at worst, sign-off run of
+       50847eb). The flow's SDC takes its ``d`` and ``e`` input delays from these figures on both
+       edges of ``clk_1g``, with the clocks propagated from the pins. In the sign-off run of 0812e62
+       the logic after its clock tree has 20.1 ps of setup (slow corner) and 20.0 ps of hold (fast
+       corner) with a 5 % derate; routed by hand on 28a7c51, 23.9 and 14.4 ps with 0 router DRC
+       violations. The sign-off run does not route (``signoff/pending``, ``flow_drc`` and
+       ``flow-route``).
    * - R3
      - A binary interpolator code changes several lines at a carry (31 to 32) and at the wrap (63 to
        0). While they change, the mixers pass through distant codes and the sampling clocks glitch
@@ -58,10 +63,11 @@ Later reviews add their rows to the table.
      - Model run; rows ``lock_range`` and ``jitter_tolerance``
      - Partly: the model bench closes the logic's loop, with its delay through the deserialiser and the
        registered lines, around the lane model and gives ``lock_range`` at every corner (sign-off run
-       of 8caa3ed). The bring-up records the dither in its result file but the model bench does not
-       print it yet, and ``jitter_tolerance`` is not built yet. The lane bench prints the dither and
-       the loop delay of the loop closed on the transistors: 2 to 3 codes and 2.13 to 2.17 word clocks
-       at every corner and load (sign-off run of 50847eb, V1).
+       of 8caa3ed). The lane bench prints the dither and the loop delay of the loop closed on the
+       transistors: 2 to 3 codes and 2.13 to 2.17 word clocks at every corner and load (sign-off run
+       of 50847eb, V1). ``jitter_tolerance`` is met at every corner, 0.391 to 0.519 UIpp at 10 MHz
+       against 0.3, with the tracking error of the logic's loop on the model and each data sampler's
+       bathtub (sign-off run of 0812e62).
    * - R5
      - The horizontal timing budget counted the fixed offsets (the clocks' duty error and the offset
        between data and edge clocks) twice, so it did not give the true margin.
@@ -72,8 +78,9 @@ Later reviews add their rows to the table.
      - Partly: the pi bench prints the four spacings and the duty at the pins at each code (live,
        26.98 to 38.07 ps and 46.40 to 55.15 % with the code stepping every other period; at a steady
        code the lane bench gives 31.19 to 31.30 ps and 50.06 to 50.27 %, sign-off run of 73a4af6). The model takes
-       them from its own run of rx_afe at the corner, and its bathtub (``jitter_tolerance``) is not
-       built yet.
+       them from its own run of rx_afe at the corner. Its bathtub serves ``jitter_tolerance`` through
+       the instants of the time-domain run, where the spacing, duty and INL act, so no offset is
+       counted twice (sign-off run of 0812e62).
    * - R6
      - In idle the termination alone would spend the whole 0.1 mW idle budget.
      - medium (stretch row)
@@ -360,10 +367,14 @@ Later reviews add their rows to the table.
        corner in place of two. The faults stay on the pi bench (2 corners) and the model bench, both
        now cheaper.
      - CPU and wall minutes of ``.ci/run`` (printed at its end)
-     - Met: ``.ci/run`` from a clean clone of 50847eb took 53.6 wall minutes and 191.6 CPU minutes
+     - Met before the flow: ``.ci/run`` from a clean clone of 50847eb took 53.6 wall minutes and 191.6 CPU minutes
        on 8 cores, four benches at once, with SIGNOFF OPEN (only the flow rows open) and all three
        faults caught; a run of b247012 with other simulations on the machine took 56.0 and 190.4.
-       The flow and the jitter tolerance have about 8 CPU minutes left in the budget, so they will
-       need savings of their own or more here; the largest remaining items are the six lane runs
-       (each about 13 CPU minutes with its model set) and the pi bench with its fault.
+       With the flow and the jitter tolerance, not met by 1.4 CPU minutes: ``.ci/run`` from a clean
+       clone of 0812e62 took 58.9 wall minutes and 201.4 CPU minutes. The flow bench stops after the
+       clock tree on one thread (5.8 CPU minutes; the route would take about 73 more, note "flow:
+       the detailed route alone would take a third of the sign-off run's CPU"), and fast_cold's lane
+       run starts at its 2 ps step (21.3 CPU minutes in place of 30.0, same figures, note "lane:
+       fast_cold stalls at a 3 ps step where the logic's first line change lands"). The six lane runs
+       are 92.1 CPU minutes of it and the pi bench's six 31.5 (``signoff/pending``, ``ci-budget``).
 

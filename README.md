@@ -7,9 +7,10 @@ at half rate by a 6-bit phase interpolator, and a CMOS tree demultiplexer to 16 
 the logic takes to a 32-bit word at 500 MHz. The logic also trains the lane: it calibrates the samplers'
 offsets with the CTLE muted, runs a bang-bang CDR with a frequency integrator on the interpolator code,
 checks PRBS7 or PRBS31, and sequences power-up and idle. Every block of the data path is a hand-written
-transistor subcircuit simulated in ngspice 45, the logic is synthesisable SystemVerilog, the channel is a
-scikit-rf model with a SPICE form, and a link model in NumPy, with parameters from block runs at each
-corner, carries the logic's long runs. It is a pre-layout design: no analog layout is drawn.
+transistor subcircuit simulated in ngspice 45, the logic is synthesisable SystemVerilog that goes
+through the kit's stock OpenROAD flow, the channel is a scikit-rf model with a SPICE form, and a link
+model in NumPy, with parameters from block runs at each corner, carries the logic's long runs. It is a
+pre-layout design: no analog layout is drawn.
 
 ## Block diagram
 
@@ -33,8 +34,8 @@ corner, carries the logic's long runs. It is a pre-layout design: no analog layo
 
 `cells/` holds one leaf block a file (`term`, `bias`, `ctle_stage`, `sampler`, `pi_latch`, `pi_mixer`,
 `c2mos`, `clkbuf`, `clkdummy`, `align`, `div2`, `demux12`); `cells/rx_afe.sp` joins them. The logic is
-in `rtl/` and the link model in `model/`. The documentation is in `doc/`, where `doc/logic.md`
-describes the logic and its registers.
+in `rtl/`, its flow settings and constraints in `flow/`, and the link model in `model/`. The
+documentation is in `doc/`, where `doc/logic.md` describes the logic and its registers.
 The block contract (`doc/blocks.md`) gives the ports, levels and interpolator code, and the design of
 each cell. `doc/design_review.rst` holds one table of every design review finding with its fix and
 status, and `doc/bringup.md` records how the lane was first closed. `notes/` keeps each design failure
@@ -42,8 +43,8 @@ met, with its cause and fix.
 
 ## Results
 
-From the sign-off run of commit 50847eb (`.ci/run` from a clean clone with an empty HOME, 2026-12-21
-from 07:50 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
+From the sign-off run of commit 0812e62 (`.ci/run` from a clean clone with an empty HOME, 2026-12-21
+from 14:00 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
 runs of the schematic with estimated wire loads; "model" is the link model with parameters from block
 runs at the same corner. Each lane run starts at the code and trims that the logic found on the model
 and closes the logic's CDR through the transistors; its figures are counted from the loop's first
@@ -70,9 +71,11 @@ update.
 | First error-free word after a 10 us idle at 200 ppm | model.relock_word_clocks | <= 128 | 86 word clocks at typical, slow_hot and slow_cold, 95 at fast_cold | model, every corner |
 | Lock held at a frequency offset, both ways | model.lock_ppm | >= 200 ppm | 900 ppm at every corner (the search's next step, 1000, fails) | model, every corner |
 | Logic bench | logic.failures | 0 | 0 of 15 cases | logic |
-| Routed logic: setup, hold, DRC | flow.* | >= 0, >= 0, 0 | not built yet | flow (pending) |
+| Logic through the ASAP7 flow: setup slack | flow.setup_slack_ns | >= 0 ns | 0.0201 ns (slow corner) after the clock tree on parasitics estimated from the placement; routed and extracted, 0.0239 ns (the whole flow run by hand on 28a7c51; pending row flow-route) | flow, the kit's slow and fast corners with a 5 % derate |
+| Logic through the ASAP7 flow: hold slack | flow.hold_slack_ns | >= 0 ns | 0.0200 ns (fast corner) after the clock tree; routed and extracted, 0.0144 ns (the same hand run) | flow, as above |
+| Logic through the ASAP7 flow: DRC | flow.drc_errors | 0 | not measured in the sign-off run, which stops before the detailed route (over an hour of CPU); 0 violations left by the detailed router in the hand run on 28a7c51 (pending) | flow |
 | Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.035 mW after 4 ns of idle, while the currents still fall; the state after a long idle is not simulated (review V3, pending row idle-long-wake) | idle, typical |
-| Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | not built yet | model (pending) |
+| Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | 0.446, 0.391, 0.476, 0.519 UIpp (typical, slow_hot, slow_cold, fast_cold), estimates at BER 1e-12 with the model's noise (2.6 to 2.9 mV rms) and 0.42 ps rms random jitter, the logic's CDR tracking on the model | model, every corner |
 | Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 157.5 mV (slow_hot), 208.5 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
 | Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 3.08 mV (slow_hot), 4.17 mV (slow_cold) over seeds 11 and 23; 4.71 and 6.20 mV over 16 seeds in the earlier run | sampler at cwire = 0.3 fF |
 | Interpolator INL with every wire load doubled (stretch) | pi.inl_deg | <= 12 deg | 6.25 deg (slow_hot), 7.25 deg (slow_cold) | pi at cwire = 0.3 fF |
@@ -83,16 +86,26 @@ specification's, with its reason. The three planted faults are caught in the sam
 with 1 failing case, `tests/faults/bias_decap_slow_wake.patch` (a bias decoupling capacitor written 50
 pF for 0.5 pF) fails `relock` at every corner, 148 to 239 word clocks, and
 `tests/faults/pi_bleed_upsized.patch` (one of the mixer's four bleeds written 8 fins for 1) fails
-`pi_inl` at both slow corners, 25.4 and 26.9 degrees. The datasheet (`doc/datasheet.md`) gives each
-trained run with its loop's codes, updates and delay, the clock pins, the handoffs one by one, energy
-block by block, the sampler and interpolator benches, the model's parameters at each corner, the
-margins at every corner, the doubled-wire runs and idle entry and exit. The run took 53.6 wall
-minutes and 191.6 CPU minutes for the whole of `make test` on 8 cores, four benches at once
-(`.ci/run`'s own figures), against a budget of 200 CPU minutes and 60 wall minutes; the flow and the
-jitter tolerance are still to come within it. Plots in `doc/plots/`: the channel loss (`python3
-model/channel.py --plot`), and the eye and the CDR's training trace at typical and slow_hot from the
-run's lane folders (`make plots CORNER=...`), the typical one with the pull-in run of `make
-lane-pullin`.
+`pi_inl` at both slow corners, 25.4 and 26.9 degrees. The specification asks for a fourth fault in the
+layout, where there is one. lahar has no layout for it to act on: no analog layout is drawn, and the
+logic's routed layout is made only by `make flow`, outside the sign-off run, so there is no layout
+fault. The datasheet (`doc/datasheet.md`) gives each trained run with its loop's codes, updates and
+delay, the clock pins, the handoffs one by one, energy block by block, the sampler and interpolator
+benches, the model's parameters at each corner, the margins at every corner, the doubled-wire runs, the
+jitter tolerance, the logic through the flow and idle entry and exit. The run took 58.9 wall minutes and
+201.4 CPU minutes for the whole of `make test` on 8 cores, four benches at once (`.ci/run`'s own
+figures), against a budget of 200 CPU minutes and 60 wall minutes: 1.4 CPU minutes over, which
+`signoff/pending` lists (row `ci-budget`). Plots in `doc/plots/`: the channel loss (`python3
+model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
+folders of the sign-off run of 50847eb (`make plots CORNER=...`; the lane's figures are the same to the
+last digit in the run above), the typical one with the pull-in run of `make lane-pullin`, and the jitter
+tolerance from 1 to 100 MHz at typical (`make jtol` on 28a7c51).
+
+`signoff run signoff/lahar.toml --release` was run once, from a clean clone of 28a7c51: it refused
+the release on one item, `flow_drc`, which the sign-off run does not measure, and passed everything
+else, the faults included. The project's own open rows in `signoff/pending` (the flow's route, the CI budget, the
+sampler seeds, the long idle, the mute with data, the trim DAC, the over-range inside the slice, the
+model's interpolator sweep and the crossed-corner misses) stand in the way of a release too.
 `doc/crossed_corners.md` gives each block bench once at the crossings of the specification's ranges that
 the four corners leave out.
 
@@ -112,8 +125,8 @@ While working, `make bench BENCH=pi CORNER=slow_hot` runs one sign-off bench at 
 `python3 benches/lane.py --model --corner C --dir D` stops after the model bench's figures,
 `make lane-pullin` starts the transistor lane at typical 4 codes early of the logic's code and shows
 where its loop takes the code, `make jtol` gives the jitter tolerance from 1 to 100 MHz with its plot,
-and `make flow` takes the logic through the whole ASAP7 flow to the routed layout (about an hour of
-CPU). `python3 benches/logic.py --dir D` runs the logic bench. The sampler, interpolator and idle
+and `make flow` takes the logic through the whole ASAP7 flow to the routed layout (about 100 CPU
+minutes). `python3 benches/logic.py --dir D` runs the logic bench. The sampler, interpolator and idle
 benches run the same way (`python3 benches/sampler.py --corner C --dir D`, and `pi.py`, `idle.py`),
 and `make -j6 sampler-seeds` runs the sampler bench with all 16 of its named seeds at every corner.
 Each block's own bench is under `benches/blocks/` (`python3 benches/blocks/NAME.py CORNER RUNDIR`).

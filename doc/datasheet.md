@@ -2,8 +2,10 @@
 
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
-50847eb (`.ci/run` from a clean clone, 2026-12-21 from 07:50 UTC: `signoff run -j 4
-signoff/lahar.toml` on 8 cores), bench as named. The
+0812e62 (`.ci/run` from a clean clone, 2026-12-21 from 14:00 UTC: `signoff run -j 4
+signoff/lahar.toml` on 8 cores), bench as named. The transistor and model figures of that run are the
+same to the last digit as those of the earlier sign-off run of 50847eb, from whose lane folders the
+eye and training plots were drawn. The
 transistor figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net), the
 model figures from the link model with parameters from block runs at the same corner, and every error
 rate of the model is an estimate with the noise and jitter that it states.
@@ -101,8 +103,8 @@ decision at slow_hot took about 62 ps, and through the hold inverters that align
 flops it left 14.0 ps of setup into CKI (`.ci/run` from a clean clone of b247012, which failed on it).
 The edge flops now take E0 and E1 straight from their samplers, where the edge samples have a quarter
 period more hold than the data samples, and the least setup into align at slow_hot is 46.6 ps. The
-logic's clock tree delay comes off the last hold figure, and the flow's SDC input delays will take it
-from this table (the flow is not built yet).
+logic's clock tree delay comes off the last hold figure. The flow's SDC takes its input delays on
+`d` and `e` from this table's least figures (section "The logic through the ASAP7 flow").
 
 ## Energy per bit at typical, stage by stage
 
@@ -253,6 +255,71 @@ no failure in the same run: bring-up, calibration beyond the trim range, the des
 0011 data in both alignments, a dead lane, coincident clock edges, 10 us of idle at +-200 ppm, refused
 register writes, lock at +-200 ppm, the PRBS generator and checker, the watchdog, and the reset test.
 `doc/logic.md` describes the logic and its registers.
+
+## Jitter tolerance (design review R4, R5)
+
+The model bench gives the sinusoidal jitter that the lane tolerates at 10 MHz at every corner, with the
+logic's CDR (the RTL in Verilator) tracking it on the link model. The transmitter's edges move by
+(A/2) sin(2 pi f t), A in UIpp. The logic is brought up on the trims that it found, and the amplitude
+then steps up from 0.05 UIpp by a factor of 2^(1/4), each step settling for two periods of the jitter
+(at least 64 words) and counted over the next four (at least 256 words), with three bisections between
+the last step that passed and the first that missed. A step passes when the mean of the statistical
+eye's bathtub over every data sample's instant, as the loop left it, is at most 1e-12 and no bit of
+the run is wrong. Each data sampler has its own bathtub, at the offset that its trim left, with the
+noise and random jitter of the link model section. The instants come from the time-domain run, so
+the loop's dither and delay, its slew (one code step a word at most) and the interpolator's INL are all
+in the tracking error.
+
+| Corner | Tolerated at 10 MHz (UIpp) | First miss (UIpp) | Tracking error at the tolerated step, pp (ps) | Estimated BER there | Noise at the sampler input, rms (mV) |
+|---|---|---|---|---|---|
+| typical | 0.446 | 0.456 | 37.6 | 6.2e-15 | 2.86 |
+| slow_hot | 0.391 | 0.400 | 34.3 | 8.5e-14 | 2.74 |
+| slow_cold | 0.476 | 0.486 | 37.2 | 1.2e-13 | 2.63 |
+| fast_cold | 0.519 | 0.530 | 38.1 | 8.8e-13 | 2.93 |
+
+The row asks for 0.3 UIpp at every corner; the least, 0.391 UIpp, is at slow_hot. Each step counted 8192
+data bits, none wrong, and its BER is the bathtub's estimate, not a count. Over frequency (`make jtol`,
+typical, `doc/plots/jtol_typical.png`, run on 28a7c51) the tolerance falls from 2.81 UIpp at 1 MHz (1.60
+at 2 MHz, 0.67 at 5 MHz) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
+where the loop's two-word update and its delay make the tracking error larger than the jitter itself
+(37.3 ps pp against 21.9 ps), and rises again to 0.47 and 0.51 UIpp at 50 and 100 MHz, where the loop no
+longer follows and the eye's own width at 1e-12 (about 39 ps at typical, less the dither) is what
+remains. The link model takes the jitter as constant over the pulse's window of 2.5 ns, so the points at
+50 and 100 MHz lean on that approximation.
+
+## The logic through the ASAP7 flow (design review R2)
+
+The logic (`rtl/`, top `lahar_logic`) goes through the kit's stock OpenROAD flow by `flow/config.mk`:
+synthesis at the slow Liberty corner, repair at the slow and fast corners, 50 % core utilisation,
+placement that is neither timing- nor routability-driven, and timing repair after the clock tree. The
+adders are left to ABC (note "cdr: the vote-to-code path 40 % over the word clock at the kit's slow
+corner"). The SDC (`flow/lahar_logic.sdc`, in ps) gives the three clocks and the lane's own timing:
+
+| Clock or port | Constraint |
+|---|---|
+| `clk_word` | 500 MHz, 20 to 40 ps after a rising edge of `clk_1g` (source latency) |
+| `clk_1g` | 1 GHz; takes `d` and `e` on both edges |
+| `clk_ref` | 500 MHz, asynchronous to both; crossings bounded to 2 ns flop to flop, no hold check |
+| `d[7:0]`, `e[7:0]` | from each `clk_1g` edge, at most 272.2 ps and at least 257.2 ps: the lane's least setup, 227.8 ps (slow_hot), and least hold, 257.2 ps (fast_cold), into the logic's 1 GHz capture in the sign-off run of 50847eb |
+| `pi_sel` | settles 200 ps before `clk_word` rises, where the mixers' line latches close |
+| trims, CTLE code, mute, `pd`, `rstb` | within one clock period |
+| registers, `state`, word outputs | a fifth of the period |
+| all | 5 % derate early and late, 20 ps setup and 10 ps hold uncertainty |
+
+The clocks are propagated from the pins, so the logic's own clock tree comes off the hold side of the
+1 GHz capture. `flow/timing.tcl` times the design at each Liberty corner on its own (slow: SS, 0.63 V,
+100 C; fast: FF, 0.77 V, 25 C).
+
+| Run | Parasitics | Setup slack, slow / fast (ps) | Hold slack, slow / fast (ps) | DRC |
+|---|---|---|---|---|
+| sign-off bench (after the clock tree) | estimated from the placement | 20.1 / 209.9 | 46.8 / 20.0 | not checked |
+| the whole flow, run by hand on the RTL and settings of 28a7c51 (4 threads, 99.5 CPU minutes) | extracted from the routed layout | 23.9 / 208.8 | 42.7 / 14.4 | 0 violations left by the detailed router |
+
+The sign-off bench stops after the clock tree: the detailed route of these 10,664 cells (1,249 flops,
+each with its own tie cell) took about 73 of the whole flow's 99.5 CPU minutes, more than a third of
+the sign-off run's budget. Its DRC is the detailed router's check of the platform's LEF rules;
+the platform's KLayout deck was started on an earlier routed layout and had not finished after 25 CPU
+minutes, so it is not run (`signoff/pending`, rows `flow_drc` and `flow-route`).
 
 ## Margins at every corner
 

@@ -278,6 +278,15 @@ same map in Python.
 | word_errors | out | 6 | errors in the last word |
 | error_count | out | 32 | saturating |
 
+## Synthesis and timing
+
+The logic goes through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/lahar_logic.sdc`): the
+sign-off bench `flow` runs it to the clock tree, and `make flow` to the routed layout. At the kit's slow
+corner (SS, 0.63 V, 100 C) the longest one-word paths are the CDR's, from a deserialised word through
+the vote counts, the period sum, its sign and the pending count to the code. The vote counts are
+balanced trees (`ones_count`), and the flow leaves the adders to ABC, so the word clock closes with
+about 20 ps to spare under a 5 % derate at both corners. The datasheet gives the SDC and the figures.
+
 ## The bench
 
 `python3 benches/logic.py --dir RUNDIR` (RUNDIR defaults to `$SIGNOFF_DIR`) builds the RTL with
