@@ -328,15 +328,15 @@ own instants in the counted window of the one run from the logic's code, at nomi
 loads alike. The residual offset is the worst of the sign-off run's two seeds, and in parentheses the
 worst of the 16 seeds of `make sampler-seeds` (an earlier run, see the sampler section).
 
-| Corner | Loads | Eye (mV) | Least handoff (ps) | Residual offset (mV) | INL (deg) | Relock, +200 / -200 ppm (word clocks) | Lock range (ppm) | Model eye error (%) | Energy (pJ/bit) |
-|---|---|---|---|---|---|---|---|---|---|
-| Limit | | >= 40 (slow) | >= 15 | <= 12 | <= 12 (slow) | <= 128 | >= 200 | <= 20 | <= 1.1 (typical) |
-| typical | nominal | 182.7 | 28.4 | 1.26 (4.48) | 3.63 | 86 / 86 | 900 | 6.0 | 0.179 |
-| slow_hot | nominal | 160.3 | 36.5 | 2.33 (4.03) | 4.05 | 86 / 86 | 900 | 2.3 | 0.155 |
-| slow_cold | nominal | 207.8 | 36.0 | 3.35 (6.58) | 4.49 | 86 / 86 | 900 | 5.1 | 0.153 |
-| fast_cold | nominal | 160.9 | 21.7 | 2.33 (2.59) | 5.86 | 95 / 86 | 900 | 8.2 | 0.213 |
-| slow_hot | doubled | 157.5 | 27.4 | 3.08 (4.71) | 6.25 | | | 1.9 | 0.159 |
-| slow_cold | doubled | 208.5 | 32.6 | 4.17 (6.20) | 7.25 | | | 4.8 | 0.156 |
+| Corner | Loads | Eye (mV) | Least handoff (ps) | Residual offset (mV) | INL (deg) | Relock, +200 / -200 ppm (word clocks) | Lock range (ppm) | Jitter tolerance at 10 MHz (UIpp) | Model eye error (%) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | | >= 40 (slow) | >= 15 | <= 12 | <= 12 (slow) | <= 128 | >= 200 | >= 0.3 (stretch) | <= 20 | <= 1.1 (typical) |
+| typical | nominal | 182.7 | 28.4 | 1.26 (4.48) | 3.63 | 86 / 86 | 900 | 0.446 | 6.0 | 0.179 |
+| slow_hot | nominal | 160.3 | 36.5 | 2.33 (4.03) | 4.05 | 86 / 86 | 900 | 0.391 | 2.3 | 0.155 |
+| slow_cold | nominal | 207.8 | 36.0 | 3.35 (6.58) | 4.49 | 86 / 86 | 900 | 0.476 | 5.1 | 0.153 |
+| fast_cold | nominal | 160.9 | 21.7 | 2.33 (2.59) | 5.86 | 95 / 86 | 900 | 0.519 | 8.2 | 0.213 |
+| slow_hot | doubled | 157.5 | 27.4 | 3.08 (4.71) | 6.25 | | | | 1.9 | 0.159 |
+| slow_cold | doubled | 208.5 | 32.6 | 4.17 (6.20) | 7.25 | | | | 4.8 | 0.156 |
 
 The smallest margins, as fractions of their limits, are the relock at fast_cold (95 against 128 word
 clocks) and the hold into align at fast_cold (21.7 ps against 15 ps).
