@@ -418,8 +418,8 @@ def setup(a, blocks=BLOCKS):
     if "SIGNOFF_DIR" in os.environ:
         if (behav or getattr(a, "code", None) is not None or getattr(a, "params", None)
                 or getattr(a, "start_offset", 0) or getattr(a, "jtol_hz", None)):
-            raise BenchError("behavioural blocks, fixed codes, start offsets and earlier parameters are "
-                             "never used under signoff")
+            raise BenchError("behavioural blocks, fixed codes, start offsets, earlier parameters and "
+                             "jitter-tolerance frequencies are never used under signoff")
         d, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
         header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])

@@ -189,7 +189,6 @@ async def lock_range_on_model(dut):
     record(lock_range={"lock_ppm": held, "trials": trials})
 
 
-
 async def jitter_step(harness, tables, hz, uipp):
     """One amplitude of sinusoidal jitter at hz: settle, then count. The estimate is the mean of the
     bathtub's BER at every data sample's instant as the loop left it, random jitter and noise taken by
@@ -249,7 +248,7 @@ async def jitter_tolerance_on_model(dut):
     with open(os.environ["LAHAR_RESULT"]) as f:
         trims = json.load(f)["bring_up"]["trims"]
     p = params()
-    harness = Harness(dut, LaneModel(p, seed=seed()), record_words=True)
+    harness = Harness(dut, LaneModel(p, seed=seed()))
     await harness.start()
     found = {}
     tables = None

@@ -33,6 +33,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# the logic's calibration and sequencer as the sampler bench co-simulates them
+COSIM_SOURCES = [os.path.join(ROOT, "benches", "sampler_cosim.sv")] + [
+    os.path.join(ROOT, "rtl", f) for f in ("offset_cal.sv", "ones_count.sv", "sequencer.sv")]
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import corner_header  # noqa: E402
@@ -424,8 +427,7 @@ class Run:
     def step_b(self, d, v_on, thresholds, steps, name="cosim"):
         """The logic's calibration in d_cosim; its trims and flags at the end."""
         vvp = os.path.join(d, name + ".vvp")
-        src = [os.path.join(ROOT, "benches", "sampler_cosim.sv")] + [
-            os.path.join(ROOT, "rtl", f) for f in ("offset_cal.sv", "ones_count.sv", "sequencer.sv")]
+        src = list(COSIM_SOURCES)
         params = {"V_ON_UV": hex_words([v * 1e6 for v in v_on]),
                   "THRESHOLD_UV": hex_words([v * 1e6 for v in thresholds]),
                   "STEP_UV": hex_words([x * 1e6 for s in steps for x in s]),

@@ -188,9 +188,7 @@ class Logic(unittest.TestCase):
                    "-Ptb.V_ON=" + sampler.hex_words([0] * 4),
                    "-Ptb.THRESHOLD=" + sampler.hex_words([t * 1000 for t in thresholds_mv]),
                    "-Ptb.STEP=" + sampler.hex_words(steps),
-                   os.path.join(d, "tb.sv"), os.path.join(ROOT, "benches", "sampler_cosim.sv"),
-                   os.path.join(ROOT, "rtl", "offset_cal.sv"), os.path.join(ROOT, "rtl", "ones_count.sv"),
-                   os.path.join(ROOT, "rtl", "sequencer.sv")]
+                   os.path.join(d, "tb.sv")] + sampler.COSIM_SOURCES
             subprocess.run(cmd, check=True, capture_output=True)
             out = subprocess.run(["vvp", vvp], check=True, capture_output=True, text=True).stdout
         line = [ln for ln in out.splitlines() if ln.startswith("result")]
