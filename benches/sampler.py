@@ -269,8 +269,9 @@ def dac_points(log):
 
 
 def dac_table(points):
-    """Every code's tp - tn from its bits' own steps: the legs are resistors from inverters, so each
-    bit adds its own step. points maps DAC_CODES to volts; the all-ones code checks the sum."""
+    """Every code's tp - tn from its bits' own steps: the ladders are resistors from inverters, each bit
+    behind its own header, so each bit adds its own step. points maps DAC_CODES to volts; the all-ones
+    code checks the sum."""
     base = points[0]
     weights = [points[1 << i] - base for i in range(7)]
     table = np.array([base + sum(w for i, w in enumerate(weights) if (c >> i) & 1) for c in range(128)])

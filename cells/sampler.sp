@@ -45,60 +45,113 @@ Nkb_p qb q vdd vdd pmos_rvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
 Nkb_n qb q vss vss nmos_rvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
 
 * -- trim DAC ------------------------------------------------------------------------------------
-* Leg k: conductance 2^k G0, R0 = 1/G0 = 10.5 Mohm, Gt = 700 G0 (15 kohm Thevenin at tp and tn).
-* Shunts Ga = 436 G0 to vddt and Gb = 136 G0 to vss set the mid code at 0.714 vdd; one extra G0
-* leg, tn to vddt and tp to vss, moves the zero from 63.5 to 64.
-Nhd vddt pd vdd vdd pmos_lvt nfin=16 delvtrand={mm*agauss(0,0.03/sqrt(16),1)} $ pd header: ~20 uA at ~10 mV drop
-Nb0p t0 trim0 vddt vddt pmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)} $ t0 = not trim0
-Nb0n t0 trim0 vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nc0p u0 t0 vddt vddt pmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)} $ u0 = trim0
-Nc0n u0 t0 vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nb1p t1 trim1 vddt vddt pmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nb1n t1 trim1 vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nc1p u1 t1 vddt vddt pmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nc1n u1 t1 vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nb2p t2 trim2 vddt vddt pmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nb2n t2 trim2 vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nc2p u2 t2 vddt vddt pmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nc2n u2 t2 vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nb3p t3 trim3 vddt vddt pmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nb3n t3 trim3 vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nc3p u3 t3 vddt vddt pmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nc3n u3 t3 vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nb4p t4 trim4 vddt vddt pmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nb4n t4 trim4 vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nc4p u4 t4 vddt vddt pmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nc4n u4 t4 vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
-Nb5p t5 trim5 vddt vddt pmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+* Each side is an R-2R ladder (R = 82 kohm) from the bit inverters: the tp ladder gives vdd code/128,
+* the tn ladder vdd (128 - code)/128 because its terminating 2R goes high, so the zero is at 64.
+* With Thevenin R it stands in for 128 G0, G0 = 1/(128 R); the shunts Ga = 436 G0 to vddt and
+* Gb = 136 G0 to vss set the mid code at 0.714 vdd and 15 kohm at tp and tn (Gt = 700 G0).
+* Each bit has its own pd header, which carries only the current of that bit's high leg. One header
+* for every leg dropped a few mV more at mid codes than at the ends, and the bits no longer added.
+Nhd vddt pd vdd vdd pmos_lvt nfin=16 delvtrand={mm*agauss(0,0.03/sqrt(16),1)} $ pd header of the shunts: ~17 uA at ~10 mV drop
+Nh0 h0 pd vdd vdd pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)} $ with the 8-fin pull-up ~2.7 kohm, as the 2-fin pull-down
+Nb0p t0 trim0 h0 h0 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)} $ t0 = not trim0
+Nb0n t0 trim0 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nc0p u0 t0 h0 h0 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)} $ u0 = trim0
+Nc0n u0 t0 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nh1 h1 pd vdd vdd pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
+Nb1p t1 trim1 h1 h1 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
+Nb1n t1 trim1 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nc1p u1 t1 h1 h1 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
+Nc1n u1 t1 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nh2 h2 pd vdd vdd pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
+Nb2p t2 trim2 h2 h2 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
+Nb2n t2 trim2 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nc2p u2 t2 h2 h2 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
+Nc2n u2 t2 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nh3 h3 pd vdd vdd pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
+Nb3p t3 trim3 h3 h3 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
+Nb3n t3 trim3 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nc3p u3 t3 h3 h3 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
+Nc3n u3 t3 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nh4 h4 pd vdd vdd pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
+Nb4p t4 trim4 h4 h4 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
+Nb4n t4 trim4 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nc4p u4 t4 h4 h4 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
+Nc4n u4 t4 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nh5 h5 pd vdd vdd pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
+Nb5p t5 trim5 h5 h5 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
 Nb5n t5 trim5 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
-Nc5p u5 t5 vddt vddt pmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nc5p u5 t5 h5 h5 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
 Nc5n u5 t5 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
-Nb6p t6 trim6 vddt vddt pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
-Nb6n t6 trim6 vss vss nmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
-Nc6p u6 t6 vddt vddt pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
-Nc6n u6 t6 vss vss nmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
-Rp0 u0 tp {10.5e6*res_scale} $ legs to tp carry trim_k: Vtp rises with the code
-Rp1 u1 tp {5.25e6*res_scale}
-Rp2 u2 tp {2.625e6*res_scale}
-Rp3 u3 tp {1.3125e6*res_scale}
-Rp4 u4 tp {656.25e3*res_scale}
-Rp5 u5 tp {328.125e3*res_scale}
-Rp6 u6 tp {164.0625e3*res_scale}
-Rn0 t0 tn {10.5e6*res_scale} $ legs to tn carry not trim_k
-Rn1 t1 tn {5.25e6*res_scale}
-Rn2 t2 tn {2.625e6*res_scale}
-Rn3 t3 tn {1.3125e6*res_scale}
-Rn4 t4 tn {656.25e3*res_scale}
-Rn5 t5 tn {328.125e3*res_scale}
-Rn6 t6 tn {164.0625e3*res_scale}
-Rpa tp vddt {24.083e3*res_scale} $ Ga = 436 G0
-Rpb tp vss {77.206e3*res_scale} $ Gb = 136 G0
-Rpz tp vss {10.5e6*res_scale} $ the extra G0: zero at code 64
-Rna tn vddt {24.083e3*res_scale}
-Rnb tn vss {77.206e3*res_scale}
-Rnz tn vddt {10.5e6*res_scale}
-Ctp tp vss {200f*cap_scale} $ kT/C 0.2 mV a node; tau 1.5 ns
+Nh6 h6 pd vdd vdd pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
+Nb6p t6 trim6 h6 h6 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
+Nb6n t6 trim6 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Nc6p u6 t6 h6 h6 pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
+Nc6n u6 t6 vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Rp0 u0 lp0 {161e3*res_scale} $ 2R less ~3 kohm of switch (2.7 kohm typical, 3.9 slow_hot)
+Rp1 u1 lp1 {161e3*res_scale}
+Rp2 u2 lp2 {161e3*res_scale}
+Rp3 u3 lp3 {161e3*res_scale}
+Rp4 u4 lp4 {161e3*res_scale}
+Rp5 u5 lp5 {161e3*res_scale}
+Rp6 u6 tp {161e3*res_scale}
+Rps0 lp0 lp1 {82e3*res_scale}
+Rps1 lp1 lp2 {82e3*res_scale}
+Rps2 lp2 lp3 {82e3*res_scale}
+Rps3 lp3 lp4 {82e3*res_scale}
+Rps4 lp4 lp5 {82e3*res_scale}
+Rps5 lp5 tp {82e3*res_scale}
+Rpt lp0 vss {164e3*res_scale} $ terminating 2R, low
+Rpa tp vddt {24.07e3*res_scale} $ Ga
+Rpb tp vss {77.18e3*res_scale} $ Gb
+Rn0 t0 ln0 {161e3*res_scale} $ legs to tn carry not trim_k
+Rn1 t1 ln1 {161e3*res_scale}
+Rn2 t2 ln2 {161e3*res_scale}
+Rn3 t3 ln3 {161e3*res_scale}
+Rn4 t4 ln4 {161e3*res_scale}
+Rn5 t5 ln5 {161e3*res_scale}
+Rn6 t6 tn {161e3*res_scale}
+Rns0 ln0 ln1 {82e3*res_scale}
+Rns1 ln1 ln2 {82e3*res_scale}
+Rns2 ln2 ln3 {82e3*res_scale}
+Rns3 ln3 ln4 {82e3*res_scale}
+Rns4 ln4 ln5 {82e3*res_scale}
+Rns5 ln5 tn {82e3*res_scale}
+Rnt ln0 vddt {164e3*res_scale} $ high: one LSB up on tn
+Rna tn vddt {24.07e3*res_scale}
+Rnb tn vss {77.18e3*res_scale}
+Ctp tp vss {200f*cap_scale} $ kT/C 0.16 mV a node at 105 C; tau 3 ns on 15 kohm
 Ctn tn vss {200f*cap_scale}
+* resistor layer: each resistor's own capacitance, half at either end
+* 0.04 fF a kohm: a 500 ohm/sq film 0.2 um wide at 0.5 fF/um2 (plate and both fringes).
+Cr_lp0 lp0 vss {8.14f*cap_scale}
+Cr_lp1 lp1 vss {6.50f*cap_scale}
+Cr_lp2 lp2 vss {6.50f*cap_scale}
+Cr_lp3 lp3 vss {6.50f*cap_scale}
+Cr_lp4 lp4 vss {6.50f*cap_scale}
+Cr_lp5 lp5 vss {6.50f*cap_scale}
+Cr_tp tp vss {6.89f*cap_scale}
+Cr_ln0 ln0 vss {8.14f*cap_scale}
+Cr_ln1 ln1 vss {6.50f*cap_scale}
+Cr_ln2 ln2 vss {6.50f*cap_scale}
+Cr_ln3 ln3 vss {6.50f*cap_scale}
+Cr_ln4 ln4 vss {6.50f*cap_scale}
+Cr_ln5 ln5 vss {6.50f*cap_scale}
+Cr_tn tn vss {6.89f*cap_scale}
+Cr_u0 u0 vss {3.22f*cap_scale}
+Cr_u1 u1 vss {3.22f*cap_scale}
+Cr_u2 u2 vss {3.22f*cap_scale}
+Cr_u3 u3 vss {3.22f*cap_scale}
+Cr_u4 u4 vss {3.22f*cap_scale}
+Cr_u5 u5 vss {3.22f*cap_scale}
+Cr_u6 u6 vss {3.22f*cap_scale}
+Cr_t0 t0 vss {3.22f*cap_scale}
+Cr_t1 t1 vss {3.22f*cap_scale}
+Cr_t2 t2 vss {3.22f*cap_scale}
+Cr_t3 t3 vss {3.22f*cap_scale}
+Cr_t4 t4 vss {3.22f*cap_scale}
+Cr_t5 t5 vss {3.22f*cap_scale}
+Cr_t6 t6 vss {3.22f*cap_scale}
+Cr_vddt vddt vss {4.24f*cap_scale}
 
 * -- wire load on every net ---------------------------------------------------------------------
 Cw_pdb pdb vss {cwire}
@@ -130,4 +183,23 @@ Cw_u3 u3 vss {cwire}
 Cw_u4 u4 vss {cwire}
 Cw_u5 u5 vss {cwire}
 Cw_u6 u6 vss {cwire}
+Cw_h0 h0 vss {cwire}
+Cw_h1 h1 vss {cwire}
+Cw_h2 h2 vss {cwire}
+Cw_h3 h3 vss {cwire}
+Cw_h4 h4 vss {cwire}
+Cw_h5 h5 vss {cwire}
+Cw_h6 h6 vss {cwire}
+Cw_lp0 lp0 vss {cwire}
+Cw_lp1 lp1 vss {cwire}
+Cw_lp2 lp2 vss {cwire}
+Cw_lp3 lp3 vss {cwire}
+Cw_lp4 lp4 vss {cwire}
+Cw_lp5 lp5 vss {cwire}
+Cw_ln0 ln0 vss {cwire}
+Cw_ln1 ln1 vss {cwire}
+Cw_ln2 ln2 vss {cwire}
+Cw_ln3 ln3 vss {cwire}
+Cw_ln4 ln4 vss {cwire}
+Cw_ln5 ln5 vss {cwire}
 .ends sampler

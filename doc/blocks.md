@@ -94,27 +94,65 @@ no trim.
 The trim (design review R7) is a second input pair, a copy of the input pair in type and fins with its
 own copy of the tail, on the same integration nodes. Its gates `tp` and `tn` sit near the input common
 mode (0.714 vdd) and carry a differential voltage from a resistive DAC, Vtp - Vtn = 2 (trim - 64) vdd
-G0/Gt, with G0 the conductance of the LSB leg and Gt the total conductance at each node. At the decision
+G0/Gt, with G0 the conductance of one LSB and Gt the total conductance at each node. At the decision
 threshold both pairs are unbalanced by the same amount the other way round, so the threshold is
 inp - inn = -(Vtp - Vtn) whatever the pairs' nonlinearity. The LSB is 2 vdd G0/Gt = vdd/350 at unit
 pair gain, a resistor ratio times the supply, so it does not depend on `res_scale` or `cap_scale`.
 Each pair has its own tail, so a trim common mode away from the input's (input CM 0.45 to 0.55 V)
 moves the pair currents little. With one shared tail the lower pair starved and the LSB fell to
-1.56 mV at slow_hot (note "sampler: trim LSB fell out of the window"). The sampler bench gives an LSB
-of 1.82 to 2.18 mV over the corners and input CM 0.45 to 0.55 V, and a range of at least -116 to
-+114 mV.
+1.56 mV at slow_hot (note "sampler: trim LSB fell out of the window"). From the thresholds themselves,
+`benches/blocks/sampler_bench.py --part trim` at typical gives an LSB of 1.99 to 2.08 mV over input
+CM 0.45 to 0.55 V, a range of at least -127.2 to +125.0 mV, and steps of 1.9 to 2.2 mV at the carries.
 
-The DAC legs are driven in antiphase (`t_k` to `tp`, its complement to `tn`), so the total conductance
-to the supply, and with it the header drop, does not depend on the code. The switch of leg k has fins
-in step with its weight, so switch resistance scales every weight alike. The DAC is slow on purpose
-(15 kohm Thevenin on 200 fF a node, kT/C 0.2 mV). A code step of 63 LSB settles to 0.5 LSB in 15 ns at
-typical and 19 ns at slow, and the calibration must wait that out.
+Each side of the DAC (design review V4) is an R-2R ladder with R = 82 kohm, driven by the bit
+inverters: `u_k` (trim_k) drives the ladder of `tp` and `t_k` (its complement) the ladder of `tn`. A
+ladder gives vdd code/128 behind R, so it stands in for the 128 G0 of binary-weighted legs, with
+G0 = 1/(128 R). At each of `tp` and `tn` a shunt of 436 G0 to vddt and one of 136 G0 to vss attenuate
+it and set the mid code at 0.714 vdd, with Gt = 700 G0 (15 kohm). The ladder of `tp` ends in 2R to vss
+and that of `tn` in 2R to vddt, so the `tn` ladder gives vdd (128 - code)/128 and the zero falls at
+code 64. The largest resistor is 164 kohm. The first DAC had binary-weighted legs of up to 10.5 Mohm,
+which could not be drawn (note "sampler: trim DAC resistors that could not be drawn").
+
+Every leg of a ladder sees 2R, so the bit switches are all alike: a 2-fin pull-down, and an 8-fin
+pull-up behind a 4-fin header, about 2.7 kohm either way at typical. The legs are 161 kohm, 2R less
+3 kohm, which lies between the switches' 2.7 kohm at typical and 3.9 kohm at slow_hot. What is left of
+the switches' spread sets the worst step, at the carry from 63 to 64. Each bit has its own pd header,
+because a ladder's supply current moves with the code (21.5 to 33.6 uA at typical). Through one shared
+header that current moved the supply of every leg and the bits' steps no longer added. A bit's own
+header carries only the current of its high leg and acts as part of that leg. The shunts and the
+`tn` termination keep the 16-fin header `vddt`.
+
+ASAP7 has no resistor device, so the cells' resistors are ideal. For the DAC we assume a thin-film
+layer of 500 ohm/sq drawn 0.2 um wide, with 0.5 fF/um2 of drawn area to the substrate counting the
+fringe of both edges. That is 0.04 fF a kohm, 6.4 fF on a 161 kohm leg. The DAC's resistors come to
+about 3.8 Mohm a sampler (7,500 squares). The cell places half of each resistor's capacitance at either
+end, which keeps the line's Elmore delay, and sums the halves at each node, so the model adds no node.
+In a working run at slow_hot, splitting every resistor into two halves with its capacitance at the
+ends and the middle moved the worst settling from 23.74 to 23.66 ns, and three times the capacitance
+gave 28.4 ns.
+
+The DAC is slow on purpose (15 kohm on 200 fF a node, kT/C 0.16 mV at 105 C, a time constant of 3 ns at
+typical). The block bench `benches/blocks/trim_dac.py` takes one sampler without mismatch, with its
+clock stopped. It reads Vtp - Vtn from an operating point at every code, then holds the codes 64, 63,
+64, 0, 127 and 0 for 50 ns each and takes the time after each step until Vtp - Vtn stays within half an
+LSB of its final value. The carry from 63 to 64 is one LSB but takes 11 to 15 ns, because the ladders'
+inner nodes swing by up to vdd and pull `tp` and `tn` by several LSB before they settle. Every step
+settles within the calibration's wait of 16 words (32 ns). The step error is the worst over all codes of
+a step less one LSB, and the sum error compares every code with the sum of the bits' own steps, which
+the sampler bench's DAC run assumes (within 0.1 LSB).
+
+| Corner | LSB (mV) | Range (mV) | Step error (LSB) | Sum error (LSB) | Settling, 0 to 127 (ns) |
+|---|---|---|---|---|---|
+| typical | 2.002 | -128.1 to +126.1 | +0.077 | 0.0012 | 17.98 |
+| slow_hot | 1.898 | -121.4 to +119.6 | -0.077 | 0.0017 | 23.74 |
+| slow_cold | 1.901 | -121.7 to +119.8 | +0.046 | 0.0015 | 23.74 |
+| fast_cold | 2.104 | -134.6 to +132.6 | +0.129 | 0.0009 | 13.01 |
 
 With `pd` = 1 the internal clock stays low, so the latch is in reset with both latch outputs high and
-the SR latch holds `q` and `qb`. The DAC header opens, leaving only leakage (58 nA typical, 0.58 uA
-slow_hot). Note that at DC the SR latch can settle at its metastable point (`q` = `qb` at about vdd/2,
-about 3 uA through its keepers), so a deck must clock the sampler once before it reads `q` or a supply
-current.
+the SR latch holds `q` and `qb`. The DAC headers open, leaving only leakage (62 nA typical, 0.66 uA
+slow_hot, from `benches/blocks/sampler_bench.py --part pd`). Note that at DC the SR latch can settle at
+its metastable point (`q` = `qb` at about vdd/2, about 3 uA through its keepers), so a deck must clock
+the sampler once before it reads `q` or a supply current.
 
 The sampler bench gives the pin loads: about 9 to 12 fF on `clk` (tail, resets and pass gate) and 2.1
 to 2.9 fF a side on `inp` and `inn`, clocked. `q` and `qb` are driven by 8-fin slvt pull-ups and
