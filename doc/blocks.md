@@ -96,13 +96,14 @@ own copy of the tail, on the same integration nodes. Its gates `tp` and `tn` sit
 mode (0.714 vdd) and carry a differential voltage from a resistive DAC, Vtp - Vtn = 2 (trim - 64) vdd
 G0/Gt, with G0 the conductance of one LSB and Gt the total conductance at each node. At the decision
 threshold both pairs are unbalanced by the same amount the other way round, so the threshold is
-inp - inn = -(Vtp - Vtn) whatever the pairs' nonlinearity. The LSB is 2 vdd G0/Gt = vdd/350 at unit
-pair gain, a resistor ratio times the supply, so it does not depend on `res_scale` or `cap_scale`.
-Each pair has its own tail, so a trim common mode away from the input's (input CM 0.45 to 0.55 V)
-moves the pair currents little. With one shared tail the lower pair starved and the LSB fell to
-1.56 mV at slow_hot (note "sampler: trim LSB fell out of the window"). From the thresholds themselves,
-`benches/blocks/sampler_bench.py --part trim` at typical gives an LSB of 1.99 to 2.08 mV over input
-CM 0.45 to 0.55 V, a range of at least -127.2 to +125.0 mV, and steps of 1.9 to 2.2 mV at the carries.
+inp - inn = -(Vtp - Vtn) whatever the pairs' nonlinearity. The LSB is 2 vdd G0/Gt = vdd/350 at unit pair gain,
+a resistor ratio times the supply, so it does not depend on `res_scale` or `cap_scale`. Each pair has
+its own tail, so a trim common mode away from the input's (input CM 0.45 to 0.55 V) moves the pair
+currents little. With one shared tail the lower pair starved and the LSB fell to 1.56 mV at slow_hot
+(note "sampler: trim LSB fell out of the window"). From the thresholds themselves,
+`benches/blocks/sampler_bench.py --part trim` at typical and slow_hot gives an LSB of 1.87 to 2.08 mV
+over input CM 0.45 to 0.55 V, a range of at least -119.9 to +117.2 mV, and steps of 1.7 to 2.2 mV at the
+carries.
 
 Each side of the DAC (design review V4) is an R-2R ladder with R = 82 kohm, driven by the bit
 inverters: `u_k` (trim_k) drives the ladder of `tp` and `t_k` (its complement) the ladder of `tn`. A
@@ -136,10 +137,10 @@ typical). The block bench `benches/blocks/trim_dac.py` takes one sampler without
 clock stopped. It reads Vtp - Vtn from an operating point at every code, then holds the codes 64, 63,
 64, 0, 127 and 0 for 50 ns each and takes the time after each step until Vtp - Vtn stays within half an
 LSB of its final value. The carry from 63 to 64 is one LSB but takes 11 to 15 ns, because the ladders'
-inner nodes swing by up to vdd and pull `tp` and `tn` by several LSB before they settle. Every step
-settles within the calibration's wait of 16 words (32 ns). The step error is the worst over all codes of
-a step less one LSB, and the sum error compares every code with the sum of the bits' own steps, which
-the sampler bench's DAC run assumes (within 0.1 LSB).
+inner nodes swing by up to vdd and pull Vtp - Vtn about 8 LSB away (typical) before they settle. Every
+step settles within the calibration's wait of 16 words (32 ns). The step error is the worst over all
+codes of a step less one LSB, and the sum error compares every code with the sum of the bits' own steps,
+which the sampler bench's DAC run assumes (within 0.1 LSB).
 
 | Corner | LSB (mV) | Range (mV) | Step error (LSB) | Sum error (LSB) | Settling, 0 to 127 (ns) |
 |---|---|---|---|---|---|

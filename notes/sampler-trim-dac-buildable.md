@@ -30,5 +30,6 @@
   or 20 ps ("timestep too small" at x1.pdb, with the old cell too), so the bench repeats it at 5 ps.
 - Runs: a working deck of one sampler at every code (operating points) at the four corners, with the
   shared header and then with one a bit; `benches/blocks/trim_dac.py` at the four corners;
-  `benches/blocks/sampler_bench.py --part pd` at typical and slow_hot and `--part trim` at typical; the
-  sampler bench under signoff at typical and slow_hot.
+  `benches/blocks/sampler_bench.py --part pd` at typical and slow_hot and `--part trim` at typical and
+  slow_hot; the sampler bench under signoff at typical and slow_hot; the lane under signoff at typical
+  (0 errors in 148 bits, eye 182.6 mV, 0.180 pJ/bit).
