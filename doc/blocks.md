@@ -96,8 +96,8 @@ own copy of the tail, on the same integration nodes. Its gates `tp` and `tn` sit
 mode (0.714 vdd) and carry a differential voltage from a resistive DAC, Vtp - Vtn = 2 (trim - 64) vdd
 G0/Gt, with G0 the conductance of one LSB and Gt the total conductance at each node. At the decision
 threshold both pairs are unbalanced by the same amount the other way round, so the threshold is
-inp - inn = -(Vtp - Vtn) whatever the pairs' nonlinearity. The LSB is 2 vdd G0/Gt = vdd/350 at unit pair gain,
-a resistor ratio times the supply, so it does not depend on `res_scale` or `cap_scale`. Each pair has
+inp - inn = -(Vtp - Vtn) whatever the pairs' nonlinearity. The LSB is 2 vdd G0/Gt = vdd/350 at unit pair
+gain, a resistor ratio times the supply, so it does not depend on `res_scale` or `cap_scale`. Each pair has
 its own tail, so a trim common mode away from the input's (input CM 0.45 to 0.55 V) moves the pair
 currents little. With one shared tail the lower pair starved and the LSB fell to 1.56 mV at slow_hot
 (note "sampler: trim LSB fell out of the window"). From the thresholds themselves,
