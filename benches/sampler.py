@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Bench `sampler`: the residual offset of the four samplers after the logic's calibration, over
-mismatch seeds, and the over-range flag.
+mismatch seeds, and the over-range flag of a sampler whose own offset is beyond the trim range.
 
 The logic's calibration counts 32 decisions of every sampler a measurement over at least 9 measurements,
 each after CAL_SETTLE words for the trim DAC, which would cost about 15 CPU-minutes a seed on the
@@ -11,14 +11,23 @@ transistors at the trims found then (where they differ from the first).
 
 The deck is the bias, the two CTLE stages at code 6 and the four samplers on sp/sn as rx_afe joins
 them, every ctle_stage and sampler instance with mm=1, so each transistor's threshold is offset by a
-draw of sigma 30 mV/sqrt(nfin) that the cells carry, under `.option seed`. The ramps and the
-over-range case run with mute off. A decision's instant is its clock pin's rising crossing of vdd/2.
+draw of sigma 30 mV/sqrt(nfin) that the cells carry, under `.option seed`. V_on is read with mute
+on, as the logic calibrates, and the ramps run with mute off. A decision's instant is its clock pin's
+rising crossing of vdd/2.
 The thresholds at trim 64 come from a ramp of RAMP_A_PERIODS decisions a sampler over about +-42 mV
 at the CTLE output, so they are resolved to about 5 mV (the middle of a step, so within 2.5 mV); a
 threshold beyond it comes from a second ramp of the same slope that overlaps the first. The residual comes
 from a ramp of RAMP_C_PERIODS decisions from 5 mV below the lowest of the predicted thresholds and
 V_on to 5 mV above the highest (10 or 20 mV where that misses one), about 1.5 mV a decision, so
 each residual is within about 0.8 mV (2 or 3 mV on a widened ramp).
+
+The over-range case takes the first seed's draws and adds a threshold shift of one and a half times
+the trim range (the DAC's step at code 0) to D0's Nin_p, by an alter of its delvtrand ahead of each
+transient. Its step A runs at the trims where the logic will leave the samplers (D0 on its rail, the
+others where the seed's calibration left them), so the shifted threshold lies within reach of a
+coarse ramp; the others' thresholds move with D0's kickback, so they are measured again in the same
+run. The logic must end in its time-out with D0 railed and not crossed, and the other three must
+cross with a residual within the offset_residual row at the trims found.
 
     python3 benches/sampler.py --corner typical --dir /tmp/run [--seeds N] [--cwire 3e-16]
 """
@@ -28,6 +37,7 @@ import re
 import subprocess
 import sys
 import threading
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -63,9 +73,14 @@ RAMP_A_PERIODS = 18
 RAMP_A_IN_MV = 90.0         # half span at the CTLE input, about +-42 mV at its output
 RAMP_C_PERIODS = 12
 RAMP_C_MARGIN_MV = 5.0      # beyond the predicted thresholds and V_on, at the CTLE output
-OVERRANGE_PERIODS = 3
-OVERRANGE_IN_MV = 500.0     # DC input offset of the over-range case
+FAR_PERIODS = 6             # coarse part of the over-range case's ramp
 SIGN_CHECK_MV = 10.0        # a DAC step this large must move the threshold its own way
+
+# over-range case: D0's Nin_p shifted by one and a half trim ranges, which lowers D0's threshold and
+# sends its trim to 0
+OVERRANGE_SAMPLER = 0
+OVERRANGE_DEVICE = "nin_p"
+OVERRANGE_SHIFT = 1.5
 
 # co-simulation
 WORD_PERIOD = 2e-9
@@ -160,13 +175,16 @@ def register_reset(name, regs_text):
 
 
 def cosim_result(w):
-    """The co-simulation's trims, done, time-out and over-range flags at its end, from its bridges."""
+    """The co-simulation's trims, done, time-out and over-range flags at its end, and each sampler's
+    crossed and railed bits, from its bridges."""
     out = {}
     for s in range(4):
         bits = [w[f"v(trim{s}_{i})"][-1] > 0.5 for i in range(7)]
         out.setdefault("trims", []).append(sum(int(b) << i for i, b in enumerate(bits)))
     for name in ("done", "timed_out", "overrange"):
         out[name] = int(w[f"v({name})"][-1] > 0.5)
+    for name in ("crossed", "railed"):
+        out[name] = [int(w[f"v({name}{s})"][-1] > 0.5) for s in range(4)]
     return out
 
 
@@ -281,18 +299,46 @@ def dac_table(points):
     return table
 
 
-def tran_deck(name, title, header, cells, afe, seed, trims, mute, vin_points, tstop, tmax):
+def tran_deck(name, title, header, cells, afe, seed, trims, mute, vin_points, tstop, tmax, alter=""):
     probes = "v(sp) v(sn) " + " ".join(f"v({p}) v(q{s})" for s, p in enumerate(PINS))
     return head(title, header, cells, seed) + front_end(
         1, trims, mute, f"pwl({model_runs.pwl(vin_points)})", afe) + f"""
-{model_runs.tran_tail(name, probes, tstop, tmax)}.end
+{alter}{model_runs.tran_tail(name, probes, tstop, tmax)}.end
 """
 
 
-def cosim_deck(name, vvp, tstop):
+def shift_lines(instance, device, shift):
+    """A .control block, run ahead of the transient's own, that adds shift (V) to the drawn delvtrand
+    of one device inside a sampler instance and prints both values. Positive delvtrand lowers the
+    device's threshold voltage."""
+    ref = f"@n.{instance}.{device}[delvtrand]"
+    return (f".control\nlet drawn = {ref}\nalter {ref} = drawn + {shift:.6e}\nlet shifted = {ref}\n"
+            f"print drawn shifted\n.endc\n")
+
+
+def shift_taken(log, shift):
+    """The drawn and the altered delvtrand that the log prints; fails unless they differ by shift."""
+    values = []
+    for name in ("drawn", "shifted"):
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} values of {name} delvtrand in the log")
+        values.append(float(found[0]))
+    if abs(values[1] - values[0] - shift) > 1e-6 * max(1.0, abs(shift)):
+        raise BenchError(f"the alter left delvtrand at {values[1]:.6e} from {values[0]:.6e}, not "
+                         f"{shift:+.6e} more")
+    return values[0], values[1]
+
+
+def cosim_deck(name, vvp, tstop, whole):
+    """The co-simulation to tstop, keeping only its end, when whole; else stopped as done rises. The
+    logic leaves the calibration once done and holds the trims, so the rest of the time-out would
+    only cost CPU."""
     # d_cosim takes the ports in their declared order, each vector from its top bit. The logic is
     # named relative to the run folder, because ngspice lowercases the model's strings.
-    order = [f"trim{s}_{i}" for s in range(4) for i in range(6, -1, -1)] + ["done", "timed_out", "overrange"]
+    order = ([f"trim{s}_{i}" for s in range(4) for i in range(6, -1, -1)] + ["done", "timed_out", "overrange"]
+             + [f"{flag}{s}" for flag in ("crossed", "railed") for s in range(3, -1, -1)])
+    tran = f"{tstop:.4e} {tstop - 20 * WORD_PERIOD:.4e}" if whole else f"{tstop:.4e}"
     return f"""* sampler bench: the logic's calibration in d_cosim on one seed's samplers
 Vclk clk 0 pulse(0 1 1n 50p 50p {WORD_PERIOD / 2 - 50e-12:.4e} {WORD_PERIOD:.4e})
 Ato [clk] [dclk] to_logic
@@ -301,12 +347,12 @@ Alogic [dclk] [{' '.join('d' + n for n in order)}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{os.path.basename(vvp)}"]
 Afrom [{' '.join('d' + n for n in order)}] [{' '.join(order)}] from_logic
 .model from_logic dac_bridge out_low=0 out_high=1
-* only the end is kept: the trims and flags are read there
-.tran 1n {tstop:.4e} {tstop - 20 * WORD_PERIOD:.4e}
+* the trims and flags are read at the end
+.tran 1n {tran}
 .control
 set wr_singlescale
 set wr_vecnames
-run
+{"" if whole else "stop when v(done) > 0.9" + chr(10)}run
 wrdata {name}.dat {' '.join(f'v({n})' for n in order)}
 quit
 .endc
@@ -346,11 +392,11 @@ class Run:
         log, _ = self.spice(d, "dac", dac_deck(self.header, self.cells, seed, mm, self.vdd), "dac")
         return [dac_table(points) for points in dac_points(log)]
 
-    def transient(self, d, name, title, seed, trims, mute, vin, tstop, kind):
+    def transient(self, d, name, title, seed, trims, mute, vin, tstop, kind, alter=""):
         for tmax in TMAXES:
             try:
                 _, cpu = self.spice(d, name, tran_deck(name, title, self.header, self.cells, self.afe, seed,
-                                                       trims, mute, vin, tstop, tmax), kind, seed)
+                                                       trims, mute, vin, tstop, tmax, alter), kind, seed)
                 break
             except wave.WaveError:
                 log = os.path.join(d, name + ".log")
@@ -370,9 +416,13 @@ class Run:
     def levels(self, samplers, t_from, t_to):
         return [level(decisions(t, vd, ck, q, self.vdd, t_from, t_to)[1]) for t, vd, ck, q in samplers]
 
-    def ramp_thresholds(self, samplers, t_from, t_to):
+    def ramp_thresholds(self, samplers, t_from, t_to, read=range(4)):
+        """The thresholds of the samplers in read, None for the others."""
         out = []
-        for name, (t, vd, ck, q) in zip(NAMES, samplers):
+        for s, (name, (t, vd, ck, q)) in enumerate(zip(NAMES, samplers)):
+            if s not in read:
+                out.append(None)
+                continue
             _, values, dec = decisions(t, vd, ck, q, self.vdd, t_from, t_to)
             try:
                 out.append(threshold(values, dec))
@@ -380,20 +430,14 @@ class Run:
                 raise NoCrossing(f"{name}: {e}") from None
         return out
 
-    def step_a(self, d, seed, vin_offset=0.0, ramp=True, shift=0):
-        """Muted levels (or, with an offset, the levels with mute off), then the thresholds at 64 from
-        the ramp, None where a sampler does not change with the sense (+1 above, -1 below) in which
-        its threshold lies. A shifted ramp has the same slope, moved by three quarters of its span up or
-        down, because the CTLE's output lags the jump to the first ramp's start by a period. The one
-        above runs downward, because the CTLE's overshoot as the input jumps to the ramp's start would
-        otherwise give it a first decision of the wrong value."""
+    def step_a(self, d, seed, shift=0):
+        """Muted levels, then the thresholds at 64 from the ramp, None where a sampler does not change
+        with the sense (+1 above, -1 below) in which its threshold lies. A shifted ramp has the same
+        slope, moved by three quarters of its span up or down, because the CTLE's output lags the jump
+        to the first ramp's start by a period. The one above runs downward, because the CTLE's
+        overshoot as the input jumps to the ramp's start would otherwise give it a first decision of
+        the wrong value."""
         t_off = (SETTLE_PERIODS + LEVEL_PERIODS) * T8
-        if not ramp:
-            tstop = (SETTLE_PERIODS + OVERRANGE_PERIODS) * T8
-            samplers, _ = self.transient(d, "overrange", "sampler bench: levels with a DC offset beyond the "
-                                         "trim range, mute off", seed, (TRIM_MID,) * 4, "Vmute mute 0 0",
-                                         [(0, vin_offset)], tstop, "overrange")
-            return self.levels(samplers, SETTLE_PERIODS * T8, tstop)
         t_start = t_off + START_PERIODS * T8
         t_end = t_start + RAMP_A_PERIODS * T8
         tstop = t_end + T8
@@ -424,8 +468,9 @@ class Run:
         gain = np.polyfit(np.interp(inst, [v[0] for v in vin], [v[1] for v in vin]), values, 1)[0]
         return v_on, thresholds, senses, float(gain)
 
-    def step_b(self, d, v_on, thresholds, steps, name="cosim"):
-        """The logic's calibration in d_cosim; its trims and flags at the end."""
+    def step_b(self, d, v_on, thresholds, steps, name="cosim", kind="b", whole=False):
+        """The logic's calibration in d_cosim; its trims and flags at the end, or as done rises unless
+        whole."""
         vvp = os.path.join(d, name + ".vvp")
         src = list(COSIM_SOURCES)
         params = {"V_ON_UV": hex_words([v * 1e6 for v in v_on]),
@@ -439,22 +484,23 @@ class Run:
         if r.returncode != 0:
             raise BenchError(f"iverilog failed on the co-simulated logic: {r.stderr.strip()[:400]}")
         tstop = (self.cal_timeout + COSIM_MARGIN_WORDS) * WORD_PERIOD
-        self.spice(d, name, cosim_deck(name, vvp, tstop), "b")
+        self.spice(d, name, cosim_deck(name, vvp, tstop, whole), kind)
         w = wave.read_wrdata(os.path.join(d, name + ".dat"))
-        if w["time"][-1] < 0.999 * tstop:
+        found = cosim_result(w)
+        if w["time"][-1] < 0.999 * tstop and not (found["done"] and not whole):
             raise BenchError("the co-simulation ended short of its stop time")
-        return cosim_result(w)
+        return found
 
-    def step_c(self, d, seed, trims, low, high, name="step_c"):
+    def step_c(self, d, seed, trims, low, high, name="step_c", kind="c", alter="", read=range(4)):
         """Levels at zero input with mute off, then a fine ramp from low to high (V, at the input)."""
         t_start = (SETTLE_PERIODS + LEVEL_PERIODS + START_PERIODS) * T8
         t_end = t_start + RAMP_C_PERIODS * T8
         tstop = t_end + T8
         vin = [(0, 0), (t_start - START_PERIODS * T8, 0), (t_start, low), (t_end, high)]
         samplers, _ = self.transient(d, name, f"sampler bench: levels and thresholds at the trims found, "
-                                     f"seed {seed}", seed, trims, "Vmute mute 0 0", vin, tstop, "c")
+                                     f"seed {seed}", seed, trims, "Vmute mute 0 0", vin, tstop, kind, alter)
         v_off = self.levels(samplers, SETTLE_PERIODS * T8, (SETTLE_PERIODS + LEVEL_PERIODS) * T8)
-        return v_off, self.ramp_thresholds(samplers, t_start, t_end)
+        return v_off, self.ramp_thresholds(samplers, t_start, t_end, read)
 
     def seed(self, seed):
         d = self.folder(f"seed{seed}")
@@ -521,18 +567,107 @@ class Run:
                     raise NoCrossing(f"seed {seed}: {e}") from None
                 print(f"# seed {seed}: {e}; step C{suffix} again with {2 * widen} times the margin")
 
+    def overrange_a(self, d, seed, trims, shift, gain, widen):
+        """Step A of the over-range case, with the shift applied and at the given trims: V_on with mute
+        on, then one rising ramp with mute off, coarse from far below, held for a period and then with
+        step A's slope over RAMP_C_PERIODS. The shifted sampler's threshold is read over the whole
+        ramp, the others' over its fine part. The CTLE's output leads a steep ramp by some 10 mV and
+        fell back where the ramp slowed, so the hold lets it settle before the fine part; without it
+        the fine part began above its planned level. The ramp rises, as in steps A and C of the
+        seeds, because at slow_hot a sampler's threshold read on a falling ramp lay 2.5 to 6 mV
+        below the one read on a rising ramp."""
+        s0 = OVERRANGE_SAMPLER
+        t_mute = (SETTLE_PERIODS + LEVEL_PERIODS) * T8
+        t_start = t_mute + START_PERIODS * T8
+        t_hold = t_start + FAR_PERIODS * T8
+        t_low = t_hold + START_PERIODS * T8
+        t_end = t_low + RAMP_C_PERIODS * T8
+        tstop = t_end + T8
+        half = widen * RAMP_A_IN_MV * 1e-3 * RAMP_C_PERIODS / RAMP_A_PERIODS
+        vin = [(0, 0), (t_mute, 0), (t_start, -widen * shift / gain), (t_hold, -half), (t_low, -half),
+               (t_end, half)]
+        mute = f"Vmute mute 0 pwl(0 {{vdd}} {t_mute:.4e} {{vdd}} {t_mute + 10e-12:.4e} 0)"
+        name = "overrange_a"
+        samplers, _ = self.transient(d, name, f"sampler bench: {NAMES[s0]} with its {OVERRANGE_DEVICE} shifted "
+                                     f"{shift * 1e3:+.1f} mV, seed {seed}", seed, trims, mute, vin, tstop,
+                                     "overrange", shift_lines(INSTANCES[s0], OVERRANGE_DEVICE, shift))
+        with open(os.path.join(d, name + ".log"), errors="replace") as f:
+            drawn, shifted = shift_taken(f.read(), shift)
+        thr = self.ramp_thresholds(samplers, t_low, t_end, [s for s in range(4) if s != s0])
+        thr[s0] = self.ramp_thresholds(samplers, t_start, t_end, [s0])[s0]
+        return {"v_on": self.levels(samplers, SETTLE_PERIODS * T8, t_mute), "thr_a": thr, "drawn": drawn,
+                "shifted": shifted}
+
+
+def residual_limit(limits=os.path.join(ROOT, "signoff", "lahar.limits.toml")):
+    """The residual row's limit (V), from the locked limits."""
+    with open(limits, "rb") as f:
+        rows = [r for r in tomllib.load(f).get("spec", []) if r.get("name") == "offset_residual"]
+    if len(rows) != 1 or rows[0].get("unit") != "mV" or "max" not in rows[0]:
+        raise BenchError("the locked limits have no offset_residual row with a max in mV")
+    return rows[0]["max"] * 1e-3
+
+
+def overrange_verdict(found, residuals, sampler, limit):
+    """Whether the logic flagged the shifted sampler (time-out and over-range raised, its trim on a rail
+    and never crossed), and how many of the others calibrated (crossed, and a residual on the
+    transistors within limit)."""
+    flagged = bool(found["timed_out"] and found["overrange"] and found["railed"][sampler]
+                   and not found["crossed"][sampler])
+    calibrated = sum(1 for s in range(4) if s != sampler and found["crossed"][s]
+                     and residuals[s] is not None and abs(residuals[s]) <= limit)
+    return int(flagged), calibrated
+
 
 def overrange(run, first):
-    """Mute off, a DC offset at the input beyond the trim range; the logic must time out and flag it."""
+    """The first seed's samplers with one input device of OVERRANGE_SAMPLER shifted by OVERRANGE_SHIFT
+    trim ranges, calibrated with mute on as the product does: the logic must time out and flag that
+    sampler, and calibrate the other three. Step A runs at the trims where the seed's calibration
+    left the others and with the shifted sampler at trim 0, its rail, so that every threshold is
+    measured close to where the logic leaves it; the model of each sampler goes through that point
+    with the DAC's steps (the seed's trim gain for the others)."""
+    s0, seed = OVERRANGE_SAMPLER, first["seed"]
+    others = [s for s in range(4) if s != s0]
     d = run.folder("overrange")
-    levels = run.step_a(d, first["seed"], vin_offset=OVERRANGE_IN_MV * 1e-3, ramp=False)
-    beyond = [v - t for v, t in zip(levels, first["thr64"])]
-    reach = [max(abs(x) for x in s) for s in first["steps"]]
-    if not all(abs(b) > r for b, r in zip(beyond, reach)):
-        raise BenchError("the over-range offset is inside the trim range: "
-                         + ", ".join(f"{b * 1e3:.1f} of {r * 1e3:.1f} mV" for b, r in zip(beyond, reach)))
-    found = run.step_b(d, levels, first["thr64"], first["steps"])
-    return levels, found
+    reach = first["steps"][s0][0]
+    shift = OVERRANGE_SHIFT * reach
+    steps = [[k * x for x in st] for st, k in zip(first["steps"], first["scale"])]
+    steps[s0] = list(first["steps"][s0])
+    trims_a = list(first["trims"])
+    trims_a[s0] = 0
+    for widen in (1, 2):
+        try:
+            case = run.overrange_a(d, seed, trims_a, shift, first["gain"], widen)
+            break
+        except NoCrossing as e:
+            if widen == 2:
+                raise NoCrossing(f"over-range, seed {seed}: {e}") from None
+            print(f"# over-range: {e}; step A again with twice the span")
+    thr64 = [case["thr_a"][s] - steps[s][trims_a[s]] for s in range(4)]
+    found = run.step_b(d, case["v_on"], thr64, steps, kind="overrange", whole=True)
+    trims = found["trims"]
+
+    # step C: the others' residuals at the trims found, the shift still applied
+    spread = [thr64[s] + steps[s][trims[s]] for s in others] + [case["v_on"][s] for s in others]
+    centre = np.mean(case["v_on"])
+    alter = shift_lines(INSTANCES[s0], OVERRANGE_DEVICE, shift)
+    for widen in (1, 2, 4):
+        margin = widen * RAMP_C_MARGIN_MV * 1e-3
+        low = (min(spread) - margin - centre) / first["gain"]
+        high = (max(spread) + margin - centre) / first["gain"]
+        try:
+            v_off, thr = run.step_c(d, seed, trims, low, high, kind="overrange", alter=alter, read=others)
+            break
+        except NoCrossing as e:
+            if widen == 4:
+                raise NoCrossing(f"over-range, seed {seed}: {e}") from None
+            print(f"# over-range: {e}; step C again with {2 * widen} times the margin")
+    with open(os.path.join(d, "step_c.log"), errors="replace") as f:
+        shift_taken(f.read(), shift)
+    residuals = [None if s == s0 else thr[s] - v_off[s] for s in range(4)]
+    return {"seed": seed, "shift": shift, "reach": reach, "range": (steps[s0][127], steps[s0][0]),
+            "trims_a": trims_a, "thr64": thr64, "found": found, "v_off": v_off, "thr": thr,
+            "residuals": residuals, **case}
 
 
 def main():
@@ -556,13 +691,13 @@ def main():
     with ThreadPoolExecutor(JOBS) as pool:
         results = list(pool.map(run.seed, SEEDS[:a.seeds]))
 
-    print(f"# sampler at {corner}: mute off for the ramps and the over-range case; every ctle_stage and "
-          f"sampler with mm=1 (threshold draws of sigma 30 mV/sqrt(nfin))")
+    print(f"# sampler at {corner}: mute on for V_on, off for the ramps; every ctle_stage and sampler with "
+          f"mm=1 (threshold draws of sigma 30 mV/sqrt(nfin))")
     print("# seed: trims (D0, E0, D1, E1); residuals (mV); thresholds at trim 64 (mV); V_on (mV); "
           "predicted less measured threshold at the trims (mV); first trims, on the DAC's steps alone; "
           "the trim's gain against the DAC's step; CTLE gain")
+    mv = lambda xs: " ".join(f"{x * 1e3:+.2f}" for x in xs)
     for r in results:
-        mv = lambda xs: " ".join(f"{x * 1e3:+.2f}" for x in xs)
         print(f"# seed {r['seed']}: trims {' '.join(str(t) for t in r['trims'])}; residual {mv(r['residual'])}; "
               f"threshold64 {mv(r['thr64'])}; v_on {mv(r['v_on'])}; "
               f"prediction {mv([p - t for p, t in zip(r['predicted'], r['thr'])])}; "
@@ -571,15 +706,35 @@ def main():
     print(f"residual_mv = {worst([r['residual'] for r in results]) * 1e3:.3f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
 
-    levels, found = overrange(run, results[0])
-    print(f"# over-range (seed {results[0]['seed']}, mute off, {OVERRANGE_IN_MV:.0f} mV at the input): levels "
-          + " ".join(f"{v * 1e3:+.1f}" for v in levels) + f" mV; trims {' '.join(str(t) for t in found['trims'])}; "
-          f"time-out {found['timed_out']}, done {found['done']}")
-    print(f"overrange_flagged = {int(found['overrange'] and found['timed_out'])}")
+    case = overrange(run, results[0])
+    s0, found, first = OVERRANGE_SAMPLER, case["found"], results[0]
+    others = [s for s in range(4) if s != s0]
+    limit = residual_limit()
+    flagged, calibrated = overrange_verdict(found, case["residuals"], s0, limit)
+    moved = case["thr64"][s0] - first["thr64"][s0]
+    pick = lambda xs: [xs[s] for s in others]
+    print(f"# over-range (seed {case['seed']}, mute on for V_on): {NAMES[s0]}'s {OVERRANGE_DEVICE} delvtrand "
+          f"{case['drawn'] * 1e3:+.2f} mV drawn, {case['shifted'] * 1e3:+.2f} mV in the runs, a shift of "
+          f"{case['shift'] * 1e3:+.1f} mV ({OVERRANGE_SHIFT:g} x the DAC's {case['reach'] * 1e3:.1f} mV at code 0)")
+    print(f"# over-range: {NAMES[s0]}'s threshold at trim {case['trims_a'][s0]} "
+          f"{case['thr_a'][s0] * 1e3:+.2f} mV against its V_on {case['v_on'][s0] * 1e3:+.2f} mV; at trim 64 "
+          f"{case['thr64'][s0] * 1e3:+.1f} mV by the DAC's step, against the trim range "
+          f"{case['range'][0] * 1e3:+.1f} to {case['range'][1] * 1e3:+.1f} mV; moved {moved * 1e3:+.1f} mV from "
+          f"the seed's own, {-moved / case['shift']:.2f} of the shift")
+    print(f"# over-range: trims {' '.join(str(t) for t in found['trims'])} (step A at "
+          f"{' '.join(str(t) for t in case['trims_a'])}); crossed {' '.join(str(x) for x in found['crossed'])}; "
+          f"railed {' '.join(str(x) for x in found['railed'])}; time-out {found['timed_out']}, over-range "
+          f"{found['overrange']}, done {found['done']}")
+    print(f"# over-range, {', '.join(NAMES[s] for s in others)}: residuals {mv(pick(case['residuals']))} mV "
+          f"(limit {limit * 1e3:g} mV); V_on {mv(pick(case['v_on']))} (seed's {mv(pick(first['v_on']))}); "
+          f"thresholds in step A {mv(pick(case['thr_a']))}; V_off {mv(pick(case['v_off']))}")
+    print(f"overrange_flagged = {flagged}")
+    print(f"overrange_others_calibrated = {calibrated}")
 
     per_seed = [run.seed_cpu[r["seed"]] for r in results]
     print(f"# steps A and C: {np.mean(per_seed):.1f} CPU-s a seed, {max(per_seed):.1f} at most; co-simulation "
-          f"{run.cpu.get('b', 0):.1f} CPU-s, DAC runs {run.cpu.get('dac', 0):.1f} CPU-s in all")
+          f"{run.cpu.get('b', 0):.1f} CPU-s, DAC runs {run.cpu.get('dac', 0):.1f} CPU-s in all; over-range "
+          f"case {run.cpu.get('overrange', 0):.1f} CPU-s")
     print(f"# cpu_s = {sum(run.cpu.values()):.0f}")
 
 

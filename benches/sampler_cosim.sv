@@ -15,14 +15,16 @@ module sampler_cosim #(
     output logic [6:0] trim3,
     output logic       done,
     output logic       timed_out,
-    output logic       overrange
+    output logic       overrange,
+    output logic [3:0] crossed,
+    output logic [3:0] railed
 );
     logic             rst_n;
     logic [3:0]       state;
     logic             select_word, word_on, cal_run, calibrated, word_mode;
     logic [6:0]       flag_set;
     logic [3:0][6:0]  trim;
-    logic [3:0]       crossed, railed, decision;
+    logic [3:0]       decision;
     logic [31:0]      data_word, edge_word;
     logic             cal_done;
 

@@ -147,13 +147,107 @@ class CosimResult(unittest.TestCase):
              for s, t in enumerate((5, 64, 127, 0)) for i in range(7)}
         w.update({"v(done)": np.array([0.0, 1.0]), "v(timed_out)": np.array([1.0, 0.0]),
                   "v(overrange)": np.array([0.0, 0.0])})
+        w.update({f"v(crossed{s})": np.array([0.0, float(s != 2)]) for s in range(4)})
+        w.update({f"v(railed{s})": np.array([1.0, float(s in (2, 3))]) for s in range(4)})
         r = sampler.cosim_result(w)
         self.assertEqual(r["trims"], [5, 64, 127, 0])
         self.assertEqual((r["done"], r["timed_out"], r["overrange"]), (1, 0, 0))
+        self.assertEqual(r["crossed"], [1, 1, 0, 1])
+        self.assertEqual(r["railed"], [0, 0, 1, 1])
+
+    def test_deck_stops_at_done_unless_whole(self):
+        part = sampler.cosim_deck("cosim", "/run/cosim.vvp", 9e-6, whole=False)
+        self.assertIn("stop when v(done) > 0.9", part)
+        self.assertIn(".tran 1n 9.0000e-06\n", part)
+        whole = sampler.cosim_deck("cosim", "/run/cosim.vvp", 9e-6, whole=True)
+        self.assertNotIn("stop when", whole)
+        self.assertIn(".tran 1n 9.0000e-06 8.9600e-06\n", whole)
+        # the bridges in the wrapper's port order: crossed and railed from their top bits
+        self.assertIn("doverrange dcrossed3 dcrossed2 dcrossed1 dcrossed0 drailed3", whole)
 
     def test_missing_vector_fails(self):
         with self.assertRaises(KeyError):
             sampler.cosim_result({"v(done)": np.array([1.0])})
+
+
+class Shift(unittest.TestCase):
+    LOG = "Circuit: * bench\ndrawn = -4.10916e-03\nshifted = 1.842737e-01\nNo. of Data Rows : 900\n"
+
+    def test_control_block(self):
+        text = sampler.shift_lines("xsd0", "nin_p", 0.1883829)
+        self.assertTrue(text.startswith(".control\n") and text.endswith(".endc\n"))
+        self.assertIn("let drawn = @n.xsd0.nin_p[delvtrand]\n", text)
+        self.assertIn("alter @n.xsd0.nin_p[delvtrand] = drawn + 1.883829e-01\n", text)
+        self.assertIn("print drawn shifted\n", text)
+
+    def test_taken(self):
+        drawn, shifted = sampler.shift_taken(self.LOG, 0.1883829)
+        self.assertAlmostEqual(drawn, -4.10916e-3)
+        self.assertAlmostEqual(shifted, 0.1842737)
+
+    def test_not_taken_fails(self):
+        with self.assertRaises(sampler.BenchError):
+            sampler.shift_taken(self.LOG.replace("1.842737e-01", "-4.10916e-03"), 0.1883829)
+        with self.assertRaises(sampler.BenchError):
+            sampler.shift_taken(self.LOG.replace("shifted", "other"), 0.1883829)
+
+
+class Overrange(unittest.TestCase):
+    def found(self, **kw):
+        out = {"trims": [0, 65, 64, 66], "done": 0, "timed_out": 1, "overrange": 1,
+               "crossed": [0, 1, 1, 1], "railed": [1, 0, 0, 0]}
+        out.update(kw)
+        return out
+
+    def test_flagged_and_others_calibrated(self):
+        residuals = [None, -1.6e-3, 1.3e-3, -11.9e-3]
+        self.assertEqual(sampler.overrange_verdict(self.found(), residuals, 0, 12e-3), (1, 3))
+
+    def test_residual_beyond_limit_or_not_crossed(self):
+        self.assertEqual(sampler.overrange_verdict(self.found(), [None, 1e-3, -12.5e-3, 1e-3], 0, 12e-3), (1, 2))
+        found = self.found(crossed=[0, 1, 0, 1], railed=[1, 0, 1, 0])
+        self.assertEqual(sampler.overrange_verdict(found, [None, 1e-3, 1e-3, 1e-3], 0, 12e-3), (1, 2))
+
+    def test_flag_needs_timeout_and_the_sampler_itself(self):
+        residuals = [None, 1e-3, 1e-3, 1e-3]
+        self.assertEqual(sampler.overrange_verdict(self.found(timed_out=0), residuals, 0, 12e-3)[0], 0)
+        self.assertEqual(sampler.overrange_verdict(self.found(overrange=0), residuals, 0, 12e-3)[0], 0)
+        # the flag raised by another sampler on its rail does not count for this one
+        found = self.found(crossed=[1, 1, 1, 0], railed=[0, 0, 0, 1])
+        self.assertEqual(sampler.overrange_verdict(found, [1e-3, 1e-3, 1e-3, None], 0, 12e-3)[0], 0)
+        # a calibration that finishes flags nothing
+        found = self.found(crossed=[1, 1, 1, 1], done=1, timed_out=0, overrange=0)
+        self.assertEqual(sampler.overrange_verdict(found, residuals, 0, 12e-3), (0, 3))
+
+    def test_residual_limit_from_the_locked_row(self):
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "limits.toml")
+            with open(path, "w") as f:
+                f.write('[[spec]]\nname = "offset_residual"\nfigure = "sampler.residual_mv"\nmax = 7.5\n'
+                        'unit = "mV"\n\n[[spec]]\nname = "offset_residual_wire2x"\nmax = 9\nunit = "mV"\n')
+            self.assertAlmostEqual(sampler.residual_limit(path), 7.5e-3)
+            with open(path, "w") as f:
+                f.write('[[spec]]\nname = "offset_residual"\nmax = 7.5\nunit = "V"\n')
+            with self.assertRaises(sampler.BenchError):
+                sampler.residual_limit(path)
+            with open(path, "w") as f:
+                f.write('[[spec]]\nname = "offset_overrange"\nmin = 1\nunit = "flag"\n')
+            with self.assertRaises(sampler.BenchError):
+                sampler.residual_limit(path)
+
+
+class RampSubset(unittest.TestCase):
+    def test_only_the_samplers_read(self):
+        run = sampler.Run.__new__(sampler.Run)
+        run.vdd = VDD
+        ramp = lambda t: -20e-3 + 40e-3 * t / (30 * T8)
+        samplers = [clocked(ramp, thr, 32) for thr in (3e-3, -50e-3, 8e-3, 1e-3)]
+        out = run.ramp_thresholds(samplers, 0, 30 * T8, read=[0, 2, 3])
+        self.assertIsNone(out[1])
+        for got, want in zip((out[0], out[2], out[3]), (3e-3, 8e-3, 1e-3)):
+            self.assertLess(abs(got - want), 40e-3 / 30 / 2 + 1e-6)
+        with self.assertRaises(sampler.NoCrossing):
+            run.ramp_thresholds(samplers, 0, 30 * T8)
 
 
 TESTBENCH = """`timescale 1ps/1ps
@@ -162,12 +256,15 @@ module tb #(parameter logic [127:0] V_ON = '0, parameter logic [127:0] THRESHOLD
     logic clk = 1'b0;
     logic [6:0] t0, t1, t2, t3;
     logic done, timed_out, overrange;
+    logic [3:0] crossed, railed;
     always #1000 clk = ~clk;
     sampler_cosim #(.V_ON_UV(V_ON), .THRESHOLD_UV(THRESHOLD), .STEP_UV(STEP), .CAL_TIMEOUT(600)) dut (
-        .clk, .trim0(t0), .trim1(t1), .trim2(t2), .trim3(t3), .done, .timed_out, .overrange);
+        .clk, .trim0(t0), .trim1(t1), .trim2(t2), .trim3(t3), .done, .timed_out, .overrange, .crossed,
+        .railed);
     initial begin
         #3000000;
-        $display("result %0d %0d %0d %0d %0d %0d %0d", t0, t1, t2, t3, done, timed_out, overrange);
+        $display("result %0d %0d %0d %0d %0d %0d %0d %b %b", t0, t1, t2, t3, done, timed_out, overrange,
+                 crossed, railed);
         $finish;
     end
 endmodule
@@ -193,18 +290,24 @@ class Logic(unittest.TestCase):
             out = subprocess.run(["vvp", vvp], check=True, capture_output=True, text=True).stdout
         line = [ln for ln in out.splitlines() if ln.startswith("result")]
         self.assertEqual(len(line), 1, out)
-        return [int(x) for x in line[0].split()[1:]]
+        return [int(x) for x in line[0].split()[1:8]] + line[0].split()[8:]
 
     def test_balance_within_one_code(self):
         r = self.calibrate([10.0, -21.0, 1.0, 60.0])
         for trim, balance in zip(r[:4], (69, 53.5, 64.5, 94)):
             self.assertLessEqual(abs(trim - balance), 1.0)
-        self.assertEqual(r[4:], [1, 0, 0])
+        self.assertEqual(r[4:], [1, 0, 0, "1111", "0000"])
 
     def test_overrange_times_out_and_flags(self):
         r = self.calibrate([10.0, -21.0, 1.0, 200.0])
         self.assertEqual(r[3], 127)
-        self.assertEqual(r[4:], [0, 1, 1])
+        # E1 (bit 3) railed and never crossed, the others crossed
+        self.assertEqual(r[4:], [0, 1, 1, "0111", "1000"])
+
+    def test_overrange_low_rail(self):
+        r = self.calibrate([-200.0, -21.0, 1.0, 10.0])
+        self.assertEqual(r[0], 0)
+        self.assertEqual(r[4:], [0, 1, 1, "1110", "0001"])
 
 
 if __name__ == "__main__":
