@@ -43,6 +43,7 @@ Nkq_p q qb vdd vdd pmos_rvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)} $ kee
 Nkq_n q qb vss vss nmos_rvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
 Nkb_p qb q vdd vdd pmos_rvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
 Nkb_n qb q vss vss nmos_rvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
+Nqpd q pd vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)} $ parks q low in pd, where every driver is off
 
 * -- trim DAC ------------------------------------------------------------------------------------
 * Each side is an R-2R ladder (R = 82 kohm) from the bit inverters: the tp ladder gives vdd code/128,
