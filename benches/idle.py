@@ -1,20 +1,23 @@
 #!/usr/bin/env python3
-"""Bench `idle`: the whole transistor lane through an idle entry and its wake, power and wake times."""
+"""Bench `idle`: the whole transistor lane in the state of a long idle and its wake."""
 import argparse
 import os
 import sys
 import time
+import tomllib
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-import clockpins  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches", "blocks"))
+import corner_header  # noqa: E402
 import lane  # noqa: E402
 import model_runs  # noqa: E402
 import pi_code  # noqa: E402
 import spicewave as wave  # noqa: E402
+from demux_common import read_raw  # noqa: E402
 
 T8 = lane.T8
 EDGE = 20e-12               # pd and rstb ramps, as the logic's bridges drive them
@@ -24,15 +27,12 @@ IREF = 20e-6
 PINS = ("cki", "ckq", "ckib", "ckqb")
 
 # phases of the transient, in 8 GHz periods
-RELEASE_PERIODS = 12        # dividers released at 1.5 ns, as in the lane deck
-RUN_PERIODS = 24            # idle entry at 3 ns; slow_cold's clocks run cleanly from about 1.3 ns
-CHECK_PERIODS = 8           # the run's last periods, where the clocks must run cleanly
-IDLE_PERIODS = 32           # 4 ns: nbias falls with a time constant of about 1.6 ns
-POWER_PERIODS = 8           # the idle's last periods, where the power is taken
+WAKE_AT_PERIODS = 2         # pd falls once the bench clocks have started
 # rstb rises well inside the sequencer's WAKE_TIME, because 40 ns would cost over 1000 CPU-s to
 # simulate. The bench checks instead that every analog block has woken before it.
 WAKE_PERIODS = 40
 AFTER_PERIODS = 10          # after rstb: 90 % of the first ckword high phase of 1 ns
+REFERENCE_PERIODS = 8       # the run's last periods, all after rstb, give the running values
 
 # the sequencer, in clk_ref cycles of 2 ns
 CLK_REF = 2e-9
@@ -40,11 +40,48 @@ WAKE_TIME = 20
 QUALIFY_WINDOW = 16
 
 SETTLE_TOL = 0.01
+# A running value whose two half-window means differ by more than a fifth of the settling tolerance
+# is still moving, and a wake time measured against it would mean little.
+DRIFT_TOL = SETTLE_TOL / 5
+START_TOL = 1e-3            # V: the transient's first point against the idle operating point
 RAIL_TOL = 0.05
 DUTY_TOL = 2.0              # percent
 SPACING_TOL = 2e-12
 HALF_PERIOD_TOL = 0.10
 MIN_GOOD_CYCLES = 4
+
+# A logic or clock node is every net of the deck that drives a transistor gate. In the idle operating
+# point it must sit within 10 % of vdd of a rail, or its gates conduct part-way.
+FLOAT_LOW, FLOAT_HIGH = 0.10, 0.90
+# Nets that drive gates and are analog by design, by cell and net name, with the reason. The bench
+# refuses an entry that names no gate net of the deck.
+ANALOG = {
+    ("deck", "ckip"): "bench I clock into the interpolators, CML",
+    ("deck", "ckin"): "bench I clock into the interpolators, CML",
+    ("deck", "ckqp"): "bench Q clock into the interpolators, CML",
+    ("deck", "ckqn"): "bench Q clock into the interpolators, CML",
+    ("deck", "iref"): "reference diode, on in idle",
+    ("rx_afe", "nbias"): "bias line of every tail",
+    ("rx_afe", "sp"): "CTLE output into the samplers, CML",
+    ("rx_afe", "sn"): "CTLE output into the samplers, CML",
+    ("bias", "ng"): "mirror gate, a bias line",
+    ("bias", "xp"): "pmos mirror diode, a bias line",
+    ("ctle_stage", "gp"): "input pair gate, at the input's common mode",
+    ("ctle_stage", "gn"): "input pair gate, at the input's common mode",
+    ("ctle_stage", "ng"): "tail gate, a bias line",
+    ("ctle_stage", "ncm"): "common-mode loop's tail gate",
+    ("ctle_stage", "cms"): "common-mode loop's sense",
+    ("ctle_stage", "vref"): "common-mode loop's reference divider",
+    ("ctle_stage", "xa"): "common-mode loop's mirror diode",
+    ("pi_mixer", "nb"): "tail gate, a bias line",
+    ("c2mos", "vm"): "replica inverter's trip point, the bias of stage 1",
+    ("c2mos", "a"): "AC-coupled stage-1 input, biased at vm",
+    ("c2mos", "b"): "AC-coupled stage-1 input, biased at vm",
+    ("sampler", "tp"): "trim DAC output",
+    ("sampler", "tn"): "trim DAC output",
+    **{("sampler", f"t{i}"): "trim DAC bit, on the DAC's own supply, which floats with its header off in idle"
+       for i in range(7)},
+}
 
 
 class BenchError(Exception):
@@ -52,39 +89,30 @@ class BenchError(Exception):
 
 
 def timeline():
-    """Times of the transient: release, idle entry, wake, rstb, stop."""
-    release = RELEASE_PERIODS * T8
-    idle = RUN_PERIODS * T8
-    wake = idle + IDLE_PERIODS * T8
+    """Times of the transient: wake, rstb, stop."""
+    wake = WAKE_AT_PERIODS * T8
     rstb = wake + WAKE_PERIODS * T8
     stop = rstb + AFTER_PERIODS * T8
-    return {"release": release, "idle": idle, "wake": wake, "rstb": rstb, "stop": stop}
+    return {"wake": wake, "rstb": rstb, "stop": stop}
 
 
-def deck_text(name, header, cells, vdd, times):
+def deck_text(title, header, cells, pd, rstb, tail):
+    """The whole lane in one deck: steady supplies, pads at the termination's common mode, the bench
+    clocks, the reference current, static trims, codes and lines, and the sources pd and rstb."""
     statics = [f"Vc{i} c{i} 0 {{vdd*{(lane.CTLE_CODE >> i) & 1}}}" for i in range(4)]
     for prefix in lane.TRIM_NAMES:
         statics += [f"V{prefix}{i} {prefix}{i} 0 {{vdd*{(64 >> i) & 1}}}" for i in range(7)]
     statics += [f"Vsel{i} sel{i} 0 {{vdd*{v}}}" for i, v in enumerate(pi_code.lines(PI_CODE))]
-    meters = [f"Vm_{m} {'vdd_ramp' if m in lane.RAMPED else 'vdd'} vdd_{m} 0" for m in lane.METERS]
-    t_idle, t_wake, t_rstb = times["idle"], times["wake"], times["rstb"]
-    pd = f"0 0 {t_idle:.4e} 0 {t_idle + EDGE:.4e} {{vdd}} {t_wake:.4e} {{vdd}} {t_wake + EDGE:.4e} 0"
-    rstb = (f"0 0 {times['release']:.4e} 0 {times['release'] + EDGE:.4e} {{vdd}} {t_idle:.4e} {{vdd}} "
-            f"{t_idle + EDGE:.4e} 0 {t_rstb:.4e} 0 {t_rstb + EDGE:.4e} {{vdd}}")
+    meters = [f"Vm_{m} vdd vdd_{m} 0" for m in lane.METERS]
     trims = " ".join(" ".join(f"{p}{i}" for i in range(7)) for p in lane.TRIM_NAMES)
     sels = " ".join(f"sel{i}" for i in range(32))
     outs = " ".join([f"d{i}" for i in range(8)] + [f"e{i}" for i in range(8)])
     supplies = " ".join(f"vdd_{m}" for m in lane.METERS)
-    probes = (["v(pd)", "v(rstb)", "v(vdd)"] + [f"i(vm_{m})" for m in lane.METERS]
-              + ["v(x1.nbias)", "v(x1.m1p)", "v(x1.m1n)", "v(x1.sp)", "v(x1.sn)"]
-              + [f"v(x1.{p})" for p in PINS] + ["v(ck1g)", "v(ckword)"])
-    return f"""* lahar idle: the whole transistor lane through idle entry, idle and wake
+    return f"""* {title}
 .include {header}
 .include {cells}
 .include {ROOT}/cells/rx_afe.sp
-* as the lane deck: the analog groups on a steady supply, the groups with latches ramped over 150 ps
 Vdd vdd 0 {{vdd}}
-Vdr vdd_ramp 0 pwl(0 0 150p {{vdd}})
 {chr(10).join(meters)}
 * pads at the termination's common mode, 50 ohm a side
 Vpadp padp_s 0 {model_runs.TX_CM}
@@ -100,16 +128,143 @@ Cref iref 0 1p
 * CTLE code {lane.CTLE_CODE}, mid-scale trims, interpolator code {PI_CODE}, mute off
 {chr(10).join(statics)}
 Vmute mute 0 0
-* the sequencer: pd and rstb together at idle entry, rstb after the wake
-Vpd pd 0 pwl({pd})
-Vrstb rstb 0 pwl({rstb})
+Vpd pd 0 {pd}
+Vrstb rstb 0 {rstb}
 X1 padp padn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 + {trims}
 + {sels}
 + {outs} ck1g ckword
 + {supplies} 0 rx_afe
-{model_runs.tran_tail(name, ' '.join(probes), times['stop'], TMAX, digits=6)}.end
+{tail}.end
 """
+
+
+def op_deck(name, header, cells):
+    """The lane held in idle (pd = 1, rstb = 0): its operating point is the state after a long idle."""
+    tail = f".option klu\n.control\nop\nwrite {name}.raw\nquit\n.endc\n"
+    return deck_text("lahar idle: the whole transistor lane held in idle", header, cells, "{vdd}", "0", tail)
+
+
+def wake_deck(name, header, cells, times):
+    """The lane from the idle operating point: pd falls at the wake, rstb rises later."""
+    t_wake, t_rstb = times["wake"], times["rstb"]
+    pd = f"pwl(0 {{vdd}} {t_wake:.4e} {{vdd}} {t_wake + EDGE:.4e} 0)"
+    rstb = f"pwl(0 0 {t_rstb:.4e} 0 {t_rstb + EDGE:.4e} {{vdd}})"
+    probes = (["v(pd)", "v(rstb)", "v(vdd)", "v(x1.nbias)", "v(x1.m1p)", "v(x1.m1n)", "v(x1.sp)",
+               "v(x1.sn)"] + [f"v(x1.{p})" for p in PINS] + ["v(ck1g)", "v(ckword)"])
+    tail = ".option klu\n" + model_runs.tran_tail(name, " ".join(probes), times["stop"], TMAX, digits=6)
+    return deck_text("lahar idle: the whole transistor lane waking from idle", header, cells, pd, rstb, tail)
+
+
+# ---- the netlist's gate nets ------------------------------------------------------------------------
+
+def cards(text):
+    """The cards of a SPICE text as lists of lower-case tokens, continuations joined, comments and
+    control blocks dropped."""
+    out, control = [], False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if line.startswith(".control"):
+            control = True
+        if control:
+            control = not line.startswith(".endc")
+            continue
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise BenchError("a continuation line opens the netlist")
+            out[-1].extend(line[1:].split())
+        else:
+            out.append(line.split())
+    return out
+
+
+def subcircuits(texts):
+    """The top-level cards and the subcircuits {name: (ports, cards)} of the given texts."""
+    top, subs, body = [], {}, None
+    for text in texts:
+        for c in cards(text):
+            if c[0] == ".subckt":
+                if body is not None:
+                    raise BenchError(f"subcircuit {c[1]} opens inside another")
+                body = []
+                subs[c[1]] = ([t for t in c[2:] if "=" not in t], body)
+            elif c[0] == ".ends":
+                body = None
+            elif body is not None:
+                body.append(c)
+            else:
+                top.append(c)
+    return top, subs
+
+
+def gate_nets(texts):
+    """Every net of the deck that drives a transistor gate, by the hierarchical name that the
+    operating point gives it: {name: (cell, net)}, with the cell in which the net is made and its name
+    there ("deck" for the top level). Ground is left out."""
+    top, subs = subcircuits(texts)
+    found = {}
+
+    def walk(body, path, cell, ports):
+        def net(n):
+            return ports.get(n, (path + n, cell, n))
+
+        for c in body:
+            if c[0].startswith("n"):
+                if len(c) < 5:
+                    raise BenchError(f"transistor {path}{c[0]} has fewer than four terminals")
+                name, home, local = net(c[2])
+                if name != "0":
+                    found[name] = (home, local)
+            elif c[0].startswith("x"):
+                nets = [t for t in c[1:] if "=" not in t]
+                if not nets or nets[-1] not in subs:
+                    raise BenchError(f"instance {path}{c[0]} of an unknown subcircuit")
+                pins, inner = subs[nets[-1]]
+                if len(pins) != len(nets) - 1:
+                    raise BenchError(f"instance {path}{c[0]} has {len(nets) - 1} nets for the "
+                                     f"{len(pins)} ports of {nets[-1]}")
+                walk(inner, f"{path}{c[0]}.", nets[-1], dict(zip(pins, (net(n) for n in nets[:-1]))))
+
+    walk(top, "", "deck", {"0": ("0", "deck", "0")})
+    return found
+
+
+def floating_nodes(op, gates, vdd, analog=ANALOG):
+    """The logic and clock nodes (gate nets not listed as analog) that sit between 10 and 90 % of vdd
+    in the operating point op: [(name, volts)], by name."""
+    unused = set(analog) - set(gates.values())
+    if unused:
+        raise BenchError("analog nets listed that drive no gate: "
+                         + ", ".join(f"{c}.{n}" for c, n in sorted(unused)))
+    out = []
+    for name, home in sorted(gates.items()):
+        if home in analog:
+            continue
+        key = f"v({name})"
+        if key not in op:
+            raise BenchError(f"the operating point has no voltage for {name}")
+        v = float(np.asarray(op[key]).ravel()[-1])
+        if not np.isfinite(v):
+            raise BenchError(f"{name} is not finite in the operating point")
+        if FLOAT_LOW * vdd < v < FLOAT_HIGH * vdd:
+            out.append((name, v))
+    return out
+
+
+def op_power(op, vdd):
+    """Each group's supply power at the operating point from its meter (W), and the reference's."""
+    out = {}
+    for m in lane.METERS:
+        key = f"i(vm_{m})"
+        if key not in op:
+            raise BenchError(f"the operating point has no current for the meter {m}")
+        i = float(np.asarray(op[key]).ravel()[-1])
+        if not np.isfinite(i) or i < 0:
+            raise BenchError(f"the meter {m} reads {i:.4g} A in idle")
+        out[m] = vdd * i
+    return out, IREF * vdd
 
 
 def column(w, key):
@@ -128,14 +283,6 @@ def edge_time(t, v, level, rising, t_from, t_to):
     if len(x) != 1:
         raise BenchError(f"{len(x)} crossings where one edge was driven ({t_from:.4g} to {t_to:.4g} s)")
     return float(x[0])
-
-
-def mean_power(t, v, i, t0, t1):
-    """Mean of v*i over [t0, t1] (W)."""
-    win = (t >= t0) & (t <= t1)
-    if np.sum(win) < 3 or t1 <= t0:
-        raise BenchError(f"fewer than 3 points between {t0:.4g} and {t1:.4g} s")
-    return float(np.trapezoid(v[win] * i[win], t[win]) / (t[win][-1] - t[win][0]))
 
 
 def period_means(t, v, t0, t1, period):
@@ -247,69 +394,53 @@ def first_good_edge(t, v, vdd, t_from, half_period, tol=HALF_PERIOD_TOL):
                      f"{t_from:.4g} s")
 
 
-def check_running(w, vdd, t0, t1):
-    """The run's clocks between t0 and t1: the sampler pins steady, and ck1g and ckword toggling at
-    1 GHz and 500 MHz with every ckword edge on a rising ck1g edge."""
-    t = w["time"]
-    win = (t >= t0) & (t <= t1)
-    for key in [f"v(x1.{p})" for p in PINS] + ["v(ck1g)", "v(ckword)"]:
-        column(w, key)
-    pins = clockpins.measure({k: np.asarray(v)[win] for k, v in w.items()}, vdd, t0)
-    for name, half, least in (("v(ck1g)", 2 * T8 * 2, 2), ("v(ckword)", 2 * T8 * 4, 1)):
-        x = wave.crossings(t, column(w, name), vdd / 2)
-        x = x[(x > t0) & (x < t1)]
-        if len(x) < least:
-            raise BenchError(f"{name} does not toggle between {t0:.4g} and {t1:.4g} s")
-        if np.any(np.abs(np.diff(x) - half) > HALF_PERIOD_TOL * half):
-            raise BenchError(f"{name} half periods {np.diff(x)} s, not {half:.4g} s")
-    ck1g_up = wave.crossings(t, column(w, "v(ck1g)"), vdd / 2, rising=True)
-    word = wave.crossings(t, column(w, "v(ckword)"), vdd / 2)
-    for x in word[(word > t0) & (word < t1)]:
-        lead = x - ck1g_up[ck1g_up <= x]
-        if len(lead) == 0 or lead.min() > T8 / 2:
-            raise BenchError(f"a ckword edge at {x:.4g} s follows no rising ck1g edge")
-    return pins
+def running_value(t, v, t0, t1, period=T8, tol=DRIFT_TOL):
+    """Mean of v over the whole periods from t0 to t1, refused when the means of the window's two
+    halves differ by more than tol of it."""
+    starts, means = period_means(t, v, t0, t1, period)
+    if len(means) < 2:
+        raise BenchError(f"fewer than two periods between {t0:.4g} and {t1:.4g} s")
+    half = len(means) // 2
+    mean = float(np.mean(means))
+    early, late = float(np.mean(means[:half])), float(np.mean(means[half:]))
+    if abs(late - early) > tol * abs(mean):
+        raise BenchError(f"still moving at the run's end: {early:.4g} then {late:.4g} over "
+                         f"{t0:.4g} to {t1:.4g} s")
+    return mean
+
+
+def check_start(w, op, keys, tol=START_TOL):
+    """The transient's first point must be the idle operating point at the probed nodes."""
+    for key in keys:
+        if key not in op:
+            raise BenchError(f"the operating point has no {key}")
+        v0, v = float(column(w, key)[0]), float(np.asarray(op[key]).ravel()[-1])
+        if abs(v0 - v) > tol:
+            raise BenchError(f"{key} starts the transient at {v0:.4f} V, not at its idle {v:.4f} V")
 
 
 def measure(w, vdd, times):
+    """The wake from the idle state: the running values at the run's end and the wake times."""
     t = w["time"]
     if t[-1] < 0.999 * times["stop"]:
         raise BenchError(f"the waveform ends at {t[-1]:.4g} s, short of {times['stop']:.4g} s")
-    supply = column(w, "v(vdd)")
     pd, rstb = column(w, "v(pd)"), column(w, "v(rstb)")
     out = {}
 
-    # running clocks and references
-    t_check = times["idle"] - CHECK_PERIODS * T8
-    out["pins"] = check_running(w, vdd, t_check, times["idle"])
-    ref_from = times["idle"] - POWER_PERIODS * T8
+    # running values
+    ref_from = times["stop"] - REFERENCE_PERIODS * T8
+    if ref_from < times["rstb"] + EDGE:
+        raise BenchError("the reference window opens before rstb has risen")
     nbias = column(w, "v(x1.nbias)")
     cms = {"ctle1": (column(w, "v(x1.m1p)") + column(w, "v(x1.m1n)")) / 2,
            "ctle2": (column(w, "v(x1.sp)") + column(w, "v(x1.sn)")) / 2}
-    out["nbias_run"] = float(np.mean(period_means(t, nbias, ref_from, times["idle"], T8)[1]))
-    out["cm_run"] = {k: float(np.mean(period_means(t, v, ref_from, times["idle"], T8)[1]))
-                     for k, v in cms.items()}
-
-    # idle power
-    t_pd = edge_time(t, pd, vdd / 2, True, times["idle"] - T8, times["idle"] + T8)
-    t_park = edge_time(t, rstb, vdd / 2, False, times["idle"] - T8, times["idle"] + T8)
-    p0, p1 = times["wake"] - POWER_PERIODS * T8, times["wake"]
-    power = {m: mean_power(t, supply, column(w, f"i(vm_{m})"), p0, p1) for m in lane.METERS}
-    half = (p0 + p1) / 2
-    early = sum(mean_power(t, supply, column(w, f"i(vm_{m})"), p0, half) for m in lane.METERS)
-    late = sum(mean_power(t, supply, column(w, f"i(vm_{m})"), half, p1) for m in lane.METERS)
-    # The idle currents still fall at the end of the hold, which makes the figure an upper bound.
-    # A rising one would make it a lower bound, so no figure is given then.
-    if late > 1.02 * early:
-        raise BenchError(f"the idle power rises over its window, {early * 1e6:.3f} then {late * 1e6:.3f} uW")
-    out["power"] = power
-    out["power_ref"] = IREF * mean_power(t, supply, np.ones_like(t), p0, p1)
-    out["power_halves"] = (early, late)
-    out["idle_entry"] = (t_pd, t_park)
+    out["nbias_run"] = running_value(t, nbias, ref_from, times["stop"])
+    out["cm_run"] = {k: running_value(t, v, ref_from, times["stop"]) for k, v in cms.items()}
 
     # wake from pd falling
     t_wake = edge_time(t, pd, vdd / 2, False, times["wake"] - T8, times["wake"] + T8)
     t_rstb = edge_time(t, rstb, vdd / 2, True, times["rstb"] - T8, times["rstb"] + T8)
+    out["nbias_idle"] = float(np.interp(t_wake, t, nbias))
     out["wake_bias"] = settle_time(t, nbias, out["nbias_run"], t_wake, times["stop"])
     out["wake_ctle_stage"] = {k: settle_time(t, cms[k], out["cm_run"][k], t_wake, times["stop"])
                               for k in cms}
@@ -317,7 +448,6 @@ def measure(w, vdd, times):
     out["wake_clocks"], out["clock_cycles"] = clock_wake(w, vdd, t_wake, times["stop"])
     out["first_toggle"] = first_toggle(t, column(w, "v(x1.cki)"), vdd, t_wake)
     out["t_wake"], out["t_rstb"] = t_wake, t_rstb
-    out["nbias_at_wake"] = float(np.interp(t_wake, t, nbias))
     late_analog = {k: out[k] for k in ("wake_bias", "wake_ctle", "wake_clocks") if t_wake + out[k] >= t_rstb}
     if late_analog:
         raise BenchError(f"rstb rose {(t_rstb - t_wake) * 1e9:.2f} ns after pd fell, before "
@@ -328,23 +458,36 @@ def measure(w, vdd, times):
     return out
 
 
-def report(r, vdd):
-    total = sum(r["power"].values()) + r["power_ref"]
-    early, late = r["power_halves"]
-    print(f"# idle entry: pd rose at {r['idle_entry'][0] * 1e9:.3f} ns, rstb fell at "
-          f"{r['idle_entry'][1] * 1e9:.3f} ns, pd fell at {r['t_wake'] * 1e9:.3f} ns, rstb rose at "
+def sign_off_corners():
+    with open(os.path.join(ROOT, "signoff", "lahar.limits.toml"), "rb") as f:
+        return [c["name"] for c in tomllib.load(f)["corner"]]
+
+
+def idle_op(d, name, header, cells):
+    """Run the idle operating point in d: (operating point, CPU seconds)."""
+    text = op_deck(name, header, cells)
+    raw = os.path.join(d, name + ".raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    _, cpu = model_runs.spice(d, name, text)
+    if not os.path.isfile(raw):
+        raise BenchError(f"{name}: no operating point was written")
+    return read_raw(raw), text, cpu
+
+
+def report_idle(corner, vdd, floats, power, power_ref):
+    print(f"floating_nodes_{corner} = {len(floats)}")
+    if floats:
+        print(f"# floating at {corner}: " + ", ".join(f"{n} {v:.3f} V" for n, v in floats))
+    print(f"# idle power at {corner}: {(sum(power.values()) + power_ref) * 1e3:.5f} mW, "
+          f"reference {power_ref * 1e6:.2f} uW of it")
+
+
+def report_wake(r):
+    print(f"# pd fell at {r['t_wake'] * 1e9:.3f} ns with nbias at {r['nbias_idle']:.4f} V, rstb rose at "
           f"{r['t_rstb'] * 1e9:.3f} ns")
-    print(f"# idle power of the blocks over the two halves of the window: {early * 1e6:.3f} and "
-          f"{late * 1e6:.3f} uW, " + ("still falling, so power_mw is an upper bound" if late < early
-                                       else "flat within 2 %"))
-    print(f"power_mw = {total * 1e3:.5f}")
-    for m in lane.METERS:
-        print(f"power_{m}_uw = {r['power'][m] * 1e6:.4f}")
-    print(f"power_ref_uw = {r['power_ref'] * 1e6:.4f}")
-    print(f"# nbias when pd fell: {r['nbias_at_wake']:.4f} V, {r['nbias_at_wake'] / r['nbias_run'] * 100:.1f} % "
-          f"of its running value")
-    print(f"# running values: nbias {r['nbias_run']:.4f} V, CTLE output CM "
-          + ", ".join(f"{k} {v:.4f} V" for k, v in r["cm_run"].items()))
+    print(f"# running values over the run's last {REFERENCE_PERIODS} periods: nbias {r['nbias_run']:.4f} V, "
+          "CTLE output CM " + ", ".join(f"{k} {v:.4f} V" for k, v in r["cm_run"].items()))
     print("# CTLE stage wakes: " + ", ".join(f"{k} {v * 1e9:.3f} ns" for k, v in r["wake_ctle_stage"].items()))
     print(f"# CKI's first 8 GHz cycle after the wake starts {r['first_toggle'][0] * 1e9:.3f} ns after pd fell "
           f"(duty {r['first_toggle'][1]:.1f} %)")
@@ -370,21 +513,58 @@ def main():
     ap.add_argument("--corner")
     ap.add_argument("--dir")
     ap.add_argument("--cwire", type=float, help="wire load a net (working runs)")
+    ap.add_argument("--op-only", action="store_true", help="the idle operating points alone (working runs)")
     a = ap.parse_args()
     d, corner, header, cells, vdd = lane.setup(argparse.Namespace(
         corner=a.corner, dir=a.dir, cwire=a.cwire, behav=[], code=None, params=None))
-    times = timeline()
-    name = "idle"
-    dat = os.path.join(d, name + ".dat")
-    if os.path.exists(dat):
-        os.remove(dat)
-    print(f"# idle at {corner}: {times['stop'] * 1e9:.3f} ns of transient at a largest step of "
-          f"{TMAX * 1e12:g} ps")
     start = time.monotonic()
-    _, cpu = model_runs.spice(d, name, deck_text(name, header, cells, vdd, times))
+    cpu = 0.0
     try:
-        r = measure(wave.read_wrdata(dat), vdd, times)
-        report(r, vdd)
+        # the idle state at every sign-off corner, the bench's own first
+        corners = [corner] + [c for c in sign_off_corners() if c != corner]
+        with open(cells) as f:
+            cell_text = f.read()
+        with open(os.path.join(ROOT, "cells", "rx_afe.sp")) as f:
+            afe_text = f.read()
+        total = 0
+        own = None
+        for c in corners:
+            if c == corner:
+                cd, c_header, c_vdd = d, header, vdd
+            else:
+                cd = os.path.join(d, f"op_{c}")
+                c_vdd = corner_header.write_run(c, cd, a.cwire)
+                c_header = os.path.join(cd, "header.spice")
+            op, text, c_cpu = idle_op(cd, "idle_op", c_header, cells)
+            cpu += c_cpu
+            floats = floating_nodes(op, gate_nets([text, cell_text, afe_text]), c_vdd)
+            power, power_ref = op_power(op, c_vdd)
+            report_idle(c, c_vdd, floats, power, power_ref)
+            total += len(floats)
+            if c == corner:
+                own = (op, power, power_ref)
+        print(f"floating_nodes = {total}")
+        op, power, power_ref = own
+        print(f"power_mw = {(sum(power.values()) + power_ref) * 1e3:.5f}")
+        for m in lane.METERS:
+            print(f"power_{m}_uw = {power[m] * 1e6:.4f}")
+        print(f"power_ref_uw = {power_ref * 1e6:.4f}")
+        if a.op_only:
+            return
+
+        # the wake from the idle state of the bench's own corner
+        times = timeline()
+        name = "idle"
+        dat = os.path.join(d, name + ".dat")
+        if os.path.exists(dat):
+            os.remove(dat)
+        print(f"# wake at {corner}: {times['stop'] * 1e9:.3f} ns of transient at a largest step of "
+              f"{TMAX * 1e12:g} ps")
+        _, t_cpu = model_runs.spice(d, name, wake_deck(name, header, cells, times))
+        cpu += t_cpu
+        w = wave.read_wrdata(dat)
+        check_start(w, op, ["v(x1.nbias)", "v(x1.m1p)", "v(x1.sp)", "v(x1.cki)", "v(x1.ckib)", "v(ck1g)"])
+        report_wake(measure(w, vdd, times))
     finally:
         print(f"# wall_s = {time.monotonic() - start:.0f}")
         print(f"# cpu_s = {cpu:.0f}")
@@ -395,6 +575,6 @@ if __name__ == "__main__":
     cost.report_at_exit()
     try:
         main()
-    except (BenchError, lane.BenchError, wave.WaveError, clockpins.ClockPinError, OSError) as e:
+    except (BenchError, lane.BenchError, wave.WaveError, OSError) as e:
         print(f"idle: {e}", file=sys.stderr)
         sys.exit(1)

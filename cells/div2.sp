@@ -31,6 +31,10 @@ Nt1p  tpa  qbi  vdd  vdd pmos_lvt nfin=1   $ keeper: minimum
 Nt2p  sb   ck   tpa  vdd pmos_lvt nfin=1
 Nt2n  sb   ckb  tna  vss nmos_lvt nfin=1
 Nt1n  tna  qbi  vss  vss nmos_lvt nfin=1
+* --- reset of sb: sb=0 with rstb=0 even when ck=ckb=0, where slave and keeper both let go
+Nrip  rst  rstb vdd  vdd pmos_lvt nfin=1   $ rstb inverter, static line
+Nrin  rst  rstb vss  vss nmos_lvt nfin=1
+Nrs   sb   rst  vss  vss nmos_lvt nfin=1   $ minimum: one junction on sb
 * --- outputs: q = not qbi, qb = not sb; 3 fins to drive the next stage's clock pins
 Noqp  q    qbi  vdd  vdd pmos_lvt nfin=3
 Noqn  q    qbi  vss  vss nmos_lvt nfin=3
@@ -54,4 +58,5 @@ Cw14 tpa  vss {cwire}
 Cw15 tna  vss {cwire}
 Cw16 q    vss {cwire}
 Cw17 qb   vss {cwire}
+Cw18 rst  vss {cwire}
 .ends div2

@@ -1,4 +1,5 @@
-"""Known answers for the idle bench's measurements: power, settling, the clocks' wake, divider edges."""
+"""Known answers for the idle bench's measurements: gate nets, floating nodes, power, settling, the clocks'
+wake, divider edges."""
 import os
 import sys
 import unittest
@@ -34,17 +35,109 @@ def pins(t, start=0.0, skew=None, duty=None):
     return w
 
 
-class Power(unittest.TestCase):
-    def test_mean_of_v_times_i(self):
-        t = np.arange(0, 2e-9, DT)
-        v = np.full_like(t, VDD)
-        i = 10e-6 + 4e-6 * np.sin(2 * np.pi * t / T8)
-        self.assertAlmostEqual(idle.mean_power(t, v, i, 0.0, 8 * T8), 7e-6, delta=1e-9)
+NETLIST = """* a toy deck
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=1 $ comment
+Nn y a vss vss nmos_lvt
++ nfin=1
+Cw y vss {cwire}
+.ends inv
+.subckt pair a y vdd vss n=1
+X1 a m vdd vss inv
+X2 m y vdd vss inv
+.ends pair
+"""
+DECK = """* top
+Vdd vdd 0 0.7
+X1 in out vdd 0 pair n=2
+Nt out bias 0 0 nmos_lvt nfin=1
+.control
+run
+.endc
+.end
+"""
 
-    def test_window_without_points_raises(self):
-        t = np.arange(0, 1e-9, DT)
+
+class GateNets(unittest.TestCase):
+    def test_hierarchy_and_ports(self):
+        got = idle.gate_nets([DECK, NETLIST])
+        self.assertEqual(got, {"in": ("deck", "in"), "x1.m": ("pair", "m"), "bias": ("deck", "bias")})
+
+    def test_wrong_port_count_raises(self):
         with self.assertRaises(idle.BenchError):
-            idle.mean_power(t, t, t, 0.5e-9, 0.5e-9)
+            idle.gate_nets([DECK.replace("X1 in out vdd 0", "X1 in out vdd"), NETLIST])
+
+    def test_unknown_subcircuit_raises(self):
+        with self.assertRaises(idle.BenchError):
+            idle.gate_nets([DECK])
+
+
+class Floating(unittest.TestCase):
+    def setUp(self):
+        self.gates = idle.gate_nets([DECK, NETLIST])
+        self.op = {"v(in)": 0.0, "v(x1.m)": 0.7, "v(bias)": 0.35}
+        self.analog = {("deck", "bias"): "a bias line"}
+
+    def test_rails_pass_and_listed_analog_is_skipped(self):
+        self.assertEqual(idle.floating_nodes(self.op, self.gates, VDD, self.analog), [])
+
+    def test_mid_rail_logic_node_is_found(self):
+        self.op["v(x1.m)"] = 0.428
+        got = idle.floating_nodes(self.op, self.gates, VDD, self.analog)
+        self.assertEqual([n for n, _ in got], ["x1.m"])
+        self.assertAlmostEqual(got[0][1], 0.428)
+
+    def test_edges_of_the_band(self):
+        self.op["v(x1.m)"] = 0.069
+        self.op["v(in)"] = 0.631
+        self.assertEqual(idle.floating_nodes(self.op, self.gates, VDD, self.analog), [])
+        self.op["v(x1.m)"] = 0.071
+        self.assertEqual(len(idle.floating_nodes(self.op, self.gates, VDD, self.analog)), 1)
+
+    def test_unlisted_analog_node_counts(self):
+        self.assertEqual(len(idle.floating_nodes(self.op, self.gates, VDD, {})), 1)
+
+    def test_stale_analog_entry_raises(self):
+        self.analog[("pair", "gone")] = "no such net"
+        with self.assertRaisesRegex(idle.BenchError, "pair.gone"):
+            idle.floating_nodes(self.op, self.gates, VDD, self.analog)
+
+    def test_missing_voltage_raises(self):
+        del self.op["v(x1.m)"]
+        with self.assertRaises(idle.BenchError):
+            idle.floating_nodes(self.op, self.gates, VDD, self.analog)
+
+    def test_bench_list_names_real_cells(self):
+        cells = {c for c, _ in idle.ANALOG}
+        for c in cells - {"deck", "rx_afe"}:
+            self.assertTrue(os.path.isfile(os.path.join(ROOT, "cells", c + ".sp")), c)
+
+
+class Power(unittest.TestCase):
+    def test_meters_times_vdd(self):
+        op = {f"i(vm_{m})": np.array([(k + 1) * 1e-6]) for k, m in enumerate(idle.lane.METERS)}
+        power, ref = idle.op_power(op, VDD)
+        for k, m in enumerate(idle.lane.METERS):
+            self.assertAlmostEqual(power[m], (k + 1) * 1e-6 * VDD, delta=1e-12)
+        self.assertAlmostEqual(ref, 20e-6 * VDD, delta=1e-12)
+
+    def test_missing_or_negative_meter_raises(self):
+        op = {f"i(vm_{m})": 1e-6 for m in idle.lane.METERS}
+        del op["i(vm_div)"]
+        with self.assertRaises(idle.BenchError):
+            idle.op_power(op, VDD)
+        op["i(vm_div)"] = -1e-6
+        with self.assertRaises(idle.BenchError):
+            idle.op_power(op, VDD)
+
+
+class Start(unittest.TestCase):
+    def test_start_at_the_operating_point(self):
+        w = {"time": np.array([0.0, 1e-12]), "v(x1.nbias)": np.array([0.0004, 0.001])}
+        idle.check_start(w, {"v(x1.nbias)": np.array([0.0])}, ["v(x1.nbias)"])
+        w["v(x1.nbias)"][0] = 0.01
+        with self.assertRaises(idle.BenchError):
+            idle.check_start(w, {"v(x1.nbias)": np.array([0.0])}, ["v(x1.nbias)"])
 
 
 class Settle(unittest.TestCase):
@@ -73,6 +166,15 @@ class Settle(unittest.TestCase):
         v = 0.4 * (1 - np.exp(-self.t / 5e-9))
         with self.assertRaises(idle.BenchError):
             idle.settle_time(self.t, v, 0.4, 0.0, 10e-9)
+
+    def test_running_value_is_the_window_mean(self):
+        v = 0.4 + 0.003 * np.sin(2 * np.pi * self.t / T8)
+        self.assertAlmostEqual(idle.running_value(self.t, v, 2e-9, 3e-9), 0.4, delta=1e-5)
+
+    def test_running_value_still_moving_raises(self):
+        v = 0.4 * (1 - np.exp(-self.t / 2e-9))
+        with self.assertRaisesRegex(idle.BenchError, "moving"):
+            idle.running_value(self.t, v, 4e-9, 5e-9)
 
     def test_later_stage_sets_the_wake(self):
         fast = 0.5 * (1 - np.exp(-self.t / 0.3e-9))
@@ -159,61 +261,27 @@ class DividerEdge(unittest.TestCase):
             idle.first_good_edge(self.t, v, VDD, 1e-9, 0.5e-9)
 
 
-class Running(unittest.TestCase):
-    def setUp(self):
-        self.t = np.arange(0, 4e-9, DT)
-        self.w = pins(self.t)
-        self.w["v(ck1g)"] = clock(self.t, 1e-9, 0.30e-9)
-        self.w["v(ckword)"] = clock(self.t, 2e-9, 0.33e-9)
-
-    def test_clean_run_passes(self):
-        m = idle.check_running(self.w, VDD, 0.5e-9, 3.5e-9)
-        self.assertAlmostEqual(m["duty_pct"]["cki"], 50, delta=1)
-
-    def test_divider_at_the_wrong_rate_raises(self):
-        self.w["v(ckword)"] = clock(self.t, 1e-9, 0.33e-9)
-        with self.assertRaises(idle.BenchError):
-            idle.check_running(self.w, VDD, 0.5e-9, 3.5e-9)
-
-    def test_ckword_off_the_ck1g_edge_raises(self):
-        self.w["v(ckword)"] = clock(self.t, 2e-9, 0.9e-9)
-        with self.assertRaises(idle.BenchError):
-            idle.check_running(self.w, VDD, 0.5e-9, 3.5e-9)
-
-    def test_garbled_column_raises(self):
-        self.w["v(ck1g)"] = self.w["v(ck1g)"][:-3]
-        with self.assertRaises(idle.BenchError):
-            idle.check_running(self.w, VDD, 0.5e-9, 3.5e-9)
-
-
 def run(t_ctle=(0.4e-9, 0.8e-9), t_word=(0.2e-9, 0.2e-9), clock_delay=2e-9, creep=0.0, dt=1e-12):
-    """A whole synthetic transient on the bench's timeline: nbias wakes with a 0.5 ns time constant,
+    """A whole synthetic wake on the bench's timeline: nbias wakes from 0 V with a 0.5 ns time constant,
     the CTLE stages' common modes with t_ctle, the pins clock_delay after pd falls, ck1g and ckword
-    t_word after rstb rises. The idle currents grow by `creep` a ns."""
+    t_word after rstb rises. The CTLE common modes still move by `creep` of their value a ns."""
     times = idle.timeline()
     t = np.arange(0, times["stop"] + 2 * dt, dt)
     ramp = lambda t0, a, b: a + (b - a) * np.clip((t - t0) / 20e-12, 0, 1)
-    pd = np.where(t < times["wake"] - T8, ramp(times["idle"], 0, VDD), ramp(times["wake"], VDD, 0))
-    rstb = np.where(t < times["idle"] - T8, ramp(times["release"], 0, VDD),
-                    np.where(t < times["rstb"] - T8, ramp(times["idle"], VDD, 0), ramp(times["rstb"], 0, VDD)))
     t_pd = times["wake"] + 10e-12
     t_up = times["rstb"] + 10e-12
     since = np.clip(t - t_pd, 0, None)
-    running = t < times["idle"] + 10e-12
-    w = {"time": t, "v(pd)": pd, "v(rstb)": rstb, "v(vdd)": np.full_like(t, VDD)}
-    for k, m in enumerate(idle.lane.METERS):
-        growth = 1 + creep * np.clip(t - times["idle"], 0, None) * 1e9
-        w[f"i(vm_{m})"] = np.where(running | (t > t_pd), 1e-3, (k + 1) * 1e-6 * growth)
-    w["v(x1.nbias)"] = np.where(running, 0.4, np.where(t < t_pd, 0.0, 0.4 * (1 - np.exp(-since / 0.5e-9))))
+    w = {"time": t, "v(pd)": ramp(times["wake"], VDD, 0), "v(rstb)": ramp(times["rstb"], 0, VDD),
+         "v(vdd)": np.full_like(t, VDD)}
+    w["v(x1.nbias)"] = np.where(t < t_pd, 0.0, 0.4 * (1 - np.exp(-since / 0.5e-9)))
     for (p, n), tau in zip((("m1p", "m1n"), ("sp", "sn")), t_ctle):
-        cm = np.where(running, 0.5, np.where(t < t_pd, VDD, 0.5 + 0.2 * np.exp(-since / tau)))
+        cm = np.where(t < t_pd, VDD, 0.5 + 0.2 * np.exp(-since / tau)) * (1 + creep * since * 1e9)
         w[f"v(x1.{p})"], w[f"v(x1.{n})"] = cm + 0.01, cm - 0.01
-    on = running | (t > t_pd + clock_delay)
+    on = t > t_pd + clock_delay
     for p in idle.PINS:
         w[f"v(x1.{p})"] = np.where(on, pins(t)[f"v(x1.{p})"], 0.0)
     for name, period, delay in (("v(ck1g)", 1e-9, t_word[0]), ("v(ckword)", 2e-9, t_word[1])):
-        v = clock(t, period, 0.3e-9)
-        w[name] = np.where(running, v, np.where(t < t_up + delay, 0.0, clock(t, period, t_up + delay)))
+        w[name] = np.where(t < t_up + delay, 0.0, clock(t, period, t_up + delay))
     return w, times
 
 
@@ -224,12 +292,9 @@ def measured(**kw):
 
 class WholeRun(unittest.TestCase):
     def test_known_run(self):
-        w, times = run()
-        r = idle.measure(w, VDD, times)
-        for k, m in enumerate(idle.lane.METERS):
-            self.assertAlmostEqual(r["power"][m], (k + 1) * 1e-6 * VDD, delta=1e-9)
-        self.assertAlmostEqual(r["power_ref"], 20e-6 * VDD, delta=1e-10)
+        r = measured()
         self.assertAlmostEqual(r["nbias_run"], 0.4, delta=1e-4)
+        self.assertAlmostEqual(r["nbias_idle"], 0.0, delta=1e-6)
         self.assertAlmostEqual(r["wake_bias"], 0.5e-9 * np.log(100), delta=T8)
         self.assertAlmostEqual(r["wake_ctle"], 0.8e-9 * np.log(0.2 / 0.005), delta=T8)
         self.assertAlmostEqual(r["wake_clocks"], 2e-9, delta=T8 + 10e-12)
@@ -253,9 +318,9 @@ class WholeRun(unittest.TestCase):
         with self.assertRaisesRegex(idle.BenchError, "before wake_clocks"):
             measured(clock_delay=times["rstb"] - times["wake"] + 0.2e-9)
 
-    def test_rising_idle_power_raises(self):
-        with self.assertRaisesRegex(idle.BenchError, "rises"):
-            measured(creep=0.1)
+    def test_common_mode_still_moving_at_the_end_raises(self):
+        with self.assertRaisesRegex(idle.BenchError, "moving"):
+            measured(creep=0.01)
 
     def test_short_run_raises(self):
         w, times = run()

@@ -245,8 +245,11 @@ The loop has three inversions. qbi goes through the master's clocked NAND (open 
 through the slave's clocked inverter (open while ck = 1) to sb, and through a NAND with `rstb` back to
 qbi. Keepers make both latches static.
 
-`rstb` = 0 forces mn = 1, because both master gates are NANDs with `rstb`, and so sb = 0, qbi = 1,
-`q` = 0 and `qb` = 1 with the clock running or stopped in either state. On release the master already
+`rstb` = 0 forces mn = 1, because both master gates are NANDs with `rstb`, and qbi = 1. A 1-fin nmos on
+an inverted copy of `rstb` also pulls sb to 0, so `q` = 0 and `qb` = 1 with the clock running, stopped in
+either state, or parked with ck = ckb = 0. The last is the idle state of stage 1, because the c2mos parks
+both CKI and CKIb low, and there the slave and its keeper both let go of sb (note "div2: the slave node
+floated in idle"). The reset device puts one junction on sb and moves ck->q by 0.2 ps. On release the master already
 holds "next q = 1", so `q` rises on the first `ck` rising edge that follows a ck-low phase after the
 release. All four chained stages rise together on that edge of stage 1's clock, so the divided clocks
 restart in a known phase. At slow_hot and slow_cold `rstb` must rise at least 30 ps before a `ck`
