@@ -79,8 +79,6 @@ ANALOG = {
     ("c2mos", "b"): "AC-coupled stage-1 input, biased at vm",
     ("sampler", "tp"): "trim DAC output",
     ("sampler", "tn"): "trim DAC output",
-    **{("sampler", f"t{i}"): "trim DAC bit, on the DAC's own supply, which floats with its header off in idle"
-       for i in range(7)},
 }
 
 
