@@ -27,8 +27,12 @@ Nxp_a a b vdd vdd pmos_slvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)} $ hol
 Nxp_b b a vdd vdd pmos_slvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)}
 Nra a ck vdd vdd pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)} $ reset of a, b in half a period
 Nrb b ck vdd vdd pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}
-Nrdp dip ck vdd vdd pmos_lvt nfin=32 delvtrand={mm*agauss(0,0.03/sqrt(32),1)} $ recharges 21 fF within the 42 ps of clk low at slow_hot
+Nrdp dip ck vdd vdd pmos_lvt nfin=32 delvtrand={mm*agauss(0,0.03/sqrt(32),1)} $ recharges 21 fF to 25 mV below vdd in the 42 ps of clk low at slow_hot
 Nrdn din ck vdd vdd pmos_lvt nfin=32 delvtrand={mm*agauss(0,0.03/sqrt(32),1)}
+* At slow_hot the resets leave a and b 6 to 9 mV apart, and dip and din 1 mV apart, by the last decision.
+* The equalizers remove that memory, which moved the threshold 4 to 6 mV with the direction of a ramp.
+Neq_ab a ck b vdd pmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)} $ equalizer of a, b in reset
+Neq_di dip ck din vdd pmos_lvt nfin=8 delvtrand={mm*agauss(0,0.03/sqrt(8),1)} $ equalizer of dip, din in reset
 
 * -- SR latch: direct drive of both outputs, weak keeper ----------------------------------------
 Nia_p ia a vdd vdd pmos_slvt nfin=6 delvtrand={mm*agauss(0,0.03/sqrt(6),1)} $ ia = not a

@@ -21,7 +21,11 @@ trim  : samplers at codes 0, 31, 32, 63, 64, 65, 95, 96, 127 (input CM 0.50 V) a
 mismatch (only when asked): offsets of 8 samplers with mm = 1, seed 11, code 64 (informational).
 settle: trim DAC settling to 0.5 LSB after a 63-LSB code step and after pd 1 -> 0 (the DAC is
         slow by design: 15 kohm Thevenin on 200 fF for kT/C noise; calibration must wait it out).
-Default parts: tran, pd, trim, settle, noise.
+memory: one sampler at code 64 on a slow ramp of inp-inn up and down (0.2 mV a clock period), clocked
+        as in the lane (rx_afe's clkbuf on the pin, the align and div2 pin load as clkdummy). Thresholds
+        on the rising and the falling ramp, and the band over which each ramp's decisions change;
+        both must stay within 1 mV, or the sampler carries a memory of its last decision.
+Default parts: tran, pd, trim, settle, noise, memory.
 noise : .noise of the pre-amplifier (tail, input pair, trim pair and trim DAC taken verbatim from the
         cell) at its integration-phase operating point; the differential output current noise is
         integrated over the integration window T (sinc^2 weighting) and referred to the input by
@@ -39,6 +43,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CELL = os.path.join(ROOT, "cells", "sampler.sp")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model_runs  # noqa: E402
 import spicewave as wave  # noqa: E402
 
 T = 125e-12          # 8 GHz
@@ -506,11 +511,66 @@ wrdata noise.dat onoise_spectrum
     return sig
 
 
+def part_memory(rundir, vdd, half=6e-3, step=0.2e-3, hold=4):
+    """Thresholds on a rising and a falling ramp of one sampler: a decision that carries part of the one
+    before shows as a rising threshold above the falling one (positive memory) or as a band of
+    alternating decisions (negative memory). The clock's shape matters here: before the latch had its
+    equalizers, the bench's ideal pulse clock gave 0.8 mV at slow_hot and rx_afe's buffer 3.0 mV."""
+    n = int(round(2 * half / step))
+    values = [-half] * hold + [-half + j * step for j in range(n + 1)] + [half] * hold + \
+        [half - j * step for j in range(n + 1)] + [-half] * 2
+    buffer = model_runs.afe_buffer(os.path.join(ROOT, "cells", "rx_afe.sp"))
+    deck = "* sampler bench: memory of the last decision, ramp up and down\n" + header()
+    deck += "".join(f".include {os.path.join(ROOT, 'cells', c + '.sp')}\n" for c in ("clkbuf", "clkdummy"))
+    deck += model_runs.cmos_clock("c", "clk", T0, buffer)
+    deck += model_runs.cmos_clock("cb", "clkb", T0 + T / 2, buffer)
+    deck += "Xdummy clk clkb vdd 0 clkdummy\nVpd pd 0 0\nVdd vdd 0 {vdd}\n"
+    a, b = stair(values, 0.50)
+    deck += f"Vmp mp 0 pwl({a})\nVmn mn 0 pwl({b})\n" + trims(64, "m")
+    deck += inst("m", "m", 64, "q", "qb", "vdd") + "Clq q 0 1f\nClqb qb 0 1f\n"
+    deck += f".tran 1p {tstop_cycles(len(values)):.4e}\n.control\nrun\nset wr_vecnames\noption numdgt=6\n"
+    deck += "wrdata memory.dat v(clk) v(q) v(xm.a) v(xm.b) v(xm.dip) v(xm.din)\n.endc\n.end\n"
+    if run(rundir, "memory", deck) is None:
+        return
+    d = wave.wrdata_columns(os.path.join(rundir, "memory.dat"))
+    t = d["time"]
+    edges = wave.crossings(t, d["vclk"], vdd / 2, rising=True)
+    # edge k samples values[k]: the input changes mid clk-low, ahead of the buffer's delay
+    edges = np.array([e for e in edges if e > T0])[:len(values)]
+    if len(edges) < len(values):
+        fail(f"memory: {len(edges)} clock edges for {len(values)} values")
+        return
+    dec = np.interp(edges[1:] - 2e-12, t, d["vq"]) > vdd / 2
+    top = hold + n + 1 + hold
+    result = {}
+    for tag, sel, want in (("rising", range(1, top), True), ("falling", range(top, len(values) - 1), False)):
+        changes = [values[k - 1] / 2 + values[k] / 2 for k in sel if dec[k] == want and dec[k - 1] != want]
+        if not changes:
+            fail(f"memory: no change of decision on the {tag} ramp")
+            return
+        band = max(changes) - min(changes)
+        result[tag] = (max(changes) + min(changes)) / 2
+        print(f"sampler.memory.{tag}_threshold_mv = {result[tag] * 1e3:.2f}")
+        print(f"sampler.memory.{tag}_band_mv = {band * 1e3:.2f}")
+        if band > 1e-3:
+            fail(f"memory: decisions alternate over {band * 1e3:.2f} mV of the {tag} ramp")
+    hysteresis = result["rising"] - result["falling"]
+    print(f"sampler.memory.hysteresis_mv = {hysteresis * 1e3:.2f}")
+    if abs(hysteresis) > 1e-3:
+        fail(f"memory: the rising ramp's threshold lies {hysteresis * 1e3:.2f} mV from the falling ramp's")
+    # latch nodes 1 ps before each edge, by the decision before it
+    last = dec[:-1]
+    for pair, (x, y) in (("a_b", ("vxm.a", "vxm.b")), ("dip_din", ("vxm.dip", "vxm.din"))):
+        diff = np.interp(edges[1:-1] - 1e-12, t, d[x] - d[y])
+        split = (diff[last].mean() - diff[~last].mean()) / 2
+        print(f"sampler.memory.{pair}_after_one_mv = {split * 1e3:.2f}")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("corner")
     ap.add_argument("rundir")
-    ap.add_argument("--part", default="tran,trim,settle,noise")
+    ap.add_argument("--part", default="tran,trim,settle,noise,memory")
     a = ap.parse_args()
     rundir = os.path.abspath(a.rundir)
     subprocess.run([sys.executable, os.path.join(ROOT, "tools", "corner_header.py"), a.corner,
@@ -535,6 +595,8 @@ def main():
             fail("noise: no integration window from the tran part")
         else:
             part_noise(rundir, vdd, tint)
+    if "memory" in parts:
+        part_memory(rundir, vdd)
     if FAIL:
         print(f"sampler bench: {len(FAIL)} failure(s)")
         sys.exit(1)
