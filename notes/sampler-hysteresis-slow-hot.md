@@ -70,7 +70,9 @@ Note that the memory of `dip` and `din` is still there. Without the memory of `a
 decisions at slow_hot alternate over 0.6 to 1.2 mV of the trim part's fine staircase (ideal pulse
 clock), where they changed once before, and over 0.8 mV of the memory part's ramps. Before the fix,
 the rising staircase hid the memory as a shift, which is why the offset at code 64 moved from -0.55
-to -0.05 mV. A wider `Neq_di` was not tried.
+to -0.05 mV. On one sampler on an ideal source (pulse clock) at slow_hot, `Neq_di` at 16 fins
+narrowed the band of alternating decisions from 0.8 to 0.4 mV. The cell keeps 8 fins, because the
+block bench has not been run with 16.
 
 - Runs: working decks of one sampler on an ideal source (block bench clock) and of the sampler bench's
   front end with one or four samplers, at typical and slow_hot (cwire 0.15 and 0.3 fF), on copies of
