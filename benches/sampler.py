@@ -575,8 +575,7 @@ class Run:
         ramp, the others' over its fine part. The CTLE's output leads a steep ramp by some 10 mV and
         fell back where the ramp slowed, so the hold lets it settle before the fine part; without it
         the fine part began above its planned level. The ramp rises, as in steps A and C of the
-        seeds, because at slow_hot a sampler's threshold read on a falling ramp lay 2.5 to 6 mV
-        below the one read on a rising ramp."""
+        seeds, so every threshold of the bench is read the same way."""
         s0 = OVERRANGE_SAMPLER
         t_mute = (SETTLE_PERIODS + LEVEL_PERIODS) * T8
         t_start = t_mute + START_PERIODS * T8
