@@ -140,7 +140,8 @@ LSB of its final value. The carry from 63 to 64 is one LSB but takes 11 to 15 ns
 inner nodes swing by up to vdd and pull Vtp - Vtn about 8 LSB away (typical) before they settle. Every
 step settles within the calibration's wait of 16 words (32 ns). The step error is the worst over all
 codes of a step less one LSB, and the sum error compares every code with the sum of the bits' own steps,
-which the sampler bench's DAC run assumes (within 0.1 LSB).
+which the sampler bench's DAC run assumes (within 0.1 LSB). The table is from `trim_dac.py` at each
+corner on the DAC of commit 1b4b0e0, which later changes of the sampler leave as it is.
 
 | Corner | LSB (mV) | Range (mV) | Step error (LSB) | Sum error (LSB) | Settling, 0 to 127 (ns) |
 |---|---|---|---|---|---|
@@ -149,11 +150,18 @@ which the sampler bench's DAC run assumes (within 0.1 LSB).
 | slow_cold | 1.901 | -121.7 to +119.8 | +0.046 | 0.0015 | 23.74 |
 | fast_cold | 2.104 | -134.6 to +132.6 | +0.129 | 0.0009 | 13.01 |
 
-With `pd` = 1 the internal clock stays low, so the latch is in reset with both latch outputs high and
-the SR latch holds `q` and `qb`. The DAC headers open, leaving only leakage (62 nA typical, 0.66 uA
-slow_hot, from `benches/blocks/sampler_bench.py --part pd`). Note that at DC the SR latch can settle at
-its metastable point (`q` = `qb` at about vdd/2, about 3 uA through its keepers), so a deck must clock
-the sampler once before it reads `q` or a supply current.
+The resets leave the latch's nodes a little apart at slow_hot, by the last decision: `a` and `b` 6 to
+9 mV, `dip` and `din` about 1 mV, in the 42 ps of `clk` low. That memory moved the threshold 4 to 6 mV
+with the direction of a slow ramp (note "sampler: the threshold depends on the ramp's direction at
+slow_hot"). Two pmos equalizers gated by `clk`, 2 fins from `a` to `b` and 8 fins from `dip` to `din`,
+remove it. The block bench's part `memory` ramps one sampler up and down, clocked through the lane's
+clock buffer, and requires the two thresholds within 1 mV.
+
+With `pd` = 1 the internal clock stays low, so the latch is in reset with both latch outputs high, and
+every driver of the SR latch is off. A 1-fin nmos then parks `q` low and the keeper holds `qb` high.
+Without it the lane's idle operating point put `q` = `qb` at 0.347 V, the keepers' metastable point,
+drawing 3.39 uA a sampler (typical). The DAC headers open, leaving only leakage (62 nA typical, 0.66 uA
+slow_hot, from `benches/blocks/sampler_bench.py --part pd`).
 
 The sampler bench gives the pin loads: about 9 to 12 fF on `clk` (tail, resets and pass gate) and 2.1
 to 2.9 fF a side on `inp` and `inn`, clocked. `q` and `qb` are driven by 8-fin slvt pull-ups and
