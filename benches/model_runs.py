@@ -32,6 +32,7 @@ TMAX = 2e-12                # the sampler's own runs
 # 0.05 %, the clock delays 0.2 ps and the interpolator's INL 0.2 deg (4.83 against 4.60, well inside
 # the one-period settling error that the pi bench found), for 37 of the set's 190 CPU-s.
 WIDE_TMAX = 3e-12
+FINER_TMAX = (2e-12, 1e-12)  # a transient that stalls runs again at these
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf", "clkdummy",
           "align", "div2", "demux12"]
 
@@ -71,13 +72,40 @@ def spice(d, name, text):
         proc = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=d, stdout=f, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
     proc.returncode = os.waitstatus_to_exitcode(status)
-    wave.check_log(log, proc.returncode)
+    cpu = usage.ru_utime + usage.ru_stime
+    try:
+        wave.check_log(log, proc.returncode)
+    except wave.WaveError as e:
+        e.cpu = cpu
+        raise
     with open(log, errors="replace") as f:
-        return f.read(), usage.ru_utime + usage.ru_stime
+        return f.read(), cpu
 
 
 def transient(d, name, text, tstop):
-    log, cpu = spice(d, name, text)
+    """Run a deck. Where a deck that ends in tran_tail's form stalls on a time step too small, it runs
+    again at the next finer largest step of FINER_TMAX; no figure comes from a stalled run."""
+    tran = re.compile(r"^(\.tran 1p \S+ 0 )(\S+)$", re.M)
+    found = tran.findall(text)
+    tmaxes = [None]
+    if len(found) == 1:
+        own = float(found[0][1])
+        tmaxes = [own] + [t for t in FINER_TMAX if t < 0.99 * own]
+    spent = 0.0
+    for tmax in tmaxes:
+        try:
+            log, cpu = spice(d, name, text if tmax is None else
+                             tran.sub(lambda m: f"{m.group(1)}{tmax:.1e}", text))
+            cpu += spent
+            break
+        except wave.WaveError as e:
+            spent += getattr(e, "cpu", 0.0)
+            with open(os.path.join(d, name + ".log"), errors="replace") as f:
+                stalled = "Timestep too small" in f.read()
+            if not stalled or tmax is None or tmax == tmaxes[-1]:
+                raise
+            print(f"# {name}: ngspice stalled at a largest step of {tmax * 1e12:g} ps; again finer")
+            os.replace(os.path.join(d, name + ".log"), os.path.join(d, f"{name}.{tmax * 1e12:g}ps.log"))
     w = wave.read_wrdata(os.path.join(d, name + ".dat"))
     if w["time"][-1] < 0.999 * tstop:
         raise RunError(f"{name}: the waveform ends at {w['time'][-1]:.4e} s, short of {tstop:.4e} s")
