@@ -33,6 +33,9 @@ TMAX = 2e-12                # the sampler's own runs
 # the one-period settling error that the pi bench found), for 37 of the set's 190 CPU-s.
 WIDE_TMAX = 3e-12
 FINER_TMAX = (2e-12, 1e-12)  # a transient that stalls runs again at these
+# The sweep stalls at fast_cold at 3 ps (note "model runs: the interpolator sweep stalled at fast_cold
+# after the sampler's equalizers"), so it starts there at 2 ps, the step its figures come from.
+SWEEP_FIRST_TMAX = {"fast_cold": 2e-12}
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf", "clkdummy",
           "align", "div2", "demux12"]
 
@@ -82,15 +85,18 @@ def spice(d, name, text):
         return f.read(), cpu
 
 
-def transient(d, name, text, tstop):
+def transient(d, name, text, tstop, first_tmax=None):
     """Run a deck. Where a deck that ends in tran_tail's form stalls on a time step too small, it runs
-    again at the next finer largest step of FINER_TMAX; no figure comes from a stalled run."""
+    again at the next finer largest step of FINER_TMAX; no figure comes from a stalled run. first_tmax,
+    where given, replaces the deck's own largest step from the start."""
     tran = re.compile(r"^(\.tran 1p \S+ 0 )(\S+)$", re.M)
     found = tran.findall(text)
     tmaxes = [None]
     if len(found) == 1:
-        own = float(found[0][1])
+        own = first_tmax or float(found[0][1])
         tmaxes = [own] + [t for t in FINER_TMAX if t < 0.99 * own]
+    elif first_tmax:
+        raise RunError(f"{name}: no .tran line of tran_tail's form to take a largest step of {first_tmax:g} s")
     spent = 0.0
     for tmax in tmaxes:
         try:
@@ -810,7 +816,8 @@ def measure(run_dir, header, cells, vdd, corner, jobs=1):
 
     def sweep():
         tstop = I_CROSS + (len(SWEEP) + 1.9) * T8
-        w, _, cpu = transient(d, "sweep", clock_deck("sweep", header, cells, SWEEP, tstop, afe), tstop)
+        w, _, cpu = transient(d, "sweep", clock_deck("sweep", header, cells, SWEEP, tstop, afe), tstop,
+                              SWEEP_FIRST_TMAX.get(corner))
         return sweep_params(w, vdd), cpu
 
     def afe_run():
