@@ -3,8 +3,8 @@ Design review findings
 
 This table holds the findings of lahar's design reviews: R1 to R11 from the first review, S1 to S5
 from the second, L1 to L4 from the review of the first transistor lane, T1 to T3 from the trained
-lane, C1 to C4 from the crossed corners, and V1, V2 and V6 from the review of the trained lane's
-runs (V3 to V5 are taken with the idle, trim DAC and over-range work and are not in this table yet). Each row gives the case that fails, the fix, the test or
+lane, C1 to C4 from the crossed corners, and V1 to V6 from the review of the trained lane's
+runs. Each row gives the case that fails, the fix, the test or
 run that covers it and where it stands in the repository now, where *met* means that the named run
 shows the figure within its limit and *rule set* means that the built part keeps the rule while its
 check is not built yet (``signoff/pending`` lists every such check).
@@ -353,6 +353,55 @@ Later reviews add their rows to the table.
      - Met in the sign-off run of 50847eb: 160.3 and 207.8 mV at slow_hot and slow_cold, 157.5 and
        208.5 mV with doubled loads, read 11.7, 13.3, 11.2 and 12.8 ps after the pins; the model
        agrees within 1.9 to 8.2 % at every corner and load.
+   * - V3
+     - In idle the c2mos parks both outputs low, so CKI = CKIb = 0 reach the first div2 with
+       ``rstb`` low, and its slave node ``sb`` has no path to either rail. An operating point of div2
+       alone at typical put ``sb`` at 0.428 V, drawing 4.17 uA, and parked the next divider the same
+       way. The idle bench stopped 4 ns into idle, so its 0.035 mW bounded only that instant, and
+       no wake from a long idle was simulated.
+     - medium
+     - ``rstb`` forces ``sb`` low in div2 (an inverter and a 1-fin pull-down), so q = 0 and qb = 1
+       park the later dividers with complementary clocks (note "div2: the slave node floated in
+       idle"); the running divider's ck->q moved by 0.2 ps. The whole lane's operating point then
+       showed the samplers' SR latch on its keepers' midpoint (``q`` = ``qb`` = 0.347 V), mended by a
+       1-fin pull-down on ``q`` in pd (note "sampler: q and qb on the keepers' midpoint in idle"). The
+       idle bench takes the idle state from the lane's operating point with ``pd`` held and the
+       reference on, counts the logic and clock nodes (every net that drives a gate, less a listed
+       set of analog nets with reasons) between 10 and 90 % of vdd at the four corners, reads the
+       power there and simulates the wake from it.
+     - idle bench: ``floating_nodes`` at the four corners, ``power_mw``, the wake times against
+       the sequencer's time-outs
+     - @@V3
+   * - V4
+     - The samplers' trim legs were binary-weighted ideal resistors of 10.5 Mohm down to 164 kohm,
+       about 63 Mohm a sampler, which cannot be drawn, and whose own capacitance would settle the
+       low bits in 0.1 to 0.5 us against the calibration's 32 ns wait.
+     - high
+     - Each side is an R-2R ladder (R = 82 kohm, largest resistor 164 kohm) from the bit inverters,
+       each bit behind its own pd header, into the old shunts, so the LSB, the mid level and the
+       15 kohm at ``tp`` and ``tn`` stay. Each resistor's own capacitance is in the cell (a 500
+       ohm/sq film 0.2 um wide, 0.04 fF a kohm, half at either end). Note "sampler: trim DAC
+       resistors that could not be drawn".
+     - ``benches/blocks/trim_dac.py`` at the four corners (every code, the settling after the
+       worst steps); sampler bench ``lsb_mv``, ``residual_mv``; the lane
+     - @@V4
+   * - V5
+     - The over-range case was 500 mV at the CTLE input with mute off. The product calibrates only
+       with mute on, and the fault it must survive is an offset inside the slice beyond the trim
+       range, which was never simulated.
+     - medium
+     - The sampler bench shifts D0's input device (``Nin_p``) by 1.5 times the DAC's step at code 0
+       at the corner, by an ``alter`` of its ``delvtrand`` that the bench checks in the log, and
+       calibrates with mute on: thresholds with the shift, the logic's calibration in d_cosim, and
+       the other three samplers' residuals on the transistors at the trims found. The CTLE-input
+       case was dropped. On the way the over-range sampler's kickback was seen to move the others'
+       muted levels by up to 15 mV (note "sampler: an over-range sampler moves the other samplers' zero"),
+       and the samplers' memory of their last decision at slow_hot, 3 to 6 mV of hysteresis, was
+       found and removed by reset equalizers (note "sampler: the threshold depends on the ramp's
+       direction at slow_hot").
+     - sampler bench ``overrange_flagged`` and ``overrange_others_calibrated`` at every corner and
+       with doubled loads
+     - @@V5
    * - V6
      - A clean-clone ``.ci/run`` of 4be8b22 took 87.3 wall minutes and 302.5 CPU minutes on 8 cores,
        against CI's 120 minutes on a machine that may have 2 cores, with the flow and the jitter

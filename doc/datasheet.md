@@ -131,8 +131,10 @@ small share. The demultiplexer's share fell by a fifth with the 44-device demux1
 
 ## Sampler offset and its calibration (design review R7, R8, S1)
 
-Each sampler has a 7-bit trim: a resistor-ratio DAC drives a copy of the input pair, so a code moves
-the threshold by about one LSB of the DAC. The logic finds the four trims with the CTLE muted, by
+Each sampler has a 7-bit trim: an R-2R ladder a side (R = 82 kohm, no resistor above 164 kohm) drives
+a copy of the input pair through a 15 kohm shunt, so a code moves the threshold by about one LSB of the
+DAC (design review V4). The DAC settles within 23.7 ns of its worst step at slow_hot, inside the
+calibration's wait of 16 words, with each resistor's own capacitance modelled (doc/blocks.md). The logic finds the four trims with the CTLE muted, by
 successive approximation and then one-code tracking steps, 32 decisions of each sampler a measurement.
 The mute parts the pads from the first stage's pair and ties both gates to the pads' common mode, so
 the calibration cancels the live pair's offset as well (S1).
@@ -147,9 +149,17 @@ measured points of each sampler (the trim's own gain is 1.00 to 1.08 of the DAC'
 up to 1.40 at slow_cold with doubled loads in the sign-off run), and the residual is read on the
 transistors at the final trims with mute off and zero differential input at the CTLE input: the
 threshold less the output's level, per sampler. Closing the logic's loop on the transistors themselves
-would cost about 15 CPU-minutes a seed (320 decisions at 8 GHz and the DAC's settling waits). The
-over-range case holds 500 mV at the CTLE input, with mute off because the mute would part it from the pair,
-and must end in the calibration's time-out with the over-range flag set.
+would cost about 15 CPU-minutes a seed (320 decisions at 8 GHz and the DAC's settling waits).
+
+The over-range case is the fault that the product meets: an offset inside one sampler beyond its trim
+range, calibrated with mute on (design review V5). On seed 11's draws the bench adds 1.5 times the DAC's
+step at code 0 (about 180 to 200 mV) to the threshold offset of D0's input device `Nin_p`, by an
+`alter` of its `delvtrand` that it checks in the log, reads all four thresholds with the shift applied,
+and closes the logic's calibration on them. D0's calibration must end in the time-out with the
+over-range flag, D0 railed and not crossed (`overrange_flagged` = 1), and the other three must cross
+with a residual on the transistors within the residual row's 12 mV (`overrange_others_calibrated` = 3).
+The over-range sampler's kickback moves the others' muted levels by up to 15 mV, which the
+calibration takes out with their own trims.
 
 | Corner | Loads | Seeds run | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged |
 |---|---|---|---|---|---|
@@ -376,38 +386,30 @@ advances at the learned rate on clk_ref. On the exit request the sequencer drops
 waits WAKE_TIME (20 clk_ref cycles, 40 ns), releases the dividers and qualifies clk_word in windows
 of 16 clk_ref cycles (QUALIFY), switches the mux and goes straight to CHECK (`doc/logic.md`).
 
-The idle bench (`benches/idle.py`) runs the whole transistor lane with its pads at the termination's
-common mode: running from 0 to 3 ns, then `pd` and `rstb` as the sequencer drives them, 4 ns of idle,
-and the wake. The power is taken over the idle's last nanosecond, block by block from each group's
-own supply meter, with the bench's 20 uA reference counted at vdd. Every block's current is still
-falling there (21.5 and then 20.8 uW over the two halves of that nanosecond at typical, 16.2 and 15.4
-uW at slow_cold), so the figure bounds only that instant; the state after a long idle, where the first divider's slave node floats (review V3), is not simulated. `rstb` rises 5 ns after `pd` falls, not after the sequencer's 40 ns, because the
-deck costs about 35 CPU-s a simulated nanosecond whether the lane runs or idles. The bench fails unless
-every analog block has woken by then.
+The idle bench (`benches/idle.py`) takes the whole transistor lane as it stands after a long idle: its
+operating point with `pd` = 1, `rstb` = 0, the reference current on and the pads at the termination's
+common mode (design review V3). There every logic and clock node, which is every net that drives a
+transistor gate less a listed set of analog nets (bias lines, CML clocks and the CTLE output, the trim
+DAC's outputs, AC-coupled nodes, each with its reason), must sit within 10 % of vdd of a rail. The bench
+counts the others at all four corners (`floating_nodes`, 0 at each). Every block parks legally: the
+dividers hold their slave node low in reset, and the samplers park `q` low in pd. The idle power comes
+from that operating point, block by block from each group's own supply meter, with the bench's 20 uA
+reference counted at vdd. It is the power after any idle long enough for the bias to have fallen to
+0 V, so it is neither an upper nor a lower bound of a passing instant.
 
-| Idle power (uW) | typical | slow_cold |
+| Idle power (uW) | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+@@IDLE_TABLE
+
+The wake is simulated from that operating point: `pd` falls at 0.26 ns with nbias at 0 V, and the bench
+reads when each block reaches its running state, taken from the run's last 8 periods. `rstb` rises 5 ns
+after `pd` falls, not after the sequencer's 40 ns, because the deck costs about 30 CPU-s a simulated
+nanosecond whether the lane runs or idles; the bench fails unless every analog block has woken by then.
+
+| Wake, from `pd` falling (ns), typical | | Sequencer's time-out |
 |---|---|---|
-| termination (centre-tap leg) | 16.32 | 11.13 |
-| bias | 0.01 | 0.01 |
-| CTLE, two stages | 3.95 | 4.09 |
-| samplers | 0.24 | 0.11 |
-| interpolators and latches | 0.03 | 0.06 |
-| c2mos | 0.53 | 0.38 |
-| clock buffers, align, dividers, demultiplexer | 0.07 | 0.02 |
-| reference, 20 uA at vdd | 14.00 | 13.30 |
-| **total** (`idle.power_mw`, limit 0.1 mW at typical) | **35.2 (0.035 mW)** | **29.1 (0.029 mW)** |
+@@WAKE_TABLE
 
-| Wake, from `pd` falling (ns) | typical | slow_cold | Sequencer's time-out |
-|---|---|---|---|
-| bias: nbias within 1 % of its running value | 3.25 | 4.12 | WAKE_TIME, 40 ns |
-| CTLE: both stages' output common mode within 1 % | 2.75 | 3.50 | WAKE_TIME, 40 ns |
-| interpolators and c2mos: all four sampler pins rail to rail, duty 50 +-2 %, spacing 31.25 +-2 ps | 2.82 | 4.08 | WAKE_TIME, 40 ns |
-| dividers: first good ck1g and ckword edges, from `rstb` rising | 0.21 | 0.24 | first qualifier window, 32 ns |
-
-The typical column is this datasheet's sign-off run, the slow_cold column a working run of the same
-bench on the same commit (`python3 benches/idle.py --corner slow_cold`).
-After 4 ns of idle nbias had fallen to 6.5 % of its running value at typical and 16 % at slow_cold.
-After the specified 10 us idle it starts from 0 V, so the bias, CTLE and clock wakes will be somewhat
-longer. The first 8 GHz cycle at CKI comes 1.46 ns (typical) and 1.73 ns (slow_cold) after `pd`
-falls, and the duty settles to 50 +-2 % by the times in the table. The slow start does no harm while
-the dividers are parked and the logic runs on clk_ref, and every wake is about a tenth of WAKE_TIME.
+The first 8 GHz cycle at CKI comes @@FIRST ns after `pd` falls, and the duty settles to 50 +-2 % by
+the time in the table. The slow start does no harm while the dividers are parked and the logic runs on
+clk_ref, and every wake is under a tenth of WAKE_TIME.

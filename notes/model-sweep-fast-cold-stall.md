@@ -11,9 +11,9 @@
   The stall is numerical: the deck runs at 2 ps.
 - Fix: `model_runs.transient` runs a deck that stalls on a time step too small again at 2 ps and then
   1 ps, as the lane and sampler benches already did for their own decks. Decks that do not stall run
-  as before, so their figures are unchanged. The sign-off run of 10c2348 then spent about 110 CPU-s a
-  fast_cold sweep at 3 ps before the stall (the sweep took 226 CPU-s in all), so the sweep now starts
-  at fast_cold at 2 ps (`SWEEP_FIRST_TMAX`), the step its figures come from.
+  as before, so their figures are unchanged. In the sign-off run of 10c2348 the fast_cold sweep took 226
+  CPU-s, of which the 3 ps attempt ran to 7.57 of its 8.88 ns before it stalled, so the sweep now
+  starts at fast_cold at 2 ps (`SWEEP_FIRST_TMAX`), the step its figures come from.
 - Runs: `python3 benches/model_runs.py --corner fast_cold` (the sweep stalled at 3 ps and ran at 2 ps);
   the model bench under signoff at fast_cold on 10c2348 (relock 95 word clocks, lock 900 ppm, jitter
   tolerance 0.476 UIpp).
