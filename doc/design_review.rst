@@ -106,8 +106,9 @@ Later reviews add their rows to the table.
        input pair still in the path (S1).
      - sampler bench (muted CTLE, four samplers, PRBS at the CTLE input); row ``offset_overrange``
        with data present
-     - Partly: the logic calibrates with the CTLE muted, and a 500 mV offset at the CTLE input ends
-       in the calibration's time-out with the over-range flag at every corner (sign-off run of 73a4af6). The sampler
+     - Partly: the logic calibrates with the CTLE muted, and an offset inside D0 beyond the trim
+       range, calibrated with mute on, ends in the calibration's time-out with the over-range flag
+       while the other three calibrate, at every corner (V5, sign-off run of 10c2348). The sampler
        bench reads the muted levels with no data at the CTLE input, so the case with data present is
        not run there; the CTLE's block bench gives the mute's rejection, 40.5 to 48.7 dB over the
        corners and crossings (``ctle.mute.rejection_db``, doc/crossed_corners.md).
@@ -371,7 +372,14 @@ Later reviews add their rows to the table.
        power there and simulates the wake from it.
      - idle bench: ``floating_nodes`` at the four corners, ``power_mw``, the wake times against
        the sequencer's time-outs
-     - @@V3
+     - Met in the sign-off run of 10c2348: ``floating_nodes`` 0 at typical, slow_hot, slow_cold and
+       fast_cold; idle power 0.0306 mW at typical from the long-idle operating point (the CTLE's
+       share fell from 3.95 to 0.02 uW and the c2mos's from 0.53 to 0.006 uW once the bias had
+       fallen to 0 V); from that state nbias, the CTLE and the clocks wake in 3.38, 2.88 and 2.94 ns
+       against WAKE_TIME's 40 ns, and the dividers give good edges 0.21 ns after ``rstb`` against
+       the first qualifier window's 32 ns. ``rstb`` rises 5 ns after ``pd`` falls, not after the
+       sequencer's 40 ns, to keep the transient short, and the bench fails unless every analog block
+       has woken by then.
    * - V4
      - The samplers' trim legs were binary-weighted ideal resistors of 10.5 Mohm down to 164 kohm,
        about 63 Mohm a sampler, which cannot be drawn, and whose own capacitance would settle the
@@ -384,7 +392,13 @@ Later reviews add their rows to the table.
        resistors that could not be drawn".
      - ``benches/blocks/trim_dac.py`` at the four corners (every code, the settling after the
        worst steps); sampler bench ``lsb_mv``, ``residual_mv``; the lane
-     - @@V4
+     - Met. ``trim_dac.py`` on the DAC of 1b4b0e0: LSB 1.898 to 2.104 mV, range at least -121.4 to
+       +119.6 mV, worst step 0.13 LSB from one LSB (fast_cold), and every step settled within half an
+       LSB in at most 23.74 ns at slow_hot and slow_cold (17.98 at typical, 13.01 at fast_cold),
+       against the 32 ns wait; no resistor above 164 kohm in any transistor cell, which
+       ``tools/check_cells.py`` now checks against 200 kohm. In the sign-off run of 10c2348 the
+       sampler bench gave an LSB of 1.898 to 2.104 mV and residuals of 1.59 to 3.62 mV at every
+       corner and load, and the lane ran with no error at every corner.
    * - V5
      - The over-range case was 500 mV at the CTLE input with mute off. The product calibrates only
        with mute on, and the fault it must survive is an offset inside the slice beyond the trim
@@ -401,7 +415,9 @@ Later reviews add their rows to the table.
        direction at slow_hot").
      - sampler bench ``overrange_flagged`` and ``overrange_others_calibrated`` at every corner and
        with doubled loads
-     - @@V5
+     - Met in the sign-off run of 10c2348: ``overrange_flagged`` 1 and
+       ``overrange_others_calibrated`` 3 at every corner and with doubled loads; D0 railed at trim 0
+       and timed out with the over-range flag, the others crossed with residuals within 2.4 mV.
    * - V6
      - A clean-clone ``.ci/run`` of 4be8b22 took 87.3 wall minutes and 302.5 CPU minutes on 8 cores,
        against CI's 120 minutes on a machine that may have 2 cores, with the flow and the jitter

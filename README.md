@@ -57,28 +57,28 @@ update.
 | PRBS7 at typical, trained lane (first milestone) | lane.errors | 0 | 0 errors in 148 bits counted after the loop's first update, three updates in the window | lane, typical |
 | PRBS7 at every corner on the logic's codes and trims | lane.errors | 0 | 0 at every corner and with doubled loads | lane, typical, slow_hot, slow_cold, fast_cold |
 | Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 148 or 149 a run, in a window of 9.2 to 9.3 ns from the loop's first update | lane, every corner |
-| The lane's code and trims are the logic's own, its loop holds | lane.trained | 1 | 1 at every corner: the code within 2 of its mean (codes held 49 to 52, 10 to 13, 9 to 12, 58 to 60), mean 2.00 codes below the model's at three corners and 1.32 above at fast_cold | lane, every corner |
+| The lane's code and trims are the logic's own, its loop holds | lane.trained | 1 | 1 at every corner: the code within 2 of its mean (codes held 49 to 52, 9 to 12, 9 to 12, 56 to 59), mean 2.00 codes below the model's at every corner | lane, every corner |
 | Edge bits against the edge samplers' own decisions | lane.edge_errors | 0 | 0 at every corner, with the edge samplers on the crossings in lock | lane, every corner |
-| Least setup or hold at every handoff, samplers to the logic's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 21.7 ps at fast_cold (28.4, 36.5, 36.0 ps at typical, slow_hot, slow_cold) | lane, every corner |
-| Eye height at the data sampler input, at the samplers' own instants | lane.eye_mv | >= 40 mV (slow) | 160.3 mV (slow_hot), 207.8 mV (slow_cold), 11.7 and 13.3 ps after the clock pins | lane, slow_hot, slow_cold |
-| Model eye against the transistors | lane.eye_error_pct | <= 20 % | 6.0, 2.3, 5.1, 8.2 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
-| Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.179 pJ/bit (budget 0.83) | lane, typical |
-| Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 1.26, 2.33, 3.35, 2.33 mV over seeds 11 and 23; 4.48, 4.03, 6.58, 2.59 mV over 16 seeds in an earlier run (`make sampler-seeds`) | sampler, every corner |
-| Offset beyond the trim range times out, flagged | sampler.overrange_flagged | 1 | 1 at every corner | sampler, every corner |
+| Least setup or hold at every handoff, samplers to the logic's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 22.1 ps at fast_cold (28.9, 36.3, 36.5 ps at typical, slow_hot, slow_cold) | lane, every corner |
+| Eye height at the data sampler input, at the samplers' own instants | lane.eye_mv | >= 40 mV (slow) | 160.0 mV (slow_hot), 207.9 mV (slow_cold), 13.7 and 13.3 ps after the clock pins | lane, slow_hot, slow_cold |
+| Model eye against the transistors | lane.eye_error_pct | <= 20 % | 5.9, 2.3, 5.1, 8.4 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
+| Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.181 pJ/bit (budget 0.83) | lane, typical |
+| Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 3.62, 1.59, 3.19, 2.68 mV over seeds 11 and 23; @@S16 mV over 16 seeds (`make sampler-seeds`) | sampler, every corner |
+| Offset beyond the trim range times out, flagged | sampler.overrange_flagged | 1 | 1 at every corner and load: D0's own input device shifted 1.5 times the trim range, calibrated with mute on; the other three samplers calibrate (`overrange_others_calibrated` 3) | sampler, every corner |
 | Interpolator steps whose phase does not advance | pi.reversals | 0 | 0 at every corner | pi, every corner |
 | Missing, extra or short clock periods, every step both ways | pi.glitches | 0 | 0 at every corner | pi, every corner |
-| Interpolator INL | pi.inl_deg | <= 12 deg (slow) | 4.05 deg (slow_hot), 4.49 deg (slow_cold); 3.63 and 5.86 at typical and fast_cold | pi, slow_hot, slow_cold |
+| Interpolator INL | pi.inl_deg | <= 12 deg (slow) | 4.10 deg (slow_hot), 4.53 deg (slow_cold); 3.60 and 5.89 at typical and fast_cold | pi, slow_hot, slow_cold |
 | First error-free word after a 10 us idle at 200 ppm | model.relock_word_clocks | <= 128 | 86 word clocks at typical, slow_hot and slow_cold, 95 at fast_cold | model, every corner |
 | Lock held at a frequency offset, both ways | model.lock_ppm | >= 200 ppm | 900 ppm at every corner (the search's next step, 1000, fails) | model, every corner |
 | Logic bench | logic.failures | 0 | 0 of 15 cases | logic |
 | Logic through the ASAP7 flow: setup slack | flow.setup_slack_ns | >= 0 ns | 0.0201 ns (slow corner) after the clock tree on parasitics estimated from the placement; routed and extracted, 0.0239 ns (the whole flow run by hand on 28a7c51; pending row flow-route) | flow, the kit's slow and fast corners with a 5 % derate |
 | Logic through the ASAP7 flow: hold slack | flow.hold_slack_ns | >= 0 ns | 0.0200 ns (fast corner) after the clock tree; routed and extracted, 0.0144 ns (the same hand run) | flow, as above |
 | Logic through the ASAP7 flow: DRC | flow.drc_errors | 0 | not measured in the sign-off run, which stops before the detailed route (over an hour of CPU); 0 violations left by the detailed router in the hand run on 28a7c51 (pending) | flow |
-| Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.035 mW after 4 ns of idle, while the currents still fall; the state after a long idle is not simulated (review V3, pending row idle-long-wake) | idle, typical |
-| Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | 0.446, 0.391, 0.476, 0.519 UIpp (typical, slow_hot, slow_cold, fast_cold), estimates at BER 1e-12 with the model's noise (2.6 to 2.9 mV rms) and 0.42 ps rms random jitter, the logic's CDR tracking on the model | model, every corner |
-| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 157.5 mV (slow_hot), 208.5 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
-| Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 3.08 mV (slow_hot), 4.17 mV (slow_cold) over seeds 11 and 23; 4.71 and 6.20 mV over 16 seeds in the earlier run | sampler at cwire = 0.3 fF |
-| Interpolator INL with every wire load doubled (stretch) | pi.inl_deg | <= 12 deg | 6.25 deg (slow_hot), 7.25 deg (slow_cold) | pi at cwire = 0.3 fF |
+| Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.0306 mW at the operating point after a long idle (`pd` held, bias at 0 V), with no logic or clock node between 10 and 90 % of vdd at any corner (`floating_nodes` 0); the wake from there within every time-out | idle, typical (operating points at every corner) |
+| Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | 0.436, 0.427, 0.476, 0.476 UIpp (typical, slow_hot, slow_cold, fast_cold), estimates at BER 1e-12 with the model's noise (2.6 to 2.9 mV rms) and 0.42 ps rms random jitter, the logic's CDR tracking on the model | model, every corner |
+| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 160.0 mV (slow_hot), 207.6 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
+| Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 2.28 mV (slow_hot), 2.68 mV (slow_cold) over seeds 11 and 23; @@S16W mV over 16 seeds | sampler at cwire = 0.3 fF |
+| Interpolator INL with every wire load doubled (stretch) | pi.inl_deg | <= 12 deg | 6.28 deg (slow_hot), 7.24 deg (slow_cold) | pi at cwire = 0.3 fF |
 
 `signoff/pending` lists every row and part that is not built yet, and each count short of the
 specification's, with its reason. The three planted faults are caught in the same run:

@@ -36,20 +36,20 @@ taken at the same instants for the same pattern with its noise off.
 
 | Corner | Loads | Model's code; trims (D0, E0, D1, E1) | Window (ns), bits, updates | Codes held, offset | Loop delay (word clocks) | Errors / bits, edge errors | Eye, transistors / model (mV), after the pin | Eye error | Trained |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | nominal | 52; 65, 63, 63, 65 | 9.81 to 19.05, 148, 3 | 49 to 52, -2.00 | 2.13 | 0 / 148, 0 | 182.7 / 193.8, 9.8 ps | 6.0 % | 1 |
-| slow_hot | nominal | 13; 65, 65, 64, 66 | 9.77 to 18.99, 148, 3 | 10 to 13, -2.00 | 2.15 | 0 / 148, 0 | 160.3 / 163.9, 11.7 ps | 2.3 % | 1 |
-| slow_cold | nominal | 12; 65, 63, 63, 65 | 9.76 to 18.99, 148, 3 | 9 to 12, -2.00 | 2.14 | 0 / 148, 0 | 207.8 / 218.4, 13.3 ps | 5.1 % | 1 |
-| fast_cold | nominal | 58; 65, 63, 63, 65 | 9.79 to 19.05, 149, 3 | 58 to 60, +1.32 | 2.13 | 0 / 149, 0 | 160.9 / 174.0, 7.2 ps | 8.2 % | 1 |
-| slow_hot | doubled | 7; 66, 66, 66, 66 | 9.80 to 18.99, 148, 3 | 4 to 7, -2.00 | 2.17 | 0 / 148, 0 | 157.5 / 160.4, 11.2 ps | 1.9 % | 1 |
-| slow_cold | doubled | 7; 65, 65, 65, 65 | 9.79 to 18.99, 148, 3 | 4 to 7, -2.00 | 2.16 | 0 / 148, 0 | 208.5 / 218.5, 12.8 ps | 4.8 % | 1 |
+| typical | nominal | 52; 65, 63, 63, 65 | 9.81 to 19.05, 148, 3 | 49 to 52, -2.00 | 2.13 | 0 / 148, 0 | 182.9 / 193.8, 9.7 ps | 5.9 % | 1 |
+| slow_hot | nominal | 12; 64, 64, 65, 65 | 9.77 to 18.99, 148, 3 | 9 to 12, -2.00 | 2.15 | 0 / 148, 0 | 160.0 / 163.7, 13.7 ps | 2.3 % | 1 |
+| slow_cold | nominal | 12; 65, 63, 63, 65 | 9.76 to 18.99, 148, 3 | 9 to 12, -2.00 | 2.14 | 0 / 148, 0 | 207.9 / 218.4, 13.3 ps | 5.1 % | 1 |
+| fast_cold | nominal | 59; 65, 63, 63, 65 | 9.79 to 19.05, 149, 3 | 56 to 59, -2.00 | 2.13 | 0 / 149, 0 | 164.0 / 177.7, 7.1 ps | 8.4 % | 1 |
+| slow_hot | doubled | 6; 64, 64, 65, 65 | 9.80 to 18.99, 148, 3 | 3 to 6, -2.00 | 2.17 | 0 / 148, 0 | 160.0 / 164.7, 14.2 ps | 2.9 % | 1 |
+| slow_cold | doubled | 6; 64, 64, 65, 65 | 9.79 to 18.99, 148, 3 | 3 to 6, -2.00 | 2.16 | 0 / 148, 0 | 207.6 / 218.6, 13.8 ps | 5.3 % | 1 |
 
 Each run simulates 320 bits (20.3 ns). The CDR sees the deserialiser's first valid word at the fourth
 word clock edge and takes its first vote at the fifth, near 9.8 ns at every corner and load, and one
-every 4 ns after that. At typical the code went 52 to 51 at 10.81 ns, 50 at 12.81, 49 at 14.81 and
-back to 50 at 18.81 ns. The step at 12.81 ns follows no vote: the integrator's phase accumulator starts at zero when
+every 4 ns after that. At typical the code went 52 to 51 at 10.82 ns, 50 at 12.82, 49 at 14.81 and
+back to 50 at 18.81 ns. The step near 12.8 ns follows no vote: the integrator's phase accumulator starts at zero when
 the code is loaded, so the first negative rate carries one code at once, while a positive one needs
-512 words to carry. The same three steps down and one up came at slow_hot, slow_cold and both
-doubled-load runs, and at fast_cold the code went 58, 59, 60 and back to 59.
+512 words to carry. The same three steps down and one up came at every corner and load, so the
+window's mean code lies 2.00 codes below the model's in all six runs.
 
 The loop delay is the time from the newest decision in a vote to the first interpolator line that
 moves at the latches' outputs, the largest over the window's updates: 2.13 to 2.17 word clocks at every
@@ -77,10 +77,10 @@ and the duty at vdd/2.
 
 | Corner | Spacing I-Q, Q-Ib, Ib-Qb, Qb-I (ps) | Low, high at the pins (V) | Duty (%) |
 |---|---|---|---|
-| typical | 31.17 to 31.29 | -0.011 / 0.715 (vdd 0.700) | 50.06 to 50.10 |
-| slow_hot | 31.23 to 31.25 | 0.000 / 0.673 (vdd 0.665) | 50.13 to 50.16 |
-| slow_cold | 31.22 to 31.25 | -0.007 / 0.678 (vdd 0.665) | 50.22 to 50.26 |
-| fast_cold | 31.24 to 31.26 | -0.016 / 0.754 (vdd 0.735) | 50.25 to 50.27 |
+| typical | 31.20 to 31.26 | -0.009 / 0.714 (vdd 0.700) | 50.00 to 50.04 |
+| slow_hot | 31.22 to 31.25 | 0.003 / 0.672 (vdd 0.665) | 50.09 to 50.12 |
+| slow_cold | 31.22 to 31.25 | -0.005 / 0.678 (vdd 0.665) | 50.17 to 50.21 |
+| fast_cold | 31.21 to 31.25 | -0.015 / 0.753 (vdd 0.735) | 50.22 to 50.24 |
 
 ## Retiming handoffs (design review R1, R2)
 
@@ -92,17 +92,17 @@ slow_hot: setup 3.6 to 6.6 ps, hold at most 2.4 ps, `benches/blocks/demux_apertu
 
 | Handoff (setup / hold, ps) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| samplers->align (CKIb) | 67.5 / 28.5 | 55.5 / 38.5 | 55.5 / 36.2 | 72.3 / 21.8 |
-| samplers->align (CKI) | 66.1 / 28.4 | 46.6 / 38.4 | 57.2 / 36.0 | 74.1 / 21.7 |
-| align->1:2 at 4 GHz | 77.7 / 42.7 | 79.3 / 36.4 | 77.3 / 39.3 | 75.8 / 46.7 |
-| 4 GHz->1:2 at 2 GHz | 123.5 / 111.0 | 124.9 / 106.3 | 124.1 / 107.8 | 123.6 / 113.8 |
-| 2 GHz->logic 1 GHz | 231.2 / 258.7 | 227.8 / 260.6 | 228.6 / 260.0 | 234.1 / 257.2 |
+| samplers->align (CKIb) | 66.4 / 29.0 | 53.7 / 38.9 | 57.6 / 36.6 | 72.1 / 22.2 |
+| samplers->align (CKI) | 65.8 / 28.9 | 55.0 / 38.8 | 58.4 / 36.5 | 69.5 / 22.1 |
+| align->1:2 at 4 GHz | 77.8 / 42.8 | 79.5 / 36.3 | 77.5 / 39.2 | 75.6 / 46.0 |
+| 4 GHz->1:2 at 2 GHz | 123.6 / 111.1 | 125.1 / 106.2 | 124.2 / 107.7 | 123.7 / 113.7 |
+| 2 GHz->logic 1 GHz | 231.3 / 258.4 | 228.2 / 260.4 | 229.0 / 259.7 | 234.2 / 257.0 |
 
 With the loop closed the edge samplers decide on the data crossings. In the first such run one E0
 decision at slow_hot took about 62 ps, and through the hold inverters that align then had on its edge
 flops it left 14.0 ps of setup into CKI (`.ci/run` from a clean clone of b247012, which failed on it).
 The edge flops now take E0 and E1 straight from their samplers, where the edge samples have a quarter
-period more hold than the data samples, and the least setup into align at slow_hot is 46.6 ps. The
+period more hold than the data samples, and the least setup into align at slow_hot is 53.7 ps. The
 logic's clock tree delay comes off the last hold figure. The flow's SDC takes its input delays on
 `d` and `e` from this table's least figures (section "The logic through the ASAP7 flow").
 
@@ -117,14 +117,14 @@ last column is the power budget at 16 Gb/s, set block by block before any circui
 | termination (leg) | 0.0010 | 0.016 | 0.02 |
 | bias, with the 20 uA reference | 0.0110 | 0.176 | 0.2 |
 | CTLE, two stages | 0.0538 | 0.861 | 3.0 |
-| samplers, four | 0.0598 | 0.957 | 1.2 |
+| samplers, four | 0.0613 | 0.981 | 1.2 |
 | interpolators, two | 0.0268 | 0.429 | 3.0 |
 | C2MOS, two | 0.0048 | 0.077 | 0.8 |
-| clock buffers (8 GHz phases, 4 and 2 GHz trees) | 0.0162 | 0.259 | 1.5 |
+| clock buffers (8 GHz phases, 4 and 2 GHz trees) | 0.0168 | 0.269 | 1.5 |
 | align | 0.0012 | 0.019 | 0.4 |
 | dividers, four | 0.0012 | 0.019 | 0.8 |
-| demultiplexer, twelve cells | 0.0033 | 0.053 | 2.2 |
-| **total** | **0.179** | **2.87** | 13.2 (0.83 pJ/bit) |
+| demultiplexer, twelve cells | 0.0034 | 0.054 | 2.2 |
+| **total** | **0.181** | **2.90** | 13.2 (0.83 pJ/bit) |
 
 The row's limit is 1.1 pJ/bit. The clock buffers grew with the repair of L1 and L2 and are still a
 small share. The demultiplexer's share fell by a fifth with the 44-device demux12.
@@ -161,14 +161,14 @@ with a residual on the transistors within the residual row's 12 mV (`overrange_o
 The over-range sampler's kickback moves the others' muted levels by up to 15 mV, which the
 calibration takes out with their own trims.
 
-| Corner | Loads | Seeds run | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged |
-|---|---|---|---|---|---|
-| typical | nominal | 2 | 1.26 | 1.964 | 1 |
-| slow_hot | nominal | 2 | 2.33 | 1.856 | 1 |
-| slow_cold | nominal | 2 | 3.35 | 1.864 | 1 |
-| fast_cold | nominal | 2 | 2.33 | 2.066 | 1 |
-| slow_hot | doubled | 2 | 3.08 | 1.856 | 1 |
-| slow_cold | doubled | 2 | 4.17 | 1.864 | 1 |
+| Corner | Loads | Seeds run | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged | Others calibrated |
+|---|---|---|---|---|---|---|
+| typical | nominal | 2 | 3.62 | 2.002 | 1 | 3 |
+| slow_hot | nominal | 2 | 1.59 | 1.897 | 1 | 3 |
+| slow_cold | nominal | 2 | 3.19 | 1.901 | 1 | 3 |
+| fast_cold | nominal | 2 | 2.68 | 2.104 | 1 | 3 |
+| slow_hot | doubled | 2 | 2.28 | 1.897 | 1 | 3 |
+| slow_cold | doubled | 2 | 2.68 | 1.901 | 1 | 3 |
 
 The sign-off runs the first two of the 16 named seeds (11 and 23) at each corner, to hold down the CPU
 of its whole run (its budget is 200 CPU minutes). In the sign-off runs of 73a4af6 and 8814ee8 both
@@ -216,12 +216,10 @@ breakpoints at every corner of the I/Q pwl"), so the INL is known to about half 
 
 | Corner | Loads | Reversals | Glitches | INL (deg) | DNL (deg) | Spacing, live (ps) | Duty, live (%) |
 |---|---|---|---|---|---|---|---|
-| typical | nominal | 0 | 0 | 3.63 | 1.42 | 28.59 to 37.59 | 48.53 to 53.62 |
-| slow_hot | nominal | 0 | 0 | 4.05 | 1.96 | 29.56 to 36.56 | 47.48 to 52.90 |
-| slow_cold | nominal | 0 | 0 | 4.49 | 2.35 | 29.67 to 36.94 | 47.64 to 52.76 |
-| fast_cold | nominal | 0 | 0 | 5.86 | 3.02 | 27.04 to 37.92 | 48.79 to 53.69 |
-| slow_hot | doubled | 0 | not run | 6.25 | 2.74 | 28.93 to 36.83 | 46.44 to 55.09 |
-| slow_cold | doubled | 0 | not run | 7.25 | 3.09 | 29.13 to 37.42 | 46.57 to 55.12 |
+| typical | 31.20 to 31.26 | -0.009 / 0.714 | 50.00 to 50.04 |
+| slow_hot | 31.22 to 31.25 | 0.003 / 0.672 | 50.09 to 50.12 |
+| slow_cold | 31.22 to 31.25 | -0.005 / 0.678 | 50.17 to 50.21 |
+| fast_cold | 31.21 to 31.25 | -0.015 / 0.753 | 50.22 to 50.24 |
 
 The INL is against 5.625 degrees a code through the mean of the 64 phases, and the DNL is each step's
 advance less 5.625 degrees, the wrap from 63 to 0 included. The limit on the INL is 12 degrees at the
@@ -231,10 +229,10 @@ slow corners. Each run writes its per-code table to `pi_codes.csv` in its folder
 
 | Corner | Code found | Model eye (mV) | Eye at 1e-12, estimate (mV) | Noise at the sampler input, CTLE / sampler (mV rms) | Sampling instant after the clock pin (ps) | Trim LSB (mV) |
 |---|---|---|---|---|---|---|
-| typical | 52 | 190.9 | 145.7 | 2.74 / 0.82 | 9.8 | 2.09 |
-| slow_hot | 13 | 168.5 | 128.8 | 2.58 / 0.93 | 11.7 | 1.91 |
-| slow_cold | 12 | 209.4 | 169.3 | 2.54 / 0.69 | 13.3 | 1.93 |
-| fast_cold | 58 | 179.2 | 127.9 | 2.80 / 0.85 | 7.2 | 2.35 |
+| typical | 52 | 190.9 | 146.2 | 2.70 / 0.80 | 9.7 | 2.13 |
+| slow_hot | 12 | 168.5 | 128.7 | 2.54 / 0.91 | 13.7 | 1.96 |
+| slow_cold | 12 | 209.3 | 169.2 | 2.50 / 0.67 | 13.3 | 1.96 |
+| fast_cold | 59 | 177.3 | 126.2 | 2.78 / 0.82 | 7.1 | 2.37 |
 
 The model's eye is PRBS7 at the data samplers' own instants at the code that the logic found, noise
 off. The eye at 1e-12 is an estimate from the statistical eye: the ISI distribution of the measured
@@ -250,9 +248,9 @@ compresses; `model_params.json` of each run gives the figure).
 | Corner | Code found | Trims (D0, E0, D1, E1) | Relock after 10 us idle, +200 / -200 ppm (word clocks) | Lock held both ways (ppm) |
 |---|---|---|---|---|
 | typical | 52 | 65, 63, 63, 65 | 86 / 86 | 900 |
-| slow_hot | 13 | 65, 65, 64, 66 | 86 / 86 | 900 |
+| slow_hot | 12 | 64, 64, 65, 65 | 86 / 86 | 900 |
 | slow_cold | 12 | 65, 63, 63, 65 | 86 / 86 | 900 |
-| fast_cold | 58 | 65, 63, 63, 65 | 95 / 86 | 900 |
+| fast_cold | 59 | 65, 63, 63, 65 | 95 / 88 | 900 |
 
 Relock counts reference word clocks from the exit request to the first received word that matches the
 bits sent and starts a clean run of 64 words; the limit is 128. The lock search holds each offset for
@@ -282,12 +280,12 @@ in the tracking error.
 
 | Corner | Tolerated at 10 MHz (UIpp) | First miss (UIpp) | Tracking error at the tolerated step, pp (ps) | Estimated BER there | Noise at the sampler input, rms (mV) |
 |---|---|---|---|---|---|
-| typical | 0.446 | 0.456 | 37.6 | 6.2e-15 | 2.86 |
-| slow_hot | 0.391 | 0.400 | 34.3 | 8.5e-14 | 2.74 |
-| slow_cold | 0.476 | 0.486 | 37.2 | 1.2e-13 | 2.63 |
-| fast_cold | 0.519 | 0.530 | 38.1 | 8.8e-13 | 2.93 |
+| typical | 0.436 | 0.446 | 37.1 | 1.0e-15 | 2.82 |
+| slow_hot | 0.427 | 0.436 | 33.7 | 6.1e-19 | 2.70 |
+| slow_cold | 0.476 | 0.486 | 37.3 | 4.3e-14 | 2.59 |
+| fast_cold | 0.476 | 0.486 | 35.8 | 6.7e-17 | 2.90 |
 
-The row asks for 0.3 UIpp at every corner; the least, 0.391 UIpp, is at slow_hot. Each step counted 8192
+The row asks for 0.3 UIpp at every corner; the least, 0.427 UIpp, is at slow_hot. Each step counted 8192
 data bits, none wrong, and its BER is the bathtub's estimate, not a count. Over frequency (`make jtol`,
 typical, `doc/plots/jtol_typical.png`, run on 28a7c51) the tolerance falls from 2.81 UIpp at 1 MHz (1.60
 at 2 MHz, 0.67 at 5 MHz) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
@@ -341,15 +339,15 @@ worst of the 16 seeds of `make sampler-seeds` (an earlier run, see the sampler s
 | Corner | Loads | Eye (mV) | Least handoff (ps) | Residual offset (mV) | INL (deg) | Relock, +200 / -200 ppm (word clocks) | Lock range (ppm) | Jitter tolerance at 10 MHz (UIpp) | Model eye error (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | >= 40 (slow) | >= 15 | <= 12 | <= 12 (slow) | <= 128 | >= 200 | >= 0.3 (stretch) | <= 20 | <= 1.1 (typical) |
-| typical | nominal | 182.7 | 28.4 | 1.26 (4.48) | 3.63 | 86 / 86 | 900 | 0.446 | 6.0 | 0.179 |
-| slow_hot | nominal | 160.3 | 36.5 | 2.33 (4.03) | 4.05 | 86 / 86 | 900 | 0.391 | 2.3 | 0.155 |
-| slow_cold | nominal | 207.8 | 36.0 | 3.35 (6.58) | 4.49 | 86 / 86 | 900 | 0.476 | 5.1 | 0.153 |
-| fast_cold | nominal | 160.9 | 21.7 | 2.33 (2.59) | 5.86 | 95 / 86 | 900 | 0.519 | 8.2 | 0.213 |
-| slow_hot | doubled | 157.5 | 27.4 | 3.08 (4.71) | 6.25 | | | | 1.9 | 0.159 |
-| slow_cold | doubled | 208.5 | 32.6 | 4.17 (6.20) | 7.25 | | | | 4.8 | 0.156 |
+| typical | nominal | 182.9 | 28.9 | 3.62 (@@S16T) | 3.60 | 86 / 86 | 900 | 0.436 | 5.9 | 0.181 |
+| slow_hot | nominal | 160.0 | 36.3 | 1.59 (@@S16SH) | 4.10 | 86 / 86 | 900 | 0.427 | 2.3 | 0.156 |
+| slow_cold | nominal | 207.9 | 36.5 | 3.19 (@@S16SC) | 4.53 | 86 / 86 | 900 | 0.476 | 5.1 | 0.154 |
+| fast_cold | nominal | 164.0 | 22.2 | 2.68 (@@S16FC) | 5.89 | 95 / 88 | 900 | 0.476 | 8.4 | 0.216 |
+| slow_hot | doubled | 160.0 | 27.1 | 2.28 (@@S16SH2) | 6.28 | | | | 2.9 | 0.159 |
+| slow_cold | doubled | 207.6 | 31.5 | 2.68 (@@S16SC2) | 7.24 | | | | 5.3 | 0.157 |
 
 The smallest margins, as fractions of their limits, are the relock at fast_cold (95 against 128 word
-clocks) and the hold into align at fast_cold (21.7 ps against 15 ps).
+clocks) and the hold into align at fast_cold (22.1 ps against 15 ps).
 
 ## With every wire load doubled (cwire 0.3 fF; stretch rows)
 
@@ -359,18 +357,18 @@ where the table says.
 
 | Corner | Loads | Model's code | Eye at the samplers' instants (mV) | Residual offset, worst (mV) | Interpolator INL (deg) | Least handoff (ps) | align to 4 GHz hold (ps) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot | nominal | 13 | 160.3 | 2.33 | 4.05 | 36.5 | 36.4 | 0.155 |
-| slow_hot | doubled | 7 | 157.5 | 3.08 | 6.25 | 27.4 | 27.4 | 0.159 |
-| slow_cold | nominal | 12 | 207.8 | 3.35 | 4.49 | 36.0 | 39.3 | 0.153 |
-| slow_cold | doubled | 7 | 208.5 | 4.17 | 7.25 | 32.6 | 32.6 | 0.156 |
+| slow_hot | nominal | 12 | 160.0 | 1.59 | 4.10 | 36.3 | 36.3 | 0.156 |
+| slow_hot | doubled | 6 | 160.0 | 2.28 | 6.28 | 27.1 | 27.1 | 0.159 |
+| slow_cold | nominal | 12 | 207.9 | 3.19 | 4.53 | 36.5 | 39.2 | 0.154 |
+| slow_cold | doubled | 6 | 207.6 | 2.68 | 7.24 | 31.5 | 31.5 | 0.157 |
 
 Both loads are read the same way: one run from the code and trims that the logic found on the model
-at that load, the eye at the samplers' own instants (11.7 and 11.2 ps after the pins at slow_hot, 13.3
-and 12.8 ps at slow_cold) over the window that opens at the loop's first update, 148 bits and three
+at that load, the eye at the samplers' own instants (13.7 and 14.2 ps after the pins at slow_hot, 13.3
+and 13.8 ps at slow_cold) over the window that opens at the loop's first update, 148 bits and three
 updates in each, with no error, no edge error and `trained` 1 in all four. With doubled loads the
-eye moves by -2.8 and +0.7 mV, the residual offset (two seeds) by +0.75 and +0.82 mV, the INL by
-+2.2 and +2.8 degrees, the least handoff by -9.0 and -3.4 ps, and the energy by +2 %. The least
-handoff with doubled loads is the hold from align into the 4 GHz cells, 27.4 ps at slow_hot, where
+eye moves by 0.0 and -0.3 mV, the residual offset (two seeds) by +0.69 and -0.52 mV, the INL by
++2.2 and +2.7 degrees, the least handoff by -9.1 and -4.9 ps, and the energy by +2 %. The least
+handoff with doubled loads is the hold from align into the 4 GHz cells, 27.1 ps at slow_hot, where
 it was 10.7 ps before the clock repair of L1 and L2. The pi bench leaves its backward pass out with
 doubled loads, since only the INL is judged there. The bit that the sign-off run of 788f831 counted
 wrong at slow_cold with doubled loads was decided before the count began (design review L3, note
@@ -397,19 +395,35 @@ from that operating point, block by block from each group's own supply meter, wi
 reference counted at vdd. It is the power after any idle long enough for the bias to have fallen to
 0 V, so it is neither an upper nor a lower bound of a passing instant.
 
-| Idle power (uW) | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-@@IDLE_TABLE
+| Idle power (uW), typical | Long-idle operating point | Before (4 ns into idle, run of 0812e62) |
+|---|---|---|
+| termination (centre-tap leg) | 16.32 | 16.32 |
+| bias | 0.006 | 0.01 |
+| CTLE, two stages | 0.023 | 3.95 |
+| samplers | 0.169 | 0.24 |
+| interpolators and latches | 0.012 | 0.03 |
+| c2mos | 0.006 | 0.53 |
+| clock buffers, align, dividers, demultiplexer | 0.045 | 0.07 |
+| reference, 20 uA at vdd | 14.00 | 14.00 |
+| **total** (`idle.power_mw`, limit 0.1 mW at typical) | **30.6 (0.0306 mW)** | 35.2 |
+
+The same operating point gives 0.0273 mW at slow_hot, 0.0245 mW at slow_cold and 0.0385 mW at
+fast_cold, the reference included. The termination's centre-tap leg and the reference are nearly all
+of it. The CTLE and the c2mos drew most of the rest 4 ns into idle only because their bias had not
+yet fallen.
 
 The wake is simulated from that operating point: `pd` falls at 0.26 ns with nbias at 0 V, and the bench
 reads when each block reaches its running state, taken from the run's last 8 periods. `rstb` rises 5 ns
-after `pd` falls, not after the sequencer's 40 ns, because the deck costs about 30 CPU-s a simulated
+after `pd` falls, not after the sequencer's 40 ns, because the deck costs about 40 CPU-s a simulated
 nanosecond whether the lane runs or idles; the bench fails unless every analog block has woken by then.
 
-| Wake, from `pd` falling (ns), typical | | Sequencer's time-out |
+| Wake, from `pd` falling, typical | ns | Sequencer's time-out |
 |---|---|---|
-@@WAKE_TABLE
+| bias: nbias within 1 % of its running value | 3.38 | WAKE_TIME, 40 ns |
+| CTLE: both stages' output common mode within 1 % | 2.88 | WAKE_TIME, 40 ns |
+| interpolators and c2mos: all four sampler pins rail to rail, duty 50 +-2 %, spacing 31.25 +-2 ps | 2.94 | WAKE_TIME, 40 ns |
+| dividers: first good ck1g and ckword edges, from `rstb` rising | 0.21 | first qualifier window, 32 ns |
 
-The first 8 GHz cycle at CKI comes @@FIRST ns after `pd` falls, and the duty settles to 50 +-2 % by
+The first 8 GHz cycle at CKI comes 1.58 ns after `pd` falls, and the duty settles to 50 +-2 % by
 the time in the table. The slow start does no harm while the dividers are parked and the logic runs on
 clk_ref, and every wake is under a tenth of WAKE_TIME.
