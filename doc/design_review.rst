@@ -441,5 +441,11 @@ Later reviews add their rows to the table.
        the detailed route alone would take a third of the sign-off run's CPU"), and fast_cold's lane
        run starts at its 2 ps step (21.3 CPU minutes in place of 30.0, same figures, note "lane:
        fast_cold stalls at a 3 ps step where the logic's first line change lands"). The six lane runs
-       are 92.1 CPU minutes of it and the pi bench's six 31.5 (``signoff/pending``, ``ci-budget``).
+       are 92.1 CPU minutes of it and the pi bench's six 31.5. Met again, at the edge: the model's
+       block runs at a corner and the RTL's Verilator build are now made once a run and shared
+       between the lane and model benches (the model bench from 14.8 to 2.6 CPU minutes), and
+       ``.ci/run`` from a clean clone of 10c2348, with V3 to V5 built, took 60.0 wall minutes and
+       199.8 CPU minutes. The trim DAC, the samplers' equalizers and the dividers' reset made every
+       deck with samplers about 10 % dearer (a pulse deck of the same iterations took 32.4 CPU-s
+       against 28.7), so the six lane runs took 98.2 CPU minutes.
 

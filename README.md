@@ -43,8 +43,8 @@ met, with its cause and fix.
 
 ## Results
 
-From the sign-off run of commit 0812e62 (`.ci/run` from a clean clone with an empty HOME, 2026-12-21
-from 14:00 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
+From the sign-off run of commit 10c2348 (`.ci/run` from a clean clone with an empty HOME, 2026-12-21
+from 18:39 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
 runs of the schematic with estimated wire loads; "model" is the link model with parameters from block
 runs at the same corner. Each lane run starts at the code and trims that the logic found on the model
 and closes the logic's CDR through the transistors; its figures are counted from the loop's first
@@ -84,7 +84,7 @@ update.
 specification's, with its reason. The three planted faults are caught in the same run:
 `tests/faults/checker_zero_word.patch` (the checker takes an all-zero word as good) fails `logic_bench`
 with 1 failing case, `tests/faults/bias_decap_slow_wake.patch` (a bias decoupling capacitor written 50
-pF for 0.5 pF) fails `relock` at every corner, 148 to 239 word clocks, and
+pF for 0.5 pF) fails `relock` at every corner, 150 to 239 word clocks, and
 `tests/faults/pi_bleed_upsized.patch` (one of the mixer's four bleeds written 8 fins for 1) fails
 `pi_inl` at both slow corners, 25.4 and 26.9 degrees. The specification asks for a fourth fault in the
 layout, where there is one. lahar has no layout for it to act on: no analog layout is drawn, and the
@@ -92,10 +92,13 @@ logic's routed layout is made only by `make flow`, outside the sign-off run, so 
 fault. The datasheet (`doc/datasheet.md`) gives each trained run with its loop's codes, updates and
 delay, the clock pins, the handoffs one by one, energy block by block, the sampler and interpolator
 benches, the model's parameters at each corner, the margins at every corner, the doubled-wire runs, the
-jitter tolerance, the logic through the flow and idle entry and exit. The run took 58.9 wall minutes and
-201.4 CPU minutes for the whole of `make test` on 8 cores, four benches at once (`.ci/run`'s own
-figures), against a budget of 200 CPU minutes and 60 wall minutes: 1.4 CPU minutes over, which
-`signoff/pending` lists (row `ci-budget`). Plots in `doc/plots/`: the channel loss (`python3
+jitter tolerance, the logic through the flow, and the idle state and wake. The run took 60.0 wall
+minutes and 199.8 CPU minutes for the whole of `make test` on 8 cores, four benches at once (`.ci/run`'s
+own figures), against a budget of 200 CPU minutes and 60 wall minutes. The model's block runs at a
+corner and the RTL's Verilator build are made once a run and shared between the lane and model benches
+(`benches/run_cache.py`), which took the model bench from 14.8 to 2.6 CPU minutes; the trim DAC, the
+samplers' equalizers and the dividers' reset added about 10 % to every transistor deck with samplers.
+Plots in `doc/plots/`: the channel loss (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
 folders of the sign-off run of 50847eb (`make plots CORNER=...`; the lane's figures are the same to the
 last digit in the run above), the typical one with the pull-in run of `make lane-pullin`, and the jitter
@@ -103,9 +106,10 @@ tolerance from 1 to 100 MHz at typical (`make jtol` on 28a7c51).
 
 `signoff run signoff/lahar.toml --release` was run once, from a clean clone of 28a7c51: it refused
 the release on one item, `flow_drc`, which the sign-off run does not measure, and passed everything
-else, the faults included. The project's own open rows in `signoff/pending` (the flow's route, the CI budget, the
-sampler seeds, the long idle, the mute with data, the trim DAC, the over-range inside the slice, the
-model's interpolator sweep and the crossed-corner misses) stand in the way of a release too.
+else, the faults included. The project's own open rows in `signoff/pending` (the flow's route, the
+sampler seeds, the mute with data, the model's interpolator sweep and the crossed-corner misses) stand
+in the way of a release too. That release run predates the trim DAC, the idle state and the over-range
+case of commit 10c2348 and was not run again.
 `doc/crossed_corners.md` gives each block bench once at the crossings of the specification's ranges that
 the four corners leave out.
 

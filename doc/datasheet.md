@@ -2,10 +2,9 @@
 
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
-0812e62 (`.ci/run` from a clean clone, 2026-12-21 from 14:00 UTC: `signoff run -j 4
-signoff/lahar.toml` on 8 cores), bench as named. The transistor and model figures of that run are the
-same to the last digit as those of the earlier sign-off run of 50847eb, from whose lane folders the
-eye and training plots were drawn. The
+10c2348 (`.ci/run` from a clean clone, 2026-12-21 from 18:39 UTC: `signoff run -j 4
+signoff/lahar.toml` on 8 cores), bench as named, from whose lane folders the eye and training plots
+were drawn. The
 transistor figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net), the
 model figures from the link model with parameters from block runs at the same corner, and every error
 rate of the model is an estimate with the noise and jitter that it states.
@@ -145,8 +144,8 @@ under one of 16 named seeds. On the transistors it reads each sampler's threshol
 slow ramp at the CTLE input and the CTLE's output with mute on. The logic's offset calibration and
 sequencer, in Icarus through ngspice's d_cosim, find the trims on those thresholds and the DAC's steps.
 The transistors then give the thresholds at the trims found, the loop is closed once more through both
-measured points of each sampler (the trim's own gain is 1.00 to 1.08 of the DAC's step at typical and
-up to 1.40 at slow_cold with doubled loads in the sign-off run), and the residual is read on the
+measured points of each sampler (the trim's own gain is 1.00 to 1.14 of the DAC's step at typical and
+up to 1.31 at slow_cold and slow_hot in the sign-off run), and the residual is read on the
 transistors at the final trims with mute off and zero differential input at the CTLE input: the
 threshold less the output's level, per sampler. Closing the logic's loop on the transistors themselves
 would cost about 15 CPU-minutes a seed (320 decisions at 8 GHz and the DAC's settling waits).
@@ -240,7 +239,7 @@ pulse's cursors convolved with Gaussian noise (the CTLE's noise through the samp
 window and the sampler's own input noise, from their block runs) and with random jitter of 0.3 ps rms
 at the transmitter and 0.3 ps rms on the clock, bits independent and equiprobable. The pulse response
 is low-passed above 18 GHz to leave out the samplers' kickback (note "sampler: kickback on the CTLE
-output"), and the superposition of pulses is linear only to within 6 to 11 % of the peak (the CTLE
+output"), and the superposition of pulses is linear only to within 6 to 12 % of the peak (the CTLE
 compresses; `model_params.json` of each run gives the figure).
 
 ## The logic on the model
@@ -314,8 +313,10 @@ corner"). The SDC (`flow/lahar_logic.sdc`, in ps) gives the three clocks and the
 | registers, `state`, word outputs | a fifth of the period |
 | all | 5 % derate early and late, 20 ps setup and 10 ps hold uncertainty |
 
-The clocks are propagated from the pins, so the logic's own clock tree comes off the hold side of the
-1 GHz capture. `flow/timing.tcl` times the design at each Liberty corner on its own (slow: SS, 0.63 V,
+In the sign-off run of 10c2348 the same handoff is 228.2 ps of setup (slow_hot) and 257.0 ps of hold
+(fast_cold), 0.2 ps less hold than the SDC assumes, which the flow's 20 ps of hold slack covers; the
+SDC was not changed. The clocks are propagated from the pins, so the logic's own clock tree comes off
+the hold side of the 1 GHz capture. `flow/timing.tcl` times the design at each Liberty corner on its own (slow: SS, 0.63 V,
 100 C; fast: FF, 0.77 V, 25 C).
 
 | Run | Parasitics | Setup slack, slow / fast (ps) | Hold slack, slow / fast (ps) | DRC |
