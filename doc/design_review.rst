@@ -339,7 +339,10 @@ Later reviews add their rows to the table.
        clocks against the budget's 3, least handoff 21.7 ps (fast_cold) and 46.6 ps of setup from
        E0 into align at slow_hot, ``trained`` 1 in all six runs.
        ``make lane-pullin`` (typical, 4 codes early, commit 50847eb) stepped the code up at each of
-       its five updates, 48 to 53, with no error in 308 bits.
+       its five updates, 48 to 53, with no error in 308 bits. Met again in the sign-off run of
+       10c2348, on the cells of V3 to V5: no error in any window, codes held 49 to 52, 9 to 12, 9 to
+       12, 56 to 59 and 3 to 6 at both slow corners with doubled loads, ``code_offset`` -2.00 in all
+       six runs, loop delay 2.13 to 2.17 word clocks, least handoff 22.1 ps (fast_cold).
    * - V2
      - The eye was read at each data clock pin's crossing, 7 to 13 ps before the samplers decide
        (their aperture), and in the run that started 4 codes early, so the eye rows were read 15 to
@@ -353,7 +356,9 @@ Later reviews add their rows to the table.
      - lane bench, ``lane.eye_mv`` and ``lane.eye_error_pct`` at every corner and load
      - Met in the sign-off run of 50847eb: 160.3 and 207.8 mV at slow_hot and slow_cold, 157.5 and
        208.5 mV with doubled loads, read 11.7, 13.3, 11.2 and 12.8 ps after the pins; the model
-       agrees within 1.9 to 8.2 % at every corner and load.
+       agrees within 1.9 to 8.2 % at every corner and load. Met in the sign-off run of 10c2348: 160.0
+       and 207.9 mV, 160.0 and 207.6 mV with doubled loads, read 13.7, 13.3, 14.2 and 13.8 ps after
+       the pins; the model within 2.3 to 8.4 %.
    * - V3
      - In idle the c2mos parks both outputs low, so CKI = CKIb = 0 reach the first div2 with
        ``rstb`` low, and its slave node ``sb`` has no path to either rail. An operating point of div2
