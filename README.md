@@ -102,7 +102,7 @@ Plots in `doc/plots/`: the channel loss (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
 folders of the sign-off run of 50847eb (`make plots CORNER=...`; the lane's figures are the same to the
 last digit in the run above), the typical one with the pull-in run of `make lane-pullin`, and the jitter
-tolerance from 1 to 100 MHz at typical (`make jtol` on 28a7c51).
+tolerance from 1 to 100 MHz at typical (`make jtol` on 532232d, whose code at typical is that of 10c2348).
 
 `signoff run signoff/lahar.toml --release` was run once, from a clean clone of 28a7c51: it refused
 the release on one item, `flow_drc`, which the sign-off run does not measure, and passed everything

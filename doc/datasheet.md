@@ -286,8 +286,8 @@ in the tracking error.
 
 The row asks for 0.3 UIpp at every corner; the least, 0.427 UIpp, is at slow_hot. Each step counted 8192
 data bits, none wrong, and its BER is the bathtub's estimate, not a count. Over frequency (`make jtol`,
-typical, `doc/plots/jtol_typical.png`, run on 28a7c51) the tolerance falls from 2.81 UIpp at 1 MHz (1.60
-at 2 MHz, 0.67 at 5 MHz) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
+typical, `doc/plots/jtol_typical.png`, run on 532232d) the tolerance falls from 2.87 UIpp at 1 MHz (1.60
+at 2 MHz, 0.67 at 5 MHz, 0.436 at 10 MHz as in the sign-off run) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
 where the loop's two-word update and its delay make the tracking error larger than the jitter itself
 (37.3 ps pp against 21.9 ps), and rises again to 0.47 and 0.51 UIpp at 50 and 100 MHz, where the loop no
 longer follows and the eye's own width at 1e-12 (about 39 ps at typical, less the dither) is what
