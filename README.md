@@ -63,7 +63,7 @@ update.
 | Eye height at the data sampler input, at the samplers' own instants | lane.eye_mv | >= 40 mV (slow) | 160.0 mV (slow_hot), 207.9 mV (slow_cold), 13.7 and 13.3 ps after the clock pins | lane, slow_hot, slow_cold |
 | Model eye against the transistors | lane.eye_error_pct | <= 20 % | 5.9, 2.3, 5.1, 8.4 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
 | Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.181 pJ/bit (budget 0.83) | lane, typical |
-| Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 3.62, 1.59, 3.19, 2.68 mV over seeds 11 and 23; @@S16 mV over 16 seeds (`make sampler-seeds`) | sampler, every corner |
+| Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 3.62, 1.59, 3.19, 2.68 mV over seeds 11 and 23; 4.71, 3.92, 2.68 mV over 16 seeds at typical, slow_hot, fast_cold (`make sampler-seeds` on 532232d); at slow_cold that run stopped at seed 41, whose D0 was not read after calibration (pending) | sampler, every corner |
 | Offset beyond the trim range times out, flagged | sampler.overrange_flagged | 1 | 1 at every corner and load: D0's own input device shifted 1.5 times the trim range, calibrated with mute on; the other three samplers calibrate (`overrange_others_calibrated` 3) | sampler, every corner |
 | Interpolator steps whose phase does not advance | pi.reversals | 0 | 0 at every corner | pi, every corner |
 | Missing, extra or short clock periods, every step both ways | pi.glitches | 0 | 0 at every corner | pi, every corner |
@@ -77,7 +77,7 @@ update.
 | Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.0306 mW at the operating point after a long idle (`pd` held, bias at 0 V), with no logic or clock node between 10 and 90 % of vdd at any corner (`floating_nodes` 0); the wake from there within every time-out | idle, typical (operating points at every corner) |
 | Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | 0.436, 0.427, 0.476, 0.476 UIpp (typical, slow_hot, slow_cold, fast_cold), estimates at BER 1e-12 with the model's noise (2.6 to 2.9 mV rms) and 0.42 ps rms random jitter, the logic's CDR tracking on the model | model, every corner |
 | Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 160.0 mV (slow_hot), 207.6 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
-| Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 2.28 mV (slow_hot), 2.68 mV (slow_cold) over seeds 11 and 23; @@S16W mV over 16 seeds | sampler at cwire = 0.3 fF |
+| Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 2.28 mV (slow_hot), 2.68 mV (slow_cold) over seeds 11 and 23; 4.89 mV (slow_hot) over 16 seeds; at slow_cold the 16-seed run stopped at seed 41 (pending) | sampler at cwire = 0.3 fF |
 | Interpolator INL with every wire load doubled (stretch) | pi.inl_deg | <= 12 deg | 6.28 deg (slow_hot), 7.24 deg (slow_cold) | pi at cwire = 0.3 fF |
 
 `signoff/pending` lists every row and part that is not built yet, and each count short of the

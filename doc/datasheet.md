@@ -170,27 +170,28 @@ calibration takes out with their own trims.
 | slow_cold | doubled | 2 | 2.68 | 1.901 | 1 | 3 |
 
 The sign-off runs the first two of the 16 named seeds (11 and 23) at each corner, to hold down the CPU
-of its whole run (its budget is 200 CPU minutes). In the sign-off runs of 73a4af6 and 8814ee8 both
-seeds drew the same offsets, because the bench set its seed after the corner's header, which sets one
-too, and ngspice keeps the first (fixed in 057a1eb). The table above is the first sign-off run with
-two draws a corner. `make -j6 sampler-seeds` runs all 16 at the same corners; the next table is its
-run on the benches of commits 73a4af6 to edb0d39, whose sampler bench differs from today's in how it
-sets up its run folder and in its bench clocks, which were pwl sources then (note "bench clocks:
-breakpoints at every corner of the I/Q pwl"). It was not run again. Residuals are signed (threshold
-less level), and the trims range over all four samplers and seeds.
+of its whole run (its budget is 200 CPU minutes). `make -j6 sampler-seeds` runs all 16 at the same
+corners; the next table is its run on commit 532232d, whose sampler bench and cells are those of the
+sign-off run. Residuals are signed (threshold less level), and the trims range over all four samplers
+and seeds.
 
-| Corner | Loads | Seeds | Worst residual (mV) | Residuals within (mV) | Trims, least / most | LSB (mV) | Over-range flagged |
+| Corner | Loads | Seeds | Worst residual (mV) | Residuals within (mV) | Trims, least / most | LSB (mV) | Over-range flagged, others calibrated |
 |---|---|---|---|---|---|---|---|
-| typical | nominal | 16 | 4.48 | -4.48 to +2.54 | 49 / 82 | 1.964 | 1 |
-| slow_hot | nominal | 16 | 4.03 | -4.03 to +3.28 | 50 / 85 | 1.856 | 1 |
-| slow_cold | nominal | 16 | 6.58 | -6.58 to +3.86 | 49 / 82 | 1.864 | 1 |
-| fast_cold | nominal | 16 | 2.59 | -2.59 to +1.69 | 50 / 82 | 2.066 | 1 |
-| slow_hot | doubled | 16 | 4.71 | -4.71 to +3.41 | 51 / 85 | 1.856 | 1 |
-| slow_cold | doubled | 16 | 6.20 | -6.20 to +3.86 | 49 / 84 | 1.864 | 1 |
+| typical | nominal | 16 | 4.71 | -4.71 to +2.12 | 43 / 79 | 2.002 | 1, 3 |
+| slow_hot | nominal | 16 | 3.92 | -3.92 to +2.12 | 42 / 79 | 1.898 | 1, 3 |
+| fast_cold | nominal | 16 | 2.68 | -2.68 to +2.34 | 44 / 79 | 2.104 | 1, 3 |
+| slow_hot | doubled | 16 | 4.89 | -4.89 to +3.20 | 41 / 79 | 1.898 | 1, 3 |
+| slow_cold | nominal | 3 of 16 read | not read | | | | |
+| slow_cold | doubled | 3 of 16 read | not read | | | | |
 
-The worst residual, 6.58 mV at slow_cold, is a little over three LSB. The CTLE's own offset moves
-every sampler's level alike (up to 18 mV at the CTLE output in seed 113 at typical), and the trims
-take it out with the samplers' own offsets, since the mute keeps the live pair in the path.
+At slow_cold, at both loads, the run stopped at seed 41, the fourth seed: after its calibration D0
+decided 0 at every instant of the residual run's ramp, even at four times its margin (-31.7 to +19.9 mV
+at the sampler input), so its residual was not read and the later seeds did not run. Its threshold at
+trim 64 was about -12 mV on step A's ramp, and the logic left it at trim 41. The cause is not found
+(`signoff/pending`, row `sampler-seeds-slow-cold`). The worst residual read, 4.89 mV at slow_hot with
+doubled loads, is about two and a half LSB. The CTLE's own offset moves every sampler's level alike,
+and the trims take it out with the samplers' own offsets, since the mute keeps the live pair in the
+path.
 
 ## The interpolators at the sampler pins (design review R3, R5)
 
@@ -340,12 +341,12 @@ worst of the 16 seeds of `make sampler-seeds` (an earlier run, see the sampler s
 | Corner | Loads | Eye (mV) | Least handoff (ps) | Residual offset (mV) | INL (deg) | Relock, +200 / -200 ppm (word clocks) | Lock range (ppm) | Jitter tolerance at 10 MHz (UIpp) | Model eye error (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | >= 40 (slow) | >= 15 | <= 12 | <= 12 (slow) | <= 128 | >= 200 | >= 0.3 (stretch) | <= 20 | <= 1.1 (typical) |
-| typical | nominal | 182.9 | 28.9 | 3.62 (@@S16T) | 3.60 | 86 / 86 | 900 | 0.436 | 5.9 | 0.181 |
-| slow_hot | nominal | 160.0 | 36.3 | 1.59 (@@S16SH) | 4.10 | 86 / 86 | 900 | 0.427 | 2.3 | 0.156 |
-| slow_cold | nominal | 207.9 | 36.5 | 3.19 (@@S16SC) | 4.53 | 86 / 86 | 900 | 0.476 | 5.1 | 0.154 |
-| fast_cold | nominal | 164.0 | 22.2 | 2.68 (@@S16FC) | 5.89 | 95 / 88 | 900 | 0.476 | 8.4 | 0.216 |
-| slow_hot | doubled | 160.0 | 27.1 | 2.28 (@@S16SH2) | 6.28 | | | | 2.9 | 0.159 |
-| slow_cold | doubled | 207.6 | 31.5 | 2.68 (@@S16SC2) | 7.24 | | | | 5.3 | 0.157 |
+| typical | nominal | 182.9 | 28.9 | 3.62 (4.71) | 3.60 | 86 / 86 | 900 | 0.436 | 5.9 | 0.181 |
+| slow_hot | nominal | 160.0 | 36.3 | 1.59 (3.92) | 4.10 | 86 / 86 | 900 | 0.427 | 2.3 | 0.156 |
+| slow_cold | nominal | 207.9 | 36.5 | 3.19 (seed 41 unread) | 4.53 | 86 / 86 | 900 | 0.476 | 5.1 | 0.154 |
+| fast_cold | nominal | 164.0 | 22.2 | 2.68 (2.68) | 5.89 | 95 / 88 | 900 | 0.476 | 8.4 | 0.216 |
+| slow_hot | doubled | 160.0 | 27.1 | 2.28 (4.89) | 6.28 | | | | 2.9 | 0.159 |
+| slow_cold | doubled | 207.6 | 31.5 | 2.68 (seed 41 unread) | 7.24 | | | | 5.3 | 0.157 |
 
 The smallest margins, as fractions of their limits, are the relock at fast_cold (95 against 128 word
 clocks) and the hold into align at fast_cold (22.1 ps against 15 ps).
