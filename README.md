@@ -100,8 +100,8 @@ corner and the RTL's Verilator build are made once a run and shared between the 
 samplers' equalizers and the dividers' reset added about 10 % to every transistor deck with samplers.
 Plots in `doc/plots/`: the channel loss (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
-folders of the sign-off run of 50847eb (`make plots CORNER=...`; the lane's figures are the same to the
-last digit in the run above), the typical one with the pull-in run of `make lane-pullin`, and the jitter
+folders of the sign-off run above (`make plots CORNER=...`), the typical one with the pull-in run of
+`make lane-pullin` on 532232d, and the jitter
 tolerance from 1 to 100 MHz at typical (`make jtol` on 532232d, whose code at typical is that of 10c2348).
 
 `signoff run signoff/lahar.toml --release` was run once, from a clean clone of 28a7c51: it refused

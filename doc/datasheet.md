@@ -58,11 +58,11 @@ delay of at most 2.17 word clocks, so the budget holds. With three updates in th
 the dither that the runs saw, not its long-run value.
 
 Pull-in from far off is the model's job. `make lane-pullin` starts the transistor lane at typical 4
-codes early of the logic's code, 480 bits. Its run on commit 50847eb started at 48 and stepped up
-once at each of the loop's five updates, to 49 at 10.81 ns, 50, 51 (within one code of the model's 52
-after three updates, at 18.81 ns), 52 at 22.81 ns and 53 at 26.82 ns, with no error in the 308 bits
-counted from the first update and a least handoff of 28.3 ps. The run ends before the code turns, so
-it shows the loop moving the right way from 4 codes early, not where it settles. The two typical runs
+codes early of the logic's code, 480 bits. Its run on commit 532232d (the cells and benches of the
+sign-off run) started at 48 and stepped up five times, to 49 at 10.81 ns, 50 at 14.81, 51 at 18.81
+(within one code of the model's 52 after three updates), 52 at 22.81 and 53 at 26.82 ns, with no
+error in the 308 bits counted from the first update and a least handoff of 28.7 ps. The run ends
+before the code turns, so it shows the loop moving the right way from 4 codes early, not where it settles. The two typical runs
 cross the same codes in opposite directions (49 to 52 down, 48 to 53 up): over a window of two words
 the bang-bang votes near the centre of this wide eye depend on which stretch of PRBS7 they see, and
 the loop wanders over a few codes there, inside the dither budget above.
