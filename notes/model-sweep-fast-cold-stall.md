@@ -16,4 +16,6 @@
   starts at fast_cold at 2 ps (`SWEEP_FIRST_TMAX`), the step its figures come from.
 - Runs: `python3 benches/model_runs.py --corner fast_cold` (the sweep stalled at 3 ps and ran at 2 ps);
   the model bench under signoff at fast_cold on 10c2348 (relock 95 word clocks, lock 900 ppm, jitter
-  tolerance 0.476 UIpp).
+  tolerance 0.476 UIpp), and again on a7737df with the sweep starting at 2 ps: every parameter of the
+  model equal to that of the sign-off run's fast_cold lane, the same figures, and the sweep in 107
+  CPU-s in place of 226.
