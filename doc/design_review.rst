@@ -450,7 +450,7 @@ Later reviews add their rows to the table.
        block runs at a corner and the RTL's Verilator build are now made once a run and shared
        between the lane and model benches (the model bench from 14.8 to 2.6 CPU minutes), and
        ``.ci/run`` from a clean clone of 10c2348, with V3 to V5 built, took 60.0 wall minutes and
-       199.8 CPU minutes. The trim DAC, the samplers' equalizers and the dividers' reset made every
-       deck with samplers about 10 % dearer (a pulse deck of the same iterations took 32.4 CPU-s
-       against 28.7), so the six lane runs took 98.2 CPU minutes.
+       199.8 CPU minutes. The new trim DAC and the samplers' equalizers made decks with samplers
+       dearer (the pulse deck took 32.4 CPU-s against 28.7 at the same iterations), so the six lane
+       runs took 98.2 CPU minutes.
 

@@ -96,8 +96,9 @@ jitter tolerance, the logic through the flow, and the idle state and wake. The r
 minutes and 199.8 CPU minutes for the whole of `make test` on 8 cores, four benches at once (`.ci/run`'s
 own figures), against a budget of 200 CPU minutes and 60 wall minutes. The model's block runs at a
 corner and the RTL's Verilator build are made once a run and shared between the lane and model benches
-(`benches/run_cache.py`), which took the model bench from 14.8 to 2.6 CPU minutes; the trim DAC, the
-samplers' equalizers and the dividers' reset added about 10 % to every transistor deck with samplers.
+(`benches/run_cache.py`), which took the model bench from 14.8 to 2.6 CPU minutes. The new trim DAC
+and the samplers' equalizers made decks with samplers dearer (the pulse deck took 32.4 CPU-s against
+28.7 at the same iterations), so the six lane runs took 98.2 CPU minutes against 92.1 before.
 Plots in `doc/plots/`: the channel loss (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
 folders of the sign-off run above (`make plots CORNER=...`), the typical one with the pull-in run of
