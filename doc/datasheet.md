@@ -186,9 +186,10 @@ and seeds.
 
 At slow_cold, at both loads, the run stopped at seed 41, the fourth seed: after its calibration D0
 decided 0 at every instant of the residual run's ramp, even at four times its margin (-31.7 to +19.9 mV
-at the sampler input), so its residual was not read and the later seeds did not run. Its threshold at
-trim 64 was about -12 mV on step A's ramp, and the logic left it at trim 41. The cause is not found
-(`signoff/pending`, row `sampler-seeds-slow-cold`). The worst residual read, 4.89 mV at slow_hot with
+at the sampler input), so its residual was not read and the later seeds did not run. The logic trimmed it to 41 on a
+threshold of -45.05 mV at trim 64 read on step A's ramp. A working run with a steeper ramp read D0 at
+-25.7, -7.7 and +10.7 mV at trims 64, 52 and 41, so this sampler's threshold depends on the ramp's
+slope by tens of mV. The cause is not found (`signoff/pending`, row `sampler-seeds-slow-cold`). The worst residual read, 4.89 mV at slow_hot with
 doubled loads, is about two and a half LSB. The CTLE's own offset moves every sampler's level alike,
 and the trims take it out with the samplers' own offsets, since the mute keeps the live pair in the
 path.
