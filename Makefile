@@ -1,8 +1,9 @@
 # lahar: 16 Gb/s NRZ receiver slice on ASAP7.
 #   make help      this list
 #   make lane      the whole transistor lane at typical, printing its figures (signoff's lane bench)
-#   make test      the listed cells are transistors only and the measurements' own tests pass; then
-#                  the project's sign-off: every bench at every corner, then the verdict
+#   make test      the listed cells hold only transistors, resistors (none above 200 kohm) and
+#                  capacitors, and the measurements' own tests pass; then the project's sign-off:
+#                  every bench at every corner, then the verdict
 #   make bench BENCH=pi CORNER=slow_hot   one sign-off bench at one corner, under build/bench
 #   make channel   the channel bench
 #   make lane-dev CORNER=typical BEHAV="sampler align"   a working run with named behavioural blocks
