@@ -209,8 +209,8 @@ every wire load doubled only the INL is judged, so that run leaves the backward 
 
 The spacing and duty in the table are read in each code's second period, where CKIb and CKQb (from
 the mixers' falling crossings) already carry part of the next change, so they are the live figures
-of a code stepping every other period. At a steady code the lane bench gives 31.17 to 31.29 ps and
-50.06 to 50.27 % (clock pins, above). The bench's clocks and lines are B sources with no breakpoints
+of a code stepping every other period. At a steady code the lane bench gives 31.20 to 31.26 ps and
+50.00 to 50.24 % (clock pins, above). The bench's clocks and lines are B sources with no breakpoints
 since this run's commit; at typical the same bench gave 4.33 degrees with pwl sources and 3.63 with B
 sources at its 3 ps step ceiling, against 3.96 and 3.89 degrees at a 1 ps ceiling (note "bench clocks:
 breakpoints at every corner of the I/Q pwl"), so the INL is known to about half a degree.
