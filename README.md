@@ -98,7 +98,9 @@ own figures), against a budget of 200 CPU minutes and 60 wall minutes. The model
 corner and the RTL's Verilator build are made once a run and shared between the lane and model benches
 (`benches/run_cache.py`), which took the model bench from 14.8 to 2.6 CPU minutes. The new trim DAC
 and the samplers' equalizers made decks with samplers dearer (the pulse deck took 32.4 CPU-s against
-28.7 at the same iterations), so the six lane runs took 98.2 CPU minutes against 92.1 before.
+28.7 at the same iterations), so the six lane runs took 98.2 CPU minutes against 92.1 before. The budget is met with no margin:
+a second run of the final code (2ffb5af) on the same machine, started after it, ran the same decks 10
+to 30 % dearer with nothing else running, so the whole run's CPU moves by that much from run to run.
 Plots in `doc/plots/`: the channel loss (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
 folders of the sign-off run above (`make plots CORNER=...`), the typical one with the pull-in run of
