@@ -680,8 +680,10 @@ def main():
     if not 1 <= a.seeds <= len(SEEDS):
         raise BenchError(f"--seeds takes 1 to {len(SEEDS)}")
     d, corner, header, cells, vdd = lane.setup(a, BLOCKS)
-    with open(os.path.join(ROOT, "rtl", "regs.sv")) as f:
-        regs = f.read()
+    regs = ""
+    for name in ("regs.sv", "logic_regs.sv"):
+        with open(os.path.join(ROOT, "rtl", name)) as f:
+            regs += f.read()
     run = Run(d, header, cells, vdd, os.path.join(ROOT, "cells", "rx_afe.sp"), regs)
 
     # the LSB with no mismatch

@@ -34,7 +34,7 @@ set_input_delay -clock clk_1g -clock_fall -min 257.2 -add_delay $lane_inputs
 # register port and reset from the host, a fifth of clk_ref
 set host_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*] rst_n}]
 set_input_delay -clock clk_ref 400 $host_inputs
-set_output_delay -clock clk_ref 400 [get_ports {reg_rdata[*] state[*]}]
+set_output_delay -clock clk_ref 400 [get_ports {reg_rdata[*] reg_ready state[*]}]
 
 # The mixers' line latches close on the rising edge of clk_word; pi_sel is launched on the falling
 # edge and must settle 200 ps before the latches close, for the wiring and the latches' setup.

@@ -19,13 +19,15 @@ module cdc_bundle #(
 
     // source side
     always_ff @(posedge src_clk or negedge src_rst_n)
-        if (!src_rst_n) begin
-            held    <= RESET_VALUE;
+        if (!src_rst_n)
             request <= 1'b0;
-        end else if (acknowledge_seen == request) begin
-            held    <= src_data;
+        else if (acknowledge_seen == request)
             request <= ~request;
-        end
+
+    // loaded on the edge that raises the request, and read only after it, so no reset
+    always_ff @(posedge src_clk)
+        if (acknowledge_seen == request)
+            held <= src_data;
 
     sync_bits u_acknowledge (
         .clk   (src_clk),

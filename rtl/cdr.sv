@@ -1,6 +1,7 @@
 // Bang-bang CDR. Alexander votes from each word are summed over the update period, and the sign
 // steps the code once (proportional path) and moves a signed frequency integrator, whose phase
-// accumulator adds integral steps every word. Every code change, from any source, goes through a small pending
+// accumulator adds integral steps every word. The accumulator starts at half a code, so a carry
+// rounds to nearest for either sign. Every code change, from any source, goes through a small pending
 // count and moves the code at most one step a clock. While idle the loop is open and the code
 // advances at the integrator's average over the last complete block of 2^average_shift words.
 module cdr (
@@ -28,8 +29,9 @@ module cdr (
     // integrator: codes per word with 16 fractional bits, held within +-1 code a word (976.6 ppm)
     localparam int               FRACTION         = 16;
     localparam logic signed [17:0] INTEGRATOR_LIMIT = 18'sd65536;
+    localparam logic [FRACTION-1:0] HALF_CODE     = 16'h8000;
     localparam logic signed [4:0]  PENDING_LIMIT    = 5'sd7;
-    localparam logic [4:0]       RUN_LIMIT        = 5'd12;
+    localparam logic [3:0]       RUN_LIMIT        = 4'd12;
     localparam logic [5:0]       CALM_UPDATES     = 6'd32;
 
     logic               last_data, last_edge, last_valid;
@@ -42,6 +44,7 @@ module cdr (
     logic signed [1:0]  proportional;
     logic [4:0]         step_shift;
     logic signed [17:0] integrator_step, integrator_next;
+    logic signed [18:0] integrator_sum;
     logic [FRACTION-1:0] phase;
     logic signed [17:0] rate;
     logic signed [18:0] phase_sum;
@@ -51,8 +54,9 @@ module cdr (
     logic [5:0]         toward_hold;
     logic [13:0]        block_count, block_last;
     logic signed [31:0] block_sum, block_total;
+    logic signed [17:0] block_mean;
     logic signed [1:0]  last_sign;
-    logic [4:0]         run, run_next;
+    logic [3:0]         run, run_next;
     logic [5:0]         calm;
 
     function automatic logic signed [1:0] sign_of(input logic signed [8:0] value);
@@ -80,14 +84,17 @@ module cdr (
     // integrator update on every non-zero period
     assign step_shift      = (ki_shift > 5'd16) ? 5'd0 : 5'(FRACTION) - ki_shift;
     assign integrator_step = 18'sd1 <<< step_shift;
+    assign integrator_sum  = 19'(integrator)
+                             + (proportional > 0 ? 19'(integrator_step) : -19'(integrator_step));
     always_comb begin
-        integrator_next = integrator;
-        if (proportional > 0)
-            integrator_next = (integrator > INTEGRATOR_LIMIT - integrator_step)
-                              ? INTEGRATOR_LIMIT : integrator + integrator_step;
-        else if (proportional < 0)
-            integrator_next = (integrator < -INTEGRATOR_LIMIT + integrator_step)
-                              ? -INTEGRATOR_LIMIT : integrator - integrator_step;
+        if (proportional == 0)
+            integrator_next = integrator;
+        else if (integrator_sum > 19'(INTEGRATOR_LIMIT))
+            integrator_next = INTEGRATOR_LIMIT;
+        else if (integrator_sum < -19'(INTEGRATOR_LIMIT))
+            integrator_next = -INTEGRATOR_LIMIT;
+        else
+            integrator_next = 18'(integrator_sum);
     end
 
     // phase accumulator: the integrator while tracking, its block average while idle
@@ -119,54 +126,42 @@ module cdr (
         else if (pending_left < -PENDING_LIMIT) pending_left = -PENDING_LIMIT;
     end
 
-    // integrator average over blocks of 2^average_shift words
-    assign block_last  = 14'((15'd1 << average_shift) - 15'd1);
+    // Integrator average over blocks of 2^average_shift words. The register takes only shifts of
+    // 10 to 14, so the block length and the mean are five-way selects, not shifters.
     assign block_total = block_sum + 32'(integrator);
+    always_comb
+        case (average_shift)
+            4'd10:   begin block_last = 14'h03ff; block_mean = 18'(block_total >>> 10); end
+            4'd11:   begin block_last = 14'h07ff; block_mean = 18'(block_total >>> 11); end
+            4'd12:   begin block_last = 14'h0fff; block_mean = 18'(block_total >>> 12); end
+            4'd13:   begin block_last = 14'h1fff; block_mean = 18'(block_total >>> 13); end
+            default: begin block_last = 14'h3fff; block_mean = 18'(block_total >>> 14); end
+        endcase
 
     // slew detection: a run of RUN_LIMIT updates stepping the same way restarts the calm count
     always_comb begin
         run_next = run;
         if (proportional != 0)
-            run_next = (proportional == last_sign) ? (run == 5'd31 ? run : run + 5'd1) : 5'd1;
+            run_next = (proportional == last_sign) ? (run == RUN_LIMIT ? run : run + 4'd1) : 4'd1;
     end
 
+    // loop state
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            code         <= '0;
-            integrator   <= '0;
-            average      <= '0;
-            vote_sum     <= '0;
-            settled      <= 1'b0;
-            last_data    <= 1'b0;
-            last_edge    <= 1'b0;
-            last_valid   <= 1'b0;
-            period_count <= '0;
-            period_acc   <= '0;
-            phase        <= '0;
-            pending      <= '0;
-            block_count  <= '0;
-            block_sum    <= '0;
-            last_sign    <= '0;
-            run          <= '0;
-            calm         <= '0;
+            code       <= '0;
+            integrator <= '0;
+            average    <= '0;
+            phase      <= HALF_CODE;
+            pending    <= '0;
+            last_valid <= 1'b0;
         end else if (load) begin
-            code         <= load_code;
-            integrator   <= load_integrator;
-            average      <= load_integrator;
-            settled      <= 1'b0;
-            last_valid   <= 1'b0;
-            period_count <= '0;
-            period_acc   <= '0;
-            phase        <= '0;
-            pending      <= '0;
-            block_count  <= '0;
-            block_sum    <= '0;
-            last_sign    <= '0;
-            run          <= '0;
-            calm         <= '0;
+            code       <= load_code;
+            integrator <= load_integrator;
+            average    <= load_integrator;
+            phase      <= HALF_CODE;
+            pending    <= '0;
+            last_valid <= 1'b0;
         end else begin
-            last_data  <= data_word[31];
-            last_edge  <= edge_word[31];
             last_valid <= word_valid;
             code       <= code + 6'(step);
 
@@ -180,41 +175,52 @@ module cdr (
 
             if (track && !hold) begin
                 integrator <= integrator_next;
-                if (word_valid) begin
-                    period_count <= period_end ? 3'd0 : period_count + 3'd1;
-                    period_acc   <= period_end ? 9'sd0 : period_total;
-                end
-                if (period_end)
-                    vote_sum <= period_total;
-
-                if (block_count == block_last) begin
-                    average     <= 18'(block_total >>> average_shift);
-                    block_count <= '0;
-                    block_sum   <= '0;
-                end else begin
-                    block_count <= block_count + 14'd1;
-                    block_sum   <= block_total;
-                end
-
-                if (period_end) begin
-                    run <= run_next;
-                    if (proportional != 0)
-                        last_sign <= proportional;
-                    if (run_next >= RUN_LIMIT)
-                        calm <= '0;
-                    else if (calm != CALM_UPDATES)
-                        calm <= calm + 6'd1;
-                end
-                settled <= (calm == CALM_UPDATES);
-            end else begin
-                period_count <= '0;
-                period_acc   <= '0;
-                block_count  <= '0;
-                block_sum    <= '0;
-                last_sign    <= '0;
-                run          <= '0;
-                calm         <= '0;
-                settled      <= 1'b0;
+                if (block_count == block_last)
+                    average <= block_mean;
             end
         end
+
+    // The vote and block state is cleared whenever the loop is not tracking, which it never is in the
+    // cycles after reset, so these flops take no reset.
+    always_ff @(posedge clk) begin
+        last_data <= data_word[31];
+        last_edge <= edge_word[31];
+
+        if (load || !track || hold) begin
+            period_count <= '0;
+            period_acc   <= '0;
+            block_count  <= '0;
+            block_sum    <= '0;
+            last_sign    <= '0;
+            run          <= '0;
+            calm         <= '0;
+            settled      <= 1'b0;
+        end else begin
+            if (word_valid) begin
+                period_count <= period_end ? 3'd0 : period_count + 3'd1;
+                period_acc   <= period_end ? 9'sd0 : period_total;
+            end
+            if (period_end)
+                vote_sum <= period_total;
+
+            if (block_count == block_last) begin
+                block_count <= '0;
+                block_sum   <= '0;
+            end else begin
+                block_count <= block_count + 14'd1;
+                block_sum   <= block_total;
+            end
+
+            if (period_end) begin
+                run <= run_next;
+                if (proportional != 0)
+                    last_sign <= proportional;
+                if (run_next >= RUN_LIMIT)
+                    calm <= '0;
+                else if (calm != CALM_UPDATES)
+                    calm <= calm + 6'd1;
+            end
+            settled <= (calm == CALM_UPDATES);
+        end
+    end
 endmodule

@@ -55,23 +55,19 @@ module clk_monitor #(
     always_ff @(posedge clk_ref or negedge rst_n)
         if (!rst_n) begin
             window_cycle <= '0;
-            window_start <= '0;
             good_windows <= '0;
             qualified    <= 1'b0;
-            count_last   <= '0;
             quiet_cycles <= '0;
             expired      <= 1'b0;
         end else begin
             // qualifier windows
             if (!qualify) begin
                 window_cycle <= '0;
-                window_start <= count_seen;
                 good_windows <= '0;
                 qualified    <= 1'b0;
             end else begin
                 window_cycle <= window_cycle + 4'd1;
                 if (window_cycle == 4'd15) begin
-                    window_start <= count_seen;
                     if (window_edges >= 7'd15 && window_edges <= 7'd17) begin
                         if (good_windows != 2'(QUALIFY_WINDOWS))
                             good_windows <= good_windows + 2'd1;
@@ -85,11 +81,18 @@ module clk_monitor #(
             end
 
             // watchdog
-            count_last <= count_seen;
             if (!watch || count_seen != count_last)
                 quiet_cycles <= '0;
             else if (quiet_cycles != 5'(WATCHDOG_CYCLES))
                 quiet_cycles <= quiet_cycles + 5'd1;
             expired <= watch && (quiet_cycles == 5'(WATCHDOG_CYCLES));
         end
+
+    // The window's start is taken while the qualifier is off, and the last count every cycle, so
+    // neither needs a reset.
+    always_ff @(posedge clk_ref) begin
+        if (!qualify || window_cycle == 4'd15)
+            window_start <= count_seen;
+        count_last <= count_seen;
+    end
 endmodule

@@ -16,44 +16,30 @@ module deser (
     logic [2:0]  fill;
 
     // rising-edge capture
-    always_ff @(posedge clk_1g or negedge rst_n)
-        if (!rst_n) begin
-            rise_data <= '0;
-            rise_edge <= '0;
-        end else begin
-            rise_data <= d;
-            rise_edge <= e;
-        end
+    always_ff @(posedge clk_1g) begin
+        rise_data <= d;
+        rise_edge <= e;
+    end
 
     // Pairs are built on the falling edge of clk_1g. clk_word rises only 20 to 40 ps after a
     // rising edge of clk_1g, so the word stage must read registers that change half a period
     // away from that edge, never ones launched on the rising edge itself.
-    always_ff @(negedge clk_1g or negedge rst_n)
-        if (!rst_n) begin
-            data_pair      <= '0;
-            edge_pair      <= '0;
-            data_pair_last <= '0;
-            edge_pair_last <= '0;
-        end else begin
-            data_pair      <= {d, rise_data};
-            edge_pair      <= {e, rise_edge};
-            data_pair_last <= data_pair;
-            edge_pair_last <= edge_pair;
-        end
+    always_ff @(negedge clk_1g) begin
+        data_pair      <= {d, rise_data};
+        edge_pair      <= {e, rise_edge};
+        data_pair_last <= data_pair;
+        edge_pair_last <= edge_pair;
+    end
 
     // word stage
-    always_ff @(posedge clk_word or negedge rst_n)
-        if (!rst_n) begin
-            data_word <= '0;
-            edge_word <= '0;
-        end else begin
-            data_word <= {data_pair, data_pair_last};
-            edge_word <= {edge_pair, edge_pair_last};
-        end
+    always_ff @(posedge clk_word) begin
+        data_word <= {data_pair, data_pair_last};
+        edge_word <= {edge_pair, edge_pair_last};
+    end
 
-    // The data flops take the reset only to start known. Its release is asynchronous to both
-    // clocks, so the first words may be corrupt. The fill chain synchronises the release and
-    // holds word_valid low over them.
+    // The data flops take no reset, and the reset's release is asynchronous to both clocks, so the
+    // first words are unknown. The fill chain synchronises the release and holds word_valid low over
+    // them.
     always_ff @(posedge clk_word or negedge rst_n)
         if (!rst_n) fill <= '0;
         else        fill <= {fill[1:0], 1'b1};

@@ -1,7 +1,8 @@
-// Logic of the lahar receiver slice. The sequencer, the registers, the clk_word monitor and the
+// Logic of the lahar receiver slice. The sequencer, the register port, the clk_word monitor and the
 // reset live on clk_ref. Calibration, CDR and checker run on clk_logic, the output of a glitch-free
-// mux that is clk_word in operation and clk_ref otherwise. Everything between the two domains
-// crosses through synchronisers or the two handshaked bundles below.
+// mux that is clk_word in operation and clk_ref otherwise. The sequencer's controls and the status
+// bits cross in two small handshaked bundles, and the registers kept on clk_logic are written and
+// read one at a time through reg_bridge.
 module lahar_logic (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -13,6 +14,7 @@ module lahar_logic (
     input  logic [4:0]  reg_addr,
     input  logic [31:0] reg_wdata,
     output logic [31:0] reg_rdata,
+    output logic        reg_ready,
     output logic [31:0] pi_sel,
     output logic [6:0]  trim_d0,
     output logic [6:0]  trim_e0,
@@ -28,50 +30,44 @@ module lahar_logic (
     output logic        clk_logic,
     output logic [3:0]  state
 );
-    localparam int CONFIG_WIDTH = 95;
-    localparam int STATUS_WIDTH = 107;
+    localparam int CONTROL_WIDTH = 9;
+    localparam int STATUS_WIDTH  = 5;
 
     // ---- clk_ref domain ----
     logic               ref_rst_n;
     logic               enable, idle_request, prbs31, code_override, trim_override, cal_bypass;
-    logic [3:0]         clear_events, load_events;
-    logic [2:0]         update_period;
-    logic [4:0]         ki_shift;
-    logic [3:0]         average_shift;
-    logic [5:0]         loss_threshold;
-    logic [19:0]        wake_time, qualify_timeout, switch_timeout, cal_timeout, acquire_timeout;
-    logic [19:0]        check_timeout;
-    logic [7:0]         settle_words;
-    logic [5:0]         code_setting;
-    logic [3:0][6:0]    trim_setting;
-    logic signed [17:0] integrator_setting;
+    logic [9:0]         wake_time;
+    logic [11:0]        qualify_timeout, check_timeout;
+    logic [7:0]         switch_timeout;
+    logic [15:0]        cal_timeout, acquire_timeout;
     logic [6:0]         flag_set;
     logic               select_word, force_ref, qualify, watch, qualified, expired;
     logic               ref_on, word_on, word_on_seen;
     logic               cal_run, track, advance, hold, check_run, word_mode, calibrated;
-
-    // clk_logic values as seen on clk_ref
-    logic [5:0]         seen_code;
-    logic [3:0][6:0]    seen_trims;
-    logic signed [17:0] seen_integrator, seen_average;
-    logic [31:0]        seen_error_count;
+    logic               launch, launch_write, bridge_busy;
+    logic [4:0]         launch_addr, served_addr;
+    logic [17:0]        launch_data;
+    logic [31:0]        served_data;
     logic               seen_locked, seen_cal_done, seen_settled, seen_overrange, seen_word_mode;
 
     // ---- clk_logic domain ----
     logic               logic_rst_n, deser_rst_n;
     logic               cfg_cal_run, cfg_track, cfg_advance, cfg_hold, cfg_check_run, cfg_word_mode;
     logic               cfg_prbs31, cfg_code_override, cfg_trims_from_registers;
-    logic [5:0]         cfg_loss_threshold, cfg_code_setting;
-    logic [2:0]         cfg_update_period;
-    logic [4:0]         cfg_ki_shift;
-    logic [3:0]         cfg_average_shift, cfg_load_events, cfg_clear_events;
-    logic [3:0]         last_load_events, last_clear_events;
-    logic [7:0]         cfg_settle_words;
-    logic [3:0][6:0]    cfg_trim_setting;
-    logic signed [17:0] cfg_integrator_setting;
+    logic               request, request_write;
+    logic [4:0]         request_addr;
+    logic [17:0]        request_data;
+    logic [31:0]        register_value;
+    logic [2:0]         update_period;
+    logic [4:0]         ki_shift, settle_words;
+    logic [3:0]         average_shift;
+    logic [5:0]         loss_threshold, code_setting;
+    logic [3:0][6:0]    trim_setting;
     logic               load_now, clear_now;
+    logic signed [17:0] load_integrator;
     logic [5:0]         code;
     logic signed [17:0] integrator, average;
+    logic [31:0]        data_word, edge_word;
     // The vote sum and the word's error count are read by benches through the hierarchy only.
     /* verilator lint_off UNUSEDSIGNAL */
     logic signed [8:0]  vote_sum;
@@ -82,14 +78,10 @@ module lahar_logic (
     logic [3:0][6:0]    cal_trims, trims;
     logic [31:0]        error_count;
     logic [31:0]        pi_lines;
-    logic [CONFIG_WIDTH-1:0] config_src, config_dst;
-    logic [STATUS_WIDTH-1:0] status_src, status_dst;
+    logic [CONTROL_WIDTH-1:0] control_src, control_dst;
+    logic [STATUS_WIDTH-1:0]  status_src, status_dst;
 
-    localparam logic [CONFIG_WIDTH-1:0] CONFIG_RESET = {
-        6'b000100,              // cal_run, track, advance, hold, check_run, word_mode
-        1'b0, 6'd8, 3'd2, 5'd9, 4'd12, 8'd16,
-        1'b0, 6'd0, 1'b0, {4{7'd64}}, 18'd0, 4'd0, 4'd0};
-    localparam logic [STATUS_WIDTH-1:0] STATUS_RESET = {6'd0, {4{7'd64}}, 18'd0, 18'd0, 32'd0, 5'd0};
+    localparam logic [CONTROL_WIDTH-1:0] CONTROL_RESET = 9'b000100_000;
 
     reset_sync u_ref_reset (
         .clk        (clk_ref),
@@ -98,46 +90,39 @@ module lahar_logic (
     );
 
     regs u_regs (
-        .clk                (clk_ref),
-        .rst_n              (ref_rst_n),
-        .reg_we             (reg_we),
-        .reg_addr           (reg_addr),
-        .reg_wdata          (reg_wdata),
-        .reg_rdata          (reg_rdata),
-        .enable             (enable),
-        .idle_request       (idle_request),
-        .prbs31             (prbs31),
-        .code_override      (code_override),
-        .trim_override      (trim_override),
-        .cal_bypass         (cal_bypass),
-        .clear_events       (clear_events),
-        .ctle_code          (ctle_code),
-        .update_period      (update_period),
-        .ki_shift           (ki_shift),
-        .average_shift      (average_shift),
-        .loss_threshold     (loss_threshold),
-        .wake_time          (wake_time),
-        .qualify_timeout    (qualify_timeout),
-        .switch_timeout     (switch_timeout),
-        .cal_timeout        (cal_timeout),
-        .acquire_timeout    (acquire_timeout),
-        .check_timeout      (check_timeout),
-        .settle_words       (settle_words),
-        .code_setting       (code_setting),
-        .trim_setting       (trim_setting),
-        .integrator_setting (integrator_setting),
-        .load_events        (load_events),
-        .state              (state),
-        .locked             (seen_locked),
-        .cal_done           (calibrated),
-        .settled            (seen_settled),
-        .word_on            (word_on_seen),
-        .flag_set           (flag_set),
-        .code               (seen_code),
-        .trims              (seen_trims),
-        .integrator         (seen_integrator),
-        .average            (seen_average),
-        .error_count        (seen_error_count)
+        .clk             (clk_ref),
+        .rst_n           (ref_rst_n),
+        .reg_we          (reg_we),
+        .reg_addr        (reg_addr),
+        .reg_wdata       (reg_wdata),
+        .reg_rdata       (reg_rdata),
+        .reg_ready       (reg_ready),
+        .enable          (enable),
+        .idle_request    (idle_request),
+        .prbs31          (prbs31),
+        .code_override   (code_override),
+        .trim_override   (trim_override),
+        .cal_bypass      (cal_bypass),
+        .ctle_code       (ctle_code),
+        .wake_time       (wake_time),
+        .qualify_timeout (qualify_timeout),
+        .switch_timeout  (switch_timeout),
+        .cal_timeout     (cal_timeout),
+        .acquire_timeout (acquire_timeout),
+        .check_timeout   (check_timeout),
+        .state           (state),
+        .locked          (seen_locked),
+        .cal_done        (calibrated),
+        .settled         (seen_settled),
+        .word_on         (word_on_seen),
+        .flag_set        (flag_set),
+        .launch          (launch),
+        .launch_write    (launch_write),
+        .launch_addr     (launch_addr),
+        .launch_data     (launch_data),
+        .bridge_busy     (bridge_busy),
+        .served_addr     (served_addr),
+        .served_data     (served_data)
     );
 
     sequencer u_sequencer (
@@ -211,24 +196,39 @@ module lahar_logic (
     );
 
     // ---- clk_ref to clk_logic ----
-    assign config_src = {cal_run, track, advance, hold, check_run, word_mode,
-                         prbs31, loss_threshold, update_period, ki_shift, average_shift, settle_words,
-                         code_override, code_setting, trim_override | cal_bypass, trim_setting,
-                         integrator_setting, load_events, clear_events};
+    assign control_src = {cal_run, track, advance, hold, check_run, word_mode,
+                          prbs31, code_override, trim_override | cal_bypass};
 
-    cdc_bundle #(.WIDTH(CONFIG_WIDTH), .RESET_VALUE(CONFIG_RESET)) u_config (
+    cdc_bundle #(.WIDTH(CONTROL_WIDTH), .RESET_VALUE(CONTROL_RESET)) u_control (
         .src_clk   (clk_ref),
         .src_rst_n (ref_rst_n),
-        .src_data  (config_src),
+        .src_data  (control_src),
         .dst_clk   (clk_logic),
         .dst_rst_n (logic_rst_n),
-        .dst_data  (config_dst)
+        .dst_data  (control_dst)
     );
 
     assign {cfg_cal_run, cfg_track, cfg_advance, cfg_hold, cfg_check_run, cfg_word_mode,
-            cfg_prbs31, cfg_loss_threshold, cfg_update_period, cfg_ki_shift, cfg_average_shift,
-            cfg_settle_words, cfg_code_override, cfg_code_setting, cfg_trims_from_registers,
-            cfg_trim_setting, cfg_integrator_setting, cfg_load_events, cfg_clear_events} = config_dst;
+            cfg_prbs31, cfg_code_override, cfg_trims_from_registers} = control_dst;
+
+    reg_bridge u_bridge (
+        .src_clk        (clk_ref),
+        .src_rst_n      (ref_rst_n),
+        .launch         (launch),
+        .launch_write   (launch_write),
+        .launch_addr    (launch_addr),
+        .launch_data    (launch_data),
+        .busy           (bridge_busy),
+        .served_addr    (served_addr),
+        .served_data    (served_data),
+        .dst_clk        (clk_logic),
+        .dst_rst_n      (logic_rst_n),
+        .request        (request),
+        .request_write  (request_write),
+        .request_addr   (request_addr),
+        .request_data   (request_data),
+        .register_value (register_value)
+    );
 
     // ---- clk_logic domain ----
     reset_sync u_logic_reset (
@@ -237,20 +237,35 @@ module lahar_logic (
         .rst_n_sync (logic_rst_n)
     );
 
-    // register events and the deserialiser's reset
-    always_ff @(posedge clk_logic or negedge logic_rst_n)
-        if (!logic_rst_n) begin
-            last_load_events  <= '0;
-            last_clear_events <= '0;
-            deser_rst_n       <= 1'b0;
-        end else begin
-            last_load_events  <= cfg_load_events;
-            last_clear_events <= cfg_clear_events;
-            deser_rst_n       <= cfg_word_mode;
-        end
+    logic_regs u_logic_regs (
+        .clk             (clk_logic),
+        .rst_n           (logic_rst_n),
+        .request         (request),
+        .request_write   (request_write),
+        .request_addr    (request_addr),
+        .request_data    (request_data),
+        .register_value  (register_value),
+        .update_period   (update_period),
+        .ki_shift        (ki_shift),
+        .average_shift   (average_shift),
+        .loss_threshold  (loss_threshold),
+        .settle_words    (settle_words),
+        .code_setting    (code_setting),
+        .trim_setting    (trim_setting),
+        .load            (load_now),
+        .load_integrator (load_integrator),
+        .count_clear     (clear_now),
+        .code            (code),
+        .trims           (trims),
+        .integrator      (integrator),
+        .average         (average),
+        .error_count     (error_count)
+    );
 
-    assign load_now  = (cfg_load_events != last_load_events);
-    assign clear_now = (cfg_clear_events != last_clear_events);
+    // the deserialiser is held in reset outside word mode
+    always_ff @(posedge clk_logic or negedge logic_rst_n)
+        if (!logic_rst_n) deser_rst_n <= 1'b0;
+        else              deser_rst_n <= cfg_word_mode;
 
     // The word stage runs on clk_logic, which is clk_word delayed by the mux, so it still takes
     // the 1 GHz pairs half a clk_1g period from their falling-edge launch.
@@ -260,27 +275,31 @@ module lahar_logic (
         .rst_n      (deser_rst_n),
         .d          (d),
         .e          (e),
-        .data_word  (word_data),
-        .edge_word  (word_edge),
+        .data_word  (data_word),
+        .edge_word  (edge_word),
         .word_valid (word_valid)
     );
+
+    // The word's flops take no reset, so the port shows zeros until a word is valid.
+    assign word_data = data_word & {32{word_valid}};
+    assign word_edge = edge_word & {32{word_valid}};
 
     cdr u_cdr (
         .clk             (clk_logic),
         .rst_n           (logic_rst_n),
         .word_valid      (word_valid),
-        .data_word       (word_data),
-        .edge_word       (word_edge),
+        .data_word       (data_word),
+        .edge_word       (edge_word),
         .track           (cfg_track && !cfg_code_override),
         .advance         (cfg_advance && !cfg_code_override),
         .hold            (cfg_hold || cfg_code_override),
-        .hold_code       (cfg_code_setting),
+        .hold_code       (code_setting),
         .load            (load_now),
         .load_code       (code),
-        .load_integrator (cfg_integrator_setting),
-        .update_period   (cfg_update_period),
-        .ki_shift        (cfg_ki_shift),
-        .average_shift   (cfg_average_shift),
+        .load_integrator (load_integrator),
+        .update_period   (update_period),
+        .ki_shift        (ki_shift),
+        .average_shift   (average_shift),
         .code            (code),
         .integrator      (integrator),
         .average         (average),
@@ -293,9 +312,9 @@ module lahar_logic (
         .rst_n        (logic_rst_n),
         .start        (cfg_cal_run),
         .word_valid   (word_valid),
-        .data_word    (word_data),
-        .edge_word    (word_edge),
-        .settle_words (cfg_settle_words),
+        .data_word    (data_word),
+        .edge_word    (edge_word),
+        .settle_words (settle_words),
         .trim_d0      (cal_trims[0]),
         .trim_e0      (cal_trims[1]),
         .trim_d1      (cal_trims[2]),
@@ -311,8 +330,8 @@ module lahar_logic (
         .realign        (!cfg_check_run),
         .prbs31         (cfg_prbs31),
         .word_valid     (word_valid),
-        .data_word      (word_data),
-        .loss_threshold (cfg_loss_threshold),
+        .data_word      (data_word),
+        .loss_threshold (loss_threshold),
         .count_clear    (clear_now),
         .locked         (locked),
         .word_errors    (word_errors),
@@ -327,7 +346,7 @@ module lahar_logic (
     // trims to the pins
     always_ff @(posedge clk_logic or negedge logic_rst_n)
         if (!logic_rst_n) trims <= {4{7'd64}};
-        else              trims <= cfg_trims_from_registers ? cfg_trim_setting : cal_trims;
+        else              trims <= cfg_trims_from_registers ? trim_setting : cal_trims;
 
     assign {trim_e1, trim_d1, trim_e0, trim_d0} = trims;
 
@@ -338,11 +357,10 @@ module lahar_logic (
         else              pi_sel <= pi_lines;
 
     // ---- clk_logic to clk_ref ----
-    assign status_src = {code, trims, integrator, average, error_count,
-                         locked && cfg_check_run, cal_done && cfg_cal_run, settled && cfg_track,
+    assign status_src = {locked && cfg_check_run, cal_done && cfg_cal_run, settled && cfg_track,
                          |(railed & ~crossed), cfg_word_mode};
 
-    cdc_bundle #(.WIDTH(STATUS_WIDTH), .RESET_VALUE(STATUS_RESET)) u_status (
+    cdc_bundle #(.WIDTH(STATUS_WIDTH), .RESET_VALUE('0)) u_status (
         .src_clk   (clk_logic),
         .src_rst_n (logic_rst_n),
         .src_data  (status_src),
@@ -351,6 +369,5 @@ module lahar_logic (
         .dst_data  (status_dst)
     );
 
-    assign {seen_code, seen_trims, seen_integrator, seen_average, seen_error_count,
-            seen_locked, seen_cal_done, seen_settled, seen_overrange, seen_word_mode} = status_dst;
+    assign {seen_locked, seen_cal_done, seen_settled, seen_overrange, seen_word_mode} = status_dst;
 endmodule

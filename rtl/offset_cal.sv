@@ -1,8 +1,9 @@
 // Offset calibration of the four samplers with the CTLE muted. The 7-bit trims are found together by
 // successive approximation, bit 6 down to 0, then a tracking check steps each trim one LSB toward
-// balance a measurement until its majority flips. Each measurement waits settle_words valid words
-// and then counts 32 decisions of every sampler over two words. Done is reported only when all four
-// have crossed, and a crossing always leaves the trim off the rails (0 and 127).
+// balance a measurement until its majority flips. Each measurement waits until the oldest decision
+// that it counts was made settle_words words after the new trims reached the sampler pins, and then
+// counts 32 decisions of every sampler over two words. Done is reported only when all four have
+// crossed, and a crossing always leaves the trim off the rails (0 and 127).
 module offset_cal (
     input  logic        clk,
     input  logic        rst_n,
@@ -10,7 +11,7 @@ module offset_cal (
     input  logic        word_valid,
     input  logic [31:0] data_word,
     input  logic [31:0] edge_word,
-    input  logic [7:0]  settle_words,
+    input  logic [4:0]  settle_words,
     output logic [6:0]  trim_d0,
     output logic [6:0]  trim_e0,
     output logic [6:0]  trim_d1,
@@ -26,12 +27,16 @@ module offset_cal (
 
     localparam logic [6:0] TRIM_MAX = 7'd127;
     localparam logic [5:0] HALF     = 6'd16;
+    // The trims' register puts a new trim on the pins a word after it is set here, and the oldest
+    // decision in a word is three words older than the word's read (1.5 ns through the 1:8 tree, the
+    // deserialiser's pairs and its word stage), so the wait holds three words more than settle_words.
+    localparam logic [5:0] PIPELINE_WORDS = 6'd3;
 
     // sampler order everywhere: 0 = D0, 1 = E0, 2 = D1, 3 = E1
     logic [1:0]       phase;
     logic             tracking;
     logic [2:0]       trial_bit;
-    logic [7:0]       wait_count;
+    logic [5:0]       wait_count;
     logic             second_word;
     logic [3:0][6:0]  trim;
     logic [3:0][5:0]  ones;
@@ -98,60 +103,28 @@ module offset_cal (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            phase       <= IDLE;
-            tracking    <= 1'b0;
-            trial_bit   <= '0;
-            wait_count  <= '0;
-            second_word <= 1'b0;
-            trim        <= {4{7'd64}};
-            ones        <= '0;
-            last_up     <= '0;
-            moved       <= '0;
-            crossed     <= '0;
-            done        <= 1'b0;
+            phase   <= IDLE;
+            trim    <= {4{7'd64}};
+            crossed <= '0;
+            done    <= 1'b0;
         end else if (!start) begin
             phase <= IDLE;
             done  <= 1'b0;
         end else begin
             case (phase)
                 IDLE: begin
-                    trim        <= {4{7'd64}};
-                    trial_bit   <= 3'd6;
-                    tracking    <= 1'b0;
-                    crossed     <= '0;
-                    moved       <= '0;
-                    wait_count  <= '0;
-                    phase       <= SETTLE;
+                    trim    <= {4{7'd64}};
+                    crossed <= '0;
+                    phase   <= SETTLE;
                 end
 
-                SETTLE: if (word_valid) begin
-                    if (wait_count + 8'd1 >= settle_words) begin
-                        phase       <= MEASURE;
-                        ones        <= '0;
-                        second_word <= 1'b0;
-                    end else begin
-                        wait_count <= wait_count + 8'd1;
-                    end
-                end
+                SETTLE: if (word_valid && wait_count + 6'd1 >= 6'(settle_words) + PIPELINE_WORDS)
+                    phase <= MEASURE;
 
-                MEASURE: if (word_valid) begin
-                    if (!second_word) begin
-                        ones        <= ones_next;
-                        second_word <= 1'b1;
-                    end else begin
-                        wait_count <= '0;
-                        phase      <= SETTLE;
-                        trim       <= trim_next;
-                        crossed    <= crossed_next;
-                        last_up    <= last_up_next;
-                        moved      <= moved_next;
-                        if (!tracking) begin
-                            if (trial_bit == 3'd0)
-                                tracking <= 1'b1;
-                            else
-                                trial_bit <= trial_bit - 3'd1;
-                        end
-                    end
+                MEASURE: if (word_valid && second_word) begin
+                    phase   <= SETTLE;
+                    trim    <= trim_next;
+                    crossed <= crossed_next;
                 end
 
                 FINISH: ;
@@ -163,6 +136,45 @@ module offset_cal (
                 phase <= FINISH;
             done <= (phase == FINISH);
         end
+
+    // Measurement state, set up in IDLE before it is used, so it takes no reset.
+    always_ff @(posedge clk)
+        case (phase)
+            IDLE: begin
+                trial_bit  <= 3'd6;
+                tracking   <= 1'b0;
+                moved      <= '0;
+                wait_count <= '0;
+            end
+
+            SETTLE: if (word_valid) begin
+                if (wait_count + 6'd1 >= 6'(settle_words) + PIPELINE_WORDS) begin
+                    ones        <= '0;
+                    second_word <= 1'b0;
+                end else begin
+                    wait_count <= wait_count + 6'd1;
+                end
+            end
+
+            MEASURE: if (word_valid) begin
+                if (!second_word) begin
+                    ones        <= ones_next;
+                    second_word <= 1'b1;
+                end else begin
+                    wait_count <= '0;
+                    last_up    <= last_up_next;
+                    moved      <= moved_next;
+                    if (!tracking) begin
+                        if (trial_bit == 3'd0)
+                            tracking <= 1'b1;
+                        else
+                            trial_bit <= trial_bit - 3'd1;
+                    end
+                end
+            end
+
+            default: ;
+        endcase
 
     assign trim_d0 = trim[0];
     assign trim_e0 = trim[1];

@@ -36,19 +36,12 @@ module prbs_check (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            history       <= '0;
             history_valid <= 1'b0;
             clean_run     <= '0;
             locked        <= 1'b0;
-            word_errors   <= '0;
             error_count   <= '0;
         end else begin
-            if (realign || !word_valid) begin
-                history_valid <= 1'b0;
-            end else begin
-                history       <= data_word[31:1];
-                history_valid <= 1'b1;
-            end
+            history_valid <= !realign && word_valid;
 
             if (realign) begin
                 clean_run <= '0;
@@ -65,11 +58,6 @@ module prbs_check (
                     locked <= 1'b0;
             end
 
-            if (word_valid && history_valid && !realign)
-                word_errors <= errors;
-            else
-                word_errors <= '0;
-
             // saturating count
             if (count_clear)
                 error_count <= '0;
@@ -77,4 +65,11 @@ module prbs_check (
                 error_count <= (33'(error_count) + 33'(errors) > 33'h0_ffff_ffff) ? '1
                                : error_count + 32'(errors);
         end
+
+    // The history is read only after a valid word has filled it, so it takes no reset.
+    always_ff @(posedge clk) begin
+        if (!realign && word_valid)
+            history <= data_word[31:1];
+        word_errors <= (word_valid && history_valid && !realign) ? errors : '0;
+    end
 endmodule

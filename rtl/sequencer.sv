@@ -8,12 +8,12 @@ module sequencer (
     input  logic        enable,
     input  logic        idle_request,
     input  logic        cal_bypass,
-    input  logic [19:0] wake_time,
-    input  logic [19:0] qualify_timeout,
-    input  logic [19:0] switch_timeout,
-    input  logic [19:0] cal_timeout,
-    input  logic [19:0] acquire_timeout,
-    input  logic [19:0] check_timeout,
+    input  logic [9:0]  wake_time,
+    input  logic [11:0] qualify_timeout,
+    input  logic [7:0]  switch_timeout,
+    input  logic [15:0] cal_timeout,
+    input  logic [15:0] acquire_timeout,
+    input  logic [11:0] check_timeout,
     input  logic        qualified,
     input  logic        expired,
     input  logic        ref_on,
@@ -63,15 +63,33 @@ module sequencer (
     localparam int CHECK_TIMEOUT   = 5;
     localparam int WATCHDOG        = 6;
 
-    localparam logic [19:0] QUIESCE_CYCLES = 20'd24;
+    localparam logic [8:0] QUIESCE_CYCLES = 9'd24;
 
     logic [3:0]  state_next, leave_to, leave_to_next;
-    logic [19:0] timer;
+    logic [15:0] left, limit;
+    logic        expired_wait;
     logic        acquired, acquired_next, calibrated_next, force_next;
     logic        on_word_side, tracking_next, advancing_next;
 
     assign on_word_side = (state == OFFSET_CAL) || (state == CDR_ACQUIRE) || (state == CHECK)
                           || (state == RUN);
+
+    // One down-counter serves every wait: it is loaded with the new state's limit on entry and
+    // the wait has run out when it reaches zero, so no state compares a count with its register.
+    always_comb
+        case (state_next)
+            POWER_UP:    limit = 16'(wake_time);
+            QUALIFY:     limit = 16'(qualify_timeout);
+            SWITCH:      limit = 16'(switch_timeout);
+            OFFSET_CAL:  limit = cal_timeout;
+            CDR_ACQUIRE: limit = acquire_timeout;
+            CHECK:       limit = 16'(check_timeout);
+            QUIESCE:     limit = 16'(QUIESCE_CYCLES + 9'(switch_timeout));
+            LEAVE:       limit = 16'(switch_timeout);
+            default:     limit = '0;
+        endcase
+
+    assign expired_wait = (left == '0);
 
     // Next state. After idle the CDR tracks again from the advanced code and the check follows
     // at once, with no new calibration. flag_set is decoded here too, so that the registers take
@@ -96,13 +114,13 @@ module sequencer (
             POWER_UP:
                 if (!enable)                 state_next = OFF;
                 else if (idle_request)       state_next = IDLE;
-                else if (timer >= wake_time) state_next = QUALIFY;
+                else if (expired_wait)       state_next = QUALIFY;
 
             QUALIFY:
                 if (!enable)                 state_next = OFF;
                 else if (idle_request)       state_next = IDLE;
                 else if (qualified)          state_next = SWITCH;
-                else if (timer >= qualify_timeout) begin
+                else if (expired_wait) begin
                     state_next                = FAILED;
                     flag_set[QUALIFY_FAILURE] = 1'b1;
                 end
@@ -119,7 +137,7 @@ module sequencer (
                         state_next = CDR_ACQUIRE;
                     else
                         state_next = OFFSET_CAL;
-                end else if (timer >= switch_timeout) begin
+                end else if (expired_wait) begin
                     state_next               = FAILED;
                     force_next               = 1'b1;
                     flag_set[SWITCH_TIMEOUT] = 1'b1;
@@ -129,7 +147,7 @@ module sequencer (
                 if (cal_done) begin
                     state_next      = CDR_ACQUIRE;
                     calibrated_next = 1'b1;
-                end else if (timer >= cal_timeout) begin
+                end else if (expired_wait) begin
                     state_next            = QUIESCE;
                     leave_to_next         = FAILED;
                     flag_set[CAL_TIMEOUT] = 1'b1;
@@ -139,7 +157,7 @@ module sequencer (
             CDR_ACQUIRE:
                 if (settled)
                     state_next = CHECK;
-                else if (timer >= acquire_timeout) begin
+                else if (expired_wait) begin
                     state_next                = QUIESCE;
                     leave_to_next             = FAILED;
                     flag_set[ACQUIRE_TIMEOUT] = 1'b1;
@@ -148,7 +166,7 @@ module sequencer (
             CHECK:
                 if (locked)
                     state_next = RUN;
-                else if (timer >= check_timeout) begin
+                else if (expired_wait) begin
                     state_next              = QUIESCE;
                     leave_to_next           = FAILED;
                     flag_set[CHECK_TIMEOUT] = 1'b1;
@@ -160,11 +178,12 @@ module sequencer (
             // the deserialiser's word stage runs on clk_logic and would sample the 1 GHz pairs
             // asynchronously once clk_logic is clk_ref. word_mode returns through the status
             // bundle, and its echo is trusted only after two round trips of both handshakes, so
-            // that it cannot be an echo from before the last change.
+            // that it cannot be an echo from before the last change. The switch time-out counts from
+            // the end of that fixed wait.
             QUIESCE:
-                if (timer >= QUIESCE_CYCLES && !word_mode_seen)
+                if (left <= 16'(switch_timeout) && !word_mode_seen)
                     state_next = LEAVE;
-                else if (timer >= switch_timeout) begin
+                else if (expired_wait) begin
                     state_next               = FAILED;
                     force_next               = 1'b1;
                     flag_set[SWITCH_TIMEOUT] = 1'b1;
@@ -176,7 +195,7 @@ module sequencer (
             LEAVE:
                 if (ref_on && !word_on)
                     state_next = leave_to;
-                else if (timer >= switch_timeout) begin
+                else if (expired_wait) begin
                     state_next               = FAILED;
                     force_next               = 1'b1;
                     flag_set[SWITCH_TIMEOUT] = 1'b1;
@@ -219,7 +238,7 @@ module sequencer (
         if (!rst_n) begin
             state       <= OFF;
             leave_to    <= IDLE;
-            timer       <= '0;
+            left        <= '0;
             acquired    <= 1'b0;
             calibrated  <= 1'b0;
             force_ref   <= 1'b1;
@@ -238,7 +257,7 @@ module sequencer (
         end else begin
             state      <= state_next;
             leave_to   <= leave_to_next;
-            timer      <= (state_next != state) ? 20'd0 : (timer == '1 ? timer : timer + 20'd1);
+            left       <= (state_next != state) ? limit : (expired_wait ? left : left - 16'd1);
             acquired   <= acquired_next;
             calibrated <= calibrated_next;
             force_ref  <= force_next;
@@ -246,7 +265,10 @@ module sequencer (
             pd          <= (state_next == OFF) || (state_next == IDLE) || (state_next == FAILED);
             rstb        <= (state_next == QUALIFY) || (state_next == SWITCH) || (state_next == OFFSET_CAL)
                            || tracking_next || (state_next == QUIESCE) || (state_next == LEAVE);
-            mute        <= (state_next == OFFSET_CAL);
+            // A calibration that is left through QUIESCE keeps mute until the words stop: the
+            // calibration learns of its end a few cycles later, and a measurement in flight
+            // would otherwise count live data.
+            mute        <= (state_next == OFFSET_CAL) || (state_next == QUIESCE && mute);
             select_word <= (state_next == SWITCH) || (state_next == OFFSET_CAL) || tracking_next
                            || (state_next == QUIESCE);
             qualify     <= (state_next == QUALIFY);

@@ -20,6 +20,7 @@ DRIVE_AFTER_EDGE_PS = 50
 DECISION_DELAY_CAPTURES = 3          # 1.5 ns from the samplers to the 1:8 outputs
 MIN_PULSE_PS = 900                   # least high or low time of a good 500 MHz clk_logic
 MIN_LINE_CHANGE_PS = 1900            # pi_sel may change once a 2 ns clock at most
+READY_CYCLES = 64                    # a register access through the bridge takes about 8 clk_ref cycles
 
 CODE_OF_LINES = {sum(bit << k for k, bit in enumerate(pi_code.lines(c))): c for c in range(64)}
 
@@ -78,6 +79,7 @@ class Harness:
         self.problems = []
         self.codes = []                  # (time, code) at every word
         self.words = []                  # (time, valid, data, sent length) when recording
+        self.generated = []              # (time, data) of every word the lane made, when recording
         self.lane_time_ps = None
         self.clock_starts = []
         self.pd_rises = []
@@ -149,11 +151,23 @@ class Harness:
         await Timer(count * REF_PERIOD_PS, unit="ps")
 
     # ---- registers ----
+    async def wait_ready(self):
+        """Waits on falling edges of clk_ref until reg_ready is high for the address on the port."""
+        dut = self.dut
+        for _ in range(READY_CYCLES):
+            await Timer(1, unit="ps")
+            if int(dut.reg_ready.value) == 1:
+                return
+            await FallingEdge(dut.clk_ref)
+        raise AssertionError(f"reg_ready stayed low for {READY_CYCLES} cycles at address "
+                             f"{int(dut.reg_addr.value):#04x} ({now_ps()} ps)")
+
     async def write(self, name, value):
         dut = self.dut
         await FallingEdge(dut.clk_ref)
-        dut.reg_we.value = 1
         dut.reg_addr.value = REG[name] if isinstance(name, str) else name
+        await self.wait_ready()
+        dut.reg_we.value = 1
         dut.reg_wdata.value = value & 0xFFFFFFFF
         await FallingEdge(dut.clk_ref)
         dut.reg_we.value = 0
@@ -162,7 +176,7 @@ class Harness:
         dut = self.dut
         await FallingEdge(dut.clk_ref)
         dut.reg_addr.value = REG[name] if isinstance(name, str) else name
-        await Timer(1, unit="ps")
+        await self.wait_ready()
         return int(dut.reg_rdata.value)
 
     async def control(self, *bits):
@@ -286,6 +300,8 @@ class Harness:
             self.lane.idle((time - self.lane_time_ps) * 1e-12)
         data, edge = self.lane.word(code, trims, int(dut.mute.value))
         self.lane_time_ps = time + REF_PERIOD_PS
+        if self.record_words:
+            self.generated.append((time, data))
         for group in range(4):
             captures.append(((data >> (8 * group)) & 0xFF, (edge >> (8 * group)) & 0xFF))
         self.codes.append((time, code))
@@ -366,6 +382,18 @@ class Harness:
         first = self.logic_rises
         await Timer(cycles * REF_PERIOD_PS, unit="ps")
         return self.logic_rises - first
+
+    def word_lag(self):
+        """Word clocks from a word's making at the lane to the logic's word_data, found by matching
+        the data words recorded at the same boundaries; None when no lag up to 4 matches them all."""
+        made = {time: data for time, data in self.generated}
+        seen = [(time, data) for time, valid, data, _ in self.words if valid]
+        for lag in range(5):
+            pairs = [(made.get(time - lag * REF_PERIOD_PS), data) for time, data in seen]
+            pairs = [(a, b) for a, b in pairs if a is not None]
+            if len(pairs) >= 64 and all(a == b for a, b in pairs):
+                return lag
+        return None
 
     # ---- received words against the bits sent ----
     def word_matches(self, record, window=2048):

@@ -5,6 +5,8 @@ UI_S = 62.5e-12
 WORD_UI = 32
 CODES_PER_UI = 32
 CODES = 64
+# trim DAC time constant at slow_hot: trim_dac.tau_ns of benches/blocks/trim_dac.py, 4.20 ns on the cells of d817944
+DAC_TAU_S = 4.2e-9
 # Slot i of a word has its data sample at i UI and its edge sample half a UI later. Data comes from
 # D1 on even slots and D0 on odd, edges from E1 and E0 (samplers in the order of trims, D0 E0 D1 E1).
 SAMPLE_OFFSET_UI = np.concatenate([np.arange(WORD_UI), np.arange(WORD_UI) + 0.5])
@@ -29,11 +31,14 @@ class LaneStub:
     interpolated clock, so it moves with the code); its data slot i is sampled at start + i UI and
     its edge slot half a UI later. Transmitted bit n spans [n T + phi, (n + 1) T + phi) with
     T = 1 + ppm x 1e-6, so a positive ppm makes the data phase drift later and the code rise. When
-    muted, a sampler decides 1 when offset + (trim - 64) x LSB + noise > 0.
+    muted, a sampler decides 1 when offset + (trim - 64) x LSB + noise > 0, where the trim is the
+    trim DAC's output: each new trim at the pins is reached exponentially with dac_tau_s from the
+    word in which it first appears, so a decision made early in a settling sees part of the old one.
     """
 
     def __init__(self, pattern="prbs7", ppm=0.0, centre_code=20.0, offsets_mv=(0.0, 0.0, 0.0, 0.0),
-                 lsb_mv=2.0, amplitude_mv=100.0, phase_noise_ui=0.0, decision_noise_mv=0.0, seed=1):
+                 lsb_mv=2.0, amplitude_mv=100.0, phase_noise_ui=0.0, decision_noise_mv=0.0, seed=1,
+                 dac_tau_s=DAC_TAU_S):
         self.pattern = pattern
         self.ppm = ppm
         self.period = 1.0 + ppm * 1e-6
@@ -44,6 +49,10 @@ class LaneStub:
         self.phase_noise_ui = phase_noise_ui
         self.decision_noise_mv = decision_noise_mv
         self.rng = np.random.default_rng(seed)
+        self.dac_tau_ui = dac_tau_s / UI_S
+        self.dac_from = np.full(4, 64.0)
+        self.dac_to = np.full(4, 64.0)
+        self.dac_since_ui = 0.0
         self.time_ui = 0.0
         self.unwrapped = None
         self.last_code = None
@@ -118,14 +127,31 @@ class LaneStub:
         if self.dead:
             return 0, 0
 
-        trim_mv = (np.asarray(trims, dtype=float) - 64.0) * self.lsb_mv
-        value = (self.offsets_mv + trim_mv)[SAMPLER_OF_SLOT]
+        trim_mv = (self._dac_output(trims, times) - 64.0) * self.lsb_mv
+        value = self.offsets_mv[SAMPLER_OF_SLOT] + trim_mv
         if not mute:
             value = value + self.amplitude_mv * (2.0 * self._bits_at(index) - 1.0)
         if self.decision_noise_mv:
             value = value + self.rng.normal(0.0, self.decision_noise_mv, 2 * WORD_UI)
         packed = np.packbits(value > 0, bitorder="little").tobytes()
         return int.from_bytes(packed[:4], "little"), int.from_bytes(packed[4:], "little")
+
+    def _dac_output(self, trims, times):
+        """Each slot's own sampler's trim DAC output, in codes, at the slot's sampling time. The pins
+        change on the word clock edge that starts the word in which a new trim first appears."""
+        now = self.time_ui - WORD_UI
+        target = np.asarray(trims, dtype=float)
+        if np.any(target != self.dac_to):
+            self.dac_from = self._dac_at(np.full(4, now))
+            self.dac_to = target
+            self.dac_since_ui = now
+        return self._dac_at(times - self._clock_phase_ui(), SAMPLER_OF_SLOT)
+
+    def _dac_at(self, times, samplers=np.arange(4)):
+        if self.dac_tau_ui <= 0:
+            return self.dac_to[samplers]
+        left = np.exp(-np.maximum(times - self.dac_since_ui, 0.0) / self.dac_tau_ui)
+        return self.dac_to[samplers] + (self.dac_from[samplers] - self.dac_to[samplers]) * left
 
     # ---- for the cases ----
     def align_pattern(self, sampler):

@@ -1,12 +1,24 @@
 """Cases of the logic bench on lahar_logic (cocotb). Each case writes its verdict through Case."""
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness import (CONTROL, FLAG, INTEGRATOR_ONE, REF_PERIOD_PS, STATE, STATE_NAME, WORD_AFTER_1G_PS,
+from harness import (CONTROL, FLAG, INTEGRATOR_ONE, REF_PERIOD_PS, REG, STATE, STATE_NAME, WORD_AFTER_1G_PS,
                      Case, Harness, now_ps)
+import lane_stub
 from lane_stub import LaneStub
 
 OFFSETS_MV = (12.0, -25.0, 37.0, -8.0)          # D0, E0, D1, E1, inside the +-128 mV trim range
+SHORT_SETTLE = 1                                # words from the pins, far below the DAC's settling
+PROPORTIONAL_SLEW = 0.5                         # code a word: one step an update of 2 words
+# reset values of the time-outs (clk_ref cycles) and the watchdog's quiet count
+QUALIFY_TIMEOUT = 512
+CHECK_TIMEOUT = 1024
+WATCHDOG_CYCLES = 16
+# A time-out ends a state this many cycles after its count at most: the flag and the state are
+# taken on the edge after the count, and the state monitor sees it on the next.
+TIMEOUT_SLACK = 4
+# the watchdog also waits for the edge count's synchroniser and Gray decode
+WATCHDOG_LATENCY = 6
 
 
 def mean_code(codes, centre, modulo=32):
@@ -126,6 +138,8 @@ async def case03_word_clock_absent(dut):
     case.check(harness.min_high_ps is not None and harness.min_high_ps >= 900
                and harness.min_low_ps >= 900,
                f"clk_logic pulse below 900 ps (high {harness.min_high_ps}, low {harness.min_low_ps})")
+    case.check(qualify_time is not None and abs(qualify_time - QUALIFY_TIMEOUT) <= TIMEOUT_SLACK,
+               f"QUALIFY ended after {qualify_time} cycles, not by its {QUALIFY_TIMEOUT}-cycle time-out")
     case.finish(harness)
 
 
@@ -199,6 +213,7 @@ async def case05_early_idle(dut):
 async def case06_alternating_pairs(dut):
     case = Case(6, "0011 data in both alignments with the clock early and late")
     moves = []
+    slews = []
     harness = None
     for sampler in ("E1", "E0"):
         for side, start_offset in (("early", -6), ("late", 6)):
@@ -229,6 +244,13 @@ async def case06_alternating_pairs(dut):
             expected_parity = {"E1": {0}, "E0": {1}}[sampler]
             moved = (codes[-1] - start_code + 32) % 64 - 32
             moves.append(moved)
+            # the proportional path's slew: words from the first step to the fourth
+            changes = [k for k in range(1, len(codes)) if codes[k] != codes[k - 1]]
+            span = changes[3] - changes[0] if len(changes) >= 4 else None
+            slew = 3 / span if span else None
+            slews.append(None if slew is None else round(slew, 3))
+            case.check(slew is not None and abs(slew / PROPORTIONAL_SLEW - 1) <= 0.25,
+                       f"{label}: the code slewed {slew} code a word, not {PROPORTIONAL_SLEW} within 25 %")
             sign = 1 if side == "early" else -1
             case.check(transitions == expected_parity,
                        f"{label}: transitions after {'even' if 0 in transitions else ''}"
@@ -237,6 +259,7 @@ async def case06_alternating_pairs(dut):
                        f"{label}: first vote sums {votes[:4]} have the wrong sign")
             case.check(moved * sign >= 4, f"{label}: code moved {moved} codes in 24 words")
     case.figure("code_moves", moves)
+    case.figure("slew_code_per_word", slews)
     case.finish(harness)
 
 
@@ -265,6 +288,12 @@ async def case07_dead_lane(dut):
     case.check(not harness.visited("RUN"), "RUN reached on a dead lane")
     case.check(1 not in locks, "the checker locked on zeros")
     case.check(status & (1 << FLAG["check_timeout"]), "check time-out flag not set")
+    check_entry = harness.entered("CHECK")
+    check_exit = harness.entered("QUIESCE", check_entry or 0)
+    check_time = (check_exit - check_entry) // REF_PERIOD_PS if check_entry and check_exit else None
+    case.figure("check_cycles", check_time)
+    case.check(check_time is not None and abs(check_time - CHECK_TIMEOUT) <= TIMEOUT_SLACK,
+               f"CHECK ended after {check_time} cycles, not by its {CHECK_TIMEOUT}-cycle time-out")
     case.finish(harness)
 
 
@@ -314,14 +343,14 @@ async def idle_run(dut, case, ppm, seed):
     await harness.control("enable", "idle")
     case.check(await harness.wait_state("IDLE", 200), f"{label}: IDLE not reached")
     idle_entry = now_ps()
+    steps_in = harness.net_steps
     integrator_in = await harness.integrator()
     average_in = await harness.average()
-    steps_in = harness.net_steps
     await Timer(idle_entry + 10_000_000 - now_ps(), unit="ps")
-    integrator_out = await harness.integrator()
-    average_out = await harness.average()
     steps = harness.net_steps - steps_in
     idle_cycles = (now_ps() - idle_entry) / REF_PERIOD_PS
+    integrator_out = await harness.integrator()
+    average_out = await harness.average()
     words_before = len(harness.words)
     exit_time = now_ps()
     await harness.control("enable")
@@ -368,14 +397,21 @@ async def case10_idle_minus_200ppm(dut):
     case.finish()
 
 
+# Least accepted values of the time-outs: each is above the fixed wait that it bounds.
+SMALLEST_TIMEOUTS = {"WAKE_TIME": 1, "QUALIFY_TIMEOUT": 64, "SWITCH_TIMEOUT": 16, "CAL_TIMEOUT": 512,
+                     "ACQUIRE_TIMEOUT": 512, "CHECK_TIMEOUT": 64}
+LARGEST_TIMEOUTS = {"WAKE_TIME": 1023, "QUALIFY_TIMEOUT": 4095, "SWITCH_TIMEOUT": 255, "CAL_TIMEOUT": 65535,
+                    "ACQUIRE_TIMEOUT": 65535, "CHECK_TIMEOUT": 4095}
+
 REFUSED_WRITES = [
     ("PI_CODE", 64), ("TRIM_D0", 128), ("TRIM_E1", 200), ("CTLE", 16),
     ("CDR_GAINS", 0xC090), ("CDR_GAINS", 0xC095), ("CDR_GAINS", 0xC032), ("CDR_GAINS", 0xC112),
     ("CDR_GAINS", 0x9092), ("CDR_GAINS", 0xF092), ("CHECKER", 33), ("WAKE_TIME", 0),
-    ("CAL_TIMEOUT", 0), ("CHECK_TIMEOUT", 1 << 20), ("CAL_SETTLE", 0), ("CAL_SETTLE", 256),
+    ("CAL_TIMEOUT", 0), ("CHECK_TIMEOUT", 1 << 20), ("CAL_SETTLE", 0), ("CAL_SETTLE", 32),
     ("INTEGRATOR", 65537), ("INTEGRATOR", -65537), ("CONTROL", 1 << 7), ("STATUS", 1),
     ("AVERAGE", 5), ("ERROR_COUNT", 0), (0x14, 1), (0x1F, 0),
-]
+] + [(name, value - 1) for name, value in SMALLEST_TIMEOUTS.items() if value > 1] \
+  + [(name, value + 1) for name, value in LARGEST_TIMEOUTS.items()]
 
 
 @cocotb.test()
@@ -402,6 +438,23 @@ async def case11_refused_writes(dut):
         after = await snapshot()
         changed = [f"{a:#04x}" for a in range(0x20) if after[a] != before[a]]
         case.check(not changed, f"write of {value} to {name} changed {', '.join(changed)}")
+    # A write while reg_ready is low is refused too: the second of two writes on consecutive cycles
+    # finds the bridge busy with the first.
+    await FallingEdge(dut.clk_ref)
+    dut.reg_addr.value = REG["PI_CODE"]
+    await harness.wait_ready()
+    for value in (5, 6):
+        dut.reg_we.value = 1
+        dut.reg_wdata.value = value
+        await FallingEdge(dut.clk_ref)
+    dut.reg_we.value = 0
+    busy_refused = bool(await harness.status() & refused_bit)
+    kept = (await harness.read("PI_CODE") >> 8) & 0x3F
+    case.figure("busy_write_refused", busy_refused)
+    case.check(busy_refused, "a write while reg_ready was low was not flagged")
+    case.check(kept == 5, f"PI_CODE holds {kept} after writes of 5 and then 6 while busy, not 5")
+    await harness.write("STATUS", refused_bit)
+
     # a write in range is taken, so that the checks above can tell
     await harness.write("PI_CODE", 63)
     await harness.words_pass(100)
@@ -487,7 +540,11 @@ async def case14_watchdog(dut):
     rises = await harness.count_logic_rises(100)
     status = await harness.status()
     failed_at = harness.entered("FAILED", death)
-    case.figure("detect_cycles", (failed_at - death) // REF_PERIOD_PS if failed_at else None)
+    detect = (failed_at - death) // REF_PERIOD_PS if failed_at else None
+    case.figure("detect_cycles", detect)
+    case.check(detect is not None and WATCHDOG_CYCLES <= detect <= WATCHDOG_CYCLES + WATCHDOG_LATENCY,
+               f"the watchdog fired {detect} cycles after clk_word stopped, not {WATCHDOG_CYCLES} to "
+               f"{WATCHDOG_CYCLES + WATCHDOG_LATENCY}")
     case.check(failed, f"state {STATE_NAME[harness.state()]}, not FAILED")
     case.check(status & (1 << FLAG["watchdog"]), "watchdog flag not set")
     case.check(int(dut.u_mux.ref_on.value) == 1 and int(dut.u_mux.word_on.value) == 0,
@@ -497,4 +554,173 @@ async def case14_watchdog(dut):
     case.check(int(dut.pd.value) == 1, "pd not asserted")
     case.check(min(harness.min_high_ps, harness.min_low_ps) >= 900,
                f"clk_logic pulse below 900 ps (high {harness.min_high_ps}, low {harness.min_low_ps})")
+    case.finish(harness)
+
+
+async def first_carry(dut, harness, integrator):
+    """Words from a load of the integrator to the code's first step, in idle where only the
+    accumulator moves the code."""
+    loads = []
+
+    async def watch_load():
+        while True:
+            await RisingEdge(dut.clk_logic)
+            if int(dut.u_cdr.load.value):
+                loads.append(now_ps())
+
+    watcher = cocotb.start_soon(watch_load())
+    await harness.write("INTEGRATOR", integrator)
+    while not loads:
+        await RisingEdge(dut.clk_logic)
+    code = int(dut.u_cdr.code.value)
+    limit = loads[0] + (2 * INTEGRATOR_ONE // max(abs(integrator), 1) + 16) * REF_PERIOD_PS
+    while int(dut.u_cdr.code.value) == code and now_ps() < limit:
+        await RisingEdge(dut.clk_logic)
+    watcher.cancel()
+    if int(dut.u_cdr.code.value) == code:
+        return None, 0
+    step = (int(dut.u_cdr.code.value) - code + 32) % 64 - 32
+    return (now_ps() - loads[0]) // REF_PERIOD_PS, step
+
+
+@cocotb.test()
+async def case15_carry_rounds_to_nearest(dut):
+    case = Case(15, "W2: the integrator's first carry after a load comes as soon for either sign")
+    lane = LaneStub(centre_code=21.0, offsets_mv=OFFSETS_MV, decision_noise_mv=0.6, seed=25)
+    harness = Harness(dut, lane)
+    await harness.start()
+    reached = await bring_up(harness)
+    case.check(reached and harness.state() == STATE["RUN"], "RUN not reached")
+    await harness.control("enable", "idle")
+    case.check(await harness.wait_state("IDLE", 200), "IDLE not reached")
+    words = {}
+    for magnitude in (1, 7, 300, 13107):
+        for sign in (1, -1):
+            count, step = await first_carry(dut, harness, sign * magnitude)
+            words[sign * magnitude] = count
+            case.check(count is not None, f"integrator {sign * magnitude}: no carry")
+            case.check(step == sign, f"integrator {sign * magnitude}: the code stepped {step}")
+            # Half a code from either carry: 32768 / magnitude words rounded up, and one more for a
+            # borrow when that divides exactly, since a borrow needs the sum below zero.
+            half = INTEGRATOR_ONE // 2
+            expected = -(-half // magnitude) + (sign < 0 and half % magnitude == 0)
+            case.check(count is not None and abs(count - expected) <= 1,
+                       f"integrator {sign * magnitude}: first carry after {count} words, not {expected}")
+        up, down = words[magnitude], words[-magnitude]
+        case.check(up is not None and down is not None and abs(up - down) <= 1,
+                   f"integrator +-{magnitude}: first carries after {up} and {down} words")
+    case.figure("first_carry_words", words)
+    case.finish(harness)
+
+
+@cocotb.test()
+async def case16_smallest_timeouts(dut):
+    case = Case(16, "W3: the smallest accepted time-outs through bring-up, idle and exit, and a disable")
+    lane = LaneStub(centre_code=21.0, offsets_mv=OFFSETS_MV, decision_noise_mv=0.6, phase_noise_ui=0.01,
+                    seed=26)
+    harness = Harness(dut, lane, record_words=True)
+    await harness.start()
+    for name, value in SMALLEST_TIMEOUTS.items():
+        await harness.write(name, value)
+        taken = await harness.read(name)
+        case.check(taken == value, f"{name} reads {taken} after a write of {value}")
+    status = await harness.status()
+    case.check(not status & (1 << FLAG["refused"]), "a smallest time-out was refused")
+
+    reached = await bring_up(harness)
+    case.check(reached and harness.state() == STATE["RUN"],
+               f"bring-up ended in {STATE_NAME[harness.state()]}, not RUN")
+    await harness.words_pass(200)
+    await harness.control("enable", "idle")
+    case.check(await harness.wait_state("IDLE", 500), f"idle entry ended in {STATE_NAME[harness.state()]}")
+    await harness.words_pass(500)
+    await harness.control("enable")
+    case.check(await harness.wait_state(["RUN", "FAILED"], 2000) and harness.state() == STATE["RUN"],
+               f"idle exit ended in {STATE_NAME[harness.state()]}, not RUN")
+    await harness.words_pass(200)
+    await harness.control()
+    case.check(await harness.wait_state(["OFF", "FAILED"], 500) and harness.state() == STATE["OFF"],
+               f"the disable ended in {STATE_NAME[harness.state()]}, not OFF")
+    status = await harness.status()
+    flags = [name for name, bit in FLAG.items() if status & (1 << bit)]
+    case.figure("flags", flags)
+    case.figure("states", " ".join(STATE_NAME[s] for _, s in harness.states))
+    case.check(not harness.visited("FAILED"), "FAILED was visited")
+    case.check(not flags, f"flags {flags} set")
+    case.finish(harness)
+
+
+async def calibration_waits(dut, harness, lane):
+    """Brings the lane up, and returns the least time from a trim change at the pins to the oldest
+    decision counted after it (ns), the trims, and the word lag, or Nones."""
+    changes = []
+    reads = []
+
+    async def watch():
+        last = None
+        while True:
+            await RisingEdge(dut.clk_logic)
+            await Timer(1, unit="ps")
+            trims = tuple(int(getattr(dut, f"trim_{n}").value) for n in ("d0", "e0", "d1", "e1"))
+            if trims != last and last is not None:
+                changes.append(now_ps() - 1)
+            last = trims
+            # the calibration reads its first word on the next edge
+            cal = dut.u_offset_cal
+            if (int(cal.phase.value) == 2 and int(dut.word_valid.value) and not int(cal.second_word.value)
+                    and int(cal.start.value)):
+                reads.append(now_ps() - 1 + REF_PERIOD_PS)
+
+    watcher = cocotb.start_soon(watch())
+    reached = await bring_up(harness)
+    watcher.cancel()
+    trims = [await harness.read(n) & 0x7F for n in ("TRIM_D0", "TRIM_E0", "TRIM_D1", "TRIM_E1")]
+    await harness.words_pass(100)
+    lag = harness.word_lag()
+    if not reached or lag is None:
+        return None, trims, lag
+    # The read at T takes word_data loaded at T - 1 word, which the lane made lag words before that,
+    # and a word's decisions start where the lane made it.
+    age = (lag + 1) * REF_PERIOD_PS
+    waits = [min(r - age - c for r in reads if r - age > c)
+             for c in changes if any(r - age > c for r in reads)]
+    return (min(waits) / 1000 if waits else None), trims, lag
+
+
+@cocotb.test()
+async def case17_calibration_wait_from_the_pins(dut):
+    case = Case(17, "W4: the calibration's wait from the trims at the pins, with the trim DAC's settling")
+    # noiseless decisions, so that the three calibrations differ only by the wait and the DAC
+    lane = LaneStub(centre_code=21.0, offsets_mv=OFFSETS_MV, seed=27)
+    harness = Harness(dut, lane, record_words=True)
+    await harness.start()
+    wait, trims, lag = await calibration_waits(dut, harness, lane)
+    residual = [off / lane.lsb_mv + trim - 64 for off, trim in zip(lane.offsets_mv, trims)]
+    case.figure("dac_tau_ns", round(lane.dac_tau_ui * 62.5e-3, 3))
+    case.figure("word_lag", lag)
+    case.figure("least_wait_ns", wait)
+    case.figure("trims", trims)
+    case.figure("residual_lsb", [round(float(r), 2) for r in residual])
+    case.check(lag == 2, f"the lane's words reach word_data {lag} word clocks after they are made, not 2")
+    case.check(wait is not None and wait >= 32.0, f"the least wait from the pins is {wait} ns, under 32 ns")
+    case.check(all(abs(r) <= 1 for r in residual), f"residuals {residual} LSB exceed 1 LSB")
+
+    # A wait of SHORT_SETTLE words from the pins: with the DAC's settling the trims come out
+    # otherwise, and with an ideal DAC as before, so the bench sees a short wait by the settling.
+    found = {}
+    for tau_s in (lane_stub.DAC_TAU_S, 0.0):
+        short_lane = LaneStub(centre_code=21.0, offsets_mv=OFFSETS_MV, seed=27, dac_tau_s=tau_s)
+        await harness.restart(short_lane)
+        await harness.write("CAL_SETTLE", SHORT_SETTLE)
+        short_wait, found[tau_s], _ = await calibration_waits(dut, harness, short_lane)
+        case.check(short_wait is not None and abs(short_wait - 2.0 * SHORT_SETTLE) <= 0.5,
+                   f"the least wait from the pins at CAL_SETTLE {SHORT_SETTLE} is {short_wait} ns")
+    case.figure("short_settle_words", SHORT_SETTLE)
+    case.figure("short_least_wait_ns", short_wait)
+    case.figure("short_trims_with_dac", found[lane_stub.DAC_TAU_S])
+    case.figure("short_trims_ideal_dac", found[0.0])
+    case.check(found[lane_stub.DAC_TAU_S] != trims,
+               f"a wait of {2 * SHORT_SETTLE} ns with the DAC's settling gives the same trims {trims}")
+    case.check(found[0.0] == trims,
+               f"a wait of {2 * SHORT_SETTLE} ns with an ideal DAC gives {found[0.0]}, not {trims}")
     case.finish(harness)
