@@ -2,14 +2,15 @@
 """Bench flow: the logic through the stock OpenROAD flow on ASAP7, timed at the kit's slow and fast
 corners with the SDC's 5 % derate.
 
-    python3 benches/flow.py [--dir RUNDIR] [--routed]      (RUNDIR defaults to $SIGNOFF_DIR)
+    python3 benches/flow.py [--dir RUNDIR] [--routed | --size-only]      (RUNDIR defaults to $SIGNOFF_DIR)
 
 Under signoff the flow stops after the clock tree and its repair, and the placed design is timed on
 wire parasitics estimated from the placement: the detailed route alone costs over an hour of CPU.
 With --routed (make flow) it runs to the end, times the routed design on the flow's extracted
-parasitics and counts the detailed router's DRC violations. Prints setup_slack_ns and hold_slack_ns,
-the worse of the two corners, and with --routed drc_errors. It exits non-zero when the flow, a timing
-run or a report fails.
+parasitics and counts the detailed router's DRC violations. Prints the logic's size after synthesis
+and after the floorplan's tie repair, setup_slack_ns and hold_slack_ns, the worse of the two corners,
+and with --routed drc_errors. With --size-only it stops after the floorplan and prints the size alone.
+It exits non-zero when the flow, a timing run or a report fails.
 """
 import argparse
 import os
@@ -24,6 +25,35 @@ SDC = os.path.join(ROOT, "flow", "lahar_logic.sdc")
 TIMING = os.path.join(ROOT, "flow", "timing.tcl")
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 SIGNOFF_CORES = 1            # one thread: the sign-off run has its other benches beside it
+# The detailed router spent 27.5 CPU minutes on 8 threads and 19.2 on 2 for the same route of this
+# logic (note flow-route-settings), so make flow takes 2 for about twice the wall time.
+ROUTED_CORES = 2
+
+# Flops and latches of the ASAP7 library
+# The prefixes name exactly the cells with an ff or latch group in the platform's Liberty files, which
+# are the flops (DFF, the multi-bit ones too), the scan flops (SDF) and the latches (DHL and DLL). We
+# leave out the clock gate ICG, which its Liberty describes by a statetable and yosys does not count
+# as sequential either.
+FLOP = re.compile(r"(DFF|SDF|DHL|DLL)\w*_ASAP7_75t_[A-Z]+")
+LIBRARY_CELL = re.compile(r"\w+_ASAP7_75t_[A-Z]+")
+
+# Cells, signal nets and their pins in the floorplan's database
+SIZE_TCL = """\
+read_db $::env(FLOW_ODB)
+set block [ord::get_db_block]
+set nets 0
+set pins 0
+foreach net [$block getNets] {
+    if { [$net getSigType] in {POWER GROUND} } {
+        continue
+    }
+    incr nets
+    incr pins [expr { [llength [$net getITerms]] + [llength [$net getBTerms]] }]
+}
+puts "size_cells [llength [$block getInsts]]"
+puts "size_nets $nets"
+puts "size_pins $pins"
+"""
 
 
 class FlowError(Exception):
@@ -96,10 +126,64 @@ def router_drc(logs, reports):
     return listed
 
 
+def synth_size(text, what):
+    """The cells and the flops and latches in yosys's statistics of the flat mapped netlist."""
+    totals = list(re.finditer(r"^\s*(\d+)\s+\S+\s+cells$", text, re.M))
+    if len(totals) != 1:
+        raise FlowError(f"{what}: {len(totals)} cell totals, not one")
+    total = int(totals[0].group(1))
+    listing = text[totals[0].end():].lstrip("\n").split("\n\n")[0]
+    cells = re.findall(r"^\s*(\d+)\s+\S+\s+(\S+)$", listing, re.M)
+    if sum(int(n) for n, _ in cells) != total:
+        raise FlowError(f"{what}: the cell types do not add up to the {total} cells")
+    unknown = [name for _, name in cells if not LIBRARY_CELL.fullmatch(name)]
+    if unknown:
+        raise FlowError(f"{what}: cells that are not the library's ({', '.join(unknown[:5])})")
+    return total, sum(int(n) for n, name in cells if FLOP.fullmatch(name))
+
+
+def size_figures(text, what):
+    """The cells, signal nets and pins that the size script printed."""
+    found = {k: re.findall(rf"^size_{k} (\d+)$", text, re.M) for k in ("cells", "nets", "pins")}
+    if any(len(v) != 1 for v in found.values()) or re.search(r"^\[?ERROR", text, re.M):
+        raise FlowError(f"{what}: no single count of each kind, or an error")
+    return {k: int(v[0]) for k, v in found.items()}
+
+
+def tie_repaired_size(work, results):
+    odb = os.path.join(results, "2_1_floorplan.odb")
+    if not os.path.isfile(odb):
+        raise FlowError(f"the flow wrote no {odb}")
+    script, log = os.path.join(work, "size.tcl"), os.path.join(work, "size.log")
+    with open(script, "w") as f:
+        f.write(SIZE_TCL)
+    with open(log, "w") as f:
+        r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", script], cwd=work,
+                           env=dict(os.environ, FLOW_ODB=odb), stdout=f, stderr=subprocess.STDOUT, text=True)
+    if r.returncode:
+        raise FlowError(f"the size script failed ({r.returncode}); see {log}")
+    return size_figures(open(log).read(), f"the size script ({log})")
+
+
+def print_size(work, results, reports):
+    stat = os.path.join(reports, "synth_stat.txt")
+    if not os.path.isfile(stat):
+        raise FlowError(f"the flow wrote no {stat}")
+    cells, flops = synth_size(open(stat).read(), stat)
+    after_ties = tie_repaired_size(work, results)
+    print("# size after synthesis (synth_stat.txt) and after the floorplan's tie repair (2_1_floorplan.odb)")
+    print(f"synth_cells = {cells}")
+    print(f"synth_flops = {flops}")
+    for k in ("cells", "nets", "pins"):
+        print(f"{k}_after_ties = {after_ties[k]}")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    ap.add_argument("--routed", action="store_true", help="the whole flow, to the routed layout (make flow)")
+    stop = ap.add_mutually_exclusive_group()
+    stop.add_argument("--routed", action="store_true", help="the whole flow, to the routed layout (make flow)")
+    stop.add_argument("--size-only", action="store_true", help="synthesis and the floorplan only, for the size")
     a = ap.parse_args()
     if not a.dir:
         raise FlowError("give --dir outside signoff")
@@ -117,8 +201,14 @@ def main():
     if os.path.exists(log):
         os.remove(log)
 
+    if a.size_only:
+        make(flow_home, work, os.path.join(results, "2_1_floorplan.odb"), log=log, cores=SIGNOFF_CORES)
+        print_size(work, results, reports)
+        return
+
     make(flow_home, work, *([] if a.routed else ["cts"]), log=log,
-         cores=os.cpu_count() if a.routed else SIGNOFF_CORES)
+         cores=ROUTED_CORES if a.routed else SIGNOFF_CORES)
+    print_size(work, results, reports)
     stage = "routed, extracted parasitics" if a.routed else "after the clock tree, parasitics estimated from the placement"
     print(f"# timed {stage}")
 

@@ -37,6 +37,7 @@ LOOP_UPDATES = 3            # loop updates the counted window must hold. The fir
                             # outputs comes about 1.25 ns before the run ends (20.3 ns)
 HOLD_CODES = 2              # the loop holds when its code stays this near its mean over the window
 WORD = 2e-9                 # word clock period
+VOTE_WORDS = 2              # words a loop update sums (update_period in lane_cosim.sv)
 CTLE_CODE = 6               # the one code that holds every corner (CTLE bench)
 LOGIC_OUT_PS = 100          # the logic's clock to output into the interpolator's lines
 RTL_COSIM = ["deser.sv", "cdr.sv", "ones_count.sv", "pi_code.sv"]
@@ -292,6 +293,34 @@ def vote_ends(updates, word_rises, capture_falls):
     return np.array(out)
 
 
+def loop_delays(ends, moves, captures, decided, lead, carried):
+    """The largest delay over the updates from a vote's decisions to the first latched line that moves
+    after its update, counted from the vote's newest decision and from its oldest, with the number of
+    updates behind each. ends[i] is update i's last 1 GHz capture (vote_ends) and moves[i] its first
+    line change, NaN where it has none. Capture c holds decided[8 c - lead .. 8 c + 7 - lead], oldest
+    first. carried[i] is False for a vote whose first word's pair 0 was not usable."""
+    newest, oldest = [], []
+    for end, move, carry in zip(ends, moves, carried, strict=True):
+        if np.isnan(end) or np.isnan(move):
+            continue
+        # the capture at the vote's end, within a quarter of the captures' 500 ps spacing
+        near = np.nonzero(np.abs(np.asarray(captures) - end) < WORD / 16)[0]
+        if len(near) == 0:
+            raise BenchError(f"no 1 GHz capture at the vote's last one, {end * 1e9:.3f} ns")
+        last = 8 * near[0] + 7 - lead
+        if not 0 <= last < len(decided):
+            continue
+        newest.append(move - decided[last])
+
+        # Pair 0 of the period's first word takes the data bit just before it, one more decision
+        # than the words hold. A load clears that pair, so the first vote after it starts a bit later.
+        first = last - VOTE_WORDS * 32 + (0 if carry else 1)
+        if first >= 0:
+            oldest.append(move - decided[first])
+    return {"loop_delay_s": max(newest) if newest else None, "loop_delay_updates": len(newest),
+            "loop_delay_oldest_s": max(oldest) if oldest else None, "loop_delay_oldest_updates": len(oldest)}
+
+
 def line_changes(w, vdd, lines):
     """Times at which any of the latched interpolator lines crosses mid-rail, sorted."""
     t = w["time"]
@@ -360,15 +389,11 @@ def measure_run(w, vdd, bits, params, t_open):
     nbits = (t[win][-1] - t[win][0]) / UI
     energy = {m: vdd * np.trapezoid(w[f"i(vm_{m})"][win], t[win]) / nbits * 1e12 for m in METERS}
     energy["bias"] += vdd * 20e-6 * UI * 1e12      # the bench's reference current, counted as bias
-    # the newest decision in each 1 GHz capture: its eight bits are rx_all[8 c .. 8 c + 7], and the
-    # outputs lead the decisions by `lead` bits
-    j = 8 * np.arange(len(captures)) + 7 - lead
-    newest = np.where((j >= 0) & (j < len(inst)), inst[np.clip(j, 0, len(inst) - 1)], np.nan)
     return {"errors": errors, "bits_checked": len(counted), "prbs_offset": offset,
             "sampler_errors": sampler_errors, "edge_errors": edge_errors, "eye_mv": eye,
             "eye_model_mv": eye_model, "eye_after_pin_ps": aperture * 1e12, "margins": margins,
             "energy": energy, "pins": clockpins.measure(w, vdd, t_open), "window": (t_open, t_close),
-            "captures": captures, "newest": newest, "instants": at, "vd": vd, "time": t}
+            "captures": captures, "decided": inst, "lead": lead, "instants": at, "vd": vd, "time": t}
 
 
 def logic_build(sim):
@@ -497,23 +522,21 @@ def transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, co
     low, high, mean, spread = held_codes(times, codes, t_open, t_close)
     inside = updates[(updates >= t_open) & (updates <= t_close)]
 
-    # loop delay: the newest decision in each vote to the first latched line that moves after it
+    # loop delay, from each vote's decisions to the first latched line that moves after its update
     word_rises = wave.crossings(t, w["v(ckword)"], vdd / 2, rising=True)
     falls = wave.crossings(t, w["v(ck1g)"], vdd / 2, rising=False)
     ends = vote_ends(inside, word_rises, falls)
     moved = line_changes(w, vdd, [f"v(x1.l{i})" for i in range(32)])
-    delays = []
-    for u, fall in zip(inside, ends):
+    moves = []
+    for u in inside:
         later = moved[(moved > u) & (moved < u + WORD)]
-        if np.isnan(fall) or len(later) == 0:
-            continue
-        newest = r["newest"][np.argmin(np.abs(r["captures"] - fall))]
-        if not np.isnan(newest):
-            delays.append(later[0] - newest)
+        moves.append(later[0] if len(later) else np.nan)
+    # the CDR is loaded until the first valid word, so only the run's first vote goes without pair 0
+    carried = inside != updates[0]
 
     r.update({"start_code": int(start), "updates": updates, "cdr_updates": len(inside),
               "code_low": low, "code_high": high, "code_mean": mean, "code_spread": spread,
-              "loop_delay_s": max(delays) if delays else None,
+              **loop_delays(ends, np.array(moves), r["captures"], r["decided"], r["lead"], carried),
               "code_times_ns": [round(x * 1e9, 3) for x in times], "codes": [int(c) for c in codes]})
     return r
 
@@ -579,6 +602,11 @@ def print_model(found, params, code):
         lock = found["lock_range"]
         print("# lock range trials (ppm, held both ways): " + ", ".join(f"{p} {h}" for p, h in lock["trials"]))
         print(f"lock_ppm = {lock['lock_ppm']}")
+        dither = {k: v for k, v in lock.get("dither_codes_pp", {}).items() if v is not None}
+        if dither:
+            print(f"# the code's dither over the {model_loop.HOLD_WORDS} held words at "
+                  f"{', '.join(f'{k} ppm' for k in dither)}, peak to peak about its trend, in codes")
+            print(f"model_dither_codes = {max(dither.values()):.1f}")
     print_jitter_tolerance(found, params)
     if code is None:
         return
@@ -688,8 +716,18 @@ def main():
     if r["loop_delay_s"] is None:
         print("# no update in the window moved a latched line, so no loop delay was seen")
     else:
+        print(f"# loop_delay counts from the newest decision of each vote ({r['loop_delay_updates']} updates), "
+              f"loop_delay_oldest from its oldest, the last data bit of the word before the update period, "
+              f"which pair 0 takes ({r['loop_delay_oldest_updates']} updates)")
+        skipped = r["loop_delay_updates"] - r["loop_delay_oldest_updates"]
+        if skipped:
+            print(f"# {skipped} of those votes began before the decisions rebuilt from {T_SETTLE * 1e9:.1f} ns "
+                  f"and give no delay from the oldest")
         print(f"loop_delay_ps = {r['loop_delay_s'] * 1e12:.1f}")
         print(f"loop_delay_words = {r['loop_delay_s'] / WORD:.2f}")
+    if r["loop_delay_oldest_s"] is not None:
+        print(f"loop_delay_oldest_ps = {r['loop_delay_oldest_s'] * 1e12:.1f}")
+        print(f"loop_delay_oldest_words = {r['loop_delay_oldest_s'] / WORD:.2f}")
     if a.start_offset:
         path = unwrap(np.array(r["codes"]))
         near = np.nonzero(np.abs(path - path[0] - ((code - start + 32) % 64 - 32)) <= 1)[0]

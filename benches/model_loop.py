@@ -157,17 +157,31 @@ async def relock_on_model(dut):
     record(relock={k: {"word_clocks": v[0], "note": v[1]} for k, v in found.items()})
 
 
+def dither_pp(codes):
+    """Peak-to-peak of the codes about their straight-line trend, which the frequency offset sets, in
+    codes: the loop's dither. The codes are unwrapped by the shortest step first."""
+    if len(codes) < 2:
+        raise ValueError("no codes to take a dither from")
+    path = np.concatenate([[0], np.cumsum((np.diff(np.asarray(codes)) + 32) % 64 - 32)])
+    index = np.arange(len(path))
+    slope, offset = np.polyfit(index, path, 1)
+    left = path - (slope * index + offset)
+    return float(left.max() - left.min())
+
+
 async def held_at(harness, ppm, trims):
     """Lock held at ppm: RUN reached on the trims found, then HOLD_WORDS words with every word
-    matching the bits sent (no error, no slip)."""
+    matching the bits sent (no error, no slip). Returns that and the dither over those words."""
     await fresh_lane(harness, ppm)
     if not await bring_up(harness, trims):
-        return False
+        return False, None
     await harness.words_pass(SETTLE_WORDS)
     first = len(harness.words)
+    start = len(harness.codes)
     await harness.words_pass(HOLD_WORDS)
     clean, words = clean_words(harness, first, HOLD_WORDS)
-    return clean == len(words) == HOLD_WORDS and harness.state() == STATE["RUN"]
+    dither = dither_pp([c for _, c in harness.codes[start:]])
+    return clean == len(words) == HOLD_WORDS and harness.state() == STATE["RUN"], dither
 
 
 @cocotb.test()
@@ -180,13 +194,17 @@ async def lock_range_on_model(dut):
     await harness.start()
     held = 0
     trials = []
+    dither = {}
     for ppm in LOCK_SEARCH_PPM:
-        both = all([await held_at(harness, sign * ppm, trims) for sign in (1, -1)])
+        results = [await held_at(harness, sign * ppm, trims) for sign in (1, -1)]
+        both = all(ok for ok, _ in results)
+        if ppm == LOCK_SEARCH_PPM[0]:
+            dither = {f"{sign * ppm:+d}": pp for sign, (_, pp) in zip((1, -1), results)}
         trials.append((ppm, both))
         if not both:
             break
         held = ppm
-    record(lock_range={"lock_ppm": held, "trials": trials})
+    record(lock_range={"lock_ppm": held, "trials": trials, "dither_codes_pp": dither})
 
 
 async def jitter_step(harness, tables, hz, uipp):

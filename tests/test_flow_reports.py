@@ -60,5 +60,60 @@ class RouterDrc(unittest.TestCase):
                 flow.router_drc(logs, reports)
 
 
+STAT = """16. Printing statistics.
+
+=== lahar_logic ===
+
+        +----------Local Count, excluding submodules.
+        |        +-Local Area, excluding submodules.
+        |        | 
+     7858        - wires
+       24        - ports
+       20    1.234 cells
+        6    0.525   AND2x2_ASAP7_75t_R
+        3    1.137   DFFASRHQNx1_ASAP7_75t_R
+        2    0.583   DHLx1_ASAP7_75t_R
+        1    0.292   DLLx2_ASAP7_75t_R
+        1    0.262   ICGx1_ASAP7_75t_R
+        4     0.44   SDFHx1_ASAP7_75t_R
+        1    0.044   TIEHIx1_ASAP7_75t_R
+        2    0.146   DFFHQNV2Xx1_ASAP7_75t_L
+
+   Chip area for module '\\lahar_logic': 1.234000
+     of which used for sequential elements: 1.137000 (92.14%)
+"""
+
+SIZE_LOG = """OpenROAD 26Q2
+size_cells 9254
+size_nets 9312
+size_pins 30851
+"""
+
+
+class SynthSize(unittest.TestCase):
+    def test_cells_and_flops_of_each_kind(self):
+        self.assertEqual(flow.synth_size(STAT, "stat"), (20, 12))
+
+    def test_missing_garbled_doubled_or_unmapped_fail(self):
+        hierarchy = STAT + "\n=== design hierarchy ===\n\n       20    1.234 cells\n"
+        for text in (STAT.replace("cells\n", "cell\n"), STAT.replace("   20 ", "   21 "), hierarchy,
+                     STAT.replace("AND2x2_ASAP7_75t_R", "$_DFF_PN0_"),
+                     STAT.replace("      1    0.044   TIEHIx1_ASAP7_75t_R\n", "      1    0.044\n"),
+                     "   Number of cells:                 20\n", ""):
+            with self.assertRaises(flow.FlowError):
+                flow.synth_size(text, "stat")
+
+
+class SizeFigures(unittest.TestCase):
+    def test_known_counts(self):
+        self.assertEqual(flow.size_figures(SIZE_LOG, "log"), {"cells": 9254, "nets": 9312, "pins": 30851})
+
+    def test_missing_garbled_doubled_or_failed_fail(self):
+        for text in (SIZE_LOG.replace("size_nets 9312\n", ""), SIZE_LOG.replace("30851", "3e4"),
+                     SIZE_LOG + "size_cells 9000\n", SIZE_LOG + "[ERROR ORD-0007] no odb\n", ""):
+            with self.assertRaises(flow.FlowError):
+                flow.size_figures(text, "log")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -166,5 +166,66 @@ class VoteEnds(unittest.TestCase):
         self.assertTrue(np.isnan(lane.vote_ends(np.array([2.03e-9]), word, np.array([1.5e-9]))[0]))
 
 
+
+class LoopDelays(unittest.TestCase):
+    def setUp(self):
+        # 1 GHz clock rising on the nanosecond, word clock 30 ps after every other rise, both edges
+        # captured from 3.5 ns with the outputs 8 bits ahead of the decisions. The newest bit of each
+        # capture was decided 650 ps before it, so capture c holds decisions 8 c - 8 to 8 c - 1.
+        self.words = np.arange(13) * 2e-9 + 1.03e-9
+        self.falls = np.arange(30) * 1e-9 + 0.5e-9
+        self.captures = np.arange(40) * 0.5e-9 + 3.5e-9
+        self.decided = 2.85e-9 + (np.arange(300) + 1) * lane.UI
+        self.lead = 8
+
+    def delays(self, updates, moves, carried=None, captures=None):
+        ends = lane.vote_ends(np.array(updates), self.words, self.falls)
+        carried = np.ones(len(updates), dtype=bool) if carried is None else np.array(carried)
+        captures = self.captures if captures is None else captures
+        return lane.loop_delays(ends, np.array(moves), captures, self.decided, self.lead, carried)
+
+    def test_newest_and_oldest_of_a_vote(self):
+        # The update at 11.13 ns sums the words loaded at 7.03 and 9.03 ns, whose captures run from
+        # 5.0 to 8.5 ns. Pair 0 takes the last bit of the capture at 4.5 ns, decision 15 at 3.85 ns,
+        # and the newest is decision 79 at 7.85 ns. A word off moves the oldest by 2 ns.
+        got = self.delays([11.13e-9], [12.23e-9])
+        self.assertAlmostEqual(got["loop_delay_s"], 4.38e-9, delta=1e-13)
+        self.assertAlmostEqual(got["loop_delay_oldest_s"], 8.38e-9, delta=1e-13)
+        self.assertEqual((got["loop_delay_updates"], got["loop_delay_oldest_updates"]), (1, 1))
+
+    def test_first_vote_after_a_load_starts_a_bit_later(self):
+        got = self.delays([11.13e-9], [12.23e-9], carried=[False])
+        self.assertAlmostEqual(got["loop_delay_s"], 4.38e-9, delta=1e-13)
+        self.assertAlmostEqual(got["loop_delay_oldest_s"], 8.38e-9 - lane.UI, delta=1e-13)
+
+    def test_largest_over_the_updates_both_orders(self):
+        # the second update's newest decision is at 11.85 ns and its oldest at 7.85 ns
+        later = self.delays([11.13e-9, 15.13e-9], [12.23e-9, 16.43e-9])
+        self.assertAlmostEqual(later["loop_delay_s"], 4.58e-9, delta=1e-13)
+        self.assertAlmostEqual(later["loop_delay_oldest_s"], 8.58e-9, delta=1e-13)
+        earlier = self.delays([11.13e-9, 15.13e-9], [12.43e-9, 16.23e-9])
+        self.assertAlmostEqual(earlier["loop_delay_s"], 4.58e-9, delta=1e-13)
+        self.assertAlmostEqual(earlier["loop_delay_oldest_s"], 8.58e-9, delta=1e-13)
+
+    def test_vote_before_the_decisions_has_no_oldest(self):
+        # the update at 9.13 ns reaches back to decision -17
+        got = self.delays([9.13e-9, 11.13e-9], [10.23e-9, 12.23e-9])
+        self.assertEqual((got["loop_delay_updates"], got["loop_delay_oldest_updates"]), (2, 1))
+        self.assertAlmostEqual(got["loop_delay_oldest_s"], 8.38e-9, delta=1e-13)
+        alone = self.delays([9.13e-9], [10.23e-9])
+        self.assertIsNone(alone["loop_delay_oldest_s"])
+        self.assertAlmostEqual(alone["loop_delay_s"], 4.38e-9, delta=1e-13)
+
+    def test_update_without_a_line_move_is_left_out(self):
+        got = self.delays([11.13e-9, 15.13e-9], [np.nan, 16.23e-9])
+        self.assertEqual(got["loop_delay_updates"], 1)
+        self.assertAlmostEqual(got["loop_delay_s"], 4.38e-9, delta=1e-13)
+
+    def test_missing_capture_at_the_vote_end_raises(self):
+        captures = self.captures[np.abs(self.captures - 8.5e-9) > 1e-12]
+        with self.assertRaises(lane.BenchError):
+            self.delays([11.13e-9], [12.23e-9], captures=captures)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -29,6 +29,12 @@ EDGE = 20e-12
 TMAXES = (20e-12, 5e-12)   # largest time step; a run that ngspice aborts is repeated finer
 FINAL_WINDOW = 1e-9
 
+# settling time constant: a line through log|error| from 30 % of the step's largest excursion to 1 LSB
+TAU_START = 0.3
+TAU_END_LSB = 1.0
+TAU_POINTS_MIN = 10
+TAU_FALL_MIN = 1.5
+
 
 def head(title, analysis):
     # The clock is held low, so the sampler stays in reset: the trim pair's gates load tp and tn by a
@@ -110,7 +116,7 @@ quit
 
 def settling(t, v):
     """Each hold's final tp - tn, the LSB from the full-scale holds, and each step's settling time to
-    half an LSB of its final value."""
+    half an LSB of its final value and its time constant."""
     finals = []
     for k in range(len(CODES)):
         end = (k + 1) * HOLD
@@ -129,13 +135,55 @@ def settling(t, v):
         if max(seen) - min(seen) > 0.05 * lsb:
             raise wave.WaveError(f"code {code} ends its holds {(max(seen) - min(seen)) / lsb:.3f} LSB apart")
 
-    times = []
+    times, taus = [], []
     for k in range(1, len(CODES)):
         start, end = k * HOLD, (k + 1) * HOLD
         span = (t >= start) & (t <= end)
         out = np.nonzero(np.abs(v[span] - finals[k]) > 0.5 * lsb)[0]
         times.append(t[span][out[-1] + 1] - start if len(out) else 0.0)
-    return times
+        try:
+            taus.append(settle_tau(t[span], v[span], finals[k], lsb))
+        except wave.WaveError as e:
+            raise wave.WaveError(f"no time constant for the step {CODES[k - 1]} to {CODES[k]}: {e}") from e
+    return times, taus
+
+
+def settle_tau(t, v, final, lsb):
+    """The time constant of one step's tail, from a least-squares line through log|v - final| against
+    time. The tail runs from the last sample beyond TAU_START of the step's largest excursion (the
+    carry's glitch, not its one LSB) to the last sample beyond TAU_END_LSB."""
+    error = v - final
+    size = np.abs(error)
+    beyond_end = np.nonzero(size > TAU_END_LSB * lsb)[0]
+    if not len(beyond_end):
+        raise wave.WaveError(f"the step never leaves {TAU_END_LSB:g} LSB of its final value")
+    first = np.nonzero(size > TAU_START * size.max())[0][-1] + 1
+    last = beyond_end[-1]
+    if last + 1 - first < TAU_POINTS_MIN:
+        raise wave.WaveError(f"{max(last + 1 - first, 0)} samples in the tail, fewer than {TAU_POINTS_MIN}")
+
+    tail = slice(first, last + 1)
+    if not (np.all(error[tail] > 0) or np.all(error[tail] < 0)):
+        raise wave.WaveError("the tail crosses its final value")
+
+    # ngspice's time step varies, so each sample is weighted by the time it stands for
+    slope = np.polyfit(t[tail], np.log(size[tail]), 1, w=np.sqrt(np.gradient(t[tail])))[0]
+    fall = -slope * (t[last] - t[first])
+    if fall < np.log(TAU_FALL_MIN):
+        raise wave.WaveError(f"the fitted tail falls by a factor of {np.exp(fall):.3f}, under {TAU_FALL_MIN:g} "
+                             "(a flat or rising tail)")
+    return -1.0 / slope
+
+
+def settle_lines(times, taus, wait):
+    """The settling figures of every step and the worst of each."""
+    steps = [f"{CODES[k - 1]}_to_{CODES[k]}" for k in range(1, len(CODES))]
+    lines = [f"trim_dac.settle_ns.{step} = {ts * 1e9:.2f}" for step, ts in zip(steps, times)]
+    lines.append(f"trim_dac.settle_ns = {max(times) * 1e9:.2f}  (the calibration waits {wait * 1e9:.1f} from the pins)")
+    lines += [f"trim_dac.tau_ns.{step} = {tau * 1e9:.2f}" for step, tau in zip(steps, taus)]
+    slowest = int(np.argmax(taus))
+    lines.append(f"trim_dac.tau_ns = {taus[slowest] * 1e9:.2f}  ({steps[slowest].replace('_', ' ')})")
+    return lines
 
 
 def run_settle(d):
@@ -163,12 +211,13 @@ def main():
     a = ap.parse_args()
     vdd = corner_header.write_run(a.corner, a.rundir)
     d = os.path.abspath(a.rundir)
-    with open(os.path.join(ROOT, "rtl", "regs.sv")) as f:
+    # CAL_SETTLE counts from the new trims at the sampler pins to the oldest decision counted
+    with open(os.path.join(ROOT, "rtl", "logic_regs.sv")) as f:
         wait = sampler.register_reset("settle_words", f.read()) * sampler.WORD_PERIOD
 
     try:
         s = static_figures(wave.run_deck(d, "static", static_deck(vdd)))
-        times = run_settle(d)
+        times, taus = run_settle(d)
     except (wave.WaveError, sampler.BenchError) as e:
         print(f"trim_dac: {e}", file=sys.stderr)
         return 1
@@ -183,9 +232,8 @@ def main():
     print(f"trim_dac.linearity_lsb = {np.max(np.abs(s['linearity'])):.3f}  (against the line through 0 and 127)")
     print(f"trim_dac.bits_sum_error_lsb = {s['sum_error']:.4f}")
     print(f"trim_dac.supply_ua = {s['supply'].min() * 1e6:.1f} .. {s['supply'].max() * 1e6:.1f}")
-    for k, ts in enumerate(times, start=1):
-        print(f"trim_dac.settle_ns.{CODES[k - 1]}_to_{CODES[k]} = {ts * 1e9:.2f}")
-    print(f"trim_dac.settle_ns = {max(times) * 1e9:.2f}  (the calibration waits {wait * 1e9:.1f})")
+    for line in settle_lines(times, taus, wait):
+        print(line)
 
     fails = []
     if not LSB_LIMITS[0] <= lsb <= LSB_LIMITS[1]:
