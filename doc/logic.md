@@ -28,14 +28,16 @@ Every crossing is one of these:
 - Single-bit levels cross through two-flop synchronisers (`sync_bits`).
 - The clk_word edge count crosses as a registered Gray code, so a sample taken while it changes reads
   one of two neighbours.
-- Multi-bit values cross in two handshaked bundles (`cdc_bundle`). The source holds the bundle in its
-  own register from the request until the destination has acknowledged, so the destination never
-  samples a value that can change. The configuration bundle carries every register value used on
-  clk_logic together with the sequencer's controls; the status bundle brings the code, trims,
-  integrator, average, error count and the status bits back to clk_ref. Both loops run all the time
-  and follow their source within about ten cycles.
-- The error count clear and the integrator load are events. Each is carried as a change of a 4-bit
-  count in the configuration bundle, so two writes closer together than one handshake still act.
+- The sequencer's six controls and the three CONTROL bits that clk_logic uses (PRBS31, code
+  override, trims from the registers) cross in a 9-bit handshaked bundle (`cdc_bundle`), and the five
+  status bits that the sequencer waits on come back in a 5-bit one. The source holds the bundle in
+  its own register from the request until the destination has acknowledged, so the destination
+  never samples a value that can change. Both loops run all the time and follow their source within
+  about ten cycles.
+- The registers that the CDR, the calibration and the checker use are kept on clk_logic, and each
+  write or read of one crosses alone through `reg_bridge`: an address and one word go over, one
+  word comes back. The error count clear and the integrator load are writes that cross the same
+  way, so they need no event counts.
 
 The mux has two enable flops a side, each on the falling edge of its own clock, and a side enables
 only after it has seen the other side's last flop low. The output therefore changes only while both
@@ -64,7 +66,7 @@ on clk_ref. Setting `enable` starts the bring-up:
 | 5 | CDR_ACQUIRE | 0 | 1 | clk_word | mute off, CDR tracks from PI_CODE | the CDR has settled, or ACQUIRE_TIMEOUT |
 | 6 | CHECK | 0 | 1 | clk_word | the checker realigns | the checker locks, or CHECK_TIMEOUT |
 | 7 | RUN | 0 | 1 | clk_word | operation | idle request or enable cleared |
-| 11 | QUIESCE | 0 | 1 | clk_word | clk_logic stops using the words | word_mode echoed at 0 after at least 24 cycles, or SWITCH_TIMEOUT |
+| 11 | QUIESCE | 0 | 1 | clk_word | clk_logic stops using the words | word_mode echoed at 0 after at least 24 cycles, or SWITCH_TIMEOUT cycles after those 24 |
 | 8 | LEAVE | 0 | 1 | switching | the mux is asked for clk_ref | the mux acknowledges, or SWITCH_TIMEOUT |
 | 9 | IDLE | 1 | 0 | clk_ref | code advances at the averaged rate | idle request cleared |
 | 10 | FAILED | 1 | 0 | clk_ref | stays failed | enable cleared |
@@ -84,8 +86,11 @@ QUALIFY, where the mux is still on clk_ref and the sequencer goes straight to ID
 SWITCH waits for the switch to finish. On the way out of clk_word the sequencer first drops the
 controls for clk_logic (QUIESCE) and waits until clk_logic echoes them back, so that no word sampled
 on clk_ref is used. The echo is trusted only after 24 cycles, two round trips of both handshakes, so
-that it cannot be one from before the controls changed. It then asks the mux for clk_ref (LEAVE) and asserts pd and parks the dividers
-only after the mux has acknowledged. A power-down before that would stop clk_word while the mux still
+that it cannot be one from before the controls changed, and the switch time-out counts from the end
+of that fixed wait. A calibration left this way keeps mute asserted through QUIESCE, because the
+calibration learns of its end a few cycles after the sequencer and would otherwise count one more
+measurement on live data. The sequencer then asks the mux for clk_ref (LEAVE) and asserts pd and
+parks the dividers only after the mux has acknowledged. A power-down before that would stop clk_word while the mux still
 needs one of its edges to let go. Idle keeps the trims, the CTLE code, the integrator and its average,
 and the CDR advances the code at the averaged rate on clk_ref.
 
@@ -104,46 +109,70 @@ and sends the sequencer to FAILED.
 
 ## Registers
 
-The register port is on clk_ref: a write takes `reg_addr` and `reg_wdata` on the rising edge of
-clk_ref with `reg_we` high, and `reg_rdata` follows `reg_addr` at once. Time-outs are in clk_ref
-cycles (2 ns).
+The register port is on clk_ref. The registers that the sequencer and the pins use (CONTROL, CTLE,
+the time-outs, STATUS) are kept there, and the rest on clk_logic, where they are used. `reg_ready`
+is high when the port can take a write and `reg_rdata` shows the register at `reg_addr`. A write
+takes `reg_addr` and `reg_wdata` on the rising edge of clk_ref with `reg_we` high for one cycle,
+and only while `reg_ready` is high. For a clk_ref register `reg_rdata` follows `reg_addr` at once.
+A clk_logic register is read through `reg_bridge`, and while `reg_addr` points at one it is read
+again and again, so that `reg_ready` rises about 8 cycles after the address is set and for one
+cycle in every round trip after that. A host sets the address, waits for `reg_ready` and then reads
+or writes. Time-outs are in clk_ref cycles (2 ns).
 
-| Address | Name | Bits | Reset | Range | What it does |
-|---|---|---|---|---|---|
-| 0x00 | CONTROL | 0 enable, 1 idle request, 2 PRBS31 (0 is PRBS7), 3 code override, 4 trim override, 5 calibration bypass, 6 error count clear | 0 | bits 31:7 zero | bit 6 is a strobe and reads 0 |
-| 0x01 | CTLE | 3:0 | 8 | 0 to 15 | CTLE code at the pins |
-| 0x02 | CDR_GAINS | 2:0 update period, 8:4 ki_shift, 15:12 average shift | 2, 9, 12 (0xC092) | period 1 to 4, ki_shift 4 to 16, average shift 10 to 14, other bits zero | update period in words; integral step 2^-ki_shift code a word; average over 2^shift words |
-| 0x03 | CHECKER | 5:0 | 8 | 0 to 32 | a word with more errors than this drops the checker's lock |
-| 0x04 | WAKE_TIME | 19:0 | 20 | 1 to 2^20 - 1 | POWER_UP wait (the bias bench's wake limit is 40 ns) |
-| 0x05 | QUALIFY_TIMEOUT | 19:0 | 512 | 1 to 2^20 - 1 | |
-| 0x06 | SWITCH_TIMEOUT | 19:0 | 64 | 1 to 2^20 - 1 | for SWITCH, QUIESCE and LEAVE |
-| 0x07 | CAL_TIMEOUT | 19:0 | 4096 | 1 to 2^20 - 1 | |
-| 0x08 | ACQUIRE_TIMEOUT | 19:0 | 4096 | 1 to 2^20 - 1 | |
-| 0x09 | CHECK_TIMEOUT | 19:0 | 1024 | 1 to 2^20 - 1 | |
-| 0x0A | CAL_SETTLE | 7:0 | 16 | 1 to 255 | words waited after each trim step |
-| 0x0B | PI_CODE | write 5:0; read 5:0 current code, 13:8 written code | 0 | 0 to 63 | start code of the CDR, and the code with override set |
-| 0x0C to 0x0F | TRIM_D0, TRIM_E0, TRIM_D1, TRIM_E1 | write 6:0; read 6:0 current trim, 14:8 written trim | 64 | 0 to 127 | trims used with trim override or calibration bypass |
-| 0x10 | INTEGRATOR | 31:0 signed, codes a word times 2^16 | 0 | -65536 to 65536 | read: the integrator; write: loads the integrator and its average |
-| 0x11 | AVERAGE | 31:0 signed | 0 | read only | the integrator's block average |
-| 0x12 | STATUS | 3:0 state, 4 checker locked, 5 calibrated, 6 CDR settled, 7 mux on clk_word, 15:8 sticky flags | 0 | write 1 to bits 15:8 to clear them, other bits zero | |
-| 0x13 | ERROR_COUNT | 31:0 | 0 | read only | the checker's saturating bit error count |
-| 0x14 to 0x1F | reserved | | 0 | | |
+| Address | Name | Kept on | Bits | Reset | Range | What it does |
+|---|---|---|---|---|---|---|
+| 0x00 | CONTROL | clk_ref | 0 enable, 1 idle request, 2 PRBS31 (0 is PRBS7), 3 code override, 4 trim override, 5 calibration bypass, 6 error count clear | 0 | bits 31:7 zero | bit 6 is a strobe and reads 0 |
+| 0x01 | CTLE | clk_ref | 3:0 | 8 | 0 to 15 | CTLE code at the pins |
+| 0x02 | CDR_GAINS | clk_logic | 2:0 update period, 8:4 ki_shift, 15:12 average shift | 2, 9, 12 (0xC092) | period 1 to 4, ki_shift 4 to 16, average shift 10 to 14, other bits zero | update period in words; integral step 2^-ki_shift code a word; average over 2^shift words |
+| 0x03 | CHECKER | clk_logic | 5:0 | 8 | 0 to 32 | a word with more errors than this drops the checker's lock |
+| 0x04 | WAKE_TIME | clk_ref | 9:0 | 20 | 1 to 1023 | POWER_UP wait (the bias bench's wake limit is 40 ns) |
+| 0x05 | QUALIFY_TIMEOUT | clk_ref | 11:0 | 512 | 64 to 4095 | |
+| 0x06 | SWITCH_TIMEOUT | clk_ref | 7:0 | 64 | 16 to 255 | for SWITCH and LEAVE, and for QUIESCE after its fixed 24 cycles |
+| 0x07 | CAL_TIMEOUT | clk_ref | 15:0 | 4096 | 512 to 65535 | |
+| 0x08 | ACQUIRE_TIMEOUT | clk_ref | 15:0 | 4096 | 512 to 65535 | |
+| 0x09 | CHECK_TIMEOUT | clk_ref | 11:0 | 1024 | 64 to 4095 | |
+| 0x0A | CAL_SETTLE | clk_logic | 4:0 | 16 | 1 to 31 | words from the new trims at the sampler pins to the oldest decision that a measurement counts |
+| 0x0B | PI_CODE | clk_logic | write 5:0; read 5:0 current code, 13:8 written code | 0 | 0 to 63 | start code of the CDR, and the code with override set |
+| 0x0C to 0x0F | TRIM_D0, TRIM_E0, TRIM_D1, TRIM_E1 | clk_logic | write 6:0; read 6:0 current trim, 14:8 written trim | 64 | 0 to 127 | trims used with trim override or calibration bypass |
+| 0x10 | INTEGRATOR | clk_logic | 31:0 signed, codes a word times 2^16 | 0 | -65536 to 65536 | read: the integrator; write: loads the integrator and its average, and the phase accumulator to half a code |
+| 0x11 | AVERAGE | clk_logic | 31:0 signed | 0 | read only | the integrator's block average |
+| 0x12 | STATUS | clk_ref | 3:0 state, 4 checker locked, 5 calibrated, 6 CDR settled, 7 mux on clk_word, 15:8 sticky flags | 0 | write 1 to bits 15:8 to clear them, other bits zero | |
+| 0x13 | ERROR_COUNT | clk_logic | 31:0 | 0 | read only | the checker's saturating bit error count |
+| 0x14 to 0x1F | reserved | | | 0 | | |
+
+Each time-out's least accepted value lies above the fixed wait that it bounds, so that no value
+that the register takes can make a sequence fail:
+
+| Time-out | Least | Fixed wait that it bounds |
+|---|---|---|
+| QUALIFY_TIMEOUT | 64 | two good windows of 16 cycles after a first window in which clk_word may start, and the edge count's synchroniser |
+| SWITCH_TIMEOUT | 16 | the mux's switch: two enable flops a side on falling edges and the acknowledge's synchroniser, under 8 cycles |
+| CAL_TIMEOUT | 512 | nine measurements of up to 36 words (CAL_SETTLE 31, the three words of the decisions' latency and two counted words) and four more for the tracking check |
+| ACQUIRE_TIMEOUT | 512 | 32 calm updates of up to 4 words after a slew of 32 codes at a quarter code a word |
+| CHECK_TIMEOUT | 64 | the checker's realign word and four clean words after a pull-in of 8 codes, and the status bundle |
+
+Every wait counts down on one 16-bit counter in the sequencer, loaded with the new state's limit on entry, so the largest CAL_TIMEOUT and ACQUIRE_TIMEOUT set its width.
 
 The sticky flags are, from bit 8 up: calibration over-range, qualifier failure, switch time-out,
 calibration time-out, acquire time-out, check time-out, watchdog and refused write. A flag is taken on
 the same clk_ref edge as the state that it explains.
 
-A write of a value out of range, to a read-only register or to a reserved address is refused. Nothing
-held changes, and the refused flag is set. For example, a write of 64 to PI_CODE, of 0 to any
-time-out or of 0x0000C090 (an update period of 0) to CDR_GAINS is refused.
+A write of a value out of range, to a read-only register or to a reserved address, or one made while
+`reg_ready` is low, is refused. Nothing held changes, and the refused flag is set. For example, a
+write of 64 to PI_CODE, of 15 to SWITCH_TIMEOUT or of 0x0000C090 (an update period of 0) to
+CDR_GAINS is refused, and so is the second of two writes on consecutive cycles.
 
 ## Offset calibration
 
 With the CTLE muted, each sampler sees only its own offset, and a sampler decides 1 when
 inp - inn + (trim - 64) x LSB > 0. The four 7-bit trims are found together by successive approximation
-from bit 6 down to bit 0. Each trial waits CAL_SETTLE words (16 by default: the trim DAC settles in
-about 20 ns at the slow corner, plus the decisions' latency through the demultiplexer and the
-deserialiser) and then counts 32 decisions of each sampler over two words: D0 from the odd data bits,
+from bit 6 down to bit 0. Each trial waits until the oldest decision that it counts was made CAL_SETTLE
+words after the new trims reached the sampler pins (16 words, 32 ns, by default: the trim DAC
+settles to half an LSB in 23.7 ns at the slow corners). The trims' register puts a new trim on the
+pins a word after the calibration sets it, and the oldest decision in a word is three words older
+than the word's read (1.5 ns through the 1:8 tree, the deserialiser's pairs and its word stage), so
+the calibration waits CAL_SETTLE + 3 words before it counts 32 decisions of each sampler over two
+words: D0 from the odd data bits,
 D1 from the even data bits, E0 from the odd edge bits and E1 from the even edge bits. More than 16 ones
 means the trim is too high, so the trial bit is cleared.
 
@@ -153,7 +182,7 @@ when all four have crossed. An offset beyond the trim range never crosses, becau
 or 127 and a crossing needs a step that moved. The calibration time-out then ends it, and the
 over-range flag is set when a sampler is at a rail without having crossed. A crossing at a rail keeps
 the step's other end, which is equally within 1 LSB of balance, so done is never reported on a
-railed code. The calibration takes at least 9 measurements of 18 words.
+railed code. The calibration takes at least 9 measurements of 21 words at the reset CAL_SETTLE.
 
 ## CDR
 
@@ -162,7 +191,9 @@ means the clock is early (vote +1, code up, a later clock) and x = b means it is
 word gives 32 pairs; the first pair uses the previous word's last data and edge bits. The votes of one
 update period are summed. The proportional path steps the code by one toward the sum's sign, and the
 frequency integrator moves by 2^-ki_shift codes a word toward it, on every non-zero sum. The phase
-accumulator adds the integrator every word, and each carry is an integral step.
+accumulator adds the integrator every word, and each carry is an integral step. The accumulator is
+reset and loaded to half a code, so that a carry rounds to nearest for either sign: a rate of +1 LSB
+carries after 32,768 words and one of -1 LSB after 32,769.
 
 Every change of the code goes through a signed pending count, saturated at 7 either way, and the code
 moves at most one step a clock: the proportional step, the integral carry, the walk toward PI_CODE
@@ -214,7 +245,8 @@ clears it.
 | clk_1g, clk_word | in | 1 | the analog dividers' clocks |
 | d, e | in | 8 | the 1:8 outputs, data and edge |
 | reg_we, reg_addr, reg_wdata | in | 1, 5, 32 | register write port, on clk_ref |
-| reg_rdata | out | 32 | register read data, combinational from reg_addr |
+| reg_rdata | out | 32 | register read data, for reg_addr while reg_ready is high |
+| reg_ready | out | 1 | the port takes a write, and reg_rdata holds the register at reg_addr |
 | pi_sel | out | 32 | interpolator lines, changed on clk_logic's falling edge |
 | trim_d0, trim_e0, trim_d1, trim_e1 | out | 7 each | sampler trims, offset binary |
 | ctle_code | out | 4 | CTLE code |
@@ -300,22 +332,29 @@ clk_1g. At every clk_word rise it decodes the code from pi_sel and asks a lane f
 `lane.word(code, trims, mute)`. The four captures then go out on d and e 1.5 ns later, and any time
 without words goes to `lane.idle(seconds)`. The lane is a parameter, so the link model's lane serves as
 well as the bench's stub (`tests/logic/lane_stub.py`), an ideal NRZ lane whose data phase drifts at a
-set ppm. Throughout every case the harness checks that pi_sel is always a valid code and changes one
+set ppm. The stub's samplers see their trims through the trim DAC: each new trim at the pins is
+reached exponentially with the DAC's time constant at slow_hot (4.2 ns: `trim_dac.tau_ns` of the trim
+DAC's block bench, 4.20 ns at slow_hot on the cells of d817944), from the word clock edge that puts it there, so a decision made early in a
+settling sees part of the old trim. The harness reads registers as a host would, waiting for
+`reg_ready`. Throughout every case the harness checks that pi_sel is always a valid code and changes one
 line at a time, at most once a clock.
 
 | Case | What runs | Passes when |
 |---|---|---|
 | 1 | bring-up at 0 ppm, sampler offsets inside the trim range | RUN; every trim within 1 LSB of cancelling its offset; mean code within 2 of the lane's centre; 1000 words with no error at the checker or against the bits sent |
 | 2 | one sampler's offset beyond the trim range | the calibration ends by its time-out; over-range and time-out flags set; never past the calibration; not reported done; pd asserted |
-| 3 | R9: clk_word absent after the dividers are released | qualifier failure flag; FAILED; clk_logic runs on clk_ref (100 rises in 100 cycles) with no pulse under 900 ps |
+| 3 | R9: clk_word absent after the dividers are released | qualifier failure flag; FAILED after QUALIFY_TIMEOUT (512) within 4 cycles; clk_logic runs on clk_ref (100 rises in 100 cycles) with no pulse under 900 ps |
 | 4 | R9: clk_word with runts of 50 to 200 ps for 400 ns, then good | accepted only after the runts; RUN; no clk_logic pulse under 900 ps |
 | 5 | R9: idle requested during the switch, and during calibration | pd rises only with the mux on clk_ref; IDLE reached; clk_logic runs in idle; the exit reaches RUN; no pulse under 900 ps |
-| 6 | 0011 data with transitions at the E1 edges and at the E0 edges, the clock 6 codes early and late | the transitions where intended; the first vote sums and a move of at least 4 codes the right way in each of the four runs |
-| 7 | a dead all-zero lane, calibration bypassed | CHECK reached, the checker never locks, the check time-out fires, RUN never reached |
+| 6 | 0011 data with transitions at the E1 edges and at the E0 edges, the clock 6 codes early and late | the transitions where intended; the first vote sums and a move of at least 4 codes the right way in each of the four runs; the proportional slew, three steps over the words from the first step to the fourth, within 25 % of 0.5 code a word |
+| 7 | a dead all-zero lane, calibration bypassed | CHECK reached, the checker never locks, the check time-out fires after CHECK_TIMEOUT (1024) within 4 cycles, RUN never reached |
 | 8 | clk_word's edges on clk_ref's, 3 ps rms jitter | accepted; no qualifier failure |
 | 9, 10 | lock at +200 and -200 ppm, two average blocks, 10 us idle, exit | integrator and average equal over idle; code advanced within 4 codes of the lane's drift; first error-free word within 128 word clocks of the exit request; RUN again |
 | 11 | every out-of-range write and two reserved addresses | each flagged; all 32 addresses read the same before and after; a write in range taken |
 | 12 | lock at +200 and -200 ppm, PRBS31, 4000 words | no error, no slip against the bits sent; checker count 0; average within 3 % of the lane's rate |
 | 13 | prbs_gen looped into prbs_check, PRBS7 and PRBS31 | no error; a single flipped bit at positions 0, 13 and 31 counts 3 each; lock kept |
-| 14 | R9: clk_word stops in RUN | watchdog flag; FAILED with pd; clk_logic on clk_ref with no pulse under 900 ps |
-| reset | Icarus: every input driven, reset pulsed | no output bit of lahar_logic is X or Z in reset or while reading every address after it |
+| 14 | R9: clk_word stops in RUN | watchdog flag; FAILED with pd 16 to 22 cycles after the stop (16 quiet cycles and the edge count's synchroniser); clk_logic on clk_ref with no pulse under 900 ps |
+| 15 | W2: in idle, the integrator loaded with +-1, +-7, +-300 and +-13107 | the first carry after the load within one word of half a code over the rate (32,768 / magnitude words), the same each way within one word, and the step of the rate's sign |
+| 16 | W3: the least accepted value of every time-out; bring-up, idle entry, exit and a disable | each value taken; RUN, IDLE, RUN and OFF reached; FAILED never visited; no flag |
+| 17 | W4: the calibration with the trim DAC's settling | the words reach word_data 2 word clocks after the lane makes them; the least wait from a trim change at the pins to the oldest decision counted after it is at least 32 ns; every residual within 1 LSB; with CAL_SETTLE = 1 (2 ns) the trims differ with the DAC's settling and equal the first run's with an ideal DAC, so the bench sees a short wait |
+| reset | Icarus: every input driven, reset pulsed | every output at its reset value in reset and after it (pd and the divider reset asserted, mute off, trims at 64, CTLE code 8, code lines at code 0, no word, state OFF), and every register reads its reset value through the port; an X or Z anywhere fails |
