@@ -44,7 +44,6 @@ module cdr (
     logic signed [1:0]  proportional;
     logic [4:0]         step_shift;
     logic signed [17:0] integrator_step, integrator_next;
-    logic signed [18:0] integrator_sum;
     logic [FRACTION-1:0] phase;
     logic signed [17:0] rate;
     logic signed [18:0] phase_sum;
@@ -84,17 +83,16 @@ module cdr (
     // integrator update on every non-zero period
     assign step_shift      = (ki_shift > 5'd16) ? 5'd0 : 5'(FRACTION) - ki_shift;
     assign integrator_step = 18'sd1 <<< step_shift;
-    assign integrator_sum  = 19'(integrator)
-                             + (proportional > 0 ? 19'(integrator_step) : -19'(integrator_step));
+    // Both sums and their limits are formed from the integrator alone, so that the late vote sign
+    // only picks one of them: the vote-to-integrator path is the logic's longest.
     always_comb begin
-        if (proportional == 0)
-            integrator_next = integrator;
-        else if (integrator_sum > 19'(INTEGRATOR_LIMIT))
-            integrator_next = INTEGRATOR_LIMIT;
-        else if (integrator_sum < -19'(INTEGRATOR_LIMIT))
-            integrator_next = -INTEGRATOR_LIMIT;
-        else
-            integrator_next = 18'(integrator_sum);
+        integrator_next = integrator;
+        if (proportional > 0)
+            integrator_next = (integrator > INTEGRATOR_LIMIT - integrator_step)
+                              ? INTEGRATOR_LIMIT : integrator + integrator_step;
+        else if (proportional < 0)
+            integrator_next = (integrator < -INTEGRATOR_LIMIT + integrator_step)
+                              ? -INTEGRATOR_LIMIT : integrator - integrator_step;
     end
 
     // phase accumulator: the integrator while tracking, its block average while idle
