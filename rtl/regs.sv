@@ -75,7 +75,8 @@ module regs (
     localparam int CHECK_MIN   = 64;
 
     logic [7:0]  flags;
-    logic        accepted, taken, clear_count, on_logic;
+    logic [4:0]  addr_seen;
+    logic        accepted, taken, clear_count, on_logic, answered;
     logic [31:0] value;
     logic        control_ok, ctle_ok, gains_ok, checker_ok, settle_ok, code_ok, trim_ok, load_ok;
     logic        status_ok, wake_ok, qualify_ok, switch_ok, cal_ok, acquire_ok, check_ok;
@@ -134,9 +135,20 @@ module regs (
         endcase
 
     // The bridge serves one request at a time. While the address is a clk_logic register and no
-    // write is waiting, it is read again and again, so that what the port shows is never older
-    // than one round trip. The error count clear crosses as a write to ERROR_COUNT.
-    assign reg_ready   = !bridge_busy && (!on_logic || served_addr == reg_addr);
+    // write is waiting, it is read again and again, and the port is ready only in the cycle after an
+    // answer for that address, so what it shows is never older than one round trip. The error count
+    // clear crosses as a write to ERROR_COUNT.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            addr_seen <= '0;
+            answered  <= 1'b0;
+        end else begin
+            addr_seen <= reg_addr;
+            answered  <= bridge_busy;
+        end
+
+    assign reg_ready   = !bridge_busy && (!on_logic || (answered && served_addr == reg_addr
+                                                        && reg_addr == addr_seen));
     assign taken       = reg_we && reg_ready && accepted;
     assign clear_count = (reg_addr == CONTROL) && value[6];
 

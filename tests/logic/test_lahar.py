@@ -461,6 +461,15 @@ async def case11_refused_writes(dut):
     taken = await harness.read("PI_CODE")
     status = await harness.status()
     case.check(taken == (63 << 8) | 63, f"PI_CODE reads {taken:#x} after a write of 63")
+
+    # A read after another address shows the register as it is now: the code walks back to 0 while
+    # the port reads STATUS, and PI_CODE must then read 0, not the 63 of its last answer.
+    await harness.write("PI_CODE", 0)
+    await harness.status()
+    await harness.words_pass(100)
+    again = await harness.read("PI_CODE")
+    case.figure("code_after_walk_back", again & 0x3F)
+    case.check(again == 0, f"PI_CODE reads {again:#x} 100 cycles after a write of 0, not 0")
     case.check(not status & refused_bit, "a write in range was flagged")
     case.figure("refused", f"{refused} of {len(REFUSED_WRITES)}")
     case.finish(harness)
