@@ -3,8 +3,8 @@ Design review findings
 
 This table holds the findings of lahar's design reviews: R1 to R11 from the first review, S1 to S5
 from the second, L1 to L4 from the review of the first transistor lane, T1 to T3 from the trained
-lane, C1 to C4 from the crossed corners, and V1 to V6 from the review of the trained lane's
-runs. Each row gives the case that fails, the fix, the test or
+lane, C1 to C4 from the crossed corners, V1 to V6 from the review of the trained lane's
+runs, and W2 to W4 and W9 to W11 from the review of the locked lane and the logic's flow. Each row gives the case that fails, the fix, the test or
 run that covers it and where it stands in the repository now, where *met* means that the named run
 shows the figure within its limit and *rule set* means that the built part keeps the rule while its
 check is not built yet (``signoff/pending`` lists every such check).
@@ -128,8 +128,8 @@ Later reviews add their rows to the table.
      - lane bench with the logic in the loop; ``lane.code_offset``, ``lane.trained``
      - Met: the lane runs once a corner from the model's code and the logic's trims, with the logic's
        CDR in the loop through d_cosim (V1). ``lane.code_offset``, the mean code over the window less
-       the model's, is -2.00 codes at typical, slow_hot and slow_cold and +1.32 at fast_cold (sign-off
-       run of 50847eb). The model first left out the samplers' own sampling instant and was 5 codes
+       the model's, is -1.32 to -1.38 codes at every corner and load (sign-off run of e24891a, after
+       W2). The model first left out the samplers' own sampling instant and was 5 codes
        late (note "model: the sampling instant left out of the lane model").
    * - R11
      - The CDR's frequency integrator cannot hold its value over 10 us of idle, so the lane wakes
@@ -255,8 +255,8 @@ Later reviews add their rows to the table.
        model adds it to every sampler.
      - lane bench, ``lane.code_offset`` and ``lane.trained``
      - Met: ``lane.code_offset`` was 0.5 codes at every corner in the sign-off run of 8caa3ed. With
-       the loop closed through the transistors (V1) it is -2.00 codes at three corners and +1.32 at
-       fast_cold (sign-off run of 50847eb), within the 2-code hold, and the eye at the samplers'
+       the loop closed through the transistors (V1) it is -1.32 to -1.38 codes at every corner (sign-off
+       run of e24891a), within the 2-code hold, and the eye at the samplers'
        instants agrees with the model within 8.2 %.
    * - T2
      - Once the 8 GHz pins swung rail to rail, the samplers' faster clock to output left 14.85 ps of
@@ -311,9 +311,10 @@ Later reviews add their rows to the table.
      - The model's sweep holds each code two periods, as the pi bench does, once the sign-off run has
        the CPU for it (about 70 CPU-s more a corner set, 14 sets a run).
      - model bench against the pi bench's static phases; ``lane.code_offset``
-     - Open. With the loop closed through the transistors (V1) ``lane.code_offset`` is -2.00 codes at
-       typical, slow_hot and slow_cold and +1.32 at fast_cold (sign-off run of 50847eb); part of it
-       may be this error (note "pi: one period a code did not give the static phase").
+     - Open. With the loop closed through the transistors (V1) and the accumulator's rounding mended
+       (W2), ``lane.code_offset`` is -1.32 to -1.38 codes at every corner and load (sign-off run of
+       e24891a); part of it may be this error (note "pi: one period a code did not give the static
+       phase").
    * - V1
      - Each lane run simulated 200 bits with tracking from 3 ns, and the CDR's first step came at
        about 11.7 ns, so every run took exactly one step and almost every counted bit was decided at
@@ -454,3 +455,80 @@ Later reviews add their rows to the table.
        dearer (the pulse deck took 32.4 CPU-s against 28.7 at the same iterations), so the six lane
        runs took 98.2 CPU minutes.
 
+   * - W2
+     - The CDR reset and loaded its phase accumulator to 0, so an integrator of -1 borrowed at once
+       and stepped the code down on the next word, while +1 carried only after 65,536 words. Every
+       lane run took a step at 12.8 ns that no vote made, and the loop's mean code sat 2.00 codes
+       below the model's at every corner.
+     - medium
+     - The accumulator is reset and loaded to half a code, so a carry rounds to nearest for either
+       sign (``rtl/cdr.sv``).
+     - logic bench case 15; the lane's ``code_offset`` at every corner
+     - Met: case 15's first carries came 32,769 and 32,770 words after loads of +1 and -1, and
+       equal for +-7, +-300 and +-13,107. In the sign-off run of e24891a no lane step came without a
+       vote, and ``code_offset`` was -1.32 to -1.38 codes at every corner and load (-2.00 before);
+       what is left is the first two votes stepping down from the model's code (row T3).
+   * - W3
+     - SWITCH_TIMEOUT took any value from 1, but QUIESCE waits a fixed 24 cycles and failed once the
+       timer reached the time-out, so a value of 16 made every idle entry and disable from RUN end
+       in FAILED.
+     - high
+     - Every time-out register refuses a value below the fixed wait that it bounds (QUALIFY 64,
+       SWITCH 16, CAL 512, ACQUIRE 512, CHECK 64), QUIESCE counts its time-out after its 24 cycles,
+       and each register is as wide as its largest value needs.
+     - logic bench case 16 (the least values through bring-up, idle, exit and a disable); case 11
+       (one below each least value refused)
+     - Met in the sign-off run of e24891a: case 16 reached RUN, IDLE, RUN and OFF with no flag and
+       never FAILED.
+   * - W4
+     - The calibration waited 16 words after a trim change, but the trims' register adds a word and
+       the first counted word holds decisions three words older than its read, so the oldest counted
+       decision came 26 ns after the pins changed, against the DAC's 23.7 ns settling at slow_hot.
+       The logic bench applied trims at once, so it could not see a short wait.
+     - medium
+     - CAL_SETTLE counts from the trims at the pins to the oldest decision counted (the calibration
+       adds the three words of latency), 32 ns at reset. The logic bench's stub settles each trim
+       with the DAC's 4.2 ns time constant at slow_hot (``trim_dac.tau_ns``), and the trim DAC's
+       block bench compares its settling with that wait.
+     - logic bench case 17; ``benches/blocks/trim_dac.py``
+     - Met in the sign-off run of e24891a: case 17 measured a least wait of 32.0 ns from the pins and
+       residuals within 1 LSB; with CAL_SETTLE 1 (2 ns) the stub's DAC gave other trims and an ideal
+       DAC the same ones. ``trim_dac.py`` at slow_hot: 23.74 ns to half an LSB, 4.20 ns time constant.
+   * - W9
+     - The plan budgeted 3 word clocks from sampling to code and 4 codes of dither, but the lane's
+       2.1 word clocks were counted from a vote's newest decision, and the logic bench's 200 ppm case
+       showed -3.7 to +3.7 codes.
+     - low
+     - The plan carries 3.5 word clocks and 5 codes; the lane prints the delay from each vote's
+       oldest decision too, and the model bench the dither at +-200 ppm.
+     - lane ``loop_delay_oldest_words``, ``code_dither``; model ``model_dither_codes``; logic case 12
+     - Measured in the sign-off run of e24891a: 4.12 to 4.17 word clocks from the oldest decision
+       (2.13 to 2.17 from the newest), so D = 2 and the limit cycle is 5 codes; the transistors held 2
+       to 3 codes over three updates; on the model at +-200 ppm the code spread 7.4 to 7.8 codes about
+       its trend, and the logic bench's stub -3.7 to +3.7, above the budget's 5 codes by the noise and
+       jitter that the budget leaves out (datasheet, "How the lane is trained").
+   * - W10
+     - The reset test checked only for unknown outputs, cases 3, 7 and 14 recorded their time-outs
+       without asserting them, and case 6 passed at half the proportional gain.
+     - medium
+     - The reset test asserts every output's and every register's reset value; cases 3, 7 and 14
+       assert their time-outs within 4 to 6 cycles; case 6 asserts the slew within 25 % of 0.5 code
+       a word.
+     - logic bench, every case
+     - Met: 18 of 18 cases, the reset test among them, pass in the sign-off run of e24891a.
+   * - W11
+     - After the flow's synthesis and tie repair the logic was 9,254 cells with 1,249 flops, every
+       one the kit's set-and-reset flop with a tie, most of them in two copies of every register and
+       status bit across the clock domains, and its detailed route cost about 63 reference minutes.
+     - high (CI)
+     - Reads and writes of the registers kept on clk_logic cross one at a time through
+       ``reg_bridge``; each domain keeps only the configuration that it uses; the deserialiser's
+       data, the checker's history and the CDR's vote state carry no reset; time-outs and counters
+       are as wide as their range; the average's shift is a five-way select; one down-counter serves
+       every wait of the sequencer.
+     - flow bench ``synth_cells``, ``synth_flops``, ``cells_after_ties``; ``make flow``
+     - Cells met: 6,207 cells and 853 flops after synthesis, 6,724 after tie repair (sign-off run of
+       e24891a). Route not met: 19.7 CPU minutes on 2 threads in ``make flow`` on 8c2c46e, 41.3
+       reference minutes against 35, with 0 violations and 18.1 and 19.3 ps of setup and hold slack
+       (note "flow: the detailed route's CPU hardly moves with the flow's settings"; pending row
+       ``flow-route-cpu``).

@@ -43,8 +43,8 @@ met, with its cause and fix.
 
 ## Results
 
-From the sign-off run of commit 10c2348 (`.ci/run` from a clean clone with an empty HOME, 2026-12-21
-from 18:39 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
+From the sign-off run of commit e24891a (`.ci/run` from a clean clone with an empty HOME, 2026-12-22
+from 03:53 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
 runs of the schematic with estimated wire loads; "model" is the link model with parameters from block
 runs at the same corner. Each lane run starts at the code and trims that the logic found on the model
 and closes the logic's CDR through the transistors; its figures are counted from the loop's first
@@ -57,26 +57,26 @@ update.
 | PRBS7 at typical, trained lane (first milestone) | lane.errors | 0 | 0 errors in 148 bits counted after the loop's first update, three updates in the window | lane, typical |
 | PRBS7 at every corner on the logic's codes and trims | lane.errors | 0 | 0 at every corner and with doubled loads | lane, typical, slow_hot, slow_cold, fast_cold |
 | Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 148 or 149 a run, in a window of 9.2 to 9.3 ns from the loop's first update | lane, every corner |
-| The lane's code and trims are the logic's own, its loop holds | lane.trained | 1 | 1 at every corner: the code within 2 of its mean (codes held 49 to 52, 9 to 12, 9 to 12, 56 to 59), mean 2.00 codes below the model's at every corner | lane, every corner |
+| The lane's code and trims are the logic's own, its loop holds | lane.trained | 1 | 1 at every corner: the code within 2 of its mean (codes held 50 to 52, 10 to 12, 9 to 12, 56 to 59), mean 1.32 to 1.38 codes below the model's | lane, every corner |
 | Edge bits against the edge samplers' own decisions | lane.edge_errors | 0 | 0 at every corner, with the edge samplers on the crossings in lock | lane, every corner |
-| Least setup or hold at every handoff, samplers to the logic's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 22.1 ps at fast_cold (28.9, 36.3, 36.5 ps at typical, slow_hot, slow_cold) | lane, every corner |
-| Eye height at the data sampler input, at the samplers' own instants | lane.eye_mv | >= 40 mV (slow) | 160.0 mV (slow_hot), 207.9 mV (slow_cold), 13.7 and 13.3 ps after the clock pins | lane, slow_hot, slow_cold |
-| Model eye against the transistors | lane.eye_error_pct | <= 20 % | 5.9, 2.3, 5.1, 8.4 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
-| Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.181 pJ/bit (budget 0.83) | lane, typical |
+| Least setup or hold at every handoff, samplers to the logic's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 22.2 ps at fast_cold (28.8, 36.2, 36.5 ps at typical, slow_hot, slow_cold) | lane, every corner |
+| Eye height at the data sampler input, at the samplers' own instants | lane.eye_mv | >= 40 mV (slow) | 163.1 mV (slow_hot), 206.8 mV (slow_cold), 13.7 and 13.3 ps after the clock pins | lane, slow_hot, slow_cold |
+| Model eye against the transistors | lane.eye_error_pct | <= 20 % | 5.8, 2.8, 4.8, 8.3 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
+| Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.182 pJ/bit (budget 0.83) | lane, typical |
 | Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 3.62, 1.59, 3.19, 2.68 mV over seeds 11 and 23; 4.71, 3.92, 2.68 mV over 16 seeds at typical, slow_hot, fast_cold (`make sampler-seeds` on 532232d); at slow_cold that run stopped at seed 41, whose D0 was not read after calibration (pending) | sampler, every corner |
 | Offset beyond the trim range times out, flagged | sampler.overrange_flagged | 1 | 1 at every corner and load: D0's own input device shifted 1.5 times the trim range, calibrated with mute on; the other three samplers calibrate (`overrange_others_calibrated` 3) | sampler, every corner |
 | Interpolator steps whose phase does not advance | pi.reversals | 0 | 0 at every corner | pi, every corner |
 | Missing, extra or short clock periods, every step both ways | pi.glitches | 0 | 0 at every corner | pi, every corner |
 | Interpolator INL | pi.inl_deg | <= 12 deg (slow) | 4.10 deg (slow_hot), 4.53 deg (slow_cold); 3.60 and 5.89 at typical and fast_cold | pi, slow_hot, slow_cold |
-| First error-free word after a 10 us idle at 200 ppm | model.relock_word_clocks | <= 128 | 86 word clocks at typical, slow_hot and slow_cold, 95 at fast_cold | model, every corner |
-| Lock held at a frequency offset, both ways | model.lock_ppm | >= 200 ppm | 900 ppm at every corner (the search's next step, 1000, fails) | model, every corner |
-| Logic bench | logic.failures | 0 | 0 of 15 cases | logic |
-| Logic through the ASAP7 flow: setup slack | flow.setup_slack_ns | >= 0 ns | 0.0201 ns (slow corner) after the clock tree on parasitics estimated from the placement; routed and extracted, 0.0239 ns (the whole flow run by hand on 28a7c51; pending row flow-route) | flow, the kit's slow and fast corners with a 5 % derate |
-| Logic through the ASAP7 flow: hold slack | flow.hold_slack_ns | >= 0 ns | 0.0200 ns (fast corner) after the clock tree; routed and extracted, 0.0144 ns (the same hand run) | flow, as above |
-| Logic through the ASAP7 flow: DRC | flow.drc_errors | 0 | not measured in the sign-off run, which stops before the detailed route (over an hour of CPU); 0 violations left by the detailed router in the hand run on 28a7c51 (pending) | flow |
+| First error-free word after a 10 us idle at 200 ppm | model.relock_word_clocks | <= 128 | 86 word clocks at typical, slow_hot and fast_cold, 91 at slow_cold | model, every corner |
+| Lock held at a frequency offset, both ways | model.lock_ppm | >= 200 ppm | 900 ppm at typical, slow_hot and slow_cold, 800 at fast_cold (the search's steps are 800, 900 and 1000) | model, every corner |
+| Logic bench | logic.failures | 0 | 0 of 18 cases | logic |
+| Logic through the ASAP7 flow: setup slack | flow.setup_slack_ns | >= 0 ns | 0.0270 ns (slow corner) after the clock tree on parasitics estimated from the placement; routed and extracted, 0.0181 ns (`make flow` on 8c2c46e; pending row flow-route) | flow, the kit's slow and fast corners with a 5 % derate |
+| Logic through the ASAP7 flow: hold slack | flow.hold_slack_ns | >= 0 ns | 0.0201 ns (fast corner) after the clock tree; routed and extracted, 0.0193 ns (the same `make flow`) | flow, as above |
+| Logic through the ASAP7 flow: DRC | flow.drc_errors | 0 | not measured in the sign-off run, which stops before the detailed route; 0 violations left by the detailed router in `make flow` on 8c2c46e (pending) | flow |
 | Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.0306 mW at the operating point after a long idle (`pd` held, bias at 0 V), with no logic or clock node between 10 and 90 % of vdd at any corner (`floating_nodes` 0); the wake from there within every time-out | idle, typical (operating points at every corner) |
-| Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | 0.436, 0.427, 0.476, 0.476 UIpp (typical, slow_hot, slow_cold, fast_cold), estimates at BER 1e-12 with the model's noise (2.6 to 2.9 mV rms) and 0.42 ps rms random jitter, the logic's CDR tracking on the model | model, every corner |
-| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 160.0 mV (slow_hot), 207.6 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
+| Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | 0.456, 0.409, 0.436, 0.486 UIpp (typical, slow_hot, slow_cold, fast_cold), estimates at BER 1e-12 with the model's noise (2.6 to 2.9 mV rms) and 0.42 ps rms random jitter, the logic's CDR tracking on the model | model, every corner |
+| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 162.8 mV (slow_hot), 209.9 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
 | Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 2.28 mV (slow_hot), 2.68 mV (slow_cold) over seeds 11 and 23; 4.89 mV (slow_hot) over 16 seeds; at slow_cold the 16-seed run stopped at seed 41 (pending) | sampler at cwire = 0.3 fF |
 | Interpolator INL with every wire load doubled (stretch) | pi.inl_deg | <= 12 deg | 6.28 deg (slow_hot), 7.24 deg (slow_cold) | pi at cwire = 0.3 fF |
 
@@ -84,26 +84,26 @@ update.
 specification's, with its reason. The three planted faults are caught in the same run:
 `tests/faults/checker_zero_word.patch` (the checker takes an all-zero word as good) fails `logic_bench`
 with 1 failing case, `tests/faults/bias_decap_slow_wake.patch` (a bias decoupling capacitor written 50
-pF for 0.5 pF) fails `relock` at every corner, 150 to 239 word clocks, and
+pF for 0.5 pF) fails `relock` at every corner, 151 to 239 word clocks, and
 `tests/faults/pi_bleed_upsized.patch` (one of the mixer's four bleeds written 8 fins for 1) fails
 `pi_inl` at both slow corners, 25.4 and 26.9 degrees. The specification asks for a fourth fault in the
-layout, where there is one. lahar has no layout for it to act on: no analog layout is drawn, and the
+layout, where there is one. lahar has no layout for it to act on yet: no analog layout is drawn, and the
 logic's routed layout is made only by `make flow`, outside the sign-off run, so there is no layout
 fault. The datasheet (`doc/datasheet.md`) gives each trained run with its loop's codes, updates and
 delay, the clock pins, the handoffs one by one, energy block by block, the sampler and interpolator
 benches, the model's parameters at each corner, the margins at every corner, the doubled-wire runs, the
-jitter tolerance, the logic through the flow, and the idle state and wake. The run took 60.0 wall
-minutes and 199.8 CPU minutes for the whole of `make test` on 8 cores, four benches at once (`.ci/run`'s
-own figures), against a budget of 200 CPU minutes and 60 wall minutes. The model's block runs at a
+jitter tolerance, the logic through the flow, and the idle state and wake. The run took 24.9 wall
+minutes and 85.7 CPU minutes for the whole of `make test` on 8 cores, four benches at once (`.ci/run`'s
+own figures). On this machine the typical CTLE pulse deck cost 17.05 CPU-s in the same run, against
+32.4 on the machine of the run of 10c2348, so the run is 162.9 CPU minutes in that machine's minutes,
+against a budget of 200 (10c2348 took 199.8 there). A run of the previous commit on the same machine,
+with `make flow` beside it for its first 17 minutes, took 27.7 wall and 96.2 CPU minutes (179.7
+reference minutes, the pulse deck at 17.34 CPU-s). The model's block runs at a
 corner and the RTL's Verilator build are made once a run and shared between the lane and model benches
-(`benches/run_cache.py`), which took the model bench from 14.8 to 2.6 CPU minutes. The new trim DAC
-and the samplers' equalizers made decks with samplers dearer (the pulse deck took 32.4 CPU-s against
-28.7 at the same iterations), so the six lane runs took 98.2 CPU minutes against 92.1 before. The budget is met with no margin:
-a second run of the final code (2ffb5af) on the same machine, started after it, ran the same decks 10
-to 30 % dearer with nothing else running, so the whole run's CPU moves by that much from run to run.
+(`benches/run_cache.py`), which the review found against the project's rules (W1, the next issue).
 Plots in `doc/plots/`: the channel loss (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
-folders of the sign-off run above (`make plots CORNER=...`), the typical one with the pull-in run of
+folders of the sign-off run of 10c2348, before the CDR's accumulator started at half a code (`make plots CORNER=...`), the typical one with the pull-in run of
 `make lane-pullin` on 532232d, and the jitter
 tolerance from 1 to 100 MHz at typical (`make jtol` on 532232d, whose code at typical is that of 10c2348).
 
@@ -132,8 +132,9 @@ While working, `make bench BENCH=pi CORNER=slow_hot` runs one sign-off bench at 
 `python3 benches/lane.py --model --corner C --dir D` stops after the model bench's figures,
 `make lane-pullin` starts the transistor lane at typical 4 codes early of the logic's code and shows
 where its loop takes the code, `make jtol` gives the jitter tolerance from 1 to 100 MHz with its plot,
-and `make flow` takes the logic through the whole ASAP7 flow to the routed layout (about 100 CPU
-minutes). `python3 benches/logic.py --dir D` runs the logic bench. The sampler, interpolator and idle
+and `make flow` takes the logic through the whole ASAP7 flow to the routed layout (about 30 CPU
+minutes on 2 threads), and `python3 benches/flow.py --size-only --dir D` stops after the floorplan
+and prints the logic's size. `python3 benches/logic.py --dir D` runs the logic bench. The sampler, interpolator and idle
 benches run the same way (`python3 benches/sampler.py --corner C --dir D`, and `pi.py`, `idle.py`),
 and `make -j6 sampler-seeds` runs the sampler bench with all 16 of its named seeds at every corner.
 Each block's own bench is under `benches/blocks/` (`python3 benches/blocks/NAME.py CORNER RUNDIR`).

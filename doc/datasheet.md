@@ -2,9 +2,9 @@
 
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
-10c2348 (`.ci/run` from a clean clone, 2026-12-21 from 18:39 UTC: `signoff run -j 4
-signoff/lahar.toml` on 8 cores), bench as named, from whose lane folders the eye and training plots
-were drawn. The
+e24891a (`.ci/run` from a clean clone, 2026-12-22 from 03:53 UTC: `signoff run -j 4
+signoff/lahar.toml` on 8 cores), bench as named. The eye and training plots were drawn from the lane
+folders of the sign-off run of 10c2348, before the CDR's accumulator started at half a code. The
 transistor figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net), the
 model figures from the link model with parameters from block runs at the same corner, and every error
 rate of the model is an estimate with the noise and jitter that it states.
@@ -33,29 +33,39 @@ is each data clock pin's crossing plus the sampling instant that the aperture ru
 corner (`eye_after_pin_ps`), least one less greatest zero over the window, and the model's eye is
 taken at the same instants for the same pattern with its noise off.
 
-| Corner | Loads | Model's code; trims (D0, E0, D1, E1) | Window (ns), bits, updates | Codes held, offset | Loop delay (word clocks) | Errors / bits, edge errors | Eye, transistors / model (mV), after the pin | Eye error | Trained |
+| Corner | Loads | Model's code; trims (D0, E0, D1, E1) | Window (ns), bits, updates | Codes held, offset | Loop delay, newest / oldest decision (word clocks) | Errors / bits, edge errors | Eye, transistors / model (mV), after the pin | Eye error | Trained |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | nominal | 52; 65, 63, 63, 65 | 9.81 to 19.05, 148, 3 | 49 to 52, -2.00 | 2.13 | 0 / 148, 0 | 182.9 / 193.8, 9.7 ps | 5.9 % | 1 |
-| slow_hot | nominal | 12; 64, 64, 65, 65 | 9.77 to 18.99, 148, 3 | 9 to 12, -2.00 | 2.15 | 0 / 148, 0 | 160.0 / 163.7, 13.7 ps | 2.3 % | 1 |
-| slow_cold | nominal | 12; 65, 63, 63, 65 | 9.76 to 18.99, 148, 3 | 9 to 12, -2.00 | 2.14 | 0 / 148, 0 | 207.9 / 218.4, 13.3 ps | 5.1 % | 1 |
-| fast_cold | nominal | 59; 65, 63, 63, 65 | 9.79 to 19.05, 149, 3 | 56 to 59, -2.00 | 2.13 | 0 / 149, 0 | 164.0 / 177.7, 7.1 ps | 8.4 % | 1 |
-| slow_hot | doubled | 6; 64, 64, 65, 65 | 9.80 to 18.99, 148, 3 | 3 to 6, -2.00 | 2.17 | 0 / 148, 0 | 160.0 / 164.7, 14.2 ps | 2.9 % | 1 |
-| slow_cold | doubled | 6; 64, 64, 65, 65 | 9.79 to 18.99, 148, 3 | 3 to 6, -2.00 | 2.16 | 0 / 148, 0 | 207.6 / 218.6, 13.8 ps | 5.3 % | 1 |
+| typical | nominal | 52; 63, 65, 63, 63 | 9.81 to 19.05, 148, 3 | 50 to 52, -1.32 | 2.13 / 4.13 | 0 / 148, 0 | 182.9 / 193.6, 9.7 ps | 5.8 % | 1 |
+| slow_hot | nominal | 12; 63, 65, 63, 63 | 9.77 to 18.99, 148, 3 | 10 to 12, -1.32 | 2.15 / 4.15 | 0 / 148, 0 | 163.1 / 167.7, 13.7 ps | 2.8 % | 1 |
+| slow_cold | nominal | 12; 63, 65, 63, 63 | 9.76 to 18.99, 148, 3 | 9 to 12, -1.37 | 2.14 / 4.14 | 0 / 148, 0 | 206.8 / 216.6, 13.3 ps | 4.8 % | 1 |
+| fast_cold | nominal | 59; 63, 65, 63, 63 | 9.79 to 19.05, 149, 3 | 56 to 59, -1.38 | 2.13 / 4.12 | 0 / 149, 0 | 164.2 / 177.9, 7.1 ps | 8.3 % | 1 |
+| slow_hot | doubled | 6; 63, 65, 63, 63 | 9.80 to 18.99, 148, 3 | 4 to 6, -1.32 | 2.17 / 4.17 | 0 / 148, 0 | 162.8 / 167.6, 14.2 ps | 2.9 % | 1 |
+| slow_cold | doubled | 6; 63, 65, 63, 63 | 9.79 to 18.99, 148, 3 | 4 to 6, -1.32 | 2.16 / 4.16 | 0 / 148, 0 | 209.9 / 219.0, 13.8 ps | 4.3 % | 1 |
 
 Each run simulates 320 bits (20.3 ns). The CDR sees the deserialiser's first valid word at the fourth
 word clock edge and takes its first vote at the fifth, near 9.8 ns at every corner and load, and one
-every 4 ns after that. At typical the code went 52 to 51 at 10.82 ns, 50 at 12.82, 49 at 14.81 and
-back to 50 at 18.81 ns. The step near 12.8 ns follows no vote: the integrator's phase accumulator starts at zero when
-the code is loaded, so the first negative rate carries one code at once, while a positive one needs
-512 words to carry. The same three steps down and one up came at every corner and load, so the
-window's mean code lies 2.00 codes below the model's in all six runs.
+every 4 ns after that. At typical the code went 52 to 51 at 10.82 ns, 50 at 14.81 and back to 51 at
+18.81 ns, one step after each vote. Until the accumulator was loaded to half a code (review W2) a
+step near 12.8 ns followed no vote, because a negative rate borrowed at once, and the window's mean
+code lay 2.00 codes below the model's in all six runs. That step is gone, and the mean now lies 1.32
+to 1.38 codes below the model's: the first two votes at every corner and load step the code down,
+so the transistors' centre at these codes lies about a code below the model's. The model takes each
+code's phase from one period of the interpolator after the code change, which the pi bench found up to
+5.5 degrees off its settled phase (`signoff/pending`, row `model-pi-sweep`). With three updates in the
+window the offset is what this run saw, not a long-run figure.
 
-The loop delay is the time from the newest decision in a vote to the first interpolator line that
-moves at the latches' outputs, the largest over the window's updates: 2.13 to 2.17 word clocks at every
-corner and load. The horizontal timing budget counts a dither of 4 codes (7.8 ps pp) from a loop delay
-of at most 3 word clocks, and the runs held 2 to 3 codes (`code_high` less `code_low`) with a loop
-delay of at most 2.17 word clocks, so the budget holds. With three updates in the window these are
-the dither that the runs saw, not its long-run value.
+The loop delay runs from a vote's decisions to the first interpolator line that moves at the
+latches' outputs, the largest over the window's updates: 2.13 to 2.17 word clocks from the newest
+decision in a vote and 4.12 to 4.17 from the oldest, 64 bits earlier (the first vote after the load,
+which has no carried-over pair, is left out of the second figure). The horizontal budget counts a
+dither of (2D + 1) = 5 codes (9.8 ps pp) for a delay of 3.5 word clocks from the oldest decision, D =
+2 updates. The measured 4.1 word clocks is still 2 updates, so the limit cycle is 5 codes. On the
+transistors the runs held 2 to 3 codes (`code_high` less `code_low`) over three updates. On the model
+at +-200 ppm, over 2000 words after RUN, the code's peak-to-peak about its trend was 7.4 to 7.8 codes
+at the four corners (`model_dither_codes`), and the logic bench's stub at +-200 ppm with 0.01 UI rms
+of phase noise held -3.7 to +3.7 codes about the lane's centre (case 12). Both exceed the 5 codes of
+the budget by 2.4 to 2.8 codes, because their noise and jitter move the votes beyond the noiseless
+limit cycle. The jitter tolerance below carries the loop's own tracking error, dither included.
 
 Pull-in from far off is the model's job. `make lane-pullin` starts the transistor lane at typical 4
 codes early of the logic's code, 480 bits. Its run on commit 532232d (the cells and benches of the
@@ -76,10 +86,10 @@ and the duty at vdd/2.
 
 | Corner | Spacing I-Q, Q-Ib, Ib-Qb, Qb-I (ps) | Low, high at the pins (V) | Duty (%) |
 |---|---|---|---|
-| typical | 31.20 to 31.26 | -0.009 / 0.714 (vdd 0.700) | 50.00 to 50.04 |
-| slow_hot | 31.22 to 31.25 | 0.003 / 0.672 (vdd 0.665) | 50.09 to 50.12 |
-| slow_cold | 31.22 to 31.25 | -0.005 / 0.678 (vdd 0.665) | 50.17 to 50.21 |
-| fast_cold | 31.21 to 31.25 | -0.015 / 0.753 (vdd 0.735) | 50.22 to 50.24 |
+| typical | 31.22 to 31.25 | -0.009 / 0.714 (vdd 0.700) | 50.01 to 50.06 |
+| slow_hot | 31.23 to 31.26 | 0.003 / 0.671 (vdd 0.665) | 50.10 to 50.14 |
+| slow_cold | 31.21 to 31.25 | -0.005 / 0.677 (vdd 0.665) | 50.17 to 50.20 |
+| fast_cold | 31.21 to 31.24 | -0.015 / 0.753 (vdd 0.735) | 50.22 to 50.24 |
 
 ## Retiming handoffs (design review R1, R2)
 
@@ -91,17 +101,17 @@ slow_hot: setup 3.6 to 6.6 ps, hold at most 2.4 ps, `benches/blocks/demux_apertu
 
 | Handoff (setup / hold, ps) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| samplers->align (CKIb) | 66.4 / 29.0 | 53.7 / 38.9 | 57.6 / 36.6 | 72.1 / 22.2 |
-| samplers->align (CKI) | 65.8 / 28.9 | 55.0 / 38.8 | 58.4 / 36.5 | 69.5 / 22.1 |
-| align->1:2 at 4 GHz | 77.8 / 42.8 | 79.5 / 36.3 | 77.5 / 39.2 | 75.6 / 46.0 |
-| 4 GHz->1:2 at 2 GHz | 123.6 / 111.1 | 125.1 / 106.2 | 124.2 / 107.7 | 123.7 / 113.7 |
-| 2 GHz->logic 1 GHz | 231.3 / 258.4 | 228.2 / 260.4 | 229.0 / 259.7 | 234.2 / 257.0 |
+| samplers->align (CKIb) | 66.1 / 28.8 | 57.0 / 39.0 | 56.9 / 36.5 | 72.9 / 22.2 |
+| samplers->align (CKI) | 64.4 / 28.9 | 52.8 / 39.0 | 53.0 / 36.5 | 71.4 / 22.2 |
+| align->1:2 at 4 GHz | 78.0 / 42.5 | 80.2 / 36.2 | 77.5 / 39.1 | 75.7 / 46.0 |
+| 4 GHz->1:2 at 2 GHz | 123.6 / 111.1 | 125.1 / 106.1 | 124.3 / 107.7 | 123.7 / 113.2 |
+| 2 GHz->logic 1 GHz | 231.4 / 258.4 | 228.1 / 260.4 | 228.9 / 259.8 | 234.2 / 257.0 |
 
 With the loop closed the edge samplers decide on the data crossings. In the first such run one E0
 decision at slow_hot took about 62 ps, and through the hold inverters that align then had on its edge
 flops it left 14.0 ps of setup into CKI (`.ci/run` from a clean clone of b247012, which failed on it).
 The edge flops now take E0 and E1 straight from their samplers, where the edge samples have a quarter
-period more hold than the data samples, and the least setup into align at slow_hot is 53.7 ps. The
+period more hold than the data samples, and the least setup into align at slow_hot is 52.8 ps. The
 logic's clock tree delay comes off the last hold figure. The flow's SDC takes its input delays on
 `d` and `e` from this table's least figures (section "The logic through the ASAP7 flow").
 
@@ -117,13 +127,13 @@ last column is the power budget at 16 Gb/s, set block by block before any circui
 | bias, with the 20 uA reference | 0.0110 | 0.176 | 0.2 |
 | CTLE, two stages | 0.0538 | 0.861 | 3.0 |
 | samplers, four | 0.0613 | 0.981 | 1.2 |
-| interpolators, two | 0.0268 | 0.429 | 3.0 |
-| C2MOS, two | 0.0048 | 0.077 | 0.8 |
+| interpolators, two | 0.0270 | 0.432 | 3.0 |
+| C2MOS, two | 0.0049 | 0.078 | 0.8 |
 | clock buffers (8 GHz phases, 4 and 2 GHz trees) | 0.0168 | 0.269 | 1.5 |
-| align | 0.0012 | 0.019 | 0.4 |
+| align | 0.0013 | 0.021 | 0.4 |
 | dividers, four | 0.0012 | 0.019 | 0.8 |
-| demultiplexer, twelve cells | 0.0034 | 0.054 | 2.2 |
-| **total** | **0.181** | **2.90** | 13.2 (0.83 pJ/bit) |
+| demultiplexer, twelve cells | 0.0033 | 0.053 | 2.2 |
+| **total** | **0.182** | **2.91** | 13.2 (0.83 pJ/bit) |
 
 The row's limit is 1.1 pJ/bit. The clock buffers grew with the repair of L1 and L2 and are still a
 small share. The demultiplexer's share fell by a fifth with the 44-device demux12.
@@ -209,18 +219,20 @@ every wire load doubled only the INL is judged, so that run leaves the backward 
 
 The spacing and duty in the table are read in each code's second period, where CKIb and CKQb (from
 the mixers' falling crossings) already carry part of the next change, so they are the live figures
-of a code stepping every other period. At a steady code the lane bench gives 31.20 to 31.26 ps and
-50.00 to 50.24 % (clock pins, above). The bench's clocks and lines are B sources with no breakpoints
+of a code stepping every other period. At a steady code the lane bench gives 31.21 to 31.26 ps and
+50.01 to 50.24 % (clock pins, above). The bench's clocks and lines are B sources with no breakpoints
 since this run's commit; at typical the same bench gave 4.33 degrees with pwl sources and 3.63 with B
 sources at its 3 ps step ceiling, against 3.96 and 3.89 degrees at a 1 ps ceiling (note "bench clocks:
 breakpoints at every corner of the I/Q pwl"), so the INL is known to about half a degree.
 
 | Corner | Loads | Reversals | Glitches | INL (deg) | DNL (deg) | Spacing, live (ps) | Duty, live (%) |
 |---|---|---|---|---|---|---|---|
-| typical | 31.20 to 31.26 | -0.009 / 0.714 | 50.00 to 50.04 |
-| slow_hot | 31.22 to 31.25 | 0.003 / 0.672 | 50.09 to 50.12 |
-| slow_cold | 31.22 to 31.25 | -0.005 / 0.678 | 50.17 to 50.21 |
-| fast_cold | 31.21 to 31.25 | -0.015 / 0.753 | 50.22 to 50.24 |
+| typical | nominal | 0 | 0 | 3.60 | 1.47 | 28.61 to 37.57 | 48.45 to 53.56 |
+| slow_hot | nominal | 0 | 0 | 4.10 | 1.96 | 29.52 to 36.58 | 47.39 to 52.82 |
+| slow_cold | nominal | 0 | 0 | 4.53 | 2.36 | 29.65 to 36.94 | 47.56 to 52.69 |
+| fast_cold | nominal | 0 | 0 | 5.89 | 2.94 | 27.04 to 37.94 | 48.71 to 53.64 |
+| slow_hot | doubled | 0 | not run | 6.28 | 2.76 | 28.90 to 36.85 | 46.36 to 55.04 |
+| slow_cold | doubled | 0 | not run | 7.24 | 3.08 | 29.09 to 37.42 | 46.50 to 55.06 |
 
 The INL is against 5.625 degrees a code through the mean of the 64 phases, and the DNL is each step's
 advance less 5.625 degrees, the wrap from 63 to 0 included. The limit on the INL is 12 degrees at the
@@ -248,21 +260,28 @@ compresses; `model_params.json` of each run gives the figure).
 
 | Corner | Code found | Trims (D0, E0, D1, E1) | Relock after 10 us idle, +200 / -200 ppm (word clocks) | Lock held both ways (ppm) |
 |---|---|---|---|---|
-| typical | 52 | 65, 63, 63, 65 | 86 / 86 | 900 |
-| slow_hot | 12 | 64, 64, 65, 65 | 86 / 86 | 900 |
-| slow_cold | 12 | 65, 63, 63, 65 | 86 / 86 | 900 |
-| fast_cold | 59 | 65, 63, 63, 65 | 95 / 88 | 900 |
+| typical | 52 | 63, 65, 63, 63 | 86 / 86 | 900 |
+| slow_hot | 12 | 63, 65, 63, 63 | 86 / 86 | 900 |
+| slow_cold | 12 | 63, 65, 63, 63 | 91 / 86 | 900 |
+| fast_cold | 59 | 63, 65, 63, 63 | 86 / 86 | 800 |
 
 Relock counts reference word clocks from the exit request to the first received word that matches the
 bits sent and starts a clean run of 64 words; the limit is 128. The lock search holds each offset for
 2000 words after RUN with every word matching the bits sent, at 200, 500, 800, 900, 1000, 1500 and
 2000 ppm in turn, both signs, and stops at the first that fails: 1000 ppm is past the integrator's
-limit of one code a word (976.6 ppm).
+limit of one code a word (976.6 ppm). At fast_cold 900 ppm failed in this run where it had held in
+the run of 10c2348; the row asks for 200 ppm. The same holds at +-200 ppm give the dither above
+(`model_dither_codes`, 7.4 to 7.8 codes peak to peak about the trend).
 
-The logic bench (`benches/logic.py`, cocotb on Verilator and a reset test in Icarus) runs 15 cases with
+The logic bench (`benches/logic.py`, cocotb on Verilator and a reset test in Icarus) runs 18 cases with
 no failure in the same run: bring-up, calibration beyond the trim range, the design review's R9 cases,
-0011 data in both alignments, a dead lane, coincident clock edges, 10 us of idle at +-200 ppm, refused
-register writes, lock at +-200 ppm, the PRBS generator and checker, the watchdog, and the reset test.
+0011 data in both alignments with the proportional slew within 25 % of 0.5 code a word, a dead lane,
+coincident clock edges, 10 us of idle at +-200 ppm, refused register writes (one below each time-out's
+least value among them), lock at +-200 ppm, the PRBS generator and checker, the watchdog, the
+integrator's first carry after a load (32,769 and 32,770 words for +1 and -1, equal for +-7, +-300
+and +-13,107), the least time-outs through bring-up, idle and a disable, the calibration's wait with
+the trim DAC's settling (32.0 ns from the pins at least, and a 2 ns wait seen in the trims), and the
+reset test, which asserts every output's and register's reset value.
 `doc/logic.md` describes the logic and its registers.
 
 ## Jitter tolerance (design review R4, R5)
@@ -281,12 +300,12 @@ in the tracking error.
 
 | Corner | Tolerated at 10 MHz (UIpp) | First miss (UIpp) | Tracking error at the tolerated step, pp (ps) | Estimated BER there | Noise at the sampler input, rms (mV) |
 |---|---|---|---|---|---|
-| typical | 0.436 | 0.446 | 37.1 | 1.0e-15 | 2.82 |
-| slow_hot | 0.427 | 0.436 | 33.7 | 6.1e-19 | 2.70 |
-| slow_cold | 0.476 | 0.486 | 37.3 | 4.3e-14 | 2.59 |
-| fast_cold | 0.476 | 0.486 | 35.8 | 6.7e-17 | 2.90 |
+| typical | 0.456 | 0.465 | 38.1 | 8.1e-14 | 2.82 |
+| slow_hot | 0.409 | 0.418 | 32.8 | 1.3e-18 | 2.70 |
+| slow_cold | 0.436 | 0.446 | 37.0 | 8.0e-15 | 2.59 |
+| fast_cold | 0.486 | 0.497 | 38.6 | 2.6e-13 | 2.90 |
 
-The row asks for 0.3 UIpp at every corner; the least, 0.427 UIpp, is at slow_hot. Each step counted 8192
+The row asks for 0.3 UIpp at every corner, and the least, 0.409 UIpp, is at slow_hot. Each step counted 8192
 data bits, none wrong, and its BER is the bathtub's estimate, not a count. Over frequency (`make jtol`,
 typical, `doc/plots/jtol_typical.png`, run on 532232d) the tolerance falls from 2.87 UIpp at 1 MHz (1.60
 at 2 MHz, 0.67 at 5 MHz, 0.436 at 10 MHz as in the sign-off run) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
@@ -315,7 +334,7 @@ corner"). The SDC (`flow/lahar_logic.sdc`, in ps) gives the three clocks and the
 | registers, `state`, word outputs | a fifth of the period |
 | all | 5 % derate early and late, 20 ps setup and 10 ps hold uncertainty |
 
-In the sign-off run of 10c2348 the same handoff is 228.2 ps of setup (slow_hot) and 257.0 ps of hold
+In the sign-off run of e24891a the same handoff is 228.1 ps of setup (slow_hot) and 257.0 ps of hold
 (fast_cold), 0.2 ps less hold than the SDC assumes, which the flow's 20 ps of hold slack covers; the
 SDC was not changed. The clocks are propagated from the pins, so the logic's own clock tree comes off
 the hold side of the 1 GHz capture. `flow/timing.tcl` times the design at each Liberty corner on its own (slow: SS, 0.63 V,
@@ -323,14 +342,28 @@ the hold side of the 1 GHz capture. `flow/timing.tcl` times the design at each L
 
 | Run | Parasitics | Setup slack, slow / fast (ps) | Hold slack, slow / fast (ps) | DRC |
 |---|---|---|---|---|
-| sign-off bench (after the clock tree) | estimated from the placement | 20.1 / 209.9 | 46.8 / 20.0 | not checked |
-| the whole flow, run by hand on the RTL and settings of 28a7c51 (4 threads, 99.5 CPU minutes) | extracted from the routed layout | 23.9 / 208.8 | 42.7 / 14.4 | 0 violations left by the detailed router |
+| sign-off bench (after the clock tree) | estimated from the placement | 27.0 / 215.2 | 51.7 / 20.1 | not checked |
+| `make flow` on 8c2c46e (2 threads, 29.2 CPU minutes) | extracted from the routed layout | 18.1 / 218.6 | 50.6 / 19.3 | 0 violations left by the detailed router |
 
-The sign-off bench stops after the clock tree: the detailed route of these 10,664 cells (1,249 flops,
-each with its own tie cell) took about 73 of the whole flow's 99.5 CPU minutes, more than a third of
-the sign-off run's budget. Its DRC is the detailed router's check of the platform's LEF rules;
-the platform's KLayout deck was started on an earlier routed layout and had not finished after 25 CPU
-minutes, so it is not run (`signoff/pending`, rows `flow_drc` and `flow-route`).
+The logic's size is printed by the flow bench in every run: 6,207 cells and 853 flops after synthesis, and 6,724 cells, 6,782 nets and 23,068 pins after the floorplan's tie repair, against the plan's 7,000 cells. Before the review's cut (W11) it
+was 8,003 cells and 1,249 flops after synthesis and 9,254 cells after tie repair, because every
+register and status bit was copied across the clock domains and every flop was the kit's
+set-and-reset flop with a tie cell on its unused pin. The registers now live in the domain that uses
+them and cross one at a time, the data pipelines carry no reset, and every count is as wide as its
+range (`doc/logic.md`).
+
+The sign-off bench still stops after the clock tree, because the detailed route does not yet fit the
+sign-off run's budget. In `make flow` on 8c2c46e the detailed route cost 19.7 CPU minutes on 2
+threads (1,578 violations after its first pass, 173 after its second, none after its fifth), where
+the typical CTLE pulse deck costs 15.4 CPU-s alone: 41.3 minutes in the reference machine's minutes,
+against the plan's 35. On 8 threads the same route cost 27.5 CPU minutes, so `make flow` takes 2.
+Thirteen settings of the flow (utilisation, density, padding, layers, routability-driven placement,
+the global router's capacity on M2) moved it between -3 and +44 % and none below 18 CPU minutes (note
+"flow: the detailed route's CPU hardly moves with the flow's settings"). 8c2c46e differs from the
+final logic by the register port's ready (two flops, note "regs: a register on clk_logic read back an
+answer thousands of cycles old"). Its DRC is the detailed router's check of the platform's LEF rules.
+The platform's KLayout deck was started on an earlier routed layout and had not finished after 25 CPU
+minutes, so it is not run (`signoff/pending`, rows `flow_drc`, `flow-route` and `flow-route-cpu`).
 
 ## Margins at every corner
 
@@ -342,15 +375,15 @@ worst of the 16 seeds of `make sampler-seeds` (an earlier run, see the sampler s
 | Corner | Loads | Eye (mV) | Least handoff (ps) | Residual offset (mV) | INL (deg) | Relock, +200 / -200 ppm (word clocks) | Lock range (ppm) | Jitter tolerance at 10 MHz (UIpp) | Model eye error (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | >= 40 (slow) | >= 15 | <= 12 | <= 12 (slow) | <= 128 | >= 200 | >= 0.3 (stretch) | <= 20 | <= 1.1 (typical) |
-| typical | nominal | 182.9 | 28.9 | 3.62 (4.71) | 3.60 | 86 / 86 | 900 | 0.436 | 5.9 | 0.181 |
-| slow_hot | nominal | 160.0 | 36.3 | 1.59 (3.92) | 4.10 | 86 / 86 | 900 | 0.427 | 2.3 | 0.156 |
-| slow_cold | nominal | 207.9 | 36.5 | 3.19 (seed 41 unread) | 4.53 | 86 / 86 | 900 | 0.476 | 5.1 | 0.154 |
-| fast_cold | nominal | 164.0 | 22.2 | 2.68 (2.68) | 5.89 | 95 / 88 | 900 | 0.476 | 8.4 | 0.216 |
-| slow_hot | doubled | 160.0 | 27.1 | 2.28 (4.89) | 6.28 | | | | 2.9 | 0.159 |
-| slow_cold | doubled | 207.6 | 31.5 | 2.68 (seed 41 unread) | 7.24 | | | | 5.3 | 0.157 |
+| typical | nominal | 182.9 | 28.8 | 3.62 (4.71) | 3.60 | 86 / 86 | 900 | 0.456 | 5.8 | 0.182 |
+| slow_hot | nominal | 163.1 | 36.2 | 1.59 (3.92) | 4.10 | 86 / 86 | 900 | 0.409 | 2.8 | 0.157 |
+| slow_cold | nominal | 206.8 | 36.5 | 3.19 (seed 41 unread) | 4.53 | 91 / 86 | 900 | 0.436 | 4.8 | 0.155 |
+| fast_cold | nominal | 164.2 | 22.2 | 2.68 (2.68) | 5.89 | 86 / 86 | 800 | 0.486 | 8.3 | 0.216 |
+| slow_hot | doubled | 162.8 | 27.1 | 2.28 (4.89) | 6.28 | | | | 2.9 | 0.160 |
+| slow_cold | doubled | 209.9 | 32.4 | 2.68 (seed 41 unread) | 7.24 | | | | 4.3 | 0.158 |
 
-The smallest margins, as fractions of their limits, are the relock at fast_cold (95 against 128 word
-clocks) and the hold into align at fast_cold (22.1 ps against 15 ps).
+The smallest margins, as fractions of their limits, are the hold into align at fast_cold (22.2 ps
+against 15 ps) and the relock at slow_cold (91 against 128 word clocks).
 
 ## With every wire load doubled (cwire 0.3 fF; stretch rows)
 
@@ -360,17 +393,17 @@ where the table says.
 
 | Corner | Loads | Model's code | Eye at the samplers' instants (mV) | Residual offset, worst (mV) | Interpolator INL (deg) | Least handoff (ps) | align to 4 GHz hold (ps) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot | nominal | 12 | 160.0 | 1.59 | 4.10 | 36.3 | 36.3 | 0.156 |
-| slow_hot | doubled | 6 | 160.0 | 2.28 | 6.28 | 27.1 | 27.1 | 0.159 |
-| slow_cold | nominal | 12 | 207.9 | 3.19 | 4.53 | 36.5 | 39.2 | 0.154 |
-| slow_cold | doubled | 6 | 207.6 | 2.68 | 7.24 | 31.5 | 31.5 | 0.157 |
+| slow_hot | nominal | 12 | 163.1 | 1.59 | 4.10 | 36.2 | 36.2 | 0.157 |
+| slow_hot | doubled | 6 | 162.8 | 2.28 | 6.28 | 27.1 | 27.1 | 0.160 |
+| slow_cold | nominal | 12 | 206.8 | 3.19 | 4.53 | 36.5 | 39.1 | 0.155 |
+| slow_cold | doubled | 6 | 209.9 | 2.68 | 7.24 | 32.4 | 32.4 | 0.158 |
 
 Both loads are read the same way: one run from the code and trims that the logic found on the model
 at that load, the eye at the samplers' own instants (13.7 and 14.2 ps after the pins at slow_hot, 13.3
 and 13.8 ps at slow_cold) over the window that opens at the loop's first update, 148 bits and three
 updates in each, with no error, no edge error and `trained` 1 in all four. With doubled loads the
-eye moves by 0.0 and -0.3 mV, the residual offset (two seeds) by +0.69 and -0.52 mV, the INL by
-+2.2 and +2.7 degrees, the least handoff by -9.1 and -4.9 ps, and the energy by +2 %. The least
+eye moves by -0.3 and +3.2 mV, the residual offset (two seeds) by +0.69 and -0.52 mV, the INL by
++2.2 and +2.7 degrees, the least handoff by -9.2 and -4.0 ps, and the energy by +2 %. The least
 handoff with doubled loads is the hold from align into the 4 GHz cells, 27.1 ps at slow_hot, where
 it was 10.7 ps before the clock repair of L1 and L2. The pi bench leaves its backward pass out with
 doubled loads, since only the INL is judged there. The bit that the sign-off run of 788f831 counted

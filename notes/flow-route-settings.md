@@ -11,8 +11,10 @@
   follows the die and its nets far more than the first pass's violations: every setting below left
   the two passes within 10 % of each other. Most first-pass violations are on M2 (end-of-line
   keep-outs, re-checks and shorts), the first routing layer.
-- Tried, each a whole flow from synthesis on the logic of this change, 2 threads unless named (the
-  detailed route's CPU from its own log, first-pass violations, violations left):
+- Tried, each a whole flow from synthesis on the logic of this change (before the integrator's sum
+  went back to its old form, note "cdr: the integrator's sum after the vote's sign", a change of 14
+  cells), 2 threads unless named (the detailed route's CPU from its own log, first-pass violations,
+  violations left):
 
   | Settings | Threads | First pass | Detailed route, CPU minutes | Left |
   |---|---|---|---|---|
@@ -30,12 +32,14 @@
   | signals from M3 | 2 | not routed (no path for two nets) | | |
   | synthesis buffers removed before placement | 2 | 1,547 | 27.6 | 0 |
   | the word_edge outputs removed from the logic | 2 | 1,759 | over 17 after two passes, stopped | |
+  | `make flow` on 8c2c46e, the sign-off run beside it | 2 | 1,578 | 19.7 | 0 |
 
   A synchronous reset on every flop that does not drive the analog, the clock mux or a reset, in
   place of the kit's set-and-reset flop with its tie and inverter, took the logic from 6,713 to 6,474
   cells and 22,892 to 22,494 pins after tie repair, too little to move the route, and was not kept.
 - Fix: none that reaches the bound. `make flow` runs the detailed router on 2 threads (ROUTED_CORES
   in `benches/flow.py`), which cost 30 % less CPU than 8 for twice the wall time, and the bound stays
-  open in `signoff/pending` with its figure (row `flow-route-cpu`).
+  open in `signoff/pending` with its figure (row `flow-route-cpu`): 19.7 CPU minutes, 41.3 reference
+  minutes, in `make flow` on 8c2c46e.
 - Runs: `make -f $FLOW_HOME/Makefile` with flow/config.mk and the settings above on the command line,
   each in its own folder under /tmp, four at a time on the 8 cores.
