@@ -528,7 +528,7 @@ Later reviews add their rows to the table.
        every wait of the sequencer.
      - flow bench ``synth_cells``, ``synth_flops``, ``cells_after_ties``; ``make flow``
      - Cells met: 6,207 cells and 853 flops after synthesis, 6,724 after tie repair (sign-off run of
-       e24891a). Route not met: 19.7 CPU minutes on 2 threads in ``make flow`` on 8c2c46e, 41.3
-       reference minutes against 35, with 0 violations and 18.1 and 19.3 ps of setup and hold slack
+       e24891a). Route not met: 21.7 CPU minutes on 2 threads in ``make flow`` on 661ad89, 45.5
+       reference minutes against 35, with 0 violations and 24.4 and 19.1 ps of setup and hold slack
        (note "flow: the detailed route's CPU hardly moves with the flow's settings"; pending row
        ``flow-route-cpu``).

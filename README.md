@@ -71,9 +71,9 @@ update.
 | First error-free word after a 10 us idle at 200 ppm | model.relock_word_clocks | <= 128 | 86 word clocks at typical, slow_hot and fast_cold, 91 at slow_cold | model, every corner |
 | Lock held at a frequency offset, both ways | model.lock_ppm | >= 200 ppm | 900 ppm at typical, slow_hot and slow_cold, 800 at fast_cold (the search's steps are 800, 900 and 1000) | model, every corner |
 | Logic bench | logic.failures | 0 | 0 of 18 cases | logic |
-| Logic through the ASAP7 flow: setup slack | flow.setup_slack_ns | >= 0 ns | 0.0270 ns (slow corner) after the clock tree on parasitics estimated from the placement; routed and extracted, 0.0181 ns (`make flow` on 8c2c46e; pending row flow-route) | flow, the kit's slow and fast corners with a 5 % derate |
-| Logic through the ASAP7 flow: hold slack | flow.hold_slack_ns | >= 0 ns | 0.0201 ns (fast corner) after the clock tree; routed and extracted, 0.0193 ns (the same `make flow`) | flow, as above |
-| Logic through the ASAP7 flow: DRC | flow.drc_errors | 0 | not measured in the sign-off run, which stops before the detailed route; 0 violations left by the detailed router in `make flow` on 8c2c46e (pending) | flow |
+| Logic through the ASAP7 flow: setup slack | flow.setup_slack_ns | >= 0 ns | 0.0270 ns (slow corner) after the clock tree on parasitics estimated from the placement; routed and extracted, 0.0244 ns (`make flow` on 661ad89; pending row flow-route) | flow, the kit's slow and fast corners with a 5 % derate |
+| Logic through the ASAP7 flow: hold slack | flow.hold_slack_ns | >= 0 ns | 0.0201 ns (fast corner) after the clock tree; routed and extracted, 0.0191 ns (the same `make flow`) | flow, as above |
+| Logic through the ASAP7 flow: DRC | flow.drc_errors | 0 | not measured in the sign-off run, which stops before the detailed route; 0 violations left by the detailed router in `make flow` on 661ad89 (pending) | flow |
 | Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.0306 mW at the operating point after a long idle (`pd` held, bias at 0 V), with no logic or clock node between 10 and 90 % of vdd at any corner (`floating_nodes` 0); the wake from there within every time-out | idle, typical (operating points at every corner) |
 | Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | 0.456, 0.409, 0.436, 0.486 UIpp (typical, slow_hot, slow_cold, fast_cold), estimates at BER 1e-12 with the model's noise (2.6 to 2.9 mV rms) and 0.42 ps rms random jitter, the logic's CDR tracking on the model | model, every corner |
 | Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 162.8 mV (slow_hot), 209.9 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
@@ -100,7 +100,7 @@ against a budget of 200 (10c2348 took 199.8 there). A run of the previous commit
 with `make flow` beside it for its first 17 minutes, took 27.7 wall and 96.2 CPU minutes (179.7
 reference minutes, the pulse deck at 17.34 CPU-s). The model's block runs at a
 corner and the RTL's Verilator build are made once a run and shared between the lane and model benches
-(`benches/run_cache.py`), which the review found against the project's rules (W1, the next issue).
+(`benches/run_cache.py`), which design review W1 found against the project's rules; it is not yet removed.
 Plots in `doc/plots/`: the channel loss (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
 folders of the sign-off run of 10c2348, before the CDR's accumulator started at half a code (`make plots CORNER=...`), the typical one with the pull-in run of

@@ -308,7 +308,7 @@ in the tracking error.
 The row asks for 0.3 UIpp at every corner, and the least, 0.409 UIpp, is at slow_hot. Each step counted 8192
 data bits, none wrong, and its BER is the bathtub's estimate, not a count. Over frequency (`make jtol`,
 typical, `doc/plots/jtol_typical.png`, run on 532232d) the tolerance falls from 2.87 UIpp at 1 MHz (1.60
-at 2 MHz, 0.67 at 5 MHz, 0.436 at 10 MHz as in the sign-off run) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
+at 2 MHz, 0.67 at 5 MHz, 0.436 at 10 MHz in that run, 0.456 in the sign-off run of e24891a) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
 where the loop's two-word update and its delay make the tracking error larger than the jitter itself
 (37.3 ps pp against 21.9 ps), and rises again to 0.47 and 0.51 UIpp at 50 and 100 MHz, where the loop no
 longer follows and the eye's own width at 1e-12 (about 39 ps at typical, less the dither) is what
@@ -343,7 +343,7 @@ the hold side of the 1 GHz capture. `flow/timing.tcl` times the design at each L
 | Run | Parasitics | Setup slack, slow / fast (ps) | Hold slack, slow / fast (ps) | DRC |
 |---|---|---|---|---|
 | sign-off bench (after the clock tree) | estimated from the placement | 27.0 / 215.2 | 51.7 / 20.1 | not checked |
-| `make flow` on 8c2c46e (2 threads, 29.2 CPU minutes) | extracted from the routed layout | 18.1 / 218.6 | 50.6 / 19.3 | 0 violations left by the detailed router |
+| `make flow` on 661ad89 (2 threads, 28.8 CPU minutes) | extracted from the routed layout | 24.4 / 215.4 | 52.2 / 19.1 | 0 violations left by the detailed router |
 
 The logic's size is printed by the flow bench in every run: 6,207 cells and 853 flops after synthesis, and 6,724 cells, 6,782 nets and 23,068 pins after the floorplan's tie repair, against the plan's 7,000 cells. Before the review's cut (W11) it
 was 8,003 cells and 1,249 flops after synthesis and 9,254 cells after tie repair, because every
@@ -353,15 +353,14 @@ them and cross one at a time, the data pipelines carry no reset, and every count
 range (`doc/logic.md`).
 
 The sign-off bench still stops after the clock tree, because the detailed route does not yet fit the
-sign-off run's budget. In `make flow` on 8c2c46e the detailed route cost 19.7 CPU minutes on 2
-threads (1,578 violations after its first pass, 173 after its second, none after its fifth), where
-the typical CTLE pulse deck costs 15.4 CPU-s alone: 41.3 minutes in the reference machine's minutes,
-against the plan's 35. On 8 threads the same route cost 27.5 CPU minutes, so `make flow` takes 2.
+sign-off run's budget. In `make flow` on 661ad89, alone on the machine, the detailed route cost
+21.7 CPU minutes on 2 threads (1,404 violations after its first pass, 177 after its second, none at
+its end), where the typical CTLE pulse deck costs 15.4 CPU-s alone: 45.5 minutes in the reference
+machine's minutes, against the plan's 35. Earlier runs of nearly the same logic cost 19.2 to 19.7 CPU
+minutes on 2 threads and 27.5 on 8, so `make flow` takes 2.
 Thirteen settings of the flow (utilisation, density, padding, layers, routability-driven placement,
 the global router's capacity on M2) moved it between -3 and +44 % and none below 18 CPU minutes (note
-"flow: the detailed route's CPU hardly moves with the flow's settings"). 8c2c46e differs from the
-final logic by the register port's ready (two flops, note "regs: a register on clk_logic read back an
-answer thousands of cycles old"). Its DRC is the detailed router's check of the platform's LEF rules.
+"flow: the detailed route's CPU hardly moves with the flow's settings"). Its DRC is the detailed router's check of the platform's LEF rules.
 The platform's KLayout deck was started on an earlier routed layout and had not finished after 25 CPU
 minutes, so it is not run (`signoff/pending`, rows `flow_drc`, `flow-route` and `flow-route-cpu`).
 

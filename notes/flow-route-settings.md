@@ -3,9 +3,10 @@
 - What failed: the plan's bound of 35 CPU minutes in the reference machine's minutes for the detailed
   route of the specification's logic. After the logic's cut (6,713 cells after tie repair in place of
   9,254, 847 flops in place of 1,249, 22,892 pins in place of 30,851) the stock flow's detailed
-  route took 27.5 CPU minutes on 8 threads and 19.2 on 2 on this machine, where the typical CTLE
-  pulse deck costs 15.4 CPU-s (the model bench at typical, run alone): 57.7 and 40.3 reference
-  minutes (CPU times 32.4 over 15.4).
+  route took 27.5 CPU minutes on 8 threads and 19.2 on 2 on this machine, with other runs beside it,
+  where the typical CTLE pulse deck costs 15.4 CPU-s (the model bench at typical, run alone): 57.7
+  and 40.3 reference minutes (CPU times 32.4 over 15.4). Alone on the machine, the final logic's
+  route took 21.7 (45.5 reference minutes), so these figures move by about 10 % from run to run.
 - Cause: most of the route is two full passes (the router's iterations 0 and 1, about 6 and 8 CPU
   minutes on 2 threads), each of which routes every net again, and pin access (about 2). Their cost
   follows the die and its nets far more than the first pass's violations: every setting below left
@@ -33,13 +34,14 @@
   | synthesis buffers removed before placement | 2 | 1,547 | 27.6 | 0 |
   | the word_edge outputs removed from the logic | 2 | 1,759 | over 17 after two passes, stopped | |
   | `make flow` on 8c2c46e, the sign-off run beside it | 2 | 1,578 | 19.7 | 0 |
+  | `make flow` on 661ad89 (the final logic), alone | 2 | 1,404 | 21.7 | 0 |
 
   A synchronous reset on every flop that does not drive the analog, the clock mux or a reset, in
   place of the kit's set-and-reset flop with its tie and inverter, took the logic from 6,713 to 6,474
   cells and 22,892 to 22,494 pins after tie repair, too little to move the route, and was not kept.
 - Fix: none that reaches the bound. `make flow` runs the detailed router on 2 threads (ROUTED_CORES
   in `benches/flow.py`), which cost 30 % less CPU than 8 for twice the wall time, and the bound stays
-  open in `signoff/pending` with its figure (row `flow-route-cpu`): 19.7 CPU minutes, 41.3 reference
-  minutes, in `make flow` on 8c2c46e.
+  open in `signoff/pending` with its figure (row `flow-route-cpu`): 21.7 CPU minutes, 45.5 reference
+  minutes, in `make flow` on 661ad89 alone on the machine.
 - Runs: `make -f $FLOW_HOME/Makefile` with flow/config.mk and the settings above on the command line,
   each in its own folder under /tmp, four at a time on the 8 cores.
