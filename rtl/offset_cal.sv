@@ -37,7 +37,7 @@ module offset_cal (
     logic             tracking;
     logic [2:0]       trial_bit;
     logic [5:0]       wait_count;
-    logic             second_word;
+    logic             second_word, settle_done;
     logic [3:0][6:0]  trim;
     logic [3:0][5:0]  ones;
     logic [3:0][4:0]  word_ones;
@@ -64,6 +64,9 @@ module offset_cal (
     for (genvar s = 0; s < 4; s++) begin : g_ones
         ones_count #(.WIDTH(16)) u_count (.bits(decisions[s]), .count(word_ones[s]));
     end
+
+    // the last word of a trim's settling
+    assign settle_done = word_valid && (wait_count + 6'd1 >= 6'(settle_words) + PIPELINE_WORDS);
 
     // decision at the end of a measurement
     assign trial_mask = 7'd1 << trial_bit;
@@ -118,7 +121,7 @@ module offset_cal (
                     phase   <= SETTLE;
                 end
 
-                SETTLE: if (word_valid && wait_count + 6'd1 >= 6'(settle_words) + PIPELINE_WORDS)
+                SETTLE: if (settle_done)
                     phase <= MEASURE;
 
                 MEASURE: if (word_valid && second_word) begin
@@ -147,13 +150,11 @@ module offset_cal (
                 wait_count <= '0;
             end
 
-            SETTLE: if (word_valid) begin
-                if (wait_count + 6'd1 >= 6'(settle_words) + PIPELINE_WORDS) begin
-                    ones        <= '0;
-                    second_word <= 1'b0;
-                end else begin
-                    wait_count <= wait_count + 6'd1;
-                end
+            SETTLE: if (settle_done) begin
+                ones        <= '0;
+                second_word <= 1'b0;
+            end else if (word_valid) begin
+                wait_count <= wait_count + 6'd1;
             end
 
             MEASURE: if (word_valid) begin
