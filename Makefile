@@ -14,9 +14,9 @@
 #                  under build/lane-pullin: where the loop takes the code and how many updates it needs
 #   make jtol      the jitter tolerance at CORNER from 1 to 100 MHz on the model with the logic in the
 #                  loop, under build/jtol, and its plot doc/plots/jtol_CORNER.png
-#   make flow      the logic through the whole ASAP7 flow to the routed layout, timed on its extracted
-#                  parasitics, with the router's DRC count, under build/flow (about 30 CPU minutes on
-#                  2 threads)
+#   make flow      the sign-off's flow bench alone: the logic through the whole ASAP7 flow to the routed
+#                  layout, timed on its extracted parasitics, with the router's DRC count, under build/flow
+#                  (about 30 CPU minutes on 2 threads)
 #   make -j6 sampler-seeds   the sampler bench with all 16 named seeds at every corner and with doubled
 #                  wire loads at the slow corners (sign-off runs the first 2), under build/sampler-seeds
 PYTHON ?= python3
@@ -82,7 +82,7 @@ jtol: setup
 
 flow: setup
 	@mkdir -p build
-	$(PYTHON) benches/flow.py --routed --dir build/flow > build/flow.log
+	$(PYTHON) benches/flow.py --dir build/flow > build/flow.log
 	@grep -v "^#.*unconstrained" build/flow.log
 
 sampler-seeds: $(SEED_RUNS:%=sampler-seeds-%)

@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
-"""Bench flow: the logic through the stock OpenROAD flow on ASAP7, timed at the kit's slow and fast
-corners with the SDC's 5 % derate.
+"""Bench flow: the logic through the stock OpenROAD flow on ASAP7 to the routed layout, timed at the
+kit's slow and fast corners with the SDC's 5 % derate.
 
-    python3 benches/flow.py [--dir RUNDIR] [--routed | --size-only]      (RUNDIR defaults to $SIGNOFF_DIR)
+    python3 benches/flow.py [--dir RUNDIR] [--placed | --size-only]      (RUNDIR defaults to $SIGNOFF_DIR)
 
-Under signoff the flow stops after the clock tree and its repair, and the placed design is timed on
-wire parasitics estimated from the placement: the detailed route alone costs over an hour of CPU.
-With --routed (make flow) it runs to the end, times the routed design on the flow's extracted
-parasitics and counts the detailed router's DRC violations. Prints the logic's size after synthesis
-and after the floorplan's tie repair, setup_slack_ns and hold_slack_ns, the worse of the two corners,
-and with --routed drc_errors. With --size-only it stops after the floorplan and prints the size alone.
+The flow runs to the clock tree and its repair, and the placed design is timed on wire parasitics
+estimated from the placement. A design that already has a negative slack there is not routed: the bench
+prints those slacks, says so, and prints no DRC count. Otherwise the flow goes on through the detailed
+route, the routed design is timed on the flow's extracted parasitics, and the detailed router's DRC
+violations are counted. Prints the logic's size after synthesis and after the floorplan's tie repair,
+setup_slack_ns and hold_slack_ns, the worse of the two corners, and drc_errors. --placed stops after
+the clock tree (working runs); --size-only stops after the floorplan and prints the size alone.
 It exits non-zero when the flow, a timing run or a report fails.
 """
 import argparse
@@ -24,10 +25,12 @@ CONFIG = os.path.join(ROOT, "flow", "config.mk")
 SDC = os.path.join(ROOT, "flow", "lahar_logic.sdc")
 TIMING = os.path.join(ROOT, "flow", "timing.tcl")
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
-SIGNOFF_CORES = 1            # one thread: the sign-off run has its other benches beside it
-# The detailed router spent 27.5 CPU minutes on 8 threads and 19.2 on 2 for the same route of this
-# logic (note flow-route-settings), so make flow takes 2 for about twice the wall time.
-ROUTED_CORES = 2
+# Threads for every step of the flow. The sign-off run has up to four single-threaded benches beside
+# this one (make test's JOBS), so on a machine of 6 cores or more two threads use cores that would
+# otherwise idle, and on a smaller one the flow takes one. Two is also the cheapest count in CPU: the
+# detailed router spent 27.5 CPU minutes on 8 threads, 19.2 on 2 and 19.8 on 1 for the same route of
+# this logic (note flow-route-settings).
+CORES = 2 if (os.cpu_count() or 1) >= 6 else 1
 
 # Flops and latches of the ASAP7 library
 # The prefixes name exactly the cells with an ff or latch group in the platform's Liberty files, which
@@ -126,6 +129,16 @@ def router_drc(logs, reports):
     return listed
 
 
+def route_cpu(logs):
+    """The detailed route's CPU minutes, user and system, from the flow's timing line in its log."""
+    route_log = os.path.join(logs, "5_2_route.log")
+    found = re.findall(r"CPU time: user ([\d.]+) sys ([\d.]+)", open(route_log).read()) \
+        if os.path.exists(route_log) else []
+    if len(found) != 1:
+        raise FlowError(f"no single CPU line in {route_log}")
+    return (float(found[0][0]) + float(found[0][1])) / 60
+
+
 def synth_size(text, what):
     """The cells and the flops and latches in yosys's statistics of the flat mapped netlist."""
     totals = list(re.finditer(r"^\s*(\d+)\s+\S+\s+cells$", text, re.M))
@@ -178,11 +191,30 @@ def print_size(work, results, reports):
         print(f"{k}_after_ties = {after_ties[k]}")
 
 
+def time_corners(work, results, routed, flow_home):
+    """Each corner's slacks and the worst over the corners printed, the placed design's under names
+    that start with placed_; returns the worst of each kind (ps)."""
+    prefix = "" if routed else "placed_"
+    worst = {"setup_slack": None, "hold_slack": None}
+    for corner, variable in CORNERS.items():
+        slack, unconstrained = timing(work, results, corner, flow_variable(flow_home, work, variable), routed,
+                                      flow_home)
+        print(f"# {corner}: setup slack {slack['setup_slack']:.1f} ps, hold slack {slack['hold_slack']:.1f} ps, "
+              f"{unconstrained} unconstrained endpoints (timing_{corner}.log)")
+        print(f"{prefix}setup_slack_{corner}_ns = {slack['setup_slack'] / 1e3:.4f}")
+        print(f"{prefix}hold_slack_{corner}_ns = {slack['hold_slack'] / 1e3:.4f}")
+        for k, v in slack.items():
+            worst[k] = v if worst[k] is None else min(worst[k], v)
+    print(f"{prefix}setup_slack_ns = {worst['setup_slack'] / 1e3:.4f}")
+    print(f"{prefix}hold_slack_ns = {worst['hold_slack'] / 1e3:.4f}")
+    return worst
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     stop = ap.add_mutually_exclusive_group()
-    stop.add_argument("--routed", action="store_true", help="the whole flow, to the routed layout (make flow)")
+    stop.add_argument("--placed", action="store_true", help="stop after the clock tree (working runs)")
     stop.add_argument("--size-only", action="store_true", help="synthesis and the floorplan only, for the size")
     a = ap.parse_args()
     if not a.dir:
@@ -200,33 +232,32 @@ def main():
     log = os.path.join(work, "flow.log")
     if os.path.exists(log):
         os.remove(log)
+    print(f"# {CORES} thread(s) for every step of the flow, on a machine of {os.cpu_count()} cores")
 
     if a.size_only:
-        make(flow_home, work, os.path.join(results, "2_1_floorplan.odb"), log=log, cores=SIGNOFF_CORES)
+        make(flow_home, work, os.path.join(results, "2_1_floorplan.odb"), log=log, cores=CORES)
         print_size(work, results, reports)
         return
 
-    make(flow_home, work, *([] if a.routed else ["cts"]), log=log,
-         cores=ROUTED_CORES if a.routed else SIGNOFF_CORES)
+    make(flow_home, work, "cts", log=log, cores=CORES)
     print_size(work, results, reports)
-    stage = "routed, extracted parasitics" if a.routed else "after the clock tree, parasitics estimated from the placement"
-    print(f"# timed {stage}")
+    print("# timed after the clock tree, parasitics estimated from the placement")
+    placed = time_corners(work, results, False, flow_home)
+    if a.placed:
+        return
+    if min(placed.values()) < 0:
+        print("# the placed design already has a negative slack, so it is not routed: its worst slacks stand "
+              "for the routed design's, and the router's DRC count is not measured")
+        print(f"setup_slack_ns = {placed['setup_slack'] / 1e3:.4f}")
+        print(f"hold_slack_ns = {placed['hold_slack'] / 1e3:.4f}")
+        return
 
-    worst = {"setup_slack": None, "hold_slack": None}
-    for corner, variable in CORNERS.items():
-        slack, unconstrained = timing(work, results, corner, flow_variable(flow_home, work, variable), a.routed,
-                                      flow_home)
-        print(f"# {corner}: setup slack {slack['setup_slack']:.1f} ps, hold slack {slack['hold_slack']:.1f} ps, "
-              f"{unconstrained} unconstrained endpoints (timing_{corner}.log)")
-        print(f"setup_slack_{corner}_ns = {slack['setup_slack'] / 1e3:.4f}")
-        print(f"hold_slack_{corner}_ns = {slack['hold_slack'] / 1e3:.4f}")
-        for k, v in slack.items():
-            worst[k] = v if worst[k] is None else min(worst[k], v)
-    print(f"setup_slack_ns = {worst['setup_slack'] / 1e3:.4f}")
-    print(f"hold_slack_ns = {worst['hold_slack'] / 1e3:.4f}")
-    if a.routed:
-        print("# DRC: the detailed router's check of the platform's LEF rules after its last pass")
-        print(f"drc_errors = {router_drc(logs, reports)}")
+    make(flow_home, work, log=log, cores=CORES)
+    print("# timed routed, on the flow's extracted parasitics")
+    time_corners(work, results, True, flow_home)
+    print("# DRC: the detailed router's check of the platform's LEF rules after its last pass")
+    print(f"drc_errors = {router_drc(logs, reports)}")
+    print(f"route_cpu_min = {route_cpu(logs):.1f}")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,6 @@ import clockpins  # noqa: E402
 import corner_header  # noqa: E402
 import model_runs  # noqa: E402
 import pi_code  # noqa: E402
-import run_cache  # noqa: E402
 import spicewave as wave  # noqa: E402
 import model_loop  # noqa: E402
 from model import lane_model, pulse, stateye  # noqa: E402
@@ -396,27 +395,20 @@ def measure_run(w, vdd, bits, params, t_open):
             "captures": captures, "decided": inst, "lead": lead, "instants": at, "vd": vd, "time": t}
 
 
-def logic_build(sim):
-    """The RTL built in Verilator for the cocotb tests, once for every bench of the run that asks
-    for the same sources, options and tools."""
-    import cocotb
+def logic_build(sim, d):
+    """The RTL built in Icarus for the cocotb tests, in this run's own folder. Icarus, not Verilator:
+    the tests are bound by cocotb's Python, and Verilator's C++ build cost 29 CPU-s a bench against
+    Icarus's 1 for the same findings (the model bench's four tests at typical gave the same JSON, 51.5
+    against 40.2 CPU-s in all)."""
     rtl = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl")) if f.endswith(".sv"))
-    args = ["-Wno-fatal", "-O2"]
-    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout
-    k = run_cache.key(run_cache.contents(*rtl), [os.path.basename(f) for f in rtl], args, version,
-                      cocotb.__version__, sys.version)
-    with run_cache.held("logic", k) as build:
-        built = os.path.join(build, "built")
-        if not os.path.exists(built):
-            sim.build(sources=rtl, hdl_toplevel="lahar_logic", build_dir=build, build_args=args,
-                      timescale=("1ps", "1ps"), always=True, log_file=os.path.join(build, "logic_build.log"))
-            with open(built, "w") as f:
-                f.write(k + "\n")
+    build = os.path.join(d, "logic_build")
+    sim.build(sources=rtl, hdl_toplevel="lahar_logic", build_dir=build, build_args=["-g2012"],
+              timescale=("1ps", "1ps"), always=True, log_file=os.path.join(d, "logic_build.log"))
     return build
 
 
 def logic_on_model(d, params, tests, seed, jtol_hz=None):
-    """The logic (the RTL in Verilator, through cocotb) closing its loops around the link model at
+    """The logic (the RTL in Icarus, through cocotb) closing its loops around the link model at
     the corner: the tests of benches/model_loop.py, whose findings come back in a JSON file."""
     import cocotb_tools.runner as runner
     from xml.etree import ElementTree
@@ -426,8 +418,8 @@ def logic_on_model(d, params, tests, seed, jtol_hz=None):
         json.dump(params, f)
     if os.path.exists(result_path):
         os.remove(result_path)
-    sim = runner.get_runner("verilator")
-    build = logic_build(sim)
+    sim = runner.get_runner("icarus")
+    build = logic_build(sim, d)
     xml = os.path.join(d, "logic_on_model.xml")
     if os.path.exists(xml):
         os.remove(xml)
@@ -644,7 +636,7 @@ def main():
     bits = wave.prbs7(a.bits)
 
     if a.code is not None:
-        params = model_runs.measure_shared(d, header, cells, vdd, corner)
+        params = model_runs.measure(d, header, cells, vdd, corner)
         r = transistor_run(d, "lane", bits, (64,) * 4, header, cells, channel, vdd, params, code=a.code)
         print_run("lane", r)
         return
@@ -654,7 +646,9 @@ def main():
         with open(a.params) as f:
             params = json.load(f)
     else:
-        params = model_runs.measure_shared(d, header, cells, vdd, corner)
+        params = model_runs.measure(d, header, cells, vdd, corner)
+        # the machine's speed: CI scales its own CPU by this deck's at typical (reference minutes)
+        print(f"pulse_deck_cpu_s = {params['cost']['pulse']['cpu_s']:.2f}")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     if a.jtol_hz:
         tests = ["bring_up_on_model", "jitter_tolerance_on_model"]

@@ -1,4 +1,4 @@
-"""The logic closing its loops around the link model (cocotb on Verilator), for benches model and lane.
+"""The logic closing its loops around the link model (cocotb on Icarus), for benches model and lane.
 
 Each test reads the model's parameters from $LAHAR_PARAMS and adds its findings to $LAHAR_RESULT.
 """

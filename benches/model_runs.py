@@ -16,7 +16,6 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import corner_header  # noqa: E402
 import pi_code  # noqa: E402
-import run_cache  # noqa: E402
 import spicewave as wave  # noqa: E402
 
 UI = 62.5e-12
@@ -857,32 +856,6 @@ def measure(run_dir, header, cells, vdd, corner, jobs=1):
     with open(os.path.join(d, "model_params.json"), "w") as f:
         json.dump(params, f, indent=1)
     return params
-
-
-def measure_shared(run_dir, header, cells, vdd, corner):
-    """measure(), or its parameters as an earlier bench of the same run measured them from the same
-    header, cells and bench sources."""
-    sources = [os.path.join(ROOT, "benches", n) for n in ("model_runs.py", "spicewave.py", "channel.sp")]
-    sources += [os.path.join(ROOT, "tools", n) for n in ("corner_header.py", "pi_code.py")]
-    sources.append(os.path.join(ROOT, "cells", "rx_afe.sp"))
-    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    k = run_cache.key(run_cache.spice_lines(header), run_cache.spice_lines(cells), vdd, corner,
-                      run_cache.contents(*sources), version)
-    with run_cache.held("model", k) as folder:
-        saved = os.path.join(folder, "model_params.json")
-        if os.path.exists(saved):
-            with open(saved) as f:
-                params = json.load(f)
-            with open(os.path.join(run_dir, "model_params.json"), "w") as f:
-                json.dump(params, f, indent=1)
-            print(f"# model parameters at {corner}: measured in {params['measured_in']} from the same "
-                  f"decks (cache entry {k})")
-            return params
-        params = measure(run_dir, header, cells, vdd, corner)
-        params["measured_in"] = os.path.abspath(run_dir)
-        with open(saved, "w") as f:
-            json.dump(params, f, indent=1)
-        return params
 
 
 def summary(p):

@@ -60,6 +60,27 @@ class RouterDrc(unittest.TestCase):
                 flow.router_drc(logs, reports)
 
 
+class RouteCpu(unittest.TestCase):
+    def write(self, text):
+        logs = tempfile.mkdtemp()
+        with open(os.path.join(logs, "5_2_route.log"), "w") as f:
+            f.write(text)
+        return logs
+
+    def test_user_and_system_minutes(self):
+        line = "Elapsed time: 12:20.45[h:]min:sec. CPU time: user 1382.06 sys 48.45 (193%). Peak memory: 2684788KB.\n"
+        self.assertAlmostEqual(flow.route_cpu(self.write("[INFO DRT-0198] Complete detail routing.\n" + line)),
+                               (1382.06 + 48.45) / 60)
+
+    def test_missing_or_doubled_lines_fail(self):
+        line = "Elapsed time: 0:01.00[h:]min:sec. CPU time: user 1.00 sys 0.10 (110%).\n"
+        for text in ("", "CPU time: user x sys 1\n", line + line):
+            with self.assertRaises(flow.FlowError):
+                flow.route_cpu(self.write(text))
+        with self.assertRaises(flow.FlowError):
+            flow.route_cpu(tempfile.mkdtemp())
+
+
 STAT = """16. Printing statistics.
 
 === lahar_logic ===

@@ -14,7 +14,7 @@ rate of the model is an estimate with the noise and jitter that it states.
 At each corner the model bench and the lane bench first run short block simulations (the pulse
 response of channel, termination and CTLE into the samplers, the CTLE's noise, the sampler's offset,
 trim step, noise and sampling instant, the interpolator's phase at each of its 64 codes, the clock
-path's delay and the bias wake) and build the link model from them. The logic (`rtl/`, in Verilator)
+path's delay and the bias wake) and build the link model from them. The logic (`rtl/`, in Icarus)
 then brings the lane up on the model: it calibrates the four samplers with the CTLE muted, acquires
 lock with its bang-bang CDR and checks PRBS7. The lane bench takes the trims and the code that the
 logic found and runs the corner's whole transistor deck once from that code, with the logic's
@@ -287,7 +287,7 @@ reset test, which asserts every output's and register's reset value.
 ## Jitter tolerance (design review R4, R5)
 
 The model bench gives the sinusoidal jitter that the lane tolerates at 10 MHz at every corner, with the
-logic's CDR (the RTL in Verilator) tracking it on the link model. The transmitter's edges move by
+logic's CDR (the RTL in Icarus) tracking it on the link model. The transmitter's edges move by
 (A/2) sin(2 pi f t), A in UIpp. The logic is brought up on the trims that it found, and the amplitude
 then steps up from 0.05 UIpp by a factor of 2^(1/4), each step settling for two periods of the jitter
 (at least 64 words) and counted over the next four (at least 256 words), with three bisections between

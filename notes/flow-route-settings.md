@@ -33,6 +33,7 @@
   | signals from M3 | 2 | not routed (no path for two nets) | | |
   | synthesis buffers removed before placement | 2 | 1,547 | 27.6 | 0 |
   | the word_edge outputs removed from the logic | 2 | 1,759 | over 17 after two passes, stopped | |
+  | ABC's area script in synthesis (ABC_AREA), on 8b57a25 | 2 | not routed: 6,478 cells after synthesis against the default script's 6,133, and -2.1 ns of setup slack at 358 endpoints before the clock tree's repair; stopped | | |
   | `make flow` on 8c2c46e, the sign-off run beside it | 2 | 1,578 | 19.7 | 0 |
   | `make flow` on 661ad89 (the final logic), alone | 2 | 1,404 | 21.7 | 0 |
 
