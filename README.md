@@ -43,12 +43,12 @@ met, with its cause and fix.
 
 ## Results
 
-From the sign-off run of commit e24891a (`.ci/run` from a clean clone with an empty HOME, 2026-12-22
-from 03:53 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. "Transistors" are ngspice
-runs of the schematic with estimated wire loads; "model" is the link model with parameters from block
-runs at the same corner. Each lane run starts at the code and trims that the logic found on the model
-and closes the logic's CDR through the transistors; its figures are counted from the loop's first
-update.
+From the sign-off run of commit 73515ee (`.ci/run` from a clean clone with an empty HOME, 2026-12-22
+from 05:47 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. Its last line was SIGNOFF
+PASS. "Transistors" are ngspice runs of the schematic with estimated wire loads; "model" is the link
+model with parameters from block runs at the same corner. Each lane run starts at the code and trims
+that the logic found on the model and closes the logic's CDR through the transistors; its figures are
+counted from the loop's first update.
 
 | Row | Figure | Limit | Result | Bench, corners |
 |---|---|---|---|---|
@@ -71,9 +71,9 @@ update.
 | First error-free word after a 10 us idle at 200 ppm | model.relock_word_clocks | <= 128 | 86 word clocks at typical, slow_hot and fast_cold, 91 at slow_cold | model, every corner |
 | Lock held at a frequency offset, both ways | model.lock_ppm | >= 200 ppm | 900 ppm at typical, slow_hot and slow_cold, 800 at fast_cold (the search's steps are 800, 900 and 1000) | model, every corner |
 | Logic bench | logic.failures | 0 | 0 of 18 cases | logic |
-| Logic through the ASAP7 flow: setup slack | flow.setup_slack_ns | >= 0 ns | 0.0270 ns (slow corner) after the clock tree on parasitics estimated from the placement; routed and extracted, 0.0244 ns (`make flow` on 661ad89; pending row flow-route) | flow, the kit's slow and fast corners with a 5 % derate |
-| Logic through the ASAP7 flow: hold slack | flow.hold_slack_ns | >= 0 ns | 0.0201 ns (fast corner) after the clock tree; routed and extracted, 0.0191 ns (the same `make flow`) | flow, as above |
-| Logic through the ASAP7 flow: DRC | flow.drc_errors | 0 | not measured in the sign-off run, which stops before the detailed route; 0 violations left by the detailed router in `make flow` on 661ad89 (pending) | flow |
+| Logic through the ASAP7 flow: setup slack | flow.setup_slack_ns | >= 0 ns | 0.0364 ns (slow corner), routed and timed on its extracted parasitics | flow, the kit's slow and fast corners with a 5 % derate |
+| Logic through the ASAP7 flow: hold slack | flow.hold_slack_ns | >= 0 ns | 0.0194 ns (fast corner), routed and extracted | flow, as above |
+| Logic through the ASAP7 flow: DRC | flow.drc_errors | 0 | 0 violations left by the detailed router after its last pass (the platform's LEF rules) | flow |
 | Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.0306 mW at the operating point after a long idle (`pd` held, bias at 0 V), with no logic or clock node between 10 and 90 % of vdd at any corner (`floating_nodes` 0); the wake from there within every time-out | idle, typical (operating points at every corner) |
 | Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | 0.456, 0.409, 0.436, 0.486 UIpp (typical, slow_hot, slow_cold, fast_cold), estimates at BER 1e-12 with the model's noise (2.6 to 2.9 mV rms) and 0.42 ps rms random jitter, the logic's CDR tracking on the model | model, every corner |
 | Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 162.8 mV (slow_hot), 209.9 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
@@ -81,38 +81,40 @@ update.
 | Interpolator INL with every wire load doubled (stretch) | pi.inl_deg | <= 12 deg | 6.28 deg (slow_hot), 7.24 deg (slow_cold) | pi at cwire = 0.3 fF |
 
 `signoff/pending` lists every row and part that is not built yet, and each count short of the
-specification's, with its reason. The three planted faults are caught in the same run:
+specification's, with its reason. The four planted faults are caught in the same run:
 `tests/faults/checker_zero_word.patch` (the checker takes an all-zero word as good) fails `logic_bench`
 with 1 failing case, `tests/faults/bias_decap_slow_wake.patch` (a bias decoupling capacitor written 50
-pF for 0.5 pF) fails `relock` at every corner, 151 to 239 word clocks, and
+pF for 0.5 pF) fails `relock` at every corner, 151 to 239 word clocks,
 `tests/faults/pi_bleed_upsized.patch` (one of the mixer's four bleeds written 8 fins for 1) fails
-`pi_inl` at both slow corners, 25.4 and 26.9 degrees. The specification asks for a fourth fault in the
-layout, where there is one. lahar has no layout for it to act on yet: no analog layout is drawn, and the
-logic's routed layout is made only by `make flow`, outside the sign-off run, so there is no layout
-fault. The datasheet (`doc/datasheet.md`) gives each trained run with its loop's codes, updates and
-delay, the clock pins, the handoffs one by one, energy block by block, the sampler and interpolator
-benches, the model's parameters at each corner, the margins at every corner, the doubled-wire runs, the
-jitter tolerance, the logic through the flow, and the idle state and wake. The run took 24.9 wall
-minutes and 85.7 CPU minutes for the whole of `make test` on 8 cores, four benches at once (`.ci/run`'s
-own figures). On this machine the typical CTLE pulse deck cost 17.05 CPU-s in the same run, against
-32.4 on the machine of the run of 10c2348, so the run is 162.9 CPU minutes in that machine's minutes,
-against a budget of 200 (10c2348 took 199.8 there). A run of the previous commit on the same machine,
-with `make flow` beside it for its first 17 minutes, took 27.7 wall and 96.2 CPU minutes (179.7
-reference minutes, the pulse deck at 17.34 CPU-s). The model's block runs at a
-corner and the RTL's Verilator build are made once a run and shared between the lane and model benches
-(`benches/run_cache.py`), which design review W1 found against the project's rules; it is not yet removed.
+`pi_inl` at both slow corners, 25.4 and 26.9 degrees, and the layout's fault,
+`tests/faults/flow_clk_1g_period.patch` (clk_1g's period written 500 ps in the SDC for 1000 ps), fails
+`flow_setup` at -26.1 ps. The flow bench routes only a design whose placed timing passes, so that
+fault stops after the clock tree. The datasheet (`doc/datasheet.md`) gives each trained run with its
+loop's codes, updates and delay, the clock pins, the handoffs one by one, energy block by block, the
+sampler and interpolator benches, the model's parameters at each corner, the margins at every corner,
+the doubled-wire runs, the jitter tolerance, the logic through the flow, and the idle state and wake.
+
+The run took 41.2 wall minutes and 145.1 CPU minutes for the whole of `make test` on 8 cores, four
+benches at once, and the typical CTLE pulse deck cost 13.26 CPU-s in it against 32.4 on the machine of
+the run of 10c2348, so it was 354.5 minutes in that machine's CPU minutes, against a budget of 200
+(`.ci/run` prints all three). By bench it spent 52.5 CPU minutes in the six lane runs, 30.5 in the
+flow (23.6 in the detailed route), 21.0 in the faults, 20.1 in the interpolator bench, 8.7 in the
+sampler bench and 8.0 in the model bench. The budget is not met (pending row `ci-budget`). Every
+bench makes its own block runs and its own build of the RTL in its own folder; no result is shared
+between benches or kept between runs.
 Plots in `doc/plots/`: the channel loss (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
 folders of the sign-off run of 10c2348, before the CDR's accumulator started at half a code (`make plots CORNER=...`), the typical one with the pull-in run of
 `make lane-pullin` on 532232d, and the jitter
 tolerance from 1 to 100 MHz at typical (`make jtol` on 532232d, whose code at typical is that of 10c2348).
 
-`signoff run signoff/lahar.toml --release` was run once, from a clean clone of 28a7c51: it refused
-the release on one item, `flow_drc`, which the sign-off run does not measure, and passed everything
-else, the faults included. The project's own open rows in `signoff/pending` (the flow's route, the
-sampler seeds, the mute with data, the model's interpolator sweep and the crossed-corner misses) stand
-in the way of a release too. That release run predates the trim DAC, the idle state and the over-range
-case of commit 10c2348 and was not run again.
+`signoff run signoff/lahar.toml --release` was run once, from a clean clone of 28a7c51, when the
+sign-off run did not yet route the logic: it refused the release on `flow_drc`, which that run did not
+measure, and passed everything else, the faults included. It predates the trim DAC, the idle state, the
+over-range case of commit 10c2348 and the route in the sign-off run, and was not run again. The
+project's own open rows in `signoff/pending` (the CI budget, the route's CPU, the sampler seeds, the
+mute with data, the model's interpolator sweep and the crossed-corner misses) stand in the way of a
+release.
 `doc/crossed_corners.md` gives each block bench once at the crossings of the specification's ranges that
 the four corners leave out.
 
@@ -132,9 +134,9 @@ While working, `make bench BENCH=pi CORNER=slow_hot` runs one sign-off bench at 
 `python3 benches/lane.py --model --corner C --dir D` stops after the model bench's figures,
 `make lane-pullin` starts the transistor lane at typical 4 codes early of the logic's code and shows
 where its loop takes the code, `make jtol` gives the jitter tolerance from 1 to 100 MHz with its plot,
-and `make flow` takes the logic through the whole ASAP7 flow to the routed layout (about 30 CPU
-minutes on 2 threads), and `python3 benches/flow.py --size-only --dir D` stops after the floorplan
-and prints the logic's size. `python3 benches/logic.py --dir D` runs the logic bench. The sampler, interpolator and idle
+and `make flow` runs the sign-off's flow bench alone, through the whole ASAP7 flow to the routed
+layout (about 30 CPU minutes on 2 threads); `python3 benches/flow.py --placed --dir D` stops after the
+clock tree and `--size-only` after the floorplan, with the logic's size. `python3 benches/logic.py --dir D` runs the logic bench. The sampler, interpolator and idle
 benches run the same way (`python3 benches/sampler.py --corner C --dir D`, and `pi.py`, `idle.py`),
 and `make -j6 sampler-seeds` runs the sampler bench with all 16 of its named seeds at every corner.
 Each block's own bench is under `benches/blocks/` (`python3 benches/blocks/NAME.py CORNER RUNDIR`).
@@ -146,5 +148,15 @@ training trace.
 The project needs the sign-off command `signoff` on the machine (`signoff help`). `make test` runs
 `signoff run signoff/lahar.toml`, which judges every row of the locked limits
 (`signoff/lahar.limits.toml`, a copy of the specification's lock) at every corner. Only a last line of
-SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and `signoff/pending` lists every row
-that is not met, with its best figure and reason, and every part of the specification not built yet.
+SIGNOFF PASS is signed off. A run whose only failures are rows listed in `signoff/pending` ends SIGNOFF
+OPEN. The pending file also lists, under keys with no colon, every part of the specification not built
+yet and every project bound not met, with its best figure and reason. signoff does not judge those, so
+the run of 73515ee ended SIGNOFF PASS with them open, the CI budget among them.
+
+One check of the layout is not run: the platform's KLayout DRC deck. On an earlier routed layout of
+the logic it had not finished after 25 CPU minutes, so the sign-off's DRC of the logic is the detailed
+router's own check of the platform's LEF rules (`flow.drc_errors`). The flow bench runs every step of
+the flow on 2 threads on a machine of 6 cores or more and on 1 below that: `make test` runs up to
+four single-threaded benches beside it, so on 8 cores 2 threads use cores that would otherwise idle,
+and 2 threads also cost the route less CPU than 8 (note "flow: the detailed route's CPU hardly moves
+with the flow's settings").

@@ -2,7 +2,7 @@
 
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
-e24891a (`.ci/run` from a clean clone, 2026-12-22 from 03:53 UTC: `signoff run -j 4
+73515ee (`.ci/run` from a clean clone, 2026-12-22 from 05:47 UTC: `signoff run -j 4
 signoff/lahar.toml` on 8 cores), bench as named. The eye and training plots were drawn from the lane
 folders of the sign-off run of 10c2348, before the CDR's accumulator started at half a code. The
 transistor figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net), the
@@ -180,7 +180,7 @@ calibration takes out with their own trims.
 | slow_cold | doubled | 2 | 2.68 | 1.901 | 1 | 3 |
 
 The sign-off runs the first two of the 16 named seeds (11 and 23) at each corner, to hold down the CPU
-of its whole run (its budget is 200 CPU minutes). `make -j6 sampler-seeds` runs all 16 at the same
+of its whole run (its budget is 200 CPU minutes in the reference machine's minutes). `make -j6 sampler-seeds` runs all 16 at the same
 corners; the next table is its run on commit 532232d, whose sampler bench and cells are those of the
 sign-off run. Residuals are signed (threshold less level), and the trims range over all four samplers
 and seeds.
@@ -308,7 +308,7 @@ in the tracking error.
 The row asks for 0.3 UIpp at every corner, and the least, 0.409 UIpp, is at slow_hot. Each step counted 8192
 data bits, none wrong, and its BER is the bathtub's estimate, not a count. Over frequency (`make jtol`,
 typical, `doc/plots/jtol_typical.png`, run on 532232d) the tolerance falls from 2.87 UIpp at 1 MHz (1.60
-at 2 MHz, 0.67 at 5 MHz, 0.436 at 10 MHz in that run, 0.456 in the sign-off run of e24891a) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
+at 2 MHz, 0.67 at 5 MHz, 0.436 at 10 MHz in that run, 0.456 in the sign-off run of 73515ee) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
 where the loop's two-word update and its delay make the tracking error larger than the jitter itself
 (37.3 ps pp against 21.9 ps), and rises again to 0.47 and 0.51 UIpp at 50 and 100 MHz, where the loop no
 longer follows and the eye's own width at 1e-12 (about 39 ps at typical, less the dither) is what
@@ -334,7 +334,7 @@ corner"). The SDC (`flow/lahar_logic.sdc`, in ps) gives the three clocks and the
 | registers, `state`, word outputs | a fifth of the period |
 | all | 5 % derate early and late, 20 ps setup and 10 ps hold uncertainty |
 
-In the sign-off run of e24891a the same handoff is 228.1 ps of setup (slow_hot) and 257.0 ps of hold
+In the sign-off run of 73515ee the same handoff is 228.1 ps of setup (slow_hot) and 257.0 ps of hold
 (fast_cold), 0.2 ps less hold than the SDC assumes, which the flow's 20 ps of hold slack covers; the
 SDC was not changed. The clocks are propagated from the pins, so the logic's own clock tree comes off
 the hold side of the 1 GHz capture. `flow/timing.tcl` times the design at each Liberty corner on its own (slow: SS, 0.63 V,
@@ -342,27 +342,40 @@ the hold side of the 1 GHz capture. `flow/timing.tcl` times the design at each L
 
 | Run | Parasitics | Setup slack, slow / fast (ps) | Hold slack, slow / fast (ps) | DRC |
 |---|---|---|---|---|
-| sign-off bench (after the clock tree) | estimated from the placement | 27.0 / 215.2 | 51.7 / 20.1 | not checked |
-| `make flow` on 661ad89 (2 threads, 28.8 CPU minutes) | extracted from the routed layout | 24.4 / 215.4 | 52.2 / 19.1 | 0 violations left by the detailed router |
+| sign-off flow bench, 73515ee, after the clock tree | estimated from the placement | 28.2 / 222.7 | 47.3 / 20.2 | not checked there |
+| the same run, routed | extracted from the routed layout | 36.4 / 222.6 | 49.4 / 19.4 | 0 violations left by the detailed router |
 
-The logic's size is printed by the flow bench in every run: 6,207 cells and 853 flops after synthesis, and 6,724 cells, 6,782 nets and 23,068 pins after the floorplan's tie repair, against the plan's 7,000 cells. Before the review's cut (W11) it
-was 8,003 cells and 1,249 flops after synthesis and 9,254 cells after tie repair, because every
-register and status bit was copied across the clock domains and every flop was the kit's
-set-and-reset flop with a tie cell on its unused pin. The registers now live in the domain that uses
-them and cross one at a time, the data pipelines carry no reset, and every count is as wide as its
-range (`doc/logic.md`).
+The logic's size is printed by the flow bench in every run: 6,133 cells and 853 flops after synthesis,
+and 6,650 cells, 6,708 nets and 22,763 pins after the floorplan's tie repair (sign-off run of
+73515ee), against the plan's 7,000 cells. Before the review's cut (W11) it was 8,003 cells and 1,249
+flops after synthesis and 9,254 cells after tie repair, because every register and status bit was
+copied across the clock domains and every flop was the kit's set-and-reset flop with a tie cell on
+its unused pin. The registers now live in the domain that uses them and cross one at a time, the data
+pipelines carry no reset, and every count is as wide as its range (`doc/logic.md`).
 
-The sign-off bench still stops after the clock tree, because the detailed route does not yet fit the
-sign-off run's budget. In `make flow` on 661ad89, alone on the machine, the detailed route cost
-21.7 CPU minutes on 2 threads (1,404 violations after its first pass, 177 after its second, none at
-its end), where the typical CTLE pulse deck costs 15.4 CPU-s alone: 45.5 minutes in the reference
-machine's minutes, against the plan's 35. Earlier runs of nearly the same logic cost 19.2 to 19.7 CPU
-minutes on 2 threads and 27.5 on 8, so `make flow` takes 2.
-Thirteen settings of the flow (utilisation, density, padding, layers, routability-driven placement,
-the global router's capacity on M2) moved it between -3 and +44 % and none below 18 CPU minutes (note
-"flow: the detailed route's CPU hardly moves with the flow's settings"). Its DRC is the detailed router's check of the platform's LEF rules.
-The platform's KLayout deck was started on an earlier routed layout and had not finished after 25 CPU
-minutes, so it is not run (`signoff/pending`, rows `flow_drc`, `flow-route` and `flow-route-cpu`).
+The sign-off's flow bench (`benches/flow.py`, also `make flow`) runs the stock flow to the clock tree,
+times the placed design at both corners, and goes on through the detailed route only when neither
+slack is negative there; a design that already fails is not routed, and the bench prints its placed
+slacks as the row's figures with no DRC count (the layout fault below meets that). The routed design
+is timed on the flow's extracted parasitics. Every step runs on 2 threads on a machine of 6 cores or
+more, 1 below that: the sign-off run keeps up to four single-threaded benches beside the flow on 8
+cores, so 2 threads take cores that would otherwise idle, and 2 was also the cheapest count in CPU
+(the route of nearly the same logic cost 27.5 CPU minutes on 8 threads, 19.2 on 2 and 19.8 on 1).
+In the sign-off run of 73515ee the flow bench took 30.5 CPU minutes, 23.6 of them in the detailed
+route's step (pin access and routing; 1,575 violations after its first pass and none after its fifth), where the typical CTLE
+pulse deck cost 13.26 CPU-s in the same run: 57.7 reference minutes for the route, against the plan's
+35 (pending row `flow-route-cpu`). Fourteen settings of the flow (utilisation, density, padding,
+layers, routability-driven placement, the global router's capacity on M2, ABC's area script) moved
+it between -3 and +44 % or did not route (note "flow: the detailed route's CPU hardly moves with the
+flow's settings"). Its DRC is the detailed router's check of the platform's LEF rules. The platform's
+KLayout deck is not run: on an earlier routed layout of the logic it had not finished after 25 CPU
+minutes.
+
+The layout's fault, `tests/faults/flow_clk_1g_period.patch`, writes clk_1g's period as 500 ps in the
+SDC: the lane inputs arrive 257.2 to 272.2 ps after each edge and the other edge then comes 250 ps
+after it, so the placed design has -26.1 ps of setup slack and the bench stops there, in 3.5 CPU
+minutes (sign-off run of 73515ee) (a first try, the lane inputs' latest arrival written 472.2 ps for 272.2, left 22.7 ps of
+setup slack at the fast corner after the clock tree's repair and was not caught).
 
 ## Margins at every corner
 

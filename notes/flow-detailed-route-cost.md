@@ -18,3 +18,7 @@
   the datasheet.
 - Runs: the flow by hand in scratch folders with the settings above; `python3 benches/flow.py` to the
   clock tree with 4 threads (9.4 CPU minutes) and with 1 (5.4, same slacks).
+- Later: after the logic's cut (review W11, 6,650 cells after tie repair) the sign-off's flow bench
+  routes the logic on 2 threads, since 73515ee. In its sign-off run the bench took 30.5 CPU minutes,
+  23.6 of them in the detailed route's step, still over the plan's bound (note "flow: the detailed
+  route's CPU hardly moves with the flow's settings").

@@ -40,9 +40,10 @@
   A synchronous reset on every flop that does not drive the analog, the clock mux or a reset, in
   place of the kit's set-and-reset flop with its tie and inverter, took the logic from 6,713 to 6,474
   cells and 22,892 to 22,494 pins after tie repair, too little to move the route, and was not kept.
-- Fix: none that reaches the bound. `make flow` runs the detailed router on 2 threads (ROUTED_CORES
-  in `benches/flow.py`), which cost 30 % less CPU than 8 for twice the wall time, and the bound stays
-  open in `signoff/pending` with its figure (row `flow-route-cpu`): 21.7 CPU minutes, 45.5 reference
-  minutes, in `make flow` on 661ad89 alone on the machine.
+- Fix: none that reaches the bound. The flow runs on 2 threads (`benches/flow.py`), which cost 30 %
+  less CPU than 8 for twice the wall time, and the bound stays open in `signoff/pending` with its
+  figure (row `flow-route-cpu`). Since 73515ee the sign-off run routes the logic: in its run the
+  detailed route's step took 23.6 CPU minutes on 2 threads (1,575 violations after the first pass),
+  57.7 reference minutes at that run's 13.26 CPU-s pulse deck.
 - Runs: `make -f $FLOW_HOME/Makefile` with flow/config.mk and the settings above on the command line,
   each in its own folder under /tmp, four at a time on the 8 cores.

@@ -1,0 +1,41 @@
+# CI: the sign-off run with the route and no shared results is over its budget
+
+- What failed: the plan's 200 reference minutes for the sign-off run (CPU times 32.4 over the typical
+  CTLE pulse deck's CPU-s in the same run). `.ci/run` from a clean clone of 73515ee took 41.2 wall and
+  145.1 CPU minutes on 8 cores with the pulse deck at 13.26 CPU-s: 354.5 reference minutes. The run
+  of e24891a, before the route and with the model's block runs shared, was 85.7 CPU minutes at a
+  pulse deck of 17.05 CPU-s (162.9).
+- Cause: three additions and a yardstick. The flow bench now routes (30.5 CPU minutes, 23.6 in the
+  detailed route's step, against 1.9 when it stopped after the clock tree). Each model bench makes
+  its own block runs (about 1.3 CPU minutes a corner, four corners, and four more in the relock
+  fault). The layout fault adds a flow run. The pulse deck that sets the scale cost between 11.7 and
+  17.1 CPU-s on this machine this week, depending on what ran beside it, so the same CPU reads 275 to
+  400 reference minutes.
+
+  | Bench (run of 73515ee) | Runs | CPU minutes |
+  |---|---|---|
+  | lane | 6 | 52.5 |
+  | flow | 1 | 30.5 |
+  | faults (relock on 4 model runs, pi_inl on 2 pi runs, flow_setup, logic_bench) | 8 | 21.0 |
+  | pi | 6 | 20.1 |
+  | sampler | 6 | 8.7 |
+  | model | 4 | 8.0 |
+  | idle, logic, channel, tests | | 4.3 |
+
+- Found at equal results: the logic on the model runs in Icarus, not Verilator. The four model
+  tests at typical gave the same JSON in both, 40.2 CPU-s in Icarus against 51.5 in Verilator, whose
+  C++ build alone cost 29 CPU-s, and a run builds the RTL 14 times (lane and model benches and the
+  relock fault). The flow bench routes only a design whose placed timing passes, so the layout fault
+  costs 3.5 CPU minutes in place of about 30.
+- Tried, not kept: the fast_cold lane at a 3 ps largest step in place of 2 ps. It no longer stalls
+  (same trims, code, errors and eye within 0.8 mV), but it cost 9.9 CPU minutes against 9.8, because
+  at fast_cold the step is set by the waveforms, not by the ceiling. ABC's area script in synthesis
+  gave more cells and failed timing (note "flow: the detailed route's CPU hardly moves with the flow's
+  settings").
+- Fix: not found yet. The row `ci-budget` stands in `signoff/pending` with the figure. What is left
+  needs cheaper decks at equal rows: the lane deck (1,626 transistors, about 6.5 CPU minutes a run),
+  the pi bench (about 3.5 a run, reworked by the next issue's W6 together with the model's sweep, the
+  largest of the block runs at 28 to 44 CPU-s) and the route.
+- Runs: `.ci/run` on a clean clone of 73515ee with an empty HOME, alone on the machine except a working
+  lane run at fast_cold in its first 5 minutes; the Icarus and Verilator comparison and the fast_cold
+  lane in folders of their own under /tmp.
