@@ -4,7 +4,7 @@ Design review findings
 This table holds the findings of lahar's design reviews: R1 to R11 from the first review, S1 to S5
 from the second, L1 to L4 from the review of the first transistor lane, T1 to T3 from the trained
 lane, C1 to C4 from the crossed corners, V1 to V6 from the review of the trained lane's
-runs, and W2 to W4 and W9 to W11 from the review of the locked lane and the logic's flow. Each row gives the case that fails, the fix, the test or
+runs, and W1 to W4 and W9 to W12 from the review of the locked lane and the logic's flow. Each row gives the case that fails, the fix, the test or
 run that covers it and where it stands in the repository now, where *met* means that the named run
 shows the figure within its limit and *rule set* means that the built part keeps the rule while its
 check is not built yet (``signoff/pending`` lists every such check).
@@ -27,8 +27,8 @@ Later reviews add their rows to the table.
      - align retimes all four onto CKI before the 1:2 stage: D0 and E0 on the next CKI edge, D1 and
        E1 through a CKIb flop and then a CKI flop.
      - ``lane.handoff_margin_ps`` >= 15 ps and ``lane.edge_errors`` = 0 at every corner (lane bench)
-     - Met at every corner in the sign-off run of 2026-12-20 00:30, cells of 7ca4dac (least
-       handoff 18.0 ps at fast_cold, 0 edge errors).
+     - Met at every corner in the sign-off run of 73515ee (least handoff 22.2 ps at fast_cold, 0 edge
+       errors).
    * - R2
      - The divided clocks and the crossing from the 2 GHz outputs into the RTL's 1 GHz capture were
        not timed, so a capture edge could sit on a data transition with no check failing.
@@ -36,13 +36,13 @@ Later reviews add their rows to the table.
      - The lane measures every handoff, including the 2 GHz outputs against both edges of the 1 GHz
        clock as the RTL takes them. The flow takes its SDC input delays from these figures.
      - ``lane.handoff_margin_ps``; the flow's setup and hold rows
-     - Lane part met at every corner (227.8 ps setup and 257.2 ps hold at worst, sign-off run of
-       50847eb). The flow's SDC takes its ``d`` and ``e`` input delays from these figures on both
-       edges of ``clk_1g``, with the clocks propagated from the pins. In the sign-off run of 0812e62
-       the logic after its clock tree has 20.1 ps of setup (slow corner) and 20.0 ps of hold (fast
-       corner) with a 5 % derate; routed by hand on 28a7c51, 23.9 and 14.4 ps with 0 router DRC
-       violations. The sign-off run does not route (``signoff/pending``, ``flow_drc`` and
-       ``flow-route``).
+     - Lane part met at every corner (228.1 ps setup and 257.0 ps hold at worst, sign-off run of
+       73515ee). The flow's SDC takes its ``d`` and ``e`` input delays on both edges of ``clk_1g`` from
+       the same figures of the sign-off run of 50847eb (227.8 and 257.2 ps), with the clocks propagated
+       from the pins. The lane's 257.0 ps is 0.2 ps less hold than the SDC assumes, which the flow's hold
+       slack covers. In the sign-off run of 73515ee the logic after its clock tree has 28.2 ps of setup
+       (slow corner) and 20.2 ps of hold (fast corner) with a 5 % derate, and the routed logic 36.4 and
+       19.4 ps with 0 router DRC violations.
    * - R3
      - A binary interpolator code changes several lines at a carry (31 to 32) and at the wrap (63 to
        0). While they change, the mixers pass through distant codes and the sampling clocks glitch
@@ -52,22 +52,21 @@ Later reviews add their rows to the table.
        interpolator code).
      - Row ``pi_glitch_free`` (pi bench, every step both ways with the clocks running);
        ``tools/pi_code.py --check``
-     - Met: the code changes one line a step (``tools/pi_code.py --check``), and the pi bench counts
-       no missing, extra or short period at the four sampler pins over every step both ways at every
-       corner (``pi.glitches`` = 0, sign-off run of 73a4af6).
+     - Met: the code changes one line a step (``tools/pi_code.py --check``), and the pi bench counts no
+       missing, extra or short period at the four sampler pins over every step both ways at every corner
+       (``pi.glitches`` = 0, sign-off run of 73515ee).
    * - R4
      - The bang-bang CDR's dither was estimated without the loop delay through the demultiplexer and
        the logic, so the real dither is larger than the budget.
      - medium
      - The model includes the loop delay and prints the dither.
      - Model run; rows ``lock_range`` and ``jitter_tolerance``
-     - Partly: the model bench closes the logic's loop, with its delay through the deserialiser and the
-       registered lines, around the lane model and gives ``lock_range`` at every corner (sign-off run
-       of 8caa3ed). The lane bench prints the dither and the loop delay of the loop closed on the
-       transistors: 2 to 3 codes and 2.13 to 2.17 word clocks at every corner and load (sign-off run
-       of 50847eb, V1). ``jitter_tolerance`` is met at every corner, 0.391 to 0.519 UIpp at 10 MHz
-       against 0.3, with the tracking error of the logic's loop on the model and each data sampler's
-       bathtub (sign-off run of 0812e62).
+     - Partly, in the sign-off run of 73515ee: the model bench closes the logic's loop, with its delay
+       through the deserialiser and the registered lines, around the lane model and gives ``lock_range``
+       at every corner. The lane bench prints the dither and the loop delay of the loop closed on the
+       transistors: 2 to 3 codes and 2.13 to 2.17 word clocks at every corner and load (V1).
+       ``jitter_tolerance`` is met at every corner, 0.409 to 0.486 UIpp at 10 MHz against 0.3, with the
+       tracking error of the logic's loop on the model and each data sampler's bathtub.
    * - R5
      - The horizontal timing budget counted the fixed offsets (the clocks' duty error and the offset
        between data and edge clocks) twice, so it did not give the true margin.
@@ -75,30 +74,31 @@ Later reviews add their rows to the table.
      - The pi bench prints the A-to-B spacing and the duty at the sampler pins, and the model's
        bathtub takes each offset once from them.
      - pi bench; the model's bathtub
-     - Partly: the pi bench prints the four spacings and the duty at the pins at each code (live,
-       26.98 to 38.07 ps and 46.40 to 55.15 % with the code stepping every other period; at a steady
-       code the lane bench gives 31.19 to 31.30 ps and 50.06 to 50.27 %, sign-off run of 73a4af6). The model takes
-       them from its own run of rx_afe at the corner. Its bathtub serves ``jitter_tolerance`` through
-       the instants of the time-domain run, where the spacing, duty and INL act, so no offset is
-       counted twice (sign-off run of 0812e62).
+     - Partly: the pi bench prints the four spacings and the duty at the pins at each code (live, 27.04
+       to 37.94 ps and 46.36 to 55.06 % with the code stepping every other period; at a steady code the
+       lane bench gives 31.21 to 31.26 ps and 50.01 to 50.24 %, sign-off run of 73515ee). The model takes
+       them from its own run of rx_afe at the corner. Its bathtub serves ``jitter_tolerance`` through the
+       instants of the time-domain run, where the spacing, duty and INL act, so no offset is counted
+       twice (sign-off run of 73515ee).
    * - R6
      - In idle the termination alone would spend the whole 0.1 mW idle budget.
      - medium (stretch row)
      - The centre tap sits on a capacitor with a leg of at least 25 kohm, and idle keeps only the
        reference diode of the bias.
      - idle bench (power block by block, wake time); row ``idle_power``
-     - Met: the idle bench gives 35.2 uW in idle at typical, an upper bound, of which the
-       termination's leg is 16.3 uW and the 20 uA reference 14.0 uW (sign-off run of 73a4af6).
+     - Met: the idle bench gives 30.6 uW in idle at typical from the long-idle operating point, of which
+       the termination's leg is 16.3 uW and the 20 uA reference 14.0 uW (sign-off run of 73515ee).
    * - R7
      - The CTLE's offset, referred to the sampler input and added to the sampler's own, lies outside
        the trim range, and 6 trim bits cannot give both the range and a fine enough step.
      - high
      - A 7-bit trim in the sampler, with an LSB of 1.5 to 2.5 mV and a range of at least +-100 mV.
      - sampler bench with the CTLE in its mismatch; row ``offset_residual``
-     - Met: the sampler bench draws the CTLE's and the samplers' mismatch together; over its 16
-       seeds the trims range from 49 to 85 and the worst residual is 6.58 mV at slow_cold (``make
-       sampler-seeds``), 2.42 mV in the sign-off run of 73a4af6, whose two seeds drew the same offsets (fixed in 057a1eb). The LSB with no mismatch is
-       1.86 to 2.07 mV.
+     - Met: the sampler bench draws the CTLE's and the samplers' mismatch together. Over its 16 seeds the
+       trims range from 49 to 85 and the worst residual is 6.58 mV at slow_cold (``make sampler-seeds``,
+       a run that predates the sampler's trim DAC, parked q and reset equalizers of 1b4b0e0 to 7e6d412),
+       and over its two seeds in the sign-off run of 73515ee the worst residual is 3.62 mV. The LSB with
+       no mismatch is 1.90 to 2.10 mV in that run.
    * - R8
      - Offset calibration shorted the sampler input node while the CTLE drove live data onto it.
      - high
@@ -106,12 +106,12 @@ Later reviews add their rows to the table.
        input pair still in the path (S1).
      - sampler bench (muted CTLE, four samplers, PRBS at the CTLE input); row ``offset_overrange``
        with data present
-     - Partly: the logic calibrates with the CTLE muted, and an offset inside D0 beyond the trim
-       range, calibrated with mute on, ends in the calibration's time-out with the over-range flag
-       while the other three calibrate, at every corner (V5, sign-off run of 10c2348). The sampler
-       bench reads the muted levels with no data at the CTLE input, so the case with data present is
-       not run there; the CTLE's block bench gives the mute's rejection, 40.5 to 48.7 dB over the
-       corners and crossings (``ctle.mute.rejection_db``, doc/crossed_corners.md).
+     - Partly: the logic calibrates with the CTLE muted, and an offset inside D0 beyond the trim range,
+       calibrated with mute on, ends in the calibration's time-out with the over-range flag while the
+       other three calibrate, at every corner (V5, sign-off run of 73515ee). The sampler bench reads the
+       muted levels with no data at the CTLE input, so the case with data present is not run there; the
+       CTLE's block bench gives the mute's rejection, 40.5 to 48.7 dB over the corners and crossings
+       (``ctle.mute.rejection_db``, doc/crossed_corners.md).
    * - R9
      - The clock mux and the time-outs ran on the clock being switched, so an absent ``clk_word``,
        or one with runts, stops the logic that should detect it.
@@ -119,7 +119,7 @@ Later reviews add their rows to the table.
      - The clock mux and the time-outs run on ``clk_ref``, with a glitch-free mux and a qualifier on
        ``clk_word``.
      - Logic bench cases: ``clk_word`` absent, late with runts, power-down requested early
-     - Met: logic bench cases 3, 4, 5 and 14 (the watchdog) pass (sign-off run of 8caa3ed).
+     - Met: logic bench cases 3, 4, 5 and 14 (the watchdog) pass (sign-off run of 73515ee).
    * - R10
      - The lane's interpolator code came from the model, untied to the transistors' timing, so the
        lane could pass at a code that the logic never finds.
@@ -128,7 +128,7 @@ Later reviews add their rows to the table.
      - lane bench with the logic in the loop; ``lane.code_offset``, ``lane.trained``
      - Met: the lane runs once a corner from the model's code and the logic's trims, with the logic's
        CDR in the loop through d_cosim (V1). ``lane.code_offset``, the mean code over the window less
-       the model's, is -1.32 to -1.38 codes at every corner and load (sign-off run of e24891a, after
+       the model's, is -1.32 to -1.38 codes at every corner and load (sign-off run of 73515ee, after
        W2). The model first left out the samplers' own sampling instant and was 5 codes
        late (note "model: the sampling instant left out of the lane model").
    * - R11
@@ -138,8 +138,8 @@ Later reviews add their rows to the table.
      - The integrator is kept over idle and advanced on wake.
      - Row ``relock``; logic bench case with the integrator kept over idle
      - Met: the integrator is averaged over 4096 words and kept over idle (logic bench cases 9 and 10),
-       and ``relock`` is 86 word clocks at typical, slow_hot and slow_cold and 111 at fast_cold
-       (sign-off run of 8caa3ed).
+       and ``relock`` is 86 word clocks at typical, slow_hot and fast_cold and 91 at slow_cold (sign-off
+       run of 73515ee).
    * - S1
      - With ``mute`` steering the first stage's tail into a separate dummy pair, the trims cancel the
        dummy pair's offset. On release the live pair's own offset returns (about 9.5 mV sigma at a
@@ -150,10 +150,11 @@ Later reviews add their rows to the table.
        both gates to the input common mode, so the calibration cancels the live pair's offset.
      - sampler bench, residual measured with mute off and zero differential input
        (``offset_residual``)
-     - Met: the residual, read with mute off and zero differential input after a calibration with
-       mute on, is at most 2.42 mV in the sign-off run of 73a4af6 (one draw: its two seeds drew the same offsets, fixed in 057a1eb) and 6.58 mV over 16 seeds
-       (``make sampler-seeds``) against 12 mV. The CTLE's own offset reached 18 mV at its output
-       (seed 113 at typical) and the trims took it out with the samplers' own.
+     - Met: the residual, read with mute off and zero differential input after a calibration with mute
+       on, is at most 3.62 mV over the two seeds of the sign-off run of 73515ee and 6.58 mV over 16 seeds
+       (``make sampler-seeds``) against 12 mV. The CTLE's own offset reached 18 mV at its output (seed
+       113 at typical) and the trims took it out with the samplers' own. That 16-seed run predates the
+       sampler's trim DAC, parked q and reset equalizers of 1b4b0e0 to 7e6d412.
    * - S2
      - In the first retiming, the CKI edge that put out D0, E0 and D1 of one 8 GHz cycle put out the
        E1 of the cycle before. Logic written to the order D0, E0, D1, E1 then pairs each E1 with the wrong
@@ -164,8 +165,8 @@ Later reviews add their rows to the table.
        is D1, E1, D0, E0 in time and ``e[j]`` is the edge just after data bit ``d[j]``.
      - lane bench, edge stream rebuilt in that order against the edge samplers' own decisions
        (``lane.edge_errors``); logic bench, 0011 cases in both alignments
-     - Met: ``lane.edge_errors`` is 0 at every corner and logic bench case 6 moves the code the right
-       way in both alignments, early and late (sign-off run of 8caa3ed).
+     - Met: ``lane.edge_errors`` is 0 at every corner and logic bench case 6 moves the code the right way
+       in both alignments, early and late (sign-off run of 73515ee).
    * - S3
      - A checker that predicts each bit from two earlier received bits predicts 0 from zeros. A dead
        lane (muted CTLE, stuck samplers, or a demultiplexer still holding zeros after a wake) then
@@ -175,7 +176,7 @@ Later reviews add their rows to the table.
        one), and the relock bench compares the received words with the bits sent.
      - logic bench, dead all-zero lane; relock bench
      - Met: logic bench case 7, and the model bench's relock compares the words with the bits sent
-       (sign-off run of 8caa3ed). A planted fault that drops the rule is caught by the logic bench.
+       (sign-off run of 73515ee). A planted fault that drops the rule is caught by the logic bench.
    * - S4
      - At most 400 bits are 12.5 word clocks, six CDR steps or 11.7 ps. A reversed vote or a reversed
        interpolator moves the code away from lock by less than half the eye, so a wrong loop passes.
@@ -185,9 +186,11 @@ Later reviews add their rows to the table.
        once from the logic's own code with its loop closed, and ``make lane-pullin`` starts it 4 codes
        early outside CI.
      - lane bench with the logic in the loop (``lane.trained``); ``make lane-pullin``
-     - Met in the sign-off run of 8caa3ed (both runs moved toward lock at every corner). Under V1 the
-       sign-off run shows the loop holding its code, not the direction of a pull-in, which the pull-in
-       run and the logic bench's 0011 cases show.
+     - Met in the sign-off run of 8caa3ed (both runs moved toward lock at every corner), a run that
+       predates the lane's single run a corner of 25b2168 and the CDR's changes up to 8c2c46e. Under V1
+       the sign-off run of 73515ee shows the loop holding its code, not the direction of a pull-in, which
+       the logic bench's 0011 cases show in that run and the pull-in run of V1 showed before the CDR's
+       changes.
    * - S5
      - At 0 ppm with a common source the two word clocks keep a fixed phase. If their edges coincide
        within the jitter, a ``clk_ref`` cycle holds 0, 1 or 2 ``clk_word`` edges at random, sixteen
@@ -196,7 +199,7 @@ Later reviews add their rows to the table.
      - The qualifier counts ``clk_word`` edges over the whole window of 16 ``clk_ref`` cycles and
        accepts 15 to 17.
      - logic bench, qualifier with coincident edges
-     - Met: logic bench case 8 (sign-off run of 8caa3ed).
+     - Met: logic bench case 8 (sign-off run of 73515ee).
    * - L1
      - The four 8 GHz phases are unevenly spaced at the sampler pins. At slow_hot (lane bench,
        placement run at code 0) I to Q is 27.1 ps, Q to Ib 35.4 ps, Ib to Qb 26.9 ps and Qb to I
@@ -207,8 +210,8 @@ Later reviews add their rows to the table.
      - Equal loads on the four fastest clock branches, with each spacing within 1 ps of 31.25 ps at
        every corner.
      - lane bench, printing the four spacings at every corner
-     - Met: a dummy of align's and the first divider's clock pins (clkdummy) on CKQ and CKQb;
-       spacings 31.19 to 31.32 ps at every corner (sign-off run of 8caa3ed).
+     - Met: a dummy of align's and the first divider's clock pins (clkdummy) on CKQ and CKQb; spacings
+       31.21 to 31.26 ps at every corner (sign-off run of 73515ee).
    * - L2
      - The 8 GHz clocks never reach the rails at the sampler pins (0.063 to 0.521 V on 0.665 V at
        slow_hot, 0.054 to 0.583 V on 0.70 V at typical), and the duty follows (35.8 to 38.0 % at
@@ -218,9 +221,9 @@ Later reviews add their rows to the table.
      - Buffers sized to the real loads, giving rail-to-rail clocks at the pins with the duty held at
        50 +-1 %.
      - lane bench, printing swing and duty at the sampler pins
-     - Met: buffers of 16 nmos and 22 pmos fins; the pins swing rail to rail (each pin's mean low at
-       most 0 mV, its mean high at least 8 mV above the supply) with duty 50.02 to 50.25 % at every
-       corner (sign-off run of 8caa3ed).
+     - Met: buffers of 16 nmos and 22 pmos fins; the pins swing rail to rail (each pin's mean low at most
+       3.2 mV and its mean high above the supply, by the least at slow_hot with 0.6715 V on 0.665 V) with
+       duty 50.01 to 50.24 % at every corner (sign-off run of 73515ee).
    * - L3
      - With every wire load doubled (cwire 0.3 fF) the lane loses 9 bits in 248 at slow_hot (7 edge
        errors) and 4 in 256 at slow_cold, while every sampler decision is right. The hold from align
@@ -229,11 +232,11 @@ Later reviews add their rows to the table.
      - The clock repair of L1 and L2, which holds the align to 4 GHz hold at 29.8 ps with doubled
        loads. The bench counts the 1:8 outputs from the first counted sampler decision.
      - lane bench at cwire = 0.3 fF, slow_hot and slow_cold (stretch rows)
-     - Met: with doubled loads 0 errors at slow_hot and slow_cold, least handoff 26.4 ps
-       (sign-off run of 8caa3ed). The one bit that the sign-off run of 788f831 still counted wrong at
-       slow_cold was not a retiming fault: it was the D1 sampler's first decision after the 8 GHz clocks started
-       at 3.95 ns, which the count at the outputs took in through the tree's latency (note "lane:
-       the bit lost with doubled wire loads at slow_cold was decided before the count began").
+     - Met: with doubled loads 0 errors at slow_hot and slow_cold, least handoff 27.1 ps (sign-off run of
+       73515ee). The one bit that the sign-off run of 788f831 still counted wrong at slow_cold was not a
+       retiming fault: it was the D1 sampler's first decision after the 8 GHz clocks started at 3.95 ns,
+       which the count at the outputs took in through the tree's latency (note "lane: the bit lost with
+       doubled wire loads at slow_cold was decided before the count began").
    * - L4
      - The lane costs about 4 CPU-seconds a simulated bit, and a CI run from a clean clone took
        36.5 minutes on 8 cores. With two trained runs a corner the sign-off run would exceed CI's
@@ -245,7 +248,8 @@ Later reviews add their rows to the table.
      - CPU time of the whole sign-off run (``signoff run signoff/lahar.toml``)
      - Missed from the sampler, pi and idle benches on (206.4 and 242.7 CPU minutes for the runs of
        73a4af6 and 8814ee8, 302.5 for 4be8b22); met again under V6, 191.6 CPU minutes for the run of
-       50847eb.
+       50847eb. Not met in the sign-off run of 73515ee, which routes the logic: 145.1 CPU minutes, 354.5
+       reference minutes against 200 (row V6).
    * - T1
      - The link model placed each sampler's decision at its clock pin's crossing, while a StrongARM
        decides about 10 ps later at typical. The logic's code on the model was then 5 codes late of
@@ -256,15 +260,15 @@ Later reviews add their rows to the table.
      - lane bench, ``lane.code_offset`` and ``lane.trained``
      - Met: ``lane.code_offset`` was 0.5 codes at every corner in the sign-off run of 8caa3ed. With
        the loop closed through the transistors (V1) it is -1.32 to -1.38 codes at every corner (sign-off
-       run of e24891a), within the 2-code hold, and the eye at the samplers'
-       instants agrees with the model within 8.2 %.
+       run of 73515ee), within the 2-code hold, and the eye at the samplers'
+       instants agrees with the model within 8.3 %.
    * - T2
      - Once the 8 GHz pins swung rail to rail, the samplers' faster clock to output left 14.85 ps of
        hold into align at fast_cold (lane bench with the logic's CDR), under the 15 ps limit.
      - high
      - Two minimum inverters in front of each align flop (about 7 ps at fast_cold).
      - ``lane.handoff_margin_ps`` at fast_cold; align bench
-     - Met: the least hold into align at fast_cold is 21.7 ps (sign-off run of 8caa3ed).
+     - Met: the least hold into align at fast_cold is 22.2 ps (sign-off run of 73515ee).
    * - C1
      - At the crossing of fast devices with 105 C and a 0.665 V supply (fast_hot_low), the sampler's
        held decision glitches by 67.6 to 75.7 mV against the sampler bench's 10 % of vdd (66.5 mV);
@@ -273,14 +277,18 @@ Later reviews add their rows to the table.
      - None yet. align takes the decision on the next clock edge, so the glitch bears on its hold
        window; the sampler's SR latch is where a fix would go.
      - sampler block bench at fast_hot_low (doc/crossed_corners.md)
-     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695).
+     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695, which
+       predate the sampler's trim DAC, parked q and reset equalizers of 1b4b0e0 to 7e6d412 and were not
+       run again).
    * - C2
      - At fast_hot_low a powered-down sampler draws 1.08 uA against its bench's 1 uA.
      - low
      - None: four samplers draw under 3 uW in idle, a small share of the idle power row's 0.1 mW.
        The idle bench will count it.
      - sampler block bench at fast_hot_low
-     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695).
+     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695, which
+       predate the sampler's trim DAC, parked q and reset equalizers of 1b4b0e0 to 7e6d412 and were not
+       run again).
    * - C3
      - The sampler's input-referred noise is 1.046 mV at fast_hot_low and 1.011 mV at slow_fast_rc
        (slow devices at 105 C with passives at 0.85) against its bench's 1 mV.
@@ -288,7 +296,9 @@ Later reviews add their rows to the table.
      - None yet. The link model takes the sampler's noise from its own block run at each corner,
        so the eye estimates carry it.
      - sampler block bench at fast_hot_low and slow_fast_rc
-     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695).
+     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695, which
+       predate the sampler's trim DAC, parked q and reset equalizers of 1b4b0e0 to 7e6d412 and were not
+       run again).
    * - C4
      - After the supply ramp the 8 GHz clocks at the sampler pins start only at 3.68 ns at slow_cold
        (3.95 ns with doubled wire loads), their first periods 117 to 123 ps, from the c2mos's slow
@@ -298,10 +308,11 @@ Later reviews add their rows to the table.
        and starts the bench's I/Q clocks from their common mode. The idle bench measures the wake of
        the interpolators and c2mos from ``pd`` against the sequencer's time-out.
      - lane bench waveforms; idle bench
-     - Met: every 8 GHz period at the pins is within 2 ps of 125 ps from 1.2 to 2.7 ns on at every
-       corner and load, and the lane counts from 3 ns (sign-off run of 73a4af6). After idle the four pins are clean
-       2.82 ns after ``pd`` falls at typical (sign-off run of 73a4af6) and 4.08 ns at slow_cold (idle bench, working run
-       at edb0d39), against WAKE_TIME's 40 ns.
+     - Met: every 8 GHz period at the pins is within 2 ps of 125 ps from 1.2 to 2.7 ns on at every corner
+       and load, and the lane counts from 3 ns (sign-off run of 73a4af6, a run that predates the cells'
+       later changes of 25b2168 to 7e6d412). After idle the four pins are clean 2.94 ns after ``pd``
+       falls at typical (sign-off run of 73515ee) and 4.08 ns at slow_cold (idle bench, working run at
+       edb0d39, which predates V3's idle state of 61a9d43 and 99fd684), against WAKE_TIME's 40 ns.
    * - T3
      - The model's interpolator phase a code comes from a sweep that steps the code once a period.
        The pi bench found that the first crossing after a code change lies up to 5.5 degrees off the
@@ -313,7 +324,7 @@ Later reviews add their rows to the table.
      - model bench against the pi bench's static phases; ``lane.code_offset``
      - Open. With the loop closed through the transistors (V1) and the accumulator's rounding mended
        (W2), ``lane.code_offset`` is -1.32 to -1.38 codes at every corner and load (sign-off run of
-       e24891a); part of it may be this error (note "pi: one period a code did not give the static
+       73515ee); part of it may be this error (note "pi: one period a code did not give the static
        phase").
    * - V1
      - Each lane run simulated 200 bits with tracking from 3 ns, and the CDR's first step came at
@@ -333,17 +344,18 @@ Later reviews add their rows to the table.
        contract).
      - lane bench (``cdr_updates``, ``code_low``, ``code_high``, ``code_offset``, ``loop_delay_ps``,
        ``trained``); ``make lane-pullin`` outside CI
-     - Met at every corner and with doubled loads in the sign-off run of 50847eb: 148 or 149 bits
-       and three updates in each window, no error and no edge error, codes held within 2 to 3 of
-       each other (49 to 52, 10 to 13, 9 to 12, 58 to 60 at typical, slow_hot, slow_cold,
-       fast_cold), ``code_offset`` -2.00, -2.00, -2.00 and +1.32 codes, loop delay 2.13 to 2.17 word
-       clocks against the budget's 3, least handoff 21.7 ps (fast_cold) and 46.6 ps of setup from
-       E0 into align at slow_hot, ``trained`` 1 in all six runs.
-       ``make lane-pullin`` (typical, 4 codes early, commit 50847eb) stepped the code up at each of
-       its five updates, 48 to 53, with no error in 308 bits. Met again in the sign-off run of
-       10c2348, on the cells of V3 to V5: no error in any window, codes held 49 to 52, 9 to 12, 9 to
-       12, 56 to 59 and 3 to 6 at both slow corners with doubled loads, ``code_offset`` -2.00 in all
-       six runs, loop delay 2.13 to 2.17 word clocks, least handoff 22.1 ps (fast_cold).
+     - Met at every corner and with doubled loads in the sign-off run of 50847eb: 148 or 149 bits and
+       three updates in each window, no error and no edge error, codes held within 2 to 3 of each other
+       (49 to 52, 10 to 13, 9 to 12, 58 to 60 at typical, slow_hot, slow_cold, fast_cold),
+       ``code_offset`` -2.00, -2.00, -2.00 and +1.32 codes, loop delay 2.13 to 2.17 word clocks against
+       the budget's 3, least handoff 21.7 ps (fast_cold) and 46.6 ps of setup from E0 into align at
+       slow_hot, ``trained`` 1 in all six runs. ``make lane-pullin`` (typical, 4 codes early, commit
+       50847eb) stepped the code up at each of its five updates, 48 to 53, with no error in 308 bits, a
+       run that predates the sampler's changes of 1b4b0e0 to 7e6d412 and the CDR's of 5808778 and
+       8c2c46e. Met again in the sign-off run of 73515ee, on the cells of V3 to V5 and the CDR after W2:
+       no error in any window, codes held 50 to 52, 10 to 12, 9 to 12, 56 to 59 and 4 to 6 at both slow
+       corners with doubled loads, ``code_offset`` -1.32 to -1.38 codes in the six runs, loop delay 2.13
+       to 2.17 word clocks, least handoff 22.2 ps (fast_cold).
    * - V2
      - The eye was read at each data clock pin's crossing, 7 to 13 ps before the samplers decide
        (their aperture), and in the run that started 4 codes early, so the eye rows were read 15 to
@@ -355,11 +367,11 @@ Later reviews add their rows to the table.
        the corner (``eye_after_pin_ps``), over the window of V1, with the model at the same instants.
        Nominal and doubled loads are read the same way at their own trained code.
      - lane bench, ``lane.eye_mv`` and ``lane.eye_error_pct`` at every corner and load
-     - Met in the sign-off run of 50847eb: 160.3 and 207.8 mV at slow_hot and slow_cold, 157.5 and
-       208.5 mV with doubled loads, read 11.7, 13.3, 11.2 and 12.8 ps after the pins; the model
-       agrees within 1.9 to 8.2 % at every corner and load. Met in the sign-off run of 10c2348: 160.0
-       and 207.9 mV, 160.0 and 207.6 mV with doubled loads, read 13.7, 13.3, 14.2 and 13.8 ps after
-       the pins; the model within 2.3 to 8.4 %.
+     - Met in the sign-off run of 50847eb: 160.3 and 207.8 mV at slow_hot and slow_cold, 157.5 and 208.5
+       mV with doubled loads, read 11.7, 13.3, 11.2 and 12.8 ps after the pins; the model agrees within
+       1.9 to 8.2 % at every corner and load. Met in the sign-off run of 73515ee: 163.1 and 206.8 mV,
+       162.8 and 210.0 mV with doubled loads, read 13.7, 13.3, 14.2 and 13.8 ps after the pins; the model
+       within 2.8 to 8.3 %.
    * - V3
      - In idle the c2mos parks both outputs low, so CKI = CKIb = 0 reach the first div2 with
        ``rstb`` low, and its slave node ``sb`` has no path to either rail. An operating point of div2
@@ -398,13 +410,14 @@ Later reviews add their rows to the table.
        resistors that could not be drawn".
      - ``benches/blocks/trim_dac.py`` at the four corners (every code, the settling after the
        worst steps); sampler bench ``lsb_mv``, ``residual_mv``; the lane
-     - Met. ``trim_dac.py`` on the DAC of 1b4b0e0: LSB 1.898 to 2.104 mV, range at least -121.4 to
-       +119.6 mV, worst step 0.13 LSB from one LSB (fast_cold), and every step settled within half an
-       LSB in at most 23.74 ns at slow_hot and slow_cold (17.98 at typical, 13.01 at fast_cold),
-       against the 32 ns wait; no resistor above 164 kohm in any transistor cell, which
-       ``tools/check_cells.py`` now checks against 200 kohm. In the sign-off run of 10c2348 the
-       sampler bench gave an LSB of 1.898 to 2.104 mV and residuals of 1.59 to 3.62 mV at every
-       corner and load, and the lane ran with no error at every corner.
+     - Met. ``trim_dac.py`` on the DAC of 1b4b0e0 (a run that predates the sampler's parked q and reset
+       equalizers of 99fd684 and 7e6d412, which leave the DAC as it is): LSB 1.898 to 2.104 mV, range at
+       least -121.4 to +119.6 mV, worst step 0.13 LSB from one LSB (fast_cold), and every step settled
+       within half an LSB in at most 23.74 ns at slow_hot and slow_cold (17.98 at typical, 13.01 at
+       fast_cold), against the 32 ns wait; no resistor above 164 kohm in any transistor cell, which
+       ``tools/check_cells.py`` now checks against 200 kohm. In the sign-off run of 73515ee the sampler
+       bench gave an LSB of 1.898 to 2.104 mV and residuals of 1.59 to 3.62 mV at every corner and load,
+       and the lane ran with no error at every corner.
    * - V5
      - The over-range case was 500 mV at the CTLE input with mute off. The product calibrates only
        with mute on, and the fault it must survive is an offset inside the slice beyond the trim
@@ -421,9 +434,9 @@ Later reviews add their rows to the table.
        direction at slow_hot").
      - sampler bench ``overrange_flagged`` and ``overrange_others_calibrated`` at every corner and
        with doubled loads
-     - Met in the sign-off run of 10c2348: ``overrange_flagged`` 1 and
-       ``overrange_others_calibrated`` 3 at every corner and with doubled loads; D0 railed at trim 0
-       and timed out with the over-range flag, the others crossed with residuals within 2.4 mV.
+     - Met in the sign-off run of 73515ee: ``overrange_flagged`` 1 and ``overrange_others_calibrated`` 3
+       at every corner and with doubled loads; D0 railed at trim 0 and timed out with the over-range
+       flag, the others crossed with residuals within 2.4 mV.
    * - V6
      - A clean-clone ``.ci/run`` of 4be8b22 took 87.3 wall minutes and 302.5 CPU minutes on 8 cores,
        against CI's 120 minutes on a machine that may have 2 cores, with the flow and the jitter
@@ -438,23 +451,40 @@ Later reviews add their rows to the table.
        corner in place of two. The faults stay on the pi bench (2 corners) and the model bench, both
        now cheaper.
      - CPU and wall minutes of ``.ci/run`` (printed at its end)
-     - Met before the flow: ``.ci/run`` from a clean clone of 50847eb took 53.6 wall minutes and 191.6 CPU minutes
-       on 8 cores, four benches at once, with SIGNOFF OPEN (only the flow rows open) and all three
-       faults caught; a run of b247012 with other simulations on the machine took 56.0 and 190.4.
-       With the flow and the jitter tolerance, not met by 1.4 CPU minutes: ``.ci/run`` from a clean
-       clone of 0812e62 took 58.9 wall minutes and 201.4 CPU minutes. The flow bench stops after the
-       clock tree on one thread (5.8 CPU minutes; the route would take about 73 more, note "flow:
-       the detailed route alone would take a third of the sign-off run's CPU"), and fast_cold's lane
-       run starts at its 2 ps step (21.3 CPU minutes in place of 30.0, same figures, note "lane:
-       fast_cold stalls at a 3 ps step where the logic's first line change lands"). The six lane runs
-       are 92.1 CPU minutes of it and the pi bench's six 31.5. Met again, at the edge: the model's
-       block runs at a corner and the RTL's Verilator build are now made once a run and shared
-       between the lane and model benches (the model bench from 14.8 to 2.6 CPU minutes), and
-       ``.ci/run`` from a clean clone of 10c2348, with V3 to V5 built, took 60.0 wall minutes and
-       199.8 CPU minutes. The new trim DAC and the samplers' equalizers made decks with samplers
-       dearer (the pulse deck took 32.4 CPU-s against 28.7 at the same iterations), so the six lane
-       runs took 98.2 CPU minutes.
+     - Met before the flow: ``.ci/run`` from a clean clone of 50847eb took 53.6 wall minutes and 191.6
+       CPU minutes on 8 cores, four benches at once, with SIGNOFF OPEN (only the flow rows open) and all
+       three faults caught; a run of b247012 with other simulations on the machine took 56.0 and 190.4.
+       With the flow and the jitter tolerance, not met by 1.4 CPU minutes: ``.ci/run`` from a clean clone
+       of 0812e62 took 58.9 wall minutes and 201.4 CPU minutes. Its flow bench stopped after the clock
+       tree on one thread (5.8 CPU minutes; the route would take about 73 more, note "flow: the detailed
+       route alone would take a third of the sign-off run's CPU"), and fast_cold's lane run started at
+       its 2 ps step (21.3 CPU minutes in place of 30.0, same figures, note "lane: fast_cold stalls at a
+       3 ps step where the logic's first line change lands"). The six lane runs were 92.1 CPU minutes of
+       it and the pi bench's six 31.5. Met again, at the edge, once the model's block runs at a corner
+       and the RTL's Verilator build were made once a run and shared between the lane and model benches
+       (the model bench from 14.8 to 2.6 CPU minutes): ``.ci/run`` from a clean clone of 10c2348, with V3
+       to V5 built, took 60.0 wall minutes and 199.8 CPU minutes. The new trim DAC and the samplers'
+       equalizers made decks with samplers dearer (the pulse deck took 32.4 CPU-s against 28.7 at the
+       same iterations), so the six lane runs took 98.2 CPU minutes. Not met in the sign-off run of
+       73515ee, which routes the logic and shares no results (W1): ``.ci/run`` from a clean clone took
+       41.2 wall minutes and 145.1 CPU minutes on 8 cores, 354.5 reference minutes against 200 (the pulse
+       deck took 13.26 CPU-s there against 32.4 on the reference machine), of which the six lane runs
+       were 52.5 CPU minutes, the flow 30.5 and the pi bench's six 20.1 (pending row ``ci-budget``).
 
+   * - W1
+     - ``benches/run_cache.py`` kept the model's block runs and the RTL's Verilator build in
+       build/cache under a lock, so the second of the model and lane benches at a corner copied the
+       first one's parameters and never ran its own block decks, and the entries outlived the run.
+     - high (rules)
+     - No cache: each model and lane bench makes its own block runs and builds the RTL in its own
+       folder, every run; the logic on the model runs in Icarus, which gave the same findings as
+       Verilator (the model bench's four tests at typical, the same JSON) for 1 CPU-s of build in
+       place of 29.
+     - every model and lane folder of the sign-off run holds its own block decks, ``model_params.json``
+       and ``logic_build``
+     - Met in the sign-off run of 73515ee: the four model benches took 1.8 to 2.2 CPU minutes each
+       (0.2 to 0.3 with the cache), with the same figures as the lane benches' own block runs at
+       their corners.
    * - W2
      - The CDR reset and loaded its phase accumulator to 0, so an integrator of -1 borrowed at once
        and stepped the code down on the next word, while +1 carried only after 65,536 words. Every
@@ -465,7 +495,7 @@ Later reviews add their rows to the table.
        sign (``rtl/cdr.sv``).
      - logic bench case 15; the lane's ``code_offset`` at every corner
      - Met: case 15's first carries came 32,769 and 32,770 words after loads of +1 and -1, and
-       equal for +-7, +-300 and +-13,107. In the sign-off run of e24891a no lane step came without a
+       equal for +-7, +-300 and +-13,107. In the sign-off run of 73515ee no lane step came without a
        vote, and ``code_offset`` was -1.32 to -1.38 codes at every corner and load (-2.00 before);
        what is left is the first two votes stepping down from the model's code (row T3).
    * - W3
@@ -478,7 +508,7 @@ Later reviews add their rows to the table.
        and each register is as wide as its largest value needs.
      - logic bench case 16 (the least values through bring-up, idle, exit and a disable); case 11
        (one below each least value refused)
-     - Met in the sign-off run of e24891a: case 16 reached RUN, IDLE, RUN and OFF with no flag and
+     - Met in the sign-off run of 73515ee: case 16 reached RUN, IDLE, RUN and OFF with no flag and
        never FAILED.
    * - W4
      - The calibration waited 16 words after a trim change, but the trims' register adds a word and
@@ -491,9 +521,10 @@ Later reviews add their rows to the table.
        with the DAC's 4.2 ns time constant at slow_hot (``trim_dac.tau_ns``), and the trim DAC's
        block bench compares its settling with that wait.
      - logic bench case 17; ``benches/blocks/trim_dac.py``
-     - Met in the sign-off run of e24891a: case 17 measured a least wait of 32.0 ns from the pins and
+     - Met in the sign-off run of 73515ee: case 17 measured a least wait of 32.0 ns from the pins and
        residuals within 1 LSB; with CAL_SETTLE 1 (2 ns) the stub's DAC gave other trims and an ideal
-       DAC the same ones. ``trim_dac.py`` at slow_hot: 23.74 ns to half an LSB, 4.20 ns time constant.
+       DAC the same ones. ``trim_dac.py`` at slow_hot, on the cells of d817944 (today's): 23.74 ns to
+       half an LSB, 4.20 ns time constant.
    * - W9
      - The plan budgeted 3 word clocks from sampling to code and 4 codes of dither, but the lane's
        2.1 word clocks were counted from a vote's newest decision, and the logic bench's 200 ppm case
@@ -502,7 +533,7 @@ Later reviews add their rows to the table.
      - The plan carries 3.5 word clocks and 5 codes; the lane prints the delay from each vote's
        oldest decision too, and the model bench the dither at +-200 ppm.
      - lane ``loop_delay_oldest_words``, ``code_dither``; model ``model_dither_codes``; logic case 12
-     - Measured in the sign-off run of e24891a: 4.12 to 4.17 word clocks from the oldest decision
+     - Measured in the sign-off run of 73515ee: 4.12 to 4.17 word clocks from the oldest decision
        (2.13 to 2.17 from the newest), so D = 2 and the limit cycle is 5 codes; the transistors held 2
        to 3 codes over three updates; on the model at +-200 ppm the code spread 7.4 to 7.8 codes about
        its trend, and the logic bench's stub -3.7 to +3.7, above the budget's 5 codes by the noise and
@@ -515,7 +546,7 @@ Later reviews add their rows to the table.
        assert their time-outs within 4 to 6 cycles; case 6 asserts the slew within 25 % of 0.5 code
        a word.
      - logic bench, every case
-     - Met: 18 of 18 cases, the reset test among them, pass in the sign-off run of e24891a.
+     - Met: 18 of 18 cases, the reset test among them, pass in the sign-off run of 73515ee.
    * - W11
      - After the flow's synthesis and tie repair the logic was 9,254 cells with 1,249 flops, every
        one the kit's set-and-reset flop with a tie, most of them in two copies of every register and
@@ -527,8 +558,25 @@ Later reviews add their rows to the table.
        are as wide as their range; the average's shift is a five-way select; one down-counter serves
        every wait of the sequencer.
      - flow bench ``synth_cells``, ``synth_flops``, ``cells_after_ties``; ``make flow``
-     - Cells met: 6,207 cells and 853 flops after synthesis, 6,724 after tie repair (sign-off run of
-       e24891a). Route not met: 21.7 CPU minutes on 2 threads in ``make flow`` on 661ad89, 45.5
-       reference minutes against 35, with 0 violations and 24.4 and 19.1 ps of setup and hold slack
-       (note "flow: the detailed route's CPU hardly moves with the flow's settings"; pending row
-       ``flow-route-cpu``).
+     - Cells met: 6,133 cells and 853 flops after synthesis, 6,650 after tie repair (sign-off run of
+       73515ee). The sign-off run routes the logic: 0 violations, 36.4 ps of setup slack (slow) and
+       19.4 ps of hold slack (fast) on the routed layout's extracted parasitics. Route not met: 23.6
+       CPU minutes on 2 threads in that run, 57.7 reference minutes against 35 (note "flow: the
+       detailed route's CPU hardly moves with the flow's settings"; pending row ``flow-route-cpu``).
+       CI budget not met: the run was over its 200 reference minutes (pending row ``ci-budget``).
+   * - W12
+     - The specification asks for a fault in the layout where there is one; the logic's routed
+       layout is one, and no fault or pending row stood for it. The datasheet's interpolator table
+       carried the clock pins' rows under its headers, and review statuses quoted runs made before
+       their block changed.
+     - medium
+     - ``tests/faults/flow_clk_1g_period.patch`` writes clk_1g's period in the SDC as 500 ps, the
+       1:8 outputs' bit, for 1000 ps: the lane inputs then miss the other edge's setup, which no
+       repair mends, and ``flow_setup`` fails. The flow bench does not route a design whose placed
+       timing already fails, so the fault stops after the clock tree. The interpolator table holds
+       the pi bench's own figures, and every status names a run made after its block's last change
+       or says that it predates it.
+     - faults, ``flow_setup``; the datasheet's interpolator table from the sign-off run
+     - Met in the sign-off run of 73515ee: the fault gave -26.1 ps of setup slack after the clock
+       tree, caught by ``flow_setup``, in 3.5 CPU minutes; the interpolator table is that run's pi
+       bench; the statuses of rows W1 to W4 and W9 to W12 name that run.
