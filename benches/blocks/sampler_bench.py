@@ -11,8 +11,8 @@ tran  : three samplers (input CM 0.45, 0.50, 0.55 V), +-10 mV pattern with repea
         glitches on outputs that must hold, vdd power, clk pin charge, then pd = 1 with clk running:
         outputs must hold. A 10 mV, 2 GHz sine on one input of a fourth sampler gives the input
         capacitance (quadrature part of the 2 GHz input current, clocked).
-pd    : (runs with tran) four decisions, then pd = 1 and the clock stopped low or high: q must hold
-        and the supply current after 25 ns (DAC nodes decayed) must be leakage only (<= 1 uA).
+pd    : (runs with tran) four decisions, then pd = 1 and the clock stopped low or high: q must be
+        parked low and the supply current after 25 ns (DAC nodes decayed) must be leakage only (<= 1 uA).
 trim  : samplers at codes 0, 31, 32, 63, 64, 65, 95, 96, 127 (input CM 0.50 V) and 0, 64, 127 (CM 0.45
         and 0.55 V), each on its own staircase of inp-inn (one step a clock period): a coarse pass
         (3 mV steps), then a fine pass (0.1 mV steps) around each threshold. The threshold vd* is the
@@ -379,9 +379,9 @@ def part_pd(rundir, vdd):
             continue
         ipd, q = -float(m.group(1)), float(mq.group(1))
         print(f"sampler.pd_current_na.{tag} = {ipd * 1e9:.2f}")
-        want = vdd if i == 0 else 0.0
-        if abs(q - want) > 0.1 * vdd:
-            fail(f"pd: q = {q:.3f} V after 30 ns of pd ({tag}); the decision was not held")
+        # q is parked low in pd (Nqpd), whatever the last decision was
+        if q > 0.1 * vdd:
+            fail(f"pd: q = {q:.3f} V after 30 ns of pd ({tag}); q is not parked low")
         if ipd > 1e-6:
             fail(f"pd = 1 draws {ipd * 1e6:.2f} uA with {tag.replace('_', ' ')}")
 
