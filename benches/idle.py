@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Bench `idle`: the whole transistor lane in the state of a long idle and its wake."""
+"""Bench `idle`: the whole transistor lane in the state of a long idle and its wake, and the trims'
+return at every corner."""
 import argparse
 import os
 import sys
@@ -25,6 +26,10 @@ TMAX = 3e-12
 PI_CODE = 0
 IREF = 20e-6
 PINS = ("cki", "ckq", "ckib", "ckqb")
+# Trims (D0, E0, D1, E1): D0 64 codes below mid-scale, the slowest return, E0 at the other rail, D1 at
+# mid-scale and E1 between. The lane's wake and the trim DAC decks at every corner take the same.
+TRIMS = (0, 127, 64, 32)
+SAMPLERS = ("xsd0", "xse0", "xsd1", "xse1")
 
 # phases of the transient, in 8 GHz periods
 WAKE_AT_PERIODS = 2         # pd falls once the bench clocks have started
@@ -44,6 +49,9 @@ SETTLE_TOL = 0.01
 # is still moving, and a wake time measured against it would mean little.
 DRIFT_TOL = SETTLE_TOL / 5
 START_TOL = 1e-3            # V: the transient's first point against the idle operating point
+# LSB: the trim deck's tp - tn against the lane's over the lane's run. The lane's running clocks kick
+# the nodes by up to 4 mV at typical, nearly alike on tp and tn, which the deck's stopped clock leaves out.
+TRIM_LANE_TOL = 1.0
 RAIL_TOL = 0.05
 DUTY_TOL = 2.0              # percent
 SPACING_TOL = 2e-12
@@ -98,8 +106,8 @@ def deck_text(title, header, cells, pd, rstb, tail):
     """The whole lane in one deck: steady supplies, pads at the termination's common mode, the bench
     clocks, the reference current, static trims, codes and lines, and the sources pd and rstb."""
     statics = [f"Vc{i} c{i} 0 {{vdd*{(lane.CTLE_CODE >> i) & 1}}}" for i in range(4)]
-    for prefix in lane.TRIM_NAMES:
-        statics += [f"V{prefix}{i} {prefix}{i} 0 {{vdd*{(64 >> i) & 1}}}" for i in range(7)]
+    for prefix, trim in zip(lane.TRIM_NAMES, TRIMS):
+        statics += [f"V{prefix}{i} {prefix}{i} 0 {{vdd*{(trim >> i) & 1}}}" for i in range(7)]
     statics += [f"Vsel{i} sel{i} 0 {{vdd*{v}}}" for i, v in enumerate(pi_code.lines(PI_CODE))]
     meters = [f"Vm_{m} vdd vdd_{m} 0" for m in lane.METERS]
     trims = " ".join(" ".join(f"{p}{i}" for i in range(7)) for p in lane.TRIM_NAMES)
@@ -123,7 +131,7 @@ Rpadn padn_s padn 50
 Iref 0 iref {IREF:.3e}
 Rref iref 0 1Meg
 Cref iref 0 1p
-* CTLE code {lane.CTLE_CODE}, mid-scale trims, interpolator code {PI_CODE}, mute off
+* CTLE code {lane.CTLE_CODE}, trims (D0, E0, D1, E1) {' '.join(map(str, TRIMS))}, interpolator code {PI_CODE}, mute off
 {chr(10).join(statics)}
 Vmute mute 0 0
 Vpd pd 0 {pd}
@@ -149,7 +157,8 @@ def wake_deck(name, header, cells, times):
     pd = f"pwl(0 {{vdd}} {t_wake:.4e} {{vdd}} {t_wake + EDGE:.4e} 0)"
     rstb = f"pwl(0 0 {t_rstb:.4e} 0 {t_rstb + EDGE:.4e} {{vdd}})"
     probes = (["v(pd)", "v(rstb)", "v(vdd)", "v(x1.nbias)", "v(x1.m1p)", "v(x1.m1n)", "v(x1.sp)",
-               "v(x1.sn)"] + [f"v(x1.{p})" for p in PINS] + ["v(ck1g)", "v(ckword)"])
+               "v(x1.sn)"] + [f"v(x1.{p})" for p in PINS] + ["v(ck1g)", "v(ckword)"]
+              + [f"v(x1.{s}.{side})" for s in SAMPLERS for side in ("tp", "tn")])
     tail = ".option klu\n" + model_runs.tran_tail(name, " ".join(probes), times["stop"], TMAX, digits=6)
     return deck_text("lahar idle: the whole transistor lane waking from idle", header, cells, pd, rstb, tail)
 
@@ -456,6 +465,56 @@ def measure(w, vdd, times):
     return out
 
 
+# ---- the trims' return ------------------------------------------------------------------------------
+
+def trim_wake(d, header, cells, vdd):
+    """The samplers at TRIMS from the idle state in their own small deck: (settling figures, waveform,
+    CPU seconds). The whole lane's deck would cost about 40 CPU-s a simulated ns over the trims' 15 to
+    30 ns, so it runs only the first 6.5 ns of them, at the bench's own corner."""
+    text = model_runs.trim_wake_deck(header, cells, TRIMS)
+    w, log, cpu = model_runs.transient(d, "trim_wake", text, model_runs.TRIM_WAKE_STOP)
+    figures, _ = model_runs.trim_wake_settle(w, log, vdd, TRIMS)
+    return figures, {k.lower(): v for k, v in w.items()}, cpu
+
+
+def check_trim_start(w, op, tol=START_TOL):
+    """The trim deck must start where the lane's idle operating point holds each sampler's tp and tn."""
+    for k, sampler in enumerate(SAMPLERS):
+        for side in ("tp", "tn"):
+            key = f"v(x1.{sampler}.{side})"
+            if key not in op:
+                raise BenchError(f"the operating point has no {key}")
+            v0 = float(column(w, f"v(xs{k}.{side})")[0])
+            v = float(np.asarray(op[key]).ravel()[-1])
+            if abs(v0 - v) > tol:
+                raise BenchError(f"the trim deck starts {SAMPLERS[k]}'s {side} at {v0:.4f} V, not at the "
+                                 f"lane's idle {v:.4f} V")
+
+
+def trim_against_lane(w_lane, w_trim, lsb):
+    """Largest difference of the trim deck from the lane over the lane's run: (any node, V; any tp - tn,
+    LSB)."""
+    t = w_lane["time"]
+    node, offset = 0.0, 0.0
+    for k, sampler in enumerate(SAMPLERS):
+        sides = {}
+        for side in ("tp", "tn"):
+            mine = np.interp(t, w_trim["time"], column(w_trim, f"v(xs{k}.{side})"))
+            sides[side] = mine - column(w_lane, f"v(x1.{sampler}.{side})")
+            node = max(node, float(np.max(np.abs(sides[side]))))
+        offset = max(offset, float(np.max(np.abs(sides["tp"] - sides["tn"]))) / lsb)
+    return node, offset
+
+
+def report_trims(corner, r):
+    by_trim = ", ".join(f"{trim} {r['settle_by_trim_s'][str(trim)] * 1e9:.2f}" for trim in TRIMS)
+    diff = ", ".join(f"{trim} {r['settle_diff_by_trim_s'][str(trim)] * 1e9:.2f}" for trim in TRIMS)
+    print(f"# trims at {corner}: LSB {r['dac_lsb_v'] * 1e3:.3f} mV of tp - tn, nodes at most "
+          f"{r['idle_v'] * 1e3:.2f} mV in idle; each sampler's last node within half an LSB (ns after pd "
+          f"fell, by trim) {by_trim}; its tp - tn {diff}")
+    print(f"trim_settle_ns_{corner} = {r['settle_s'] * 1e9:.2f}")
+
+
 def sign_off_corners():
     with open(os.path.join(ROOT, "signoff", "lahar.limits.toml"), "rb") as f:
         return [c["name"] for c in tomllib.load(f)["corner"]]
@@ -526,6 +585,7 @@ def main():
             afe_text = f.read()
         total = 0
         own = None
+        trims = {}
         for c in corners:
             if c == corner:
                 cd, c_header, c_vdd = d, header, vdd
@@ -539,9 +599,21 @@ def main():
             power, power_ref = op_power(op, c_vdd)
             report_idle(c, c_vdd, floats, power, power_ref)
             total += len(floats)
+            if not a.op_only:
+                figures, w_trim, c_cpu = trim_wake(cd, c_header, cells, c_vdd)
+                cpu += c_cpu
+                check_trim_start(w_trim, op)
+                report_trims(c, figures)
+                trims[c] = (figures, w_trim)
             if c == corner:
                 own = (op, power, power_ref)
         print(f"floating_nodes = {total}")
+        if trims:
+            worst = max(trims, key=lambda c: trims[c][0]["settle_s"])
+            settle = trims[worst][0]["settle_s"]
+            print(f"trim_settle_ns = {settle * 1e9:.2f}")
+            print(f"# trim_settle_ns ({worst}): WAKE_TIME is {WAKE_TIME * CLK_REF * 1e9:.0f} ns, "
+                  f"{'met' if settle <= WAKE_TIME * CLK_REF else 'NOT met'}")
         op, power, power_ref = own
         print(f"power_mw = {(sum(power.values()) + power_ref) * 1e3:.5f}")
         for m in lane.METERS:
@@ -561,8 +633,16 @@ def main():
         _, t_cpu = model_runs.spice(d, name, wake_deck(name, header, cells, times))
         cpu += t_cpu
         w = wave.read_wrdata(dat)
-        check_start(w, op, ["v(x1.nbias)", "v(x1.m1p)", "v(x1.sp)", "v(x1.cki)", "v(x1.ckib)", "v(ck1g)"])
+        check_start(w, op, ["v(x1.nbias)", "v(x1.m1p)", "v(x1.sp)", "v(x1.cki)", "v(x1.ckib)", "v(ck1g)"]
+                    + [f"v(x1.{s}.{side})" for s in SAMPLERS for side in ("tp", "tn")])
         report_wake(measure(w, vdd, times))
+        figures, w_trim = trims[corner]
+        node, offset = trim_against_lane(w, w_trim, figures["dac_lsb_v"])
+        print(f"# trim deck against the lane's trim nodes over the lane's {times['stop'] * 1e9:.2f} ns: "
+              f"{node * 1e3:.3f} mV at most at a node, {offset:.3f} LSB in tp - tn")
+        if offset > TRIM_LANE_TOL:
+            raise BenchError(f"the trim deck's tp - tn leaves the lane's by {offset:.2f} LSB, over "
+                             f"{TRIM_LANE_TOL:g}: it no longer stands for the lane")
     finally:
         print(f"# wall_s = {time.monotonic() - start:.0f}")
         print(f"# cpu_s = {cpu:.0f}")
@@ -573,6 +653,6 @@ if __name__ == "__main__":
     cost.report_at_exit()
     try:
         main()
-    except (BenchError, lane.BenchError, wave.WaveError, OSError) as e:
+    except (BenchError, lane.BenchError, model_runs.RunError, wave.WaveError, OSError) as e:
         print(f"idle: {e}", file=sys.stderr)
         sys.exit(1)

@@ -579,6 +579,12 @@ def print_jitter_tolerance(found, params):
 
 def print_model(found, params, code):
     """The model bench's figures: relock, lock range, the model's eye at the code the logic found."""
+    trim = params["trim_wake"]
+    print(f"# the trims' return in the model's own trim DAC run: every node within half an LSB "
+          f"{trim['settle_s'] * 1e9:.2f} ns after pd falls, tp - tn {trim['settle_diff_s'] * 1e9:.2f} ns, mid-scale "
+          f"straying {trim['mid_excursion_lsb']:.2f} LSB; the relock counts it from the first sample after the "
+          f"idle, with D0 trimmed against an offset of {model_loop.RELOCK_OFFSET_LSB:g} LSB")
+    print(f"trim_settle_ns = {trim['settle_s'] * 1e9:.2f}")
     relock = found.get("relock", {})
     worst = None
     for ppm, r in relock.items():

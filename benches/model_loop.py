@@ -22,6 +22,9 @@ BRING_UP_WORDS = 12000          # time-outs of every state together, with room
 SETTLE_WORDS = 512              # after RUN, before the code is read
 LOCK_WORDS = 5000               # the integrator's average is over 4096 words
 IDLE_S = 10e-6
+# D0's offset in the relock, in LSB: the calibration puts its trim 63 or 64 codes below mid-scale, the
+# farthest that the DAC holds, which is the slowest return after the wake.
+RELOCK_OFFSET_LSB = 63.5
 RELOCK_WATCH_WORDS = 400        # words watched after the exit request
 CLEAN_RUN_WORDS = 64            # the first error-free word must start a clean run this long
 HOLD_WORDS = 2000
@@ -113,22 +116,25 @@ async def bring_up_on_model(dut):
                      "problems": harness.problems[:5]})
 
 
-async def fresh_lane(harness, ppm, sj_hz=10e6):
+async def fresh_lane(harness, ppm, sj_hz=10e6, offsets_mv=None):
     """Reset the logic and give the harness a new lane at ppm: one harness serves a test's trials, so
     that only one set of clocks and drivers ever runs."""
     await harness.reset()
-    harness.lane = LaneModel(params(), seed=seed(), ppm=ppm, sj_hz=sj_hz)
+    harness.lane = LaneModel(params(), seed=seed(), ppm=ppm, sj_hz=sj_hz, offsets_mv=offsets_mv)
     harness.lane_time_ps = None
 
 
 async def relock_at(harness, ppm):
     """Word clocks from the exit request to the first word that matches the bits sent and starts a
-    clean run, after a 10 us idle at ppm; None when no such word comes within the watch."""
-    await fresh_lane(harness, ppm)
+    clean run, after a 10 us idle at ppm, with D0 trimmed against RELOCK_OFFSET_LSB; None when no such
+    word comes within the watch."""
+    lsb_mv = params()["sampler"]["lsb_v"] * 1e3
+    await fresh_lane(harness, ppm, offsets_mv=[RELOCK_OFFSET_LSB * lsb_mv, 0.0, 0.0, 0.0])
     if not await bring_up(harness):
         return None, f"bring-up at {ppm:+g} ppm ended in {STATE_NAME[harness.state()]}"
     await harness.words_pass(LOCK_WORDS)
     integrator = await harness.integrator()
+    trims = await read_trims(harness)
     await harness.control("enable", "idle")
     if not await harness.wait_state("IDLE", 1000):
         return None, f"idle not reached at {ppm:+g} ppm ({STATE_NAME[harness.state()]})"
@@ -143,7 +149,7 @@ async def relock_at(harness, ppm):
         if all(harness.word_matches(w) is not None for w in words[k:k + CLEAN_RUN_WORDS]):
             clocks = (words[k][0] - exit_ps) / REF_PERIOD_PS
             return clocks, (f"{ppm:+g} ppm: first clean word {clocks:.0f} word clocks after the exit "
-                            f"request; integrator {integrator} before idle, {kept} after")
+                            f"request; integrator {integrator} before idle, {kept} after; trims {trims}")
     return None, f"{ppm:+g} ppm: no clean run of {CLEAN_RUN_WORDS} words within {RELOCK_WATCH_WORDS}"
 
 

@@ -59,6 +59,16 @@ AFE_MEASURED = 3            # the last periods of the run, averaged
 PINS = ("cki", "ckq", "ckib", "ckqb")
 WAKE_LOAD_FINS = 600        # nbias load of the bias bench, above the lane's CTLE and mixer tails
 WAKE_STOP = 1.02e-6         # 1 us after pd falls: a slow wake must still settle inside the run
+# trim DAC wake: 64 codes below mid-scale, the other rail, and each bit alone
+TRIM_WAKE_CODES = (0, 127, 64, 32, 16, 8, 4, 2, 1)
+TRIM_WAKE_AT = 2 * T8       # pd falls as in the idle bench's lane deck
+TRIM_WAKE_EDGE = 20e-12
+TRIM_WAKE_STOP = 45e-9
+TRIM_WAKE_TMAX = 100e-12    # at slow_hot the settling moved 0.01 ns against a 20 ps step
+TRIM_WAKE_HELD = 10e-9      # a settled node stays in its band at least this long before the run's end
+TRIM_WAKE_DT = 0.25e-9      # the model's tables after pd falls
+TRIM_IDLE_MAX = 0.05        # of vdd: the DAC's outputs in idle
+TRIM_TABLE_ERROR_MAX = 1.0  # LSB: the bits' sum against every trim of the run, while waking
 
 
 class RunError(Exception):
@@ -772,6 +782,144 @@ def wake_params(w):
     return {"wake_s": float(t[bad[-1] + 1] - 20e-9) if len(bad) else 0.0, "load_fins": WAKE_LOAD_FINS}
 
 
+# ---- f: trim DAC wake ------------------------------------------------------------------------------------
+
+def trim_wake_deck(header, cells, trims=TRIM_WAKE_CODES, t_wake=TRIM_WAKE_AT, tstop=TRIM_WAKE_STOP):
+    """One sampler a trim, from the idle state, pd falling at t_wake. The op takes each source's dc value,
+    so it gives the running state before idle (pd = 0); the transient starts from the pwl's first value,
+    the idle state with every DAC header off."""
+    samplers = []
+    for k, trim in enumerate(trims):
+        samplers += [levels(f"s{k}t", trim, 7),
+                     f"Xs{k} cm cm ck {nodes(f's{k}t', 7)} q{k} qb{k} pd vdd 0 sampler"]
+    trim_nodes = " ".join(f"v(xs{k}.tp) v(xs{k}.tn)" for k in range(len(trims)))
+    probes = f"v(pd) {trim_nodes}"
+    # The clock is held low, as in the trim DAC's block bench: the reading is free of the latch's
+    # kickback, and a stopped clock lets the step grow to 100 ps.
+    return head(f"model run: trim DAC wake from idle at trims {' '.join(map(str, trims))}", header, cells) + f"""\
+Vdd vdd 0 {{vdd}}
+Vpd pd 0 dc 0 pwl(0 {{vdd}} {t_wake:.4e} {{vdd}} {t_wake + TRIM_WAKE_EDGE:.4e} 0)
+Vck ck 0 0
+Vcm cm 0 {{0.714*vdd}}
+{chr(10).join(samplers)}
+.nodeset {' '.join(f'v(q{k})=0 v(qb{k})={{vdd}}' for k in range(len(trims)))}
+{save_line(probes)}.tran 1p {tstop:.5e} 0 {TRIM_WAKE_TMAX:.1e}
+.control
+option numdgt=8
+op
+print {trim_nodes}
+set wr_singlescale
+set wr_vecnames
+run
+wrdata trim_wake.dat {probes}
+quit
+.endc
+.end
+"""
+
+
+def first_settled(t, v, final, band, t_from):
+    """Time from t_from to the first sample after which v stays within band of final to the run's end."""
+    out = np.nonzero((np.abs(v - final) > band) & (t >= t_from))[0]
+    if not len(out):
+        return 0.0
+    if out[-1] == len(t) - 1:
+        raise RunError(f"still {(v[-1] - final) * 1e3:+.3f} mV from its final value at the run's end")
+    return float(max(t[out[-1] + 1] - t_from, 0.0))
+
+
+def trim_wake_settle(w, log, vdd, trims):
+    """The trim DAC's return after a wake, for samplers at `trims` (0 and 127 among them). The running
+    values of tp and tn come from the op (pd = 0), the DAC's LSB of tp - tn from trims 0 and 127.
+    settle_s runs from pd falling to the last of the nodes entering half an LSB of its running value and
+    staying there; settle_diff_s is the same for each sampler's tp - tn, the trim's own offset. Also
+    returns, by name, what the tables of trim_wake_params need: the time of pd falling and each
+    sampler's tp - tn."""
+    if trims.count(0) != 1 or trims.count(127) != 1:
+        raise RunError(f"trim wake: the trims must hold 0 and 127 once each, not {trims}")
+    w = {k.lower(): v for k, v in w.items()}
+    values = wave.log_values(log)
+    t = w["time"]
+    running, diff, settled = {}, {}, {}
+    for k in range(len(trims)):
+        for side in ("tp", "tn"):
+            key = f"v(xs{k}.{side})"
+            if key not in values or key not in w:
+                raise RunError(f"trim wake: no {key} in the op or the transient")
+            running[k, side] = values[key]
+        diff[k] = w[f"v(xs{k}.tp)"] - w[f"v(xs{k}.tn)"]
+    final = {k: running[k, "tp"] - running[k, "tn"] for k in range(len(trims))}
+    lsb = (final[trims.index(127)] - final[trims.index(0)]) / 127
+    if not lsb > 0:
+        raise RunError(f"trim wake: tp - tn does not rise with the trim ({lsb * 1e3:.3f} mV a code)")
+
+    pd_edges = wave.crossings(t, w["v(pd)"], vdd / 2, rising=False)
+    if len(pd_edges) != 1:
+        raise RunError(f"trim wake: {len(pd_edges)} falls of pd where one was driven")
+    t_pd = float(pd_edges[0])
+    idle = max(abs(float(np.interp(t_pd, t, w[f"v(xs{k}.{side})"]))) for k, side in running)
+    if idle > TRIM_IDLE_MAX * vdd:
+        raise RunError(f"trim wake: a trim node sits at {idle * 1e3:.1f} mV in idle, above "
+                       f"{TRIM_IDLE_MAX * 100:g} % of vdd")
+    for k, side in running:
+        try:
+            settled[k, side] = first_settled(t, w[f"v(xs{k}.{side})"], running[k, side], lsb / 2, t_pd)
+        except RunError as e:
+            raise RunError(f"trim wake: {side} of trim {trims[k]} {e}") from None
+    settle_diff = {}
+    for k in range(len(trims)):
+        try:
+            settle_diff[k] = first_settled(t, diff[k], final[k], lsb / 2, t_pd)
+        except RunError as e:
+            raise RunError(f"trim wake: tp - tn of trim {trims[k]} {e}") from None
+    settle = max(settled.values())
+    if t[-1] - t_pd - settle < TRIM_WAKE_HELD:
+        raise RunError(f"trim wake: the nodes settle {settle * 1e9:.2f} ns after pd falls, under "
+                       f"{TRIM_WAKE_HELD * 1e9:.0f} ns before the run's end")
+    out = {
+        "trims": list(trims), "settle_s": settle, "settle_diff_s": max(settle_diff.values()),
+        "settle_by_trim_s": {str(trims[k]): max(settled[k, "tp"], settled[k, "tn"]) for k in range(len(trims))},
+        "settle_diff_by_trim_s": {str(trims[k]): settle_diff[k] for k in range(len(trims))},
+        "dac_lsb_v": lsb, "idle_v": idle,
+        "running_v": {f"{trims[k]}.{side}": running[k, side] for k, side in running},
+    }
+    return out, {"t": t, "t_pd": t_pd, "diff": diff, "final": final}
+
+
+def trim_wake_params(w, log, vdd, trims=TRIM_WAKE_CODES):
+    """trim_wake_settle's figures and the tables that the model takes the trims' return from.
+
+    Each bit drives its own legs through its own path in the ladders, so tp - tn does not return as one
+    waveform scaled by the code: at mid-scale (bit 6 alone) it strays several LSB while waking, though it
+    starts and ends near zero. The DAC is linear, though, so the error of tp - tn after pd falls is that
+    of trim 0 (zero_lsb) plus, for each bit set, that bit's own part (bit_lsb, the sampler at that bit
+    alone less trim 0), in LSB on a grid of dt_s from pd falling to settle_s. Every trim of the run is
+    checked against that sum."""
+    if any(trims.count(1 << i) != 1 for i in range(7)):
+        raise RunError(f"trim wake: the trims must hold every single bit once, not {trims}")
+    out, run = trim_wake_settle(w, log, vdd, trims)
+    t, diff, final = run["t"], run["diff"], run["final"]
+    grid = run["t_pd"] + np.arange(int(np.ceil(out["settle_s"] / TRIM_WAKE_DT)) + 1) * TRIM_WAKE_DT
+
+    def error(k):
+        return (np.interp(grid, t, diff[k]) - final[k]) / out["dac_lsb_v"]
+
+    zero = error(trims.index(0))
+    bits = [error(trims.index(1 << i)) - zero for i in range(7)]
+    table_error = 0.0
+    for k, trim in enumerate(trims):
+        predicted = zero + sum(bits[i] for i in range(7) if (trim >> i) & 1)
+        table_error = max(table_error, float(np.max(np.abs(error(k) - predicted))))
+    if table_error > TRIM_TABLE_ERROR_MAX:
+        raise RunError(f"trim wake: the bits' sum misses a trim's tp - tn by {table_error:.2f} LSB while "
+                       f"waking, over {TRIM_TABLE_ERROR_MAX:g}")
+    out.update({"mid_excursion_lsb": float(np.max(np.abs(error(trims.index(TRIM_MID))))),
+                "table_error_lsb": table_error, "dt_s": TRIM_WAKE_DT,
+                "zero_lsb": [round(float(x), 5) for x in zero],
+                "bit_lsb": [[round(float(x), 5) for x in b] for b in bits]})
+    return out
+
+
 # ---- the whole set ---------------------------------------------------------------------------------------
 
 def measure(run_dir, header, cells, vdd, corner, jobs=1):
@@ -829,13 +977,17 @@ def measure(run_dir, header, cells, vdd, corner, jobs=1):
         w, _, cpu = transient(d, "wake", wake_deck(header, cells), WAKE_STOP)
         return wake_params(w), cpu
 
+    def trim_wake():
+        w, log, cpu = transient(d, "trim_wake", trim_wake_deck(header, cells), TRIM_WAKE_STOP)
+        return trim_wake_params(w, log, vdd), cpu
+
     def aperture():
         text, tstop = aperture_deck(header, cells, afe)
         w, _, cpu = transient(d, "aperture", text, tstop)
         return aperture_params(w, vdd), cpu
 
     runs = {"pulse": pulse, "sweep": sweep, "afe": afe_run, "sampler": sampler, "noise": noise, "wake": wake,
-            "aperture": aperture}
+            "trim_wake": trim_wake, "aperture": aperture}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {name: pool.submit(timed, name, run) for name, run in runs.items()}
         results = {name: f.result() for name, f in futures.items()}
@@ -850,6 +1002,7 @@ def measure(run_dir, header, cells, vdd, corner, jobs=1):
                         aperture_s=results["aperture"]["aperture_s"]),
         "clock": clock_params(results["sweep"], results["afe"], 0),
         "bias": results["wake"],
+        "trim_wake": results["trim_wake"],
         "cost": cost,
     }
     params["cost"]["total_cpu_s"] = round(sum(c["cpu_s"] for c in cost.values()), 1)
@@ -880,7 +1033,10 @@ def summary(p):
     rows += [(f"{pin.upper()} after CKI (ps)", ck["spacing_s"][pin] * 1e12) for pin in PINS[1:]]
     rows += [(f"{pin.upper()} duty (%)", ck["duty_pct"][pin]) for pin in PINS]
     rows += [("interpolator INL (deg)", ck["inl_deg"]), ("least step (deg)", ck["least_step_deg"]),
-             ("largest step (deg)", ck["largest_step_deg"]), ("bias wake (ns)", p["bias"]["wake_s"] * 1e9)]
+             ("largest step (deg)", ck["largest_step_deg"]), ("bias wake (ns)", p["bias"]["wake_s"] * 1e9),
+             ("trim DAC wake, every node within half an LSB (ns)", p["trim_wake"]["settle_s"] * 1e9),
+             ("trim DAC wake, tp - tn within half an LSB (ns)", p["trim_wake"]["settle_diff_s"] * 1e9),
+             ("mid-scale tp - tn while waking, largest (LSB)", p["trim_wake"]["mid_excursion_lsb"])]
     rows += [(f"cost of {k} (CPU s)", v["cpu_s"]) for k, v in p["cost"].items() if k != "total_cpu_s"]
     rows.append(("cost, all runs (CPU s)", p["cost"]["total_cpu_s"]))
     return "\n".join(f"{name:<48} {value:10.3f}" for name, value in rows)

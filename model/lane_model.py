@@ -23,8 +23,12 @@ clock's random jitter in quadrature, as the statistical eye takes them. It decid
     q = 1  when  v + x + offset_s + (trim_s - 64) LSB > 0,     x Gaussian of sigma_ctle^2 + sigma_sampler^2
 
 With mute = 1, and for the bias cell's wake time after an idle, the data leaves v and only the CTLE's
-output offset remains. The sinusoidal jitter is taken as constant over the pulse's window (2.5 ns),
-which holds for f_sj well under 100 MHz.
+output offset remains. After an idle each sampler's trim returns with its DAC: its threshold is
+offset_s + (trim_s - 64 + e_s(t)) LSB, where e_s is the error of the DAC's tp - tn in LSB, the sum of
+trim 0's error and each set bit's own part from the trim DAC's wake run, zero once it has settled.
+It is counted from the first sample of the first word after the idle, though the DAC's headers came
+on at least WAKE_TIME earlier. The sinusoidal jitter is taken as constant over the pulse's window
+(2.5 ns), which holds for f_sj well under 100 MHz.
 
 A lane with a watch (a list) adds to it, for every word, the data samples' instants tau with the random
 jitter left out, as the statistical eye takes them, and the count of data bits decided wrong.
@@ -131,6 +135,11 @@ class LaneModel:
         self.offset = (params["sampler"]["offset_v"] + offsets)[SAMPLER_OF]
         self.ctle_offset = ctle_offset_mv * 1e-3
         self.wake = params["bias"]["wake_s"]
+        trim_wake = params["trim_wake"]
+        self.trim_dt = trim_wake["dt_s"]
+        self.trim_zero = np.asarray(trim_wake["zero_lsb"], dtype=float)
+        self.trim_bits = np.asarray(trim_wake["bit_lsb"], dtype=float)
+        self.trim_grid = np.arange(len(self.trim_zero)) * self.trim_dt
         self.v0 = params["pulse"]["v0_v"]
         self.source = prbs_stream(pattern)
         self._tables()
@@ -139,6 +148,7 @@ class LaneModel:
         self.n_word = 0                 # the CKIb edge that starts the next word
         self.code = None                # unwrapped interpolator code
         self.awake_from = -math.inf
+        self.woke_at = -math.inf        # the first sample after the last idle; None until it is taken
         self.bits = np.zeros(0)         # b_m from m = first on
         self.first = 0
         self.sent_store = np.zeros(WORD * 1024, dtype=np.uint8)
@@ -192,12 +202,16 @@ class LaneModel:
                 raise ValueError(f"trims: four values in 0..127, not {trims!r}")
             self.trims = trims
             self.threshold = self.offset + (np.array(trims)[SAMPLER_OF] - 64) * self.lsb
+            bits = (np.array(trims)[:, None] >> np.arange(7)) & 1
+            self.trim_error = self.trim_zero + bits @ self.trim_bits
         if self.code is None:
             self.code = int(code)
         else:
             self.code += (int(code) - self.code + 32) % 64 - 32
         turns, c = divmod(self.code, 64)
         t = self.base + (self.n_word + turns) * self.period + self.delay[c]
+        if self.woke_at is None:
+            self.woke_at = float(t.min())
         draws = self._normal()
         x = t - self.t0 - self.tau_low
         if self.rj:
@@ -220,6 +234,9 @@ class LaneModel:
             if t[0] < self.awake_from:
                 v[t < self.awake_from] = self.ctle_offset
         level = v + self.threshold
+        since = t - self.woke_at
+        if since.min() < self.trim_grid[-1]:
+            level = level + self.lsb * self.trim_offsets(since)
         if self.sigma_v:
             level += draws[2 * WORD:] * self.sigma_v
         data, edge = np.packbits(level > 0, bitorder="little").view("<u4")
@@ -239,6 +256,15 @@ class LaneModel:
         self.n_word += WORD // 2
         return int(data), int(edge)
 
+    def trim_offsets(self, since):
+        """Each sample's trim error (LSB) at `since` (s) after the first sample after an idle."""
+        out = np.zeros(len(since))
+        for s in range(4):
+            mine = SAMPLER_OF == s
+            out[mine] = np.interp(since[mine], self.trim_grid, self.trim_error[s], left=self.trim_error[s][0],
+                                  right=0.0)
+        return out
+
     def _normal(self):
         """128 draws of N(0, 1) for a word's jitter and noise, taken from a pool filled in bulk."""
         if self.drawn + 4 * WORD > len(self.pool):
@@ -250,11 +276,13 @@ class LaneModel:
         """The analog is powered down for `seconds`. The transmitter goes on and the bits it sends are
         lost. On waking, the first divider restarts from the first CKIb edge after the idle, so a word
         again begins with D1, and the framing has moved by the bits that passed; the front end sees no
-        data until the bias cell's wake time has passed."""
+        data until the bias cell's wake time has passed, and the trims return as the DAC's wake run
+        gives."""
         if seconds < 0:
             raise ValueError("idle: a negative time")
         self.n_word += int(math.ceil(seconds / self.period))
         self.awake_from = self.t_i + self.n_word * self.period + self.wake
+        self.woke_at = None
 
     @property
     def sent(self):

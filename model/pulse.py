@@ -77,6 +77,14 @@ def check(params):
         raise ParamsError("model parameters: the pulse has no positive peak")
     for pin in PINS:
         _series(params, ("clock", "delay_s", pin), length=64)
+    if _number(params, ("trim_wake", "dt_s")) <= 0:
+        raise ParamsError("model parameters: trim_wake.dt_s must be positive")
+    zero = _series(params, ("trim_wake", "zero_lsb"), least=1)
+    bits = params["trim_wake"].get("bit_lsb")
+    if not isinstance(bits, list) or len(bits) != 7:
+        raise ParamsError("model parameters: trim_wake.bit_lsb must hold one series for each of the 7 bits")
+    for i in range(7):
+        _series({"trim_wake": {f"bit_lsb[{i}]": bits[i]}}, ("trim_wake", f"bit_lsb[{i}]"), length=len(zero), least=1)
     return params
 
 

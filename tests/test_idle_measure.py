@@ -329,5 +329,49 @@ class WholeRun(unittest.TestCase):
             idle.measure({k: v[keep] for k, v in w.items()}, VDD, times)
 
 
+class TrimDeck(unittest.TestCase):
+    def waves(self, shift=0.0, common=0.0):
+        """The lane's and the trim deck's trim nodes: the same return, the deck's tp - tn `shift` (V) off
+        and both of its nodes `common` (V) off."""
+        t = np.arange(0, 6.5e-9, 1e-12)
+        rise = 1 - np.exp(-np.clip(t - 0.26e-9, 0, None) / 4e-9)
+        lane_w, deck = {"time": t}, {"time": t[::5]}
+        for k, (sampler, trim) in enumerate(zip(idle.SAMPLERS, idle.TRIMS)):
+            half = (trim - 64) * 1e-3
+            lane_w[f"v(x1.{sampler}.tp)"] = (0.5 + half) * rise
+            lane_w[f"v(x1.{sampler}.tn)"] = (0.5 - half) * rise
+            deck[f"v(xs{k}.tp)"] = ((0.5 + half) * rise + common + shift / 2)[::5]
+            deck[f"v(xs{k}.tn)"] = ((0.5 - half) * rise + common - shift / 2)[::5]
+        return lane_w, deck
+
+    def test_agreeing_decks(self):
+        lane_w, deck = self.waves()
+        # the deck's coarser time step leaves a little at the kink where pd falls
+        node, offset = idle.trim_against_lane(lane_w, deck, 2e-3)
+        self.assertLess(node, 2e-4)
+        self.assertLess(offset, 0.05)
+
+    def test_common_and_differential_differences(self):
+        lane_w, deck = self.waves(common=3e-3)
+        node, offset = idle.trim_against_lane(lane_w, deck, 2e-3)
+        self.assertAlmostEqual(node, 3e-3, delta=2e-4)
+        self.assertLess(offset, 0.05)
+        lane_w, deck = self.waves(shift=3e-3)
+        node, offset = idle.trim_against_lane(lane_w, deck, 2e-3)
+        self.assertAlmostEqual(offset, 1.5, delta=0.05)
+        self.assertAlmostEqual(node, 1.5e-3, delta=2e-4)
+
+    def test_start_at_the_lane_idle_state(self):
+        _, deck = self.waves()
+        op = {f"v(x1.{s}.{side})": 0.0 for s in idle.SAMPLERS for side in ("tp", "tn")}
+        idle.check_trim_start(deck, op)
+        op["v(x1.xse1.tn)"] = 2e-3
+        with self.assertRaises(idle.BenchError):
+            idle.check_trim_start(deck, op)
+        op.pop("v(x1.xse1.tn)")
+        with self.assertRaises(idle.BenchError):
+            idle.check_trim_start(deck, op)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -152,6 +152,44 @@ class LaneModelTest(unittest.TestCase):
         self.assertTrue(np.all(odd[:7] == 0))
         np.testing.assert_array_equal(odd[9:], sent[9:])
 
+    def test_trims_return_after_an_idle_as_the_tables_give(self):
+        # trim 0's tp - tn starts 64 LSB from its value and returns linearly over 8 ns; bit 6 alone
+        # strays 4 LSB while waking, which trim 0 does not see
+        grid = np.arange(33) * 0.25e-9
+        zero = list(64 * (1 - grid / grid[-1]))
+        bit6 = -64 * (1 - grid / grid[-1]) + 4 * np.sin(np.pi * grid / grid[-1])
+        bits = [[0.0] * 33 for _ in range(6)] + [list(bit6)]
+        params = copy.deepcopy(self.params)
+        params["trim_wake"] = {"dt_s": 0.25e-9, "zero_lsb": zero, "bit_lsb": bits}
+        params["bias"]["wake_s"] = 0.0
+        # D0's offset of +64 LSB (128 mV) is cancelled by trim 0 once settled
+        lm = lane_model.LaneModel(params, noise=False, jitter=False, offsets_mv=[128.0, 0, 0, 0])
+        trims = [0, 64, 64, 64]
+        data = run(lm, 2, trims=trims)[0]
+        np.testing.assert_array_equal(data, lm.sent)
+        # the code turned 16 times forward (2 ns of clock) before the idle: the trims' return still
+        # counts from the first word after it
+        code = RIGHT
+        for _ in range(33):
+            code += 31
+            lm.word(code % 64, trims, 0)
+        lm.word(RIGHT, trims, 0)
+        self.assertEqual(lm.code, RIGHT + 16 * 64)
+        lm.idle(1e-6)
+        data = run(lm, 6, trims=trims)[0]
+        sent = lm.sent[-len(data):]
+        odd = data[1::2]
+        since = np.arange(len(odd)) * 2 * UI
+        # D0 decides 1 while the trim's error keeps its threshold above the zero level's 0.1 V (the
+        # first 1.75 ns); settled, every bit is right
+        self.assertTrue(np.all(odd[since < 1.2e-9] == 1))
+        self.assertFalse(np.all(odd[since > 2.5e-9] == 1))
+        np.testing.assert_array_equal(odd[since > 8.5e-9], sent[1::2][since > 8.5e-9])
+        np.testing.assert_array_equal(data[0::2], sent[0::2])
+        # the mid-scale samplers see bit 6's own error: 4 LSB (8 mV) at most, within the eye
+        self.assertAlmostEqual(float(np.max(np.abs(lm.trim_error[2]))), 4.0, delta=0.01)
+        self.assertAlmostEqual(float(lm.trim_error[0][0]), 64.0)
+
     def test_frequency_offset_sign(self):
         # ppm > 0: the transmitter is faster, so the sampled index skips a bit now and then
         for ppm, step in ((2000.0, 2), (-2000.0, 0)):
@@ -180,7 +218,10 @@ class LaneModelTest(unittest.TestCase):
 
     def test_garbled_parameters_and_arguments_raise(self):
         for mutate in (lambda p: p.pop("clock"), lambda p: p["pulse"].__setitem__("h_v", [float("nan")] * 50),
-                       lambda p: p["clock"]["delay_s"].pop("ckqb")):
+                       lambda p: p["clock"]["delay_s"].pop("ckqb"), lambda p: p.pop("trim_wake"),
+                       lambda p: p["trim_wake"]["bit_lsb"].pop(),
+                       lambda p: p["trim_wake"].__setitem__("zero_lsb", [0.0, 1.0]),
+                       lambda p: p["trim_wake"].__setitem__("dt_s", 0.0)):
             p = copy.deepcopy(self.params)
             mutate(p)
             with self.assertRaises(pulse.ParamsError):

@@ -21,9 +21,10 @@ SPAN = 40 * UI
 
 
 def synthetic(shape, v0, ctle_noise=1e-3, sampler_noise=0.5e-3, cki0=60e-12, wake=1e-9, lsb=2e-3,
-              offset=0.0):
+              offset=0.0, trim_wake=None):
     """Model parameters around a pulse h(tau) = shape(tau) on the measurement grid, with ideal clocks:
-    CKI at cki0 + c T/64 after the I clock's crossing, the other pins a quarter period apart."""
+    CKI at cki0 + c T/64 after the I clock's crossing, the other pins a quarter period apart. The trims
+    return at once after an idle unless trim_wake gives the DAC's tables."""
     tau = START + np.arange(int(round(SPAN / DT))) * DT
     h = np.asarray(shape(tau), dtype=float)
     cki = cki0 + np.arange(64) * T8 / 64
@@ -37,6 +38,7 @@ def synthetic(shape, v0, ctle_noise=1e-3, sampler_noise=0.5e-3, cki0=60e-12, wak
                   "delay_s": {"cki": list(cki), "ckq": list(cki + T8 / 4), "ckib": list(cki + T8 / 2),
                               "ckqb": list(cki + 3 * T8 / 4)}},
         "bias": {"wake_s": wake},
+        "trim_wake": trim_wake or {"dt_s": 0.25e-9, "zero_lsb": [0.0], "bit_lsb": [[0.0]] * 7},
     }
 
 

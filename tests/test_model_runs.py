@@ -227,6 +227,74 @@ class SmallRunsTest(unittest.TestCase):
         with self.assertRaises(mr.RunError):
             mr.wake_params({"time": t, "i(Vpr)": -i})
 
+    def trim_run(self, trims=mr.TRIM_WAKE_CODES, tau=4e-9, stop=45e-9, mid_stray=4e-3, extra_127=0.0,
+                 spread=0.1):
+        """A DAC whose tp and tn return from 0 V with tau after pd falls, each bit's legs `spread` slower
+        than the last, with bit 6 adding mid_stray to tp - tn while waking and trim 127 alone adding
+        extra_127 (a DAC whose bits no longer add)."""
+        t = np.arange(0, stop, 50e-12)
+        t_pd = mr.TRIM_WAKE_AT + mr.TRIM_WAKE_EDGE / 2
+        x = np.clip(t - t_pd, 0, None)
+        lsb, cm = 2e-3, 0.5
+        rise = 1 - np.exp(-x / tau)
+        w, ops = {"time": t, "v(pd)": np.where(t < t_pd, VDD, 0.0)}, []
+        for k, trim in enumerate(trims):
+            signs = [1 if (trim >> i) & 1 else -1 for i in range(7)]
+            half = sum(s * (1 << i) * lsb / 4 * (1 - np.exp(-x / (tau * (1 + spread * i))))
+                       for i, s in enumerate(signs))
+            half = half - lsb / 4 * rise + np.exp(-x / tau) * x / tau * extra_127 / 2 * (trim == 127)
+            half = half + mid_stray / 2 * np.sin(np.pi * np.clip(x / 8e-9, 0, 1)) * (signs[6] > 0)
+            w[f"v(xs{k}.tp)"], w[f"v(xs{k}.tn)"] = cm * rise + half, cm * rise - half
+            final = sum(s * (1 << i) * lsb / 4 for i, s in enumerate(signs)) - lsb / 4
+            ops += [f"v(xs{k}.tp) = {cm + final:.9e}", f"v(xs{k}.tn) = {cm - final:.9e}"]
+        return w, "\n".join(ops) + "\n", lsb, tau, t_pd
+
+    def test_trim_wake_settling(self):
+        w, log, lsb, tau, t_pd = self.trim_run()
+        p = mr.trim_wake_params(w, log, VDD)
+        self.assertAlmostEqual(p["dac_lsb_v"], lsb, delta=1e-6)
+        # every node returns 0.5 V or so with tau, and bit 6's 32 LSB on each node with 1.6 tau
+        self.assertGreater(p["settle_s"], tau * np.log(0.5 / (lsb / 2)))
+        self.assertLess(p["settle_s"], 1.6 * tau * np.log(0.5 / (lsb / 2)))
+        self.assertEqual(max(p["settle_by_trim_s"].values()), p["settle_s"])
+        self.assertEqual(max(p["settle_diff_by_trim_s"].values()), p["settle_diff_s"])
+        # trim 0's tp - tn: 64 LSB back to half an LSB, the slowest part (bit 6, 1.6 tau) half of it
+        self.assertGreater(p["settle_diff_by_trim_s"]["0"], 1.6 * tau * np.log(32 / 0.5))
+        self.assertLess(p["settle_diff_by_trim_s"]["0"], 1.6 * tau * np.log(64 / 0.5))
+        self.assertLess(p["table_error_lsb"], 0.05)
+        # trim 0's tp - tn starts 64 LSB over its value, trim 127's 63 under (pd's step falls between
+        # two samples, so the tables start up to 25 ps late)
+        self.assertAlmostEqual(p["zero_lsb"][0], 64.0, delta=0.5)
+        self.assertAlmostEqual(p["zero_lsb"][0] + sum(b[0] for b in p["bit_lsb"]), -63.0, delta=0.5)
+        self.assertEqual(len(p["bit_lsb"]), 7)
+        self.assertTrue(all(len(b) == len(p["zero_lsb"]) for b in p["bit_lsb"]))
+        self.assertAlmostEqual((len(p["zero_lsb"]) - 1) * p["dt_s"], p["settle_s"], delta=p["dt_s"])
+        # with every bit alike, mid-scale strays by bit 6's own 4 mV alone
+        w, log, *_ = self.trim_run(spread=0.0)
+        self.assertAlmostEqual(mr.trim_wake_params(w, log, VDD)["mid_excursion_lsb"], 2.0, delta=0.02)
+
+    def test_trim_wake_refusals(self):
+        # a run too short for the nodes to settle and stay settled
+        w, log, *_ = self.trim_run(stop=30e-9)
+        with self.assertRaises(mr.RunError):
+            mr.trim_wake_params(w, log, VDD)
+        # a bit that does not add to the others while waking
+        w, log, *_ = self.trim_run(extra_127=10e-3)
+        with self.assertRaises(mr.RunError):
+            mr.trim_wake_params(w, log, VDD)
+        # a node missing from the op, trims without every bit, a node away from 0 V in idle
+        w, log, *_ = self.trim_run()
+        with self.assertRaises(mr.RunError):
+            mr.trim_wake_params(w, log.replace("v(xs3.tn)", "v(xs3.tx)"), VDD)
+        w, log, *_ = self.trim_run(trims=(0, 127, 64, 32))
+        with self.assertRaises(mr.RunError):
+            mr.trim_wake_params(w, log, VDD, trims=(0, 127, 64, 32))
+        self.assertGreater(mr.trim_wake_settle(w, log, VDD, (0, 127, 64, 32))[0]["settle_s"], 0)
+        w, log, *_ = self.trim_run()
+        w["v(xs2.tp)"] = w["v(xs2.tp)"] + 0.05
+        with self.assertRaises(mr.RunError):
+            mr.trim_wake_params(w, log, VDD)
+
     def test_noise_through_the_window(self):
         f = np.logspace(6, 11, 401)
         flat = {"frequency": f, "onoise_spectrum": np.full_like(f, 10e-9)}
