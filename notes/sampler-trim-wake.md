@@ -1,10 +1,10 @@
 # sampler: the trims were left out of the wake
 
 - What failed: the design review (finding W8) found that neither the idle bench nor the model counted
-  the trim DAC's return after a wake. In idle every DAC header is off and tp, tn sit at 0.1 to 4.9 mV. The
-  idle bench's lane deck stopped 6.2 ns after pd fell, and the model gave every sampler its trimmed
-  threshold from the first word after an idle. The bench also ran the lane at mid-scale trims, where
-  tp - tn starts and ends near zero and so shows nothing of the return.
+  the trim DAC's return after a wake. In idle every DAC header is off and tp, tn sit at 0.1 to 4.9 mV.
+  The idle bench's lane deck stopped 6.2 ns after pd fell, and the model gave every sampler its trimmed
+  threshold from the first word after an idle. The bench also ran the lane at mid-scale trims and did not
+  probe tp and tn.
 - Cause: the wake figures were taken for the blocks that draw current (bias, CTLE, clocks, dividers).
   The DAC's outputs come back through 15 kohm onto Ctp's 200 fF and the ladders' own capacitance, with a
   time constant of 3.2 ns at typical and 4.3 ns at slow_hot (fitted on tp of trim 0).
@@ -35,11 +35,18 @@
   wake leaves no data anyway (D1 is wrong there too), and those words come during the clk_word
   qualification, before the logic uses the data. With the DAC's tables stretched eight times (settling
   in 164 ns) D0 alone was wrong in the third word too and right once its trim's error fell below about
-  54 LSB (103 mV), and the relock was still 86 at typical.
+  54 LSB (103 mV), and the relock was still 86 at typical. At slow_cold the relock is 87 / 86 word
+  clocks (+200 / -200 ppm) against 91 / 86 in 73515ee. The old model on the same block runs gives 91,
+  and the new one with no offset on D0 gives 87, so the change comes from the first words' decisions
+  (mid-scale strays too), which move the loop's path, not from a faster wake.
 - Cost: the idle bench's four trim decks cost 10.7 CPU-s in all (a working run), against about
   40 CPU-s a simulated ns for the lane's deck over 30 ns at four corners. The model's nine-sampler run
-  costs 5.0 to 8.9 CPU-s a corner.
+  costs 5.0 to 8.9 CPU-s a corner. Run side by side at typical, the idle bench took 2.3 CPU minutes
+  against 2.2 before, and the model bench 1.9 against 1.8 (block runs 77.7 against 71.4 CPU-s). The
+  lane bench makes the same block runs, so each of its runs costs about 5 CPU-s more too.
 - Runs: `benches/idle.py --corner typical` (working run) and `signoff sim signoff/lahar.toml idle
   --corner typical`; `benches/model_runs.py --corner typical`; `benches/lane.py --model --params` at
   typical with the tables as measured and stretched eight times; `signoff sim signoff/lahar.toml model`
-  at typical and slow_cold; working decks of the trim DAC at 20, 50 and 100 ps steps at slow_hot.
+  at typical and slow_cold; `benches/lane.py --model --params` at slow_cold on that run's block runs,
+  with the old model and with no offset on D0; the idle and model benches of the commit before and of
+  this one side by side at typical; working decks of the trim DAC at 20, 50 and 100 ps steps at slow_hot.
