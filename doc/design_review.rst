@@ -277,18 +277,18 @@ Later reviews add their rows to the table.
      - None yet. align takes the decision on the next clock edge, so the glitch bears on its hold
        window; the sampler's SR latch is where a fix would go.
      - sampler block bench at fast_hot_low (doc/crossed_corners.md)
-     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695, which
-       predate the sampler's trim DAC, parked q and reset equalizers of 1b4b0e0 to 7e6d412 and were not
-       run again).
+     - Listed miss, not mended (``signoff/pending``). Rerun on the cells of 6b78497 (sampler block bench
+       at fast_hot_low, crossed-corner run): 64.2, 67.6 and 71.3 mV at input CM 0.45, 0.50 and 0.55 V,
+       over 66.5 mV at the upper two, with 0 decision errors.
    * - C2
      - At fast_hot_low a powered-down sampler draws 1.08 uA against its bench's 1 uA.
      - low
-     - None: four samplers draw under 3 uW in idle, a small share of the idle power row's 0.1 mW.
+     - None: four samplers draw about 3.3 uW in idle at fast_hot_low, a small share of the idle power
+       row's 0.1 mW.
        The idle bench will count it.
      - sampler block bench at fast_hot_low
-     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695, which
-       predate the sampler's trim DAC, parked q and reset equalizers of 1b4b0e0 to 7e6d412 and were not
-       run again).
+     - Listed miss, not mended (``signoff/pending``). Rerun on the cells of 6b78497 (sampler block bench
+       at fast_hot_low, crossed-corner run): 1.23 uA with the clock stopped low or high.
    * - C3
      - The sampler's input-referred noise is 1.046 mV at fast_hot_low and 1.011 mV at slow_fast_rc
        (slow devices at 105 C with passives at 0.85) against its bench's 1 mV.
@@ -296,9 +296,9 @@ Later reviews add their rows to the table.
      - None yet. The link model takes the sampler's noise from its own block run at each corner,
        so the eye estimates carry it.
      - sampler block bench at fast_hot_low and slow_fast_rc
-     - Listed miss, not mended (``signoff/pending``; crossed-corner runs on the cells of 49f3695, which
-       predate the sampler's trim DAC, parked q and reset equalizers of 1b4b0e0 to 7e6d412 and were not
-       run again).
+     - The fast_hot_low part is a listed miss, not mended (``signoff/pending``), and the slow_fast_rc
+       part is met. Rerun on the cells of 6b78497 (sampler block bench, crossed-corner runs): 1.020 mV at
+       fast_hot_low and 0.987 mV at slow_fast_rc.
    * - C4
      - After the supply ramp the 8 GHz clocks at the sampler pins start only at 3.68 ns at slow_cold
        (3.95 ns with doubled wire loads), their first periods 117 to 123 ps, from the c2mos's slow
