@@ -101,7 +101,7 @@ other run passed its own checks.
 
 Every limit of the block interfaces document was met at all six corners. The failures are the
 sampler bench's own checks. Three are misses at fast_hot_low, the hot crossing with fast devices and
-fast passives, and one is a check that fails at every corner.
+fast passives, and one was a check out of date with the cell, which failed at every corner.
 
 - Held-decision glitch, sampler_bench at fast_hot_low: `sampler.cm45`, `.cm50` and
   `.cm55.hold_glitch_mv` = 64.2, 67.6 and 71.3 mV, so cm50 and cm55 are over the bench's 10 % of vdd
@@ -118,8 +118,9 @@ fast passives, and one is a check that fails at every corner.
 - Decision held in pd, sampler_bench at all six corners: the `pd` part leaves the sampler with the
   clock stopped low at `q` = 1 and requires `q` within 10 % of vdd of its last decision after 30 ns of
   pd, and it read 0.000 to 0.001 V. Since 99fd684 the cell parks `q` low in pd (Cell design, sampler),
-  so this check fails at the locked corners as well as at the crossings. The sampler with the clock
-  stopped high ends at `q` = 0 and passes it. The check was not changed here.
+  so this check failed at the locked corners as well as at the crossings. The sampler with the clock
+  stopped high ends at `q` = 0 and passed it. The check now requires `q` parked low (a2df8a3), and
+  `--part tran,pd` at slow_hot on those cells passes it (0.8 mV of output move, 657 and 658 nA).
 
 The following runs passed but sit at or near a limit, and are listed for the record.
 
@@ -158,5 +159,5 @@ glitch falls in align's hold window, and a fix would go into the sampler's SR la
 current is about 3.3 uW for four samplers at fast_hot_low, a small share of the idle budget. The link
 model takes the sampler's noise from its own block run at each corner. None of the three was mended,
 and each stands in `signoff/pending` as a listed miss with its figure from commit 6b78497 (review rows
-C1 to C3). The noise miss at slow_fast_rc is gone. The pd check that fails at every corner stands
-there too, as `crossed-sampler-pd-hold`.
+C1 to C3). The noise miss at slow_fast_rc is gone. The pd check that failed at every corner was brought in
+line with the cell's parked `q`.
