@@ -19,7 +19,9 @@ at the CTLE output, so they are resolved to about 5 mV (the middle of a step, so
 threshold beyond it comes from a second ramp of the same slope that overlaps the first. The residual comes
 from a ramp of RAMP_C_PERIODS decisions from 5 mV below the lowest of the predicted thresholds and
 V_on to 5 mV above the highest (10 or 20 mV where that misses one), about 1.5 mV a decision, so
-each residual is within about 0.8 mV (2 or 3 mV on a widened ramp).
+each residual is within about 0.8 mV (2 or 3 mV on a widened ramp). Every ramp holds its start level
+until the CTLE has settled, and a threshold whose last 0 and first 1 lie more than two of the ramp's
+steps apart stops the bench.
 
 The over-range case takes the first seed's draws and adds a threshold shift of one and a half times
 the trim range (the DAC's step at code 0) to D0's Nin_p, by an alter of its delvtrand ahead of each
@@ -29,7 +31,7 @@ coarse ramp; the others' thresholds move with D0's kickback, so they are measure
 run. The logic must end in its time-out with D0 railed and not crossed, and the other three must
 cross with a residual within the offset_residual row at the trims found.
 
-    python3 benches/sampler.py --corner typical --dir /tmp/run [--seeds N] [--cwire 3e-16]
+    python3 benches/sampler.py --corner typical --dir /tmp/run [--seeds N | --seed 41 ...] [--cwire 3e-16]
 """
 import argparse
 import os
@@ -69,12 +71,18 @@ JOBS = 2
 SETTLE_PERIODS = 2          # after the operating point, before a level is read
 LEVEL_PERIODS = 1           # instants averaged for V_on and V_off
 START_PERIODS = 1           # the input moves to the ramp's start
+# The CTLE overshoots a jump to a ramp's start by about half of it for a period (-63 mV for -38 mV at
+# slow_cold), and one period later every sampler's instant lies within 1 mV of the level, so each ramp
+# holds its start level for one period before its first counted decision. A decision in the overshoot
+# leaves several ramp steps between the last 0 and the first 1.
+HOLD_PERIODS = 1
 RAMP_A_PERIODS = 18
 RAMP_A_IN_MV = 90.0         # half span at the CTLE input, about +-42 mV at its output
 RAMP_C_PERIODS = 12
 RAMP_C_MARGIN_MV = 5.0      # beyond the predicted thresholds and V_on, at the CTLE output
 FAR_PERIODS = 6             # coarse part of the over-range case's ramp
 SIGN_CHECK_MV = 10.0        # a DAC step this large must move the threshold its own way
+GAP_STEPS = 2.0             # widest last 0 to first 1 of a threshold, in the ramp's steps
 
 # over-range case: D0's Nin_p shifted by one and a half trim ranges, which lowers D0's threshold and
 # sends its trim to 0
@@ -92,6 +100,10 @@ class BenchError(Exception):
 
 
 class NoCrossing(BenchError):
+    pass
+
+
+class WideGap(BenchError):
     pass
 
 
@@ -116,12 +128,16 @@ def level(values):
     return float(np.mean(values))
 
 
-def threshold(values, dec):
+def threshold(values, dec, step):
     """The differential where the decisions of a rising ramp change from 0 to 1: the middle between
-    the last 0 and the first 1. A ramp that does not start at 0 and end at 1 has no threshold."""
+    the last 0 and the first 1. A ramp that does not start at 0 and end at 1 has no threshold, and a
+    last 0 and first 1 more than GAP_STEPS of the ramp's step (V at the sampler) apart are no reading
+    of it."""
     values, dec = np.asarray(values, dtype=float), np.asarray(dec, dtype=int)
     if len(dec) < 2 or len(values) != len(dec):
         raise BenchError("too few decisions on the ramp")
+    if not step > 0:
+        raise BenchError(f"a ramp step of {step * 1e3:.3f} mV")
     # the other samplers' kickback moves the level by a few mV where their decisions change, so only
     # the ramp's overall sense is checked
     if values[-1] <= values[0]:
@@ -131,7 +147,12 @@ def threshold(values, dec):
         raise NoCrossing("no change of decision inside the ramp ("
                          + "".join(str(x) for x in dec) + f" over {values[0] * 1e3:.1f} to "
                          f"{values[-1] * 1e3:.1f} mV)")
-    return float((values[zeros[-1]] + values[ones[0]]) / 2)
+    low, high = values[zeros[-1]], values[ones[0]]
+    if abs(high - low) > GAP_STEPS * step:
+        raise WideGap(f"the last 0 at {low * 1e3:.2f} mV and the first 1 at {high * 1e3:.2f} mV are "
+                      f"{abs(high - low) * 1e3:.2f} mV apart, more than {GAP_STEPS:g} ramp steps of "
+                      f"{step * 1e3:.2f} mV")
+    return float((low + high) / 2)
 
 
 def threshold_steps(dac):
@@ -417,8 +438,9 @@ class Run:
     def levels(self, samplers, t_from, t_to):
         return [level(decisions(t, vd, ck, q, self.vdd, t_from, t_to)[1]) for t, vd, ck, q in samplers]
 
-    def ramp_thresholds(self, samplers, t_from, t_to, read=range(4)):
-        """The thresholds of the samplers in read, None for the others."""
+    def ramp_thresholds(self, samplers, t_from, t_to, step, read=range(4)):
+        """The thresholds of the samplers in read, None for the others, on a ramp of step (V at the
+        sampler) a decision."""
         out = []
         for s, (name, (t, vd, ck, q)) in enumerate(zip(NAMES, samplers)):
             if s not in read:
@@ -426,20 +448,20 @@ class Run:
                 continue
             _, values, dec = decisions(t, vd, ck, q, self.vdd, t_from, t_to)
             try:
-                out.append(threshold(values, dec))
+                out.append(threshold(values, dec, step))
             except NoCrossing as e:
                 raise NoCrossing(f"{name}: {e}") from None
+            except WideGap as e:
+                raise WideGap(f"{name}: {e}") from None
         return out
 
     def step_a(self, d, seed, shift=0):
         """Muted levels, then the thresholds at 64 from the ramp, None where a sampler does not change
         with the sense (+1 above, -1 below) in which its threshold lies. A shifted ramp has the same
-        slope, moved by three quarters of its span up or down, because the CTLE's output lags the jump
-        to the first ramp's start by a period. The one above runs downward, because the CTLE's
-        overshoot as the input jumps to the ramp's start would otherwise give it a first decision of
-        the wrong value."""
+        slope, moved by three quarters of its span up or down. The one above runs downward and is read
+        reversed."""
         t_off = (SETTLE_PERIODS + LEVEL_PERIODS) * T8
-        t_start = t_off + START_PERIODS * T8
+        t_start = t_off + (START_PERIODS + HOLD_PERIODS) * T8
         t_end = t_start + RAMP_A_PERIODS * T8
         tstop = t_end + T8
         half = RAMP_A_IN_MV * 1e-3
@@ -447,27 +469,33 @@ class Run:
         ends = [(1.5 * shift - 1) * half, (1.5 * shift + 1) * half]
         if shift > 0:
             ends.reverse()
-        vin = [(0, 0), (t_off, 0), (t_start, ends[0]), (t_end, ends[1])]
+        vin = [(0, 0), (t_off, 0), (t_start - HOLD_PERIODS * T8, ends[0]), (t_start, ends[0]),
+               (t_end, ends[1])]
         name = {0: "step_a", 1: "step_a_above", -1: "step_a_below"}[shift]
         samplers, _ = self.transient(d, name, f"sampler bench: muted levels and thresholds at trim 64, "
                                      f"seed {seed}", seed, (TRIM_MID,) * 4, mute, vin, tstop, "a")
         v_on = self.levels(samplers, SETTLE_PERIODS * T8, t_off)
+
+        # the CTLE's gain on the ramp, for the ramp's step at the samplers and the width of step C's ramp
+        t, vd, ck, q = samplers[0]
+        inst, values, _ = decisions(t, vd, ck, q, self.vdd, t_start, t_end)
+        gain = float(np.polyfit(np.interp(inst, [v[0] for v in vin], [v[1] for v in vin]), values, 1)[0])
+        step = 2 * half / RAMP_A_PERIODS * gain
+
         thresholds, senses = [], []
-        for t, vd, ck, q in samplers:
+        for name_s, (t, vd, ck, q) in zip(NAMES, samplers):
             _, values, dec = decisions(t, vd, ck, q, self.vdd, t_start, t_end)
             if shift > 0:
                 values, dec = values[::-1], dec[::-1]
             try:
-                thresholds.append(threshold(values, dec))
+                thresholds.append(threshold(values, dec, step))
                 senses.append(0)
             except NoCrossing:
                 thresholds.append(None)
                 senses.append(-1 if np.mean(dec) > 0.5 else 1)
-        # the CTLE's gain on the ramp, for the width of step C's ramp
-        t, vd, ck, q = samplers[0]
-        inst, values, _ = decisions(t, vd, ck, q, self.vdd, t_start, t_end)
-        gain = np.polyfit(np.interp(inst, [v[0] for v in vin], [v[1] for v in vin]), values, 1)[0]
-        return v_on, thresholds, senses, float(gain)
+            except WideGap as e:
+                raise WideGap(f"seed {seed}, {name}, {name_s}: {e}") from None
+        return v_on, thresholds, senses, gain
 
     def step_b(self, d, v_on, thresholds, steps, name="cosim", kind="b", whole=False):
         """The logic's calibration in d_cosim; its trims and flags at the end, or as done rises unless
@@ -492,16 +520,18 @@ class Run:
             raise BenchError("the co-simulation ended short of its stop time")
         return found
 
-    def step_c(self, d, seed, trims, low, high, name="step_c", kind="c", alter="", read=range(4)):
+    def step_c(self, d, seed, trims, low, high, gain, name="step_c", kind="c", alter="", read=range(4)):
         """Levels at zero input with mute off, then a fine ramp from low to high (V, at the input)."""
-        t_start = (SETTLE_PERIODS + LEVEL_PERIODS + START_PERIODS) * T8
+        t_level = (SETTLE_PERIODS + LEVEL_PERIODS) * T8
+        t_start = t_level + (START_PERIODS + HOLD_PERIODS) * T8
         t_end = t_start + RAMP_C_PERIODS * T8
         tstop = t_end + T8
-        vin = [(0, 0), (t_start - START_PERIODS * T8, 0), (t_start, low), (t_end, high)]
+        vin = [(0, 0), (t_level, 0), (t_start - HOLD_PERIODS * T8, low), (t_start, low), (t_end, high)]
         samplers, _ = self.transient(d, name, f"sampler bench: levels and thresholds at the trims found, "
                                      f"seed {seed}", seed, trims, "Vmute mute 0 0", vin, tstop, kind, alter)
-        v_off = self.levels(samplers, SETTLE_PERIODS * T8, (SETTLE_PERIODS + LEVEL_PERIODS) * T8)
-        return v_off, self.ramp_thresholds(samplers, t_start, t_end, read)
+        v_off = self.levels(samplers, SETTLE_PERIODS * T8, t_level)
+        step = (high - low) / RAMP_C_PERIODS * gain
+        return v_off, self.ramp_thresholds(samplers, t_start, t_end, step, read)
 
     def seed(self, seed):
         d = self.folder(f"seed{seed}")
@@ -561,8 +591,10 @@ class Run:
             low = (min(predicted + v_on) - margin - np.mean(v_on)) / gain
             high = (max(predicted + v_on) + margin - np.mean(v_on)) / gain
             try:
-                v_off, thr = self.step_c(d, seed, trims, low, high, name="step_c" + suffix)
+                v_off, thr = self.step_c(d, seed, trims, low, high, gain, name="step_c" + suffix)
                 return trims, predicted, v_off, thr
+            except WideGap as e:
+                raise WideGap(f"seed {seed}, step_c{suffix}, {e}") from None
             except NoCrossing as e:
                 if widen == 4:
                     raise NoCrossing(f"seed {seed}: {e}") from None
@@ -570,22 +602,24 @@ class Run:
 
     def overrange_a(self, d, seed, trims, shift, gain, widen):
         """Step A of the over-range case, with the shift applied and at the given trims: V_on with mute
-        on, then one rising ramp with mute off, coarse from far below, held for a period and then with
-        step A's slope over RAMP_C_PERIODS. The shifted sampler's threshold is read over the whole
-        ramp, the others' over its fine part. The CTLE's output leads a steep ramp by some 10 mV and
-        fell back where the ramp slowed, so the hold lets it settle before the fine part; without it
-        the fine part began above its planned level. The ramp rises, as in steps A and C of the
-        seeds, so every threshold of the bench is read the same way."""
+        on, then one rising ramp with mute off, coarse from far below and then with step A's slope over
+        RAMP_C_PERIODS, each part's start level held as in steps A and C. The shifted sampler's
+        threshold is read over the whole ramp, on the coarse part's step, and the others' over its fine
+        part. The CTLE's output leads a steep ramp by some 10 mV and fell back where the ramp slowed,
+        so the hold before the fine part lets it settle; without it the fine part began above its
+        planned level. The ramp rises, as in steps A and C of the seeds, so every threshold of the
+        bench is read the same way."""
         s0 = OVERRANGE_SAMPLER
         t_mute = (SETTLE_PERIODS + LEVEL_PERIODS) * T8
-        t_start = t_mute + START_PERIODS * T8
+        t_start = t_mute + (START_PERIODS + HOLD_PERIODS) * T8
         t_hold = t_start + FAR_PERIODS * T8
-        t_low = t_hold + START_PERIODS * T8
+        t_low = t_hold + HOLD_PERIODS * T8
         t_end = t_low + RAMP_C_PERIODS * T8
         tstop = t_end + T8
         half = widen * RAMP_A_IN_MV * 1e-3 * RAMP_C_PERIODS / RAMP_A_PERIODS
-        vin = [(0, 0), (t_mute, 0), (t_start, -widen * shift / gain), (t_hold, -half), (t_low, -half),
-               (t_end, half)]
+        far = -widen * shift / gain
+        vin = [(0, 0), (t_mute, 0), (t_start - HOLD_PERIODS * T8, far), (t_start, far), (t_hold, -half),
+               (t_low, -half), (t_end, half)]
         mute = f"Vmute mute 0 pwl(0 {{vdd}} {t_mute:.4e} {{vdd}} {t_mute + 10e-12:.4e} 0)"
         name = "overrange_a"
         samplers, _ = self.transient(d, name, f"sampler bench: {NAMES[s0]} with its {OVERRANGE_DEVICE} shifted "
@@ -593,8 +627,10 @@ class Run:
                                      "overrange", shift_lines(INSTANCES[s0], OVERRANGE_DEVICE, shift))
         with open(os.path.join(d, name + ".log"), errors="replace") as f:
             drawn, shifted = shift_taken(f.read(), shift)
-        thr = self.ramp_thresholds(samplers, t_low, t_end, [s for s in range(4) if s != s0])
-        thr[s0] = self.ramp_thresholds(samplers, t_start, t_end, [s0])[s0]
+        fine = 2 * half / RAMP_C_PERIODS * gain
+        coarse = (-half - far) / FAR_PERIODS * gain
+        thr = self.ramp_thresholds(samplers, t_low, t_end, fine, [s for s in range(4) if s != s0])
+        thr[s0] = self.ramp_thresholds(samplers, t_start, t_end, max(coarse, fine), [s0])[s0]
         return {"v_on": self.levels(samplers, SETTLE_PERIODS * T8, t_mute), "thr_a": thr, "drawn": drawn,
                 "shifted": shifted}
 
@@ -639,6 +675,8 @@ def overrange(run, first):
         try:
             case = run.overrange_a(d, seed, trims_a, shift, first["gain"], widen)
             break
+        except WideGap as e:
+            raise WideGap(f"over-range, seed {seed}, step A, {e}") from None
         except NoCrossing as e:
             if widen == 2:
                 raise NoCrossing(f"over-range, seed {seed}: {e}") from None
@@ -656,8 +694,11 @@ def overrange(run, first):
         low = (min(spread) - margin - centre) / first["gain"]
         high = (max(spread) + margin - centre) / first["gain"]
         try:
-            v_off, thr = run.step_c(d, seed, trims, low, high, kind="overrange", alter=alter, read=others)
+            v_off, thr = run.step_c(d, seed, trims, low, high, first["gain"], kind="overrange", alter=alter,
+                                    read=others)
             break
+        except WideGap as e:
+            raise WideGap(f"over-range, seed {seed}, step C, {e}") from None
         except NoCrossing as e:
             if widen == 4:
                 raise NoCrossing(f"over-range, seed {seed}: {e}") from None
@@ -676,9 +717,16 @@ def main():
     ap.add_argument("--dir")
     ap.add_argument("--cwire", type=float, help="wire load a net (working runs)")
     ap.add_argument("--seeds", type=int, default=len(SEEDS), help="the first N of the named seeds")
+    ap.add_argument("--seed", type=int, action="append", help="only these named seeds (working runs)")
     a = ap.parse_args()
     if not 1 <= a.seeds <= len(SEEDS):
         raise BenchError(f"--seeds takes 1 to {len(SEEDS)}")
+    if a.seed and "SIGNOFF_DIR" in os.environ:
+        raise BenchError("named seeds are for working runs, never under signoff")
+    unknown = [x for x in a.seed or [] if x not in SEEDS]
+    if unknown:
+        raise BenchError(f"seeds {unknown} are not among the named seeds")
+    seeds = list(dict.fromkeys(a.seed)) if a.seed else SEEDS[:a.seeds]
     d, corner, header, cells, vdd = lane.setup(a, BLOCKS)
     regs = ""
     for name in ("regs.sv", "logic_regs.sv"):
@@ -691,7 +739,7 @@ def main():
     lsb = (nominal[127] - nominal[0]) / 127
 
     with ThreadPoolExecutor(JOBS) as pool:
-        results = list(pool.map(run.seed, SEEDS[:a.seeds]))
+        results = list(pool.map(run.seed, seeds))
 
     print(f"# sampler at {corner}: mute on for V_on, off for the ramps; every ctle_stage and sampler with "
           f"mm=1 (threshold draws of sigma 30 mV/sqrt(nfin))")

@@ -34,27 +34,54 @@ class Threshold(unittest.TestCase):
         ramp = lambda t: -20e-3 + 40e-3 * t / (30 * T8)
         t, vd, ck, q = clocked(ramp, 3.3e-3, 32)
         _, values, dec = sampler.decisions(t, vd, ck, q, VDD, 0, 30 * T8)
-        thr = sampler.threshold(values, dec)
         step = 40e-3 / 30
+        thr = sampler.threshold(values, dec, step)
         self.assertLess(abs(thr - 3.3e-3), step / 2 + 1e-6)
 
+    def test_known_crossing(self):
+        # 0 at -31.4 mV and 1 at -27.2 mV on a ramp of 4.2 mV a decision
+        values = [-39.8e-3, -35.6e-3, -31.4e-3, -27.2e-3, -23.0e-3, -18.8e-3]
+        self.assertAlmostEqual(sampler.threshold(values, [0, 0, 0, 1, 1, 1], 4.2e-3), -29.3e-3)
+
     def test_middle_of_last_zero_and_first_one(self):
-        self.assertAlmostEqual(sampler.threshold([1, 2, 3, 4], [0, 0, 1, 1]), 2.5)
+        self.assertAlmostEqual(sampler.threshold([1, 2, 3, 4], [0, 0, 1, 1], 1), 2.5)
         # a decision that chatters: the band from the last 0 to the first 1
-        self.assertAlmostEqual(sampler.threshold([1, 2, 3, 4, 5], [0, 1, 0, 1, 1]), 2.5)
+        self.assertAlmostEqual(sampler.threshold([1, 2, 3, 4, 5], [0, 1, 0, 1, 1], 1), 2.5)
+
+    def test_gap_in_both_orders(self):
+        # last 0 below the first 1, and above it where decisions chatter: two steps apart is read
+        self.assertAlmostEqual(sampler.threshold([1, 2, 4, 5], [0, 0, 1, 1], 1), 3.0)
+        self.assertAlmostEqual(sampler.threshold([1, 2, 3, 4, 5, 6], [0, 1, 0, 0, 1, 1], 1), 3.0)
+        with self.assertRaises(sampler.WideGap):
+            sampler.threshold([1, 2, 5.1, 6], [0, 0, 1, 1], 1.5)
+        with self.assertRaises(sampler.WideGap):
+            sampler.threshold([1, 2, 3, 4, 5, 6], [0, 1, 0, 0, 0, 1], 1)
+
+    def test_wide_gap_fails(self):
+        # step A of seed 41 at slow_cold: the first decision in the CTLE's overshoot after the jump
+        values = [-61.7e-3, -28.4e-3, -24.1e-3, -19.9e-3, -15.6e-3]
+        with self.assertRaises(sampler.WideGap) as raised:
+            sampler.threshold(values, [0, 1, 1, 1, 1], 4.2e-3)
+        self.assertIn("33.30 mV apart", str(raised.exception))
+        with self.assertRaises(sampler.WideGap):
+            sampler.threshold([1, 2, 4.1, 5], [0, 0, 1, 1], 1)
+        # a wide gap is a failure of the bench, not a ramp to be widened
+        self.assertFalse(issubclass(sampler.WideGap, sampler.NoCrossing))
+        with self.assertRaises(sampler.BenchError):
+            sampler.threshold([1, 2, 3, 4], [0, 0, 1, 1], 0)
 
     def test_no_change_fails(self):
         with self.assertRaises(sampler.BenchError):
-            sampler.threshold([1, 2, 3], [1, 1, 1])
+            sampler.threshold([1, 2, 3], [1, 1, 1], 1)
         with self.assertRaises(sampler.BenchError):
-            sampler.threshold([1, 2, 3], [0, 0, 0])
+            sampler.threshold([1, 2, 3], [0, 0, 0], 1)
         # falling decisions on a rising ramp are no threshold either
         with self.assertRaises(sampler.BenchError):
-            sampler.threshold([1, 2, 3, 4], [1, 1, 0, 0])
+            sampler.threshold([1, 2, 3, 4], [1, 1, 0, 0], 1)
 
     def test_falling_ramp_fails(self):
         with self.assertRaises(sampler.BenchError):
-            sampler.threshold([4, 3, 2, 1], [0, 0, 1, 1])
+            sampler.threshold([4, 3, 2, 1], [0, 0, 1, 1], 1)
 
     def test_level_reads_the_sampler_instants(self):
         t, vd, ck, q = clocked(lambda t: 5e-3 + 0 * t, 0.0, 6)
@@ -242,12 +269,23 @@ class RampSubset(unittest.TestCase):
         run.vdd = VDD
         ramp = lambda t: -20e-3 + 40e-3 * t / (30 * T8)
         samplers = [clocked(ramp, thr, 32) for thr in (3e-3, -50e-3, 8e-3, 1e-3)]
-        out = run.ramp_thresholds(samplers, 0, 30 * T8, read=[0, 2, 3])
+        step = 40e-3 / 30
+        out = run.ramp_thresholds(samplers, 0, 30 * T8, step, read=[0, 2, 3])
         self.assertIsNone(out[1])
         for got, want in zip((out[0], out[2], out[3]), (3e-3, 8e-3, 1e-3)):
-            self.assertLess(abs(got - want), 40e-3 / 30 / 2 + 1e-6)
+            self.assertLess(abs(got - want), step / 2 + 1e-6)
         with self.assertRaises(sampler.NoCrossing):
-            run.ramp_thresholds(samplers, 0, 30 * T8)
+            run.ramp_thresholds(samplers, 0, 30 * T8, step)
+
+    def test_wide_gap_names_the_sampler(self):
+        run = sampler.Run.__new__(sampler.Run)
+        run.vdd = VDD
+        # a jump of 12 steps to the ramp's start, with the first decision before it
+        ramp = lambda t: np.where(t < T8, -40e-3, -20e-3 + 40e-3 * t / (30 * T8))
+        samplers = [clocked(ramp, thr, 32) for thr in (-30e-3, 3e-3, 8e-3, 1e-3)]
+        with self.assertRaises(sampler.WideGap) as raised:
+            run.ramp_thresholds(samplers, 0, 30 * T8, 40e-3 / 30)
+        self.assertTrue(str(raised.exception).startswith("D0: "))
 
 
 TESTBENCH = """`timescale 1ps/1ps
