@@ -18,8 +18,8 @@ The thresholds at trim 64 come from a ramp of RAMP_A_PERIODS decisions a sampler
 at the CTLE output, so they are resolved to about 5 mV (the middle of a step, so within 2.5 mV); a
 threshold beyond it comes from a second ramp of the same slope that overlaps the first. The residual comes
 from a ramp of RAMP_C_PERIODS decisions from 5 mV below the lowest of the predicted thresholds and
-V_on to 5 mV above the highest (10 or 20 mV where that misses one), about 1.5 mV a decision, so
-each residual is within about 0.8 mV (2 or 3 mV on a widened ramp). Every ramp holds its start level
+V_on to 5 mV above the highest (10 or 20 mV where that misses one), at least 2 mV a decision, so
+each residual is within about 1 mV (2 or 3 mV on a widened ramp). Every ramp holds its start level
 until the CTLE has settled, and a threshold whose last 0 and first 1 lie more than two of the ramp's
 steps apart stops the bench.
 
@@ -71,15 +71,20 @@ JOBS = 2
 SETTLE_PERIODS = 2          # after the operating point, before a level is read
 LEVEL_PERIODS = 1           # instants averaged for V_on and V_off
 START_PERIODS = 1           # the input moves to the ramp's start
-# The CTLE overshoots a jump to a ramp's start by about half of it for a period (-63 mV for -38 mV at
-# slow_cold), and one period later every sampler's instant lies within 1 mV of the level, so each ramp
-# holds its start level for one period before its first counted decision. A decision in the overshoot
-# leaves several ramp steps between the last 0 and the first 1.
+# The CTLE overshoots a jump to a ramp's start by up to two thirds of it within the first period (D0
+# read -63 mV on a level of -38 mV at slow_cold), and in the next period every sampler's instant lies
+# within 1 mV of the level, so each ramp holds its start level for one period before its first counted
+# decision. A decision in the overshoot leaves many ramp steps between the last 0 and the first 1.
 HOLD_PERIODS = 1
 RAMP_A_PERIODS = 18
 RAMP_A_IN_MV = 90.0         # half span at the CTLE input, about +-42 mV at its output
 RAMP_C_PERIODS = 12
 RAMP_C_MARGIN_MV = 5.0      # beyond the predicted thresholds and V_on, at the CTLE output
+# A sampler's decision kicks the shared CTLE output by up to 1.6 mV at the next sampler's instant
+# (typical), so where the samplers are trimmed together, a threshold read on a finer ramp lies more
+# than two steps from the last 0 to the first 1. Step C's ramp is therefore widened about its middle to
+# this step at the least.
+RAMP_C_STEP_MV = 2.0
 FAR_PERIODS = 6             # coarse part of the over-range case's ramp
 SIGN_CHECK_MV = 10.0        # a DAC step this large must move the threshold its own way
 GAP_STEPS = 2.0             # widest last 0 to first 1 of a threshold, in the ramp's steps
@@ -153,6 +158,14 @@ def threshold(values, dec, step):
                       f"{abs(high - low) * 1e3:.2f} mV apart, more than {GAP_STEPS:g} ramp steps of "
                       f"{step * 1e3:.2f} mV")
     return float((low + high) / 2)
+
+
+def fine_ramp(low, high, gain):
+    """Step C's ramp at the CTLE input from its ends at the output (V): low to high, widened about its
+    middle to RAMP_C_STEP_MV a decision where it is finer."""
+    half = max(high - low, RAMP_C_PERIODS * RAMP_C_STEP_MV * 1e-3) / 2
+    middle = (low + high) / 2
+    return (middle - half) / gain, (middle + half) / gain
 
 
 def threshold_steps(dac):
@@ -588,8 +601,8 @@ class Run:
         predicted = [thr64[s] + steps[s][trims[s]] for s in range(4)]
         for widen in (1, 2, 4):
             margin = widen * RAMP_C_MARGIN_MV * 1e-3
-            low = (min(predicted + v_on) - margin - np.mean(v_on)) / gain
-            high = (max(predicted + v_on) + margin - np.mean(v_on)) / gain
+            low, high = fine_ramp(min(predicted + v_on) - margin - np.mean(v_on),
+                                  max(predicted + v_on) + margin - np.mean(v_on), gain)
             try:
                 v_off, thr = self.step_c(d, seed, trims, low, high, gain, name="step_c" + suffix)
                 return trims, predicted, v_off, thr
@@ -691,8 +704,7 @@ def overrange(run, first):
     alter = shift_lines(INSTANCES[s0], OVERRANGE_DEVICE, shift)
     for widen in (1, 2, 4):
         margin = widen * RAMP_C_MARGIN_MV * 1e-3
-        low = (min(spread) - margin - centre) / first["gain"]
-        high = (max(spread) + margin - centre) / first["gain"]
+        low, high = fine_ramp(min(spread) - margin - centre, max(spread) + margin - centre, first["gain"])
         try:
             v_off, thr = run.step_c(d, seed, trims, low, high, first["gain"], kind="overrange", alter=alter,
                                     read=others)

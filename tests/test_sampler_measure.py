@@ -93,6 +93,18 @@ class Threshold(unittest.TestCase):
             sampler.level([])
 
 
+class FineRamp(unittest.TestCase):
+    def test_widened_to_the_least_step(self):
+        low, high = sampler.fine_ramp(-3e-3, 5e-3, 0.5)
+        self.assertAlmostEqual((high - low) * 0.5 / sampler.RAMP_C_PERIODS, sampler.RAMP_C_STEP_MV * 1e-3)
+        self.assertAlmostEqual((low + high) * 0.5 / 2, 1e-3)
+
+    def test_wide_ramp_kept(self):
+        low, high = sampler.fine_ramp(-20e-3, 10e-3, 0.5)
+        self.assertAlmostEqual(low, -40e-3)
+        self.assertAlmostEqual(high, 20e-3)
+
+
 class Worst(unittest.TestCase):
     def test_largest_magnitude_in_both_orders(self):
         self.assertEqual(sampler.worst([[1e-3, -4e-3], [2e-3, 3e-3]]), 4e-3)
