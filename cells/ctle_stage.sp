@@ -48,16 +48,16 @@ Ngpd ng pd vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}
 * ---- common-mode loop ----
 Rcp outp cms {20k*res_scale}   $ CM sense: 3 % of the differential load
 Rcn outn cms {20k*res_scale}
-Nvh vh pd vdd vdd pmos_lvt nfin=4 delvtrand={mm*agauss(0,0.03/sqrt(4),1)}         $ cuts the divider in idle; 1 mV drop
+Nvh vh pd vdd vdd pmos_lvt nfin=24 delvtrand={mm*agauss(0,0.03/sqrt(24),1)}        $ cuts the divider in idle; 1 mV drop (6 mV at 4 fins)
 Rv1 vh vref {60k*res_scale}    $ vref = 0.714 vdd: 0.50 V at typical, 3.3 uA
 Rv2 vref vss {150k*res_scale}
-Na1 xa cms ot vss nmos_slvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}        $ OTA: CM up -> ncm up -> more tail
-Na2 ncm vref ot vss nmos_slvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
-Nat ot ng vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}         $ 20 uA OTA tail
-Npa1 xa xa vdd vdd pmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
-Npa2 ncm xa vdd vdd pmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}
+Na1 xa cms ot vss nmos_rvt nfin=96 delvtrand={mm*agauss(0,0.03/sqrt(96),1)}       $ OTA: CM up -> ncm up -> more tail
+Na2 ncm vref ot vss nmos_rvt nfin=96 delvtrand={mm*agauss(0,0.03/sqrt(96),1)}     $ 96 fins with the mirror's: 5.9 mV sigma of output CM; rvt keeps ot low enough for Na2 at slow_hot
+Nat ot ng vss vss nmos_lvt nfin=2 delvtrand={mm*agauss(0,0.03/sqrt(2),1)}         $ 20 uA OTA tail; its mismatch moves the loop's speed, not the CM
+Npa1 xa xa vdd vdd pmos_rvt nfin=96 delvtrand={mm*agauss(0,0.03/sqrt(96),1)}      $ in weak inversion its gm is 0.93 of the pair's, so it is as wide
+Npa2 ncm xa vdd vdd pmos_rvt nfin=96 delvtrand={mm*agauss(0,0.03/sqrt(96),1)}     $ rvt puts xa near ncm: systematic CM error within 3.5 mV
 Ncpd ncm pd vss vss nmos_lvt nfin=1 delvtrand={mm*agauss(0,0.03/sqrt(1),1)}       $ trim tail off in idle
-Ccm ncm vss {10f*cap_scale}    $ dominant pole of the CM loop, far below the output poles
+Ccm ncm vss {5f*cap_scale}     $ with the OTA drains (about 20 fF at 96 fins) the dominant pole; 10 fF made the wake slower
 * ---- wire load ----
 Cw01 outp vss {cwire}
 Cw02 outn vss {cwire}

@@ -2,7 +2,7 @@
 """CTLE small-signal bench: operating point, .ac and .noise of term + two ctle_stage into the sampler
 load, at codes 0, 7 and 15, then the mute and power-down checks.
 
-    python3 benches/blocks/ctle_ac.py CORNER RUNDIR [--codes 0,7,15]
+    python3 benches/blocks/ctle_ac.py CORNER RUNDIR [--codes 0,7,15] [--seeds N]
 
 Source: 50 ohm a side at CM 0.50 V with 150 fF pads (the channel's pads without the line). Each stage has
 its own supply source, so its current is its own. Load: four samplers, 4 x 3 fF a side plus cwire.
@@ -13,6 +13,11 @@ over the pad-to-output gain); with mute = 1 the
 gain pad to stage-1 output at DC and 8 GHz and the CM; with pd = 1 the current of both stages.
 Exits non-zero on a failed run or a figure outside its limit (CM 0.45 to 0.55 V, power <= 1.5 mW a
 stage, mute rejection >= 20 dB, code 15 peaking above code 0).
+
+With --seeds N the bench runs instead an operating point of the same deck at the first code of --codes
+for each of the first N of the sampler bench's named seeds, both stages with mm=1, and prints each
+seed's output CM of both stages, its offset from the stage's own reference (vref), and the lowest and
+highest of each stage. It exits non-zero on a seed whose output CM is outside 0.45 to 0.55 V.
 """
 import argparse
 import os
@@ -23,13 +28,16 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import corner_header  # noqa: E402
 import spicewave as wave  # noqa: E402
+from sampler import SEEDS  # noqa: E402
 
 SAMPLER_C = 4 * 3e-15
 
 
-def deck(code, mute, pd, analysis):
+def deck(code, mute, pd, analysis, seed=None):
     cb = [(code >> i) & 1 for i in range(4)]
-    return f"""* ctle ac: code {code}, mute {mute}, pd {pd}
+    mm = 0 if seed is None else 1
+    drawn = "" if seed is None else f", seed {seed}, mm=1\n.option seed={seed}"
+    return f"""* ctle ac: code {code}, mute {mute}, pd {pd}{drawn}
 .include header.spice
 .include {ROOT}/cells/term.sp
 .include {ROOT}/cells/bias.sp
@@ -57,8 +65,8 @@ Cpn padn 0 150f
 Xt padp padn vcm pd vdd 0 term
 Vip padp inp 0
 Vin padn inn 0
-X1 inp inn m1p m1n c0 c1 c2 c3 mute pd nbias vdd1 0 ctle_stage
-X2 m1p m1n op on c0 c1 c2 c3 0 pd nbias vdd2 0 ctle_stage
+X1 inp inn m1p m1n c0 c1 c2 c3 mute pd nbias vdd1 0 ctle_stage mm={mm}
+X2 m1p m1n op on c0 c1 c2 c3 0 pd nbias vdd2 0 ctle_stage mm={mm}
 Csp op 0 {{{SAMPLER_C}+cwire}}
 Csn on 0 {{{SAMPLER_C}+cwire}}
 .control
@@ -112,15 +120,50 @@ def need(vals, key, name):
     return vals[key]
 
 
+def seeds(d, count, code):
+    """Output CM of both stages over the first count named seeds; returns the failures."""
+    if not 1 <= count <= len(SEEDS):
+        raise wave.WaveError(f"--seeds {count}: there are {len(SEEDS)} named seeds")
+    cms = {"1": [], "2": []}
+    for seed in SEEDS[:count]:
+        n = f"op_seed{seed}"
+        v = run(d, n, deck(code, 0, 0, "print v(x1.vref) v(x2.vref)", seed))
+        outs = {"1": ("v(m1p)", "v(m1n)"), "2": ("v(op)", "v(on)")}
+        for s, (p, m) in outs.items():
+            cm = (need(v, p, n) + need(v, m, n)) / 2
+            ref = need(v, f"v(x{s}.vref)", n)
+            cms[s].append((cm, seed))
+            print(f"ctle.stage{s}.out_cm_v[seed={seed}] = {cm:.4f}  ({(cm - ref) * 1e3:+.1f} mV from its "
+                  f"reference {ref:.4f} V)")
+    fails = []
+    for s, values in cms.items():
+        (lo, lo_seed), (hi, hi_seed) = min(values), max(values)
+        print(f"ctle.stage{s}.out_cm_v_min = {lo:.4f}  (seed {lo_seed})")
+        print(f"ctle.stage{s}.out_cm_v_max = {hi:.4f}  (seed {hi_seed})")
+        fails += [f"stage {s} output CM {cm:.4f} V at seed {seed}" for cm, seed in values
+                  if not 0.45 <= cm <= 0.55]
+    return fails
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("corner")
     ap.add_argument("rundir")
     ap.add_argument("--codes", default="0,7,15")
+    ap.add_argument("--seeds", type=int, help="the first N of the sampler bench's named seeds, mm=1")
     a = ap.parse_args()
     d = os.path.abspath(a.rundir)
     os.makedirs(d, exist_ok=True)
     vdd = corner_header.write_run(a.corner, d)
+    if a.seeds is not None:
+        try:
+            fails = seeds(d, a.seeds, int(a.codes.split(",")[0]))
+        except wave.WaveError as e:
+            print(f"ctle_ac: {e}", file=sys.stderr)
+            return 1
+        for f in fails:
+            print(f"ctle_ac: FAIL {f}", file=sys.stderr)
+        return 1 if fails else 0
     fails = []
     pk = {}
     g1pk = {}

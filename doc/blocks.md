@@ -84,6 +84,16 @@ slow, 0.735 - 0.85 x 0.2 = 0.565 V at fast). We therefore mirror 70 % of each ta
 count and trim the other 30 % with a common-mode loop that holds the output CM at 0.714 vdd (0.475 to
 0.525 V).
 
+The CM amplifier's input offset adds straight to the output CM, and at the supply's ends the reference
+is only about 25 mV from the window's edge. Its pair and mirror are therefore 96 fins each. Both run in
+weak inversion, where the mirror's gm is 0.93 of the pair's, so the offset is 5.9 mV sigma and 3 sigma
+with the systematic error (-3.1 to +1.0 mV) stays inside the window. The pair and the mirror are rvt.
+The rvt mirror puts its diode near the level that `ncm` needs, and the rvt pair keeps its sources low
+enough for Na2 to stay saturated at slow_hot. The OTA keeps its 20 uA. With 2-fin devices the offset was
+about 41 mV sigma, and the output CM of 3 to 8 of the 32 stages of the 16 named seeds left the window
+at each corner (note "ctle_stage: the common-mode loop's offset put the output CM outside its window").
+`benches/blocks/ctle_ac.py CORNER DIR --seeds 16` prints the output CM of both stages for each seed.
+
 `mute` = 1 opens the series PMOS switches from the input pins and closes a shunt PMOS across the pair's
 gates, which stay at the pins' common mode through 50 kohm.
 
