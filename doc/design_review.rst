@@ -4,7 +4,7 @@ Design review findings
 This table holds the findings of lahar's design reviews: R1 to R11 from the first review, S1 to S5
 from the second, L1 to L4 from the review of the first transistor lane, T1 to T3 from the trained
 lane, C1 to C4 from the crossed corners, V1 to V6 from the review of the trained lane's
-runs, and W1 to W4 and W9 to W12 from the review of the locked lane and the logic's flow. Each row gives the case that fails, the fix, the test or
+runs, and W1 to W12 from the review of the locked lane and the logic's flow. Each row gives the case that fails, the fix, the test or
 run that covers it and where it stands in the repository now, where *met* means that the named run
 shows the figure within its limit and *rule set* means that the built part keeps the rule while its
 check is not built yet (``signoff/pending`` lists every such check).
@@ -525,6 +525,49 @@ Later reviews add their rows to the table.
        residuals within 1 LSB; with CAL_SETTLE 1 (2 ns) the stub's DAC gave other trims and an ideal
        DAC the same ones. ``trim_dac.py`` at slow_hot, on the cells of d817944 (today's): 23.74 ns to
        half an LSB, 4.20 ns time constant.
+   * - W5
+     - At slow_cold, seed 41, step A's first decision fell on the CTLE's overshoot after the jump to
+       the ramp's start, so D0 read 0 at -61.7 mV and 1 at -28.4 mV and ``threshold()`` took the
+       midpoint, -45.05 mV; the logic trimmed D0 to 41 and the residual ramp never crossed.
+     - medium
+     - Every ramp holds its start level one period before its first counted decision (the CTLE is
+       within 1.0 mV of the level by then); ``threshold()`` refuses a last 0 and first 1 more than two
+       steps apart, and the bench fails with the gap. Step C's ramp has at least 2 mV a decision,
+       because the samplers' kickback on the shared node left gaps of 2.4 to 2.6 steps at 1 mV.
+     - unit tests of ``threshold()``; ``make sampler-seeds``
+     - Met on c060ab9: seed 41 at slow_cold reads -26.99 mV at trim 64 and trims D0 to 52; all 16
+       seeds were read at every corner and at both slow corners with doubled loads, worst residual
+       5.85 mV (slow_cold). The sign-off bench at typical read 4.126 mV against 3.622 before, because
+       step C reads to about 1 mV. That run predates the CTLE of W7.
+   * - W6
+     - The pi bench and the model's sweep held the mixers' latch bank transparent with an ideal
+       source on ``ckc`` and the sweep drove the code lines from sources with no series resistance.
+     - medium
+     - Not merged. A branch (i22-pi, 4a314e5) clocks the latch bank from the divider chain; on it the
+       pi bench met its rows at every corner, but the model's sweep stalled at fast_cold.
+     - pi bench, model bench
+     - Open.
+   * - W7
+     - The CTLE's CM amplifier was built of 2-fin devices, about 40 mV sigma of offset; with mismatch
+       on, 3 to 8 of the 32 stage outputs of the 16 named seeds left 0.45 to 0.55 V at each corner.
+     - medium
+     - Pair and mirror of 96 rvt fins (5.9 mV sigma with the mirror), the reference header of 24 fins,
+       Ccm 5 fF; ``ctle_ac.py --seeds 16`` prints each seed's output CM of both stages and fails on one
+       outside the window.
+     - ``benches/blocks/ctle_ac.py --seeds 16`` at every corner
+     - Met on ca7ae22: every seed's CM inside the window at every corner (0.4543 V lowest, slow_hot,
+       0.5321 V highest, fast_cold); gain, peaking, power and noise within the block's limits.
+   * - W8
+     - In idle every trim DAC header is off and the trim nodes fall to 0 V, so after a wake the
+       samplers decided on partly settled trims, and neither the idle bench nor the model saw it.
+     - medium
+     - The idle bench runs the four samplers' trim DACs from their idle state at every corner (trims 0,
+       127, 64, 32) and prints ``trim_settle_ns``; the model bench measures the same in its own block
+       runs, and its relock applies each sampler's partly settled trim (D0 given 63.5 LSB of offset so
+       that it trims far from mid-scale).
+     - idle bench ``trim_settle_ns``; model ``relock_word_clocks``
+     - Met on 89b2414: 20.47 ns at typical, 27.20 ns at slow_hot (worst), inside the sequencer's
+       40 ns wake wait; relock 86 at typical and 87 at slow_cold.
    * - W9
      - The plan budgeted 3 word clocks from sampling to code and 4 codes of dither, but the lane's
        2.1 word clocks were counted from a vote's newest decision, and the logic bench's 200 ppm case

@@ -181,26 +181,25 @@ calibration takes out with their own trims.
 
 The sign-off runs the first two of the 16 named seeds (11 and 23) at each corner, to hold down the CPU
 of its whole run (its budget is 200 CPU minutes in the reference machine's minutes). `make -j6 sampler-seeds` runs all 16 at the same
-corners; the next table is its run on commit 532232d, whose sampler bench and cells are those of the
-sign-off run. Residuals are signed (threshold less level), and the trims range over all four samplers
-and seeds.
+corners; the next table is its run on commit c060ab9, whose bench holds each ramp's start level one
+period and refuses a crossing wider than two of its steps (review W5). That run predates the CTLE's
+new CM amplifier (W7). Residuals are signed (threshold less level), and the trims range over all four
+samplers and seeds.
 
 | Corner | Loads | Seeds | Worst residual (mV) | Residuals within (mV) | Trims, least / most | LSB (mV) | Over-range flagged, others calibrated |
 |---|---|---|---|---|---|---|---|
-| typical | nominal | 16 | 4.71 | -4.71 to +2.12 | 43 / 79 | 2.002 | 1, 3 |
-| slow_hot | nominal | 16 | 3.92 | -3.92 to +2.12 | 42 / 79 | 1.898 | 1, 3 |
-| fast_cold | nominal | 16 | 2.68 | -2.68 to +2.34 | 44 / 79 | 2.104 | 1, 3 |
-| slow_hot | doubled | 16 | 4.89 | -4.89 to +3.20 | 41 / 79 | 1.898 | 1, 3 |
-| slow_cold | nominal | 3 of 16 read | not read | | | | |
-| slow_cold | doubled | 3 of 16 read | not read | | | | |
+| typical | nominal | 16 | 5.08 | -5.08 to +1.58 | 44 / 79 | 2.002 | 1, 3 |
+| slow_hot | nominal | 16 | 3.94 | -3.94 to +2.47 | 42 / 79 | 1.898 | 1, 3 |
+| slow_cold | nominal | 16 | 5.85 | -5.85 to +3.39 | 42 / 79 | 1.901 | 1, 3 |
+| fast_cold | nominal | 16 | 3.08 | -3.08 to +3.08 | 44 / 79 | 2.104 | 1, 3 |
+| slow_hot | doubled | 16 | 3.97 | -3.97 to +2.96 | 41 / 80 | 1.898 | 1, 3 |
+| slow_cold | doubled | 16 | 5.79 | -5.79 to +3.28 | 42 / 79 | 1.901 | 1, 3 |
 
-At slow_cold, at both loads, the run stopped at seed 41, the fourth seed: after its calibration D0
-decided 0 at every instant of the residual run's ramp, even at four times its margin (-31.7 to +19.9 mV
-at the sampler input), so its residual was not read and the later seeds did not run. The logic trimmed it to 41 on a
-threshold of -45.05 mV at trim 64 read on step A's ramp. A working run with a steeper ramp read D0 at
--25.7, -7.7 and +10.7 mV at trims 64, 52 and 41, so this sampler's threshold depends on the ramp's
-slope by tens of mV. The cause is not found (`signoff/pending`, row `sampler-seeds-slow-cold`). The worst residual read, 4.89 mV at slow_hot with
-doubled loads, is about two and a half LSB. The CTLE's own offset moves every sampler's level alike,
+Every seed is read at every corner and load. The earlier run on 532232d stopped at seed 41 at
+slow_cold: step A's first decision fell on the CTLE's overshoot after the jump to the ramp's start,
+and the bench took the midpoint of a 33 mV gap as the threshold (note "sampler bench: threshold
+misread"). Step C now reads about 1 mV a decision, because the samplers' kickback on the shared node
+left gaps of more than two 1 mV steps, so the worst residuals are about 1 mV coarser than before.
 and the trims take it out with the samplers' own offsets, since the mute keeps the live pair in the
 path.
 
@@ -470,6 +469,7 @@ nanosecond whether the lane runs or idles; the bench fails unless every analog b
 | bias: nbias within 1 % of its running value | 3.38 | WAKE_TIME, 40 ns |
 | CTLE: both stages' output common mode within 1 % | 2.88 | WAKE_TIME, 40 ns |
 | interpolators and c2mos: all four sampler pins rail to rail, duty 50 +-2 %, spacing 31.25 +-2 ps | 2.94 | WAKE_TIME, 40 ns |
+| trims: every sampler's tp and tn within half an LSB, trims (0, 127, 64, 32); worst corner slow_hot 27.20 (idle bench on 89b2414) | 20.47 | WAKE_TIME, 40 ns |
 | dividers: first good ck1g and ckword edges, from `rstb` rising | 0.21 | first qualifier window, 32 ns |
 
 The first 8 GHz cycle at CKI comes 1.58 ns after `pd` falls, and the duty settles to 50 +-2 % by
