@@ -3,28 +3,9 @@
 The four locked corners pair slow transistors with slow passives and fast transistors with fast
 passives, each at the supply and temperature that go with them. The specification's ranges (supply
 0.7 V +-5 %, 0 to 105 C, ASAP7 tt, ss and ff, passives +-15 % through `res_scale` and `cap_scale`, with
-`cwire` at 0.15 fF on every net) also allow the crossings in the table below. Each leaf cell's shortest
-block bench was run once at each crossing, outside CI, on the cells of commit 49f3695, with one ngspice
-thread a run and at most three runs at a time. Each was also run once at the locked corners slow_hot
-and fast_cold, which are the nearest locked corners of the new crossings. The demux12 rows were rerun
-at all six corners after the cell was redesigned (latches closed by clocked keepers, 44 devices a cell
-in place of 54). They come from working runs of demux_aperture, made in the same way on the cells of
-the current work tree after that redesign (its demux12 is the one of commit 25b2168), one run folder a
-corner (`build/crossed-demux/aperture-CORNER`). The align rows were rerun at all six corners after
-the cell changed (its edge flops now take E0 and E1 directly, without the two minimum inverters that
-the data flops keep). They come from working runs of align_bench, made in the same way on the cells
-and benches of the current work tree after that change, one run folder a corner
-(`build/crossed-align/bench-CORNER`). The sampler and div2 rows were rerun at all six corners after
-both cells changed. The sampler got its R-2R trim DAC (1b4b0e0), `q` parked low in pd (99fd684) and its
-reset equalizers (7e6d412, merged in 526aac5), and div2 now holds its slave node low in reset (61a9d43).
-They come from working runs of sampler_bench and div_chain on the cells and benches of commit 6b78497,
-one run folder a corner, with one ngspice thread a run and at most two runs at a time. On that commit
-the sampler bench's default parts include `memory`, which the first pass did not run. align_bench,
-clkbuf_load and c2mos_duty place samplers as the load of their own cell, so the align rows ran with the
-sampler of commit 50847eb and the clkbuf and c2mos rows with that of commit 49f3695, both older than
-the sampler's trim DAC. The three new crossings are defined in
-`benches/blocks/crossed_corners.toml`. `tools/corner_header.py` looks a name up there only when it is
-not a locked corner, so they are not signoff corners.
+`cwire` at 0.15 fF on every net) also allow the crossings in the table below. The three new crossings
+are defined in `benches/blocks/crossed_corners.toml`. `tools/corner_header.py` looks a name up there
+only when it is not a locked corner, so they are not signoff corners.
 
 | Corner | Process | vdd (V) | Temperature (C) | res_scale, cap_scale | Nearest locked corner |
 |---|---|---|---|---|---|
@@ -33,14 +14,47 @@ not a locked corner, so they are not signoff corners.
 | slow_fast_rc | ss | 0.665 | 105 | 0.85 | slow_hot (passives differ) |
 | fast_slow_rc | ff | 0.735 | 0 | 1.15 | fast_cold (passives differ) |
 
-Each bench was run as `python3 benches/blocks/BENCH.py CORNER RUNDIR` with its default options. We
-chose ctle_ac over ctle_eye for ctle_stage, pi_cin over pi_mixer for pi_mixer and demux_aperture over
-demux_tree for demux12, because they are the shorter benches of those cells. clkdummy has no bench and
-no target of its own. It is part of the load in clkbuf_load and c2mos_duty. No bench took more than
-10 minutes at any corner. The longest run was demux_aperture at slow_cold (593 s, of which 576 s
-were CPU time). The six demux_aperture runs took 477 to 576 CPU seconds each, the six align_bench runs
-131 to 145, the six sampler_bench runs on commit 6b78497 356 to 445 and the six div_chain runs on that
-commit 116 to 132.
+Each leaf cell's shortest block bench was run once at each crossing, outside CI, with one ngspice
+thread a run. Each was also run once at the locked corners slow_hot and fast_cold, which are the
+nearest locked corners of the new crossings. A cell's rows were rerun at all six corners whenever the
+cell changed, or the sampler that its bench places as a load, so the rows come from the cells of the
+commits below. Every rerun was a working run of the same bench, one run folder a corner.
+
+| Rows | Cells of commit | Rerun because |
+|---|---|---|
+| term, bias, pi_latch, pi_mixer | 49f3695 | first pass, at most three runs at a time |
+| demux12 | 25b2168 (its demux12) | latches closed by clocked keepers, 44 devices a cell in place of 54 |
+| sampler, div2 | 6b78497 | the sampler's R-2R trim DAC (1b4b0e0), `q` parked low in pd (99fd684) and reset equalizers (7e6d412, merged in 526aac5), and div2 holding its slave node low in reset (61a9d43) |
+| ctle_stage, align, clkbuf, c2mos | d390564 | ctle_stage's common-mode amplifier resized (ca7ae22), and the new sampler as the load in align_bench, clkbuf_load and c2mos_duty |
+
+The reruns on 6b78497 and d390564 ran at most two at a time. On 6b78497 the sampler bench's default
+parts include `memory`, which the first pass did not run. The sampler of d390564 is the one of
+6b78497, so every row that involves a sampler now comes from the same cell. The runs on d390564 are
+in `build/crossed-BENCH/CORNER`, and ctle_ac's `--seeds 16` runs (the sampler bench's 16 named seeds,
+both stages with mismatch) in `build/crossed-ctle_ac-seeds/CORNER`.
+
+Each bench was run as `python3 benches/blocks/BENCH.py CORNER RUNDIR` with its default options, and
+ctle_ac on d390564 also with `--seeds 16`. We chose ctle_ac over ctle_eye for ctle_stage, pi_cin over
+pi_mixer for pi_mixer and demux_aperture over demux_tree for demux12, because they are the shorter
+benches of those cells. clkdummy has no bench and no target of its own. It is part of the load in
+clkbuf_load and c2mos_duty. No bench took more than 10 minutes at any corner. The longest run was
+demux_aperture at slow_cold (593 s, of which 576 s were CPU time).
+
+| Bench | Cells of commit | CPU seconds a run, over the six corners |
+|---|---|---|
+| demux_aperture | 25b2168 (its demux12) | 477 to 576 |
+| sampler_bench | 6b78497 | 356 to 445 |
+| div_chain | 6b78497 | 116 to 132 |
+| ctle_ac | d390564 | 2.6 to 3.5 |
+| ctle_ac `--seeds 16` | d390564 | 2.8 to 3.8 |
+| align_bench | d390564 | 49.8 to 62.2 |
+| clkbuf_load | d390564 | 20.4 to 25.5 |
+| c2mos_duty | d390564 | 31.9 to 36.5 |
+
+The CPU of a run on d390564 is that of the bench and its ngspice runs together. The earlier align runs,
+on the cells of the edge flop change (50847eb), took 131 to 145 CPU seconds with the same bench and
+the same align cell but the older sampler. No reference deck was timed with either pass, so the machines of the two passes are not
+compared.
 
 ## Results
 
@@ -56,8 +70,9 @@ two printed figures, they are separated by a slash.
 | term | term_check | `term.vcm_undriven_v[run]` | 0.4748 | 0.4748 | 0.4748 | 0.5248 | 0.4748 | 0.5248 | 0.45 to 0.55 (bench) |
 | bias | bias_wake | `bias.tail_ua_per_fin[load=600]` | 8.346 | 9.542 | 8.511 | 9.663 | 8.511 | 9.663 | about 10 (Levels and timing), 8 to 12 (bench) |
 | bias | bias_wake | `bias.wake_ns[load=600]` | 4.36 | 2.74 | 3.40 | 3.36 | 4.52 | 2.54 | <= 40 (bench) |
-| ctle_stage | ctle_ac | `ctle.stage2.out_cm_v[code=0]` | 0.4864 | 0.4823 | 0.5038 | 0.5188 | 0.4857 | 0.5281 | 0.45 to 0.55 (Levels and timing) |
-| ctle_stage | ctle_ac | `ctle.stage1.peaking_db`, code 0 / code 15 | 6.27 / 6.93 | 4.69 / 6.04 | 4.10 / 4.83 | 7.00 / 8.47 | 5.54 / 6.07 | 5.32 / 7.02 | code 15 above code 0 (Cells) |
+| ctle_stage | ctle_ac | `ctle.stage2.out_cm_v[code=0]` | 0.4756 | 0.4709 | 0.4823 | 0.5183 | 0.4718 | 0.5231 | 0.45 to 0.55 (Levels and timing) |
+| ctle_stage | ctle_ac `--seeds 16` | lowest / highest output CM of both stages over the 16 seeds (V) | 0.4575 / 0.4838 | 0.4538 / 0.4790 | 0.4697 / 0.4873 | 0.5011 / 0.5273 | 0.4543 / 0.4794 | 0.5059 / 0.5321 | 0.45 to 0.55 at every seed (Levels and timing) |
+| ctle_stage | ctle_ac | `ctle.stage1.peaking_db`, code 0 / code 15 | 6.23 / 6.91 | 4.63 / 6.01 | 3.75 / 4.53 | 7.00 / 8.47 | 5.48 / 6.03 | 5.28 / 6.99 | code 15 above code 0 (Cells) |
 | ctle_stage | ctle_ac | `ctle.mute.rejection_db` | 44.8 | 44.6 | 40.5 | 48.7 | 43.1 | 46.1 | >= 20 (bench) |
 | sampler | sampler_bench | `sampler.clk_q_ps` | 34.59 | 23.66 | 32.38 | 22.66 | 35.60 | 20.44 | <= 40 at slow (Levels and timing) |
 | sampler | sampler_bench | `sampler.trim_lsb_mv.cm45`, `.cm50`, `.cm55`, least / most | 1.850 / 1.940 | 1.893 / 1.928 | 1.866 / 1.913 | 2.092 / 2.244 | 1.867 / 1.925 | 2.098 / 2.226 | 1.5 to 2.5 (Cells) |
@@ -71,12 +86,12 @@ two printed figures, they are separated by a slash.
 | pi_latch | pi_latch | `pi_latch.held_drift_v.code63` | 0.0243 | 0.0119 | 0.0537 | 0.0041 | 0.0537 | 0.0041 | 0.054 at slow_hot (Cell design), <= 10 % of vdd (bench) |
 | pi_mixer | pi_cin | `pi.idd_ua.code0` | 259.21 | 308.08 | 257.79 | 308.68 | 257.25 | 309.05 | none |
 | pi_mixer | pi_cin | `pi.idd_pd_ua` | 0.002 | 0.103 | 0.044 | 0.005 | 0.044 | 0.005 | <= 5 (bench) |
-| c2mos | c2mos_duty | `c2mos.duty_err_pct` | 0.305 | 0.292 | 0.200 | 0.285 | 0.198 | 0.287 | <= 1 (Levels and timing) |
+| c2mos | c2mos_duty | `c2mos.duty_err_pct` | 0.257 | 0.292 | 0.201 | 0.279 | 0.199 | 0.281 | <= 1 (Levels and timing) |
 | c2mos | c2mos_duty | `c2mos.idd_pd_ua` | 0.0008 | 0.1230 | 0.0641 | 0.0019 | 0.0641 | 0.0019 | <= 2 (bench) |
-| clkbuf | clkbuf_load | `clkbuf.lane_duty_change_pct` | 0.249 | 0.461 | 0.144 | 0.587 | 0.146 | 0.609 | <= 1 (bench) |
-| clkbuf | clkbuf_load | low_v / high_v of the rx_afe row (V) | -0.013 / 0.680 | -0.012 / 0.682 | -0.007 / 0.676 | -0.017 / 0.755 | -0.006 / 0.676 | -0.017 / 0.757 | within 5 % of vdd of each rail (bench) |
+| clkbuf | clkbuf_load | `clkbuf.lane_duty_change_pct` | 0.160 | 0.380 | 0.047 | 0.525 | 0.058 | 0.550 | <= 1 (bench) |
+| clkbuf | clkbuf_load | low_v / high_v of the rx_afe row (V) | -0.012 / 0.679 | -0.011 / 0.682 | -0.005 / 0.674 | -0.017 / 0.755 | -0.004 / 0.675 | -0.017 / 0.756 | within 5 % of vdd of each rail (bench) |
 | clkdummy | none (load in clkbuf_load) | none | - | - | - | - | - | - | none |
-| align | align_bench | `lane.handoff_margin_ps` | 40.75 | 27.25 | 37.75 | 26.00 | 41.80 | 23.37 | >= 15 (bench) |
+| align | align_bench | `lane.handoff_margin_ps` | 40.86 | 27.53 | 38.06 | 26.12 | 41.92 | 23.57 | >= 15 (bench) |
 | align | align_bench | `align.output_errors` | 0 | 0 | 0 | 0 | 0 | 0 | 0 (bench) |
 | div2 | div_chain | `div.fmax_checked_ghz` | 16 | 18 | 16 | 18 | 16 | 18 | divides 16 GHz (Cell design) |
 | div2 | div_chain | `div.rstb_setup_taken_min_ps` | 30.0 | 30.0 | 30.0 | 20.0 | 30.0 | 20.0 | 30 at the slow corners (Cell design) |
@@ -90,12 +105,41 @@ The sampler rows take the worst of the three input common modes where the bench 
 for each. `cm55` had the largest held-decision glitch at every corner, and the power-down current
 with the clock stopped high was at least that with the clock stopped low. The demux12 distances
 (78.2, 125.3, 42.6 and 109.0 ps) are those that demux_tree gives at slow_hot, because demux_tree was
-not run at the crossings. In every align run the least handoff
-margin is the hold of D1 into its flop, and the edge flops kept at least 47.89 ps (E0 hold at
-fast_cold). The align margin rose from 38.89 ps at slow_cold and from 36.87 ps at slow_hot with the
-change, and it is the same as before at the other four corners. sampler_bench exited non-zero at all
-six corners on commit 6b78497 (on the cells of 49f3695 only at fast_hot_low and slow_fast_rc). Every
-other run passed its own checks.
+not run at the crossings. In every align run the least handoff margin is the hold of D1 into its
+flop, and the edge flops kept at least 48.09 ps (E0 hold at fast_cold). The edge flop change of
+50847eb had raised that margin from 38.89 ps at slow_cold and from 36.87 ps at slow_hot.
+sampler_bench exited non-zero at all six corners on commit 6b78497 (on the cells of 49f3695 only at
+fast_hot_low and slow_fast_rc). Every other run passed its own checks, and every run on d390564
+exited 0.
+
+### What moved on d390564
+
+No rerun figure left its target, and most moved by a little. The table below gives the range over
+the six corners in the earlier rows and on d390564.
+
+| Figure | Earlier rows | d390564 | Largest move |
+|---|---|---|---|
+| `ctle.stage2.out_cm_v[code=0]` (V) | 0.4823 to 0.5281 | 0.4709 to 0.5231 | -21.5 mV at slow_fast_rc |
+| `ctle.stage1.peaking_db`, code 0 (dB) | 4.10 to 7.00 | 3.75 to 7.00 | -0.35 dB at slow_fast_rc |
+| `ctle.stage1.peaking_db`, code 15 (dB) | 4.83 to 8.47 | 4.53 to 8.47 | -0.30 dB at slow_fast_rc |
+| `lane.handoff_margin_ps` | 23.37 to 41.80 | 23.57 to 41.92 | +0.31 ps at slow_fast_rc |
+| `clkbuf.lane_duty_change_pct` | 0.144 to 0.609 | 0.047 to 0.550 | -0.097 at slow_fast_rc |
+| `c2mos.duty_err_pct` | 0.198 to 0.305 | 0.199 to 0.292 | -0.048 at slow_cold |
+
+The output CM of ctle_stage without mismatch fell at every corner, by 0.5 mV at fast_slow_rc to
+21.5 mV at slow_fast_rc. It now sits between 6.5 mV below and 7.5 mV above 0.714 vdd, the level that
+Cell design gives for the common-mode loop, where the old cell was up to 29 mV above it (slow_fast_rc).
+The peaking fell with it, by 0.30 to 0.35 dB at slow_fast_rc and by at most 0.06 dB elsewhere, and
+code 15 still peaks at least 0.55 dB above code 0 (slow_hot). The mute's rejection printed the same
+figures as before. Over the 16 seeds every output CM of both stages stayed inside 0.45 to 0.55 V at
+all six corners. At slow_hot and fast_cold the lowest and highest (0.4543 and 0.5321 V) are those of
+the design review's W7 runs on ca7ae22.
+
+align, clkbuf and c2mos did not change, only their load samplers did. With the sampler of 6b78497 in
+place of that of 50847eb the align margin rose by 0.11 to 0.31 ps. With it in place of that of
+49f3695 the clkbuf's duty change fell by 0.06 to 0.10 points, the rx_afe row's levels moved by at most
+2 mV, and the c2mos duty error fell from 0.305 to 0.257 % at slow_cold and moved by at most 0.006
+points elsewhere. The c2mos pd current did not move.
 
 ## What failed or missed its target
 
@@ -132,8 +176,9 @@ The following runs passed but sit at or near a limit, and are listed for the rec
 - div_chain at slow_fast_rc and slow_hot: `div1.ck_to_q_rise_ps` = 38.2 ps, 0.2 ps above the 29 to
   38 ps that Cell design quotes at slow_hot. That section gives the same 0.2 ps as the delay that the
   reset device of 61a9d43 adds to ck->q.
-- ctle_ac at fast_cold: `ctle.stage2.out_cm_v[code=0]` = 0.5281 V, inside the 0.45 to 0.55 V target
-  but above the 0.525 V that Cell design gives for the common-mode loop. fast_slow_rc printed 0.5188 V.
+- ctle_ac `--seeds 16` at fast_hot_low: stage 1's output CM at seed 163 is 0.4538 V, 3.8 mV above
+  the 0.45 V floor and the lowest of the six corners (0.4543 V at slow_hot, 0.4575 V at slow_cold).
+  Without mismatch that stage sits at 0.4703 V there.
 - demux_aperture at slow_fast_rc: `demux12.nf2.rise.hold_need_ps` = 2.4 ps, as at slow_hot, which is
   the 2.4 ps that Cell design gives as the most the cell needs. The bench steps the data by 3 ps, so
   each need is known only to within 3 ps.
@@ -160,4 +205,5 @@ current is about 3.3 uW for four samplers at fast_hot_low, a small share of the 
 model takes the sampler's noise from its own block run at each corner. None of the three was mended,
 and each stands in `signoff/pending` as a listed miss with its figure from commit 6b78497 (review rows
 C1 to C3). The noise miss at slow_fast_rc is gone. The pd check that failed at every corner was brought in
-line with the cell's parked `q`.
+line with the cell's parked `q`. The reruns of ctle_stage, align, clkbuf and c2mos on d390564 added no
+miss.
