@@ -5,9 +5,10 @@
 #                  capacitors, and the measurements' own tests pass; then the project's sign-off:
 #                  every bench at every corner, then the verdict
 #   make bench BENCH=pi CORNER=slow_hot   one sign-off bench at one corner, under build/bench
-#   make channel   the channel bench
+#   make channel   the channel bench: the 15 dB channel and the 10 and 20 dB channels of the family
+#   make channel-spice   the three channels' SPICE forms from the model, benches/channel*.sp
 #   make lane-dev CORNER=typical BEHAV="sampler align"   a working run with named behavioural blocks
-#   make plots     the channel loss plot, and the eye and training plots of the sign-off run's lane
+#   make plots     the three channels' loss plot, and the eye and training plots of the sign-off run's lane
 #                  folder (LANE_RUN, one corner), under doc/plots; PULLIN_RUN=build/lane-pullin adds
 #                  the pull-in run's code to the training plot
 #   make lane-pullin   the transistor lane at typical started 4 codes early of the logic's code, 480 bits,
@@ -34,7 +35,7 @@ SEED_RUNS := typical slow_hot slow_cold fast_cold slow_hot_wire2x slow_cold_wire
 
 BENCH ?= lane
 
-.PHONY: help setup lane test bench channel lane-dev lane-pullin plots jtol flow sampler-seeds
+.PHONY: help setup lane test bench channel channel-spice lane-dev lane-pullin plots jtol flow sampler-seeds
 
 help:
 	@sed -n '2,/^PYTHON/{/^#/s/^# \{0,1\}//p}' Makefile
@@ -52,6 +53,11 @@ bench: setup
 
 channel: setup
 	signoff sim $(CONFIG) channel
+
+channel-spice: setup
+	$(PYTHON) model/channel.py --spice benches/channel.sp
+	$(PYTHON) model/channel.py --channel 10 --spice benches/channel_10db.sp
+	$(PYTHON) model/channel.py --channel 20 --spice benches/channel_20db.sp
 
 test: setup
 	$(PYTHON) tools/check_cells.py

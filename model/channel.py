@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""lahar channel: switch package, 150 mm of board stripline, retimer package, 150 fF pads at both ends.
+"""lahar channel: switch package, board stripline, retimer package, 150 fF pads at both ends.
+
+The specification's channel has 150 mm of stripline and loses 15 dB at 8 GHz. Two more channels of the same
+construction, the family of the CTLE training, have the stripline's length solved for 10 and 20 dB of SDD21
+at 8 GHz (solve_length), rounded to 10 um. Every function below takes the stripline's length (m) and
+defaults to the specification's.
 
 The pair is two uncoupled 50 ohm lines (100 ohm differential), so the differential insertion loss SDD21 is
 the S21 of one line between 50 ohm ends, and each pin carries its own 150 fF of pad and ESD capacitance.
@@ -26,18 +31,22 @@ taken out, realised as a matched two-port (state networks of controlled sources,
 50 ohm T line of delay T0 (rel=10) behind it. The rest of the lines' own reflection (-18.5 dB at 100 MHz,
 below -22 dB above 1 GHz, from R/wL and the dielectric dispersion) is left out; the pads' is kept.
 
-    python3 model/channel.py                       figures of the model and the fit
+    python3 model/channel.py [--channel 10]        figures of the model and the fit
     python3 model/channel.py --spice benches/channel.sp
-    python3 model/channel.py --plot doc/plots/channel_loss.png
+    python3 model/channel.py --channel 10 --spice benches/channel_10db.sp
+    python3 model/channel.py --channel 20 --spice benches/channel_20db.sp
+    python3 model/channel.py --plot doc/plots/channel_loss.png      the three channels' loss
 """
 import argparse
+import io
 import os
 import shutil
 import subprocess
 import sys
 import tempfile
 import warnings
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from functools import lru_cache
 
 import numpy as np
 import skrf as rf
@@ -117,7 +126,11 @@ RETIMER_PKG = Section(
     k_ret=1.6,
 )
 
-SECTIONS = (SWITCH_PKG, BOARD, RETIMER_PKG)
+LENGTH = BOARD.length
+
+
+def sections(length=LENGTH):
+    return (SWITCH_PKG, replace(BOARD, length=length), RETIMER_PKG)
 
 
 def permittivity(f, er, tan_d):
@@ -158,25 +171,25 @@ def series_r(r, f):
     return rf.Network(s=s, f=f, f_unit="Hz", z0=Z0)
 
 
-def r_dc():
+def r_dc(length=LENGTH):
     """DC resistance of the three lines in series (ohm)."""
-    return sum(sec.rdc * sec.length for sec in SECTIONS)
+    return sum(sec.rdc * sec.length for sec in sections(length))
 
 
-def lines(f):
+def lines(f, length=LENGTH):
     """Two-port of the three lines alone (no pads), 50 ohm ports, as a scikit-rf Network on f (Hz, >= 0)."""
     f = np.asarray(f, dtype=float)
     pos = f > 0
     s = np.zeros((len(f), 2, 2), dtype=complex)
     freq = rf.Frequency.from_f(f[pos], unit="Hz")
     net = None
-    for sec in SECTIONS:
+    for sec in sections(length):
         r, l, g, c = rlgc(sec, f[pos])
         line = rf.media.DistributedCircuit(freq, z0_port=Z0, R=r, L=l, G=g, C=c).line(sec.length, "m")
         net = line if net is None else net ** line
     s[pos] = net.s
     if not pos.all():                  # DC: the lines are their DC resistance
-        s[~pos] = series_r(r_dc(), [0.0]).s
+        s[~pos] = series_r(r_dc(length), [0.0]).s
     return rf.Network(s=s, f=f, f_unit="Hz", z0=Z0)
 
 
@@ -189,25 +202,80 @@ def pad(f):
     return rf.Network(s=s, f=f, f_unit="Hz", z0=Z0)
 
 
-def channel(f):
+def channel(f, length=LENGTH):
     """One line of the pair with its pads: the Network whose S21 is SDD21."""
-    return pad(f) ** lines(f) ** pad(f)
+    return pad(f) ** lines(f, length) ** pad(f)
 
 
-def sdd21(f):
-    return channel(f).s[:, 1, 0]
+def sdd21(f, length=LENGTH):
+    return channel(f, length).s[:, 1, 0]
 
 
-def loss_db(f):
-    return -20 * np.log10(np.abs(sdd21(np.atleast_1d(f))))
+def loss_db(f, length=LENGTH):
+    return -20 * np.log10(np.abs(sdd21(np.atleast_1d(f), length)))
 
 
-def group_delay(f):
+def group_delay(f, length=LENGTH):
     """Group delay of SDD21 (s) at f, by a 1 MHz central difference."""
     f = np.atleast_1d(np.asarray(f, dtype=float))
     df = 1e6
-    d = np.angle(sdd21(f + df / 2) / sdd21(f - df / 2))
+    d = np.angle(sdd21(f + df / 2, length) / sdd21(f - df / 2, length))
     return -d / (2 * np.pi * df)
+
+
+# ---- the family: one stripline length a target loss ------------------------------------------------
+
+LENGTH_STEP = 10e-6    # m, the solved lengths are rounded to this
+
+
+@lru_cache(maxsize=None)
+def solve_length(target_db):
+    """The stripline length (m) for target_db of SDD21 at F_NYQ, by bisection, rounded to LENGTH_STEP."""
+    lo, hi = 0.0, 1.0
+    if not loss_db(F_NYQ, lo)[0] < target_db < loss_db(F_NYQ, hi)[0]:
+        raise ValueError(f"no stripline from 0 to {hi} m loses {target_db} dB at 8 GHz")
+    while hi - lo > LENGTH_STEP / 100:
+        mid = (lo + hi) / 2
+        if loss_db(F_NYQ, mid)[0] < target_db:
+            lo = mid
+        else:
+            hi = mid
+    return round((lo + hi) / 2 / LENGTH_STEP) * LENGTH_STEP
+
+
+@dataclass(frozen=True)
+class Member:
+    target_db: float
+    spice: str                 # the SPICE form, from the project's root
+    fixed: float = None        # m, a length set by the specification; otherwise solved for target_db
+
+    @property
+    def name(self):
+        return f"{self.target_db:g}db"
+
+    @property
+    def length(self):
+        return self.fixed if self.fixed is not None else solve_length(self.target_db)
+
+    @property
+    def command(self):
+        option = "" if self.fixed is not None else f" --channel {self.target_db:g}"
+        return f"python3 model/channel.py{option} --spice {self.spice}"
+
+
+FAMILY = (
+    Member(10.0, "benches/channel_10db.sp"),
+    Member(15.0, "benches/channel.sp", fixed=LENGTH),
+    Member(20.0, "benches/channel_20db.sp"),
+)
+SPEC = FAMILY[1]
+
+
+def member(target_db):
+    for m in FAMILY:
+        if m.target_db == target_db:
+            return m
+    raise ValueError(f"no channel of {target_db} dB in the family")
 
 
 # ---- the bench's stimulus and the pulse response by inverse FFT ----------------------------------------
@@ -223,16 +291,17 @@ def pulse_spectrum(f, amp, width=UI, edge=EDGE, start=T_START):
     return amp * width * np.sinc(f * width) * np.sinc(f * edge) * np.exp(-2j * np.pi * f * centre)
 
 
-def pulse_response(v_src, df=5e6, f_model=100e9, dt=0.25e-12, width=UI, edge=EDGE, start=T_START):
+def pulse_response(v_src, df=5e6, f_model=100e9, dt=0.25e-12, width=UI, edge=EDGE, start=T_START,
+                   length=LENGTH):
     """Differential voltage across the 50 ohm a side load when a 50 ohm a side source of differential EMF
     v_src sends one trapezoid pulse. Returns (t, v). The ends are the S-parameters' reference, so the load
-    voltage is SDD21 x EMF / 2; the model is evaluated to f_model and taken as zero above (SDD21 is 113 dB
-    down at 100 GHz)."""
+    voltage is SDD21 x EMF / 2; the model is evaluated to f_model and taken as zero above (SDD21 of the
+    15 dB channel is 113 dB down at 100 GHz, of the 10 dB channel 76 dB)."""
     n_half = int(round(1 / (2 * dt * df)))
     f = np.arange(n_half + 1) * df
     v = np.zeros(n_half + 1, dtype=complex)
     k = f <= f_model
-    v[k] = sdd21(f[k]) * pulse_spectrum(f[k], v_src, width, edge, start) / 2
+    v[k] = sdd21(f[k], length) * pulse_spectrum(f[k], v_src, width, edge, start) / 2
     n = 2 * n_half
     t = np.arange(n) * dt
     return t, np.fft.irfft(v, n=n) * n * df
@@ -244,29 +313,29 @@ def pulse_response(v_src, df=5e6, f_model=100e9, dt=0.25e-12, width=UI, edge=EDG
 # The fit is of the lines with half their DC resistance taken off each end (so the fitted part is an exact
 # thru at DC: the DC path is the two resistors, with no leak to ground) and with the delay T0 taken out.
 
-FIT_F_MAX = 50e9       # Hz, top of the fit: SDD21 is 63 dB down there
+FIT_F_MAX = 50e9       # Hz, top of the fit: SDD21 is 43, 63 and 84 dB down there (10, 15, 20 dB channels)
 FIT_POLES = (3, 8)     # starting real poles and complex pairs of the fit
 C_STATE = 1e-12        # F, the state nodes' capacitance (scales the realisation, not the response)
 
 
-def t0():
+def t0(length=LENGTH):
     """Delay taken out before the fit: the three lines' delay at infinite frequency."""
-    return sum(delay_inf(sec) for sec in SECTIONS)
+    return sum(delay_inf(sec) for sec in sections(length))
 
 
-def lines_fitted_part(f):
+def lines_fitted_part(f, length=LENGTH):
     """The lines with Rdc/2 taken off each end: the two-port that the fit stands for."""
-    half = series_r(r_dc() / 2, f)
-    return half.inv ** lines(f) ** half.inv
+    half = series_r(r_dc(length) / 2, f)
+    return half.inv ** lines(f, length) ** half.inv
 
 
-def fit():
+def fit(length=LENGTH):
     """Vector fit of H = S21 x exp(j w T0) of lines_fitted_part on DC..FIT_F_MAX, its DC point (1) kept
     exactly. No constant term: the loss grows without bound, so H goes to 0 at high frequency.
     Returns (poles, residues, T0, err), err the largest |fit - H| over the fit band."""
     f = np.unique(np.concatenate([np.logspace(5, 8, 31), np.linspace(0, FIT_F_MAX, 1001)]))
-    tau = t0()
-    h = lines_fitted_part(f).s[:, 1, 0] * np.exp(2j * np.pi * f * tau)
+    tau = t0(length)
+    h = lines_fitted_part(f, length).s[:, 1, 0] * np.exp(2j * np.pi * f * tau)
     nw = rf.Network(s=h.reshape(-1, 1, 1), f=f, f_unit="Hz", z0=Z0)
     vf = rf.vectorFitting.VectorFitting(nw)
     with warnings.catch_warnings():
@@ -293,17 +362,17 @@ def fit_response(poles, res, f):
     return h.sum(axis=1)
 
 
-def spice_form_sdd21(f, poles, res, tau):
+def spice_form_sdd21(f, poles, res, tau, length=LENGTH):
     """SDD21 of the SPICE form computed in Python: pad, Rdc/2, matched fit, delay, Rdc/2, pad."""
     f = np.asarray(f, dtype=float)
     s = np.zeros((len(f), 2, 2), dtype=complex)
     s[:, 0, 1] = s[:, 1, 0] = fit_response(poles, res, f) * np.exp(-2j * np.pi * f * tau)
-    half = series_r(r_dc() / 2, f)
+    half = series_r(r_dc(length) / 2, f)
     net = pad(f) ** half ** rf.Network(s=s, f=f, f_unit="Hz", z0=Z0) ** half ** pad(f)
     return net.s[:, 1, 0]
 
 
-def spice_text(poles, res, tau, err):
+def spice_text(poles, res, tau, err, chan=SPEC):
     """The subcircuit. One line of the pair between pin a (TX side) and pin b (RX side):
 
       a --Rdc/2-- ta --Vsa-- pa ==[matched fit]== pb --Vsb-- m ==[T: 50 ohm, T0]== tb --Rdc/2-- b
@@ -319,23 +388,33 @@ def spice_text(poles, res, tau, err):
     are transconductances of C_STATE Im p. The pads and the DC resistance are fixed: no corner scaling."""
     cs = C_STATE
     n_states = sum(1 if p.imag == 0 else 2 for p in poles)
-    sdd = spice_form_sdd21([F_NYQ], poles, res, tau)[0]
+    length = chan.length
+    rdc = r_dc(length)
+    sdd = spice_form_sdd21([F_NYQ], poles, res, tau, length)[0]
+    if chan.fixed is not None:
+        title = "lahar's lane channel"
+    else:
+        title = (f"the {chan.target_db:g} dB channel of lahar's family (the lane channel with a "
+                 f"{length * 1e3:g} mm stripline)")
     out = [
-        "* channel: lahar's lane channel, one 50 ohm line a side (100 ohm differential, uncoupled)",
-        "* GENERATED by model/channel.py (python3 model/channel.py --spice benches/channel.sp).",
+        f"* channel: {title}, one 50 ohm line a side (100 ohm differential, uncoupled)",
+        f"* GENERATED by model/channel.py ({chan.command}).",
         "* Do not edit by hand: change the model and generate again.",
         "*",
         "* pin, 150 fF pad, switch package, board stripline, retimer package, 150 fF pad, pin:",
     ]
-    for sec in SECTIONS:
-        out.append(f"*   {sec.name}: {sec.length * 1e3:.0f} mm, er {sec.er}, tan_d {sec.tan_d}, "
+    for sec in sections(length):
+        out.append(f"*   {sec.name}: {sec.length * 1e3:g} mm, er {sec.er}, tan_d {sec.tan_d}, "
                    f"Rdc {sec.rdc:.1f} ohm/m, Rs {sec.rs * 1e3:.3f} mohm/m/sqrt(Hz)")
+    if chan.fixed is None:
+        out.append(f"* The stripline's length is solved for {chan.target_db:g} dB of SDD21 at 8 GHz and "
+                   f"rounded to {LENGTH_STEP * 1e6:g} um.")
     out += [
-        f"* SPICE form of each line: pad, Rdc/2 = {r_dc() / 2:.4f} ohm, a matched vector fit of the lines "
+        f"* SPICE form of each line: pad, Rdc/2 = {rdc / 2:.4f} ohm, a matched vector fit of the lines "
         f"(Rdc/2 off each end,",
         f"*   delay T0 taken out; {len(poles)} poles, {n_states} states a direction, largest error "
         f"{err:.1e}), an ideal T line of T0 = {tau * 1e12:.2f} ps, Rdc/2, pad.",
-        f"* SDD21 at 8 GHz: model {loss_db(F_NYQ)[0]:.3f} dB, this form {-20 * np.log10(abs(sdd)):.3f} dB "
+        f"* SDD21 at 8 GHz: model {loss_db(F_NYQ, length)[0]:.3f} dB, this form {-20 * np.log10(abs(sdd)):.3f} dB "
         f"(computed by the generator).",
         "* Ground is node 0. Passive and fixed: no res_scale or cap_scale.",
         "*",
@@ -346,7 +425,7 @@ def spice_text(poles, res, tau, err):
         ta, tb, m = f"ta_{side}", f"tb_{side}", f"m_{side}"
         out += [f"* ---- line {side}: {a} to {b}",
                 f"Cpad_{a} {a} 0 {C_PAD:.6g}",
-                f"Rdc_{a} {a} {ta} {r_dc() / 2:.6g}",
+                f"Rdc_{a} {a} {ta} {rdc / 2:.6g}",
                 f"Vsa_{side} {ta} pa_{side} 0",
                 f"Ra_{side} pa_{side} 0 {Z0:g}",
                 f"Vsb_{side} {m} pb_{side} 0",
@@ -379,16 +458,16 @@ def spice_text(poles, res, tau, err):
                             f"Go{k}r{port}_{side} 0 p{other}_{side} {x1} 0 {2 / Z0 * 2 * r.real / mag:.8g}",
                             f"Go{k}i{port}_{side} 0 p{other}_{side} {x2} 0 {-2 / Z0 * 2 * r.imag / mag:.8g}"]
         out += [f"T_{side} {m} 0 {tb} 0 Z0={Z0:g} TD={tau:.6g} rel=10",
-                f"Rdc_{b} {tb} {b} {r_dc() / 2:.6g}",
+                f"Rdc_{b} {tb} {b} {rdc / 2:.6g}",
                 f"Cpad_{b} {b} 0 {C_PAD:.6g}"]
     out.append(".ends channel")
     return "\n".join(out) + "\n"
 
 
-def write_spice(path):
-    poles, res, tau, err = fit()
+def write_spice(path, chan=SPEC):
+    poles, res, tau, err = fit(chan.length)
     with open(path, "w") as fh:
-        fh.write(spice_text(poles, res, tau, err))
+        fh.write(spice_text(poles, res, tau, err, chan))
     return poles, res, tau, err
 
 
@@ -452,50 +531,63 @@ def ngspice_ac(subckt, rundir):
 
 # ---- plot -------------------------------------------------------------------------------------------------
 
-def plot(path, subckt):
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COLOURS = {10.0: "tab:green", 15.0: "tab:blue", 20.0: "tab:red"}
+
+
+def plot(path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    with tempfile.TemporaryDirectory(prefix="channel_plot_") as rundir:
-        f_sp, s_sp, meas = ngspice_ac(subckt, rundir)
     f = np.linspace(0, 20e9, 2001)
-    lm = loss_db(f)
-    l8 = loss_db(F_NYQ)[0]
     fig, ax = plt.subplots(figsize=(6.4, 3.8), dpi=90)
-    ax.plot(f / 1e9, -lm, color="tab:blue", lw=2.2, label="model (scikit-rf, RLGC)")
-    ax.plot(f_sp / 1e9, 20 * np.log10(np.abs(s_sp)), color="tab:orange", lw=1.0, ls="--",
-            label=f"SPICE ({os.path.basename(subckt)}, ngspice .ac)")
-    ax.plot([8], [-l8], "ko", ms=5)
-    ax.annotate(f"8 GHz: {l8:.2f} dB (model), {-20 * np.log10(meas['vd8']):.2f} dB (SPICE)",
-                xy=(8, -l8), xytext=(9.0, -l8 + 4), fontsize=8, arrowprops=dict(arrowstyle="-", lw=0.6))
+    for chan in FAMILY:
+        with tempfile.TemporaryDirectory(prefix="channel_plot_") as rundir:
+            f_sp, s_sp, meas = ngspice_ac(os.path.join(ROOT, chan.spice), rundir)
+        colour = COLOURS[chan.target_db]
+        l8 = loss_db(F_NYQ, chan.length)[0]
+        ax.plot(f / 1e9, -loss_db(f, chan.length), color=colour, lw=2.2,
+                label=f"{chan.length * 1e3:g} mm: {l8:.2f} dB (model), "
+                      f"{-20 * np.log10(meas['vd8']):.2f} dB (SPICE) at 8 GHz")
+        ax.plot(f_sp / 1e9, 20 * np.log10(np.abs(s_sp)), color="k", lw=0.8, ls="--")
+        ax.plot([8], [-l8], "ko", ms=4)
+    ax.plot([], [], color="k", lw=0.8, ls="--", label="SPICE forms (ngspice .ac)")
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("SDD21 (dB)")
     ax.set_xlim(0, 20)
-    ax.set_ylim(-45, 1)
+    ax.set_ylim(-55, 1)
     ax.grid(True, lw=0.4, alpha=0.6)
-    ax.legend(fontsize=8, loc="lower left")
-    ax.set_title("lahar channel: differential insertion loss, pads included\n"
-                 "made by model/channel.py --plot (scikit-rf model, ngspice .ac of the SPICE form)", fontsize=9)
+    ax.legend(fontsize=7.5, loc="lower left", title="stripline length", title_fontsize=7.5)
+    ax.set_title("lahar channels: differential insertion loss, pads included\n"
+                 "made by model/channel.py --plot (scikit-rf model, ngspice .ac of the SPICE forms)", fontsize=9)
     fig.tight_layout()
-    fig.savefig(path, dpi=90)
+
+    # a 64-colour palette keeps the committed PNG small
+    from PIL import Image
+    buf = io.BytesIO()
+    fig.savefig(buf, dpi=90)
     plt.close(fig)
+    buf.seek(0)
+    Image.open(buf).convert("RGB").quantize(colors=64).save(path, optimize=True)
 
 
-def summary():
-    poles, res, tau, err = fit()
+def summary(chan):
+    length = chan.length
+    poles, res, tau, err = fit(length)
     fq = np.array([0.0, 4e9, F_NYQ])
-    lq = loss_db(fq)
-    gd = group_delay([1e9, F_NYQ])
+    lq = loss_db(fq, length)
+    gd = group_delay([1e9, F_NYQ], length)
+    print(f"stripline {length * 1e3:g} mm")
     print(f"SDD21 loss at DC, 4 GHz, 8 GHz: {lq[0]:.3f} {lq[1]:.3f} {lq[2]:.3f} dB (model)")
     print(f"group delay at 1, 8 GHz: {gd[0] * 1e12:.1f} {gd[1] * 1e12:.1f} ps; T0 {tau * 1e12:.2f} ps")
-    for sec in SECTIONS:
+    for sec in sections(length):
         print(f"{sec.name}: loss at 8 GHz {-20 * np.log10(abs(lines_one(sec, F_NYQ))):.2f} dB, "
               f"Rdc {sec.rdc * sec.length:.2f} ohm, delay {delay_inf(sec) * 1e12:.1f} ps (at infinity)")
     ff = np.linspace(0, 40e9, 4001)
-    fc = spice_form_sdd21(ff, poles, res, tau)
+    fc = spice_form_sdd21(ff, poles, res, tau, length)
     print(f"fit: {len(poles)} poles ({sum(1 if p.imag == 0 else 2 for p in poles)} states), largest |error| "
           f"{err:.2e}; SPICE form at 8 GHz {-20 * np.log10(abs(fc[np.argmin(abs(ff - F_NYQ))])):.3f} dB; "
-          f"largest |SDD21 form - model| to 40 GHz {np.abs(fc - sdd21(ff)).max():.2e}")
+          f"largest |SDD21 form - model| to 40 GHz {np.abs(fc - sdd21(ff, length)).max():.2e}")
 
 
 def lines_one(sec, f):
@@ -506,19 +598,22 @@ def lines_one(sec, f):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--spice", metavar="FILE", help="write the SPICE subcircuit")
-    ap.add_argument("--plot", metavar="PNG", help="plot model and SPICE loss (runs ngspice .ac)")
-    ap.add_argument("--subckt", default=os.path.join(os.path.dirname(os.path.dirname(
-        os.path.abspath(__file__))), "benches", "channel.sp"), help="SPICE form for --plot")
+    ap.add_argument("--channel", type=float, default=SPEC.target_db,
+                    choices=[m.target_db for m in FAMILY], help="the family's channel by its loss (dB)")
+    ap.add_argument("--spice", metavar="FILE", help="write the channel's SPICE subcircuit")
+    ap.add_argument("--plot", metavar="PNG", help="plot the family's model and SPICE loss (runs ngspice .ac "
+                    "on the committed SPICE forms)")
     a = ap.parse_args()
+    chan = member(a.channel)
     if a.spice:
-        poles, res, tau, err = write_spice(a.spice)
-        print(f"wrote {a.spice}: {len(poles)} poles, T0 {tau * 1e12:.2f} ps, fit error {err:.1e}")
+        poles, res, tau, err = write_spice(a.spice, chan)
+        print(f"wrote {a.spice}: stripline {chan.length * 1e3:g} mm, {len(poles)} poles, "
+              f"T0 {tau * 1e12:.2f} ps, fit error {err:.1e}")
     if a.plot:
-        plot(a.plot, a.spice or a.subckt)
+        plot(a.plot)
         print(f"wrote {a.plot}")
     if not (a.spice or a.plot):
-        summary()
+        summary(chan)
 
 
 if __name__ == "__main__":
