@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
-"""Sign-off bench of the channel: rows channel_loss and channel_pulse.
+"""Sign-off bench of the channel family: each SPICE form's loss at 8 GHz and its pulse against the model.
 
     python3 benches/channel.py [RUNDIR]        (RUNDIR defaults to $SIGNOFF_DIR)
 
-1. ngspice .ac of benches/channel.sp between 50 ohm a side ends: SDD21 at 8 GHz -> loss_db.
-   The scikit-rf model's own figure is printed as model_loss_db.
-2. ngspice transient of the same subcircuit: one 1 UI (62.5 ps) pulse with 15 ps edges from a 50 ohm a side
-   source of 0.4 V differential EMF into 50 ohm a side, against the inverse FFT of the model's SDD21 for the
-   same source, pulse and loads -> pulse_error_pct, the worst |SPICE - IFFT| as % of the IFFT pulse's peak.
+Each channel runs in its own folder under RUNDIR: an ngspice .ac between 50 ohm a side ends gives SDD21 at
+8 GHz, and a transient of one 1 UI pulse (15 ps edges, 0.4 V differential EMF, 50 ohm a side at both ends)
+is compared with the inverse FFT of the model's SDD21, the worst error taken as % of the IFFT pulse's peak.
 
-The channel is passive and fixed: no corners. Any ngspice failure, missing output or failed measure exits
-non-zero with the reason, and no figure is printed.
+The 15 dB channel prints loss_db, model_loss_db and pulse_error_pct (rows channel_loss and channel_pulse).
+The 10 and 20 dB channels print loss_10db_db, model_loss_10db_db, pulse_error_10db_pct (and 20db), and
+their worst as family_loss_offset_db, the SPICE loss less its target with the larger size, and
+family_pulse_error_pct (rows channel_family_loss and channel_family_pulse). Any failure of any channel
+exits non-zero with the reason, and no figure is printed.
 """
 import os
 import subprocess
@@ -23,9 +24,9 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import numpy as np                      # noqa: E402
 import channel as model                 # noqa: E402
 
-SUBCKT = os.path.join(ROOT, "benches", "channel.sp")
 V_EMF = 0.4            # V, differential EMF of the bench transmitter (0.2 V a side, 50 ohm a side)
-T_STOP = 8e-9          # s: the pulse peaks 1.3 ns after it is sent and is below 0.1 % of its peak from 6 ns
+T_STOP = 8e-9          # s: the 20 dB channel's pulse peaks 1.9 ns after it is sent and is below 0.2 % of its
+                       # peak from 6 ns
 
 TRAN_DECK = """\
 * channel pulse: one 1 UI pulse, 15 ps edges, 50 ohm a side source into 50 ohm a side load
@@ -47,15 +48,14 @@ wrdata tran_vd.txt vd
 """
 
 
-def fail(msg):
-    print(f"channel bench: FAILED: {msg}", file=sys.stderr)
-    sys.exit(1)
+class BenchError(Exception):
+    pass
 
 
-def run_tran(rundir):
+def run_tran(subckt, rundir):
     deck = os.path.join(rundir, "channel_tran.sp")
     with open(deck, "w") as fh:
-        fh.write(TRAN_DECK.format(subckt=SUBCKT, a=V_EMF / 2, b=-V_EMF / 2, start=model.T_START,
+        fh.write(TRAN_DECK.format(subckt=subckt, a=V_EMF / 2, b=-V_EMF / 2, start=model.T_START,
                                   edge=model.EDGE, flat=model.UI - model.EDGE, stop=T_STOP))
     data = os.path.join(rundir, "tran_vd.txt")
     if os.path.exists(data):
@@ -69,51 +69,80 @@ def run_tran(rundir):
     bad = [ln.strip() for ln in log.splitlines()
            if any(w in ln.lower() for w in ("error", "failed", "aborted", "too small", "singular"))]
     if run.returncode != 0 or bad:
-        fail(f"ngspice transient (exit {run.returncode}): {' | '.join(bad[:3])}; see {rundir}/channel_tran.log")
+        raise BenchError(f"ngspice transient (exit {run.returncode}): {' | '.join(bad[:3])}; "
+                         f"see {rundir}/channel_tran.log")
     if not os.path.exists(data):
-        fail(f"ngspice transient wrote no output; see {rundir}/channel_tran.log")
+        raise BenchError(f"ngspice transient wrote no output; see {rundir}/channel_tran.log")
     d = np.loadtxt(data)
     if d.ndim != 2 or d.shape[0] < 1000 or d[-1, 0] < 0.999 * T_STOP:
-        fail(f"ngspice transient stopped early (last point {d[-1, 0] if d.ndim == 2 else 'none'} s)")
+        raise BenchError(f"ngspice transient stopped early (last point {d[-1, 0] if d.ndim == 2 else 'none'} s)")
     return d[:, 0], d[:, 1], wall
+
+
+def check(subckt, length, rundir):
+    """Loss and pulse error of one SPICE form against the model of the given stripline length (m).
+    Returns a dict of figures, or raises BenchError."""
+    os.makedirs(rundir, exist_ok=True)
+    if not os.path.isfile(subckt):
+        raise BenchError(f"{subckt} is missing (make channel-spice)")
+
+    # loss from the SPICE subcircuit
+    try:
+        _, _, meas = model.ngspice_ac(subckt, rundir)
+    except RuntimeError as e:
+        raise BenchError(f"{e}; see {rundir}/channel_ac.log")
+    out = {"loss_db": -20 * np.log10(meas["vd8"]), "loss4_db": -20 * np.log10(meas["vd4"]),
+           "model_loss_db": float(model.loss_db(model.F_NYQ, length)[0])}
+
+    # pulse: SPICE against the inverse FFT of the model's SDD21
+    t_sp, v_sp, wall = run_tran(subckt, rundir)
+    t_ft, v_ft = model.pulse_response(V_EMF, length=length)
+    v_ref = np.interp(t_sp, t_ft, v_ft)
+    peak = np.abs(v_ft[t_ft <= T_STOP]).max()
+    if not np.isfinite(v_sp).all() or peak <= 0:
+        raise BenchError(f"pulse response of {subckt} is not finite")
+    err = np.abs(v_sp - v_ref)
+    np.savetxt(os.path.join(rundir, "pulse_compare.txt"), np.column_stack([t_sp, v_sp, v_ref]),
+               header="t (s), SPICE vd (V), IFFT vd (V)")
+    out.update(pulse_error_pct=err.max() / peak * 100, points=len(t_sp), wall_s=wall, peak_v=peak,
+               t_peak_s=t_ft[np.argmax(np.abs(v_ft[t_ft <= T_STOP]))], t_worst_s=t_sp[np.argmax(err)])
+    return out
 
 
 def main():
     rundir = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
     if not rundir:
-        fail("no run folder: set SIGNOFF_DIR or give it as the first argument")
-    os.makedirs(rundir, exist_ok=True)
-    if not os.path.isfile(SUBCKT):
-        fail(f"{SUBCKT} is missing (python3 model/channel.py --spice benches/channel.sp)")
+        print("channel bench: FAILED: no run folder: set SIGNOFF_DIR or give it as the first argument",
+              file=sys.stderr)
+        return 1
 
-    # 1. loss from the SPICE subcircuit
-    try:
-        _, _, meas = model.ngspice_ac(SUBCKT, rundir)
-    except RuntimeError as e:
-        fail(f"{e}; see {rundir}/channel_ac.log")
-    loss = -20 * np.log10(meas["vd8"])
-    loss4 = -20 * np.log10(meas["vd4"])
-    model_loss = float(model.loss_db(model.F_NYQ)[0])
+    results = {}
+    for chan in model.FAMILY:
+        try:
+            results[chan] = check(os.path.join(ROOT, chan.spice), chan.length, os.path.join(rundir, chan.name))
+        except BenchError as e:
+            print(f"channel bench: FAILED: {chan.name} channel: {e}", file=sys.stderr)
+            return 1
 
-    # 2. pulse: SPICE against the inverse FFT of the model's SDD21
-    t_sp, v_sp, wall = run_tran(rundir)
-    t_ft, v_ft = model.pulse_response(V_EMF)
-    v_ref = np.interp(t_sp, t_ft, v_ft)
-    peak = np.abs(v_ft[t_ft <= T_STOP]).max()
-    if not np.isfinite(v_sp).all() or peak <= 0:
-        fail("pulse response is not finite")
-    err = np.abs(v_sp - v_ref)
-    worst = err.max() / peak * 100
-    i_pk = np.argmax(np.abs(v_ft[t_ft <= T_STOP]))
-    np.savetxt(os.path.join(rundir, "pulse_compare.txt"), np.column_stack([t_sp, v_sp, v_ref]),
-               header="t (s), SPICE vd (V), IFFT vd (V)")
+    for chan, r in results.items():
+        print(f"# {chan.name} ({chan.length * 1e3:g} mm): SPICE .ac loss {r['loss4_db']:.3f} dB at 4 GHz; "
+              f"transient {r['points']} points in {r['wall_s']:.1f} s wall; IFFT pulse peak "
+              f"{r['peak_v'] * 1e3:.2f} mV at {r['t_peak_s'] * 1e12:.0f} ps, worst error at "
+              f"{r['t_worst_s'] * 1e12:.0f} ps")
+    spec = results[model.SPEC]
+    print(f"loss_db = {spec['loss_db']:.4f}")
+    print(f"model_loss_db = {spec['model_loss_db']:.4f}")
+    print(f"pulse_error_pct = {spec['pulse_error_pct']:.4f}")
 
-    print(f"# SPICE .ac: loss {loss4:.3f} dB at 4 GHz; transient {len(t_sp)} points in {wall:.1f} s wall")
-    print(f"# IFFT pulse peak {peak * 1e3:.2f} mV at {t_ft[i_pk] * 1e12:.0f} ps; worst error at "
-          f"{t_sp[np.argmax(err)] * 1e12:.0f} ps")
-    print(f"loss_db = {loss:.4f}")
-    print(f"model_loss_db = {model_loss:.4f}")
-    print(f"pulse_error_pct = {worst:.4f}")
+    others = [chan for chan in model.FAMILY if chan is not model.SPEC]
+    for chan in others:
+        r = results[chan]
+        print(f"loss_{chan.name}_db = {r['loss_db']:.4f}")
+        print(f"model_loss_{chan.name}_db = {r['model_loss_db']:.4f}")
+        print(f"pulse_error_{chan.name}_pct = {r['pulse_error_pct']:.4f}")
+    offsets = [results[chan]["loss_db"] - chan.target_db for chan in others]
+    print(f"family_loss_offset_db = {max(offsets, key=abs):.4f}")
+    print(f"family_pulse_error_pct = {max(results[chan]['pulse_error_pct'] for chan in others):.4f}")
     return 0
 
 
