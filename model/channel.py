@@ -3,8 +3,8 @@
 
 The specification's channel has 150 mm of stripline and loses 15 dB at 8 GHz. Two more channels of the same
 construction, the family of the CTLE training, have the stripline's length solved for 10 and 20 dB of SDD21
-at 8 GHz (solve_length), rounded to 10 um. Every function below takes the stripline's length (m) and
-defaults to the specification's.
+at 8 GHz (solve_length), rounded to 10 um. The functions of the lines and of the whole channel take the
+stripline's length (m) and default to the specification's.
 
 The pair is two uncoupled 50 ohm lines (100 ohm differential), so the differential insertion loss SDD21 is
 the S21 of one line between 50 ohm ends, and each pin carries its own 150 fF of pad and ESD capacitance.

@@ -54,6 +54,8 @@ counted from the loop's first update.
 |---|---|---|---|---|
 | Channel loss at 8 GHz, pads included | channel.loss_db | 15 +-0.5 dB | 14.98 dB (model 14.99) | channel |
 | Channel pulse against the inverse FFT of S21 | channel.pulse_error_pct | <= 5 % | 0.37 % | channel |
+| The 10 and 20 dB channels' loss at 8 GHz less their targets, the larger | channel.family_loss_offset_db | +-0.5 dB | +0.070 dB (20.070 dB on 216.88 mm of stripline; 10.043 dB on 82.93 mm), `signoff sim signoff/lahar.toml channel` on 3e5021e | channel |
+| The 10 and 20 dB channels' pulse against the inverse FFT of S21, the worse | channel.family_pulse_error_pct | <= 5 % | 0.65 % (20 dB channel; 0.29 % for 10 dB), the same run | channel |
 | PRBS7 at typical, trained lane (first milestone) | lane.errors | 0 | 0 errors in 148 bits counted after the loop's first update, three updates in the window | lane, typical |
 | PRBS7 at every corner on the logic's codes and trims | lane.errors | 0 | 0 at every corner and with doubled loads | lane, typical, slow_hot, slow_cold, fast_cold |
 | Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 148 or 149 a run, in a window of 9.2 to 9.3 ns from the loop's first update | lane, every corner |
@@ -91,7 +93,7 @@ pF for 0.5 pF) fails `relock` at every corner, 151 to 239 word clocks,
 `flow_setup` at -26.1 ps. The flow bench routes only a design whose placed timing passes, so that
 fault stops after the clock tree. The datasheet (`doc/datasheet.md`) gives each trained run with its
 loop's codes, updates and delay, the clock pins, the handoffs one by one, energy block by block, the
-sampler and interpolator benches, the model's parameters at each corner, the margins at every corner,
+sampler and interpolator benches, the three channels, the model's parameters at each corner, the margins at every corner,
 the doubled-wire runs, the jitter tolerance, the logic through the flow, and the idle state and wake.
 
 The run took 41.2 wall minutes and 145.1 CPU minutes for the whole of `make test` on 8 cores, four
@@ -102,7 +104,7 @@ flow (23.6 in the detailed route), 21.0 in the faults, 20.1 in the interpolator 
 sampler bench and 8.0 in the model bench. The budget is not met (pending row `ci-budget`). Every
 bench makes its own block runs and its own build of the RTL in its own folder; no result is shared
 between benches or kept between runs.
-Plots in `doc/plots/`: the channel loss (`python3
+Plots in `doc/plots/`: the loss of the three channels (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
 folders of the sign-off run of 10c2348, before the CDR's accumulator started at half a code (`make plots CORNER=...`), the typical one with the pull-in run of
 `make lane-pullin` on 532232d, and the jitter
@@ -140,7 +142,8 @@ clock tree and `--size-only` after the floorplan, with the logic's size. `python
 benches run the same way (`python3 benches/sampler.py --corner C --dir D`, and `pi.py`, `idle.py`),
 and `make -j6 sampler-seeds` runs the sampler bench with all 16 of its named seeds at every corner.
 Each block's own bench is under `benches/blocks/` (`python3 benches/blocks/NAME.py CORNER RUNDIR`).
-`make plots` draws the channel loss and, from a sign-off run's lane folder, the eye and the CDR's
+`make channel-spice` writes the SPICE forms of the 15 dB channel and of the family's 10 and 20 dB
+channels from the model. `make plots` draws the three channels' loss and, from a sign-off run's lane folder, the eye and the CDR's
 training trace.
 
 ## Sign-off

@@ -237,6 +237,37 @@ The INL is against 5.625 degrees a code through the mean of the 64 phases, and t
 advance less 5.625 degrees, the wrap from 63 to 0 included. The limit on the INL is 12 degrees at the
 slow corners. Each run writes its per-code table to `pi_codes.csv` in its folder.
 
+## The channels
+
+Every channel has the specification's construction: a 30 mm switch package, board stripline and a 10 mm
+retimer package, one uncoupled 50 ohm line a side (100 ohm differential) with 150 fF of pad and ESD
+capacitance at each pin. The specification's channel has 150 mm of stripline and loses 15 dB at 8 GHz.
+For the CTLE training we add two channels of the same construction whose stripline is solved for 10 and 20
+dB of SDD21 at 8 GHz by bisection on the scikit-rf model, and rounded to 10 um. Each channel has its own
+SPICE form from the same vector fit and realisation (`benches/channel.sp`, `benches/channel_10db.sp`,
+`benches/channel_20db.sp`). All three keep the subcircuit name `channel`, so a deck takes any of them by
+its `.include`. `make channel-spice` writes the three files, and each file names the command that wrote it.
+
+The channel bench checks each channel the same way. An ngspice `.ac` of the SPICE form between 50 ohm
+ends gives the loss at 8 GHz, which must lie within 0.5 dB of the channel's target. A transient of one 1
+UI pulse (15 ps edges, 0.4 V differential EMF from 50 ohm a side into 50 ohm a side) is compared with
+the inverse FFT of the model's SDD21, and the worst difference must stay within 5 % of the pulse's peak.
+The figures below are from `signoff sim signoff/lahar.toml channel` on commit 3e5021e.
+
+| Channel | Stripline | SDD21 at 8 GHz, model / SPICE | SDD21 at 4 GHz, SPICE | DC loss | T0 of the T line | Pulse peak, at | Pulse error | Largest fit error |
+|---|---|---|---|---|---|---|---|---|
+| 10 dB | 82.93 mm | 10.000 / 10.043 dB | 6.319 dB | 0.352 dB | 771.36 ps | 105.67 mV, 961 ps | 0.29 % | 4.7e-3 |
+| 15 dB | 150 mm | 14.990 / 14.980 dB | 9.459 dB | 0.424 dB | 1201.84 ps | 74.49 mV, 1414 ps | 0.37 % | 9.1e-4 |
+| 20 dB | 216.88 mm | 20.000 / 20.070 dB | 12.567 dB | 0.495 dB | 1631.11 ps | 53.73 mV, 1869 ps | 0.65 % | 2.7e-3 |
+
+The pulse is sent at 100 ps, so its peak arrives 0.86 to 1.77 ns later. The 15 dB channel is judged by
+rows `channel_loss` and `channel_pulse`. The other two are judged together by `channel_family_loss`
+(`channel.family_loss_offset_db`, the SPICE loss less its target with the larger size, +0.070 dB from
+the 20 dB channel) and `channel_family_pulse` (`channel.family_pulse_error_pct`, the worse of the two,
+0.65 % from the 20 dB channel). The fit keeps the 15 dB channel's starting poles for every length, and
+its largest error on the shorter and the longer line is 5 and 3 times that on the 150 mm line. That is why
+their SPICE forms lose 0.04 and 0.07 dB more than the model, against 0.01 dB less for the 15 dB channel.
+
 ## The link model
 
 | Corner | Code found | Model eye (mV) | Eye at 1e-12, estimate (mV) | Noise at the sampler input, CTLE / sampler (mV rms) | Sampling instant after the clock pin (ps) | Trim LSB (mV) |
