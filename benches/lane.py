@@ -97,8 +97,6 @@ def deck_text(name, title, bits, trims, header, cells, tstop, channel, tmax, vdd
 .include {cells}
 .include {channel}
 .include {ROOT}/cells/rx_afe.sp
-* no KLU: with the logic's bridges in the deck it took five times the Newton iterations of the
-* default solver for the same waveforms (note "lane: KLU against the co-simulated logic")
 * the analog groups on a steady supply; the groups with latches ramp up over 150 ps so that their
 * operating point is trivial (a full ramp held the c2mos back until 3.7 ns at slow_cold)
 Vdd vdd 0 {{vdd}}
@@ -129,6 +127,7 @@ X1 padp padn ckip ckin ckqp ckqn iref c0 c1 c2 c3 mute pd rstb
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck1g ckword
 + vdd_term vdd_bias vdd_ctle vdd_samp vdd_pi vdd_c2mos vdd_clk vdd_align vdd_div vdd_demux 0 rx_afe
 * only the vectors written are kept: the same waveforms for about 5 % less CPU
+.options klu
 {model_runs.tran_tail(name, ' '.join(probes), tstop, tmax, digits=6)}.end
 """
 

@@ -16,3 +16,27 @@
   1.0 mV anywhere.
 - Runs: the early deck of bench lane at slow_cold, whole and cut to 3 ns and 0.6 ns, each variant run
   once with the same logic build.
+
+## Revisited on ngspice 45 and today's lane (KLU kept)
+
+- What changed: the same comparison on today's lane deck (1,626 transistors, the logic's CDR in d_cosim,
+  largest step 3 ps, 2 ps at fast_cold) no longer shows the blow-up. Cut to 5 ns at typical, both solvers
+  took 1,688 time points with none rejected, 7,786 Newton iterations with Sparse 1.3 and 7,798 with KLU,
+  and 71 against 62 CPU-s. Of the Sparse run's 67 s of transient, 58 s was the devices' load, 5.6 s the
+  factor and 1.7 s the solve.
+- Whole runs (`benches/lane.py --params` with the model's parameters of one run of `model_runs.py` at
+  each corner, so both solvers started from the same code and trims), CPU of the bench in minutes:
+
+  | Corner | Sparse 1.3 | KLU | Printed figures |
+  |---|---|---|---|
+  | typical | 5.5 | 4.3 | all the same |
+  | slow_cold | 4.6 | 4.1 | all the same |
+  | fast_cold | 6.5 | 5.7 | the same but four clock-pin levels, 0.1 mV apart |
+  | slow_hot | 4.4 | 3.8 | the same errors, codes, trims and handoff margin; eye 170.86 against 170.96 mV, clock-pin levels within 0.2 mV and spacings within 0.01 ps, loop delay within one time point |
+
+  The runs shared the machine with other simulations, so their CPU moves by some percent from run to run.
+- Fix: the lane deck takes `.options klu` again. The largest step stays as it was: at typical a 4.5 ps
+  ceiling took 1,434 time points with 214 rejected and as many Newton iterations (65 against 62 CPU-s over
+  the first 5 ns), and 6 ps stalled at 2.6 ns.
+- Tried in the same way on the sampler bench's transient decks (typical, two seeds): 77 CPU-s with KLU
+  against 75 without, so that bench is unchanged.
