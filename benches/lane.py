@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import clockpins  # noqa: E402
 import corner_header  # noqa: E402
+import ctle_response  # noqa: E402
 import model_runs  # noqa: E402
 import pi_code  # noqa: E402
 import spicewave as wave  # noqa: E402
@@ -655,6 +656,8 @@ def main():
         params = model_runs.measure(d, header, cells, vdd, corner)
         # the machine's speed: CI scales its own CPU by this deck's at typical (reference minutes)
         print(f"pulse_deck_cpu_s = {params['cost']['pulse']['cpu_s']:.2f}")
+        if a.model:
+            ctle_response.report(d, header, cells, vdd, params["pulse"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     if a.jtol_hz:
         tests = ["bring_up_on_model", "jitter_tolerance_on_model"]
@@ -745,7 +748,7 @@ if __name__ == "__main__":
     cost.report_at_exit()
     try:
         main()
-    except (BenchError, wave.WaveError, clockpins.ClockPinError) as e:
+    except (BenchError, wave.WaveError, clockpins.ClockPinError, ctle_response.ctle_pulse.ResponseError) as e:
         print(f"lane: {e}", file=sys.stderr)
         sys.exit(1)
     except KeyError as e:
