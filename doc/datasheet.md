@@ -286,6 +286,30 @@ is low-passed above 18 GHz to leave out the samplers' kickback (note "sampler: k
 output"), and the superposition of pulses is linear only to within 6 to 12 % of the peak (the CTLE
 compresses; `model_params.json` of each run gives the figure).
 
+For the CTLE training the model also needs the pulse for any channel and code, so we build it from the
+CTLE's small-signal response (`model/ctle_pulse.py`). One ngspice AC run at the corner holds the
+termination, both CTLE stages and the four samplers as the pulse deck has them, and drives the pins from
+50 ohm a side with no pads, because the pads belong to the channel's S21. It gives the pins' voltage and
+the sampler input at all 16 codes, from 0 to 30 GHz in steps of 50 MHz. The pulse is the inverse FFT of
+the transmitter's pulse times S21, the pins' mismatch against the channel's S22 and the CTLE's response,
+low-passed as the deck's h. An AC run cannot clock the samplers, so two of their clocks are held high and
+two low, as the lane's four phases are at any instant.
+
+| Corner | Worst difference (% of the deck's peak) | Peak | Main cursor | First post-cursor | AC run (CPU-s) |
+|---|---|---|---|---|---|
+| typical | 11.15 | +7.24 % | +7.21 % | +25.30 % | 13.51 |
+| slow_hot | 18.12 | +13.52 % | +13.34 % | +125.48 % | 8.63 |
+| slow_cold | 13.78 | +9.29 % | +9.19 % | +31.54 % | 11.50 |
+
+The table compares the AC-based pulse with the pulse deck's on the 15 dB channel at code 6
+(`ctle_pulse_agreement_pct` is the first column). The typical row is from `python3 benches/lane.py --model
+--corner typical` on commit 5a7f1db, and the slow rows from `python3 benches/ctle_response.py --corner
+CORNER` on the same commit. None is within the plan's 10 %. The deck's 0.4 V swing compresses the CTLE,
+and at a tenth of that swing the same comparison gives 2.57 % at typical and 2.99 % at slow_hot (note
+"model: the AC-based CTLE pulse misses the pulse deck's by more than 10 %"). The post-cursors are a few
+millivolts, so their percentages are large. The AC-based pulse therefore overstates the eye at the lane's
+swing by the CTLE's compression.
+
 ## The logic on the model
 
 | Corner | Code found | Trims (D0, E0, D1, E1) | Relock after 10 us idle, +200 / -200 ppm (word clocks) | Lock held both ways (ppm) |
