@@ -38,7 +38,7 @@ HOLD_CODES = 2              # the loop holds when its code stays this near its m
 WORD = 2e-9                 # word clock period
 VOTE_WORDS = 2              # words a loop update sums (update_period in lane_cosim.sv)
 CTLE_CODE = 6               # the one code that holds every corner (CTLE bench)
-LOGIC_OUT_PS = 100          # the logic's clock to output into the interpolator's lines
+LOGIC_OUT_PS = round(model_runs.LOGIC_OUT * 1e12)   # the logic's clock to output into the lines
 RTL_COSIM = ["deser.sv", "cdr.sv", "ones_count.sv", "pi_code.sv"]
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf",
           "clkdummy", "align", "div2", "demux12"]

@@ -32,9 +32,10 @@ TMAX = 2e-12                # the sampler's own runs
 # the one-period settling error that the pi bench found), for 37 of the set's 190 CPU-s.
 WIDE_TMAX = 3e-12
 FINER_TMAX = (2e-12, 1e-12)  # a transient that stalls runs again at these
-# The sweep stalls at fast_cold at 3 ps (note "model runs: the interpolator sweep stalled at fast_cold
-# after the sampler's equalizers"), so it starts there at 2 ps, the step its figures come from.
-SWEEP_FIRST_TMAX = {"fast_cold": 2e-12}
+# The sweep stalled at fast_cold at 3 ps while ideal sources drove its lines (note "model runs: the
+# interpolator sweep stalled at fast_cold after the sampler's equalizers"); with the lines' driver
+# resistance and wire it runs there at 3 ps.
+SWEEP_FIRST_TMAX = {}
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf", "clkdummy",
           "align", "div2", "demux12"]
 
@@ -51,6 +52,23 @@ PEAK_GUESS = 1.30e-9        # typical pulse peak after its bit's start; places D
 # sampler staircase: (trim, centre of the sweep, half span, steps)
 STAIRS = ((TRIM_MID, 0.0, 8e-3, 41), (0, 128e-3, 34e-3, 41), (127, -126e-3, 34e-3, 41))
 SAMPLER_SOURCE_R = 600      # about the CTLE's output resistance
+# Each interpolator line leaves the logic through a line driver. 1 kohm is the drive resistance of the
+# kit's BUFx4 (its TT rising delay grows 1.0 ps a fF at the large loads).
+LINE_R = 1000
+LINE_EDGE = 20e-12
+LOGIC_OUT = 100e-12         # the logic's clock to output into the lines, as the lane's d_cosim has it
+# ckword's falling edge after the bench I clock's ideal crossing at the code of the moment, modulo T8,
+# from benches/blocks/word_clock.py (the clock section with its whole divider chain, code 0), keyed by
+# corner and doubled wire load. The pi bench checks it against its own dividers in every run.
+WORD_FALL = {("typical", False): 87.24e-12, ("slow_hot", False): 9.79e-12,
+             ("slow_cold", False): 121.50e-12, ("fast_cold", False): 57.99e-12,
+             ("slow_hot", True): 52.88e-12, ("slow_cold", True): 37.06e-12}
+# The latch clock leaves a bench source through a clkbuf whose output stage has the 3 fins of div2's q.
+# The source leads by about the buffer's delay, and the clock stays high CKC_HIGH before each opening.
+LATCH_BUFFER = "n=3"
+LATCH_LEAD = 15e-12
+CKC_HIGH = 60e-12
+LINE_PASSED = 40e-12        # after a line's edge, before the latch may close on it
 
 # interpolator sweep: codes 0 (settling), 1..63, the wrap to 0
 SWEEP = [0] * 4 + list(range(1, 64)) + [0, 0]
@@ -151,6 +169,50 @@ def pwl_of_time(points):
     pts = list(points) + [(1.0, points[-1][1])]
     return "pwl(time," + ",".join(f"{t:.6e},{v:.6g}" if not isinstance(v, str) else f"{t:.6e},{v}"
                                   for t, v in pts) + ")"
+
+
+def word_fall(corner, doubled=False):
+    try:
+        return WORD_FALL[corner, doubled]
+    except KeyError:
+        raise RunError(f"no word-clock phase for {corner}{' with doubled wire loads' if doubled else ''} "
+                       "(benches/blocks/word_clock.py)") from None
+
+
+def code_path(codes, edges, fall):
+    """The interpolator's code path as the lane times it. codes holds the code of each period and edges
+    its ideal crossing. Each change moves its line LOGIC_OUT after a word-clock falling edge, which
+    lands `fall` after the ideal crossing of the period before it, so the code reaches the mixers where
+    the lane's logic puts it. The latch opens on that edge; where the previous change leaves room it
+    closes CKC_HIGH before, and otherwise it stays open, as in the word clock's low half.
+    Returns the deck lines (code lines with their driver's resistance and wire, the latch clock
+    through a clkbuf onto ckc) and the (period, time) of each line change."""
+    moves = []
+    for k in range(1, len(codes)):
+        if codes[k] != codes[k - 1]:
+            moves.append((k, edges[k - 1] + (fall + LOGIC_OUT) % T8))
+    clock = [(0.0, 0)]
+    last = None
+    for _, t in moves:
+        opens = t - LOGIC_OUT
+        if last is None or opens - CKC_HIGH >= last + LINE_EDGE + LINE_PASSED:
+            for edge, level in ((opens - CKC_HIGH, 1), (opens, 0)):
+                start = edge - LATCH_LEAD - LINE_EDGE / 2
+                clock += [(start, 1 - level), (start + LINE_EDGE, level)]
+        last = t
+    out = [f"Bckc ckc_s 0 V={pwl_of_time([(t, f'{{vdd*{v}}}') for t, v in clock])}",
+           "Rckc ckc_s ckc_a 100", f"Xckc ckc_a ckc vdd 0 clkbuf {LATCH_BUFFER}"]
+    for j in range(32):
+        level = pi_code.lines(codes[0])[j]
+        pts = [(0.0, level)]
+        for k, t in moves:
+            new = pi_code.lines(codes[k])[j]
+            if new != level:
+                pts += [(t, level), (t + LINE_EDGE, new)]
+                level = new
+        pwl = pwl_of_time([(t, f"{{vdd*{v}}}") for t, v in pts])
+        out += [f"Bsel{j} sel{j}_s 0 V={pwl}", f"Rsel{j} sel{j}_s sel{j} {LINE_R}", f"Cw_sel{j} sel{j} 0 {{cwire}}"]
+    return "\n".join(out) + "\n", moves
 
 
 def nrz(bits, invert=False):
@@ -598,7 +660,12 @@ def sampler_noise(d, log, t_int):
 
 # ---- d: interpolator phase per code and the clock pins ------------------------------------------------
 
-def clock_deck(run, header, cells, codes, tstop, afe):
+def sweep_edges(codes):
+    """The ideal crossing of each period of the sweep, moved by its code."""
+    return I_CROSS + (np.arange(len(codes)) + 1) * T8 + np.asarray(codes) * T8 / 64
+
+
+def clock_deck(run, header, cells, codes, tstop, afe, fall=None):
     """The clock runs, both transient: an AC run would linearise the mixer and miss the INL that its
     switched pairs make. "sweep": the line latches, mixer A, its c2mos and the CKI and CKIb buffers as
     rx_afe sizes them, loaded by a sampler each and the align and divider dummy, the code stepping once
@@ -610,21 +677,10 @@ def clock_deck(run, header, cells, codes, tstop, afe):
     out += "Vdd vdd 0 {vdd}\nVpd pd 0 0\n" + bench_iq()
     if run == "sweep":
         buffer = afe_buffer(afe)
-        # code i is set some 45 ps after its predecessor's crossing at the mixer, so that each
-        # crossing sees its code settled for about 80 ps (3 output time constants)
-        sel = []
-        for k in range(32):
-            pts = [(0.0, pi_code.lines(codes[0])[k])]
-            for i in range(1, len(codes)):
-                old, new = pi_code.lines(codes[i - 1])[k], pi_code.lines(codes[i])[k]
-                if old != new:
-                    change = I_CROSS + i * T8 + codes[i - 1] * T8 / 64 + 45e-12
-                    pts += [(change, old), (change + 20e-12, new)]
-            sel.append(f"Bs{k} sel{k} 0 V=" + pwl_of_time([(t, f"{{vdd*{v}}}") for t, v in pts]))
-        out += bias_lines() + "\n".join(sel) + f"""
-* the line latches held transparent
-Vckc ckc 0 0
-Xpl ckc {nodes('sel', 32)} {nodes('l', 32)} {nodes('lb', 32)} vdd 0 pi_latch
+        code_lines, _ = code_path(codes, sweep_edges(codes), fall)
+        out += bias_lines() + f"""* the lines move a period apart at the lane's instant after the word clock's falling edge, so
+* after the first change the latch stays open
+{code_lines}Xpl ckc {nodes('sel', 32)} {nodes('l', 32)} {nodes('lb', 32)} vdd 0 pi_latch
 XA ckip ckin ckqp ckqn {nodes('l', 32)} {nodes('lb', 32)} oap oan pd nbias vdd 0 pi_mixer
 XC oap oan cia ciba pd vdd 0 c2mos
 Xbi cia cki vdd 0 clkbuf {buffer}
@@ -672,15 +728,17 @@ def period_phase(edges, refs):
     return d
 
 
-def sweep_params(w, vdd):
+def sweep_params(w, vdd, fall):
     """Per code, the delay (s) of the mixer's rising zero crossing and of the c2mos CKI output's rising
     edge after the I clock's crossing. Only rising edges are taken: CKIb comes from the mixer's falling
     crossing, which the next code already moves, so it follows CKI by the rx_afe run's spacing."""
     t = w["time"]
     refs = I_CROSS + np.arange(1, len(SWEEP) + 1) * T8
     mixer = wave.crossings(t, w["v(oap)-v(oan)"], 0.0, rising=True)
-    # the mixer crossing of step i is the first one after the code change of step i
-    changes = I_CROSS + np.arange(len(SWEEP)) * T8 + np.r_[0, SWEEP[:-1]] * T8 / 64 + 45e-12
+    # the mixer crossing of step i is the first one after the instant where code_path moves the lines
+    # of step i
+    e = sweep_edges(SWEEP)
+    changes = np.r_[e[0] - T8, e[:-1]] + (fall + LOGIC_OUT) % T8
     m = np.array([mixer[mixer > c][0] if np.any(mixer > c) else np.nan for c in changes])
     if np.any(np.isnan(m)):
         raise RunError("clock sweep: the mixer output stopped toggling")
@@ -963,9 +1021,10 @@ def measure(run_dir, header, cells, vdd, corner, jobs=1):
 
     def sweep():
         tstop = I_CROSS + (len(SWEEP) + 1.9) * T8
-        w, _, cpu = transient(d, "sweep", clock_deck("sweep", header, cells, SWEEP, tstop, afe), tstop,
+        fall = word_fall(corner)
+        w, _, cpu = transient(d, "sweep", clock_deck("sweep", header, cells, SWEEP, tstop, afe, fall), tstop,
                               SWEEP_FIRST_TMAX.get(corner))
-        return sweep_params(w, vdd), cpu
+        return sweep_params(w, vdd, fall), cpu
 
     def afe_run():
         tstop = I_CROSS + AFE_PERIODS * T8

@@ -178,7 +178,8 @@ class ClockRunTest(unittest.TestCase):
             pts_v += [-1, 1, 1, -1]
         w = {"time": t, "v(oap)-v(oan)": np.interp(t, pts_t, pts_v, left=-1, right=-1),
              "v(cia)": square(t, mixer + 40e-12)}
-        sweep = mr.sweep_params(w, VDD)
+        # the lines move 62 ps after each period's ideal crossing, past the mixer's crossing 14 ps after it
+        sweep = mr.sweep_params(w, VDD, 87e-12)
         c = np.arange(64)
         np.testing.assert_allclose(sweep["mixer"], 14e-12 + c * T8 / 64 + inl(c), atol=0.05e-12)
         np.testing.assert_allclose(sweep["cia"], 54e-12 + c * T8 / 64 + inl(c), atol=0.05e-12)

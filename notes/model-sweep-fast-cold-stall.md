@@ -19,3 +19,5 @@
   tolerance 0.476 UIpp), and again on a7737df with the sweep starting at 2 ps: every parameter of the
   model equal to that of the sign-off run's fast_cold lane, the same figures, and the sweep in 107
   CPU-s in place of 226.
+- Later (review W6): with each line driven through 1 kohm and its wire load, the sweep runs at
+  fast_cold at 3 ps (26.4 CPU-s against 34.8 at 2 ps on one machine), and starts there at 3 ps again.
