@@ -59,14 +59,14 @@ LINE_EDGE = 20e-12
 LOGIC_OUT = 100e-12         # the logic's clock to output into the lines, as the lane's d_cosim has it
 # ckword's falling edge after the bench I clock's ideal crossing at the code of the moment, modulo T8,
 # from benches/blocks/word_clock.py (the clock section with its whole divider chain, code 0), keyed by
-# corner and doubled wire load. The pi bench checks it against its own dividers in every run.
+# corner and doubled wire load. Rerun that bench and update the table when the clock section changes.
 WORD_FALL = {("typical", False): 87.24e-12, ("slow_hot", False): 9.79e-12,
              ("slow_cold", False): 121.50e-12, ("fast_cold", False): 57.99e-12,
              ("slow_hot", True): 52.88e-12, ("slow_cold", True): 37.06e-12}
 # The latch clock leaves a bench source through a clkbuf whose output stage has the 3 fins of div2's q.
 # The source leads by about the buffer's delay, and the clock stays high CKC_HIGH before each opening.
 LATCH_BUFFER = "n=3"
-LATCH_LEAD = 15e-12
+LATCH_LEAD = 10e-12
 CKC_HIGH = 60e-12
 LINE_PASSED = 40e-12        # after a line's edge, before the latch may close on it
 

@@ -28,10 +28,6 @@ STEP = T8 / 64                  # 1.95 ps, the ideal move of one code
 STEP_DEG = 360 / 64
 SETTLE = 6                      # periods at code 0 before the first change
 T_RELEASE = 0.3e-9              # dividers released, well before the first change
-MIXER_DELAY = 17e-12            # the mixer's crossing after the ideal one, typical
-CHANGE_AFTER = 45e-12           # code change after the previous code's crossing at the mixer
-LINE_EDGE = 20e-12
-LINE_R = 1000                   # source resistance of each code line
 TMAX = 3e-12
 RAMPED = ("vdd_samp", "vdd_align", "vdd_div")
 PINS = ("cki", "ckq", "ckib", "ckqb")
@@ -72,30 +68,11 @@ def ideal_edges(seq):
     return I_CROSS + (np.arange(len(seq)) + 1) * T8 + turned * STEP
 
 
-def changes(seq):
-    """(index, time) of each code change, CHANGE_AFTER past the previous period's crossing at the mixer."""
-    e = ideal_edges(seq)
-    return [(k, e[k - 1] + MIXER_DELAY + CHANGE_AFTER) for k in range(1, len(seq)) if seq[k] != seq[k - 1]]
-
-
-def line_sources(seq):
-    out = []
-    moves = changes(seq)
-    for j in range(32):
-        level = pi_code.lines(seq[0])[j]
-        pts = [(0.0, level)]
-        for k, t in moves:
-            new = pi_code.lines(seq[k])[j]
-            if new != level:
-                pts += [(t, level), (t + LINE_EDGE, new)]
-                level = new
-        pwl = model_runs.pwl_of_time([(t, f"{{vdd*{v}}}") for t, v in pts])
-        out.append(f"Bsel{j} sel{j}_s 0 V={pwl}\nRsel{j} sel{j}_s sel{j} {LINE_R}")
-    return "\n".join(out)
-
-
 def clock_instances(afe):
-    """rx_afe's clock section, its dividers cut after the first, the latch clock brought out as ckc."""
+    """rx_afe's clock section, its dividers cut after the first, the latch clock brought out as ckc. The
+    first divider drives the gates that the lane hangs on it (the second divider's clock pins on both
+    outputs, the 4 GHz buffer's input on qb), as clkdummy loads a clock: half the fins with the channel
+    at each rail."""
     inst, _, _ = clock_tree.clock_section(afe)
     divided = set()
     for ln in inst:
@@ -111,6 +88,9 @@ def clock_instances(afe):
         elif words[1] in divided:
             continue
         kept.append(" ".join(words))
+        if cell == "div2" and words[1] not in divided:
+            q, qb, supply = words[3], words[4], words[6]
+            kept += next_stage(q, qb, supply)
     if sum(ln.split()[-1] == "pi_latch" for ln in kept) != 1:
         raise BenchError(f"{afe}: not exactly one pi_latch in the clock section")
     nets = set()
@@ -121,8 +101,20 @@ def clock_instances(afe):
     return kept, ports
 
 
-def deck(header, cells, afe, seq, vdd):
+def next_stage(q, qb, supply):
+    """Gate fins of div2's clock pins (3 n and 3 p on each) and of a clkbuf n=4 input (2 and 2, on qb)."""
+    out = []
+    for node, fins in ((q, 3), (qb, 5)):
+        for kind, model, rail, other in (("n", "nmos_lvt", "vss", supply), ("p", "pmos_lvt", supply, "vss")):
+            body = "vss" if kind == "n" else supply
+            out += [f"Nload_{node}_{kind}0 {rail} {node} {rail} {body} {model} nfin={(fins + 1) // 2}",
+                    f"Nload_{node}_{kind}1 {other} {node} {other} {body} {model} nfin={fins // 2}"]
+    return out
+
+
+def deck(header, cells, afe, seq, vdd, fall):
     inst, ports = clock_instances(afe)
+    code_path, moves = model_runs.code_path(seq, ideal_edges(seq), fall)
     tstop = ideal_edges(seq)[-1] + 2.5 * T8
     cm = 0.714 * vdd
     hi, lo = cm + clock_tree.DATA_SWING / 2, cm - clock_tree.DATA_SWING / 2
@@ -143,10 +135,9 @@ Vdd_ramp vdd_ramp 0 pwl(0 0 150p {{vdd}})
 {supplies}
 {model_runs.bench_iq()}{model_runs.bias_lines()}Vpd pd 0 0
 Vrstb rstb 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 20e-12:.4e} {{vdd}})
-* the latch bank held transparent, so each code reaches the mixers as it arrives
-Vckc ckc 0 0
-{line_sources(seq)}
-* the samplers' inputs: a fixed difference through the CTLE's loads at its common mode. Each sampler
+* the lines move as the lane's logic moves them after the word clock's falling edge, and the latch
+* clock, timed to the same edge, comes through a real buffer
+{code_path}* the samplers' inputs: a fixed difference through the CTLE's loads at its common mode. Each sampler
 * still resets and decides every cycle, so its clock pin carries its whole load. Against PRBS7 data
 * the INL moved 0.02 deg at typical, and the run took 372 CPU-s against 467 (a shared machine).
 Vsp sp_s 0 {hi:.4f}
@@ -156,9 +147,9 @@ Rsn sn_s sn {{650*res_scale}}
 {trims}
 X1 {' '.join('0' if p == 'vss' else p for p in ports)} clock_section
 .options klu
-{model_runs.tran_tail("pi", "v(x1.pap)-v(x1.pan) " + " ".join(f"v(x1.{p})" for p in PINS), tstop, TMAX)}.end
+{model_runs.tran_tail("pi", "v(x1.pap)-v(x1.pan) v(ckc) " + " ".join(f"v(x1.{p})" for p in PINS), tstop, TMAX)}.end
 """
-    return text, tstop
+    return text, tstop, moves
 
 
 # ---- measurement ----------------------------------------------------------------------------------------
@@ -299,7 +290,8 @@ def main():
     # backward pass, which serves the glitch count alone
     backward = not lane.doubled_wire(a, corner)
     seq = sequence(a.hold, a.upto, backward)
-    text, tstop = deck(header, cells, os.path.join(ROOT, "cells", "rx_afe.sp"), seq, vdd)
+    fall = model_runs.word_fall(corner, not backward)
+    text, tstop, moves = deck(header, cells, os.path.join(ROOT, "cells", "rx_afe.sp"), seq, vdd, fall)
     dat = os.path.join(d, "pi.dat")
     if os.path.exists(dat):
         os.remove(dat)
@@ -309,7 +301,17 @@ def main():
           f"{a.cwire if a.cwire is not None else 'of the corner'}")
 
     ideal = ideal_edges(seq)
-    moves = changes(seq)
+    intended = np.array([c for _, c in moves]) - model_runs.LOGIC_OUT
+    opens = wave.crossings(t, w["v(ckc)"], vdd / 2, False)
+    if not len(opens):
+        raise BenchError("the latch clock never falls")
+    off = np.array([o - intended[np.argmin(np.abs(intended - o))] for o in opens])
+    print(f"# the latch opens {len(opens)} times for {len(moves)} code changes, {off.min() * 1e12:+.2f} to "
+          f"{off.max() * 1e12:+.2f} ps off the word clock's edge")
+    for c in intended + model_runs.LOGIC_OUT:
+        if np.interp([c, c + model_runs.LINE_EDGE + model_runs.LINE_PASSED], t, w["v(ckc)"]).max() > 0.1 * vdd:
+            raise BenchError(f"the latch is not open while a line moves at {c:.5e} s")
+
     mixer = wave.crossings(t, w["v(x1.pap)-v(x1.pan)"], 0.0, True)
     before = [mixer[mixer < c][-1] for _, c in moves if np.any(mixer < c)]
     if len(before) != len(moves):

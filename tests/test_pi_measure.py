@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import pi  # noqa: E402
 import clock_tree  # noqa: E402
+import model_runs  # noqa: E402
 import pi_code  # noqa: E402
 
 VDD = 0.7
@@ -142,12 +143,28 @@ class Stimulus(unittest.TestCase):
     def test_one_line_a_change(self):
         seq = pi.sequence(hold=2, upto=5)
         self.assertEqual(seq[pi.SETTLE:], [1, 1, 2, 2, 3, 3, 4, 4, 5, 5])
-        text = pi.line_sources(pi.sequence(hold=3))
+        held = pi.sequence(hold=3)
+        text, moves = model_runs.code_path(held, pi.ideal_edges(held), 87e-12)
         # the first point and the hold after the last are no moves
-        moves = sum(ln.count("{vdd*") - 2 for ln in text.splitlines() if ln.startswith("Bsel")) // 2
-        self.assertEqual(moves, 128)
-        for k, time in pi.changes(seq):
+        lines = [ln for ln in text.splitlines() if ln.startswith("Bsel")]
+        self.assertEqual(sum(ln.count("{vdd*") - 2 for ln in lines) // 2, 128)
+        self.assertEqual(len(moves), 128)
+        for k, time in model_runs.code_path(seq, pi.ideal_edges(seq), 87e-12)[1]:
             self.assertNotEqual(pi_code.lines(seq[k]), pi_code.lines(seq[k - 1]))
+
+    def test_lines_at_the_word_clock(self):
+        seq = pi.sequence()
+        edges = pi.ideal_edges(seq)
+        text, moves = model_runs.code_path(seq, edges, 87e-12)
+        for k, time in moves:
+            self.assertAlmostEqual((time - edges[k - 1]) % T, (87e-12 + model_runs.LOGIC_OUT) % T, delta=1e-15)
+        self.assertIn(f"Rsel0 sel0_s sel0 {model_runs.LINE_R}", text)
+        self.assertIn("Cw_sel31 sel31 0 {cwire}", text)
+        self.assertIn(f"Xckc ckc_a ckc vdd 0 clkbuf {model_runs.LATCH_BUFFER}", text)
+        # the latch closes between the forward pass's codes, two periods apart, and stays open in the
+        # backward pass, a period a code
+        clock = [ln for ln in text.splitlines() if ln.startswith("Bckc")][0]
+        self.assertEqual(clock.count("{vdd*1}") // 2, 65)
 
     def test_clock_section(self):
         inst, ports = pi.clock_instances(os.path.join(ROOT, "cells", "rx_afe.sp"))
@@ -155,6 +172,12 @@ class Stimulus(unittest.TestCase):
         self.assertEqual(latch.split()[1], "ckc")
         dividers = [ln.split()[1] for ln in inst if ln.split()[-1] == "div2"]
         self.assertEqual(dividers, ["ckib"])
+        fins = {}
+        for ln in inst:
+            if ln.startswith("Nload_"):
+                node = ln.split()[2]
+                fins[node] = fins.get(node, 0) + int(ln.split("nfin=")[1])
+        self.assertEqual(fins, {"k4": 6, "k4b": 10})
         self.assertIn("ckc", ports)
         with tempfile.NamedTemporaryFile("w", suffix=".sp") as f:
             f.write("* empty\n.subckt rx_afe a b\nXa a b c sampler\n.ends\n")

@@ -205,9 +205,16 @@ path.
 
 ## The interpolators at the sampler pins (design review R3, R5)
 
-The pi bench (`benches/pi.py`) runs both mixers, their shared code latches (held transparent, so each
-code reaches the mixers as it arrives), both c2mos converters and the four 8 GHz buffers with their
-real loads: the four samplers, align, the first divider and the clkdummy. The code steps forward
+The pi bench (`benches/pi.py`) runs both mixers, their shared code latches, both c2mos converters and
+the four 8 GHz buffers with their real loads: the four samplers, align, the first divider and the
+clkdummy. The first divider drives the gate fins that the second divider and the 4 GHz buffer put on
+it in the lane. Each code line moves where the lane's logic moves it, 100 ps after the word clock
+falls, through 1 kohm and its wire load. The word clock's falling edge is placed where the clock
+section with its whole divider chain puts it after the interpolator's output, at each corner (the
+word-clock bench, `benches/blocks/word_clock.py`), and a clkbuf brings the latch clock, timed to that
+edge, to the latches. The latches open on it and close between the forward pass's codes. In the
+backward pass they stay open, as in the word clock's low half, because the lines then move every
+period (note "pi code path"). The code steps forward
 through all 64 codes and the wrap to 0, each held two periods, and then back down one period a code.
 The static phase of a code is the rising crossing of CKI at its sampler pin in the code's second
 period, against the bench's I clock. Held one period, a code reads up to 6.8 degrees off its settled

@@ -2,11 +2,12 @@
 
 - What failed: the pi bench and the model's interpolator sweep held the line latches transparent with
   `Vckc ckc 0 0`, and the sweep drove the 32 lines from B sources with no resistance. Each code reached
-  the mixers 45 ps after the mixer's previous crossing, an instant of the bench's choosing.
+  the mixers 45 ps after the mixer's previous crossing, an instant of the bench's choosing. The pi
+  bench also left the first divider, the last it kept, with nothing on its outputs.
 - Cause: in the lane the lines move 100 ps (the logic's clock to output in the lane's d_cosim) after
-  ckword falls, and ckword falls a fixed time after a CKIb edge at the sampler pin, through the four
-  ripple dividers. `benches/blocks/word_clock.py` measures that time on the clock section with its whole
-  chain at code 0:
+  ckword falls, through the latch, which is open then. ckword falls a fixed time after a CKIb edge at
+  the sampler pin, through the four ripple dividers. `benches/blocks/word_clock.py` measures that time
+  on the clock section with its whole chain at code 0:
 
   | Corner | ckword falling after CKIb (ps) | rising (ps) | falling after the ideal I crossing, modulo 125 ps | lines move after the ideal crossing (ps) |
   |---|---|---|---|---|
@@ -19,33 +20,49 @@
 
   At typical the old instant was right within 1 ps. At the slow corners the lines move 35 to 50 ps
   before the mixer's next crossing, not 80.
-- Fix, in the sweep: `model_runs.code_path` moves each line at the lane's instant, through 1 kohm (the
-  drive resistance of the kit's BUFx4) and the wire load `{cwire}`. The latch clock comes from a source
-  through a clkbuf with a 3-fin output stage, as div2's q drives ckword. It opens 100 ps before the
-  first change and stays open, because the sweep changes the code every period.
-- Fix, in the pi bench: not built. The reworked deck stalled ("Timestep too small") between 0.39 and
-  0.46 ns, shortly after the dividers' release, at every step and every corner. The op also failed at
-  slow_hot. It stalled with the whole divider chain and a 2-fin gate load on ckword, and with the first
-  divider alone on a steady supply. The whole chain with no load on ckword ran at typical for 12 periods.
-  The cause is not found. The work in progress is kept off the branch.
-- Stalls found on the way:
-  - The word-clock deck stalled at 3, 2 and 1 ps at typical when ckword first rose ("trouble with node
-    sel0"). A line behind 1 kohm with only the pass gates' terminals on it has almost no capacitance
-    once the latch closes. The line's wire load `{cwire}` removed the stall at every corner.
-  - With vdd_div ramped, the op failed at fast_cold (singular at k4b): the dividers beyond the first
-    float on a supply at 0 V. The dividers are held in reset from the start, so they need no ramp.
-  - With the lines' resistance and wire, the sweep runs at fast_cold at 3 ps, where it had stalled at
-    3 ps with ideal lines, so `SWEEP_FIRST_TMAX` no longer starts it at 2 ps.
-- Runs (this machine, shared with other runs, so CPU figures are within about 20 %). Sweep, before
-  (d390564) and after, all at 3 ps except fast_cold before (2 ps):
+- Fix: `model_runs.code_path` moves each line at the lane's instant, through 1 kohm (the drive
+  resistance of the kit's BUFx4) and the wire load `{cwire}`. The latch clock comes from a source
+  through a clkbuf whose output stage has the 3 fins of div2's q. It falls at ckword's phase, within
+  2.5 ps in every pi run, and opens the latches 100 ps before the lines move. In the pi bench's forward
+  pass the latches close between codes. Where the lines move every period (the backward pass and the
+  sweep) they stay open, as in the word clock's low half. In the pi bench the first divider drives the
+  gate fins of its lane loads (the second divider's clock pins, the 4 GHz buffer's input), half with
+  the channel at each rail, as clkdummy does.
+- Stalls on the way ("Timestep too small" at every largest step):
+  - The word-clock deck stalled at typical when ckword first rose ("trouble with node sel0"). A line
+    behind 1 kohm with only the pass gates' terminals on it has almost no capacitance once the latch
+    closes. Each line's wire load removed the stall at every corner.
+  - The pi deck stalled 0.39 to 0.46 ns into the run, at the first divider's first edges after the
+    release, wherever a divider or a clkbuf drove nothing but its wire: the first divider alone on a
+    steady supply, and the whole chain with a clkbuf or 2-fin gates on ckword (kwb then drives
+    nothing). With the first divider's lane loads on its outputs the deck runs at every corner.
+  - With the whole chain and vdd_div ramped from 0 V, the operating point failed (singular at k4b):
+    the later dividers float with their supply at 0 V. The word-clock deck holds the dividers on a
+    steady supply, in reset.
+  - With the lines' resistance and wire, the sweep runs at fast_cold at 3 ps, where it had stalled
+    with ideal lines, so it no longer starts there at 2 ps.
+- Runs, on one machine shared with other runs, so CPU figures are good to about 5 %. The pi bench on
+  d390564 ("before") and on this change, in the same hour:
 
-  | Corner | CPU-s before | CPU-s after | INL before (deg) | INL after (deg) | least step after (deg) | largest step after (deg) |
-  |---|---|---|---|---|---|---|
-  | typical | 29.5 | 25.0 | 4.60 | 3.81 | 4.16 | 9.58 |
-  | slow_hot | 26.6 | 24.7 | 3.44 | 4.41 | 2.58 | 10.53 |
-  | slow_cold | 24.0 | 24.3 | 3.79 | 7.22 | 3.11 | 14.33 |
-  | fast_cold | 34.8 | 26.4 | 5.77 | 6.38 | 3.46 | 7.83 |
+  | Corner | Reversals | Glitches | INL before (deg) | INL after (deg) | DNL after (deg) | CPU-s before | CPU-s after |
+  |---|---|---|---|---|---|---|---|
+  | typical | 0 | 0 | 3.60 | 3.66 | 1.42 | 170, 163 | 172, 163 |
+  | slow_hot | 0 | 0 | 4.10 | 2.25 | 1.56 | 168 | 165, 148 |
+  | slow_cold | 0 | 0 | 4.53 | 3.40 | 2.24 | 163, 160 | 164, 161 |
+  | fast_cold | 0 | 0 | 5.89 | 5.59 | 2.57 | 195 | 183, 170 |
+  | slow_hot, doubled wire | 0 | forward pass 0 | 6.28 | 3.41 | 3.33 | 104 | 113 |
+  | slow_cold, doubled wire | 0 | forward pass 0 | 7.24 | 6.33 | 5.14 | 108 | 111 |
 
-  The word-clock deck cost 12 to 38 CPU-s a corner (1.65 ns). The pi bench on d390564 cost 170, 168,
-  163 and 195 CPU-s at typical, slow_hot, slow_cold and fast_cold, and 108 and 104 with doubled wire
-  at slow_hot and slow_cold.
+  Two figures in a cell are two runs. The typical and slow_cold "before" pairs include a run beside
+  the "after" run. The sweep alone (`clock_deck("sweep")`), at 3 ps except fast_cold before (2 ps):
+
+  | Corner | CPU-s before | CPU-s after | INL before (deg) | INL after (deg) |
+  |---|---|---|---|---|
+  | typical | 29.5 | 25.0 | 4.60 | 3.81 |
+  | slow_hot | 26.6 | 24.7 | 3.44 | 4.41 |
+  | slow_cold | 24.0 | 24.3 | 3.79 | 7.22 |
+  | fast_cold | 34.8 | 26.4 | 5.77 | 6.38 |
+
+  The sweep reads the first crossing after each change. At the slow corners that crossing now comes
+  35 to 50 ps after the lines move, so it carries part of the step (pending row model-pi-sweep). The
+  word-clock deck cost 12 to 38 CPU-s a corner for 1.65 ns.
