@@ -668,8 +668,7 @@ def sweep_edges(codes):
 def clock_deck(run, header, cells, codes, tstop, afe, fall=None):
     """The clock runs, both transient: an AC run would linearise the mixer and miss the INL that its
     switched pairs make. "sweep": the line latches, mixer A, its c2mos and the CKI and CKIb buffers as
-    rx_afe sizes them, loaded by a sampler each and the align and divider dummy, the code stepping once
-    a period. "afe": rx_afe itself at codes[0], analog groups on a steady supply, the latches' groups
+    rx_afe sizes them, loaded by the align and divider dummy, the code stepping once a period. "afe": rx_afe itself at codes[0], analog groups on a steady supply, the latches' groups
     ramped over 150 ps so that their operating point is trivial, dividers held in reset, the pads at the
     zero level through 50 ohm."""
     out = head(f"model run: clock path, {run}, codes {codes[0]}..{codes[-1]}", header, cells,
@@ -685,10 +684,8 @@ XA ckip ckin ckqp ckqn {nodes('l', 32)} {nodes('lb', 32)} oap oan pd nbias vdd 0
 XC oap oan cia ciba pd vdd 0 c2mos
 Xbi cia cki vdd 0 clkbuf {buffer}
 Xbib ciba ckib vdd 0 clkbuf {buffer}
-Vcm cm 0 {{0.714*vdd}}
-{levels('t', TRIM_MID, 7)}
-Xsi cm cm cki {nodes('t', 7)} qi qib pd vdd 0 sampler
-Xsib cm cm ckib {nodes('t', 7)} qj qjb pd vdd 0 sampler
+* The run reads the mixer and cia, ahead of the buffers. Two samplers behind the buffers moved cia by
+* 0.004 ps at most at every corner and cost 40 % of the run, so only the dummy loads the buffers.
 Xdum cki ckib vdd 0 clkdummy
 """
         probes = "v(oap)-v(oan) v(cia)"

@@ -20,4 +20,5 @@
   model equal to that of the sign-off run's fast_cold lane, the same figures, and the sweep in 107
   CPU-s in place of 226.
 - Later (review W6): with each line driven through 1 kohm and its wire load, the sweep runs at
-  fast_cold at 3 ps (26.4 CPU-s against 34.8 at 2 ps on one machine), and starts there at 3 ps again.
+  fast_cold at 3 ps and starts there at 3 ps again (26.4 CPU-s against 34.8 at 2 ps, one machine;
+  18.5 against 36.6 side by side once the sweep also dropped its two samplers, note "pi code path").

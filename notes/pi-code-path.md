@@ -50,19 +50,27 @@
   | slow_hot | 0 | 0 | 4.10 | 2.25 | 1.56 | 168 | 165, 148 |
   | slow_cold | 0 | 0 | 4.53 | 3.40 | 2.24 | 163, 160 | 164, 161 |
   | fast_cold | 0 | 0 | 5.89 | 5.59 | 2.57 | 195 | 183, 170 |
-  | slow_hot, doubled wire | 0 | forward pass 0 | 6.28 | 3.41 | 3.33 | 104 | 113 |
+  | slow_hot, doubled wire | 0 | forward pass 0 | 6.28 | 3.41 | 3.33 | 104, 96 | 113, 109 |
   | slow_cold, doubled wire | 0 | forward pass 0 | 7.24 | 6.33 | 5.14 | 108 | 111 |
 
   Two figures in a cell are two runs. The typical and slow_cold "before" pairs include a run beside
-  the "after" run. The sweep alone (`clock_deck("sweep")`), at 3 ps except fast_cold before (2 ps):
+  the "after" run. At slow_hot with doubled wire the deck cost 96 CPU-s before and 109 after, run side
+  by side. There the lines move 5 to 8 ps after the mixer's crossing, on its edge, and the latch kept
+  open through the run cost the same (115 against 114 CPU-s), so the added CPU follows from the lane's
+  timing.
+- The sweep reads the mixer and cia, ahead of the CKI and CKIb buffers. Without the two samplers
+  behind the buffers cia moved by 0.004 ps at most at every corner, so the sweep keeps the clkdummy
+  alone there (a buffer driving only its wire stalled the sweep at typical at 3 ps). The model bench
+  (`benches/lane.py --model`) on d390564 ("before") and on this change, side by side:
 
-  | Corner | CPU-s before | CPU-s after | INL before (deg) | INL after (deg) |
-  |---|---|---|---|---|
-  | typical | 29.5 | 25.0 | 4.60 | 3.81 |
-  | slow_hot | 26.6 | 24.7 | 3.44 | 4.41 |
-  | slow_cold | 24.0 | 24.3 | 3.79 | 7.22 |
-  | fast_cold | 34.8 | 26.4 | 5.77 | 6.38 |
+  | Corner | Sweep CPU-s before | after | Sweep INL before (deg) | after | Relock (word clocks) before | after | Lock range (ppm) before | after | Jitter tolerance (UIpp) before | after |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | typical | 29.8 | 18.2 | 4.60 | 3.81 | 88 | 86 | 900 | 900 | 0.476 | 0.497 |
+  | slow_hot | 24.6 | 18.3 | 3.44 | 4.39 | 91 | 86 | 900 | 900 | 0.446 | 0.409 |
+  | slow_cold | 26.4 | 18.4 | 3.79 | 7.22 | 86 | 86 | 900 | 900 | 0.427 | 0.418 |
+  | fast_cold | 36.6 | 18.5 | 5.77 | 6.38 | 91 | 91 | 800 | 900 | 0.476 | 0.497 |
 
-  The sweep reads the first crossing after each change. At the slow corners that crossing now comes
-  35 to 50 ps after the lines move, so it carries part of the step (pending row model-pi-sweep). The
-  word-clock deck cost 12 to 38 CPU-s a corner for 1.65 ns.
+  The fast_cold sweep ran at 2 ps before and at 3 ps after. The sweep reads the first crossing after
+  each change. At the slow corners that crossing now comes 35 to 50 ps after the lines move, so it
+  carries part of the step and the sweep's INL rises (pending row model-pi-sweep). The word-clock deck
+  cost 12 to 38 CPU-s a corner for 1.65 ns.
