@@ -62,7 +62,8 @@ LOGIC_OUT = 100e-12         # the logic's clock to output into the lines, as the
 # corner and doubled wire load. Rerun that bench and update the table when the clock section changes.
 WORD_FALL = {("typical", False): 87.24e-12, ("slow_hot", False): 9.79e-12,
              ("slow_cold", False): 121.50e-12, ("fast_cold", False): 57.99e-12,
-             ("slow_hot", True): 52.88e-12, ("slow_cold", True): 37.06e-12}
+             ("slow_hot", True): 52.88e-12, ("slow_cold", True): 37.06e-12,
+             ("typical", True): 117.31e-12, ("fast_cold", True): 78.57e-12}
 # The latch clock leaves a bench source through a clkbuf whose output stage has the 3 fins of div2's q.
 # The source leads by about the buffer's delay, and the clock stays high CKC_HIGH before each opening.
 LATCH_BUFFER = "n=3"

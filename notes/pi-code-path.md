@@ -17,15 +17,18 @@
   | fast_cold | 69.8 | 62.5 | 58.0 | 33.0 |
   | slow_hot, doubled wire | 144.9 | 134.5 | 52.9 | 27.9 |
   | slow_cold, doubled wire | 132.1 | 120.7 | 37.1 | 12.1 |
+  | typical, doubled wire | 106.4 | 96.6 | 117.3 | 92.3 |
+  | fast_cold, doubled wire | 84.2 | 76.3 | 78.6 | 53.6 |
 
-  At typical the old instant was right within 1 ps. At the slow corners the lines move 35 to 50 ps
+  The doubled rows at typical and fast_cold serve working runs (`signoff sim --corner`), not the
+  sign-off's rows. At typical the old instant was right within 1 ps. At the slow corners the lines move 35 to 50 ps
   before the mixer's next crossing, not 80.
 - Fix: `model_runs.code_path` moves each line at the lane's instant, through 1 kohm (the drive
   resistance of the kit's BUFx4) and the wire load `{cwire}`. The latch clock comes from a source
-  through a clkbuf whose output stage has the 3 fins of div2's q. It falls at ckword's phase, within
-  2.5 ps in every pi run, and opens the latches 100 ps before the lines move. In the pi bench's forward
-  pass the latches close between codes. Where the lines move every period (the backward pass and the
-  sweep) they stay open, as in the word clock's low half. In the pi bench the first divider drives the
+  through a clkbuf whose output stage has the 3 fins of div2's q. It falls at ckword's phase (within
+  2.5 ps at the four corners, 5 ps with doubled wire) and opens the latches 100 ps before the lines
+  move. In the pi bench's forward pass the latches close between codes. Where the lines move every
+  period (the backward pass and the sweep) they stay open, as in the word clock's low half. In the pi bench the first divider drives the
   gate fins of its lane loads (the second divider's clock pins, the 4 GHz buffer's input), half with
   the channel at each rail, as clkdummy does.
 - Stalls on the way ("Timestep too small" at every largest step):
@@ -33,9 +36,12 @@
     behind 1 kohm with only the pass gates' terminals on it has almost no capacitance once the latch
     closes. Each line's wire load removed the stall at every corner.
   - The pi deck stalled 0.39 to 0.46 ns into the run, at the first divider's first edges after the
-    release, wherever a divider or a clkbuf drove nothing but its wire: the first divider alone on a
-    steady supply, and the whole chain with a clkbuf or 2-fin gates on ckword (kwb then drives
-    nothing). With the first divider's lane loads on its outputs the deck runs at every corner.
+    release: with the whole chain and a clkbuf or 2-fin gates on ckword (all four corners), and with
+    the first divider alone on a steady supply and nothing on its outputs (the old bench ramps vdd_div
+    and ran). A 12-period run of the whole chain with nothing on ckword did not stall. With the first
+    divider's lane loads on its outputs the deck ran at every corner, with vdd_div steady or ramped.
+    The runs point at divider outputs that switch a few tenths of a fF through 3 fins, but the cause
+    was not pinned down further.
   - With the whole chain and vdd_div ramped from 0 V, the operating point failed (singular at k4b):
     the later dividers float with their supply at 0 V. The word-clock deck holds the dividers on a
     steady supply, in reset.
