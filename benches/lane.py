@@ -256,6 +256,22 @@ def code_trace(w, vdd, settle=100e-12):
     return times[merged], codes[merged]
 
 
+def word_fall_phases(w, vdd, times, codes, t_from=T_SETTLE):
+    """Each falling edge of the word clock after t_from, after the bench I clock's ideal crossing at the
+    code that the mixers hold (the logic's code set before the edge), modulo one 8 GHz period (s)."""
+    falls = wave.crossings(w["time"], w["v(ckword)"], vdd / 2, rising=False)
+    falls = falls[falls > t_from]
+    if len(falls) == 0:
+        raise BenchError(f"the word clock does not fall after {t_from * 1e9:.1f} ns")
+    held = np.asarray(codes)[np.maximum(np.searchsorted(times, falls - 0.5 * WORD, side="right") - 1, 0)]
+    return (falls - model_runs.I_CROSS - held * T8 / 64) % T8
+
+
+def phase_error(phases, reference, period=T8):
+    """The largest circular distance (s) of the phases from the reference."""
+    return float(np.max(np.abs((np.asarray(phases) - reference + period / 2) % period - period / 2)))
+
+
 def output_lag(out_offset, decision_offset, period=127):
     """Output bits ahead of the first counted decision. The 1:8 outputs carry the data samplers'
     decisions some bits later, so the difference of the two streams' PRBS offsets counts the output
@@ -510,6 +526,7 @@ def transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, co
     if len(codes) == 0 or codes[0] != start:
         raise BenchError(f"{name}: the code lines did not hold the start code {start} when the dividers started")
     r = measure_run(w, vdd, bits, params, updates[0])
+    r["word_fall_s"] = word_fall_phases(w, vdd, times, codes)
     t_open, t_close = r["window"]
     low, high, mean, spread = held_codes(times, codes, t_open, t_close)
     inside = updates[(updates >= t_open) & (updates <= t_close)]
@@ -642,7 +659,7 @@ def main():
     bits = wave.prbs7(a.bits)
 
     if a.code is not None:
-        params = model_runs.measure(d, header, cells, vdd, corner)
+        params = model_runs.measure(d, header, cells, vdd, corner, doubled=doubled_wire(a, corner))
         r = transistor_run(d, "lane", bits, (64,) * 4, header, cells, channel, vdd, params, code=a.code)
         print_run("lane", r)
         return
@@ -652,7 +669,7 @@ def main():
         with open(a.params) as f:
             params = json.load(f)
     else:
-        params = model_runs.measure(d, header, cells, vdd, corner)
+        params = model_runs.measure(d, header, cells, vdd, corner, doubled=doubled_wire(a, corner))
         # the machine's speed: CI scales its own CPU by this deck's at typical (reference minutes)
         print(f"pulse_deck_cpu_s = {params['cost']['pulse']['cpu_s']:.2f}")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
@@ -737,6 +754,16 @@ def main():
                   f"{int(np.sum(r['updates'] <= reached))} updates")
         else:
             print(f"# pull-in: the loop did not come within one code of the model's {code}")
+    # the pi bench and the model's sweep time their code lines by a table of this phase
+    table = model_runs.word_fall(corner, doubled_wire(a, corner))
+    error = phase_error(r["word_fall_s"], table)
+    print(f"# the word clock fell {np.median(r['word_fall_s']) * 1e12:.2f} ps after the ideal crossing at the held "
+          f"code ({len(r['word_fall_s'])} edges), against {table * 1e12:.2f} ps in the table that times the "
+          f"pi bench's and the model's code lines")
+    print(f"word_fall_error_ps = {error * 1e12:.2f}")
+    if error > model_runs.WORD_FALL_TOLERANCE:
+        raise BenchError(f"the word clock fell up to {error * 1e12:.2f} ps off model_runs.WORD_FALL at {corner}: "
+                         "rerun benches/blocks/word_clock.py and update the table")
     print(f"trained = {int(a.start_offset == 0 and held and error_free and enough)}")
 
 

@@ -60,10 +60,14 @@ LOGIC_OUT = 100e-12         # the logic's clock to output into the lines, as the
 # ckword's falling edge after the bench I clock's ideal crossing at the code of the moment, modulo T8,
 # from benches/blocks/word_clock.py (the clock section with its whole divider chain, code 0), keyed by
 # corner and doubled wire load. Rerun that bench and update the table when the clock section changes.
+# Measuring it in each run would cost 60 to 100 CPU-s a corner (23 Newton iterations a time point
+# once the whole chain runs), so the lane bench, which has the real word clock, checks the table at
+# every corner and load instead and fails on a phase more than WORD_FALL_TOLERANCE off.
 WORD_FALL = {("typical", False): 87.24e-12, ("slow_hot", False): 9.79e-12,
              ("slow_cold", False): 121.50e-12, ("fast_cold", False): 57.99e-12,
              ("slow_hot", True): 52.88e-12, ("slow_cold", True): 37.06e-12,
              ("typical", True): 117.31e-12, ("fast_cold", True): 78.57e-12}
+WORD_FALL_TOLERANCE = 5e-12
 # The latch clock leaves a bench source through a clkbuf whose output stage has the 3 fins of div2's q.
 # The source leads by about the buffer's delay, and the clock stays high CKC_HIGH before each opening.
 LATCH_BUFFER = "n=3"
@@ -978,7 +982,7 @@ def trim_wake_params(w, log, vdd, trims=TRIM_WAKE_CODES):
 
 # ---- the whole set ---------------------------------------------------------------------------------------
 
-def measure(run_dir, header, cells, vdd, corner, jobs=1):
+def measure(run_dir, header, cells, vdd, corner, jobs=1, doubled=False):
     """Every run at the corner; the parameters as a JSON-serialisable dict, also saved as
     run_dir/model_params.json. Raises RunError (or spicewave.WaveError) when a run fails."""
     d = os.path.abspath(run_dir)
@@ -1019,7 +1023,7 @@ def measure(run_dir, header, cells, vdd, corner, jobs=1):
 
     def sweep():
         tstop = I_CROSS + (len(SWEEP) + 1.9) * T8
-        fall = word_fall(corner)
+        fall = word_fall(corner, doubled)
         w, _, cpu = transient(d, "sweep", clock_deck("sweep", header, cells, SWEEP, tstop, afe, fall), tstop,
                               SWEEP_FIRST_TMAX.get(corner))
         return sweep_params(w, vdd, fall), cpu

@@ -229,3 +229,46 @@ class LoopDelays(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class WordFall(unittest.TestCase):
+    """The word clock's falling edges against the ideal crossing at the held code."""
+
+    def wave(self, fall_phase):
+        t = np.arange(0, 12e-9, DT)
+        word = square(t, lane.WORD, lane.T_SETTLE + fall_phase + lane.WORD / 2 + 37 * lane.T8)
+        return {"time": t, "v(ckword)": word}
+
+    def test_phase_after_the_held_code(self):
+        # falling edges at a fixed time; with code 16 held the ideal crossing moves a quarter period later
+        w = self.wave(0.0)
+        falls = wave.crossings(w["time"], w["v(ckword)"], VDD / 2, rising=False)
+        falls = falls[falls > lane.T_SETTLE]
+        at_zero = lane.word_fall_phases(w, VDD, np.array([0.0]), np.array([0]))
+        at_16 = lane.word_fall_phases(w, VDD, np.array([0.0]), np.array([16]))
+        expect = (falls - lane.model_runs.I_CROSS) % lane.T8
+        np.testing.assert_allclose(at_zero, expect, atol=0.1e-12)
+        np.testing.assert_allclose((at_zero - at_16) % lane.T8, lane.T8 / 4, atol=0.1e-12)
+
+    def test_code_changed_after_the_edge_is_not_taken(self):
+        w = self.wave(0.0)
+        falls = wave.crossings(w["time"], w["v(ckword)"], VDD / 2, rising=False)
+        falls = falls[falls > lane.T_SETTLE]
+        # the code moves to 32 100 ps after the first edge: that edge still reads code 0
+        times, codes = np.array([0.0, falls[0] + 100e-12]), np.array([0, 32])
+        got = lane.word_fall_phases(w, VDD, times, codes)
+        base = lane.word_fall_phases(w, VDD, np.array([0.0]), np.array([0]))
+        self.assertAlmostEqual(got[0], base[0], delta=0.1e-12)
+        self.assertAlmostEqual((base[1] - got[1]) % lane.T8, lane.T8 / 2, delta=0.1e-12)
+
+    def test_no_edge_fails(self):
+        t = np.arange(0, 5e-9, DT)
+        with self.assertRaises(lane.BenchError):
+            lane.word_fall_phases({"time": t, "v(ckword)": np.zeros_like(t)}, VDD, np.array([0.0]), np.array([0]))
+
+    def test_phase_error_is_circular_and_takes_the_worst(self):
+        T = lane.T8
+        self.assertAlmostEqual(lane.phase_error([1e-12, T - 2e-12], 0.0), 2e-12, delta=1e-18)
+        self.assertAlmostEqual(lane.phase_error([T - 2e-12, 1e-12], 0.0), 2e-12, delta=1e-18)
+        self.assertAlmostEqual(lane.phase_error([10e-12, 20e-12], 12e-12), 8e-12, delta=1e-18)
+        self.assertAlmostEqual(lane.phase_error([20e-12, 10e-12], 12e-12), 8e-12, delta=1e-18)

@@ -210,9 +210,10 @@ the four 8 GHz buffers with their real loads: the four samplers, align, the firs
 clkdummy. The first divider drives the gate fins that the second divider and the 4 GHz buffer put on
 it in the lane. Each code line moves where the lane's logic moves it, 100 ps after the word clock
 falls, through 1 kohm and its wire load. The word clock's falling edge is placed where the clock
-section with its whole divider chain puts it after the interpolator's output, at each corner (the
-word-clock bench, `benches/blocks/word_clock.py`), and a clkbuf brings the latch clock, timed to that
-edge, to the latches. The latches open on it and close between the forward pass's codes. In the
+section with its whole divider chain puts it after the interpolator's output, at each corner (a table
+from runs of the word-clock bench, `benches/blocks/word_clock.py`, which the lane bench checks against
+its own word clock at every corner and load and fails on beyond 5 ps), and a clkbuf brings the latch
+clock, timed to that edge, to the latches. The latches open on it and close between the forward pass's codes. In the
 backward pass they stay open, as in the word clock's low half, because the lines then move every
 period (note "pi code path"). The code steps forward
 through all 64 codes and the wrap to 0, each held two periods, and then back down one period a code.

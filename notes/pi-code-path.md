@@ -80,3 +80,12 @@
   each change. At the slow corners that crossing now comes 35 to 50 ps after the lines move, so it
   carries part of the step and the sweep's INL rises (pending row model-pi-sweep). The word-clock deck
   cost 12 to 38 CPU-s a corner for 1.65 ns.
+- The phase as a table, checked by the lane: `model_runs.WORD_FALL` holds the word-clock bench's phase
+  at each corner and load, and the pi bench and the model's sweep time their lines by it. Run in each
+  bench run instead, the word-clock deck cost 96 to 97 CPU-s at slow_cold (the model's cells or the
+  bench's own, on 5063219), because once the whole chain runs it takes 23 Newton iterations a time point
+  (16,602 over 728 points; 8.4 a point before 0.9 ns), and the sign-off run holds 14 sweeps and 8 pi
+  runs. The lane bench has the real word clock, so it measures the phase of each falling edge after the
+  ideal crossing at the code that the mixers hold and fails where it lies more than 5 ps off the table
+  (`word_fall_error_ps`), at every corner and load of every sign-off run. The model's sweep now takes
+  the doubled-wire entry in the lane runs with doubled loads, where it first took the nominal one.
