@@ -112,17 +112,18 @@ def next_stage(q, qb, supply):
     return out
 
 
-def deck(header, cells, afe, seq, vdd, fall):
-    inst, ports = clock_instances(afe)
-    code_path, moves = model_runs.code_path(seq, ideal_edges(seq), fall)
-    tstop = ideal_edges(seq)[-1] + 2.5 * T8
+def section_deck(title, header, cells, inst, ports, vdd, ramped, release, stimulus, tail):
+    """The clock section (instances and ports from clock_instances or clock_tree.clock_section) as the
+    pi and word-clock benches drive it: the bench's I/Q clocks, nbias, the dividers' reset released at
+    `release`, the groups in `ramped` on a supply ramp, the samplers' inputs and trims, and the bench's
+    own stimulus (code lines, latch clock) and transient tail."""
     cm = 0.714 * vdd
     hi, lo = cm + clock_tree.DATA_SWING / 2, cm - clock_tree.DATA_SWING / 2
     trims = "\n".join(model_runs.levels(p, 64, 7) for p in ("td0_", "te0_", "td1_", "te1_"))
-    supplies = "\n".join(f"Vs_{s[4:]} {s} {'vdd_ramp' if s in RAMPED else 'vdd'} 0"
+    supplies = "\n".join(f"Vs_{s[4:]} {s} {'vdd_ramp' if s in ramped else 'vdd'} 0"
                          for s in clock_tree.SUPPLIES)
     body = "\n".join(inst)
-    text = f"""* pi bench: the clock section of rx_afe stepped through the interpolator codes
+    return f"""* {title}
 .include {header}
 .include {cells}
 .subckt clock_section {' '.join(ports)}
@@ -134,12 +135,9 @@ Vdd vdd 0 {{vdd}}
 Vdd_ramp vdd_ramp 0 pwl(0 0 150p {{vdd}})
 {supplies}
 {model_runs.bench_iq()}{model_runs.bias_lines()}Vpd pd 0 0
-Vrstb rstb 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 20e-12:.4e} {{vdd}})
-* the lines move as the lane's logic moves them after the word clock's falling edge, and the latch
-* clock, timed to the same edge, comes through a real buffer
-{code_path}* the samplers' inputs: a fixed difference through the CTLE's loads at its common mode. Each sampler
-* still resets and decides every cycle, so its clock pin carries its whole load. Against PRBS7 data
-* the INL moved 0.02 deg at typical, and the run took 372 CPU-s against 467 (a shared machine).
+Vrstb rstb 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})
+{stimulus}* the samplers' inputs: a fixed difference through the CTLE's loads at its common mode. Each sampler
+* still resets and decides every cycle, so its clock pin carries its whole load.
 Vsp sp_s 0 {hi:.4f}
 Vsn sn_s 0 {lo:.4f}
 Rsp sp_s sp {{650*res_scale}}
@@ -147,8 +145,22 @@ Rsn sn_s sn {{650*res_scale}}
 {trims}
 X1 {' '.join('0' if p == 'vss' else p for p in ports)} clock_section
 .options klu
-{model_runs.tran_tail("pi", "v(x1.pap)-v(x1.pan) v(ckc) " + " ".join(f"v(x1.{p})" for p in PINS), tstop, TMAX)}.end
+{tail}.end
 """
+
+
+def deck(header, cells, afe, seq, vdd, fall):
+    inst, ports = clock_instances(afe)
+    code_path, moves = model_runs.code_path(seq, ideal_edges(seq), fall)
+    tstop = ideal_edges(seq)[-1] + 2.5 * T8
+    # Against PRBS7 at the samplers' inputs the INL moved 0.02 deg at typical, and the run took 372
+    # CPU-s against 467 (a shared machine), so the inputs are held.
+    stimulus = ("* the lines move as the lane's logic moves them after the word clock's falling edge, and the latch\n"
+                "* clock, timed to the same edge, comes through a real buffer\n" + code_path)
+    probes = "v(x1.pap)-v(x1.pan) v(ckc) " + " ".join(f"v(x1.{p})" for p in PINS)
+    text = section_deck("pi bench: the clock section of rx_afe stepped through the interpolator codes", header,
+                        cells, inst, ports, vdd, RAMPED, T_RELEASE, stimulus,
+                        model_runs.tran_tail("pi", probes, tstop, TMAX))
     return text, tstop, moves
 
 

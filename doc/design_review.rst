@@ -543,10 +543,18 @@ Later reviews add their rows to the table.
      - The pi bench and the model's sweep held the mixers' latch bank transparent with an ideal
        source on ``ckc`` and the sweep drove the code lines from sources with no series resistance.
      - medium
-     - Not merged. A branch (i22-pi, 4a314e5) clocks the latch bank from the divider chain; on it the
-       pi bench met its rows at every corner, but the model's sweep stalled at fast_cold.
-     - pi bench, model bench
-     - Open.
+     - Each code line moves where the lane's logic moves it, 100 ps after the word clock falls,
+       through 1 kohm (the kit's BUFx4) and its wire load, and a clkbuf brings a latch clock timed to
+       that edge to the latch bank. The phase of the word clock comes from the clock section with
+       its whole divider chain (``benches/blocks/word_clock.py``) as a table, which the lane bench
+       checks against its own word clock at every corner and load. The pi bench's first divider
+       carries its lane loads. The sweep dropped two samplers behind the buffers that its reading
+       does not see (note "pi code path").
+     - pi bench, model bench, lane bench (``word_fall_error_ps``)
+     - Built in 5063219 and d01a01b. Pi rows met at every corner and load on 5063219 (INL 2.25 to
+       6.33 deg); the lane's phase check within 0.38 to 2.87 ps of the table at typical, slow_hot and
+       fast_cold with both loads on d01a01b. The sweep's INL rose at the slow corners (pending row
+       model-pi-sweep). Sign-off run of 9a5313a: see the datasheet.
    * - W7
      - The CTLE's CM amplifier was built of 2-fin devices, about 40 mV sigma of offset; with mismatch
        on, 3 to 8 of the 32 stage outputs of the 16 named seeds left 0.45 to 0.55 V at each corner.

@@ -22,6 +22,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "blocks"))
 import clock_tree  # noqa: E402
 import corner_header  # noqa: E402
 import model_runs  # noqa: E402
+import pi  # noqa: E402
 import pi_code  # noqa: E402
 import spicewave as wave  # noqa: E402
 
@@ -38,36 +39,12 @@ class BenchError(Exception):
 
 def deck(header, cells, code, vdd):
     inst, _, ports = clock_tree.clock_section(os.path.join(ROOT, "cells", "rx_afe.sp"))
-    cm = 0.714 * vdd
-    hi, lo = cm + clock_tree.DATA_SWING / 2, cm - clock_tree.DATA_SWING / 2
-    trims = "\n".join(model_runs.levels(p, 64, 7) for p in ("td0_", "te0_", "td1_", "te1_"))
-    supplies = "\n".join(f"Vs_{s[4:]} {s} {'vdd_ramp' if s in RAMPED else 'vdd'} 0"
-                         for s in clock_tree.SUPPLIES)
-    lines = "\n".join(f"Vsel{j} sel{j}_s 0 {{vdd*{v}}}\nRsel{j} sel{j}_s sel{j} {model_runs.LINE_R}\n"
-                      f"Cw_sel{j} sel{j} 0 {{cwire}}" for j, v in enumerate(pi_code.lines(code)))
+    lines = "".join(f"Vsel{j} sel{j}_s 0 {{vdd*{v}}}\nRsel{j} sel{j}_s sel{j} {model_runs.LINE_R}\n"
+                    f"Cw_sel{j} sel{j} 0 {{cwire}}\n" for j, v in enumerate(pi_code.lines(code)))
     probes = " ".join(f"v(x1.{n})" for n in ("cki",) + CHAIN)
-    body = "\n".join(inst)
-    return f"""* word-clock bench: the clock section of rx_afe with its divider chain, code {code}
-.include {header}
-.include {cells}
-.subckt clock_section {' '.join(ports)}
-{body}
-.ends clock_section
-Vdd vdd 0 {{vdd}}
-Vdd_ramp vdd_ramp 0 pwl(0 0 150p {{vdd}})
-{supplies}
-{model_runs.bench_iq()}{model_runs.bias_lines()}Vpd pd 0 0
-Vrstb rstb 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 20e-12:.4e} {{vdd}})
-{lines}
-Vsp sp_s 0 {hi:.4f}
-Vsn sn_s 0 {lo:.4f}
-Rsp sp_s sp {{650*res_scale}}
-Rsn sn_s sn {{650*res_scale}}
-{trims}
-X1 {' '.join('0' if p == 'vss' else p for p in ports)} clock_section
-.options klu
-{model_runs.tran_tail("word", probes, TSTOP, model_runs.WIDE_TMAX)}.end
-"""
+    return pi.section_deck(f"word-clock bench: the clock section of rx_afe with its divider chain, code {code}",
+                           header, cells, inst, ports, vdd, RAMPED, T_RELEASE, lines,
+                           model_runs.tran_tail("word", probes, TSTOP, model_runs.WIDE_TMAX))
 
 
 def trace(t, w, vdd, edge):
