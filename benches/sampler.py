@@ -14,6 +14,13 @@ them, every ctle_stage and sampler instance with mm=1, so each transistor's thre
 draw of sigma 30 mV/sqrt(nfin) that the cells carry, under `.option seed`. V_on is read with mute
 on, as the logic calibrates, and the ramps run with mute off. A decision's instant is its clock pin's
 rising crossing of vdd/2.
+At bring-up the transmitter may already send PRBS7 while the logic calibrates (review R8), so the V_on
+that the logic gets is read with data at the pads: the lane's transmitter through the channel, run
+alone into 50 ohm a side, played back as twice that differential behind the bench's own 50 ohm a side.
+We play it back rather than put the channel in the deck, because the channel's 1.2 ns delay would add
+ten clock periods to every muted window. The played window holds PRBS7's run of seven ones, whose low
+frequencies pass the mute's shunt most. V_on is read first without data, and the data's leakage is
+the change of V_on and the peak-to-peak of the differential less its quiet period's.
 The thresholds at trim 64 come from a ramp of RAMP_A_PERIODS decisions a sampler over about +-42 mV
 at the CTLE output, so they are resolved to about 5 mV (the middle of a step, so within 2.5 mV); a
 threshold beyond it comes from a second ramp of the same slope that overlaps the first. The residual comes
@@ -76,6 +83,8 @@ START_PERIODS = 1           # the input moves to the ramp's start
 # within 1 mV of the level, so each ramp holds its start level for one period before its first counted
 # decision. A decision in the overshoot leaves many ramp steps between the last 0 and the first 1.
 HOLD_PERIODS = 1
+DATA_START_PERIODS = 1      # muted, the data's onset settles
+DATA_LEVEL_PERIODS = 4      # muted, instants averaged for V_on with data
 RAMP_A_PERIODS = 18
 RAMP_A_IN_MV = 90.0         # half span at the CTLE input, about +-42 mV at its output
 RAMP_C_PERIODS = 12
@@ -94,6 +103,13 @@ GAP_STEPS = 2.0             # widest last 0 to first 1 of a threshold, in the ra
 OVERRANGE_SAMPLER = 0
 OVERRANGE_DEVICE = "nin_p"
 OVERRANGE_SHIFT = 1.5
+
+# data while muted: the received PRBS7 from WARM_BITS after the transmitter starts, with the run of
+# seven ones at the start of the read
+WARM_BITS = 40
+DATA_DT = 2e-12
+RUN_OF_ONES = "1111111"
+CHANNEL_LATENCY = 1.29e-9   # a rising edge after zeros crosses zero at the pads this long after it is sent
 
 # co-simulation
 WORD_PERIOD = 2e-9
@@ -158,6 +174,38 @@ def threshold(values, dec, step):
                       f"{abs(high - low) * 1e3:.2f} mV apart, more than {GAP_STEPS:g} ramp steps of "
                       f"{step * 1e3:.2f} mV")
     return float((low + high) / 2)
+
+
+def leak_pp(t, vd, t_quiet, t_from, t_to, dt=1e-12):
+    """Peak-to-peak over [t_from, t_to) of the differential less its value at the same phase of the
+    quiet clock period from t_quiet. The samplers' kickback repeats every period, so what is left is
+    what the data adds."""
+    t, vd = np.asarray(t, dtype=float), np.asarray(vd, dtype=float)
+    if len(t) < 2 or len(t) != len(vd) or np.any(np.diff(t) < 0):
+        raise BenchError("no waveform to read the leakage from")
+    if not (t[0] <= t_quiet and t_quiet + T8 <= t_from < t_to <= t[-1]):
+        raise BenchError(f"the quiet period from {t_quiet * 1e9:.3f} ns and the data window "
+                         f"{t_from * 1e9:.3f} to {t_to * 1e9:.3f} ns do not lie in order inside the run")
+    grid = np.arange(t_from, t_to, dt)
+    quiet = np.interp(t_quiet + np.mod(grid - t_quiet, T8), t, vd)
+    added = np.interp(grid, t, vd) - quiet
+    return float(added.max() - added.min())
+
+
+def data_window(t, vd, t_from, span, t_at, dt=DATA_DT, edge=10e-12):
+    """The received differential over [t_from, t_from + span) as (time, V) points every dt, moved to
+    start at t_at, and zero outside them. It rises from zero over the `edge` before t_at and falls back
+    over the last `edge` of the window."""
+    t, vd = np.asarray(t, dtype=float), np.asarray(vd, dtype=float)
+    if len(t) < 2 or len(t) != len(vd) or np.any(np.diff(t) < 0):
+        raise BenchError("no received waveform")
+    if not span > 2 * edge or not (t[0] <= t_from and t_from + span <= t[-1]):
+        raise BenchError(f"the received waveform from {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns does not "
+                         f"hold the window {t_from * 1e9:.3f} ns + {span * 1e9:.3f} ns")
+    grid = np.arange(0, span - edge + dt / 2, dt)
+    v = np.interp(t_from + grid, t, vd)
+    return ([(0.0, 0.0), (t_at - edge, 0.0)] + [(t_at + x, float(y)) for x, y in zip(grid, v)]
+            + [(t_at + span, 0.0)])
 
 
 def fine_ramp(low, high, gain):
@@ -233,11 +281,16 @@ def sampler_lines(mm):
         for s, (inst, pin, tn) in enumerate(zip(INSTANCES, PINS, TRIM_NODES)))
 
 
-def front_end(mm, trims, mute, vin, afe):
+def front_end(mm, trims, mute, vin, afe, data=None):
     """The four clocked samplers, the bias and the CTLE as rx_afe joins them, and the bench's sources.
     The samplers come first in every deck, so that their draws under one seed are the same in the
-    DAC runs, which hold only the samplers."""
+    DAC runs, which hold only the samplers. data, where given, is the (time, V) points of a
+    differential added to vin."""
     buffer = model_runs.afe_buffer(afe)
+    source = f"Vin vin 0 {vin}"
+    if data is not None:
+        source = (f"Vin vin_r 0 {vin}\n* PRBS7 as the channel delivers it, behind the same 50 ohm\n"
+                  f"Bdata vin vin_r V={model_runs.pwl_of_time(data)}")
     clocks = "".join(model_runs.cmos_clock(f"b{p}", p, k * T8 / 4, buffer) for k, p in enumerate(PINS))
     return f"""{sampler_lines(mm)}
 Xctle1 padp padn m1p m1n c0 c1 c2 c3 mute pd nbias vdd 0 ctle_stage mm={mm}
@@ -248,7 +301,7 @@ Vpd pd 0 0
 {model_runs.levels('c', CTLE_CODE, 4)}
 {static_trims(trims)}
 {model_runs.bias_lines()}* input: the differential vin about the termination's common mode, 50 ohm a side
-Vin vin 0 {vin}
+{source}
 Ecm cm 0 vdd 0 0.714
 Einp inp_s cm vin 0 0.5
 Einn inn_s cm vin 0 -0.5
@@ -334,12 +387,41 @@ def dac_table(points):
     return table
 
 
-def tran_deck(name, title, header, cells, afe, seed, trims, mute, vin_points, tstop, tmax, alter=""):
+def tran_deck(name, title, header, cells, afe, seed, trims, mute, vin_points, tstop, tmax, alter="",
+              data=None):
     probes = "v(sp) v(sn) " + " ".join(f"v({p}) v(q{s})" for s, p in enumerate(PINS))
     return head(title, header, cells, seed) + front_end(
-        1, trims, mute, f"pwl({model_runs.pwl(vin_points)})", afe) + f"""
+        1, trims, mute, f"pwl({model_runs.pwl(vin_points)})", afe, data) + f"""
 {alter}{model_runs.tran_tail(name, probes, tstop, tmax)}.end
 """
+
+
+def channel_deck(header, channel, bits, tstop):
+    """The lane's transmitter through the channel into 50 ohm a side."""
+    return f"""* sampler bench: PRBS7 through the channel alone, for the data at the pads while muted
+.include {header}
+.include {channel}
+Btxp txp_s 0 V={model_runs.nrz(bits)}
+Btxn txn_s 0 V={model_runs.nrz(bits, invert=True)}
+Rtxp txp_s txp 50
+Rtxn txn_s txn 50
+Xch txp txn padp padn channel
+Vcm cm 0 {model_runs.TX_CM}
+Rrxp padp cm 50
+Rrxn padn cm 50
+{model_runs.tran_tail("channel", "v(padp) v(padn)", tstop, DATA_DT)}.end
+"""
+
+
+def received_bits():
+    """PRBS7 turned so that its run of seven ones starts WARM_BITS after the transmitter starts, up to
+    one period past the read."""
+    prbs = "".join(str(b) for b in wave.prbs7(127))
+    first = prbs.find(RUN_OF_ONES)
+    if first < 0:
+        raise BenchError("PRBS7 has no run of seven ones")
+    bits = np.roll(wave.prbs7(127), WARM_BITS - first)
+    return bits[:WARM_BITS + 2 * (DATA_LEVEL_PERIODS + 1)]
 
 
 def shift_lines(instance, device, shift):
@@ -398,8 +480,10 @@ quit
 # ---- runs ---------------------------------------------------------------------------------------
 
 class Run:
-    def __init__(self, d, header, cells, vdd, afe, regs):
+    def __init__(self, d, header, cells, vdd, afe, regs, channel_sp):
         self.d, self.header, self.cells, self.vdd, self.afe = d, header, cells, vdd, afe
+        self.channel_sp = channel_sp
+        self.received = None
         self.settle_words = register_reset("settle_words", regs)
         self.cal_timeout = register_reset("cal_timeout", regs)
         self.wake_time = register_reset("wake_time", regs)
@@ -427,11 +511,29 @@ class Run:
         log, _ = self.spice(d, "dac", dac_deck(self.header, self.cells, seed, mm, self.vdd), "dac")
         return [dac_table(points) for points in dac_points(log)]
 
-    def transient(self, d, name, title, seed, trims, mute, vin, tstop, kind, alter=""):
+    def channel(self):
+        """The received PRBS7 at the pads, the time of its run of seven ones and its onset window."""
+        d = self.folder("channel")
+        bits = received_bits()
+        t_run = model_runs.T0 + WARM_BITS * model_runs.UI + CHANNEL_LATENCY
+        t_from = t_run - DATA_START_PERIODS * T8
+        span = (DATA_START_PERIODS + DATA_LEVEL_PERIODS) * T8
+        tstop = t_from + span + T8
+        self.spice(d, "channel", channel_deck(self.header, self.channel_sp, bits, tstop), "channel")
+        w = wave.read_wrdata(os.path.join(d, "channel.dat"))
+        self.received = (w["time"], w["v(padp)"] - w["v(padn)"], t_from, span)
+        return self.received
+
+    def data(self, t_at):
+        """The received window's points, from t_at in a transistor run."""
+        return data_window(*self.received, t_at)
+
+    def transient(self, d, name, title, seed, trims, mute, vin, tstop, kind, alter="", data=None):
         for tmax in TMAXES:
             try:
                 _, cpu = self.spice(d, name, tran_deck(name, title, self.header, self.cells, self.afe, seed,
-                                                       trims, mute, vin, tstop, tmax, alter), kind, seed)
+                                                       trims, mute, vin, tstop, tmax, alter, data), kind,
+                                    seed)
                 break
             except wave.WaveError:
                 log = os.path.join(d, name + ".log")
@@ -468,12 +570,22 @@ class Run:
                 raise WideGap(f"{name}: {e}") from None
         return out
 
+    def muted(self, samplers, t_data, t_off):
+        """V_on without data (the period before t_data) and with it (after its onset, to t_off), and
+        the peak-to-peak that the data adds at the samplers' input."""
+        t_read = t_data + DATA_START_PERIODS * T8
+        t, vd = samplers[0][:2]
+        return {"quiet": self.levels(samplers, SETTLE_PERIODS * T8, t_data),
+                "data": self.levels(samplers, t_read, t_off),
+                "pp": leak_pp(t, vd, t_data - T8, t_read, t_off)}
+
     def step_a(self, d, seed, shift=0):
         """Muted levels, then the thresholds at 64 from the ramp, None where a sampler does not change
         with the sense (+1 above, -1 below) in which its threshold lies. A shifted ramp has the same
         slope, moved by three quarters of its span up or down. The one above runs downward and is read
-        reversed."""
-        t_off = (SETTLE_PERIODS + LEVEL_PERIODS) * T8
+        reversed. Only the unshifted run reads V_on, with data after the quiet level."""
+        t_data = (SETTLE_PERIODS + LEVEL_PERIODS) * T8
+        t_off = t_data + (0 if shift else (DATA_START_PERIODS + DATA_LEVEL_PERIODS) * T8)
         t_start = t_off + (START_PERIODS + HOLD_PERIODS) * T8
         t_end = t_start + RAMP_A_PERIODS * T8
         tstop = t_end + T8
@@ -486,8 +598,9 @@ class Run:
                (t_end, ends[1])]
         name = {0: "step_a", 1: "step_a_above", -1: "step_a_below"}[shift]
         samplers, _ = self.transient(d, name, f"sampler bench: muted levels and thresholds at trim 64, "
-                                     f"seed {seed}", seed, (TRIM_MID,) * 4, mute, vin, tstop, "a")
-        v_on = self.levels(samplers, SETTLE_PERIODS * T8, t_off)
+                                     f"seed {seed}", seed, (TRIM_MID,) * 4, mute, vin, tstop, "a",
+                                     data=None if shift else self.data(t_data))
+        muted = None if shift else self.muted(samplers, t_data, t_off)
 
         # the CTLE's gain on the ramp, for the ramp's step at the samplers and the width of step C's ramp
         t, vd, ck, q = samplers[0]
@@ -508,7 +621,7 @@ class Run:
                 senses.append(-1 if np.mean(dec) > 0.5 else 1)
             except WideGap as e:
                 raise WideGap(f"seed {seed}, {name}, {name_s}: {e}") from None
-        return v_on, thresholds, senses, gain
+        return muted, thresholds, senses, gain
 
     def step_b(self, d, v_on, thresholds, steps, name="cosim", kind="b", whole=False):
         """The logic's calibration in d_cosim; its trims and flags at the end, or as done rises unless
@@ -551,7 +664,8 @@ class Run:
         steps = [threshold_steps(t) for t in self.dac(f"seed{seed}", seed, 1)]
         # a threshold beyond the ramp (a tail of the draws) is taken from a second ramp of the same
         # slope beyond the first, so that it keeps the resolution
-        v_on, thr64, senses, gain = self.step_a(d, seed)
+        muted, thr64, senses, gain = self.step_a(d, seed)
+        v_on = muted["data"]
         for shift in sorted(set(senses) - {0}):
             print(f"# seed {seed}: " + ", ".join(NAMES[s] for s in range(4) if senses[s] == shift)
                   + f" beyond the ramp; step A again {'above' if shift > 0 else 'below'} it")
@@ -581,9 +695,9 @@ class Run:
         if trims2 != trims:
             trims, predicted, v_off, thr = self.calibrate(d, seed, v_on, thr64, refined, gain, "_refined",
                                                           trims2)
-        return {"seed": seed, "trims": trims, "steps": steps, "v_on": v_on, "thr64": thr64, "v_off": v_off,
-                "thr": thr, "predicted": predicted, "residual": [a - b for a, b in zip(thr, v_off)], "gain": gain,
-                "first": first, "scale": scale}
+        return {"seed": seed, "trims": trims, "steps": steps, "v_on": v_on, "muted": muted, "thr64": thr64,
+                "v_off": v_off, "thr": thr, "predicted": predicted,
+                "residual": [a - b for a, b in zip(thr, v_off)], "gain": gain, "first": first, "scale": scale}
 
     def found_trims(self, d, seed, v_on, thr64, steps, suffix):
         """The logic's trims on a model of the thresholds (at 64, and the step to each code)."""
@@ -615,15 +729,16 @@ class Run:
 
     def overrange_a(self, d, seed, trims, shift, gain, widen):
         """Step A of the over-range case, with the shift applied and at the given trims: V_on with mute
-        on, then one rising ramp with mute off, coarse from far below and then with step A's slope over
-        RAMP_C_PERIODS, each part's start level held as in steps A and C. The shifted sampler's
-        threshold is read over the whole ramp, on the coarse part's step, and the others' over its fine
-        part. The CTLE's output leads a steep ramp by some 10 mV and fell back where the ramp slowed,
-        so the hold before the fine part lets it settle; without it the fine part began above its
-        planned level. The ramp rises, as in steps A and C of the seeds, so every threshold of the
-        bench is read the same way."""
+        on, without data and then with it, then one rising ramp with mute off, coarse from far below and
+        then with step A's slope over RAMP_C_PERIODS, each part's start level held as in steps A and C.
+        The shifted sampler's threshold is read over the whole ramp, on the coarse part's step, and the
+        others' over its fine part. The CTLE's output leads a steep ramp by some 10 mV and fell back
+        where the ramp slowed, so the hold before the fine part lets it settle; without it the fine part
+        began above its planned level. The ramp rises, as in steps A and C of the seeds, so every
+        threshold of the bench is read the same way."""
         s0 = OVERRANGE_SAMPLER
-        t_mute = (SETTLE_PERIODS + LEVEL_PERIODS) * T8
+        t_data = (SETTLE_PERIODS + LEVEL_PERIODS) * T8
+        t_mute = t_data + (DATA_START_PERIODS + DATA_LEVEL_PERIODS) * T8
         t_start = t_mute + (START_PERIODS + HOLD_PERIODS) * T8
         t_hold = t_start + FAR_PERIODS * T8
         t_low = t_hold + HOLD_PERIODS * T8
@@ -637,15 +752,16 @@ class Run:
         name = "overrange_a"
         samplers, _ = self.transient(d, name, f"sampler bench: {NAMES[s0]} with its {OVERRANGE_DEVICE} shifted "
                                      f"{shift * 1e3:+.1f} mV, seed {seed}", seed, trims, mute, vin, tstop,
-                                     "overrange", shift_lines(INSTANCES[s0], OVERRANGE_DEVICE, shift))
+                                     "overrange", shift_lines(INSTANCES[s0], OVERRANGE_DEVICE, shift),
+                                     self.data(t_data))
         with open(os.path.join(d, name + ".log"), errors="replace") as f:
             drawn, shifted = shift_taken(f.read(), shift)
         fine = 2 * half / RAMP_C_PERIODS * gain
         coarse = (-half - far) / FAR_PERIODS * gain
         thr = self.ramp_thresholds(samplers, t_low, t_end, fine, [s for s in range(4) if s != s0])
         thr[s0] = self.ramp_thresholds(samplers, t_start, t_end, max(coarse, fine), [s0])[s0]
-        return {"v_on": self.levels(samplers, SETTLE_PERIODS * T8, t_mute), "thr_a": thr, "drawn": drawn,
-                "shifted": shifted}
+        muted = self.muted(samplers, t_data, t_mute)
+        return {"v_on": muted["data"], "muted": muted, "thr_a": thr, "drawn": drawn, "shifted": shifted}
 
 
 def residual_limit(limits=os.path.join(ROOT, "signoff", "lahar.limits.toml")):
@@ -744,7 +860,10 @@ def main():
     for name in ("regs.sv", "logic_regs.sv"):
         with open(os.path.join(ROOT, "rtl", name)) as f:
             regs += f.read()
-    run = Run(d, header, cells, vdd, os.path.join(ROOT, "cells", "rx_afe.sp"), regs)
+    run = Run(d, header, cells, vdd, os.path.join(ROOT, "cells", "rx_afe.sp"), regs,
+              os.path.join(ROOT, "benches", "channel.sp"))
+    t, vd, t_from, span = run.channel()
+    read = (t >= t_from + DATA_START_PERIODS * T8) & (t < t_from + span)
 
     # the LSB with no mismatch
     nominal = run.dac("nominal", None, 0)[0]
@@ -753,8 +872,8 @@ def main():
     with ThreadPoolExecutor(JOBS) as pool:
         results = list(pool.map(run.seed, seeds))
 
-    print(f"# sampler at {corner}: mute on for V_on, off for the ramps; every ctle_stage and sampler with "
-          f"mm=1 (threshold draws of sigma 30 mV/sqrt(nfin))")
+    print(f"# sampler at {corner}: mute on for V_on, with PRBS7 at the pads, off for the ramps; every "
+          f"ctle_stage and sampler with mm=1 (threshold draws of sigma 30 mV/sqrt(nfin))")
     print("# seed: trims (D0, E0, D1, E1); residuals (mV); thresholds at trim 64 (mV); V_on (mV); "
           "predicted less measured threshold at the trims (mV); first trims, on the DAC's steps alone; "
           "the trim's gain against the DAC's step; CTLE gain")
@@ -767,6 +886,15 @@ def main():
               f"trim gain {' '.join(f'{k:.3f}' for k in r['scale'])}; gain {r['gain']:.3f}")
     print(f"residual_mv = {worst([r['residual'] for r in results]) * 1e3:.3f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
+
+    print(f"# muted with data: PRBS7 from the lane's transmitter through the channel, played back at the "
+          f"pads ({vd[read].min() * 1e3:+.1f} to {vd[read].max() * 1e3:+.1f} mV, mean "
+          f"{vd[read].mean() * 1e3:+.1f} mV over the read); V_on without data, with it, and the "
+          f"peak-to-peak that it adds at the samplers' input")
+    for r in results:
+        m = r["muted"]
+        print(f"# seed {r['seed']}: v_on quiet {mv(m['quiet'])}; with data {mv(m['data'])}; change "
+              f"{mv(np.subtract(m['data'], m['quiet']))}; added {m['pp'] * 1e3:.2f} mV peak-to-peak")
 
     case = overrange(run, results[0])
     s0, found, first = OVERRANGE_SAMPLER, case["found"], results[0]
@@ -790,13 +918,19 @@ def main():
     print(f"# over-range, {', '.join(NAMES[s] for s in others)}: residuals {mv(pick(case['residuals']))} mV "
           f"(limit {limit * 1e3:g} mV); V_on {mv(pick(case['v_on']))} (seed's {mv(pick(first['v_on']))}); "
           f"thresholds in step A {mv(pick(case['thr_a']))}; V_off {mv(pick(case['v_off']))}")
+    m = case["muted"]
+    print(f"# over-range: v_on quiet {mv(m['quiet'])}; with data {mv(m['data'])}; change "
+          f"{mv(np.subtract(m['data'], m['quiet']))}; added {m['pp'] * 1e3:.2f} mV peak-to-peak")
     print(f"overrange_flagged = {flagged}")
     print(f"overrange_others_calibrated = {calibrated}")
+    mutes = [r["muted"] for r in results] + [case["muted"]]
+    print(f"mute_leak_pp_mv = {max(m['pp'] for m in mutes) * 1e3:.3f}")
+    print(f"mute_leak_von_mv = {worst([np.subtract(m['data'], m['quiet']) for m in mutes]) * 1e3:.3f}")
 
     per_seed = [run.seed_cpu[r["seed"]] for r in results]
     print(f"# steps A and C: {np.mean(per_seed):.1f} CPU-s a seed, {max(per_seed):.1f} at most; co-simulation "
           f"{run.cpu.get('b', 0):.1f} CPU-s, DAC runs {run.cpu.get('dac', 0):.1f} CPU-s in all; over-range "
-          f"case {run.cpu.get('overrange', 0):.1f} CPU-s")
+          f"case {run.cpu.get('overrange', 0):.1f} CPU-s; channel {run.cpu.get('channel', 0):.1f} CPU-s")
     print(f"# cpu_s = {sum(run.cpu.values()):.0f}")
 
 

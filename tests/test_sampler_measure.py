@@ -300,6 +300,64 @@ class RampSubset(unittest.TestCase):
         self.assertTrue(str(raised.exception).startswith("D0: "))
 
 
+class MutedData(unittest.TestCase):
+    def kickback_and_data(self):
+        # a kickback that repeats every period, and from 3 periods on a 2 mV sine of the data
+        t = np.arange(0, 8 * T8, DT)
+        kick = 1.5e-3 * np.cos(2 * np.pi * t / T8) ** 9
+        data = np.where(t >= 3 * T8, 1e-3 * np.sin(2 * np.pi * t / (5 * sampler.model_runs.UI)), 0.0)
+        return t, 2e-3 + kick + data
+
+    def test_leak_pp_takes_out_the_kickback(self):
+        t, vd = self.kickback_and_data()
+        self.assertAlmostEqual(sampler.leak_pp(t, vd, 2 * T8, 4 * T8, 8 * T8), 2e-3, delta=2e-5)
+        # no data, no leakage, whatever the kickback
+        self.assertAlmostEqual(sampler.leak_pp(t, vd, 0, T8, 3 * T8), 0.0, delta=1e-9)
+
+    def test_leak_pp_bad_input_fails(self):
+        t, vd = self.kickback_and_data()
+        with self.assertRaises(sampler.BenchError):
+            sampler.leak_pp(t, vd[:-1], 2 * T8, 4 * T8, 8 * T8)
+        with self.assertRaises(sampler.BenchError):
+            sampler.leak_pp([], [], 2 * T8, 4 * T8, 8 * T8)
+        # the quiet period overlaps the window, or the window runs past the waveform
+        with self.assertRaises(sampler.BenchError):
+            sampler.leak_pp(t, vd, 3.5 * T8, 4 * T8, 8 * T8)
+        with self.assertRaises(sampler.BenchError):
+            sampler.leak_pp(t, vd, 2 * T8, 4 * T8, 9 * T8)
+
+    def test_data_window_moves_and_ends_at_zero(self):
+        t = np.arange(0, 4e-9, 1e-12)
+        vd = 0.1 * np.sin(2 * np.pi * t / 1e-9)
+        points = sampler.data_window(t, vd, 1.25e-9, 0.5e-9, 0.4e-9, dt=2e-12, edge=10e-12)
+        times = np.array([p[0] for p in points])
+        values = np.array([p[1] for p in points])
+        self.assertTrue(np.all(np.diff(times) > 0))
+        self.assertEqual(points[0], (0.0, 0.0))
+        self.assertEqual(points[1], (0.39e-9, 0.0))
+        self.assertEqual(points[-1], (0.9e-9, 0.0))
+        inside = (times >= 0.4e-9) & (times <= 0.89e-9)
+        want = 0.1 * np.sin(2 * np.pi * (times[inside] + 0.85e-9) / 1e-9)
+        self.assertLess(np.max(np.abs(values[inside] - want)), 1e-6)
+
+    def test_data_window_short_or_garbled_fails(self):
+        t = np.arange(0, 1e-9, 1e-12)
+        vd = np.zeros_like(t)
+        with self.assertRaises(sampler.BenchError):
+            sampler.data_window(t, vd, 0.8e-9, 0.5e-9, 0.4e-9)
+        with self.assertRaises(sampler.BenchError):
+            sampler.data_window(t[::-1], vd, 0.1e-9, 0.5e-9, 0.4e-9)
+        with self.assertRaises(sampler.BenchError):
+            sampler.data_window(t, vd[:10], 0.1e-9, 0.5e-9, 0.4e-9)
+
+    def test_received_bits_hold_the_run_of_ones(self):
+        bits = "".join(str(b) for b in sampler.received_bits())
+        w = sampler.WARM_BITS
+        self.assertEqual(bits[w:w + 7], "1111111")
+        self.assertEqual(len(bits), w + 2 * (sampler.DATA_START_PERIODS + sampler.DATA_LEVEL_PERIODS))
+        self.assertEqual(bits.find("1111111"), w)
+
+
 TESTBENCH = """`timescale 1ps/1ps
 module tb #(parameter logic [127:0] V_ON = '0, parameter logic [127:0] THRESHOLD = '0,
             parameter logic [16383:0] STEP = '0);
