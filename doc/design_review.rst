@@ -106,12 +106,14 @@ Later reviews add their rows to the table.
        input pair still in the path (S1).
      - sampler bench (muted CTLE, four samplers, PRBS at the CTLE input); row ``offset_overrange``
        with data present
-     - Partly: the logic calibrates with the CTLE muted, and an offset inside D0 beyond the trim range,
-       calibrated with mute on, ends in the calibration's time-out with the over-range flag while the
-       other three calibrate, at every corner (V5, sign-off run of 73515ee). The sampler bench reads the
-       muted levels with no data at the CTLE input, so the case with data present is not run there; the
-       CTLE's block bench gives the mute's rejection, 40.5 to 48.7 dB over the corners and crossings
-       (``ctle.mute.rejection_db``, doc/crossed_corners.md).
+     - Met: the sampler bench reads the muted levels with PRBS7 at the pads (the lane's transmitter
+       through the channel, played back there), and the logic calibrates on those levels. With data
+       present the residual and the over-range case stay met, the data moves a muted level by at most
+       1.48 mV and adds at most 3.47 mV peak-to-peak at the samplers' input (``sampler.mute_leak_von_mv``
+       and ``mute_leak_pp_mv``, ``signoff sim`` of the sampler bench on 737c796 at typical and
+       slow_cold, nominal and doubled loads). Without data the over-range case was met at every corner
+       (V5, sign-off run of 73515ee). The CTLE's block bench gives the mute's rejection, 40.5 to 48.7 dB
+       over the corners and crossings (``ctle.mute.rejection_db``, doc/crossed_corners.md).
    * - R9
      - The clock mux and the time-outs ran on the clock being switched, so an absent ``clk_word``,
        or one with runts, stops the logic that should detect it.

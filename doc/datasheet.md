@@ -150,15 +150,16 @@ the calibration cancels the live pair's offset as well (S1).
 
 The sampler bench (`benches/sampler.py`) takes the bias, both CTLE stages at code 6 and the four
 samplers on their shared node, with every transistor's threshold offset drawn (sigma 30 mV/sqrt(nfin))
-under one of 16 named seeds. On the transistors it reads each sampler's threshold at trim 64 with a
-slow ramp at the CTLE input and the CTLE's output with mute on. The logic's offset calibration and
-sequencer, in Icarus through ngspice's d_cosim, find the trims on those thresholds and the DAC's steps.
-The transistors then give the thresholds at the trims found, the loop is closed once more through both
-measured points of each sampler (the trim's own gain is 1.00 to 1.14 of the DAC's step at typical and
-up to 1.31 at slow_cold and slow_hot in the sign-off run), and the residual is read on the
-transistors at the final trims with mute off and zero differential input at the CTLE input: the
-threshold less the output's level, per sampler. Closing the logic's loop on the transistors themselves
-would cost about 15 CPU-minutes a seed (320 decisions at 8 GHz and the DAC's settling waits).
+under one of 16 named seeds. On the transistors it reads each sampler's threshold at trim 64 with a slow
+ramp at the CTLE input, and the CTLE's output with mute on and PRBS7 at the pads (below). The logic's
+offset calibration and sequencer, in Icarus through ngspice's d_cosim, find the trims on those
+thresholds and the DAC's steps. The transistors then give the thresholds at the trims found, the loop is
+closed once more through both measured points of each sampler (the trim's own gain is 1.00 to 1.14 of
+the DAC's step at typical and up to 1.31 at slow_cold and slow_hot in the sign-off run), and the
+residual is read on the transistors at the final trims with mute off and zero differential input at the
+CTLE input: the threshold less the output's level, per sampler. Closing the logic's loop on the
+transistors themselves would cost about 15 CPU-minutes a seed (320 decisions at 8 GHz and the DAC's
+settling waits).
 
 The over-range case is the fault that the product meets: an offset inside one sampler beyond its trim
 range, calibrated with mute on (design review V5). On seed 11's draws the bench adds 1.5 times the DAC's
@@ -200,8 +201,37 @@ slow_cold: step A's first decision fell on the CTLE's overshoot after the jump t
 and the bench took the midpoint of a 33 mV gap as the threshold (note "sampler bench: threshold
 misread"). Step C now reads about 1 mV a decision, because the samplers' kickback on the shared node
 left gaps of more than two 1 mV steps, so the worst residuals are about 1 mV coarser than before.
-and the trims take it out with the samplers' own offsets, since the mute keeps the live pair in the
-path.
+
+At bring-up the transmitter may already send PRBS7 while the logic calibrates (design review R8), so the
+muted levels that the logic gets are read with data at the pads. The lane's transmitter (0.4 Vppd, 15 ps
+edges) drives the channel alone into 50 ohm a side, and the bench plays that differential back, doubled,
+behind its own 50 ohm a side. We keep the channel out of the transistor deck because its 1.2 ns delay
+would add ten clock periods to every muted window. A muted window now reads the level for one period
+without data, lets the data's onset settle for one period and reads the level over four more, and only
+that last level goes to the logic. The played window holds PRBS7's run of seven ones, whose low
+frequencies pass the mute's shunt most. Over the read the pads swing from -44 to +165 mV (mean +117 mV).
+On seed 11 at typical this window moved the muted levels by up to 1.48 mV, where working runs of step A
+with the window moved to the run of six zeros and to 1010101 moved them by up to 0.31 and 0.59 mV. The
+bench prints the largest change of a muted level against its own level without data (`mute_leak_von_mv`)
+and the largest peak-to-peak that the data adds at the samplers' input, with the quiet period's
+kickback, which repeats every clock period, taken out (`mute_leak_pp_mv`). Both cover the two seeds and
+the over-range case.
+
+| Corner | Loads | Worst residual (mV) | Over-range flagged, others calibrated | Muted level moved by the data, worst (mV) | Peak-to-peak added, worst (mV) |
+|---|---|---|---|---|---|
+| typical | nominal | 1.82 | 1, 3 | 1.48 | 3.47 |
+| typical | doubled | 4.80 | 1, 3 | 1.37 | 3.26 |
+| slow_cold | nominal | 3.51 | 1, 3 | 0.60 | 3.15 |
+| slow_cold | doubled | 1.86 | 1, 3 | 0.57 | 3.02 |
+
+These are `signoff sim signoff/lahar.toml sampler` on 737c796. The same runs on a869b38, with no data at
+the pads, gave residuals of 4.11, 4.17, 3.35 and 2.86 mV. A residual can move by more than the muted
+level does. At seed 11, typical, both runs first found D0 at trim 57, but step C's ramp, placed about
+the new levels, read D0's threshold there 2.9 mV lower, so the loop's second closing took D0 to trim 56
+rather than 58 and its residual went from -4.11 to +1.48 mV. The five added periods of each muted window
+cost 20 % more Newton iterations in step A and 19 % more in the over-range case's step A (seed 11 at
+typical, ngspice's `rusage`), about 9 % of the bench's transient iterations, and the channel run costs
+0.1 CPU-s.
 
 ## The interpolators at the sampler pins (design review R3, R5)
 
