@@ -110,6 +110,9 @@ WARM_BITS = 40
 DATA_DT = 2e-12
 RUN_OF_ONES = "1111111"
 CHANNEL_LATENCY = 1.29e-9   # a rising edge after zeros crosses zero at the pads this long after it is sent
+# The pads must follow the channel's run within the termination's spread: 50 ohm +-15 % behind the
+# bench's 50 ohm gives 0.92 to 1.07 of the channel's own 50 ohm load.
+PADS_GAIN = (0.85, 1.15)
 
 # co-simulation
 WORD_PERIOD = 2e-9
@@ -206,6 +209,21 @@ def data_window(t, vd, t_from, span, t_at, dt=DATA_DT, edge=10e-12):
     v = np.interp(t_from + grid, t, vd)
     return ([(0.0, 0.0), (t_at - edge, 0.0)] + [(t_at + x, float(y)) for x, y in zip(grid, v)]
             + [(t_at + span, 0.0)])
+
+
+def pads_gain(t, vpads, points, edge=10e-12):
+    """The least-squares gain of the pads' differential against the played points, inside their
+    rising and falling edges."""
+    t, vpads = np.asarray(t, dtype=float), np.asarray(vpads, dtype=float)
+    if len(t) < 2 or len(t) != len(vpads) or np.any(np.diff(t) < 0) or len(points) < 4:
+        raise BenchError("no pads' waveform or played points to compare")
+    played_t = np.array([p[0] for p in points[2:-1]])
+    played = np.array([p[1] for p in points[2:-1]])
+    keep = played_t <= played_t[-1] - edge
+    if played_t[0] < t[0] or played_t[-1] > t[-1] or not np.any(played[keep] != 0):
+        raise BenchError("the played window lies outside the run or is all zero")
+    pads = np.interp(played_t[keep], t, vpads)
+    return float(np.dot(pads, played[keep]) / np.dot(played[keep], played[keep]))
 
 
 def fine_ramp(low, high, gain):
@@ -389,7 +407,8 @@ def dac_table(points):
 
 def tran_deck(name, title, header, cells, afe, seed, trims, mute, vin_points, tstop, tmax, alter="",
               data=None):
-    probes = "v(sp) v(sn) " + " ".join(f"v({p}) v(q{s})" for s, p in enumerate(PINS))
+    probes = ("v(padp) v(padn) " if data is not None else "") + "v(sp) v(sn) " + " ".join(
+        f"v({p}) v(q{s})" for s, p in enumerate(PINS))
     return head(title, header, cells, seed) + front_end(
         1, trims, mute, f"pwl({model_runs.pwl(vin_points)})", afe, data) + f"""
 {alter}{model_runs.tran_tail(name, probes, tstop, tmax)}.end
@@ -525,8 +544,10 @@ class Run:
         return self.received
 
     def data(self, t_at):
-        """The received window's points, from t_at in a transistor run."""
-        return data_window(*self.received, t_at)
+        """The received window's points from t_at in a transistor run, doubled, since the bench's own
+        50 ohm a side halve them at the pads."""
+        t, vd, t_from, span = self.received
+        return data_window(t, 2 * vd, t_from, span, t_at)
 
     def transient(self, d, name, title, seed, trims, mute, vin, tstop, kind, alter="", data=None):
         for tmax in TMAXES:
@@ -548,7 +569,7 @@ class Run:
         if w["time"][-1] < 0.999 * tstop:
             raise BenchError(f"{name}: the waveform ends at {w['time'][-1]:.4e} s, short of {tstop:.4e} s")
         t, vd = w["time"], w["v(sp)"] - w["v(sn)"]
-        return [(t, vd, w[f"v({p})"], w[f"v(q{s})"]) for s, p in enumerate(PINS)], cpu
+        return [(t, vd, w[f"v({p})"], w[f"v(q{s})"]) for s, p in enumerate(PINS)], w
 
     def levels(self, samplers, t_from, t_to):
         return [level(decisions(t, vd, ck, q, self.vdd, t_from, t_to)[1]) for t, vd, ck, q in samplers]
@@ -570,14 +591,19 @@ class Run:
                 raise WideGap(f"{name}: {e}") from None
         return out
 
-    def muted(self, samplers, t_data, t_off):
-        """V_on without data (the period before t_data) and with it (after its onset, to t_off), and
-        the peak-to-peak that the data adds at the samplers' input."""
+    def muted(self, samplers, w, data, t_data, t_off):
+        """V_on without data (the period before t_data) and with it (after its onset, to t_off), the
+        peak-to-peak that the data adds at the samplers' input, and the pads' gain against the channel's
+        run, which must lie in PADS_GAIN. The played points (data) are the channel's run doubled."""
         t_read = t_data + DATA_START_PERIODS * T8
         t, vd = samplers[0][:2]
+        gain = 2 * pads_gain(t, w["v(padp)"] - w["v(padn)"], data)
+        if not PADS_GAIN[0] <= gain <= PADS_GAIN[1]:
+            raise BenchError(f"the pads carry {gain:.3f} of the played data, outside {PADS_GAIN[0]:g} to "
+                             f"{PADS_GAIN[1]:g}")
         return {"quiet": self.levels(samplers, SETTLE_PERIODS * T8, t_data),
                 "data": self.levels(samplers, t_read, t_off),
-                "pp": leak_pp(t, vd, t_data - T8, t_read, t_off)}
+                "pp": leak_pp(t, vd, t_data - T8, t_read, t_off), "pads": gain}
 
     def step_a(self, d, seed, shift=0):
         """Muted levels, then the thresholds at 64 from the ramp, None where a sampler does not change
@@ -597,10 +623,10 @@ class Run:
         vin = [(0, 0), (t_off, 0), (t_start - HOLD_PERIODS * T8, ends[0]), (t_start, ends[0]),
                (t_end, ends[1])]
         name = {0: "step_a", 1: "step_a_above", -1: "step_a_below"}[shift]
-        samplers, _ = self.transient(d, name, f"sampler bench: muted levels and thresholds at trim 64, "
-                                     f"seed {seed}", seed, (TRIM_MID,) * 4, mute, vin, tstop, "a",
-                                     data=None if shift else self.data(t_data))
-        muted = None if shift else self.muted(samplers, t_data, t_off)
+        data = None if shift else self.data(t_data)
+        samplers, w = self.transient(d, name, f"sampler bench: muted levels and thresholds at trim 64, "
+                                     f"seed {seed}", seed, (TRIM_MID,) * 4, mute, vin, tstop, "a", data=data)
+        muted = None if shift else self.muted(samplers, w, data, t_data, t_off)
 
         # the CTLE's gain on the ramp, for the ramp's step at the samplers and the width of step C's ramp
         t, vd, ck, q = samplers[0]
@@ -750,17 +776,17 @@ class Run:
                (t_low, -half), (t_end, half)]
         mute = f"Vmute mute 0 pwl(0 {{vdd}} {t_mute:.4e} {{vdd}} {t_mute + 10e-12:.4e} 0)"
         name = "overrange_a"
-        samplers, _ = self.transient(d, name, f"sampler bench: {NAMES[s0]} with its {OVERRANGE_DEVICE} shifted "
+        data = self.data(t_data)
+        samplers, w = self.transient(d, name, f"sampler bench: {NAMES[s0]} with its {OVERRANGE_DEVICE} shifted "
                                      f"{shift * 1e3:+.1f} mV, seed {seed}", seed, trims, mute, vin, tstop,
-                                     "overrange", shift_lines(INSTANCES[s0], OVERRANGE_DEVICE, shift),
-                                     self.data(t_data))
+                                     "overrange", shift_lines(INSTANCES[s0], OVERRANGE_DEVICE, shift), data)
         with open(os.path.join(d, name + ".log"), errors="replace") as f:
             drawn, shifted = shift_taken(f.read(), shift)
         fine = 2 * half / RAMP_C_PERIODS * gain
         coarse = (-half - far) / FAR_PERIODS * gain
         thr = self.ramp_thresholds(samplers, t_low, t_end, fine, [s for s in range(4) if s != s0])
         thr[s0] = self.ramp_thresholds(samplers, t_start, t_end, max(coarse, fine), [s0])[s0]
-        muted = self.muted(samplers, t_data, t_mute)
+        muted = self.muted(samplers, w, data, t_data, t_mute)
         return {"v_on": muted["data"], "muted": muted, "thr_a": thr, "drawn": drawn, "shifted": shifted}
 
 
@@ -894,7 +920,8 @@ def main():
     for r in results:
         m = r["muted"]
         print(f"# seed {r['seed']}: v_on quiet {mv(m['quiet'])}; with data {mv(m['data'])}; change "
-              f"{mv(np.subtract(m['data'], m['quiet']))}; added {m['pp'] * 1e3:.2f} mV peak-to-peak")
+              f"{mv(np.subtract(m['data'], m['quiet']))}; added {m['pp'] * 1e3:.2f} mV peak-to-peak; pads at "
+              f"{m['pads']:.3f} of the channel's run")
 
     case = overrange(run, results[0])
     s0, found, first = OVERRANGE_SAMPLER, case["found"], results[0]
@@ -920,7 +947,8 @@ def main():
           f"thresholds in step A {mv(pick(case['thr_a']))}; V_off {mv(pick(case['v_off']))}")
     m = case["muted"]
     print(f"# over-range: v_on quiet {mv(m['quiet'])}; with data {mv(m['data'])}; change "
-          f"{mv(np.subtract(m['data'], m['quiet']))}; added {m['pp'] * 1e3:.2f} mV peak-to-peak")
+          f"{mv(np.subtract(m['data'], m['quiet']))}; added {m['pp'] * 1e3:.2f} mV peak-to-peak; pads at "
+          f"{m['pads']:.3f} of the channel's run")
     print(f"overrange_flagged = {flagged}")
     print(f"overrange_others_calibrated = {calibrated}")
     mutes = [r["muted"] for r in results] + [case["muted"]]

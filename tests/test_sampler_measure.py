@@ -350,6 +350,29 @@ class MutedData(unittest.TestCase):
         with self.assertRaises(sampler.BenchError):
             sampler.data_window(t, vd[:10], 0.1e-9, 0.5e-9, 0.4e-9)
 
+    def test_pads_gain_known_scale(self):
+        t = np.arange(0, 4e-9, 1e-12)
+        vd = 0.1 * np.sin(2 * np.pi * t / 1e-9)
+        points = sampler.data_window(t, vd, 1.25e-9, 0.5e-9, 0.4e-9)
+        # the pads carry 0.46 of the played points, then ring at the edges, which are left out
+        pads = 0.46 * np.interp(t, [p[0] for p in points], [p[1] for p in points])
+        pads[(t > 0.39e-9) & (t < 0.4e-9)] += 0.05
+        self.assertAlmostEqual(sampler.pads_gain(t, pads, points), 0.46, places=3)
+
+    def test_pads_gain_missing_or_outside_fails(self):
+        t = np.arange(0, 4e-9, 1e-12)
+        vd = 0.1 * np.sin(2 * np.pi * t / 1e-9)
+        points = sampler.data_window(t, vd, 1.25e-9, 0.5e-9, 0.4e-9)
+        with self.assertRaises(sampler.BenchError):
+            sampler.pads_gain(t[:100], vd[:100], points)
+        with self.assertRaises(sampler.BenchError):
+            sampler.pads_gain(t, vd[:-1], points)
+        with self.assertRaises(sampler.BenchError):
+            sampler.pads_gain(t, vd, points[:3])
+        zero = sampler.data_window(t, np.zeros_like(t), 1.25e-9, 0.5e-9, 0.4e-9)
+        with self.assertRaises(sampler.BenchError):
+            sampler.pads_gain(t, vd, zero)
+
     def test_received_bits_hold_the_run_of_ones(self):
         bits = "".join(str(b) for b in sampler.received_bits())
         w = sampler.WARM_BITS
