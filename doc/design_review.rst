@@ -109,8 +109,8 @@ Later reviews add their rows to the table.
      - Met: the sampler bench reads the muted levels with PRBS7 at the pads (the lane's transmitter
        through the channel, played back there), and the logic calibrates on those levels. With data
        present the residual and the over-range case stay met, the data moves a muted level by at most
-       1.48 mV and adds at most 3.47 mV peak-to-peak at the samplers' input (``sampler.mute_leak_von_mv``
-       and ``mute_leak_pp_mv``, ``signoff sim`` of the sampler bench on 737c796 at typical and
+       1.64 mV and adds at most 5.22 mV peak-to-peak at the samplers' input (``sampler.mute_leak_von_mv``
+       and ``mute_leak_pp_mv``, ``signoff sim`` of the sampler bench on cd4c86e at typical and
        slow_cold, nominal and doubled loads). Without data the over-range case was met at every corner
        (V5, sign-off run of 73515ee). The CTLE's block bench gives the mute's rejection, 40.5 to 48.7 dB
        over the corners and crossings (``ctle.mute.rejection_db``, doc/crossed_corners.md).

@@ -66,7 +66,7 @@ counted from the loop's first update.
 | Model eye against the transistors | lane.eye_error_pct | <= 20 % | 5.8, 2.8, 4.8, 8.3 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
 | Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.182 pJ/bit (budget 0.83) | lane, typical |
 | Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 3.62, 1.59, 3.19, 2.68 mV over seeds 11 and 23; 4.71, 3.92, 2.68 mV over 16 seeds at typical, slow_hot, fast_cold (`make sampler-seeds` on 532232d); at slow_cold that run stopped at seed 41, whose D0 was not read after calibration (pending) | sampler, every corner |
-| Offset beyond the trim range times out, flagged | sampler.overrange_flagged | 1 | 1 at every corner and load: D0's own input device shifted 1.5 times the trim range, calibrated with mute on; the other three samplers calibrate (`overrange_others_calibrated` 3); also 1 with PRBS7 at the pads while muted, at typical and slow_cold with both loads (737c796) | sampler, every corner |
+| Offset beyond the trim range times out, flagged | sampler.overrange_flagged | 1 | 1 at every corner and load: D0's own input device shifted 1.5 times the trim range, calibrated with mute on; the other three samplers calibrate (`overrange_others_calibrated` 3); also 1 with PRBS7 at the pads while muted, at typical and slow_cold with both loads (cd4c86e) | sampler, every corner |
 | Interpolator steps whose phase does not advance | pi.reversals | 0 | 0 at every corner | pi, every corner |
 | Missing, extra or short clock periods, every step both ways | pi.glitches | 0 | 0 at every corner | pi, every corner |
 | Interpolator INL | pi.inl_deg | <= 12 deg (slow) | 4.10 deg (slow_hot), 4.53 deg (slow_cold); 3.60 and 5.89 at typical and fast_cold | pi, slow_hot, slow_cold |

@@ -209,29 +209,31 @@ behind its own 50 ohm a side. We keep the channel out of the transistor deck bec
 would add ten clock periods to every muted window. A muted window now reads the level for one period
 without data, lets the data's onset settle for one period and reads the level over four more, and only
 that last level goes to the logic. The played window holds PRBS7's run of seven ones, whose low
-frequencies pass the mute's shunt most. Over the read the pads swing from -44 to +165 mV (mean +117 mV).
-On seed 11 at typical this window moved the muted levels by up to 1.48 mV, where working runs of step A
-with the window moved to the run of six zeros and to 1010101 moved them by up to 0.31 and 0.59 mV. The
-bench prints the largest change of a muted level against its own level without data (`mute_leak_von_mv`)
-and the largest peak-to-peak that the data adds at the samplers' input, with the quiet period's
-kickback, which repeats every clock period, taken out (`mute_leak_pp_mv`). Both cover the two seeds and
-the over-range case.
+frequencies pass the mute's shunt most. Over the read the channel's run swings from -44 to +165 mV (mean
++117 mV), and the bench saves the pads and stops unless they carry 0.85 to 1.15 of it (0.999 at typical
+and 1.069 at slow_cold, where the termination is above 50 ohm). On seed 11 at typical this window moved
+the muted levels by up to 1.64 mV, where working runs of step A with the window moved to the run of six
+zeros and to 1010101 moved them by up to 0.64 and 0.90 mV. The bench prints the largest change of a
+muted level against its own level without data (`mute_leak_von_mv`) and the largest peak-to-peak that
+the data adds at the samplers' input, with the quiet period's kickback, which repeats every clock
+period, taken out (`mute_leak_pp_mv`). Both cover the two seeds and the over-range case.
 
 | Corner | Loads | Worst residual (mV) | Over-range flagged, others calibrated | Muted level moved by the data, worst (mV) | Peak-to-peak added, worst (mV) |
 |---|---|---|---|---|---|
-| typical | nominal | 1.82 | 1, 3 | 1.48 | 3.47 |
-| typical | doubled | 4.80 | 1, 3 | 1.37 | 3.26 |
-| slow_cold | nominal | 3.51 | 1, 3 | 0.60 | 3.15 |
-| slow_cold | doubled | 1.86 | 1, 3 | 0.57 | 3.02 |
+| typical | nominal | 1.92 | 1, 3 | 1.64 | 5.22 |
+| typical | doubled | 2.92 | 1, 3 | 1.64 | 4.69 |
+| slow_cold | nominal | 1.16 | 1, 3 | 1.11 | 4.45 |
+| slow_cold | doubled | 1.47 | 1, 3 | 1.07 | 4.75 |
 
-These are `signoff sim signoff/lahar.toml sampler` on 737c796. The same runs on a869b38, with no data at
+These are `signoff sim signoff/lahar.toml sampler` on cd4c86e. The same runs on a869b38, with no data at
 the pads, gave residuals of 4.11, 4.17, 3.35 and 2.86 mV. A residual can move by more than the muted
 level does. At seed 11, typical, both runs first found D0 at trim 57, but step C's ramp, placed about
-the new levels, read D0's threshold there 2.9 mV lower, so the loop's second closing took D0 to trim 56
-rather than 58 and its residual went from -4.11 to +1.48 mV. The five added periods of each muted window
+the new levels, read D0's threshold there 3.0 mV lower, so the loop's second closing took D0 to trim 56
+rather than 58 and its residual went from -4.11 to +1.37 mV. The five added periods of each muted window
 cost 20 % more Newton iterations in step A and 19 % more in the over-range case's step A (seed 11 at
 typical, ngspice's `rusage`), about 9 % of the bench's transient iterations, and the channel run costs
-0.1 CPU-s.
+0.1 CPU-s. The first form of the bench (737c796) played back the channel's differential without doubling
+it, so its pads carried half the swing (note "sampler bench: the played data at half its swing").
 
 ## The interpolators at the sampler pins (design review R3, R5)
 
