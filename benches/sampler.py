@@ -599,7 +599,7 @@ class Run:
         t, vd = samplers[0][:2]
         gain = 2 * pads_gain(t, w["v(padp)"] - w["v(padn)"], data)
         if not PADS_GAIN[0] <= gain <= PADS_GAIN[1]:
-            raise BenchError(f"the pads carry {gain:.3f} of the played data, outside {PADS_GAIN[0]:g} to "
+            raise BenchError(f"the pads carry {gain:.3f} of the channel's run, outside {PADS_GAIN[0]:g} to "
                              f"{PADS_GAIN[1]:g}")
         return {"quiet": self.levels(samplers, SETTLE_PERIODS * T8, t_data),
                 "data": self.levels(samplers, t_read, t_off),
