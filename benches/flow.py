@@ -63,6 +63,11 @@ class FlowError(Exception):
     pass
 
 
+def read_text(path):
+    with open(path) as f:
+        return f.read()
+
+
 def make(flow_home, work, *targets, log, cores):
     cmd = ["make", "-f", os.path.join(flow_home, "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
            f"NUM_CORES={cores}", *targets]
@@ -97,7 +102,7 @@ def timing(work, results, corner, libs, routed, flow_home):
                            stdout=f, stderr=subprocess.STDOUT, text=True)
     if r.returncode:
         raise FlowError(f"timing at {corner} failed ({r.returncode}); see {log}")
-    return timing_figures(open(log).read(), f"timing at {corner} ({log})")
+    return timing_figures(read_text(log), f"timing at {corner} ({log})")
 
 
 def timing_figures(text, what):
@@ -119,11 +124,11 @@ def router_drc(logs, reports):
     """The detailed router's violations after its last pass: the count in its log, which must agree
     with the entries of its report."""
     route_log = os.path.join(logs, "5_2_route.log")
-    counts = re.findall(r"Number of violations = (\d+)", open(route_log).read()) if os.path.exists(route_log) else []
+    counts = re.findall(r"Number of violations = (\d+)", read_text(route_log)) if os.path.exists(route_log) else []
     report = os.path.join(reports, "5_route_drc.rpt")
     if not counts or not os.path.exists(report):
         raise FlowError(f"no violation count in {route_log} or no {report}")
-    listed = len(re.findall(r"^violation type", open(report).read(), re.M))
+    listed = len(re.findall(r"^violation type", read_text(report), re.M))
     if listed != int(counts[-1]):
         raise FlowError(f"the router's last count, {counts[-1]}, and its report's {listed} entries differ")
     return listed
@@ -132,7 +137,7 @@ def router_drc(logs, reports):
 def route_cpu(logs):
     """The detailed route's CPU minutes, user and system, from the flow's timing line in its log."""
     route_log = os.path.join(logs, "5_2_route.log")
-    found = re.findall(r"CPU time: user ([\d.]+) sys ([\d.]+)", open(route_log).read()) \
+    found = re.findall(r"CPU time: user ([\d.]+) sys ([\d.]+)", read_text(route_log)) \
         if os.path.exists(route_log) else []
     if len(found) != 1:
         raise FlowError(f"no single CPU line in {route_log}")
@@ -175,14 +180,14 @@ def tie_repaired_size(work, results):
                            env=dict(os.environ, FLOW_ODB=odb), stdout=f, stderr=subprocess.STDOUT, text=True)
     if r.returncode:
         raise FlowError(f"the size script failed ({r.returncode}); see {log}")
-    return size_figures(open(log).read(), f"the size script ({log})")
+    return size_figures(read_text(log), f"the size script ({log})")
 
 
 def print_size(work, results, reports):
     stat = os.path.join(reports, "synth_stat.txt")
     if not os.path.isfile(stat):
         raise FlowError(f"the flow wrote no {stat}")
-    cells, flops = synth_size(open(stat).read(), stat)
+    cells, flops = synth_size(read_text(stat), stat)
     after_ties = tie_repaired_size(work, results)
     print("# size after synthesis (synth_stat.txt) and after the floorplan's tie repair (2_1_floorplan.odb)")
     print(f"synth_cells = {cells}")
