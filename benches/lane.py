@@ -46,6 +46,9 @@ BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mo
 METERS = ["term", "bias", "ctle", "samp", "pi", "c2mos", "clk", "align", "div", "demux"]
 RAMPED = ("samp", "align", "div", "demux")
 TRIM_NAMES = ("td0_", "te0_", "td1_", "te1_")      # trims in the order (D0, E0, D1, E1)
+SDC = os.path.join(ROOT, "flow", "lahar_logic.sdc")
+CAPTURE_HALF_PS = 500                              # the 1:8 outputs change every 500 ps, both clk_1g edges
+LOGIC_CAPTURE = "2 GHz->logic 1 GHz"
 
 
 class BenchError(Exception):
@@ -223,6 +226,26 @@ def handoff_margins(w, vdd, t_from=T_SETTLE, t_to=np.inf):
             worst_hold = min(worst_hold, np.min(dx[i[ok]] - ce[ok]))
         out[label] = (worst_setup * 1e12, worst_hold * 1e12)
     return out
+
+
+def sdc_lane_inputs(path=SDC):
+    """The max and min input delays (ps) that the logic's SDC gives the 1:8 outputs after a clk_1g edge."""
+    with open(path) as f:
+        text = f.read()
+    found = {}
+    for bound in ("max", "min"):
+        values = set(re.findall(rf"^set_input_delay -clock clk_1g (?:-clock_fall )?-{bound} ([\d.]+) "
+                                rf"(?:-add_delay )?\$lane_inputs\s*$", text, re.M))
+        if len(values) != 1:
+            raise BenchError(f"{path}: {len(values)} distinct -{bound} input delays of the lane's outputs, not one")
+        found[bound] = float(values.pop())
+    return found["max"], found["min"]
+
+
+def logic_input_margin(setup_ps, hold_ps, max_ps, min_ps, half_ps=CAPTURE_HALF_PS):
+    """How far inside the SDC's input delays the lane's last change before a capture edge and its next
+    change after it land (ps): the smaller of the two, negative where the SDC is optimistic."""
+    return min(setup_ps + max_ps - half_ps, hold_ps - min_ps)
 
 
 def decisions(w, vdd, clk, q, t_from):
@@ -718,6 +741,10 @@ def main():
     print(f"sampler_errors = {r['sampler_errors']}")
     print(f"edge_errors = {r['edge_errors']}")
     print(f"handoff_margin_ps = {min(margins):.2f}")
+    # the logic's SDC must cover this handoff, or its timing was closed on an optimistic input
+    max_ps, min_ps = sdc_lane_inputs()
+    into_logic = logic_input_margin(*r["margins"][LOGIC_CAPTURE], max_ps, min_ps)
+    print(f"logic_input_margin_ps = {into_logic:.2f}")
     print(f"eye_mv = {r['eye_mv']:.2f}")
     print(f"eye_model_mv = {r['eye_model_mv']:.2f}")
     print(f"eye_after_pin_ps = {r['eye_after_pin_ps']:.2f}")
@@ -766,6 +793,9 @@ def main():
     if error > model_runs.WORD_FALL_TOLERANCE:
         raise BenchError(f"the word clock fell up to {error * 1e12:.2f} ps off model_runs.WORD_FALL at {corner}: "
                          "rerun benches/blocks/word_clock.py and update the table")
+    if into_logic < 0:
+        raise BenchError(f"the lane's outputs reach the logic {-into_logic:.2f} ps outside the input delays of "
+                         f"{SDC} (max {max_ps:g}, min {min_ps:g} ps)")
     print(f"trained = {int(a.start_offset == 0 and held and error_free and enough)}")
 
 

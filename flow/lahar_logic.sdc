@@ -21,15 +21,17 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 2 [all_outputs]
 
 # The 1:8 outputs change every 500 ps and are taken on both edges of clk_1g. In the transistor lane
-# (sign-off run of 50847eb, four corners) the last change came at least 227.8 ps before a clk_1g edge
-# at the logic's pins (slow_hot) and the next at least 257.2 ps after it (fast_cold), so the data
-# arrives at most 500 - 227.8 ps after an edge and no sooner than 257.2 ps. The logic's own clock
-# tree comes off the hold side, which is why the clocks are propagated from the pin.
+# (sign-off run of 9a5313a, four corners and both slow corners with doubled wire loads) the last
+# change came at least 224.5 ps before a clk_1g edge at the logic's pins (slow_hot, doubled loads)
+# and the next at least 257.0 ps after it (fast_cold). The delays below keep 4.5 and 7 ps of guard
+# on those, and the lane bench fails where its own handoff leaves either side (logic_input_margin_ps).
+# The logic's own clock tree comes off the hold side, which is why the clocks are propagated from
+# the pin.
 set lane_inputs [get_ports {d[*] e[*]}]
-set_input_delay -clock clk_1g -max 272.2 $lane_inputs
-set_input_delay -clock clk_1g -min 257.2 $lane_inputs
-set_input_delay -clock clk_1g -clock_fall -max 272.2 -add_delay $lane_inputs
-set_input_delay -clock clk_1g -clock_fall -min 257.2 -add_delay $lane_inputs
+set_input_delay -clock clk_1g -max 280 $lane_inputs
+set_input_delay -clock clk_1g -min 250 $lane_inputs
+set_input_delay -clock clk_1g -clock_fall -max 280 -add_delay $lane_inputs
+set_input_delay -clock clk_1g -clock_fall -min 250 -add_delay $lane_inputs
 
 # register port and reset from the host, a fifth of clk_ref
 set host_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*] rst_n}]

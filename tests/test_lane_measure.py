@@ -272,3 +272,46 @@ class WordFall(unittest.TestCase):
         self.assertAlmostEqual(lane.phase_error([T - 2e-12, 1e-12], 0.0), 2e-12, delta=1e-18)
         self.assertAlmostEqual(lane.phase_error([10e-12, 20e-12], 12e-12), 8e-12, delta=1e-18)
         self.assertAlmostEqual(lane.phase_error([20e-12, 10e-12], 12e-12), 8e-12, delta=1e-18)
+
+
+class LogicInputs(unittest.TestCase):
+    """The SDC's input delays of the lane's outputs against the lane's own handoff into the logic."""
+
+    SDC = ("set lane_inputs [get_ports {d[*] e[*]}]\n"
+           "set_input_delay -clock clk_1g -max 280 $lane_inputs\n"
+           "set_input_delay -clock clk_1g -min 250 $lane_inputs\n"
+           "set_input_delay -clock clk_1g -clock_fall -max 280 -add_delay $lane_inputs\n"
+           "set_input_delay -clock clk_1g -clock_fall -min 250 -add_delay $lane_inputs\n")
+
+    def sdc(self, text):
+        import tempfile
+        f = tempfile.NamedTemporaryFile("w", suffix=".sdc", delete=False)
+        f.write(text)
+        f.close()
+        self.addCleanup(os.remove, f.name)
+        return f.name
+
+    def test_reads_both_bounds(self):
+        self.assertEqual(lane.sdc_lane_inputs(self.sdc(self.SDC)), (280.0, 250.0))
+
+    def test_project_sdc_reads(self):
+        max_ps, min_ps = lane.sdc_lane_inputs()
+        self.assertGreater(max_ps, min_ps)
+
+    def test_edges_that_disagree_fail(self):
+        with self.assertRaises(lane.BenchError):
+            lane.sdc_lane_inputs(self.sdc(self.SDC.replace("-clock_fall -max 280", "-clock_fall -max 272.2")))
+
+    def test_missing_bound_fails(self):
+        text = "".join(l + "\n" for l in self.SDC.splitlines() if "-min" not in l)
+        with self.assertRaises(lane.BenchError):
+            lane.sdc_lane_inputs(self.sdc(text))
+
+    def test_margin_takes_the_worse_side(self):
+        # setup side: 224.5 ps before the edge is 275.5 ps after the last one, 4.5 inside 280
+        self.assertAlmostEqual(lane.logic_input_margin(224.5, 263.0, 280, 250), 4.5)
+        # hold side: the next change 257 ps after the edge, 7 beyond 250
+        self.assertAlmostEqual(lane.logic_input_margin(240.0, 257.0, 280, 250), 7.0)
+        # an SDC that expects the data later than it comes is negative
+        self.assertAlmostEqual(lane.logic_input_margin(240.0, 257.0, 280, 257.2), -0.2)
+        self.assertAlmostEqual(lane.logic_input_margin(224.5, 300.0, 272.2, 250), -3.3)
