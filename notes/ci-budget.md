@@ -36,6 +36,37 @@
   needs cheaper decks at equal rows: the lane deck (1,626 transistors, about 6.5 CPU minutes a run),
   the pi bench (about 3.5 a run, reworked by the next issue's W6 together with the model's sweep, the
   largest of the block runs at 28 to 44 CPU-s) and the route.
+- Found since (issue of the analog repairs): the lane deck solves with KLU again, 12 to 22 % less CPU a
+  lane run at the same figures (note "lane: KLU against the co-simulated logic"), and the model's
+  interpolator sweep dropped two samplers that its reading does not see, 30 to 50 % of the sweep (note
+  "pi code path"). Tried and not kept: a larger step ceiling in the lane (4.5 ps took as many Newton
+  iterations with 214 rejected points, 6 ps stalled), KLU in the sampler bench's transient decks (77
+  against 75 CPU-s), and the word clock's phase measured in each pi bench and sweep run (96 CPU-s a
+  corner at slow_cold, 22 runs a sign-off run). Added: the CTLE's AC run in the model bench (about 12
+  CPU-s a run, eight runs with the relock fault) and the sampler bench's muted levels with data (about
+  9 % of its transient iterations).
+- Where the lane's CPU goes, at typical, Sparse 1.3, the first 5 ns: 58 of the 67 CPU-s of transient
+  are the devices' load, 5.6 the factor and 1.7 the solve, over 1,688 time points (2.96 ps on
+  average against the 3 ps ceiling, none rejected) and 7,786 Newton iterations. The lane holds 1,670 transistors: the
+  demux12 tree 528 (32 %), the samplers 280 (144 of them the four trim DACs, static in the lane), the
+  mixers 258, the line latches 196, the dividers 132, align 104, the c2mos pair 66, the CTLE 62. The
+  time step is set by the waveforms and the ceiling, so what is left for the lane is fewer devices,
+  which means cells of another design (for example a demultiplexer of fewer latches a bit), not bench
+  settings.
+- The sign-off run of 9a5313a (`.ci/run` from a clean clone, 2026-12-22 from 16:13 UTC; two working
+  ngspice runs of the sampler bench beside it for most of its time, which slowed the pulse deck):
+  40.6 wall and 138.7 CPU minutes, the pulse deck at 17.63 CPU-s, so 254.8 reference minutes.
+
+  | Bench (run of 9a5313a) | Runs | CPU minutes |
+  |---|---|---|
+  | lane | 6 | 44.1 |
+  | flow | 1 | 31.1 |
+  | pi | 6 | 20.3 |
+  | faults (relock on 4 model runs 8.7, pi_inl on 2 pi runs 6.2, flow_setup 3.5, logic_bench 1.3) | 8 | 19.7 |
+  | model | 4 | 10.1 |
+  | sampler | 6 | 9.4 |
+  | idle, logic, channel, tests | | 3.9 |
+
 - Runs: `.ci/run` on a clean clone of 73515ee with an empty HOME, alone on the machine except a working
   lane run at fast_cold in its first 5 minutes; the Icarus and Verilator comparison and the fast_cold
   lane in folders of their own under /tmp.
