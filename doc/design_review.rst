@@ -36,13 +36,14 @@ Later reviews add their rows to the table.
      - The lane measures every handoff, including the 2 GHz outputs against both edges of the 1 GHz
        clock as the RTL takes them. The flow takes its SDC input delays from these figures.
      - ``lane.handoff_margin_ps``; the flow's setup and hold rows
-     - Lane part met at every corner (228.1 ps setup and 257.0 ps hold at worst, sign-off run of
-       73515ee). The flow's SDC takes its ``d`` and ``e`` input delays on both edges of ``clk_1g`` from
-       the same figures of the sign-off run of 50847eb (227.8 and 257.2 ps), with the clocks propagated
-       from the pins. The lane's 257.0 ps is 0.2 ps less hold than the SDC assumes, which the flow's hold
-       slack covers. In the sign-off run of 73515ee the logic after its clock tree has 28.2 ps of setup
-       (slow corner) and 20.2 ps of hold (fast corner) with a 5 % derate, and the routed logic 36.4 and
-       19.4 ps with 0 router DRC violations.
+     - Lane part met at every corner and load (sign-off run of 39abbda). The flow's SDC gives ``d``
+       and ``e`` 250 to 280 ps after each edge of ``clk_1g``, the lane's least hold and setup into
+       the logic in the sign-off run of 9a5313a with 7 and 4.5 ps of guard (the bounds it had from
+       50847eb were 0.2 ps optimistic by then, note "flow: the SDC's lane inputs from an older lane,
+       with no guard"), and the lane bench fails where its handoff leaves them: 4.48 to 8.90 ps
+       inside in the sign-off run of 39abbda. In that run the logic after its clock tree has 28.2 ps
+       of setup (slow corner) and 20.2 ps of hold (fast corner) with a 5 % derate, and the routed
+       logic 36.4 and 19.4 ps with 0 router DRC violations.
    * - R3
      - A binary interpolator code changes several lines at a carry (31 to 32) and at the wrap (63 to
        0). While they change, the mixers pass through distant codes and the sampling clocks glitch
@@ -111,8 +112,8 @@ Later reviews add their rows to the table.
        present the residual and the over-range case stay met, the data moves a muted level by at most
        1.64 mV and adds at most 5.22 mV peak-to-peak at the samplers' input (``sampler.mute_leak_von_mv``
        and ``mute_leak_pp_mv``, ``signoff sim`` of the sampler bench on cd4c86e at typical and
-       slow_cold, nominal and doubled loads). Without data the over-range case was met at every corner
-       (V5, sign-off run of 73515ee). The CTLE's block bench gives the mute's rejection, 40.5 to 48.7 dB
+       slow_cold, nominal and doubled loads), and the same at every corner and load in the sign-off run
+       of 39abbda (residual 0.76 to 1.92 mV, over-range flagged with the other three calibrated). The CTLE's block bench gives the mute's rejection, 40.5 to 48.7 dB
        over the corners and crossings (``ctle.mute.rejection_db``, doc/crossed_corners.md).
    * - R9
      - The clock mux and the time-outs ran on the clock being switched, so an absent ``clk_word``,
@@ -555,8 +556,9 @@ Later reviews add their rows to the table.
      - pi bench, model bench, lane bench (``word_fall_error_ps``)
      - Built in 5063219 and d01a01b. Pi rows met at every corner and load on 5063219 (INL 2.25 to
        6.33 deg); the lane's phase check within 0.38 to 2.87 ps of the table at typical, slow_hot and
-       fast_cold with both loads on d01a01b. The sweep's INL rose at the slow corners (pending row
-       model-pi-sweep). Sign-off run of 9a5313a: see the datasheet.
+       fast_cold with both loads on d01a01b, and 0.37 to 2.45 ps at every corner and load in the sign-off
+       run of 39abbda, where every pi row is met. The sweep's INL rose at the slow corners (pending row
+       model-pi-sweep).
    * - W7
      - The CTLE's CM amplifier was built of 2-fin devices, about 40 mV sigma of offset; with mismatch
        on, 3 to 8 of the 32 stage outputs of the 16 named seeds left 0.45 to 0.55 V at each corner.

@@ -2,9 +2,9 @@
 
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
-73515ee (`.ci/run` from a clean clone, 2026-12-22 from 05:47 UTC: `signoff run -j 4
+39abbda (`.ci/run` from a clean clone, 2026-12-22 from 17:36 UTC: `signoff run -j 4
 signoff/lahar.toml` on 8 cores), bench as named. The eye and training plots were drawn from the lane
-folders of the sign-off run of 10c2348, before the CDR's accumulator started at half a code. The
+folders of that run. The
 transistor figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net), the
 model figures from the link model with parameters from block runs at the same corner, and every error
 rate of the model is an estimate with the noise and jitter that it states.
@@ -35,24 +35,28 @@ taken at the same instants for the same pattern with its noise off.
 
 | Corner | Loads | Model's code; trims (D0, E0, D1, E1) | Window (ns), bits, updates | Codes held, offset | Loop delay, newest / oldest decision (word clocks) | Errors / bits, edge errors | Eye, transistors / model (mV), after the pin | Eye error | Trained |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | nominal | 52; 63, 65, 63, 63 | 9.81 to 19.05, 148, 3 | 50 to 52, -1.32 | 2.13 / 4.13 | 0 / 148, 0 | 182.9 / 193.6, 9.7 ps | 5.8 % | 1 |
-| slow_hot | nominal | 12; 63, 65, 63, 63 | 9.77 to 18.99, 148, 3 | 10 to 12, -1.32 | 2.15 / 4.15 | 0 / 148, 0 | 163.1 / 167.7, 13.7 ps | 2.8 % | 1 |
-| slow_cold | nominal | 12; 63, 65, 63, 63 | 9.76 to 18.99, 148, 3 | 9 to 12, -1.37 | 2.14 / 4.14 | 0 / 148, 0 | 206.8 / 216.6, 13.3 ps | 4.8 % | 1 |
-| fast_cold | nominal | 59; 63, 65, 63, 63 | 9.79 to 19.05, 149, 3 | 56 to 59, -1.38 | 2.13 / 4.12 | 0 / 149, 0 | 164.2 / 177.9, 7.1 ps | 8.3 % | 1 |
-| slow_hot | doubled | 6; 63, 65, 63, 63 | 9.80 to 18.99, 148, 3 | 4 to 6, -1.32 | 2.17 / 4.17 | 0 / 148, 0 | 162.8 / 167.6, 14.2 ps | 2.9 % | 1 |
-| slow_cold | doubled | 6; 63, 65, 63, 63 | 9.79 to 18.99, 148, 3 | 4 to 6, -1.32 | 2.16 / 4.16 | 0 / 148, 0 | 209.9 / 219.0, 13.8 ps | 4.3 % | 1 |
+| typical | nominal | 52; 63, 65, 63, 63 | 9.81 to 19.05, 148, 3 | 50 to 52, -1.32 | 2.13 / 4.13 | 0 / 148, 0 | 188.5 / 199.5, 9.7 ps | 5.8 % | 1 |
+| slow_hot | nominal | 13; 63, 65, 63, 63 | 9.78 to 18.99, 148, 3 | 10 to 13, -1.37 | 2.15 / 4.15 | 0 / 148, 0 | 174.0 / 177.2, 13.7 ps | 1.8 % | 1 |
+| slow_cold | nominal | 13; 63, 65, 63, 63 | 9.77 to 18.99, 148, 3 | 10 to 13, -1.37 | 2.15 / 4.14 | 0 / 148, 0 | 210.7 / 219.3, 13.3 ps | 4.1 % | 1 |
+| fast_cold | nominal | 59; 63, 65, 63, 63 | 9.79 to 19.05, 149, 3 | 56 to 59, -1.38 | 2.13 / 4.12 | 0 / 149, 0 | 166.7 / 180.1, 7.1 ps | 8.1 % | 1 |
+| slow_hot | doubled | 5; 63, 65, 63, 63 | 9.80 to 19.00, 148, 3 | 4 to 6, -0.42 | 2.17 / 4.17 | 0 / 148, 0 | 170.5 / 174.0, 14.2 ps | 2.0 % | 1 |
+| slow_cold | doubled | 7; 63, 65, 63, 63 | 9.79 to 18.99, 148, 3 | 4 to 7, -1.37 | 2.16 / 4.16 | 0 / 148, 0 | 214.9 / 223.5, 13.8 ps | 4.0 % | 1 |
 
 Each run simulates 320 bits (20.3 ns). The CDR sees the deserialiser's first valid word at the fourth
 word clock edge and takes its first vote at the fifth, near 9.8 ns at every corner and load, and one
 every 4 ns after that. At typical the code went 52 to 51 at 10.82 ns, 50 at 14.81 and back to 51 at
-18.81 ns, one step after each vote. Until the accumulator was loaded to half a code (review W2) a
+18.82 ns, one step after each vote. Until the accumulator was loaded to half a code (review W2) a
 step near 12.8 ns followed no vote, because a negative rate borrowed at once, and the window's mean
-code lay 2.00 codes below the model's in all six runs. That step is gone, and the mean now lies 1.32
-to 1.38 codes below the model's: the first two votes at every corner and load step the code down,
-so the transistors' centre at these codes lies about a code below the model's. The model takes each
-code's phase from one period of the interpolator after the code change, which the pi bench found up to
-5.5 degrees off its settled phase (`signoff/pending`, row `model-pi-sweep`). With three updates in the
-window the offset is what this run saw, not a long-run figure.
+code lay 2.00 codes below the model's in all six runs. That step is gone. In five of the six runs the
+first two votes step the code down (at slow_hot, slow_cold and fast_cold, and at slow_cold with
+doubled loads, the third does too), and the mean lies 1.32 to 1.38 codes below the model's. At
+slow_hot with doubled loads the code steps down once and then up twice, and the mean lies 0.42 codes
+below. In those five runs the transistors' centre at these codes therefore lies a code or more below
+the model's. The model takes each code's phase from one period of the interpolator after the code
+change, which the pi bench found up to 5.5 degrees off its settled phase (`signoff/pending`, row
+`model-pi-sweep`). With three updates in the window the offset is what this run saw, not a long-run
+figure. The lane's own word clock falls within 0.37 to 2.45 ps of the table that times the pi bench's
+and the model's code lines (`word_fall_error_ps`), and the bench fails beyond 5 ps.
 
 The loop delay runs from a vote's decisions to the first interpolator line that moves at the
 latches' outputs, the largest over the window's updates: 2.13 to 2.17 word clocks from the newest
@@ -61,21 +65,21 @@ which has no carried-over pair, is left out of the second figure). The horizonta
 dither of (2D + 1) = 5 codes (9.8 ps pp) for a delay of 3.5 word clocks from the oldest decision, D =
 2 updates. The measured 4.1 word clocks is still 2 updates, so the limit cycle is 5 codes. On the
 transistors the runs held 2 to 3 codes (`code_high` less `code_low`) over three updates. On the model
-at +-200 ppm, over 2000 words after RUN, the code's peak-to-peak about its trend was 7.4 to 7.8 codes
+at +-200 ppm, over 2000 words after RUN, the code's peak-to-peak about its trend was 7.9 to 8.5 codes
 at the four corners (`model_dither_codes`), and the logic bench's stub at +-200 ppm with 0.01 UI rms
 of phase noise held -3.7 to +3.7 codes about the lane's centre (case 12). Both exceed the 5 codes of
-the budget by 2.4 to 2.8 codes, because their noise and jitter move the votes beyond the noiseless
+the budget by 2.4 to 3.5 codes, because their noise and jitter move the votes beyond the noiseless
 limit cycle. The jitter tolerance below carries the loop's own tracking error, dither included.
 
-Pull-in from far off is the model's job. `make lane-pullin` starts the transistor lane at typical 4
-codes early of the logic's code, 480 bits. Its run on commit 532232d (the cells and benches of the
-sign-off run) started at 48 and stepped up five times, to 49 at 10.81 ns, 50 at 14.81, 51 at 18.81
-(within one code of the model's 52 after three updates), 52 at 22.81 and 53 at 26.82 ns, with no
-error in the 308 bits counted from the first update and a least handoff of 28.7 ps. The run ends
-before the code turns, so it shows the loop moving the right way from 4 codes early, not where it settles. The two typical runs
-cross the same codes in opposite directions (49 to 52 down, 48 to 53 up): over a window of two words
-the bang-bang votes near the centre of this wide eye depend on which stretch of PRBS7 they see, and
-the loop wanders over a few codes there, inside the dither budget above.
+Pull-in from far off is the model's job. `make lane-pullin` starts the transistor lane at typical 4 codes
+early of the logic's code, 480 bits. Its run on commit 532232d, whose cells, benches and logic predate
+the sign-off run's, started at 48 and stepped up five times, to 49 at 10.81 ns, 50 at 14.81, 51 at 18.81
+(within one code of the model's 52 after three updates), 52 at 22.81 and 53 at 26.82 ns, with no error in
+the 308 bits counted from the first update and a least handoff of 28.7 ps. The run ends before the code
+turns, so it shows the loop moving the right way from 4 codes early, not where it settles. The two
+typical runs cross the same codes in opposite directions (52 to 50 down, 48 to 53 up): over a window of
+two words the bang-bang votes near the centre of this wide eye depend on which stretch of PRBS7 they see,
+and the loop wanders over a few codes there, inside the dither budget above.
 
 ## Clock pins (design review L1, L2)
 
@@ -86,10 +90,10 @@ and the duty at vdd/2.
 
 | Corner | Spacing I-Q, Q-Ib, Ib-Qb, Qb-I (ps) | Low, high at the pins (V) | Duty (%) |
 |---|---|---|---|
-| typical | 31.22 to 31.25 | -0.009 / 0.714 (vdd 0.700) | 50.01 to 50.06 |
-| slow_hot | 31.23 to 31.26 | 0.003 / 0.671 (vdd 0.665) | 50.10 to 50.14 |
-| slow_cold | 31.21 to 31.25 | -0.005 / 0.677 (vdd 0.665) | 50.17 to 50.20 |
-| fast_cold | 31.21 to 31.24 | -0.015 / 0.753 (vdd 0.735) | 50.22 to 50.24 |
+| typical | 31.22 to 31.27 | -0.0095 / 0.7142 (vdd 0.700) | 50.02 to 50.05 |
+| slow_hot | 31.22 to 31.25 | 0.0031 / 0.6715 (vdd 0.665) | 50.07 to 50.11 |
+| slow_cold | 31.21 to 31.24 | -0.0052 / 0.6774 (vdd 0.665) | 50.15 to 50.18 |
+| fast_cold | 31.21 to 31.24 | -0.0150 / 0.7535 (vdd 0.735) | 50.22 to 50.24 |
 
 ## Retiming handoffs (design review R1, R2)
 
@@ -101,17 +105,17 @@ slow_hot: setup 3.6 to 6.6 ps, hold at most 2.4 ps, `benches/blocks/demux_apertu
 
 | Handoff (setup / hold, ps) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| samplers->align (CKIb) | 66.1 / 28.8 | 57.0 / 39.0 | 56.9 / 36.5 | 72.9 / 22.2 |
-| samplers->align (CKI) | 64.4 / 28.9 | 52.8 / 39.0 | 53.0 / 36.5 | 71.4 / 22.2 |
-| align->1:2 at 4 GHz | 78.0 / 42.5 | 80.2 / 36.2 | 77.5 / 39.1 | 75.7 / 46.0 |
-| 4 GHz->1:2 at 2 GHz | 123.6 / 111.1 | 125.1 / 106.1 | 124.3 / 107.7 | 123.7 / 113.2 |
-| 2 GHz->logic 1 GHz | 231.4 / 258.4 | 228.1 / 260.4 | 228.9 / 259.8 | 234.2 / 257.0 |
+| samplers->align (CKIb) | 66.1 / 29.0 | 53.1 / 38.8 | 58.7 / 36.6 | 72.6 / 22.2 |
+| samplers->align (CKI) | 65.7 / 28.9 | 55.7 / 39.1 | 54.1 / 36.5 | 72.1 / 22.2 |
+| align->1:2 at 4 GHz | 77.9 / 42.7 | 79.6 / 36.3 | 77.5 / 39.1 | 75.7 / 46.1 |
+| 4 GHz->1:2 at 2 GHz | 123.6 / 111.1 | 125.1 / 106.1 | 124.3 / 107.9 | 123.7 / 113.2 |
+| 2 GHz->logic 1 GHz | 231.4 / 258.4 | 228.1 / 260.5 | 228.9 / 259.8 | 234.2 / 257.0 |
 
 With the loop closed the edge samplers decide on the data crossings. In the first such run one E0
 decision at slow_hot took about 62 ps, and through the hold inverters that align then had on its edge
 flops it left 14.0 ps of setup into CKI (`.ci/run` from a clean clone of b247012, which failed on it).
 The edge flops now take E0 and E1 straight from their samplers, where the edge samples have a quarter
-period more hold than the data samples, and the least setup into align at slow_hot is 52.8 ps. The
+period more hold than the data samples, and the least setup into align at slow_hot is 53.1 ps. The
 logic's clock tree delay comes off the last hold figure. The flow's SDC takes its input delays on
 `d` and `e` from this table's least figures (section "The logic through the ASAP7 flow").
 
@@ -125,15 +129,15 @@ last column is the power budget at 16 Gb/s, set block by block before any circui
 |---|---|---|---|
 | termination (leg) | 0.0010 | 0.016 | 0.02 |
 | bias, with the 20 uA reference | 0.0110 | 0.176 | 0.2 |
-| CTLE, two stages | 0.0538 | 0.861 | 3.0 |
-| samplers, four | 0.0613 | 0.981 | 1.2 |
+| CTLE, two stages | 0.0561 | 0.898 | 3.0 |
+| samplers, four | 0.0612 | 0.979 | 1.2 |
 | interpolators, two | 0.0270 | 0.432 | 3.0 |
 | C2MOS, two | 0.0049 | 0.078 | 0.8 |
 | clock buffers (8 GHz phases, 4 and 2 GHz trees) | 0.0168 | 0.269 | 1.5 |
 | align | 0.0013 | 0.021 | 0.4 |
 | dividers, four | 0.0012 | 0.019 | 0.8 |
 | demultiplexer, twelve cells | 0.0033 | 0.053 | 2.2 |
-| **total** | **0.182** | **2.91** | 13.2 (0.83 pJ/bit) |
+| **total** | **0.184** | **2.94** | 13.2 (0.83 pJ/bit) |
 
 The row's limit is 1.1 pJ/bit. The clock buffers grew with the repair of L1 and L2 and are still a
 small share. The demultiplexer's share fell by a fifth with the 44-device demux12.
@@ -154,8 +158,8 @@ under one of 16 named seeds. On the transistors it reads each sampler's threshol
 ramp at the CTLE input, and the CTLE's output with mute on and PRBS7 at the pads (below). The logic's
 offset calibration and sequencer, in Icarus through ngspice's d_cosim, find the trims on those
 thresholds and the DAC's steps. The transistors then give the thresholds at the trims found, the loop is
-closed once more through both measured points of each sampler (the trim's own gain is 1.00 to 1.14 of
-the DAC's step at typical and up to 1.31 at slow_cold and slow_hot in the sign-off run), and the
+closed once more through both measured points of each sampler (the trim's own gain is 0.87 to 1.27 of
+the DAC's step at typical and 0.95 to 1.28 over the other corners and loads in the sign-off run), and the
 residual is read on the transistors at the final trims with mute off and zero differential input at the
 CTLE input: the threshold less the output's level, per sampler. Closing the logic's loop on the
 transistors themselves would cost about 15 CPU-minutes a seed (320 decisions at 8 GHz and the DAC's
@@ -171,14 +175,16 @@ with a residual on the transistors within the residual row's 12 mV (`overrange_o
 The over-range sampler's kickback moves the others' muted levels by up to 15 mV, which the
 calibration takes out with their own trims.
 
-| Corner | Loads | Seeds run | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged | Others calibrated |
-|---|---|---|---|---|---|---|
-| typical | nominal | 2 | 3.62 | 2.002 | 1 | 3 |
-| slow_hot | nominal | 2 | 1.59 | 1.897 | 1 | 3 |
-| slow_cold | nominal | 2 | 3.19 | 1.901 | 1 | 3 |
-| fast_cold | nominal | 2 | 2.68 | 2.104 | 1 | 3 |
-| slow_hot | doubled | 2 | 2.28 | 1.897 | 1 | 3 |
-| slow_cold | doubled | 2 | 2.68 | 1.901 | 1 | 3 |
+| Corner | Loads | Seeds run | Worst residual (mV) | LSB, no mismatch (mV) | Over-range flagged | Others calibrated | Muted level moved by the data, worst (mV) | Peak-to-peak added, worst (mV) |
+|---|---|---|---|---|---|---|---|---|
+| typical | nominal | 2 | 1.92 | 2.002 | 1 | 3 | 1.64 | 5.22 |
+| slow_hot | nominal | 2 | 1.62 | 1.898 | 1 | 3 | 1.07 | 3.34 |
+| slow_cold | nominal | 2 | 1.16 | 1.901 | 1 | 3 | 1.11 | 4.45 |
+| fast_cold | nominal | 2 | 1.20 | 2.104 | 1 | 3 | 0.59 | 3.80 |
+| slow_hot | doubled | 2 | 0.76 | 1.898 | 1 | 3 | 1.04 | 3.11 |
+| slow_cold | doubled | 2 | 1.47 | 1.901 | 1 | 3 | 1.07 | 4.75 |
+
+The muted levels in this table are read with PRBS7 at the pads, as described below.
 
 The sign-off runs the first two of the 16 named seeds (11 and 23) at each corner, to hold down the CPU
 of its whole run (its budget is 200 CPU minutes in the reference machine's minutes). `make -j6 sampler-seeds` runs all 16 at the same
@@ -258,20 +264,20 @@ every wire load doubled only the INL is judged, so that run leaves the backward 
 
 The spacing and duty in the table are read in each code's second period, where CKIb and CKQb (from
 the mixers' falling crossings) already carry part of the next change, so they are the live figures
-of a code stepping every other period. At a steady code the lane bench gives 31.21 to 31.26 ps and
-50.01 to 50.24 % (clock pins, above). The bench's clocks and lines are B sources with no breakpoints
-since this run's commit; at typical the same bench gave 4.33 degrees with pwl sources and 3.63 with B
+of a code stepping every other period. At a steady code the lane bench gives 31.21 to 31.27 ps and
+50.02 to 50.24 % (clock pins, above). The bench's clocks and lines are B sources with no breakpoints
+since commit 25b2168; at typical the same bench gave 4.33 degrees with pwl sources and 3.63 with B
 sources at its 3 ps step ceiling, against 3.96 and 3.89 degrees at a 1 ps ceiling (note "bench clocks:
 breakpoints at every corner of the I/Q pwl"), so the INL is known to about half a degree.
 
 | Corner | Loads | Reversals | Glitches | INL (deg) | DNL (deg) | Spacing, live (ps) | Duty, live (%) |
 |---|---|---|---|---|---|---|---|
-| typical | nominal | 0 | 0 | 3.60 | 1.47 | 28.61 to 37.57 | 48.45 to 53.56 |
-| slow_hot | nominal | 0 | 0 | 4.10 | 1.96 | 29.52 to 36.58 | 47.39 to 52.82 |
-| slow_cold | nominal | 0 | 0 | 4.53 | 2.36 | 29.65 to 36.94 | 47.56 to 52.69 |
-| fast_cold | nominal | 0 | 0 | 5.89 | 2.94 | 27.04 to 37.94 | 48.71 to 53.64 |
-| slow_hot | doubled | 0 | not run | 6.28 | 2.76 | 28.90 to 36.85 | 46.36 to 55.04 |
-| slow_cold | doubled | 0 | not run | 7.24 | 3.08 | 29.09 to 37.42 | 46.50 to 55.06 |
+| typical | nominal | 0 | 0 | 3.66 | 1.42 | 28.72 to 37.54 | 48.41 to 53.51 |
+| slow_hot | nominal | 0 | 0 | 2.25 | 1.56 | 29.80 to 33.28 | 47.37 to 53.58 |
+| slow_cold | nominal | 0 | 0 | 3.40 | 2.24 | 29.73 to 35.89 | 47.58 to 52.80 |
+| fast_cold | nominal | 0 | 0 | 5.59 | 2.57 | 27.38 to 37.43 | 48.83 to 53.53 |
+| slow_hot | doubled | 0 | not run | 3.41 | 3.33 | 25.32 to 37.25 | 45.90 to 55.06 |
+| slow_cold | doubled | 0 | not run | 6.33 | 5.14 | 26.78 to 38.37 | 44.44 to 55.90 |
 
 The INL is against 5.625 degrees a code through the mean of the 64 phases, and the DNL is each step's
 advance less 5.625 degrees, the wrap from 63 to 0 included. The limit on the INL is 12 degrees at the
@@ -292,7 +298,9 @@ The channel bench checks each channel the same way. An ngspice `.ac` of the SPIC
 ends gives the loss at 8 GHz, which must lie within 0.5 dB of the channel's target. A transient of one 1
 UI pulse (15 ps edges, 0.4 V differential EMF from 50 ohm a side into 50 ohm a side) is compared with
 the inverse FFT of the model's SDD21, and the worst difference must stay within 5 % of the pulse's peak.
-The figures below are from `signoff sim signoff/lahar.toml channel` on commit 3e5021e.
+The SPICE and model losses, the pulse peaks and the pulse errors below are from the channel bench of
+the sign-off run. The bench does not print the DC loss, T0 and largest fit error, which belong to the
+SPICE files (unchanged since commit 3e5021e).
 
 | Channel | Stripline | SDD21 at 8 GHz, model / SPICE | SDD21 at 4 GHz, SPICE | DC loss | T0 of the T line | Pulse peak, at | Pulse error | Largest fit error |
 |---|---|---|---|---|---|---|---|---|
@@ -312,10 +320,10 @@ their SPICE forms lose 0.04 and 0.07 dB more than the model, against 0.01 dB les
 
 | Corner | Code found | Model eye (mV) | Eye at 1e-12, estimate (mV) | Noise at the sampler input, CTLE / sampler (mV rms) | Sampling instant after the clock pin (ps) | Trim LSB (mV) |
 |---|---|---|---|---|---|---|
-| typical | 52 | 190.9 | 146.2 | 2.70 / 0.80 | 9.7 | 2.13 |
-| slow_hot | 12 | 168.5 | 128.7 | 2.54 / 0.91 | 13.7 | 1.96 |
-| slow_cold | 12 | 209.3 | 169.2 | 2.50 / 0.67 | 13.3 | 1.96 |
-| fast_cold | 59 | 177.3 | 126.2 | 2.78 / 0.82 | 7.1 | 2.37 |
+| typical | 52 | 197.54 | 150.61 | 2.74 / 0.80 | 9.7 | 2.13 |
+| slow_hot | 13 | 175.55 | 133.34 | 2.62 / 0.91 | 13.7 | 1.96 |
+| slow_cold | 13 | 218.16 | 174.43 | 2.56 / 0.67 | 13.3 | 1.96 |
+| fast_cold | 59 | 179.16 | 127.52 | 2.80 / 0.82 | 7.1 | 2.37 |
 
 The model's eye is PRBS7 at the data samplers' own instants at the code that the logic found, noise
 off. The eye at 1e-12 is an estimate from the statistical eye: the ISI distribution of the measured
@@ -323,7 +331,7 @@ pulse's cursors convolved with Gaussian noise (the CTLE's noise through the samp
 window and the sampler's own input noise, from their block runs) and with random jitter of 0.3 ps rms
 at the transmitter and 0.3 ps rms on the clock, bits independent and equiprobable. The pulse response
 is low-passed above 18 GHz to leave out the samplers' kickback (note "sampler: kickback on the CTLE
-output"), and the superposition of pulses is linear only to within 6 to 12 % of the peak (the CTLE
+output"), and the superposition of pulses is linear only to within 6 to 13 % of the peak (the CTLE
 compresses; `model_params.json` of each run gives the figure).
 
 For the CTLE training the model also needs the pulse for any channel and code, so we build it from the
@@ -337,35 +345,34 @@ two low, as the lane's four phases are at any instant.
 
 | Corner | Worst difference (% of the deck's peak) | Peak | Main cursor | First post-cursor | AC run (CPU-s) |
 |---|---|---|---|---|---|
-| typical | 11.15 | +7.24 % | +7.21 % | +25.30 % | 13.51 |
-| slow_hot | 18.12 | +13.52 % | +13.34 % | +125.48 % | 8.63 |
-| slow_cold | 13.78 | +9.29 % | +9.19 % | +31.54 % | 11.50 |
+| typical | 11.15 | +7.24 % | +7.21 % | +25.30 % | 9.89 |
+| slow_hot | 18.12 | +13.52 % | +13.34 % | +125.48 % | 7.54 |
+| slow_cold | 13.78 | +9.29 % | +9.19 % | +31.54 % | 12.95 |
+| fast_cold | 7.97 | +4.47 % | +4.49 % | +31.87 % | 12.36 |
 
 The table compares the AC-based pulse with the pulse deck's on the 15 dB channel at code 6
-(`ctle_pulse_agreement_pct` is the first column). The typical row is from `python3 benches/lane.py --model
---corner typical` on commit 5a7f1db, and the slow rows from `python3 benches/ctle_response.py --corner
-CORNER` on the same commit. None is within the plan's 10 %. The deck's 0.4 V swing compresses the CTLE,
-and at a tenth of that swing the same comparison gives 2.57 % at typical and 2.99 % at slow_hot (note
-"model: the AC-based CTLE pulse misses the pulse deck's by more than 10 %"). The post-cursors are a few
-millivolts, so their percentages are large. The AC-based pulse therefore overstates the eye at the lane's
-swing by the CTLE's compression.
+(`ctle_pulse_agreement_pct` is the first column), from the model bench. Only fast_cold is within the
+plan's 10 %. The deck's 0.4 V swing compresses the CTLE, and at a tenth of that swing the same comparison
+gives 2.57 % at typical and 2.99 % at slow_hot (note "model: the AC-based CTLE pulse misses the pulse
+deck's by more than 10 %"). The post-cursors are a few millivolts, so their percentages are large. The
+AC-based pulse therefore overstates the eye at the lane's swing by the CTLE's compression.
 
 ## The logic on the model
 
 | Corner | Code found | Trims (D0, E0, D1, E1) | Relock after 10 us idle, +200 / -200 ppm (word clocks) | Lock held both ways (ppm) |
 |---|---|---|---|---|
 | typical | 52 | 63, 65, 63, 63 | 86 / 86 | 900 |
-| slow_hot | 12 | 63, 65, 63, 63 | 86 / 86 | 900 |
-| slow_cold | 12 | 63, 65, 63, 63 | 91 / 86 | 900 |
-| fast_cold | 59 | 63, 65, 63, 63 | 86 / 86 | 800 |
+| slow_hot | 13 | 63, 65, 63, 63 | 86 / 86 | 900 |
+| slow_cold | 13 | 63, 65, 63, 63 | 86 / 86 | 900 |
+| fast_cold | 59 | 63, 65, 63, 63 | 86 / 91 | 900 |
 
 Relock counts reference word clocks from the exit request to the first received word that matches the
 bits sent and starts a clean run of 64 words; the limit is 128. The lock search holds each offset for
 2000 words after RUN with every word matching the bits sent, at 200, 500, 800, 900, 1000, 1500 and
 2000 ppm in turn, both signs, and stops at the first that fails: 1000 ppm is past the integrator's
-limit of one code a word (976.6 ppm). At fast_cold 900 ppm failed in this run where it had held in
-the run of 10c2348; the row asks for 200 ppm. The same holds at +-200 ppm give the dither above
-(`model_dither_codes`, 7.4 to 7.8 codes peak to peak about the trend).
+limit of one code a word (976.6 ppm). Every corner held 900 ppm, against the 200 ppm that the row
+asks for. The same holds at +-200 ppm give the dither above (`model_dither_codes`, 7.9 to 8.5 codes
+peak to peak about the trend).
 
 The logic bench (`benches/logic.py`, cocotb on Verilator and a reset test in Icarus) runs 18 cases with
 no failure in the same run: bring-up, calibration beyond the trim range, the design review's R9 cases,
@@ -394,15 +401,15 @@ in the tracking error.
 
 | Corner | Tolerated at 10 MHz (UIpp) | First miss (UIpp) | Tracking error at the tolerated step, pp (ps) | Estimated BER there | Noise at the sampler input, rms (mV) |
 |---|---|---|---|---|---|
-| typical | 0.456 | 0.465 | 38.1 | 8.1e-14 | 2.82 |
-| slow_hot | 0.409 | 0.418 | 32.8 | 1.3e-18 | 2.70 |
-| slow_cold | 0.436 | 0.446 | 37.0 | 8.0e-15 | 2.59 |
-| fast_cold | 0.486 | 0.497 | 38.6 | 2.6e-13 | 2.90 |
+| typical | 0.497 | 0.508 | 38.1 | 5.7e-15 | 2.86 |
+| slow_hot | 0.409 | 0.418 | 35.9 | 2.4e-14 | 2.77 |
+| slow_cold | 0.418 | 0.427 | 36.8 | 2.8e-18 | 2.65 |
+| fast_cold | 0.497 | 0.508 | 38.9 | 2.7e-13 | 2.92 |
 
 The row asks for 0.3 UIpp at every corner, and the least, 0.409 UIpp, is at slow_hot. Each step counted 8192
 data bits, none wrong, and its BER is the bathtub's estimate, not a count. Over frequency (`make jtol`,
 typical, `doc/plots/jtol_typical.png`, run on 532232d) the tolerance falls from 2.87 UIpp at 1 MHz (1.60
-at 2 MHz, 0.67 at 5 MHz, 0.436 at 10 MHz in that run, 0.456 in the sign-off run of 73515ee) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
+at 2 MHz, 0.67 at 5 MHz, 0.436 at 10 MHz in that run, 0.497 in the sign-off run) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
 where the loop's two-word update and its delay make the tracking error larger than the jitter itself
 (37.3 ps pp against 21.9 ps), and rises again to 0.47 and 0.51 UIpp at 50 and 100 MHz, where the loop no
 longer follows and the eye's own width at 1e-12 (about 39 ps at typical, less the dither) is what
@@ -422,26 +429,28 @@ corner"). The SDC (`flow/lahar_logic.sdc`, in ps) gives the three clocks and the
 | `clk_word` | 500 MHz, 20 to 40 ps after a rising edge of `clk_1g` (source latency) |
 | `clk_1g` | 1 GHz; takes `d` and `e` on both edges |
 | `clk_ref` | 500 MHz, asynchronous to both; crossings bounded to 2 ns flop to flop, no hold check |
-| `d[7:0]`, `e[7:0]` | from each `clk_1g` edge, at most 272.2 ps and at least 257.2 ps: the lane's least setup, 227.8 ps (slow_hot), and least hold, 257.2 ps (fast_cold), into the logic's 1 GHz capture in the sign-off run of 50847eb |
+| `d[7:0]`, `e[7:0]` | from each `clk_1g` edge, at most 280 ps and at least 250 ps: the lane's least setup, 224.5 ps (slow_hot, doubled loads), and least hold, 257.0 ps (fast_cold), into the logic's 1 GHz capture in the sign-off run of 9a5313a, with 4.5 and 7 ps of guard |
 | `pi_sel` | settles 200 ps before `clk_word` rises, where the mixers' line latches close |
 | trims, CTLE code, mute, `pd`, `rstb` | within one clock period |
 | registers, `state`, word outputs | a fifth of the period |
 | all | 5 % derate early and late, 20 ps setup and 10 ps hold uncertainty |
 
-In the sign-off run of 73515ee the same handoff is 228.1 ps of setup (slow_hot) and 257.0 ps of hold
-(fast_cold), 0.2 ps less hold than the SDC assumes, which the flow's 20 ps of hold slack covers; the
-SDC was not changed. The clocks are propagated from the pins, so the logic's own clock tree comes off
+The bounds once came from the sign-off run of 50847eb with nothing to spare, and the lane later came
+0.2 ps inside the hold bound at fast_cold (note "flow: the SDC's lane inputs from an older lane, with
+no guard"). The lane bench now reads the two bounds from the SDC and fails where its own handoff into
+the logic leaves them: in the sign-off run of 39abbda it lands 4.48 to 8.90 ps inside them
+(`logic_input_margin_ps`, least at slow_hot with doubled loads). The clocks are propagated from the pins, so the logic's own clock tree comes off
 the hold side of the 1 GHz capture. `flow/timing.tcl` times the design at each Liberty corner on its own (slow: SS, 0.63 V,
 100 C; fast: FF, 0.77 V, 25 C).
 
 | Run | Parasitics | Setup slack, slow / fast (ps) | Hold slack, slow / fast (ps) | DRC |
 |---|---|---|---|---|
-| sign-off flow bench, 73515ee, after the clock tree | estimated from the placement | 28.2 / 222.7 | 47.3 / 20.2 | not checked there |
-| the same run, routed | extracted from the routed layout | 36.4 / 222.6 | 49.4 / 19.4 | 0 violations left by the detailed router |
+| sign-off flow bench, 39abbda, after the clock tree | estimated from the placement | 28.2 / 214.9 | 47.3 / 20.2 | not checked there |
+| the same run, routed | extracted from the routed layout | 36.4 / 214.8 | 49.4 / 19.4 | 0 violations left by the detailed router |
 
 The logic's size is printed by the flow bench in every run: 6,133 cells and 853 flops after synthesis,
 and 6,650 cells, 6,708 nets and 22,763 pins after the floorplan's tie repair (sign-off run of
-73515ee), against the plan's 7,000 cells. Before the review's cut (W11) it was 8,003 cells and 1,249
+39abbda), against the plan's 7,000 cells. Before the review's cut (W11) it was 8,003 cells and 1,249
 flops after synthesis and 9,254 cells after tie repair, because every register and status bit was
 copied across the clock domains and every flop was the kit's set-and-reset flop with a tie cell on
 its unused pin. The registers now live in the domain that uses them and cross one at a time, the data
@@ -455,10 +464,10 @@ is timed on the flow's extracted parasitics. Every step runs on 2 threads on a m
 more, 1 below that: the sign-off run keeps up to four single-threaded benches beside the flow on 8
 cores, so 2 threads take cores that would otherwise idle, and 2 was also the cheapest count in CPU
 (the route of nearly the same logic cost 27.5 CPU minutes on 8 threads, 19.2 on 2 and 19.8 on 1).
-In the sign-off run of 73515ee the flow bench took 30.5 CPU minutes, 23.6 of them in the detailed
+In the sign-off run of 39abbda the flow bench took 25.4 CPU minutes, 19.6 of them in the detailed
 route's step (pin access and routing; 1,575 violations after its first pass and none after its fifth), where the typical CTLE
-pulse deck cost 13.26 CPU-s in the same run: 57.7 reference minutes for the route, against the plan's
-35 (pending row `flow-route-cpu`). Fourteen settings of the flow (utilisation, density, padding,
+pulse deck cost 13.17 CPU-s in the same run. That makes 48.2 reference minutes for the route,
+against the plan's 35 (pending row `flow-route-cpu`). Fourteen settings of the flow (utilisation, density, padding,
 layers, routability-driven placement, the global router's capacity on M2, ABC's area script) moved
 it between -3 and +44 % or did not route (note "flow: the detailed route's CPU hardly moves with the
 flow's settings"). Its DRC is the detailed router's check of the platform's LEF rules. The platform's
@@ -466,9 +475,9 @@ KLayout deck is not run: on an earlier routed layout of the logic it had not fin
 minutes.
 
 The layout's fault, `tests/faults/flow_clk_1g_period.patch`, writes clk_1g's period as 500 ps in the
-SDC: the lane inputs arrive 257.2 to 272.2 ps after each edge and the other edge then comes 250 ps
-after it, so the placed design has -26.1 ps of setup slack and the bench stops there, in 3.5 CPU
-minutes (sign-off run of 73515ee) (a first try, the lane inputs' latest arrival written 472.2 ps for 272.2, left 22.7 ps of
+SDC: the lane inputs arrive 250 to 280 ps after each edge and the other edge then comes 250 ps
+after it, so the placed design has -33.9 ps of setup slack and the bench stops there, in 2.2 CPU
+minutes (sign-off run of 39abbda) (a first try, the lane inputs' latest arrival written 472.2 ps for 272.2, left 22.7 ps of
 setup slack at the fast corner after the clock tree's repair and was not caught).
 
 ## Margins at every corner
@@ -476,20 +485,20 @@ setup slack at the fast corner after the clock tree's repair and was not caught)
 Each figure against its limit, from the sign-off run unless marked. The eye is read at the samplers'
 own instants in the counted window of the one run from the logic's code, at nominal and at doubled
 loads alike. The residual offset is the worst of the sign-off run's two seeds, and in parentheses the
-worst of the 16 seeds of `make sampler-seeds` (an earlier run, see the sampler section).
+worst of the 16 seeds of `make sampler-seeds` on c060ab9 (an earlier run with no data at the pads while muted, see the sampler section).
 
 | Corner | Loads | Eye (mV) | Least handoff (ps) | Residual offset (mV) | INL (deg) | Relock, +200 / -200 ppm (word clocks) | Lock range (ppm) | Jitter tolerance at 10 MHz (UIpp) | Model eye error (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | >= 40 (slow) | >= 15 | <= 12 | <= 12 (slow) | <= 128 | >= 200 | >= 0.3 (stretch) | <= 20 | <= 1.1 (typical) |
-| typical | nominal | 182.9 | 28.8 | 3.62 (4.71) | 3.60 | 86 / 86 | 900 | 0.456 | 5.8 | 0.182 |
-| slow_hot | nominal | 163.1 | 36.2 | 1.59 (3.92) | 4.10 | 86 / 86 | 900 | 0.409 | 2.8 | 0.157 |
-| slow_cold | nominal | 206.8 | 36.5 | 3.19 (seed 41 unread) | 4.53 | 91 / 86 | 900 | 0.436 | 4.8 | 0.155 |
-| fast_cold | nominal | 164.2 | 22.2 | 2.68 (2.68) | 5.89 | 86 / 86 | 800 | 0.486 | 8.3 | 0.216 |
-| slow_hot | doubled | 162.8 | 27.1 | 2.28 (4.89) | 6.28 | | | | 2.9 | 0.160 |
-| slow_cold | doubled | 209.9 | 32.4 | 2.68 (seed 41 unread) | 7.24 | | | | 4.3 | 0.158 |
+| typical | nominal | 188.5 | 28.9 | 1.92 (5.08) | 3.66 | 86 / 86 | 900 | 0.497 | 5.8 | 0.1838 |
+| slow_hot | nominal | 174.0 | 36.3 | 1.62 (3.94) | 2.25 | 86 / 86 | 900 | 0.409 | 1.8 | 0.1596 |
+| slow_cold | nominal | 210.7 | 36.5 | 1.16 (5.85) | 3.40 | 86 / 86 | 900 | 0.418 | 4.1 | 0.1565 |
+| fast_cold | nominal | 166.7 | 22.2 | 1.20 (3.08) | 5.59 | 86 / 91 | 900 | 0.497 | 8.1 | 0.2173 |
+| slow_hot | doubled | 170.5 | 27.2 | 0.76 (3.97) | 3.41 | | | | 2.0 | 0.1631 |
+| slow_cold | doubled | 214.9 | 32.4 | 1.47 (5.79) | 6.33 | | | | 4.0 | 0.1602 |
 
 The smallest margins, as fractions of their limits, are the hold into align at fast_cold (22.2 ps
-against 15 ps) and the relock at slow_cold (91 against 128 word clocks).
+against 15 ps) and the relock at fast_cold (91 against 128 word clocks).
 
 ## With every wire load doubled (cwire 0.3 fF; stretch rows)
 
@@ -499,18 +508,18 @@ where the table says.
 
 | Corner | Loads | Model's code | Eye at the samplers' instants (mV) | Residual offset, worst (mV) | Interpolator INL (deg) | Least handoff (ps) | align to 4 GHz hold (ps) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot | nominal | 12 | 163.1 | 1.59 | 4.10 | 36.2 | 36.2 | 0.157 |
-| slow_hot | doubled | 6 | 162.8 | 2.28 | 6.28 | 27.1 | 27.1 | 0.160 |
-| slow_cold | nominal | 12 | 206.8 | 3.19 | 4.53 | 36.5 | 39.1 | 0.155 |
-| slow_cold | doubled | 6 | 209.9 | 2.68 | 7.24 | 32.4 | 32.4 | 0.158 |
+| slow_hot | nominal | 13 | 174.0 | 1.62 | 2.25 | 36.3 | 36.3 | 0.1596 |
+| slow_hot | doubled | 5 | 170.5 | 0.76 | 3.41 | 27.2 | 27.2 | 0.1631 |
+| slow_cold | nominal | 13 | 210.7 | 1.16 | 3.40 | 36.5 | 39.1 | 0.1565 |
+| slow_cold | doubled | 7 | 214.9 | 1.47 | 6.33 | 32.4 | 32.4 | 0.1602 |
 
 Both loads are read the same way: one run from the code and trims that the logic found on the model
 at that load, the eye at the samplers' own instants (13.7 and 14.2 ps after the pins at slow_hot, 13.3
 and 13.8 ps at slow_cold) over the window that opens at the loop's first update, 148 bits and three
 updates in each, with no error, no edge error and `trained` 1 in all four. With doubled loads the
-eye moves by -0.3 and +3.2 mV, the residual offset (two seeds) by +0.69 and -0.52 mV, the INL by
-+2.2 and +2.7 degrees, the least handoff by -9.2 and -4.0 ps, and the energy by +2 %. The least
-handoff with doubled loads is the hold from align into the 4 GHz cells, 27.1 ps at slow_hot, where
+eye moves by -3.5 and +4.2 mV, the residual offset (two seeds) by -0.86 and +0.32 mV, the INL by
++1.2 and +2.9 degrees, the least handoff by -9.0 and -4.0 ps, and the energy by +2 %. The least
+handoff with doubled loads is the hold from align into the 4 GHz cells, 27.2 ps at slow_hot, where
 it was 10.7 ps before the clock repair of L1 and L2. The pi bench leaves its backward pass out with
 doubled loads, since only the INL is judged there. The bit that the sign-off run of 788f831 counted
 wrong at slow_cold with doubled loads was decided before the count began (design review L3, note
@@ -541,7 +550,7 @@ reference counted at vdd. It is the power after any idle long enough for the bia
 |---|---|---|
 | termination (centre-tap leg) | 16.32 | 16.32 |
 | bias | 0.006 | 0.01 |
-| CTLE, two stages | 0.023 | 3.95 |
+| CTLE, two stages | 0.025 | 3.95 |
 | samplers | 0.169 | 0.24 |
 | interpolators and latches | 0.012 | 0.03 |
 | c2mos | 0.006 | 0.53 |
@@ -549,7 +558,7 @@ reference counted at vdd. It is the power after any idle long enough for the bia
 | reference, 20 uA at vdd | 14.00 | 14.00 |
 | **total** (`idle.power_mw`, limit 0.1 mW at typical) | **30.6 (0.0306 mW)** | 35.2 |
 
-The same operating point gives 0.0273 mW at slow_hot, 0.0245 mW at slow_cold and 0.0385 mW at
+The same operating point gives 0.0275 mW at slow_hot, 0.0245 mW at slow_cold and 0.0385 mW at
 fast_cold, the reference included. The termination's centre-tap leg and the reference are nearly all
 of it. The CTLE and the c2mos drew most of the rest 4 ns into idle only because their bias had not
 yet fallen.
@@ -562,11 +571,12 @@ nanosecond whether the lane runs or idles; the bench fails unless every analog b
 | Wake, from `pd` falling, typical | ns | Sequencer's time-out |
 |---|---|---|
 | bias: nbias within 1 % of its running value | 3.38 | WAKE_TIME, 40 ns |
-| CTLE: both stages' output common mode within 1 % | 2.88 | WAKE_TIME, 40 ns |
+| CTLE: both stages' output common mode within 1 % | 2.63 | WAKE_TIME, 40 ns |
 | interpolators and c2mos: all four sampler pins rail to rail, duty 50 +-2 %, spacing 31.25 +-2 ps | 2.94 | WAKE_TIME, 40 ns |
-| trims: every sampler's tp and tn within half an LSB, trims (0, 127, 64, 32); worst corner slow_hot 27.20 (idle bench on 89b2414) | 20.47 | WAKE_TIME, 40 ns |
+| trims: every sampler's tp and tn within half an LSB, trims (0, 127, 64, 32); worst corner slow_hot 27.20 | 20.47 | WAKE_TIME, 40 ns |
 | dividers: first good ck1g and ckword edges, from `rstb` rising | 0.21 | first qualifier window, 32 ns |
 
 The first 8 GHz cycle at CKI comes 1.58 ns after `pd` falls, and the duty settles to 50 +-2 % by
 the time in the table. The slow start does no harm while the dividers are parked and the logic runs on
-clk_ref, and every wake is under a tenth of WAKE_TIME.
+clk_ref. Every wake but the trims' takes under a tenth of WAKE_TIME, and the trims take at most
+27.20 ns of its 40 ns (slow_hot).

@@ -67,6 +67,21 @@
   | sampler | 6 | 9.4 |
   | idle, logic, channel, tests | | 3.9 |
 
+- The sign-off run of 39abbda, the last of this issue (`.ci/run` from a clean clone, 2026-12-22 from
+  17:36 UTC, alone on the machine): 33.2 wall and 110.3 CPU minutes, the pulse deck at 13.17 CPU-s, so
+  271.5 reference minutes. A run of 57ecb7f just before it, also alone, took 115.7 CPU minutes with the
+  pulse deck at 11.61 CPU-s (322.9), so the yardstick alone moves the figure by some 15 %.
+
+  | Bench (run of 39abbda) | Runs | CPU minutes |
+  |---|---|---|
+  | lane | 6 | 35.5 |
+  | flow | 1 | 25.4 (19.6 in the detailed route) |
+  | pi | 6 | 15.4 |
+  | faults (relock on 4 model runs 7.1, pi_inl on 2 pi runs 4.8, flow_setup 2.2, logic_bench 0.8) | 8 | 14.9 |
+  | sampler | 6 | 8.4 |
+  | model | 4 | 7.4 |
+  | idle, logic, channel, tests | | 3.3 |
+
 - Runs: `.ci/run` on a clean clone of 73515ee with an empty HOME, alone on the machine except a working
   lane run at fast_cold in its first 5 minutes; the Icarus and Verilator comparison and the fast_cold
   lane in folders of their own under /tmp.
