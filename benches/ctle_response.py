@@ -13,7 +13,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
-import corner_header  # noqa: E402
 import model_runs  # noqa: E402
 import spicewave as wave  # noqa: E402
 from model import channel, ctle_pulse  # noqa: E402
@@ -160,14 +159,12 @@ def main():
                     help="the pulse deck's transmitter swing a side, V peak to peak (the lane's 0.4)")
     ap.add_argument("--clocks-low", action="store_true", help="hold all four sampler clocks low in the AC run")
     a = ap.parse_args()
-    d = os.path.abspath(a.dir)
-    vdd = corner_header.write_run(a.corner, d)
-    cells = os.path.join(d, "cells.spice")
-    with open(cells, "w") as f:
-        for b in model_runs.BLOCKS:
-            with open(os.path.join(ROOT, "cells", b + ".sp")) as src:
-                f.write(f"* {b}\n" + src.read() + "\n")
-    header = os.path.join(d, "header.spice")
+    import lane  # the lane bench imports this module, so its run set-up is taken here
+    try:
+        d, _, header, cells, vdd = lane.setup(argparse.Namespace(corner=a.corner, dir=a.dir, cwire=None),
+                                              model_runs.BLOCKS)
+    except lane.BenchError as e:
+        raise model_runs.RunError(str(e)) from None
 
     # the deck and the model both read the swing from model_runs
     model_runs.TX_SWING = a.swing

@@ -32,10 +32,6 @@ TMAX = 2e-12                # the sampler's own runs
 # the one-period settling error that the pi bench found), for 37 of the set's 190 CPU-s.
 WIDE_TMAX = 3e-12
 FINER_TMAX = (2e-12, 1e-12)  # a transient that stalls runs again at these
-# The sweep stalled at fast_cold at 3 ps while ideal sources drove its lines (note "model runs: the
-# interpolator sweep stalled at fast_cold after the sampler's equalizers"); with the lines' driver
-# resistance and wire it runs there at 3 ps.
-SWEEP_FIRST_TMAX = {}
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf", "clkdummy",
           "align", "div2", "demux12"]
 
@@ -1024,8 +1020,7 @@ def measure(run_dir, header, cells, vdd, corner, jobs=1, doubled=False):
     def sweep():
         tstop = I_CROSS + (len(SWEEP) + 1.9) * T8
         fall = word_fall(corner, doubled)
-        w, _, cpu = transient(d, "sweep", clock_deck("sweep", header, cells, SWEEP, tstop, afe, fall), tstop,
-                              SWEEP_FIRST_TMAX.get(corner))
+        w, _, cpu = transient(d, "sweep", clock_deck("sweep", header, cells, SWEEP, tstop, afe, fall), tstop)
         return sweep_params(w, vdd, fall), cpu
 
     def afe_run():

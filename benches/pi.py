@@ -151,8 +151,9 @@ X1 {' '.join('0' if p == 'vss' else p for p in ports)} clock_section
 
 def deck(header, cells, afe, seq, vdd, fall):
     inst, ports = clock_instances(afe)
-    code_path, moves = model_runs.code_path(seq, ideal_edges(seq), fall)
-    tstop = ideal_edges(seq)[-1] + 2.5 * T8
+    edges = ideal_edges(seq)
+    code_path, moves = model_runs.code_path(seq, edges, fall)
+    tstop = edges[-1] + 2.5 * T8
     # Against PRBS7 at the samplers' inputs the INL moved 0.02 deg at typical, and the run took 372
     # CPU-s against 467 (a shared machine), so the inputs are held.
     stimulus = ("* the lines move as the lane's logic moves them after the word clock's falling edge, and the latch\n"

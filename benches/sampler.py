@@ -179,13 +179,20 @@ def threshold(values, dec, step):
     return float((low + high) / 2)
 
 
+def waveform(t, v, missing):
+    """(t, v) as float arrays; raises BenchError(missing) unless they are one rising time base and its
+    values."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if len(t) < 2 or len(t) != len(v) or np.any(np.diff(t) < 0):
+        raise BenchError(missing)
+    return t, v
+
+
 def leak_pp(t, vd, t_quiet, t_from, t_to, dt=1e-12):
     """Peak-to-peak over [t_from, t_to) of the differential less its value at the same phase of the
     quiet clock period from t_quiet. The samplers' kickback repeats every period, so what is left is
     what the data adds."""
-    t, vd = np.asarray(t, dtype=float), np.asarray(vd, dtype=float)
-    if len(t) < 2 or len(t) != len(vd) or np.any(np.diff(t) < 0):
-        raise BenchError("no waveform to read the leakage from")
+    t, vd = waveform(t, vd, "no waveform to read the leakage from")
     if not (t[0] <= t_quiet and t_quiet + T8 <= t_from < t_to <= t[-1]):
         raise BenchError(f"the quiet period from {t_quiet * 1e9:.3f} ns and the data window "
                          f"{t_from * 1e9:.3f} to {t_to * 1e9:.3f} ns do not lie in order inside the run")
@@ -199,9 +206,7 @@ def data_window(t, vd, t_from, span, t_at, dt=DATA_DT, edge=10e-12):
     """The received differential over [t_from, t_from + span) as (time, V) points every dt, moved to
     start at t_at, and zero outside them. It rises from zero over the `edge` before t_at and falls back
     over the last `edge` of the window."""
-    t, vd = np.asarray(t, dtype=float), np.asarray(vd, dtype=float)
-    if len(t) < 2 or len(t) != len(vd) or np.any(np.diff(t) < 0):
-        raise BenchError("no received waveform")
+    t, vd = waveform(t, vd, "no received waveform")
     if not span > 2 * edge or not (t[0] <= t_from and t_from + span <= t[-1]):
         raise BenchError(f"the received waveform from {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns does not "
                          f"hold the window {t_from * 1e9:.3f} ns + {span * 1e9:.3f} ns")
@@ -214,8 +219,8 @@ def data_window(t, vd, t_from, span, t_at, dt=DATA_DT, edge=10e-12):
 def pads_gain(t, vpads, points, edge=10e-12):
     """The least-squares gain of the pads' differential against the played points, inside their
     rising and falling edges."""
-    t, vpads = np.asarray(t, dtype=float), np.asarray(vpads, dtype=float)
-    if len(t) < 2 or len(t) != len(vpads) or np.any(np.diff(t) < 0) or len(points) < 4:
+    t, vpads = waveform(t, vpads, "no pads' waveform or played points to compare")
+    if len(points) < 4:
         raise BenchError("no pads' waveform or played points to compare")
     played_t = np.array([p[0] for p in points[2:-1]])
     played = np.array([p[1] for p in points[2:-1]])

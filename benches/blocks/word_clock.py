@@ -20,7 +20,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "blocks"))
 import clock_tree  # noqa: E402
-import corner_header  # noqa: E402
+import lane  # noqa: E402
 import model_runs  # noqa: E402
 import pi  # noqa: E402
 import pi_code  # noqa: E402
@@ -67,16 +67,9 @@ def main():
     ap.add_argument("--code", type=int, default=0)
     ap.add_argument("--cwire", type=float)
     a = ap.parse_args()
-    d = os.path.abspath(a.rundir)
-    vdd = corner_header.write_run(a.corner, d, a.cwire)
-    cells = os.path.join(d, "cells.spice")
-    with open(cells, "w") as f:
-        for b in ("bias",) + clock_tree.CLOCK_CELLS:
-            with open(os.path.join(ROOT, "cells", b + ".sp")) as src:
-                f.write(f"* {b}\n" + src.read() + "\n")
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(corner_header.spiceinit_text())
-    text = deck(os.path.join(d, "header.spice"), cells, a.code, vdd)
+    d, _, header, cells, vdd = lane.setup(argparse.Namespace(corner=a.corner, dir=a.rundir, cwire=a.cwire),
+                                          ("bias",) + clock_tree.CLOCK_CELLS)
+    text = deck(header, cells, a.code, vdd)
     w, _, cpu = model_runs.transient(d, "word", text, TSTOP)
     t = w["time"]
     print(f"# word-clock bench, corner {a.corner}, code {a.code}, cwire "
@@ -101,7 +94,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, clock_tree.BenchError, model_runs.RunError, wave.WaveError, OSError) as e:
+    except (BenchError, clock_tree.BenchError, lane.BenchError, model_runs.RunError, wave.WaveError,
+            OSError) as e:
         print(f"word_clock: {e}", file=sys.stderr)
         sys.exit(2)
     except KeyError as e:
