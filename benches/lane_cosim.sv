@@ -34,7 +34,7 @@ module lane_cosim #(
         .clk(clk_word), .rst_n, .word_valid, .data_word, .edge_word,
         .track(word_valid), .advance(1'b0), .hold(1'b0), .hold_code(6'd0),
         .load(!word_valid), .load_code(6'(START_CODE)), .load_integrator(18'sd0),
-        .update_period(3'd2), .ki_shift(5'd9), .average_shift(4'd12),
+        .update_period(3'd2), .ki_shift(5'd9), .average_shift(4'd12), .restart_block(1'b0),
         .code(code_now), .integrator(), .average(), .vote_sum(), .settled()
     );
 

@@ -3,7 +3,8 @@
 // accumulator adds integral steps every word. The accumulator starts at half a code, so a carry
 // rounds to nearest for either sign. Every code change, from any source, goes through a small pending
 // count and moves the code at most one step a clock. While idle the loop is open and the code
-// advances at the integrator's average over the last complete block of 2^average_shift words.
+// advances at the integrator's average over the last complete block of 2^average_shift words, or at
+// the integrator itself until a block has completed since the loop was last held.
 module cdr (
     input  logic               clk,
     input  logic               rst_n,
@@ -20,6 +21,7 @@ module cdr (
     input  logic [2:0]         update_period,
     input  logic [4:0]         ki_shift,
     input  logic [3:0]         average_shift,
+    input  logic               restart_block,
     output logic [5:0]         code,
     output logic signed [17:0] integrator,
     output logic signed [17:0] average,
@@ -53,7 +55,9 @@ module cdr (
     logic [5:0]         toward_hold;
     logic [13:0]        block_count, block_last;
     logic signed [31:0] block_sum, block_total;
+    logic signed [21:0] block_wide;
     logic signed [17:0] block_mean;
+    logic               block_end, average_valid;
     logic signed [1:0]  last_sign;
     logic [3:0]         run, run_next;
     logic [5:0]         calm;
@@ -96,7 +100,7 @@ module cdr (
     end
 
     // phase accumulator: the integrator while tracking, its block average while idle
-    assign rate      = track ? integrator : average;
+    assign rate      = (track || !average_valid) ? integrator : average;
     assign phase_sum = $signed({3'b0, phase}) + 19'(rate);
     always_comb begin
         if (!(track || advance))            carry = 2'sd0;
@@ -125,16 +129,22 @@ module cdr (
     end
 
     // Integrator average over blocks of 2^average_shift words. The register takes only shifts of
-    // 10 to 14, so the block length and the mean are five-way selects, not shifters.
+    // 10 to 14, so the block length and the mean are five-way selects, not shifters. A write of the
+    // gains restarts the block, because a block summed at one length and divided at another is no
+    // mean; the mean is also held within the integrator's range.
     assign block_total = block_sum + 32'(integrator);
     always_comb
         case (average_shift)
-            4'd10:   begin block_last = 14'h03ff; block_mean = 18'(block_total >>> 10); end
-            4'd11:   begin block_last = 14'h07ff; block_mean = 18'(block_total >>> 11); end
-            4'd12:   begin block_last = 14'h0fff; block_mean = 18'(block_total >>> 12); end
-            4'd13:   begin block_last = 14'h1fff; block_mean = 18'(block_total >>> 13); end
-            default: begin block_last = 14'h3fff; block_mean = 18'(block_total >>> 14); end
+            4'd10:   begin block_last = 14'h03ff; block_wide = 22'(block_total >>> 10); end
+            4'd11:   begin block_last = 14'h07ff; block_wide = 22'(block_total >>> 11); end
+            4'd12:   begin block_last = 14'h0fff; block_wide = 22'(block_total >>> 12); end
+            4'd13:   begin block_last = 14'h1fff; block_wide = 22'(block_total >>> 13); end
+            default: begin block_last = 14'h3fff; block_wide = 22'(block_total >>> 14); end
         endcase
+    assign block_end  = (block_count >= block_last);
+    assign block_mean = (block_wide > 22'(INTEGRATOR_LIMIT))  ? INTEGRATOR_LIMIT
+                      : (block_wide < -22'(INTEGRATOR_LIMIT)) ? -INTEGRATOR_LIMIT
+                      : 18'(block_wide);
 
     // slew detection: a run of RUN_LIMIT updates stepping the same way restarts the calm count
     always_comb begin
@@ -149,6 +159,7 @@ module cdr (
             code       <= '0;
             integrator <= '0;
             average    <= '0;
+            average_valid <= 1'b0;
             phase      <= HALF_CODE;
             pending    <= '0;
             last_valid <= 1'b0;
@@ -156,6 +167,7 @@ module cdr (
             code       <= load_code;
             integrator <= load_integrator;
             average    <= load_integrator;
+            average_valid <= 1'b1;
             phase      <= HALF_CODE;
             pending    <= '0;
             last_valid <= 1'b0;
@@ -163,8 +175,13 @@ module cdr (
             last_valid <= word_valid;
             code       <= code + 6'(step);
 
+            // A held loop restarts from half a code and from its integrator, so that a new
+            // acquisition rounds its first carry to nearest and an idle before its first complete
+            // block advances at the integrator, not at an average of an earlier lock.
             if (hold) begin
-                pending <= '0;
+                pending       <= '0;
+                phase         <= HALF_CODE;
+                average_valid <= 1'b0;
             end else begin
                 pending <= pending_left;
                 if (track || advance)
@@ -173,8 +190,10 @@ module cdr (
 
             if (track && !hold) begin
                 integrator <= integrator_next;
-                if (block_count == block_last)
-                    average <= block_mean;
+                if (block_end && !restart_block) begin
+                    average       <= block_mean;
+                    average_valid <= 1'b1;
+                end
             end
         end
 
@@ -201,7 +220,7 @@ module cdr (
             if (period_end)
                 vote_sum <= period_total;
 
-            if (block_count == block_last) begin
+            if (block_end || restart_block) begin
                 block_count <= '0;
                 block_sum   <= '0;
             end else begin

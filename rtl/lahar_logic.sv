@@ -63,7 +63,7 @@ module lahar_logic (
     logic [3:0]         average_shift;
     logic [5:0]         loss_threshold, code_setting;
     logic [3:0][6:0]    trim_setting;
-    logic               load_now, clear_now;
+    logic               load_now, clear_now, gains_write;
     logic signed [17:0] load_integrator;
     logic [5:0]         code;
     logic signed [17:0] integrator, average;
@@ -131,6 +131,8 @@ module lahar_logic (
         .enable          (enable),
         .idle_request    (idle_request),
         .cal_bypass      (cal_bypass),
+        .trim_override   (trim_override),
+        .code_override   (code_override),
         .wake_time       (wake_time),
         .qualify_timeout (qualify_timeout),
         .switch_timeout  (switch_timeout),
@@ -254,6 +256,7 @@ module lahar_logic (
         .trim_setting    (trim_setting),
         .load            (load_now),
         .load_integrator (load_integrator),
+        .gains_write     (gains_write),
         .count_clear     (clear_now),
         .code            (code),
         .trims           (trims),
@@ -300,6 +303,7 @@ module lahar_logic (
         .update_period   (update_period),
         .ki_shift        (ki_shift),
         .average_shift   (average_shift),
+        .restart_block   (gains_write),
         .code            (code),
         .integrator      (integrator),
         .average         (average),
@@ -344,9 +348,10 @@ module lahar_logic (
     );
 
     // trims to the pins
+    // A calibration that runs keeps the pins, so that an override written meanwhile cannot blind it.
     always_ff @(posedge clk_logic or negedge logic_rst_n)
         if (!logic_rst_n) trims <= {4{7'd64}};
-        else              trims <= cfg_trims_from_registers ? trim_setting : cal_trims;
+        else              trims <= (cfg_trims_from_registers && !cfg_cal_run) ? trim_setting : cal_trims;
 
     assign {trim_e1, trim_d1, trim_e0, trim_d0} = trims;
 

@@ -19,6 +19,7 @@ module logic_regs (
     output logic [3:0][6:0]    trim_setting,
     output logic               load,
     output logic signed [17:0] load_integrator,
+    output logic               gains_write,
     output logic               count_clear,
 
     input  logic [5:0]         code,
@@ -44,6 +45,7 @@ module logic_regs (
     assign trim_index      = request_addr[1:0];
     assign load            = write && (request_addr == INTEGRATOR);
     assign load_integrator = request_data;
+    assign gains_write     = write && (request_addr == CDR_GAINS);
     assign count_clear     = write && (request_addr == ERROR_COUNT);
 
     always_ff @(posedge clk or negedge rst_n)

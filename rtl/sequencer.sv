@@ -8,6 +8,8 @@ module sequencer (
     input  logic        enable,
     input  logic        idle_request,
     input  logic        cal_bypass,
+    input  logic        trim_override,
+    input  logic        code_override,
     input  logic [9:0]  wake_time,
     input  logic [11:0] qualify_timeout,
     input  logic [7:0]  switch_timeout,
@@ -67,6 +69,7 @@ module sequencer (
 
     logic [3:0]  state_next, leave_to, leave_to_next;
     logic [15:0] left, limit;
+    logic [7:0]  quiesce_switch;
     logic        expired_wait;
     logic        acquired, acquired_next, calibrated_next, force_next;
     logic        on_word_side, tracking_next, advancing_next;
@@ -128,15 +131,18 @@ module sequencer (
             // A switch is always finished before anything else is asked of the mux: were
             // select_word to fall while the word side is still enabling, both sides could end up
             // enabled. A switch that is not acknowledged in time means the mux is stuck, so it
-            // is forced back to clk_ref.
+            // is forced back to clk_ref. Trims from the registers skip the calibration, and a code
+            // from the register skips the acquisition, because neither loop could run.
             SWITCH:
                 if (word_on && !ref_on) begin
                     if (acquired)
                         state_next = CHECK;
-                    else if (calibrated || cal_bypass)
-                        state_next = CDR_ACQUIRE;
-                    else
+                    else if (!(calibrated || cal_bypass || trim_override))
                         state_next = OFFSET_CAL;
+                    else if (code_override)
+                        state_next = CHECK;
+                    else
+                        state_next = CDR_ACQUIRE;
                 end else if (expired_wait) begin
                     state_next               = FAILED;
                     force_next               = 1'b1;
@@ -145,7 +151,7 @@ module sequencer (
 
             OFFSET_CAL:
                 if (cal_done) begin
-                    state_next      = CDR_ACQUIRE;
+                    state_next      = code_override ? CHECK : CDR_ACQUIRE;
                     calibrated_next = 1'b1;
                 end else if (expired_wait) begin
                     state_next            = QUIESCE;
@@ -155,7 +161,7 @@ module sequencer (
                 end
 
             CDR_ACQUIRE:
-                if (settled)
+                if (settled || code_override)
                     state_next = CHECK;
                 else if (expired_wait) begin
                     state_next                = QUIESCE;
@@ -179,9 +185,10 @@ module sequencer (
             // asynchronously once clk_logic is clk_ref. word_mode returns through the status
             // bundle, and its echo is trusted only after two round trips of both handshakes, so
             // that it cannot be an echo from before the last change. The switch time-out counts from
-            // the end of that fixed wait.
+            // the end of that fixed wait, with the limit taken on entry so that a write during the
+            // wait cannot shorten it.
             QUIESCE:
-                if (left <= 16'(switch_timeout) && !word_mode_seen)
+                if (left <= 16'(quiesce_switch) && !word_mode_seen)
                     state_next = LEAVE;
                 else if (expired_wait) begin
                     state_next               = FAILED;
@@ -239,6 +246,7 @@ module sequencer (
             state       <= OFF;
             leave_to    <= IDLE;
             left        <= '0;
+            quiesce_switch <= '0;
             acquired    <= 1'b0;
             calibrated  <= 1'b0;
             force_ref   <= 1'b1;
@@ -258,6 +266,8 @@ module sequencer (
             state      <= state_next;
             leave_to   <= leave_to_next;
             left       <= (state_next != state) ? limit : (expired_wait ? left : left - 16'd1);
+            if (state_next == QUIESCE && state != QUIESCE)
+                quiesce_switch <= switch_timeout;
             acquired   <= acquired_next;
             calibrated <= calibrated_next;
             force_ref  <= force_next;

@@ -2,7 +2,7 @@
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from harness import (CONTROL, FLAG, INTEGRATOR_ONE, REF_PERIOD_PS, REG, STATE, STATE_NAME, WORD_AFTER_1G_PS,
+from harness import (CODE_OF_LINES, CONTROL, FLAG, INTEGRATOR_ONE, REF_PERIOD_PS, REG, STATE, STATE_NAME, WORD_AFTER_1G_PS,
                      Case, Harness, now_ps)
 import lane_stub
 from lane_stub import LaneStub
@@ -340,6 +340,14 @@ async def idle_run(dut, case, ppm, seed):
     await harness.words_pass(max(wait, 0))
     rate = lane.rate_codes_per_word()
     average = await harness.average()
+    figures = {"average_ppm": round(average / INTEGRATOR_ONE / rate * ppm, 1)}
+    figures.update(await idle_and_exit(harness, case, lane, label))
+    return figures
+
+
+async def idle_and_exit(harness, case, lane, label, steps_slack=4):
+    """Idles 10 us from RUN and exits, checking the first error-free word within 128 word clocks and,
+    unless steps_slack is None, the idle advance against the lane's drift within steps_slack codes."""
     await harness.control("enable", "idle")
     case.check(await harness.wait_state("IDLE", 200), f"{label}: IDLE not reached")
     idle_entry = now_ps()
@@ -361,10 +369,10 @@ async def idle_run(dut, case, ppm, seed):
             relock = (record[0] - exit_time) / REF_PERIOD_PS
             break
     integrator_back = await harness.integrator()
-    expected_steps = rate * idle_cycles
+    expected_steps = lane.rate_codes_per_word() * idle_cycles
     figures = {
-        "average_ppm": round(average / INTEGRATOR_ONE / rate * ppm, 1),
         "integrator_kept": integrator_in == integrator_out and average_in == average_out,
+        "integrator_in_idle": integrator_in, "idle_cycles": idle_cycles,
         "idle_steps": steps, "expected_steps": round(expected_steps, 1),
         "relock_word_clocks": relock,
         "integrator_moved_after_exit": integrator_back - integrator_out,
@@ -372,8 +380,8 @@ async def idle_run(dut, case, ppm, seed):
     case.check(integrator_in == integrator_out, f"{label}: integrator {integrator_in} at idle entry, "
                f"{integrator_out} at the exit")
     case.check(average_in == average_out, f"{label}: average changed over idle")
-    case.check(abs(steps - expected_steps) <= 4, f"{label}: the code advanced {steps} steps in idle, "
-               f"the lane drifted {expected_steps:.1f}")
+    case.check(steps_slack is None or abs(steps - expected_steps) <= steps_slack,
+               f"{label}: the code advanced {steps} steps in idle, the lane drifted {expected_steps:.1f}")
     case.check(relock is not None and relock <= 128,
                f"{label}: first error-free word {relock} word clocks after the exit request")
     case.check(back, f"{label}: RUN not reached after the exit")
@@ -732,4 +740,246 @@ async def case17_calibration_wait_from_the_pins(dut):
                f"a wait of {2 * SHORT_SETTLE} ns with the DAC's settling gives the same trims {trims}")
     case.check(found[0.0] == trims,
                f"a wait of {2 * SHORT_SETTLE} ns with an ideal DAC gives {found[0.0]}, not {trims}")
+    case.finish(harness)
+
+
+def gains_value(shift):
+    """CDR_GAINS with the reset update period and ki_shift, and an average shift."""
+    return (shift << 12) | (9 << 4) | 2
+
+
+# (new shift, block count at which it is written): up and down, and each shift once; the down steps
+# are written past the new block's end, where a block that only ended on equality would run on
+AVERAGE_WRITES = ((14, 2000), (10, 5000), (13, 500), (11, 4000), (12, 1000))
+
+
+@cocotb.test()
+async def case18_average_shift_written_in_run(dut):
+    case = Case(18, "X1: every accepted average shift written mid-block in RUN at +200 ppm, then idle")
+    lane = LaneStub(centre_code=21.0, ppm=200.0, offsets_mv=OFFSETS_MV, decision_noise_mv=0.6,
+                    phase_noise_ui=0.01, seed=28)
+    harness = Harness(dut, lane, record_words=True)
+    await harness.start()
+
+    # Every tracked word's integrator, and every block's average against the mean of the
+    # integrator over the words that it covers. At 1 ps after an edge, block_end says that the next
+    # edge closes the block, and the integrator then shown is the block's last term.
+    integrators = []
+    averages = []
+
+    async def watch():
+        cdr = dut.u_cdr
+        closing = None
+        while True:
+            await RisingEdge(dut.clk_logic)
+            await Timer(1, unit="ps")
+            if closing is not None:
+                averages.append((int(cdr.average.value.to_signed()),) + closing)
+                closing = None
+            if int(cdr.track.value) and not int(cdr.hold.value):
+                integrators.append(int(cdr.integrator.value.to_signed()))
+                if int(cdr.block_end.value) and not int(cdr.restart_block.value):
+                    covered = integrators[-(1 << int(cdr.average_shift.value)):]
+                    closing = (sum(covered) / len(covered), len(covered) == 1 << int(cdr.average_shift.value))
+
+    watcher = cocotb.start_soon(watch())
+    reached = await bring_up(harness)
+    case.check(reached and harness.state() == STATE["RUN"], "RUN not reached")
+    while not averages:
+        await RisingEdge(dut.clk_logic)
+    written = []
+    for shift, count in AVERAGE_WRITES:
+        while int(dut.u_cdr.block_count.value) != count - 12:
+            await RisingEdge(dut.clk_logic)
+        before = len(averages)
+        await harness.write("CDR_GAINS", gains_value(shift))
+        written.append((shift, int(dut.u_cdr.block_count.value)))
+        taken = (await harness.read("CDR_GAINS") >> 12) & 0xF
+        case.check(taken == shift, f"CDR_GAINS took shift {taken}, not {shift}")
+        deadline = now_ps() + ((1 << shift) + 200) * REF_PERIOD_PS
+        while len(averages) == before and now_ps() < deadline:
+            await RisingEdge(dut.clk_logic)
+        case.check(len(averages) > before, f"no average within a block of shift {shift} after its write")
+    watcher.cancel()
+
+    errors = [round(100.0 * (a / mean - 1.0), 2) for a, mean, full in averages]
+    case.figure("shifts_written_at_count", written)
+    case.figure("averages", [a for a, _, _ in averages])
+    case.figure("average_error_pct", errors)
+    case.check(all(full for _, _, full in averages), "an average came before a whole block was tracked")
+    case.check(all(abs(e) <= 5.0 for e in errors),
+               f"an average is off the mean of its block's integrator by more than 5 % ({errors})")
+    for key, value in (await idle_and_exit(harness, case, lane, "+200 ppm")).items():
+        case.figure(key, value)
+    case.finish(harness)
+
+
+@cocotb.test()
+async def case19_overrides_at_bring_up(dut):
+    case = Case(19, "X2, X3: bring-up with trim override, with code override and with both")
+    harness = None
+    for bits in (("trim_override",), ("code_override",), ("trim_override", "code_override")):
+        label = "+".join(bits)
+        lane = LaneStub(centre_code=21.0, offsets_mv=OFFSETS_MV, decision_noise_mv=0.6,
+                        phase_noise_ui=0.01, seed=29)
+        if harness is None:
+            harness = Harness(dut, lane, record_words=True)
+            await harness.start()
+        else:
+            await harness.restart(lane)
+        trims = [int(round(t)) for t in lane.trims_that_cancel()]
+        for name, trim in zip(("TRIM_D0", "TRIM_E0", "TRIM_D1", "TRIM_E1"), trims):
+            await harness.write(name, trim)
+        code = int(round(lane.centre_code())) % 32
+        await harness.write("PI_CODE", code)
+
+        pins = []
+
+        async def watch_pins():
+            while True:
+                await RisingEdge(dut.clk_logic)
+                pins.append((tuple(int(getattr(dut, f"trim_{n}").value) for n in ("d0", "e0", "d1", "e1")),
+                             CODE_OF_LINES.get(int(dut.pi_sel.value)), int(dut.state.value)))
+
+        watcher = cocotb.start_soon(watch_pins())
+        reached = await bring_up(harness, ("enable",) + bits)
+        await harness.write("CONTROL", sum(CONTROL[b] for b in ("enable", "count_clear") + bits))
+        await harness.words_pass(500)
+        watcher.cancel()
+        status = await harness.status()
+        errors = await harness.read("ERROR_COUNT")
+        flags = [name for name, bit in FLAG.items() if status & (1 << bit)]
+        word_side = [p for p in pins if p[2] not in (STATE["OFF"], STATE["POWER_UP"], STATE["QUALIFY"])]
+        case.figure(f"{label}_states", " ".join(STATE_NAME[s] for _, s in harness.states))
+        case.figure(f"{label}_flags", flags)
+        case.figure(f"{label}_errors", errors)
+        case.check(reached and harness.state() == STATE["RUN"],
+                   f"{label}: bring-up ended in {STATE_NAME[harness.state()]}, not RUN")
+        case.check(not flags, f"{label}: flags {flags}")
+        case.check(errors == 0, f"{label}: checker counted {errors} errors in 500 words")
+        if "trim_override" in bits:
+            case.check(not harness.visited("OFFSET_CAL"), f"{label}: the calibration ran")
+            case.check(not status & (1 << 5), f"{label}: calibration reported done")
+            case.check(all(p[0] == tuple(trims) for p in word_side),
+                       f"{label}: the trims at the pins left the registers' {trims}")
+        else:
+            case.check(harness.visited("OFFSET_CAL") and status & (1 << 5),
+                       f"{label}: the calibration did not run and report done")
+        if "code_override" in bits:
+            case.check(not harness.visited("CDR_ACQUIRE"), f"{label}: the acquisition ran")
+            case.check(not status & (1 << 6), f"{label}: the CDR reported settled")
+            case.check(all(p[1] == code for p in word_side),
+                       f"{label}: the code on the lines left PI_CODE {code}")
+        else:
+            case.check(harness.visited("CDR_ACQUIRE"), f"{label}: the acquisition did not run")
+        case.take_problems(harness)
+    case.finish()
+
+
+@cocotb.test()
+async def case20_idle_before_the_first_average(dut):
+    case = Case(20, "X4: idle 2 us after RUN at +200 ppm, before the first complete average")
+    lane = LaneStub(centre_code=21.0, ppm=200.0, offsets_mv=OFFSETS_MV, decision_noise_mv=0.6,
+                    phase_noise_ui=0.01, seed=30)
+    harness = Harness(dut, lane, record_words=True)
+    await harness.start()
+    reached = await bring_up(harness)
+    case.check(reached and harness.state() == STATE["RUN"], "RUN not reached")
+    await harness.words_pass(1000)
+    valid = int(dut.u_cdr.average_valid.value)
+    case.figure("average_valid_at_request", valid)
+    case.figure("integrator_at_request", await harness.integrator())
+    case.figure("rate_lsb", round(lane.rate_codes_per_word() * INTEGRATOR_ONE))
+    case.check(not valid, "a block of the average had completed before the idle request")
+
+    # The integrator is still short of the lane's rate 2 us into RUN, so the advance is checked
+    # against the integrator that it must take, and the relock against its row.
+    figures = await idle_and_exit(harness, case, lane, "+200 ppm", steps_slack=None)
+    for key, value in figures.items():
+        case.figure(key, value)
+    by_integrator = figures["integrator_in_idle"] / INTEGRATOR_ONE * figures["idle_cycles"]
+    case.figure("steps_at_the_integrator", round(by_integrator, 1))
+    case.check(abs(figures["idle_steps"] - by_integrator) <= 4,
+               f"the code advanced {figures['idle_steps']} steps in idle, {by_integrator:.1f} at the "
+               f"integrator")
+    case.finish(harness)
+
+
+@cocotb.test()
+async def case21_switch_timeout_written_in_quiesce(dut):
+    case = Case(21, "X4: SWITCH_TIMEOUT raised during QUIESCE's fixed wait")
+    lane = LaneStub(centre_code=21.0, offsets_mv=OFFSETS_MV, decision_noise_mv=0.6, phase_noise_ui=0.01,
+                    seed=31)
+    harness = Harness(dut, lane)
+    await harness.start()
+    reached = await bring_up(harness)
+    case.check(reached and harness.state() == STATE["RUN"], "RUN not reached")
+    await harness.control("enable", "idle")
+    await harness.wait_state("QUIESCE", 100)
+    await harness.write("SWITCH_TIMEOUT", 255)
+    written = now_ps()
+    idle = await harness.wait_state(["IDLE", "FAILED"], 600)
+    entry = harness.entered("QUIESCE")
+    leave = harness.entered("LEAVE", entry or 0)
+    cycles = (leave - entry) // REF_PERIOD_PS if entry and leave else None
+    status = await harness.status()
+    flags = [name for name, bit in FLAG.items() if status & (1 << bit)]
+    case.figure("written_after_cycles", (written - entry) // REF_PERIOD_PS if entry else None)
+    case.figure("quiesce_cycles", cycles)
+    case.figure("flags", flags)
+    case.check(entry is not None and written - entry < 24 * REF_PERIOD_PS,
+               "the write did not fall in QUIESCE's fixed wait")
+    case.check(cycles is not None and cycles >= 24, f"LEAVE after {cycles} cycles of QUIESCE, under 24")
+    case.check(idle and harness.state() == STATE["IDLE"], f"ended in {STATE_NAME[harness.state()]}, not IDLE")
+    case.check(not flags, f"flags {flags}")
+    case.finish(harness)
+
+
+async def first_carry_after_acquisition(dut, harness, max_words):
+    """Words from the CDR's first tracking clock to its code's first step, or None."""
+    cdr = dut.u_cdr
+    while not (int(cdr.track.value) and not int(cdr.hold.value)):
+        await RisingEdge(dut.clk_logic)
+        await Timer(1, unit="ps")
+    start = now_ps()
+    code = int(cdr.code.value)
+    while int(cdr.code.value) == code and now_ps() < start + max_words * REF_PERIOD_PS:
+        await RisingEdge(dut.clk_logic)
+        await Timer(1, unit="ps")
+    if int(cdr.code.value) == code:
+        return None, 0
+    return (now_ps() - start) // REF_PERIOD_PS, (int(cdr.code.value) - code + 32) % 64 - 32
+
+
+@cocotb.test()
+async def case22_carry_after_disable_and_enable(dut):
+    case = Case(22, "X4: the first carry after a disable and enable rounds to nearest for either sign")
+    magnitude = 300
+    half = INTEGRATOR_ONE // 2
+    expected = -(-half // magnitude)
+    lane = LaneStub(centre_code=21.0)
+    lane.dead = True
+    harness = Harness(dut, lane)
+    await harness.start()
+    counts = {}
+    for sign in (1, -1):
+        await harness.write("INTEGRATOR", sign * magnitude)
+        runs = []
+        for _ in range(2):
+            await harness.control("enable", "cal_bypass")
+            count, step = await first_carry_after_acquisition(dut, harness, 4 * expected)
+            runs.append(count)
+            case.check(step == sign, f"integrator {sign * magnitude}: the code stepped {step}")
+            # leave the accumulator well off half a code before the disable
+            await harness.words_pass(expected // 2)
+            await harness.control()
+            case.check(await harness.wait_state("OFF", 400), f"OFF not reached, {STATE_NAME[harness.state()]}")
+        counts[sign * magnitude] = runs
+        case.check(all(c is not None and abs(c - expected) <= 1 for c in runs),
+                   f"integrator {sign * magnitude}: first carries after {runs} words, not {expected}")
+    case.figure("expected_words", expected)
+    case.figure("first_carry_words", counts)
+    up, down = counts[magnitude][1], counts[-magnitude][1]
+    case.check(up is not None and down is not None and abs(up - down) <= 1,
+               f"after the re-enable the first carries came after {up} and {down} words")
     case.finish(harness)

@@ -77,8 +77,15 @@ can then see an edge or not, so a good clock reads 15, 16 or 17. We ask for two 
 because a single window of runts can happen to count right. A runt on clk_word cannot reach
 clk_logic in the meantime, because the mux's word side is held off until the qualifier has accepted.
 
-The calibration is skipped when `cal_bypass` is set, and the trims then come from the TRIM registers.
-The CDR's settled indication is described below. A dead lane never locks the checker, so a lane of
+The calibration is skipped when `cal_bypass` or the trim override is set, and the trims then come
+from the TRIM registers, so STATUS never reports the lane calibrated. With the code override set the
+acquisition is skipped too, because the CDR is held at PI_CODE and can never settle. The sequencer
+then goes from SWITCH or OFFSET_CAL straight to CHECK (and from CDR_ACQUIRE, if the override is set
+while it waits), STATUS never reports the CDR settled, and the idle advance stays off. A checker that
+locks at that code takes the lane to RUN. A calibration that is already running keeps the trims at
+the pins until it ends, so an override written meanwhile cannot blind it. Clearing the code override
+later starts the CDR from the code on the lines, from half a code in its accumulator, and an idle exit
+then goes through CDR_ACQUIRE. The CDR's settled indication is described below. A dead lane never locks the checker, so a lane of
 zeros ends at the check time-out.
 
 Idle is requested with CONTROL bit 1 from CDR_ACQUIRE, CHECK or RUN, and also from POWER_UP and
@@ -87,7 +94,8 @@ SWITCH waits for the switch to finish. On the way out of clk_word the sequencer 
 controls for clk_logic (QUIESCE) and waits until clk_logic echoes them back, so that no word sampled
 on clk_ref is used. The echo is trusted only after 24 cycles, two round trips of both handshakes, so
 that it cannot be one from before the controls changed, and the switch time-out counts from the end
-of that fixed wait. A calibration left this way keeps mute asserted through QUIESCE, because the
+of that fixed wait. The limit is taken from SWITCH_TIMEOUT on entry, so a write during the wait
+cannot shorten it. A calibration left this way keeps mute asserted through QUIESCE, because the
 calibration learns of its end a few cycles after the sequencer and would otherwise count one more
 measurement on live data. The sequencer then asks the mux for clk_ref (LEAVE) and asserts pd and
 parks the dividers only after the mux has acknowledged. A power-down before that would stop clk_word while the mux still
@@ -123,7 +131,7 @@ or writes. Time-outs are in clk_ref cycles (2 ns).
 |---|---|---|---|---|---|---|
 | 0x00 | CONTROL | clk_ref | 0 enable, 1 idle request, 2 PRBS31 (0 is PRBS7), 3 code override, 4 trim override, 5 calibration bypass, 6 error count clear | 0 | bits 31:7 zero | bit 6 is a strobe and reads 0 |
 | 0x01 | CTLE | clk_ref | 3:0 | 8 | 0 to 15 | CTLE code at the pins |
-| 0x02 | CDR_GAINS | clk_logic | 2:0 update period, 8:4 ki_shift, 15:12 average shift | 2, 9, 12 (0xC092) | period 1 to 4, ki_shift 4 to 16, average shift 10 to 14, other bits zero | update period in words; integral step 2^-ki_shift code a word; average over 2^shift words |
+| 0x02 | CDR_GAINS | clk_logic | 2:0 update period, 8:4 ki_shift, 15:12 average shift | 2, 9, 12 (0xC092) | period 1 to 4, ki_shift 4 to 16, average shift 10 to 14, other bits zero | update period in words; integral step 2^-ki_shift code a word; average over 2^shift words; a write restarts the average's block |
 | 0x03 | CHECKER | clk_logic | 5:0 | 8 | 0 to 32 | a word with more errors than this drops the checker's lock |
 | 0x04 | WAKE_TIME | clk_ref | 9:0 | 20 | 1 to 1023 | POWER_UP wait (the bias bench's wake limit is 40 ns) |
 | 0x05 | QUALIFY_TIMEOUT | clk_ref | 11:0 | 512 | 64 to 4095 | |
@@ -135,7 +143,7 @@ or writes. Time-outs are in clk_ref cycles (2 ns).
 | 0x0B | PI_CODE | clk_logic | write 5:0; read 5:0 current code, 13:8 written code | 0 | 0 to 63 | start code of the CDR, and the code with override set |
 | 0x0C to 0x0F | TRIM_D0, TRIM_E0, TRIM_D1, TRIM_E1 | clk_logic | write 6:0; read 6:0 current trim, 14:8 written trim | 64 | 0 to 127 | trims used with trim override or calibration bypass |
 | 0x10 | INTEGRATOR | clk_logic | 31:0 signed, codes a word times 2^16 | 0 | -65536 to 65536 | read: the integrator; write: loads the integrator and its average, and the phase accumulator to half a code |
-| 0x11 | AVERAGE | clk_logic | 31:0 signed | 0 | read only | the integrator's block average |
+| 0x11 | AVERAGE | clk_logic | 31:0 signed | 0 | read only | the integrator's block average, from the last complete block |
 | 0x12 | STATUS | clk_ref | 3:0 state, 4 checker locked, 5 calibrated, 6 CDR settled, 7 mux on clk_word, 15:8 sticky flags | 0 | write 1 to bits 15:8 to clear them, other bits zero | |
 | 0x13 | ERROR_COUNT | clk_logic | 31:0 | 0 | read only | the checker's saturating bit error count |
 | 0x14 to 0x1F | reserved | | | 0 | | |
@@ -202,7 +210,13 @@ pi_sel line (`pi_code`).
 
 The integrator is averaged over blocks of 2^average_shift words while the loop tracks, and AVERAGE
 holds the mean of the last complete block. In idle the phase accumulator adds the average every
-clk_ref cycle, so the stored code advances at the learned rate. A 10 us idle is 5000 cycles, and an
+clk_ref cycle, so the stored code advances at the learned rate. Until a block has completed since
+the loop was last held (after reset, a disable or a failure), the idle advance takes the integrator
+instead, because AVERAGE then belongs to an earlier lock or to none. A write of CDR_GAINS restarts
+the block, since a block summed over one length and divided by another is no mean, and AVERAGE keeps
+its last value until the new block completes. The mean is held within the integrator's range of 1
+code a word either way. A held loop also sets its accumulator to half a code, so the first carry of
+every acquisition rounds to nearest. A 10 us idle is 5000 cycles, and an
 error of 1 ppm in the average would leave the code 5 codes off at the exit, so the average must be
 good to a fraction of a ppm. A block of 4096 words averages the integrator's own dither down to that.
 
@@ -357,4 +371,9 @@ line at a time, at most once a clock.
 | 15 | W2: in idle, the integrator loaded with +-1, +-7, +-300 and +-13107 | the first carry after the load within one word of half a code over the rate (32,768 / magnitude words), the same each way within one word, and the step of the rate's sign |
 | 16 | W3: the least accepted value of every time-out; bring-up, idle entry, exit and a disable | each value taken; RUN, IDLE, RUN and OFF reached; FAILED never visited; no flag |
 | 17 | W4: the calibration with the trim DAC's settling | the words reach word_data 2 word clocks after the lane makes them; the least wait from a trim change at the pins to the oldest decision counted after it is at least 32 ns; every residual within 1 LSB; with CAL_SETTLE = 1 (2 ns) the trims differ with the DAC's settling and equal the first run's with an ideal DAC, so the bench sees a short wait |
+| 18 | X1: at +200 ppm in RUN, CDR_GAINS written mid-block with average shifts 14, 10, 13, 11 and 12 in turn (the lower ones past the new block's end), then a 10 us idle and exit | each shift taken; every average within 5 % of the mean of the integrator over the words of its block, each from a whole block; the idle advance within 4 codes of the lane's drift; first error-free word within 128 word clocks of the exit request |
+| 19 | X2, X3: bring-up with trim override, with code override and with both, the TRIM registers set to cancel the offsets and PI_CODE at the lane's centre | RUN with no flag and no checker error in 500 words; with trim override no OFFSET_CAL, calibration not reported, the pins at the TRIM registers on the word side throughout; with code override no CDR_ACQUIRE, settled not reported, the lines at PI_CODE throughout; without either, the calibration or the acquisition runs |
+| 20 | X4: a 10 us idle requested 2 us after RUN at +200 ppm, before the first block of the average has completed | no complete block at the request; the idle advance within 4 codes of the integrator's rate over the idle; first error-free word within 128 word clocks of the exit request |
+| 21 | X4: SWITCH_TIMEOUT raised from 64 to 255 in the first cycles of QUIESCE | QUIESCE lasts at least its 24 cycles; IDLE with no flag |
+| 22 | X4: on a dead lane with the calibration bypassed, the integrator loaded with +300 and -300, then two enables with a disable between them, the accumulator left half a carry on before each disable | the first carry after the CDR starts tracking comes after 110 words (half a code over the rate) within one, in both acquisitions and for both signs |
 | reset | Icarus: every input driven, reset pulsed | every output at its reset value in reset and after it (pd and the divider reset asserted, mute off, trims at 64, CTLE code 8, code lines at code 0, no word, state OFF), and every register reads its reset value through the port; an X or Z anywhere fails |
