@@ -18,6 +18,8 @@
 #   make flow      the sign-off's flow bench alone: the logic through the whole ASAP7 flow to the routed
 #                  layout, timed on its extracted parasitics, with the router's DRC count, under build/flow
 #                  (about 30 CPU minutes on 2 threads)
+#   make yardstick   the typical CTLE pulse deck alone five times, one after another, and the least
+#                  of their CPU seconds: the CI budget's yardstick (CI runs it before make test)
 #   make -j6 sampler-seeds   the sampler bench with all 16 named seeds at every corner and with doubled
 #                  wire loads at the slow corners (sign-off runs the first 2), under build/sampler-seeds
 PYTHON ?= python3
@@ -35,7 +37,7 @@ SEED_RUNS := typical slow_hot slow_cold fast_cold slow_hot_wire2x slow_cold_wire
 
 BENCH ?= lane
 
-.PHONY: help setup lane test bench channel channel-spice lane-dev lane-pullin plots jtol flow sampler-seeds
+.PHONY: help setup yardstick lane test bench channel channel-spice lane-dev lane-pullin plots jtol flow sampler-seeds
 
 help:
 	@sed -n '2,/^PYTHON/{/^#/s/^# \{0,1\}//p}' Makefile
@@ -44,6 +46,20 @@ help:
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@$(PYTHON) tools/check_tools.py
+
+# One run of the deck moves by up to 30 % on an idle machine, so the least of five lone runs is taken.
+yardstick: setup
+	@rm -rf build/yardstick build/yardstick.log
+	@mkdir -p build
+	@for n in 1 2 3 4 5; do \
+		$(PYTHON) benches/model_runs.py --corner typical --dir build/yardstick/$$n --pulse-only \
+			>> build/yardstick.log || exit 1; \
+	done
+	@test "$$(grep -c '^pulse_deck_cpu_s = ' build/yardstick.log)" -eq 5 || \
+		{ echo "yardstick: five runs did not each print their CPU"; exit 1; }
+	@sed -n 's/^pulse_deck_cpu_s = //p' build/yardstick.log | sort -g | head -n 1 | \
+		sed 's/^/least_pulse_deck_cpu_s = /' >> build/yardstick.log
+	@cat build/yardstick.log
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner typical

@@ -978,6 +978,16 @@ def trim_wake_params(w, log, vdd, trims=TRIM_WAKE_CODES):
 
 # ---- the whole set ---------------------------------------------------------------------------------------
 
+def pulse_run(d, header, cells, vdd):
+    """The CTLE pulse deck through the 15 dB channel: its parameters and its CPU seconds. At typical
+    it is also the yardstick of the CI budget."""
+    channel = os.path.join(ROOT, "benches", "channel.sp")
+    afe = os.path.join(ROOT, "cells", "rx_afe.sp")
+    tstop = T0 + PAIR_BIT * UI + H_START + PAIR_SPAN + 10e-12
+    w, _, cpu = transient(d, "pulse", pulse_deck(header, cells, channel, afe, tstop), tstop)
+    return pulse_params(w, vdd), cpu
+
+
 def measure(run_dir, header, cells, vdd, corner, jobs=1, doubled=False):
     """Every run at the corner; the parameters as a JSON-serialisable dict, also saved as
     run_dir/model_params.json. Raises RunError (or spicewave.WaveError) when a run fails."""
@@ -1001,9 +1011,7 @@ def measure(run_dir, header, cells, vdd, corner, jobs=1, doubled=False):
         return result
 
     def pulse():
-        tstop = T0 + PAIR_BIT * UI + H_START + PAIR_SPAN + 10e-12
-        w, _, cpu = transient(d, "pulse", pulse_deck(header, cells, channel, afe, tstop), tstop)
-        return pulse_params(w, vdd), cpu
+        return pulse_run(d, header, cells, vdd)
 
     def noise():
         log, cpu = spice(d, "ctle_noise", noise_deck(header, cells))
@@ -1103,6 +1111,8 @@ def main():
     ap.add_argument("--corner", required=True)
     ap.add_argument("--dir", required=True)
     ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    ap.add_argument("--pulse-only", action="store_true",
+                    help="only the CTLE pulse deck, printing its CPU seconds (the CI budget's yardstick)")
     a = ap.parse_args()
     vdd = corner_header.write_run(a.corner, a.dir)
     cells = os.path.join(a.dir, "cells.spice")
@@ -1110,6 +1120,11 @@ def main():
         for b in BLOCKS:
             with open(os.path.join(ROOT, "cells", b + ".sp")) as src:
                 f.write(f"* {b}\n" + src.read() + "\n")
+    if a.pulse_only:
+        d = os.path.abspath(a.dir)
+        _, cpu = pulse_run(d, os.path.join(d, "header.spice"), os.path.abspath(cells), vdd)
+        print(f"pulse_deck_cpu_s = {cpu:.2f}")
+        return
     p = measure(a.dir, os.path.join(a.dir, "header.spice"), cells, vdd, a.corner, jobs=a.jobs)
     print(f"# corner {a.corner}: {os.path.join(a.dir, 'model_params.json')}")
     print(summary(p))
