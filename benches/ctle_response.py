@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import model_runs  # noqa: E402
 import spicewave as wave  # noqa: E402
+from run_setup import SetupError, setup  # noqa: E402
 from model import channel, ctle_pulse  # noqa: E402
 
 # A 50 MHz grid repeats the pulse every 20 ns, and the channel's tail from there adds under 0.05 % of the
@@ -159,11 +160,9 @@ def main():
                     help="the pulse deck's transmitter swing a side, V peak to peak (the lane's 0.4)")
     ap.add_argument("--clocks-low", action="store_true", help="hold all four sampler clocks low in the AC run")
     a = ap.parse_args()
-    import lane  # the lane bench imports this module, so its run set-up is taken here
     try:
-        d, _, header, cells, vdd = lane.setup(argparse.Namespace(corner=a.corner, dir=a.dir, cwire=None),
-                                              model_runs.BLOCKS)
-    except lane.BenchError as e:
+        d, _, header, cells, vdd = setup(argparse.Namespace(corner=a.corner, dir=a.dir, cwire=None), model_runs.BLOCKS)
+    except SetupError as e:
         raise model_runs.RunError(str(e)) from None
 
     # the deck and the model both read the swing from model_runs

@@ -18,6 +18,7 @@ import lane  # noqa: E402
 import model_runs  # noqa: E402
 import pi_code  # noqa: E402
 import spicewave as wave  # noqa: E402
+from run_setup import SetupError, setup  # noqa: E402
 from demux_common import read_raw  # noqa: E402
 
 T8 = lane.T8
@@ -572,8 +573,8 @@ def main():
     ap.add_argument("--cwire", type=float, help="wire load a net (working runs)")
     ap.add_argument("--op-only", action="store_true", help="the idle operating points alone (working runs)")
     a = ap.parse_args()
-    d, corner, header, cells, vdd = lane.setup(argparse.Namespace(
-        corner=a.corner, dir=a.dir, cwire=a.cwire, behav=[], code=None, params=None))
+    d, corner, header, cells, vdd = setup(argparse.Namespace(
+        corner=a.corner, dir=a.dir, cwire=a.cwire, behav=[], code=None, params=None), lane.BLOCKS)
     start = time.monotonic()
     cpu = 0.0
     try:
@@ -653,6 +654,6 @@ if __name__ == "__main__":
     cost.report_at_exit()
     try:
         main()
-    except (BenchError, lane.BenchError, model_runs.RunError, wave.WaveError, OSError) as e:
+    except (BenchError, SetupError, model_runs.RunError, wave.WaveError, OSError) as e:
         print(f"idle: {e}", file=sys.stderr)
         sys.exit(1)

@@ -14,12 +14,12 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import clockpins  # noqa: E402
-import corner_header  # noqa: E402
 import ctle_response  # noqa: E402
 import model_runs  # noqa: E402
 import pi_code  # noqa: E402
 import spicewave as wave  # noqa: E402
 import model_loop  # noqa: E402
+from run_setup import SetupError, doubled_wire, setup  # noqa: E402
 from model import lane_model, pulse, stateye  # noqa: E402
 
 UI = 62.5e-12               # 16 Gb/s
@@ -479,49 +479,6 @@ def logic_on_model(d, params, tests, seed, jtol_hz=None):
         return json.load(f)
 
 
-def doubled_wire(a, corner):
-    """True where every wire load is above the corner's own, the configuration of the stretch rows."""
-    cwire = float(os.environ["SIGNOFF_CWIRE"]) if "SIGNOFF_DIR" in os.environ else a.cwire
-    return cwire is not None and cwire > 1.01 * corner_header.corner(corner)["params"]["cwire"]
-
-
-def setup(a, blocks=BLOCKS):
-    """Run folder, corner, header, cell netlist (of `blocks`) and vdd, under signoff or for a working
-    run. The other benches of the lane's cells take theirs here too."""
-    behav = getattr(a, "behav", [])
-    if "SIGNOFF_DIR" in os.environ:
-        if (behav or getattr(a, "code", None) is not None or getattr(a, "params", None)
-                or getattr(a, "start_offset", 0) or getattr(a, "jtol_hz", None)):
-            raise BenchError("behavioural blocks, fixed codes, start offsets, earlier parameters and "
-                             "jitter-tolerance frequencies are never used under signoff")
-        d, corner = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"]
-        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        with open(os.path.join(d, ".spiceinit"), "w") as f:
-            f.write(corner_header.spiceinit_text())
-        with open(cells) as f:
-            present = {ln.split()[1] for ln in f if ln.lower().startswith(".subckt")}
-        missing = [b for b in blocks if b not in present]
-        if missing:
-            raise BenchError(f"the netlist lacks the cells {', '.join(missing)}")
-        return os.path.abspath(d), corner, header, cells, vdd
-    if not (a.corner and a.dir):
-        raise BenchError("outside signoff give --corner and --dir")
-    d, corner = os.path.abspath(a.dir), a.corner
-    vdd = corner_header.write_run(corner, d, a.cwire)
-    header, cells = os.path.join(d, "header.spice"), os.path.join(d, "cells.spice")
-    unknown = [b for b in behav if b not in blocks]
-    if unknown:
-        raise BenchError(f"unknown blocks {unknown}")
-    with open(cells, "w") as f:
-        for b in blocks:
-            src = os.path.join(ROOT, "cells", "behavioural" if b in behav else "", b + ".sp")
-            if not os.path.isfile(src):
-                raise BenchError(f"{src} is missing")
-            f.write(f"* {b}\n" + open(src).read() + "\n")
-    return d, corner, header, cells, vdd
-
-
 def unwrap(codes):
     """Codes 0..63 unwrapped by the shortest step between neighbours."""
     steps = (np.diff(codes) + 32) % 64 - 32
@@ -677,7 +634,7 @@ def main():
     a.model = a.model or bool(a.jtol_hz)
     if a.bits > 512:
         raise BenchError("the lane is limited to 512 simulated bits a run")
-    d, corner, header, cells, vdd = setup(a)
+    d, corner, header, cells, vdd = setup(a, BLOCKS)
     channel = os.path.join(ROOT, "benches", "channel.sp")
     bits = wave.prbs7(a.bits)
 
@@ -804,7 +761,8 @@ if __name__ == "__main__":
     cost.report_at_exit()
     try:
         main()
-    except (BenchError, wave.WaveError, clockpins.ClockPinError, ctle_response.ctle_pulse.ResponseError) as e:
+    except (BenchError, SetupError, wave.WaveError, clockpins.ClockPinError,
+            ctle_response.ctle_pulse.ResponseError) as e:
         print(f"lane: {e}", file=sys.stderr)
         sys.exit(1)
     except KeyError as e:

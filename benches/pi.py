@@ -17,10 +17,10 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "blocks"))
 import clock_tree  # noqa: E402
 import corner_header  # noqa: E402
-import lane  # noqa: E402
 import model_runs  # noqa: E402
 import pi_code  # noqa: E402
 import spicewave as wave  # noqa: E402
+from run_setup import SetupError, doubled_wire, setup  # noqa: E402
 
 T8 = model_runs.T8
 I_CROSS = model_runs.I_CROSS
@@ -298,10 +298,10 @@ def main():
         raise BenchError("--hold and --upto are never used under signoff")
     if a.hold < 1 or not 1 <= a.upto <= 63:
         raise BenchError("--hold must be 1 or more and --upto 1 to 63")
-    d, corner, header, cells, vdd = lane.setup(a, NEEDED)
+    d, corner, header, cells, vdd = setup(a, NEEDED)
     # with doubled wire loads only the stretch row pi_inl_wire2x is judged, so the run leaves out the
     # backward pass, which serves the glitch count alone
-    backward = not lane.doubled_wire(a, corner)
+    backward = not doubled_wire(a, corner)
     seq = sequence(a.hold, a.upto, backward)
     fall = model_runs.word_fall(corner, not backward)
     text, tstop, moves = deck(header, cells, os.path.join(ROOT, "cells", "rx_afe.sp"), seq, vdd, fall)
@@ -383,7 +383,7 @@ if __name__ == "__main__":
     cost.report_at_exit()
     try:
         main()
-    except (BenchError, lane.BenchError, clock_tree.BenchError, model_runs.RunError, wave.WaveError,
+    except (BenchError, SetupError, clock_tree.BenchError, model_runs.RunError, wave.WaveError,
             OSError) as e:
         print(f"pi: {e}", file=sys.stderr)
         sys.exit(2)

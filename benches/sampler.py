@@ -58,9 +58,9 @@ COSIM_SOURCES = [os.path.join(ROOT, "benches", "sampler_cosim.sv")] + [
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import corner_header  # noqa: E402
-import lane  # noqa: E402
 import model_runs  # noqa: E402
 import spicewave as wave  # noqa: E402
+from run_setup import SetupError, setup  # noqa: E402
 
 SEEDS = (11, 23, 37, 41, 53, 67, 79, 83, 97, 101, 113, 127, 131, 149, 157, 163)
 T8 = model_runs.T8
@@ -886,7 +886,7 @@ def main():
     if unknown:
         raise BenchError(f"seeds {unknown} are not among the named seeds")
     seeds = list(dict.fromkeys(a.seed)) if a.seed else SEEDS[:a.seeds]
-    d, corner, header, cells, vdd = lane.setup(a, BLOCKS)
+    d, corner, header, cells, vdd = setup(a, BLOCKS)
     regs = ""
     for name in ("regs.sv", "logic_regs.sv"):
         with open(os.path.join(ROOT, "rtl", name)) as f:
@@ -972,7 +972,7 @@ if __name__ == "__main__":
     cost.report_at_exit()
     try:
         main()
-    except (BenchError, lane.BenchError, wave.WaveError, model_runs.RunError) as e:
+    except (BenchError, SetupError, wave.WaveError, model_runs.RunError) as e:
         print(f"sampler: {e}", file=sys.stderr)
         sys.exit(1)
     except KeyError as e:

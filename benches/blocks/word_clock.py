@@ -20,11 +20,11 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "blocks"))
 import clock_tree  # noqa: E402
-import lane  # noqa: E402
 import model_runs  # noqa: E402
 import pi  # noqa: E402
 import pi_code  # noqa: E402
 import spicewave as wave  # noqa: E402
+from run_setup import SetupError, setup  # noqa: E402
 
 T8 = model_runs.T8
 T_RELEASE = 0.3e-9
@@ -67,8 +67,8 @@ def main():
     ap.add_argument("--code", type=int, default=0)
     ap.add_argument("--cwire", type=float)
     a = ap.parse_args()
-    d, _, header, cells, vdd = lane.setup(argparse.Namespace(corner=a.corner, dir=a.rundir, cwire=a.cwire),
-                                          ("bias",) + clock_tree.CLOCK_CELLS)
+    d, _, header, cells, vdd = setup(argparse.Namespace(corner=a.corner, dir=a.rundir, cwire=a.cwire),
+                                     ("bias",) + clock_tree.CLOCK_CELLS)
     text = deck(header, cells, a.code, vdd)
     w, _, cpu = model_runs.transient(d, "word", text, TSTOP)
     t = w["time"]
@@ -94,7 +94,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, clock_tree.BenchError, lane.BenchError, model_runs.RunError, wave.WaveError,
+    except (BenchError, clock_tree.BenchError, SetupError, model_runs.RunError, wave.WaveError,
             OSError) as e:
         print(f"word_clock: {e}", file=sys.stderr)
         sys.exit(2)
