@@ -24,17 +24,20 @@ from model import lane_model, pulse, stateye  # noqa: E402
 
 UI = 62.5e-12               # 16 Gb/s
 T8 = 2 * UI                 # 8 GHz clock period
-T_RELEASE = 1.5e-9          # divider reset released
+# The dividers are released just after the latch supplies' 150 ps ramp, because the loop's first vote,
+# where the counted window opens, comes a fixed 8.3 ns after the release. The code lines hold the start
+# code from 0.11 ns at every corner, before the release.
+T_RELEASE = 0.25e-9         # divider reset released, two 8 GHz periods in
 T_SETTLE = 3.0e-9           # first 1 GHz capture read: the 8 GHz pins settle by 2.7 ns
 TMAXES = (3e-12, 2e-12, 1e-12)   # largest time step; a run that ngspice aborts is repeated finer
-# fast_cold's deck stalls at 3 ps as the logic's first line change lands (10.35 ns), so it starts at 2 ps
-# rather than spend half a run finding that again
+# fast_cold's deck stalls at 3 ps as the logic's first line change lands (0.55 ns after the loop's first
+# update), so it starts at 2 ps rather than spend half a run finding that again
 FIRST_TMAX = {"fast_cold": 2e-12}
-LANE_BITS = 320             # bits a transistor run: see LOOP_UPDATES
+LANE_BITS = 300             # bits a transistor run: see LOOP_UPDATES
 LOOP_UPDATES = 3            # loop updates the counted window must hold. The first comes two word clocks
-                            # after the deser's first valid word, 9.76 to 9.81 ns at every corner and load;
-                            # one follows every two words (4 ns), and the last decision that reaches the
-                            # outputs comes about 1.25 ns before the run ends (20.3 ns)
+                            # after the deser's first valid word, 8.3 ns after the release; one follows
+                            # every two words (4 ns), and the last decision that reaches the outputs
+                            # comes about 1.25 ns before the run ends (19.05 ns)
 HOLD_CODES = 2              # the loop holds when its code stays this near its mean over the window
 WORD = 2e-9                 # word clock period
 VOTE_WORDS = 2              # words a loop update sums (update_period in lane_cosim.sv)

@@ -19,7 +19,7 @@ module lane_cosim #(
     logic        started = 1'b0;
 
     // d_cosim passes the outputs on only at an input event, so the lines take the start code at the
-    // first one, about 1 ns in as the front end powers up
+    // first one, 0.11 ns in as the front end powers up, before the dividers are released
     initial begin
         rst_n = 1'b0;
         update = 1'b0;
