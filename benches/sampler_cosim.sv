@@ -46,6 +46,8 @@ module sampler_cosim #(
         .enable          (1'b1),
         .idle_request    (1'b0),
         .cal_bypass      (1'b0),
+        .trim_override   (1'b0),
+        .code_override   (1'b0),
         .wake_time       (10'(WAKE_TIME)),
         .qualify_timeout (12'd512),
         .switch_timeout  (8'd64),

@@ -4,7 +4,8 @@ Design review findings
 This table holds the findings of lahar's design reviews: R1 to R11 from the first review, S1 to S5
 from the second, L1 to L4 from the review of the first transistor lane, T1 to T3 from the trained
 lane, C1 to C4 from the crossed corners, V1 to V6 from the review of the trained lane's
-runs, and W1 to W12 from the review of the locked lane and the logic's flow. Each row gives the case that fails, the fix, the test or
+runs, W1 to W12 from the review of the locked lane and the logic's flow, and X1 to X4, X8 and X9
+from the review of the routed sign-off (its rows X5 to X7, on the link model, are not built yet). Each row gives the case that fails, the fix, the test or
 run that covers it and where it stands in the repository now, where *met* means that the named run
 shows the figure within its limit and *rule set* means that the built part keeps the rule while its
 check is not built yet (``signoff/pending`` lists every such check).
@@ -635,3 +636,68 @@ Later reviews add their rows to the table.
      - Met in the sign-off run of 73515ee: the fault gave -26.1 ps of setup slack after the clock
        tree, caught by ``flow_setup``, in 3.5 CPU minutes; the interpolator table is that run's pi
        bench; the statuses of rows W1 to W4 and W9 to W12 name that run.
+   * - X1
+     - In RUN at +200 ppm a write of CDR_GAINS moved the average's shift from 14 to 10 at a block
+       count of 4,999. The block ended only on ``block_count == block_last``, so it ran on to 16,383,
+       wrapped and ended at 1,023: 12,408 words summed and divided by 1,024. AVERAGE read -33,987 for a
+       block, and an idle entered then walked the code about 3,600 codes the wrong way in 10 us.
+     - high
+     - A write of CDR_GAINS restarts the block (AVERAGE keeps its value until the new block ends), a
+       block ends on ``>=``, and the mean is held within +-1 code a word (``rtl/cdr.sv``).
+     - logic bench case 18 (shifts 14, 10, 13, 11, 12 written mid-block at +200 ppm, the lower ones
+       past the new block's end, then a 10 us idle)
+     - Met in the logic bench run on f3ed436: every average within 0.01 % of the mean of its block's
+       integrator, the idle advance 1,024 steps against 1,024.0, first error-free word after 91.9
+       word clocks. The RTL without the restart failed the case (averages 388 % and 95 % off).
+   * - X2
+     - With CONTROL = enable | trim override, SWITCH still went to OFFSET_CAL while the pins carried
+       the TRIM registers, so the calibration saw fixed decisions, railed at 0 and 127 and ended in
+       FAILED with the time-out and over-range flags on a healthy lane.
+     - medium
+     - Trim override skips the calibration as the bypass does, and a calibration that is running
+       keeps the pins until it ends (``rtl/sequencer.sv``, ``rtl/lahar_logic.sv``); doc/logic.md
+       says so.
+     - logic bench case 19
+     - Met in the logic bench run on f3ed436: RUN with no flag, no OFFSET_CAL, calibration not
+       reported, the pins at the TRIM registers throughout. The RTL without the skip failed the case.
+   * - X3
+     - With CONTROL = enable | code override, ``hold`` cleared the CDR's settled indication every
+       clock, so CDR_ACQUIRE waited out its time-out and the sequence ended in FAILED with the acquire
+       flag.
+     - medium
+     - With the code overridden the acquisition is skipped (SWITCH or OFFSET_CAL to CHECK, and
+       CDR_ACQUIRE to CHECK if the override comes while it waits); STATUS never reports settled and
+       the idle advance stays off.
+     - logic bench case 19
+     - Met in the logic bench run on f3ed436: RUN with no flag and no checker error, no CDR_ACQUIRE,
+       the lines at PI_CODE throughout, alone and with trim override. The RTL without the skip ended
+       in FAILED with the acquire flag.
+   * - X4
+     - Three slips: an idle before the first complete average advanced the code at 0; QUIESCE compared
+       with the live SWITCH_TIMEOUT, so a write during its 24-cycle wait let LEAVE follow an early
+       echo; the phase accumulator was set to half a code only on reset and load, so the first carry
+       after a disable and enable came up to a code early or late.
+     - low
+     - The idle advance takes the integrator until a block completes after the loop was last held;
+       QUIESCE takes its limit on entry; a held CDR keeps its accumulator at half a code.
+     - logic bench cases 20, 21 and 22
+     - Met in the logic bench run on f3ed436: case 20 advanced 937 steps at an integrator of 12,288
+       (937.5 expected) and relocked in 91.9 word clocks; case 21 left QUIESCE after 25 cycles with
+       SWITCH_TIMEOUT raised to 255 in its first cycle; case 22's first carries came 110 words after
+       each acquisition for +300 and -300. Without each fix its case failed (0 steps; 13 cycles; 127
+       words).
+   * - X8
+     - Six runs of the typical CTLE pulse deck alone on an idle 8-core machine cost 12.3 to 17.2
+       CPU-s, so one run inside the sign-off run set the reference minutes to about 30 %.
+     - medium (CI)
+     - ``make yardstick`` runs the deck alone five times before ``make test`` and ``.ci/run`` takes
+       the least; its CPU counts in the run's.
+     - ``.ci/run``
+     - Built; the figures are those of the sign-off run named in ``signoff/pending`` (row ``ci-budget``).
+   * - X9
+     - ``benches/ctle_response.py`` took ``lane.setup`` and ``benches/lane.py`` took ``ctle_response``:
+       an import circle.
+     - low
+     - The run set-up has a module of its own below both.
+     - every bench that takes the run set-up
+     - Built.

@@ -127,6 +127,7 @@ OpenROAD, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and `signoff`:
 
     make lane     # the model, the logic on it, and the whole transistor lane at typical
     make test     # the project's sign-off: signoff run signoff/lahar.toml (CI runs this)
+    make yardstick  # the typical CTLE pulse deck alone five times: the machine's figure for the CI budget
     make help     # the working targets
 
 While working, `make bench BENCH=pi CORNER=slow_hot` runs one sign-off bench at one corner,
