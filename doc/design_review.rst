@@ -646,9 +646,9 @@ Later reviews add their rows to the table.
        block ends on ``>=``, and the mean is held within +-1 code a word (``rtl/cdr.sv``).
      - logic bench case 18 (shifts 14, 10, 13, 11, 12 written mid-block at +200 ppm, the lower ones
        past the new block's end, then a 10 us idle)
-     - Met in the logic bench run on f3ed436: every average within 0.01 % of the mean of its block's
+     - Met in the sign-off run of 64a5476 (the logic bench's figures the same as in its run on f3ed436): every average within 0.01 % of the mean of its block's
        integrator, the idle advance 1,024 steps against 1,024.0, first error-free word after 91.9
-       word clocks. The RTL without the restart failed the case (averages 388 % and 95 % off).
+       word clocks. On f3ed436 with the restart taken out the case failed (averages 388 % and 95 % off).
    * - X2
      - With CONTROL = enable | trim override, SWITCH still went to OFFSET_CAL while the pins carried
        the TRIM registers, so the calibration saw fixed decisions, railed at 0 and 127 and ended in
@@ -658,8 +658,8 @@ Later reviews add their rows to the table.
        keeps the pins until it ends (``rtl/sequencer.sv``, ``rtl/lahar_logic.sv``); doc/logic.md
        says so.
      - logic bench case 19
-     - Met in the logic bench run on f3ed436: RUN with no flag, no OFFSET_CAL, calibration not
-       reported, the pins at the TRIM registers throughout. The RTL without the skip failed the case.
+     - Met in the sign-off run of 64a5476 (the logic bench's figures the same as in its run on f3ed436): RUN with no flag, no OFFSET_CAL, calibration not
+       reported, the pins at the TRIM registers throughout. On f3ed436 with the skip taken out the case failed: the calibration ran, reported done and moved the pins off the TRIM registers.
    * - X3
      - With CONTROL = enable | code override, ``hold`` cleared the CDR's settled indication every
        clock, so CDR_ACQUIRE waited out its time-out and the sequence ended in FAILED with the acquire
@@ -669,9 +669,9 @@ Later reviews add their rows to the table.
        CDR_ACQUIRE to CHECK if the override comes while it waits); STATUS never reports settled and
        the idle advance stays off.
      - logic bench case 19
-     - Met in the logic bench run on f3ed436: RUN with no flag and no checker error, no CDR_ACQUIRE,
-       the lines at PI_CODE throughout, alone and with trim override. The RTL without the skip ended
-       in FAILED with the acquire flag.
+     - Met in the sign-off run of 64a5476 (the logic bench's figures the same as in its run on f3ed436): RUN with no flag and no checker error, no CDR_ACQUIRE,
+       the lines at PI_CODE throughout, alone and with trim override. On f3ed436 with the skip taken
+       out the case ended in FAILED with the acquire flag.
    * - X4
      - Three slips: an idle before the first complete average advanced the code at 0; QUIESCE compared
        with the live SWITCH_TIMEOUT, so a write during its 24-cycle wait let LEAVE follow an early
@@ -681,11 +681,11 @@ Later reviews add their rows to the table.
      - The idle advance takes the integrator until a block completes after the loop was last held;
        QUIESCE takes its limit on entry; a held CDR keeps its accumulator at half a code.
      - logic bench cases 20, 21 and 22
-     - Met in the logic bench run on f3ed436: case 20 advanced 937 steps at an integrator of 12,288
+     - Met in the sign-off run of 64a5476 (the logic bench's figures the same as in its run on f3ed436): case 20 advanced 937 steps at an integrator of 12,288
        (937.5 expected) and relocked in 91.9 word clocks; case 21 left QUIESCE after 25 cycles with
        SWITCH_TIMEOUT raised to 255 in its first cycle; case 22's first carries came 110 words after
-       each acquisition for +300 and -300. Without each fix its case failed (0 steps; 13 cycles; 127
-       words).
+       each acquisition for +300 and -300. On f3ed436 with each fix taken out its case failed (0 steps;
+       13 cycles; 127 words).
    * - X8
      - Six runs of the typical CTLE pulse deck alone on an idle 8-core machine cost 12.3 to 17.2
        CPU-s, so one run inside the sign-off run set the reference minutes to about 30 %.
@@ -693,11 +693,15 @@ Later reviews add their rows to the table.
      - ``make yardstick`` runs the deck alone five times before ``make test`` and ``.ci/run`` takes
        the least; its CPU counts in the run's.
      - ``.ci/run``
-     - Built; the figures are those of the sign-off run named in ``signoff/pending`` (row ``ci-budget``).
+     - Built. In the sign-off run of 64a5476 the five lone decks cost 13.04, 12.35, 12.00, 12.49 and
+       12.31 CPU-s, and the run read 317.4 reference minutes at the least; the budget stays open
+       (row ``ci-budget`` in ``signoff/pending``).
    * - X9
      - ``benches/ctle_response.py`` took ``lane.setup`` and ``benches/lane.py`` took ``ctle_response``:
        an import circle.
      - low
      - The run set-up has a module of its own below both.
      - every bench that takes the run set-up
-     - Built.
+     - Met in 293ef10: ``benches/run_setup.py`` owns the set-up, and no bench imports the lane bench
+       for it. The word-clock, pulse and CTLE AC decks at typical were byte for byte the same before
+       and after, and the sign-off run of 64a5476 ran every bench on it.

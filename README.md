@@ -43,8 +43,8 @@ met, with its cause and fix.
 
 ## Results
 
-From the sign-off run of commit 39abbda (`.ci/run` from a clean clone with an empty HOME, 2026-12-22
-from 17:36 UTC; `signoff run -j 4` on 8 cores), bench and corner as named. Its last line was SIGNOFF
+From the sign-off run of commit 64a5476 (`.ci/run` from a clean clone with an empty HOME, 2026-12-22
+from 23:15 UTC; `signoff run -j 4` on 8 cores, alone on the machine), bench and corner as named. Its last line was SIGNOFF
 PASS. "Transistors" are ngspice runs of the schematic with estimated wire loads; "model" is the link
 model with parameters from block runs at the same corner. Each lane run starts at the code and trims
 that the logic found on the model and closes the logic's CDR through the transistors; its figures are
@@ -58,12 +58,12 @@ counted from the loop's first update.
 | The 10 and 20 dB channels' pulse against the inverse FFT of S21, the worse | channel.family_pulse_error_pct | <= 5 % | 0.65 % (20 dB channel; 0.29 % for 10 dB) | channel |
 | PRBS7 at typical, trained lane (first milestone) | lane.errors | 0 | 0 errors in 148 bits counted after the loop's first update, three updates in the window | lane, typical |
 | PRBS7 at every corner on the logic's codes and trims | lane.errors | 0 | 0 at every corner and with doubled loads | lane, typical, slow_hot, slow_cold, fast_cold |
-| Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 148 or 149 a run, in a window of 9.2 to 9.3 ns from the loop's first update | lane, every corner |
+| Bits compared at the 1:8 outputs | lane.bits_checked | >= 127 | 148 or 149 a run, in a window of 9.2 to 9.3 ns from the loop's first update (8.5 to 8.7 ns into the run) | lane, every corner |
 | The lane's code and trims are the logic's own, its loop holds | lane.trained | 1 | 1 at every corner and load: the code within 2 of its mean (codes held 50 to 52, 10 to 13, 10 to 13, 56 to 59 at typical, slow_hot, slow_cold, fast_cold), mean 1.32 to 1.38 codes below the model's (0.42 at slow_hot with doubled loads) | lane, every corner |
 | Edge bits against the edge samplers' own decisions | lane.edge_errors | 0 | 0 at every corner, with the edge samplers on the crossings in lock | lane, every corner |
-| Least setup or hold at every handoff, samplers to the logic's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 22.2 ps at fast_cold (28.9, 36.3, 36.5 ps at typical, slow_hot, slow_cold) | lane, every corner |
-| Eye height at the data sampler input, at the samplers' own instants | lane.eye_mv | >= 40 mV (slow) | 174.0 mV (slow_hot), 210.7 mV (slow_cold), 13.7 and 13.3 ps after the clock pins | lane, slow_hot, slow_cold |
-| Model eye against the transistors | lane.eye_error_pct | <= 20 % | 5.8, 1.8, 4.1, 8.1 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
+| Least setup or hold at every handoff, samplers to the logic's 1 GHz capture | lane.handoff_margin_ps | >= 15 ps | 22.2 ps at fast_cold (28.9, 35.9, 36.6 ps at typical, slow_hot, slow_cold) | lane, every corner |
+| Eye height at the data sampler input, at the samplers' own instants | lane.eye_mv | >= 40 mV (slow) | 173.9 mV (slow_hot), 210.3 mV (slow_cold), 13.7 and 13.3 ps after the clock pins | lane, slow_hot, slow_cold |
+| Model eye against the transistors | lane.eye_error_pct | <= 20 % | 6.0, 1.1, 3.8, 7.7 % (typical, slow_hot, slow_cold, fast_cold) | lane, every corner |
 | Energy per bit, termination to the 1:8 outputs | lane.energy_pj_bit | <= 1.1 pJ/bit | 0.184 pJ/bit (budget 0.83) | lane, typical |
 | Residual sampler offset after the logic's trim | sampler.residual_mv | <= 12 mV | 1.92, 1.62, 1.16, 1.20 mV (typical, slow_hot, slow_cold, fast_cold) over seeds 11 and 23, the muted levels read with PRBS7 at the pads (review R8); 5.08, 3.94, 5.85, 3.08 mV over all 16 seeds with no data while muted (`make sampler-seeds` on c060ab9) | sampler, every corner |
 | Offset beyond the trim range times out, flagged | sampler.overrange_flagged | 1 | 1 at every corner and load: D0's own input device shifted 1.5 times the trim range, calibrated with mute on; the other three samplers calibrate (`overrange_others_calibrated` 3), with PRBS7 at the pads while muted; the data moves a muted level by at most 1.64 mV (`mute_leak_von_mv`, typical) | sampler, every corner |
@@ -72,13 +72,13 @@ counted from the loop's first update.
 | Interpolator INL | pi.inl_deg | <= 12 deg (slow) | 2.25 deg (slow_hot), 3.40 deg (slow_cold); 3.66 and 5.59 at typical and fast_cold, with each code line moved where the lane's logic moves it (review W6) | pi, slow_hot, slow_cold |
 | First error-free word after a 10 us idle at 200 ppm | model.relock_word_clocks | <= 128 | 86 word clocks at typical, slow_hot and slow_cold, 91 at fast_cold | model, every corner |
 | Lock held at a frequency offset, both ways | model.lock_ppm | >= 200 ppm | 900 ppm at every corner (the search's steps are 800, 900 and 1000) | model, every corner |
-| Logic bench | logic.failures | 0 | 0 of 18 cases | logic |
-| Logic through the ASAP7 flow: setup slack | flow.setup_slack_ns | >= 0 ns | 0.0364 ns (slow corner), routed and timed on its extracted parasitics | flow, the kit's slow and fast corners with a 5 % derate |
+| Logic bench | logic.failures | 0 | 0 of 23 cases | logic |
+| Logic through the ASAP7 flow: setup slack | flow.setup_slack_ns | >= 0 ns | 0.0165 ns (slow corner), routed and timed on its extracted parasitics | flow, the kit's slow and fast corners with a 5 % derate |
 | Logic through the ASAP7 flow: hold slack | flow.hold_slack_ns | >= 0 ns | 0.0194 ns (fast corner), routed and extracted | flow, as above |
 | Logic through the ASAP7 flow: DRC | flow.drc_errors | 0 | 0 violations left by the detailed router after its last pass (the platform's LEF rules) | flow |
 | Idle power (stretch) | idle.power_mw | <= 0.1 mW | 0.0306 mW at the operating point after a long idle (`pd` held, bias at 0 V), with no logic or clock node between 10 and 90 % of vdd at any corner (`floating_nodes` 0); the wake from there within every time-out | idle, typical (operating points at every corner) |
 | Jitter tolerance at 10 MHz (stretch) | model.jtol_uipp | >= 0.3 UIpp | 0.497, 0.409, 0.418, 0.497 UIpp (typical, slow_hot, slow_cold, fast_cold), estimates at BER 1e-12 with the model's noise (2.6 to 2.9 mV rms) and 0.42 ps rms random jitter, the logic's CDR tracking on the model | model, every corner |
-| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 170.5 mV (slow_hot), 214.9 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
+| Eye height with every wire load doubled (stretch) | lane.eye_mv | >= 40 mV | 170.4 mV (slow_hot), 211.3 mV (slow_cold), read as at nominal loads, with no error in either run | lane at cwire = 0.3 fF |
 | Residual offset with every wire load doubled (stretch) | sampler.residual_mv | <= 12 mV | 0.76 mV (slow_hot), 1.47 mV (slow_cold) over seeds 11 and 23; 3.97 and 5.79 mV over 16 seeds (`make sampler-seeds` on c060ab9) | sampler at cwire = 0.3 fF |
 | Interpolator INL with every wire load doubled (stretch) | pi.inl_deg | <= 12 deg | 3.41 deg (slow_hot), 6.33 deg (slow_cold) | pi at cwire = 0.3 fF |
 
@@ -90,23 +90,25 @@ pF for 0.5 pF) fails `relock` at every corner, 142 to 239 word clocks,
 `tests/faults/pi_bleed_upsized.patch` (one of the mixer's four bleeds written 8 fins for 1) fails
 `pi_inl` at both slow corners, 25.1 and 26.5 degrees, and the layout's fault,
 `tests/faults/flow_clk_1g_period.patch` (clk_1g's period written 500 ps in the SDC for 1000 ps), fails
-`flow_setup` at -33.9 ps. The flow bench routes only a design whose placed timing passes, so that
+`flow_setup` at -33.4 ps. The flow bench routes only a design whose placed timing passes, so that
 fault stops after the clock tree. The datasheet (`doc/datasheet.md`) gives each trained run with its
 loop's codes, updates and delay, the clock pins, the handoffs one by one, energy block by block, the
 sampler and interpolator benches, the three channels, the model's parameters at each corner, the margins at every corner,
 the doubled-wire runs, the jitter tolerance, the logic through the flow, and the idle state and wake.
 
-The run took 33.2 wall minutes and 110.3 CPU minutes for the whole of `make test` on 8 cores, four
-benches at once, and the typical CTLE pulse deck cost 13.17 CPU-s in it against 32.4 on the machine of
-the run of 10c2348, so it was 271.5 minutes in that machine's CPU minutes, against a budget of 200
-(`.ci/run` prints all three). By bench it spent 35.5 CPU minutes in the six lane runs, 25.4 in the
-flow (19.6 in the detailed route), 15.4 in the interpolator bench, 14.9 in the faults, 8.4 in the
-sampler bench and 7.4 in the model bench. The budget is not met (pending row `ci-budget`). Every
-bench makes its own block runs and its own build of the RTL in its own folder; no result is shared
-between benches or kept between runs.
+The run took 36.7 wall minutes and 117.5 CPU minutes on 8 cores for `make yardstick` and the whole of
+`make test`, four benches at once. Before `make test`, `make yardstick` ran the typical CTLE pulse
+deck alone five times (13.04, 12.35, 12.00, 12.49 and 12.31 CPU-s), because one run of it moves by up
+to 30 % on an idle machine. Its least, 12.00 CPU-s against 32.4 on the machine of the run of 10c2348,
+makes the run 317.4 minutes in that machine's CPU minutes, against a budget of 200 (`.ci/run` prints
+all three). By bench it spent 35.3 CPU minutes in the six lane runs, 29.5 in the flow (23.4 in the
+detailed route), 16.1 in the interpolator bench, 16.2 in the faults, 7.9 in the model bench and 7.7
+in the sampler bench. The budget is not met (pending row `ci-budget`). Every bench makes its own
+block runs and its own build of the RTL in its own folder; no result is shared between benches or
+kept between runs.
 Plots in `doc/plots/`: the loss of the three channels (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
-folders of the sign-off run of 39abbda (`make plots CORNER=... LANE_RUN=...`), and the jitter
+folders of the sign-off run of 64a5476 (`make plots CORNER=... LANE_RUN=...`), and the jitter
 tolerance from 1 to 100 MHz at typical (`make jtol` on 532232d, whose code at typical is that of 10c2348).
 
 `signoff run signoff/lahar.toml --release` was run once, from a clean clone of 28a7c51, when the
@@ -154,7 +156,7 @@ The project needs the sign-off command `signoff` on the machine (`signoff help`)
 SIGNOFF PASS is signed off. A run whose only failures are rows listed in `signoff/pending` ends SIGNOFF
 OPEN. The pending file also lists, under keys with no colon, every part of the specification not built
 yet and every project bound not met, with its best figure and reason. signoff does not judge those, so
-the run of 39abbda ended SIGNOFF PASS with them open, the CI budget among them.
+the run of 64a5476 ended SIGNOFF PASS with them open, the CI budget among them.
 
 One check of the layout is not run: the platform's KLayout DRC deck. On an earlier routed layout of
 the logic it had not finished after 25 CPU minutes, so the sign-off's DRC of the logic is the detailed

@@ -2,12 +2,12 @@
 
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
-39abbda (`.ci/run` from a clean clone, 2026-12-22 from 17:36 UTC: `signoff run -j 4
-signoff/lahar.toml` on 8 cores), bench as named. The eye and training plots were drawn from the lane
-folders of that run. The
-transistor figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net), the
-model figures from the link model with parameters from block runs at the same corner, and every error
-rate of the model is an estimate with the noise and jitter that it states.
+64a5476 (`.ci/run` from a clean clone with an empty HOME and CI=true, 2026-12-22 from 23:15 UTC:
+`signoff run -j 4 signoff/lahar.toml` on 8 cores, alone on the machine), bench as named. It ended in
+SIGNOFF PASS with all four planted faults caught. The eye and training plots were drawn from the lane
+folders of that run. The transistor figures are from ngspice runs of the schematic with estimated wire
+loads (0.15 fF a net), the model figures from the link model with parameters from block runs at the
+same corner, and every error rate of the model is an estimate with the noise and jitter that it states.
 
 ## How the lane is trained
 
@@ -35,18 +35,19 @@ taken at the same instants for the same pattern with its noise off.
 
 | Corner | Loads | Model's code; trims (D0, E0, D1, E1) | Window (ns), bits, updates | Codes held, offset | Loop delay, newest / oldest decision (word clocks) | Errors / bits, edge errors | Eye, transistors / model (mV), after the pin | Eye error | Trained |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | nominal | 52; 63, 65, 63, 63 | 9.81 to 19.05, 148, 3 | 50 to 52, -1.32 | 2.13 / 4.13 | 0 / 148, 0 | 188.5 / 199.5, 9.7 ps | 5.8 % | 1 |
-| slow_hot | nominal | 13; 63, 65, 63, 63 | 9.78 to 18.99, 148, 3 | 10 to 13, -1.37 | 2.15 / 4.15 | 0 / 148, 0 | 174.0 / 177.2, 13.7 ps | 1.8 % | 1 |
-| slow_cold | nominal | 13; 63, 65, 63, 63 | 9.77 to 18.99, 148, 3 | 10 to 13, -1.37 | 2.15 / 4.14 | 0 / 148, 0 | 210.7 / 219.3, 13.3 ps | 4.1 % | 1 |
-| fast_cold | nominal | 59; 63, 65, 63, 63 | 9.79 to 19.05, 149, 3 | 56 to 59, -1.38 | 2.13 / 4.12 | 0 / 149, 0 | 166.7 / 180.1, 7.1 ps | 8.1 % | 1 |
-| slow_hot | doubled | 5; 63, 65, 63, 63 | 9.80 to 19.00, 148, 3 | 4 to 6, -0.42 | 2.17 / 4.17 | 0 / 148, 0 | 170.5 / 174.0, 14.2 ps | 2.0 % | 1 |
-| slow_cold | doubled | 7; 63, 65, 63, 63 | 9.79 to 18.99, 148, 3 | 4 to 7, -1.37 | 2.16 / 4.16 | 0 / 148, 0 | 214.9 / 223.5, 13.8 ps | 4.0 % | 1 |
+| typical | nominal | 52; 63, 65, 63, 63 | 8.56 to 17.80, 148, 3 | 50 to 52, -1.32 | 2.13 / 4.13 | 0 / 148, 0 | 188.3 / 199.5, 9.7 ps | 5.99 % | 1 |
+| slow_hot | nominal | 13; 63, 65, 63, 63 | 8.53 to 17.74, 148, 3 | 10 to 13, -1.37 | 2.15 / 4.15 | 0 / 148, 0 | 173.9 / 175.9, 13.7 ps | 1.12 % | 1 |
+| slow_cold | nominal | 13; 63, 65, 63, 63 | 8.52 to 17.74, 148, 3 | 10 to 13, -1.37 | 2.15 / 4.14 | 0 / 148, 0 | 210.3 / 218.2, 13.3 ps | 3.75 % | 1 |
+| fast_cold | nominal | 59; 63, 65, 63, 63 | 8.54 to 17.80, 149, 3 | 56 to 59, -1.38 | 2.13 / 4.12 | 0 / 149, 0 | 168.5 / 181.5, 7.1 ps | 7.70 % | 1 |
+| slow_hot | doubled | 5; 63, 65, 63, 63 | 8.68 to 17.87, 148, 3 | 4 to 6, -0.42 | 2.17 / 4.17 | 0 / 148, 0 | 170.4 / 174.0, 14.2 ps | 2.12 % | 1 |
+| slow_cold | doubled | 7; 63, 65, 63, 63 | 8.67 to 17.86, 148, 3 | 4 to 7, -1.37 | 2.16 / 4.16 | 0 / 148, 0 | 211.3 / 218.8, 13.8 ps | 3.55 % | 1 |
 
-Each run simulates 320 bits (20.3 ns). The CDR sees the deserialiser's first valid word at the fourth
-word clock edge and takes its first vote at the fifth, near 9.8 ns at every corner and load, and one
-every 4 ns after that. At typical the code went 52 to 51 at 10.82 ns, 50 at 14.81 and back to 51 at
-18.82 ns, one step after each vote. Until the accumulator was loaded to half a code (review W2) a
-step near 12.8 ns followed no vote, because a negative rate borrowed at once, and the window's mean
+Each run simulates 300 bits (19.05 ns), with the dividers released at 0.25 ns. The CDR sees the
+deserialiser's first valid word at the fourth word clock edge and takes its first vote at the fifth,
+at 8.52 to 8.56 ns at nominal loads and at 8.67 and 8.68 ns with doubled loads, and one every 4 ns
+after that. At typical the code went 52 to 51 at 9.56 ns, 50 at 13.56 and back to 51 at 17.56 ns, one
+step after each vote. Until the accumulator was loaded to half a code (review W2) a step 3 ns after
+the first vote followed no vote, because a negative rate borrowed at once, and the window's mean
 code lay 2.00 codes below the model's in all six runs. That step is gone. In five of the six runs the
 first two votes step the code down (at slow_hot, slow_cold and fast_cold, and at slow_cold with
 doubled loads, the third does too), and the mean lies 1.32 to 1.38 codes below the model's. At
@@ -55,7 +56,7 @@ below. In those five runs the transistors' centre at these codes therefore lies 
 the model's. The model takes each code's phase from one period of the interpolator after the code
 change, which the pi bench found up to 5.5 degrees off its settled phase (`signoff/pending`, row
 `model-pi-sweep`). With three updates in the window the offset is what this run saw, not a long-run
-figure. The lane's own word clock falls within 0.37 to 2.45 ps of the table that times the pi bench's
+figure. The lane's own word clock falls within 0.13 to 2.50 ps of the table that times the pi bench's
 and the model's code lines (`word_fall_error_ps`), and the bench fails beyond 5 ps.
 
 The loop delay runs from a vote's decisions to the first interpolator line that moves at the
@@ -73,8 +74,9 @@ limit cycle. The jitter tolerance below carries the loop's own tracking error, d
 
 Pull-in from far off is the model's job. `make lane-pullin` starts the transistor lane at typical 4 codes
 early of the logic's code, 480 bits. Its run on commit 532232d, whose cells, benches and logic predate
-the sign-off run's, started at 48 and stepped up five times, to 49 at 10.81 ns, 50 at 14.81, 51 at 18.81
-(within one code of the model's 52 after three updates), 52 at 22.81 and 53 at 26.82 ns, with no error in
+the sign-off run's (its dividers were released at 1.5 ns, 1.25 ns later), started at 48 and stepped up
+five times, to 49 at 10.81 ns, 50 at 14.81, 51 at 18.81 (within one code of the model's 52 after three
+updates), 52 at 22.81 and 53 at 26.82 ns, with no error in
 the 308 bits counted from the first update and a least handoff of 28.7 ps. The run ends before the code
 turns, so it shows the loop moving the right way from 4 codes early, not where it settles. The two
 typical runs cross the same codes in opposite directions (52 to 50 down, 48 to 53 up): over a window of
@@ -90,10 +92,10 @@ and the duty at vdd/2.
 
 | Corner | Spacing I-Q, Q-Ib, Ib-Qb, Qb-I (ps) | Low, high at the pins (V) | Duty (%) |
 |---|---|---|---|
-| typical | 31.22 to 31.27 | -0.0095 / 0.7142 (vdd 0.700) | 50.02 to 50.05 |
-| slow_hot | 31.22 to 31.25 | 0.0031 / 0.6715 (vdd 0.665) | 50.07 to 50.11 |
-| slow_cold | 31.21 to 31.24 | -0.0052 / 0.6774 (vdd 0.665) | 50.15 to 50.18 |
-| fast_cold | 31.21 to 31.24 | -0.0150 / 0.7535 (vdd 0.735) | 50.22 to 50.24 |
+| typical | 31.21 to 31.26 | -0.0095 / 0.7143 (vdd 0.700) | 50.01 to 50.06 |
+| slow_hot | 31.22 to 31.24 | 0.0030 / 0.6715 (vdd 0.665) | 50.07 to 50.11 |
+| slow_cold | 31.21 to 31.25 | -0.0052 / 0.6774 (vdd 0.665) | 50.15 to 50.18 |
+| fast_cold | 31.21 to 31.25 | -0.0149 / 0.7534 (vdd 0.735) | 50.22 to 50.24 |
 
 ## Retiming handoffs (design review R1, R2)
 
@@ -105,17 +107,17 @@ slow_hot: setup 3.6 to 6.6 ps, hold at most 2.4 ps, `benches/blocks/demux_apertu
 
 | Handoff (setup / hold, ps) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| samplers->align (CKIb) | 66.1 / 29.0 | 53.1 / 38.8 | 58.7 / 36.6 | 72.6 / 22.2 |
-| samplers->align (CKI) | 65.7 / 28.9 | 55.7 / 39.1 | 54.1 / 36.5 | 72.1 / 22.2 |
-| align->1:2 at 4 GHz | 77.9 / 42.7 | 79.6 / 36.3 | 77.5 / 39.1 | 75.7 / 46.1 |
-| 4 GHz->1:2 at 2 GHz | 123.6 / 111.1 | 125.1 / 106.1 | 124.3 / 107.9 | 123.7 / 113.2 |
-| 2 GHz->logic 1 GHz | 231.4 / 258.4 | 228.1 / 260.5 | 228.9 / 259.8 | 234.2 / 257.0 |
+| samplers->align (CKIb) | 66.3 / 28.9 | 51.9 / 39.1 | 58.3 / 36.6 | 72.5 / 22.2 |
+| samplers->align (CKI) | 67.3 / 28.8 | 52.4 / 39.0 | 56.1 / 36.6 | 72.3 / 22.2 |
+| align->1:2 at 4 GHz | 78.1 / 42.6 | 79.7 / 35.9 | 77.6 / 38.9 | 75.9 / 46.3 |
+| 4 GHz->1:2 at 2 GHz | 123.5 / 110.4 | 125.2 / 106.1 | 124.3 / 107.8 | 123.6 / 112.9 |
+| 2 GHz->logic 1 GHz | 231.8 / 258.6 | 228.0 / 260.2 | 228.9 / 259.5 | 234.4 / 257.2 |
 
 With the loop closed the edge samplers decide on the data crossings. In the first such run one E0
 decision at slow_hot took about 62 ps, and through the hold inverters that align then had on its edge
 flops it left 14.0 ps of setup into CKI (`.ci/run` from a clean clone of b247012, which failed on it).
 The edge flops now take E0 and E1 straight from their samplers, where the edge samples have a quarter
-period more hold than the data samples, and the least setup into align at slow_hot is 53.1 ps. The
+period more hold than the data samples, and the least setup into align at slow_hot is 51.9 ps. The
 logic's clock tree delay comes off the last hold figure. The flow's SDC takes its input delays on
 `d` and `e` from this table's least figures (section "The logic through the ASAP7 flow").
 
@@ -134,9 +136,9 @@ last column is the power budget at 16 Gb/s, set block by block before any circui
 | interpolators, two | 0.0270 | 0.432 | 3.0 |
 | C2MOS, two | 0.0049 | 0.078 | 0.8 |
 | clock buffers (8 GHz phases, 4 and 2 GHz trees) | 0.0168 | 0.269 | 1.5 |
-| align | 0.0013 | 0.021 | 0.4 |
+| align | 0.0012 | 0.019 | 0.4 |
 | dividers, four | 0.0012 | 0.019 | 0.8 |
-| demultiplexer, twelve cells | 0.0033 | 0.053 | 2.2 |
+| demultiplexer, twelve cells | 0.0032 | 0.051 | 2.2 |
 | **total** | **0.184** | **2.94** | 13.2 (0.83 pJ/bit) |
 
 The row's limit is 1.1 pJ/bit. The clock buffers grew with the repair of L1 and L2 and are still a
@@ -187,9 +189,15 @@ calibration takes out with their own trims.
 The muted levels in this table are read with PRBS7 at the pads, as described below.
 
 The sign-off runs the first two of the 16 named seeds (11 and 23) at each corner, to hold down the CPU
-of its whole run (its budget is 200 CPU minutes in the reference machine's minutes). `make -j6 sampler-seeds` runs all 16 at the same
-corners; the next table is its run on commit c060ab9, whose bench holds each ramp's start level one
-period and refuses a crossing wider than two of its steps (review W5). That run predates the CTLE's
+of its whole run. Its budget is 200 reference minutes, that is CPU minutes scaled by the typical CTLE
+pulse deck's CPU on the reference machine (32.4 CPU-s) over its CPU on the machine that ran. The
+machine's figure now comes from `make yardstick`, the least of five lone runs of that deck before
+`make test`, in place of the one deck inside the run. In the run of 64a5476 the five cost 13.04, 12.35,
+12.00, 12.49 and 12.31 CPU-s, so its 117.5 CPU minutes (36.7 wall minutes, `make yardstick` and
+`make test`) make 317.4 reference minutes, over the budget (pending row `ci-budget`).
+`make -j6 sampler-seeds` runs all 16 at the same corners; the next table is its run on commit c060ab9,
+whose bench holds each ramp's start level one period and refuses a crossing wider than two of its steps
+(review W5). That run predates the CTLE's
 new CM amplifier (W7). Residuals are signed (threshold less level), and the trims range over all four
 samplers and seeds.
 
@@ -264,8 +272,8 @@ every wire load doubled only the INL is judged, so that run leaves the backward 
 
 The spacing and duty in the table are read in each code's second period, where CKIb and CKQb (from
 the mixers' falling crossings) already carry part of the next change, so they are the live figures
-of a code stepping every other period. At a steady code the lane bench gives 31.21 to 31.27 ps and
-50.02 to 50.24 % (clock pins, above). The bench's clocks and lines are B sources with no breakpoints
+of a code stepping every other period. At a steady code the lane bench gives 31.21 to 31.26 ps and
+50.01 to 50.24 % (clock pins, above). The bench's clocks and lines are B sources with no breakpoints
 since commit 25b2168; at typical the same bench gave 4.33 degrees with pwl sources and 3.63 with B
 sources at its 3 ps step ceiling, against 3.96 and 3.89 degrees at a 1 ps ceiling (note "bench clocks:
 breakpoints at every corner of the I/Q pwl"), so the INL is known to about half a degree.
@@ -345,10 +353,10 @@ two low, as the lane's four phases are at any instant.
 
 | Corner | Worst difference (% of the deck's peak) | Peak | Main cursor | First post-cursor | AC run (CPU-s) |
 |---|---|---|---|---|---|
-| typical | 11.15 | +7.24 % | +7.21 % | +25.30 % | 9.89 |
-| slow_hot | 18.12 | +13.52 % | +13.34 % | +125.48 % | 7.54 |
-| slow_cold | 13.78 | +9.29 % | +9.19 % | +31.54 % | 12.95 |
-| fast_cold | 7.97 | +4.47 % | +4.49 % | +31.87 % | 12.36 |
+| typical | 11.15 | +7.24 % | +7.21 % | +25.30 % | 10.80 |
+| slow_hot | 18.12 | +13.52 % | +13.34 % | +125.48 % | 8.20 |
+| slow_cold | 13.78 | +9.29 % | +9.19 % | +31.54 % | 10.04 |
+| fast_cold | 7.97 | +4.47 % | +4.49 % | +31.87 % | 12.85 |
 
 The table compares the AC-based pulse with the pulse deck's on the 15 dB channel at code 6
 (`ctle_pulse_agreement_pct` is the first column), from the model bench. Only fast_cold is within the
@@ -374,15 +382,18 @@ limit of one code a word (976.6 ppm). Every corner held 900 ppm, against the 200
 asks for. The same holds at +-200 ppm give the dither above (`model_dither_codes`, 7.9 to 8.5 codes
 peak to peak about the trend).
 
-The logic bench (`benches/logic.py`, cocotb on Verilator and a reset test in Icarus) runs 18 cases with
+The logic bench (`benches/logic.py`, cocotb on Verilator and a reset test in Icarus) runs 23 cases with
 no failure in the same run: bring-up, calibration beyond the trim range, the design review's R9 cases,
 0011 data in both alignments with the proportional slew within 25 % of 0.5 code a word, a dead lane,
 coincident clock edges, 10 us of idle at +-200 ppm, refused register writes (one below each time-out's
 least value among them), lock at +-200 ppm, the PRBS generator and checker, the watchdog, the
 integrator's first carry after a load (32,769 and 32,770 words for +1 and -1, equal for +-7, +-300
 and +-13,107), the least time-outs through bring-up, idle and a disable, the calibration's wait with
-the trim DAC's settling (32.0 ns from the pins at least, and a 2 ns wait seen in the trims), and the
-reset test, which asserts every output's and register's reset value.
+the trim DAC's settling (32.0 ns from the pins at least, and a 2 ns wait seen in the trims), average
+shifts written in mid-block at +200 ppm before an idle (review X1), bring-up with the trim override, the
+code override and both (X2, X3), an idle requested before the average's first block has completed, a
+time-out raised during QUIESCE and the first carry after a disable and enable (X4), and the reset test,
+which asserts every output's and register's reset value.
 `doc/logic.md` describes the logic and its registers.
 
 ## Jitter tolerance (design review R4, R5)
@@ -438,19 +449,19 @@ corner"). The SDC (`flow/lahar_logic.sdc`, in ps) gives the three clocks and the
 The bounds once came from the sign-off run of 50847eb with nothing to spare, and the lane later came
 0.2 ps inside the hold bound at fast_cold (note "flow: the SDC's lane inputs from an older lane, with
 no guard"). The lane bench now reads the two bounds from the SDC and fails where its own handoff into
-the logic leaves them: in the sign-off run of 39abbda it lands 4.48 to 8.90 ps inside them
+the logic leaves them: in the sign-off run of 64a5476 it lands 4.64 to 8.91 ps inside them
 (`logic_input_margin_ps`, least at slow_hot with doubled loads). The clocks are propagated from the pins, so the logic's own clock tree comes off
 the hold side of the 1 GHz capture. `flow/timing.tcl` times the design at each Liberty corner on its own (slow: SS, 0.63 V,
 100 C; fast: FF, 0.77 V, 25 C).
 
 | Run | Parasitics | Setup slack, slow / fast (ps) | Hold slack, slow / fast (ps) | DRC |
 |---|---|---|---|---|
-| sign-off flow bench, 39abbda, after the clock tree | estimated from the placement | 28.2 / 214.9 | 47.3 / 20.2 | not checked there |
-| the same run, routed | extracted from the routed layout | 36.4 / 214.8 | 49.4 / 19.4 | 0 violations left by the detailed router |
+| sign-off flow bench, 64a5476, after the clock tree | estimated from the placement | 15.0 / 214.6 | 52.6 / 20.1 | not checked there |
+| the same run, routed | extracted from the routed layout | 16.5 / 214.2 | 53.0 / 19.4 | 0 violations left by the detailed router |
 
-The logic's size is printed by the flow bench in every run: 6,133 cells and 853 flops after synthesis,
-and 6,650 cells, 6,708 nets and 22,763 pins after the floorplan's tie repair (sign-off run of
-39abbda), against the plan's 7,000 cells. Before the review's cut (W11) it was 8,003 cells and 1,249
+The logic's size is printed by the flow bench in every run: 6,323 cells and 862 flops after synthesis,
+and 6,849 cells, 6,907 nets and 23,514 pins after the floorplan's tie repair (sign-off run of
+64a5476), against the plan's 7,000 cells. Before the review's cut (W11) it was 8,003 cells and 1,249
 flops after synthesis and 9,254 cells after tie repair, because every register and status bit was
 copied across the clock domains and every flop was the kit's set-and-reset flop with a tie cell on
 its unused pin. The registers now live in the domain that uses them and cross one at a time, the data
@@ -464,10 +475,11 @@ is timed on the flow's extracted parasitics. Every step runs on 2 threads on a m
 more, 1 below that: the sign-off run keeps up to four single-threaded benches beside the flow on 8
 cores, so 2 threads take cores that would otherwise idle, and 2 was also the cheapest count in CPU
 (the route of nearly the same logic cost 27.5 CPU minutes on 8 threads, 19.2 on 2 and 19.8 on 1).
-In the sign-off run of 39abbda the flow bench took 25.4 CPU minutes, 19.6 of them in the detailed
-route's step (pin access and routing; 1,575 violations after its first pass and none after its fifth), where the typical CTLE
-pulse deck cost 13.17 CPU-s in the same run. That makes 48.2 reference minutes for the route,
-against the plan's 35 (pending row `flow-route-cpu`). Fourteen settings of the flow (utilisation, density, padding,
+In the sign-off run of 64a5476 the flow bench took 29.5 CPU minutes, 23.4 of them in the detailed
+route's step (pin access and routing; 1,551 violations after its first pass and none after its fifth).
+With the least of the five lone pulse decks of `make yardstick` before the run, 12.00 CPU-s, that
+makes 63.2 reference minutes for the route, against the plan's 35 (pending row `flow-route-cpu`).
+Fourteen settings of the flow (utilisation, density, padding,
 layers, routability-driven placement, the global router's capacity on M2, ABC's area script) moved
 it between -3 and +44 % or did not route (note "flow: the detailed route's CPU hardly moves with the
 flow's settings"). Its DRC is the detailed router's check of the platform's LEF rules. The platform's
@@ -476,8 +488,8 @@ minutes.
 
 The layout's fault, `tests/faults/flow_clk_1g_period.patch`, writes clk_1g's period as 500 ps in the
 SDC: the lane inputs arrive 250 to 280 ps after each edge and the other edge then comes 250 ps
-after it, so the placed design has -33.9 ps of setup slack and the bench stops there, in 2.2 CPU
-minutes (sign-off run of 39abbda) (a first try, the lane inputs' latest arrival written 472.2 ps for 272.2, left 22.7 ps of
+after it, so the placed design has -33.4 ps of setup slack and the bench stops there, in 2.1 CPU
+minutes (sign-off run of 64a5476) (a first try, the lane inputs' latest arrival written 472.2 ps for 272.2, left 22.7 ps of
 setup slack at the fast corner after the clock tree's repair and was not caught).
 
 ## Margins at every corner
@@ -490,12 +502,12 @@ worst of the 16 seeds of `make sampler-seeds` on c060ab9 (an earlier run with no
 | Corner | Loads | Eye (mV) | Least handoff (ps) | Residual offset (mV) | INL (deg) | Relock, +200 / -200 ppm (word clocks) | Lock range (ppm) | Jitter tolerance at 10 MHz (UIpp) | Model eye error (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | >= 40 (slow) | >= 15 | <= 12 | <= 12 (slow) | <= 128 | >= 200 | >= 0.3 (stretch) | <= 20 | <= 1.1 (typical) |
-| typical | nominal | 188.5 | 28.9 | 1.92 (5.08) | 3.66 | 86 / 86 | 900 | 0.497 | 5.8 | 0.1838 |
-| slow_hot | nominal | 174.0 | 36.3 | 1.62 (3.94) | 2.25 | 86 / 86 | 900 | 0.409 | 1.8 | 0.1596 |
-| slow_cold | nominal | 210.7 | 36.5 | 1.16 (5.85) | 3.40 | 86 / 86 | 900 | 0.418 | 4.1 | 0.1565 |
-| fast_cold | nominal | 166.7 | 22.2 | 1.20 (3.08) | 5.59 | 86 / 91 | 900 | 0.497 | 8.1 | 0.2173 |
-| slow_hot | doubled | 170.5 | 27.2 | 0.76 (3.97) | 3.41 | | | | 2.0 | 0.1631 |
-| slow_cold | doubled | 214.9 | 32.4 | 1.47 (5.79) | 6.33 | | | | 4.0 | 0.1602 |
+| typical | nominal | 188.3 | 28.8 | 1.92 (5.08) | 3.66 | 86 / 86 | 900 | 0.497 | 5.99 | 0.1836 |
+| slow_hot | nominal | 173.9 | 35.9 | 1.62 (3.94) | 2.25 | 86 / 86 | 900 | 0.409 | 1.12 | 0.1595 |
+| slow_cold | nominal | 210.3 | 36.6 | 1.16 (5.85) | 3.40 | 86 / 86 | 900 | 0.418 | 3.75 | 0.1564 |
+| fast_cold | nominal | 168.5 | 22.2 | 1.20 (3.08) | 5.59 | 86 / 91 | 900 | 0.497 | 7.70 | 0.2170 |
+| slow_hot | doubled | 170.4 | 27.4 | 0.76 (3.97) | 3.41 | | | | 2.12 | 0.1629 |
+| slow_cold | doubled | 211.3 | 32.1 | 1.47 (5.79) | 6.33 | | | | 3.55 | 0.1601 |
 
 The smallest margins, as fractions of their limits, are the hold into align at fast_cold (22.2 ps
 against 15 ps) and the relock at fast_cold (91 against 128 word clocks).
@@ -508,18 +520,18 @@ where the table says.
 
 | Corner | Loads | Model's code | Eye at the samplers' instants (mV) | Residual offset, worst (mV) | Interpolator INL (deg) | Least handoff (ps) | align to 4 GHz hold (ps) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot | nominal | 13 | 174.0 | 1.62 | 2.25 | 36.3 | 36.3 | 0.1596 |
-| slow_hot | doubled | 5 | 170.5 | 0.76 | 3.41 | 27.2 | 27.2 | 0.1631 |
-| slow_cold | nominal | 13 | 210.7 | 1.16 | 3.40 | 36.5 | 39.1 | 0.1565 |
-| slow_cold | doubled | 7 | 214.9 | 1.47 | 6.33 | 32.4 | 32.4 | 0.1602 |
+| slow_hot | nominal | 13 | 173.9 | 1.62 | 2.25 | 35.9 | 35.9 | 0.1595 |
+| slow_hot | doubled | 5 | 170.4 | 0.76 | 3.41 | 27.4 | 27.4 | 0.1629 |
+| slow_cold | nominal | 13 | 210.3 | 1.16 | 3.40 | 36.6 | 38.9 | 0.1564 |
+| slow_cold | doubled | 7 | 211.3 | 1.47 | 6.33 | 32.1 | 32.1 | 0.1601 |
 
 Both loads are read the same way: one run from the code and trims that the logic found on the model
 at that load, the eye at the samplers' own instants (13.7 and 14.2 ps after the pins at slow_hot, 13.3
 and 13.8 ps at slow_cold) over the window that opens at the loop's first update, 148 bits and three
 updates in each, with no error, no edge error and `trained` 1 in all four. With doubled loads the
-eye moves by -3.5 and +4.2 mV, the residual offset (two seeds) by -0.86 and +0.32 mV, the INL by
-+1.2 and +2.9 degrees, the least handoff by -9.0 and -4.0 ps, and the energy by +2 %. The least
-handoff with doubled loads is the hold from align into the 4 GHz cells, 27.2 ps at slow_hot, where
+eye moves by -3.6 and +1.0 mV, the residual offset (two seeds) by -0.86 and +0.32 mV, the INL by
++1.2 and +2.9 degrees, the least handoff by -8.5 and -4.4 ps, and the energy by +2 %. The least
+handoff with doubled loads is the hold from align into the 4 GHz cells, 27.4 ps at slow_hot, where
 it was 10.7 ps before the clock repair of L1 and L2. The pi bench leaves its backward pass out with
 doubled loads, since only the INL is judged there. The bit that the sign-off run of 788f831 counted
 wrong at slow_cold with doubled loads was decided before the count began (design review L3, note
@@ -530,8 +542,9 @@ wrong at slow_cold with doubled loads was decided before the count began (design
 The sequencer enters idle from CDR_ACQUIRE, CHECK or RUN on the idle request. It first stops the
 logic's use of the words (QUIESCE), puts clk_logic back on clk_ref (LEAVE), and only then asserts `pd`
 and parks the dividers (`rstb` = 0) in the same cycle, so that no clock stops under a mux that still
-needs one of its edges. Idle keeps the trims, the CTLE code and the CDR's integrator, and the code
-advances at the learned rate on clk_ref. On the exit request the sequencer drops `pd` (POWER_UP),
+needs one of its edges. Idle keeps the trims, the CTLE code and the CDR's integrator and its average,
+and the code advances at the averaged rate on clk_ref (at the integrator's until a block of the average
+has completed since the loop was last held). On the exit request the sequencer drops `pd` (POWER_UP),
 waits WAKE_TIME (20 clk_ref cycles, 40 ns), releases the dividers and qualifies clk_word in windows
 of 16 clk_ref cycles (QUALIFY), switches the mux and goes straight to CHECK (`doc/logic.md`).
 

@@ -85,3 +85,23 @@
 - Runs: `.ci/run` on a clean clone of 73515ee with an empty HOME, alone on the machine except a working
   lane run at fast_cold in its first 5 minutes; the Icarus and Verilator comparison and the fast_cold
   lane in folders of their own under /tmp.
+- A yardstick that holds still (review X8): `.ci/run` now runs `make yardstick`, five lone runs of the
+  typical pulse deck before `make test`, and takes the least. The lane's 1.25 ns before the dividers'
+  release were the only time before the loop's first vote that a run could lose; the release moved to
+  0.25 ns, 6 % of a lane run's time points at the same figures (note "lane: the time before the loop's
+  first vote"). The sign-off run of 64a5476 (`.ci/run` from a clean clone, 2026-12-22 from 23:15 UTC,
+  alone on the machine): 36.7 wall and 117.5 CPU minutes, the five pulse decks at 13.04, 12.35, 12.00,
+  12.49 and 12.31 CPU-s, so 317.4 reference minutes. The same run's pulse decks inside the benches cost
+  11.56 to 13.96 CPU-s. Taken at 12.00 CPU-s, the run of 39abbda (110.3 CPU minutes) would read 297.8
+  reference minutes in place of 271.5, so the new yardstick alone raises the figure by about 10 %, and
+  this run's flow spent 3.8 CPU minutes more in the detailed route than that run's (23.4 against 19.6).
+
+  | Bench (run of 64a5476) | Runs | CPU minutes |
+  |---|---|---|
+  | lane | 6 | 35.3 |
+  | flow | 1 | 29.5 (23.4 in the detailed route) |
+  | faults (relock on 4 model runs 7.8, pi_inl on 2 pi runs 5.3, flow_setup 2.1, logic_bench 1.0) | 8 | 16.2 |
+  | pi | 6 | 16.1 |
+  | model | 4 | 7.9 |
+  | sampler | 6 | 7.7 |
+  | idle, logic, channel, tests, yardstick | | 4.8 |

@@ -61,8 +61,7 @@
 - Cost to the next figure of this run: the crossing error counts the zero crossings of the samplers'
   input from T_SETTLE (3.0 ns) to the loop's first code step. That step comes 1.25 ns earlier, so the
   count falls from 63 to 55 at both typical and slow_hot (125 to 105 bits at typical). Counted from
-  2.0 ns it would be 62 again (from 1.75 ns, 64). The median crossing against the midpoint of the data
-  samplers' instants read 9.76 ps before and 9.89 ps after at typical (10.29 and 10.45 ps at slow_hot).
+  2.0 ns it would be 62 again (from 1.75 ns, 64).
 - Tried, not kept: 16 bits fewer at the end as well (284 bits). The window then ends 0.25 ns after the
   third update, with 132 bits, and code_offset moves from -1.32 to -1.27 because the mean is taken
   over a shorter window. It took 6,059 time points (11 % fewer than before), but a corner whose third
@@ -73,3 +72,10 @@
   every figure the same as the whole bench's), `rel025-typical`, `rel025-slow_hot` and `new-slow_hot`
   (the new deck, the same as the committed bench writes) and `rel025-bits284-typical`; the first 2.6 ns
   at slow_cold and fast_cold in `early-slow_cold` and `early-fast_cold`.
+- The sign-off run of 64a5476 ran the new deck at every corner and load. At nominal loads the windows
+  opened 1.25 ns earlier with the same codes, as above. With doubled wire loads they opened 8.68 and
+  8.67 ns in, 1.12 ns earlier than in the run of 39abbda (9.80 and 9.79 ns): the dividers' first word
+  clock came one 8 GHz period later after the release, so the window holds bits two UI on from the
+  nominal run's. Both runs still carried PRBS7 with no error and held their codes (4 to 6 and 4 to 7),
+  with the word clock within 0.13 and 0.46 ps of its table, but their eyes read other bits: 170.4 and
+  211.3 mV against 170.5 and 214.9 mV in the run of 39abbda.
