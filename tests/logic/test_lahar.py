@@ -574,6 +574,14 @@ async def case14_watchdog(dut):
     case.finish(harness)
 
 
+def carry_words(magnitude, sign):
+    """Words from half a code to the first carry at a rate of sign x magnitude LSB a word: 32768 /
+    magnitude rounded up, and one more for a borrow when that divides exactly, since a borrow needs
+    the sum below zero."""
+    half = INTEGRATOR_ONE // 2
+    return -(-half // magnitude) + (sign < 0 and half % magnitude == 0)
+
+
 async def first_carry(dut, harness, integrator):
     """Words from a load of the integrator to the code's first step, in idle where only the
     accumulator moves the code."""
@@ -617,10 +625,7 @@ async def case15_carry_rounds_to_nearest(dut):
             words[sign * magnitude] = count
             case.check(count is not None, f"integrator {sign * magnitude}: no carry")
             case.check(step == sign, f"integrator {sign * magnitude}: the code stepped {step}")
-            # Half a code from either carry: 32768 / magnitude words rounded up, and one more for a
-            # borrow when that divides exactly, since a borrow needs the sum below zero.
-            half = INTEGRATOR_ONE // 2
-            expected = -(-half // magnitude) + (sign < 0 and half % magnitude == 0)
+            expected = carry_words(magnitude, sign)
             case.check(count is not None and abs(count - expected) <= 1,
                        f"integrator {sign * magnitude}: first carry after {count} words, not {expected}")
         up, down = words[magnitude], words[-magnitude]
@@ -779,8 +784,9 @@ async def case18_average_shift_written_in_run(dut):
             if int(cdr.track.value) and not int(cdr.hold.value):
                 integrators.append(int(cdr.integrator.value.to_signed()))
                 if int(cdr.block_end.value) and not int(cdr.restart_block.value):
-                    covered = integrators[-(1 << int(cdr.average_shift.value)):]
-                    closing = (sum(covered) / len(covered), len(covered) == 1 << int(cdr.average_shift.value))
+                    length = 1 << int(cdr.average_shift.value)
+                    covered = integrators[-length:]
+                    closing = (sum(covered) / len(covered), len(covered) == length)
 
     watcher = cocotb.start_soon(watch())
     reached = await bring_up(harness)
@@ -955,28 +961,27 @@ async def first_carry_after_acquisition(dut, harness, max_words):
 async def case22_carry_after_disable_and_enable(dut):
     case = Case(22, "X4: the first carry after a disable and enable rounds to nearest for either sign")
     magnitude = 300
-    half = INTEGRATOR_ONE // 2
-    expected = -(-half // magnitude)
     lane = LaneStub(centre_code=21.0)
     lane.dead = True
     harness = Harness(dut, lane)
     await harness.start()
     counts = {}
+    expected = {sign: carry_words(magnitude, sign) for sign in (1, -1)}
     for sign in (1, -1):
         await harness.write("INTEGRATOR", sign * magnitude)
         runs = []
         for _ in range(2):
             await harness.control("enable", "cal_bypass")
-            count, step = await first_carry_after_acquisition(dut, harness, 4 * expected)
+            count, step = await first_carry_after_acquisition(dut, harness, 4 * expected[sign])
             runs.append(count)
             case.check(step == sign, f"integrator {sign * magnitude}: the code stepped {step}")
             # leave the accumulator well off half a code before the disable
-            await harness.words_pass(expected // 2)
+            await harness.words_pass(expected[sign] // 2)
             await harness.control()
             case.check(await harness.wait_state("OFF", 400), f"OFF not reached, {STATE_NAME[harness.state()]}")
         counts[sign * magnitude] = runs
-        case.check(all(c is not None and abs(c - expected) <= 1 for c in runs),
-                   f"integrator {sign * magnitude}: first carries after {runs} words, not {expected}")
+        case.check(all(c is not None and abs(c - expected[sign]) <= 1 for c in runs),
+                   f"integrator {sign * magnitude}: first carries after {runs} words, not {expected[sign]}")
     case.figure("expected_words", expected)
     case.figure("first_carry_words", counts)
     up, down = counts[magnitude][1], counts[-magnitude][1]
