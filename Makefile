@@ -13,6 +13,8 @@
 #                  the pull-in run's code to the training plot
 #   make lane-pullin   the transistor lane at typical started 4 codes early of the logic's code, 480 bits,
 #                  under build/lane-pullin: where the loop takes the code and how many updates it needs
+#   make lane-long CORNER=slow_hot   the transistor lane for 800 bits from the logic's code on the model,
+#                  under build/lane-long: where its loop turns and holds, and its errors
 #   make jtol      the jitter tolerance at CORNER from 1 to 100 MHz on the model with the logic in the
 #                  loop, under build/jtol, and its plot doc/plots/jtol_CORNER.png
 #   make flow      the sign-off's flow bench alone: the logic through the whole ASAP7 flow to the routed
@@ -37,7 +39,7 @@ SEED_RUNS := typical slow_hot slow_cold fast_cold slow_hot_wire2x slow_cold_wire
 
 BENCH ?= lane
 
-.PHONY: help setup yardstick lane test bench channel channel-spice lane-dev lane-pullin plots jtol flow sampler-seeds
+.PHONY: help setup yardstick lane test bench channel channel-spice lane-dev lane-pullin lane-long plots jtol flow sampler-seeds
 
 help:
 	@sed -n '2,/^PYTHON/{/^#/s/^# \{0,1\}//p}' Makefile
@@ -88,6 +90,12 @@ lane-pullin: setup
 	$(PYTHON) benches/lane.py --corner typical --start-offset -4 --bits 480 --dir build/lane-pullin \
 		> build/lane-pullin.log
 	@grep -E "pull-in|code |updates|errors =|trained" build/lane-pullin.log
+
+lane-long: setup
+	@mkdir -p build/lane-long
+	$(PYTHON) benches/lane.py --corner $(CORNER) --bits 800 --dir build/lane-long/$(CORNER) \
+		> build/lane-long/$(CORNER).log
+	@grep -E "^# lane: code|turns|errors =|bits_checked|crossing|code_|trained" build/lane-long/$(CORNER).log
 
 plots:
 	$(PYTHON) model/channel.py --plot doc/plots/channel_loss.png

@@ -34,6 +34,7 @@ TMAXES = (3e-12, 2e-12, 1e-12)   # largest time step; a run that ngspice aborts 
 # update), so it starts at 2 ps rather than spend half a run finding that again
 FIRST_TMAX = {"fast_cold": 2e-12}
 LANE_BITS = 300             # bits a transistor run: see LOOP_UPDATES
+MAX_BITS = 1024             # working runs: make lane-long takes 800
 LOOP_UPDATES = 3            # loop updates the counted window must hold. The first comes two word clocks
                             # after the deser's first valid word, 8.3 ns after the release; one follows
                             # every two words (4 ns), and the last decision that reaches the outputs
@@ -52,6 +53,8 @@ TRIM_NAMES = ("td0_", "te0_", "td1_", "te1_")      # trims in the order (D0, E0,
 SDC = os.path.join(ROOT, "flow", "lahar_logic.sdc")
 CAPTURE_HALF_PS = 500                              # the 1:8 outputs change every 500 ps, both clk_1g edges
 LOGIC_CAPTURE = "2 GHz->logic 1 GHz"
+CROSSINGS_LEAST = 20                               # zero crossings that a crossing error is taken over
+CROSSING_BITS = 127                                # the model bench's span: one PRBS7 period from T_SETTLE
 
 
 class BenchError(Exception):
@@ -437,6 +440,32 @@ def measure_run(w, vdd, bits, params, t_open):
             "captures": captures, "decided": inst, "lead": lead, "instants": at, "vd": vd, "time": t}
 
 
+def crossing_error(t, v, instants, t_from, t_to):
+    """The median zero crossing of v between t_from and t_to less the midpoint of the two data
+    instants around it (s), and the crossings counted. Negative: the crossings come before the
+    midpoint, so the data samplers decide late. A crossing whose instants around it are not about a
+    UI apart (a missing clock edge) is not counted."""
+    keep = (t >= t_from) & (t <= t_to)
+    cross = wave.crossings(t[keep], v[keep], 0.0)
+    instants = np.sort(np.asarray(instants))
+    i = np.searchsorted(instants, cross)
+    inside = (i > 0) & (i < len(instants))
+    cross, i = cross[inside], i[inside]
+    before, after = instants[i - 1], instants[i]
+    whole = np.abs(after - before - UI) < UI / 4
+    if np.sum(whole) < CROSSINGS_LEAST:
+        raise BenchError(f"only {int(np.sum(whole))} zero crossings between data instants a UI apart from "
+                         f"{t_from * 1e9:.2f} to {t_to * 1e9:.2f} ns")
+    return float(np.median(cross[whole] - (before[whole] + after[whole]) / 2)), int(np.sum(whole))
+
+
+def model_crossing_error(params, bits, code, t_from, t_to, step=0.1e-12):
+    """crossing_error of the model's waveform at its data instants at a code held still."""
+    grid = np.arange(t_from, t_to, step)
+    return crossing_error(grid, pulse.waveform(params, bits, grid),
+                          lane_model.data_instants(params, code, t_from - UI, t_to + UI), t_from, t_to)
+
+
 def logic_build(sim, d):
     """The RTL built in Icarus for the cocotb tests, in this run's own folder. Icarus, not Verilator:
     the tests are bound by cocotb's Python, and Verilator's C++ build cost 29 CPU-s a bench against
@@ -526,6 +555,14 @@ def transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, co
     # the CDR is loaded until the first valid word, so only the run's first vote goes without pair 0
     carried = inside != updates[0]
 
+    # the crossings against the data instants at the start code, before the loop's first step
+    first_step = times[1] if len(times) > 1 else t[-1]
+    crossing, crossings = crossing_error(t, r["vd"], r["decided"] + params["sampler"]["aperture_s"],
+                                         T_SETTLE, first_step)
+    model_crossing, _ = model_crossing_error(params, bits, start, T_SETTLE, first_step)
+
+    r.update({"crossing_error_s": crossing, "crossings": crossings, "model_crossing_error_s": model_crossing,
+              "first_step_s": first_step})
     r.update({"start_code": int(start), "updates": updates, "cdr_updates": len(inside),
               "code_low": low, "code_high": high, "code_mean": mean, "code_spread": spread,
               **loop_delays(ends, np.array(moves), r["captures"], r["decided"], r["lead"], carried),
@@ -611,6 +648,12 @@ def print_model(found, params, code):
     taus = lane_model.sampling_taus(params, code)
     eye = lane_model.data_clock_eye(params, code)
     height = min(stateye.eye_height(params, taus[0]), stateye.eye_height(params, taus[2]))
+    t_to = T_SETTLE + CROSSING_BITS * UI
+    crossing, crossings = model_crossing_error(params, wave.prbs7(LANE_BITS), code, T_SETTLE, t_to)
+    print(f"# the model's zero crossings at the samplers' input less the midpoint of its data samplers' "
+          f"instants around them, at code {code}: {crossings} crossings from {T_SETTLE * 1e9:.1f} to "
+          f"{t_to * 1e9:.2f} ns (the lane bench takes the same figure over its own bits)")
+    print(f"crossing_error_ps = {crossing * 1e12:.2f}")
     print(f"# model eye at code {code}: {stateye.assumptions(params)}")
     print(f"eye_mv = {eye * 1e3:.2f}")
     print(f"eye_1e12_mv = {height * 1e3:.2f}")
@@ -624,7 +667,7 @@ def main():
     ap.add_argument("--dir")
     ap.add_argument("--cwire", type=float, help="wire load a net (working runs)")
     ap.add_argument("--behav", nargs="*", default=[], help="blocks taken from cells/behavioural (working runs)")
-    ap.add_argument("--bits", type=int, default=LANE_BITS, help="bits a transistor run (<= 512)")
+    ap.add_argument("--bits", type=int, default=LANE_BITS, help=f"bits a transistor run (<= {MAX_BITS})")
     ap.add_argument("--code", type=int, help="one transistor run at this static code and mid-scale "
                     "trims, no model and no logic (working runs)")
     ap.add_argument("--params", help="take the model's parameters from this file of an earlier run "
@@ -635,8 +678,8 @@ def main():
                     "(Hz, comma-separated; working runs)")
     a = ap.parse_args()
     a.model = a.model or bool(a.jtol_hz)
-    if a.bits > 512:
-        raise BenchError("the lane is limited to 512 simulated bits a run")
+    if a.bits > MAX_BITS:
+        raise BenchError(f"the lane is limited to {MAX_BITS} simulated bits a run")
     d, corner, header, cells, vdd = setup(a, BLOCKS)
     channel = os.path.join(ROOT, "benches", "channel.sp")
     bits = wave.prbs7(a.bits)
@@ -719,6 +762,18 @@ def main():
     print(f"code_high = {r['code_high'] % 64}")
     print(f"code_dither = {r['code_high'] - r['code_low']}")
     print(f"code_offset = {offset:.2f}")
+    print(f"# zero crossings at the samplers' input less the midpoint of the data samplers' own instants "
+          f"around them, {r['crossings']} crossings from {T_SETTLE * 1e9:.1f} ns to the loop's first step at "
+          f"{r['first_step_s'] * 1e9:.2f} ns, at the start code {start}; the model's figure over the same bits "
+          f"at its clock table and aperture")
+    path = unwrap(np.array(r["codes"]))
+    turns = [int(path[k]) % 64 for k in range(1, len(path) - 1)
+             if (path[k] - path[k - 1]) * (path[k + 1] - path[k]) < 0]
+    print("# the loop turns at codes " + (", ".join(map(str, turns)) if turns else "none") +
+          f" in {len(path) - 1} steps")
+    print(f"crossing_error_ps = {r['crossing_error_s'] * 1e12:.2f}")
+    print(f"model_crossing_error_ps = {r['model_crossing_error_s'] * 1e12:.2f}")
+    print(f"crossing_agreement_ps = {abs(r['crossing_error_s'] - r['model_crossing_error_s']) * 1e12:.2f}")
     if r["loop_delay_s"] is None:
         print("# no update in the window moved a latched line, so no loop delay was seen")
     else:

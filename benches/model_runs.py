@@ -71,8 +71,11 @@ LATCH_LEAD = 10e-12
 CKC_HIGH = 60e-12
 LINE_PASSED = 40e-12        # after a line's edge, before the latch may close on it
 
-# interpolator sweep: codes 0 (settling), 1..63, the wrap to 0
-SWEEP = [0] * 4 + list(range(1, 64)) + [0, 0]
+# interpolator sweep: codes 0 (settling), 1..63, the wrap to 0. The first crossing after a code change
+# lands up to a code short of the settled phase at the slow corners, and the lane holds a code for two
+# words, so each code is held SWEEP_HOLD periods and the last is read.
+SWEEP_HOLD = 2
+SWEEP = [0] * 4 + [c for c in range(1, 64) for _ in range(SWEEP_HOLD)] + [0] * SWEEP_HOLD
 AFE_PERIODS = 7
 AFE_MEASURED = 3            # the last periods of the run, averaged
 PINS = ("cki", "ckq", "ckib", "ckqb")
@@ -669,7 +672,7 @@ def sweep_edges(codes):
 def clock_deck(run, header, cells, codes, tstop, afe, fall=None):
     """The clock runs, both transient: an AC run would linearise the mixer and miss the INL that its
     switched pairs make. "sweep": the line latches, mixer A, its c2mos and the CKI and CKIb buffers as
-    rx_afe sizes them, loaded by the align and divider dummy, the code stepping once a period. "afe": rx_afe itself at codes[0], analog groups on a steady supply, the latches' groups
+    rx_afe sizes them, loaded by the align and divider dummy, each code held SWEEP_HOLD periods. "afe": rx_afe itself at codes[0], analog groups on a steady supply, the latches' groups
     ramped over 150 ps so that their operating point is trivial, dividers held in reset, the pads at the
     zero level through 50 ohm."""
     out = head(f"model run: clock path, {run}, codes {codes[0]}..{codes[-1]}", header, cells,
@@ -678,8 +681,8 @@ def clock_deck(run, header, cells, codes, tstop, afe, fall=None):
     if run == "sweep":
         buffer = afe_buffer(afe)
         code_lines, _ = code_path(codes, sweep_edges(codes), fall)
-        out += bias_lines() + f"""* the lines move a period apart at the lane's instant after the word clock's falling edge, so
-* after the first change the latch stays open
+        out += bias_lines() + f"""* the lines move {SWEEP_HOLD} periods apart at the lane's instant after the word clock's falling
+* edge, and the latch closes before each change
 {code_lines}Xpl ckc {nodes('sel', 32)} {nodes('l', 32)} {nodes('lb', 32)} vdd 0 pi_latch
 XA ckip ckin ckqp ckqn {nodes('l', 32)} {nodes('lb', 32)} oap oan pd nbias vdd 0 pi_mixer
 XC oap oan cia ciba pd vdd 0 c2mos
@@ -746,9 +749,12 @@ def sweep_params(w, vdd, fall):
     # to its mixer crossing plus that lag: unambiguous even for a lag over a period
     lag = np.nanmedian(period_phase(e, m[1:4]))
     steps["cia"] = e[[np.argmin(np.abs(e - (x + lag))) for x in m]] - refs
-    first = SWEEP.index(1) - 1
-    return {node: np.r_[val[first:first + 64]] for node, val in steps.items()} | \
-        {node + "_wrap": float(val[-1]) for node, val in steps.items()}
+    # the last period of each code held, code 0 before the sweep and after the wrap
+    last = [k for k in range(len(SWEEP)) if k == len(SWEEP) - 1 or SWEEP[k + 1] != SWEEP[k]]
+    if len(last) != 65:
+        raise RunError(f"clock sweep: {len(last)} codes held, not 65")
+    return {node: val[last[:64]] for node, val in steps.items()} | \
+        {node + "_wrap": float(val[last[64]]) for node, val in steps.items()}
 
 
 def afe_params(w, vdd):

@@ -315,3 +315,51 @@ class LogicInputs(unittest.TestCase):
         # an SDC that expects the data later than it comes is negative
         self.assertAlmostEqual(lane.logic_input_margin(240.0, 257.0, 280, 257.2), -0.2)
         self.assertAlmostEqual(lane.logic_input_margin(224.5, 300.0, 272.2, 250), -3.3)
+
+
+class CrossingError(unittest.TestCase):
+    UI = 62.5e-12
+
+    def case(self, shifts, instants_at=10e-12, n=80, drop=()):
+        """A waveform that crosses zero once a UI, each crossing `shifts[k % len]` after the midpoint of
+        the data instants around it; the instants sit `instants_at` after each UI's start."""
+        ui = self.UI
+        instants = 3e-9 + instants_at + np.arange(n) * ui
+        mids = instants[:-1] + ui / 2
+        cross = mids + np.resize(np.asarray(shifts, dtype=float), len(mids))
+        t = np.arange(2.9e-9, instants[-1] + ui, 0.1e-12)
+        # a triangle through +-1 with its zeros at the chosen crossings
+        knots = np.r_[cross[0] - ui / 2, (cross[:-1] + cross[1:]) / 2, cross[-1] + ui / 2]
+        levels = np.where(np.arange(len(knots)) % 2 == 0, 1.0, -1.0)
+        order = np.argsort(np.r_[knots, cross])
+        v = np.interp(t, np.r_[knots, cross][order], np.r_[levels, np.zeros(len(cross))][order])
+        return t, v, np.delete(instants, list(drop))
+
+    def test_early_crossings_read_negative(self):
+        t, v, inst = self.case([-3e-12])
+        got, n = lane.crossing_error(t, v, inst, 3e-9, 8e-9)
+        self.assertAlmostEqual(got, -3e-12, delta=0.05e-12)
+        self.assertGreaterEqual(n, 70)
+
+    def test_late_crossings_read_positive(self):
+        t, v, inst = self.case([2.5e-12])
+        got, _ = lane.crossing_error(t, v, inst, 3e-9, 8e-9)
+        self.assertAlmostEqual(got, 2.5e-12, delta=0.05e-12)
+
+    def test_median_of_mixed_signs(self):
+        t, v, inst = self.case([-4e-12, 1e-12, 1e-12])
+        got, _ = lane.crossing_error(t, v, inst, 3e-9, 8e-9)
+        self.assertAlmostEqual(got, 1e-12, delta=0.05e-12)
+
+    def test_a_missing_instant_leaves_its_crossings_out(self):
+        # without the instant at 20, the crossings on either side would pair instants two UI apart
+        t, v, inst = self.case([2e-12], drop=[20])
+        got, n = lane.crossing_error(t, v, inst, 3e-9, 8e-9)
+        self.assertAlmostEqual(got, 2e-12, delta=0.05e-12)
+        _, n_all = lane.crossing_error(*self.case([2e-12]), 3e-9, 8e-9)
+        self.assertEqual(n, n_all - 2)
+
+    def test_too_few_crossings_fail(self):
+        t, v, inst = self.case([1e-12])
+        with self.assertRaises(lane.BenchError):
+            lane.crossing_error(t, v, inst, 3e-9, 3e-9 + 10 * self.UI)

@@ -171,6 +171,10 @@ class ClockRunTest(unittest.TestCase):
         refs = mr.I_CROSS + np.arange(1, n + 1) * T8
         codes = np.array(mr.SWEEP)
         mixer = refs + 14e-12 + codes * T8 / 64 + inl(codes)
+        # the first period after a change lands 40 % of its move short, as a slow mixer does
+        moved = (np.r_[0, np.diff(mixer - refs)] + T8 / 2) % T8 - T8 / 2
+        first = np.r_[False, codes[1:] != codes[:-1]]
+        mixer = mixer - np.where(first, 0.4 * moved, 0.0)
         # the last step of the wrap keeps code 0: the transition step's crossing is its own
         pts_t, pts_v = [], []
         for r in mixer:
