@@ -78,7 +78,7 @@
 
   The fast_cold sweep ran at 2 ps before and at 3 ps after. The sweep reads the first crossing after
   each change. At the slow corners that crossing now comes 35 to 50 ps after the lines move, so it
-  carries part of the step and the sweep's INL rises (pending row model-pi-sweep). The word-clock deck
+  carries part of the step and the sweep's INL rises. The sweep now holds each code two periods and reads the second (note model-lock-point). The word-clock deck
   cost 12 to 38 CPU-s a corner for 1.65 ns.
 - The phase as a table, checked by the lane: `model_runs.WORD_FALL` holds the word-clock bench's phase
   at each corner and load, and the pi bench and the model's sweep time their lines by it. Run in each
