@@ -20,6 +20,10 @@
 #                  (about 30 CPU minutes on 2 threads)
 #   make yardstick   the typical CTLE pulse deck alone five times, one after another, and the least
 #                  of their CPU seconds: the CI budget's yardstick (CI runs it before make test)
+#   make ctle-pulses   transistor pulse decks at CTLE codes 0, 6 and 15 on the 10, 15 and 20 dB channels at
+#                  typical and slow_hot against the model's AC-based pulse, and the model's ranking of
+#                  the 16 codes against the decks' at typical, under build/ctle-pulses (JOBS decks at
+#                  once, 3 unless given)
 #   make -j6 sampler-seeds   the sampler bench with all 16 named seeds at every corner and with doubled
 #                  wire loads at the slow corners (sign-off runs the first 2), under build/sampler-seeds
 PYTHON ?= python3
@@ -37,7 +41,7 @@ SEED_RUNS := typical slow_hot slow_cold fast_cold slow_hot_wire2x slow_cold_wire
 
 BENCH ?= lane
 
-.PHONY: help setup yardstick lane test bench channel channel-spice lane-dev lane-pullin plots jtol flow sampler-seeds
+.PHONY: help setup yardstick ctle-pulses lane test bench channel channel-spice lane-dev lane-pullin plots jtol flow sampler-seeds
 
 help:
 	@sed -n '2,/^PYTHON/{/^#/s/^# \{0,1\}//p}' Makefile
@@ -60,6 +64,10 @@ yardstick: setup
 	@sed -n 's/^pulse_deck_cpu_s = //p' build/yardstick.log | sort -g | head -n 1 | \
 		sed 's/^/least_pulse_deck_cpu_s = /' >> build/yardstick.log
 	@cat build/yardstick.log
+
+ctle-pulses: setup
+	$(PYTHON) benches/ctle_pulses.py --dir build/ctle-pulses \
+		--jobs $(if $(filter command line environment,$(origin JOBS)),$(JOBS),3)
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner typical

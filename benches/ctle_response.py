@@ -168,8 +168,7 @@ def main():
     # the deck and the model both read the swing from model_runs
     model_runs.TX_SWING = a.swing
     tstop = model_runs.T0 + model_runs.PAIR_BIT * model_runs.UI + model_runs.H_START + model_runs.PAIR_SPAN + 10e-12
-    text = model_runs.pulse_deck(header, cells, os.path.join(ROOT, channel.SPEC.spice),
-                                 os.path.join(ROOT, "cells", "rx_afe.sp"), tstop)
+    text = model_runs.pulse_deck(header, cells, model_runs.SPEC_PLAN, os.path.join(ROOT, "cells", "rx_afe.sp"))
     w, _, deck_cpu = model_runs.transient(d, "pulse", text, tstop)
     deck_pulse = model_runs.pulse_params(w, vdd)
     print(f"# corner {a.corner}, transmitter swing {a.swing:g} V a side; the pulse deck cost {deck_cpu:.2f} CPU-s")

@@ -8,15 +8,18 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
 import corner_header  # noqa: E402
 import pi_code  # noqa: E402
 import spicewave as wave  # noqa: E402
+from model import channel as channel_model  # noqa: E402
 
 UI = 62.5e-12
 T8 = 2 * UI
@@ -35,15 +38,15 @@ FINER_TMAX = (2e-12, 1e-12)  # a transient that stalls runs again at these
 BLOCKS = ["term", "bias", "ctle_stage", "sampler", "pi_latch", "pi_mixer", "c2mos", "clkbuf", "clkdummy",
           "align", "div2", "demux12"]
 
-# pulse run: a lone 1 at bit PULSE_BIT, a pair of ones at PAIR_BIT, zeros elsewhere
-PULSE_BIT = 2
-PAIR_BIT = 42
-H_START = 1.0e-9            # window of h after its bit's start: the channel's own delay is 1.20 ns
-H_SPAN = 40 * UI
+# pulse run: a lone 1, a pair of ones one window later, zeros elsewhere (PulsePlan)
+FIRST_PULSE_BIT = 2
 PAIR_SPAN = 20 * UI
 DT = 0.5e-12
-TEMPLATE = (0.5e-9, T0 + PULSE_BIT * UI + 1.1e-9)
-PEAK_GUESS = 1.30e-9        # typical pulse peak after its bit's start; places D0 there
+TEMPLATE_FROM = 0.5e-9
+TEMPLATE_PERIODS = 7        # clock periods of zeros at least, before the pulse reaches the pins
+# The window check reads h this long before the window. Earlier, the zero level can still be settling: at
+# slow_hot it moved 0.4 mV in the template's first period of the 20 dB deck.
+SEEN_BEFORE = 8 * UI
 
 # sampler staircase: (trim, centre of the sweep, half span, steps)
 STAIRS = ((TRIM_MID, 0.0, 8e-3, 41), (0, 128e-3, 34e-3, 41), (127, -126e-3, 34e-3, 41))
@@ -293,18 +296,69 @@ def bench_iq():
 
 # ---- a: the CTLE's pulse response at the data sampler input --------------------------------------------
 
-def pulse_deck(header, cells, channel, afe, tstop):
-    bits = np.zeros(PAIR_BIT + 24, dtype=int)
-    bits[PULSE_BIT] = 1
-    bits[PAIR_BIT:PAIR_BIT + 2] = 1
-    d0 = (T0 + PULSE_BIT * UI + PEAK_GUESS - 25e-12) % T8
+@dataclass(frozen=True)
+class PulsePlan:
+    """One pulse deck: the channel's SPICE form and stripline length, the CTLE code, and the timing that
+    follows the channel. The pair's bit comes one window after the lone 1's, so the lone 1's h can be
+    read on past its window until the pair reaches the pins."""
+    spice: str
+    length: float
+    code: int
+    window: channel_model.Window
+    pulse_bit: int
+    pair_bit: int
+
+    @property
+    def start(self):
+        return self.window.start
+
+    @property
+    def span(self):
+        return self.window.span
+
+    @property
+    def template(self):
+        """The kickback template's stretch of zeros (s): from TEMPLATE_FROM to the lone 1's arrival at the
+        pins, rounded down to 100 ps."""
+        quiet = int(self.window.arrival * 1e12 // 100) * 100 / 1e12
+        return (TEMPLATE_FROM, T0 + self.pulse_bit * UI + quiet)
+
+    @property
+    def tstop(self):
+        return T0 + self.pair_bit * UI + self.start + PAIR_SPAN + 10e-12
+
+
+def template_periods(template):
+    """(first, last) clock period of the template's stretch, as pulse_params takes them."""
+    return int(np.ceil(template[0] / T8)), int(template[1] / T8)
+
+
+def pulse_plan(spice=os.path.join(ROOT, channel_model.SPEC.spice), length=channel_model.SPEC.length,
+               code=CTLE_CODE):
+    """The pulse deck's plan for the channel (SPICE form and its stripline length, m) at the CTLE code. The
+    lone 1 is the first bit from FIRST_PULSE_BIT whose template holds TEMPLATE_PERIODS."""
+    window = channel_model.pulse_window(length, TX_EDGE)
+    bit = FIRST_PULSE_BIT
+    while True:
+        plan = PulsePlan(spice, length, code, window, bit, bit + round(window.span / UI))
+        first, last = template_periods(plan.template)
+        if last - first >= TEMPLATE_PERIODS:
+            return plan
+        bit += 1
+
+
+def pulse_deck(header, cells, plan, afe):
+    bits = np.zeros(plan.pair_bit + 24, dtype=int)
+    bits[plan.pulse_bit] = 1
+    bits[plan.pair_bit:plan.pair_bit + 2] = 1
+    d0 = (T0 + plan.pulse_bit * UI + plan.window.peak_guess - 25e-12) % T8
     clocks = "".join(cmos_clock(f"ck{k}", f"ck{k}", (d0 + k * T8 / 4) % T8, afe_buffer(afe)) for k in range(4))
     samplers = "\n".join(f"Xs{k} sp sn ck{k} {nodes('t', 7)} q{k} qb{k} pd vdd 0 sampler" for k in range(4))
-    return head(f"model run: CTLE pulse response at the data sampler input, CTLE code {CTLE_CODE}",
-                header, cells, channel) + f"""Vdd vdd 0 {{vdd}}
+    return head(f"model run: CTLE pulse response at the data sampler input, CTLE code {plan.code}",
+                header, cells, plan.spice) + f"""Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
 Vmute mute 0 0
-{levels('c', CTLE_CODE, 4)}
+{levels('c', plan.code, 4)}
 {levels('t', TRIM_MID, 7)}
 {bias_lines()}* bench transmitter: 0.4 Vppd into 100 ohm, 50 ohm a side, 15 ps edges, CM 0.50 V
 Btxp txp_s 0 V={nrz(bits)}
@@ -321,8 +375,17 @@ X2 m1p m1n sp sn c0 c1 c2 c3 0 pd nbias vdd 0 ctle_stage
 Xdi ck0 ck2 vdd 0 clkdummy
 Xdq ck1 ck3 vdd 0 clkdummy
 .options klu
-{tran_tail("pulse", "v(sp) v(sn) v(ck0) v(ck1) v(ck2) v(ck3)", tstop, WIDE_TMAX)}.end
+{tran_tail("pulse", "v(sp) v(sn) v(ck0) v(ck1) v(ck2) v(ck3)", plan.tstop, WIDE_TMAX)}.end
 """
+
+
+# The specification's channel at CTLE_CODE: the model's pulse and the CI budget's yardstick. Its deck has had
+# this window, template and clock placement since before they followed the channel.
+SPEC_PLAN = pulse_plan()
+PULSE_BIT, PAIR_BIT = SPEC_PLAN.pulse_bit, SPEC_PLAN.pair_bit
+H_START, H_SPAN = SPEC_PLAN.start, SPEC_PLAN.span
+TEMPLATE = SPEC_PLAN.template
+PEAK_GUESS = SPEC_PLAN.window.peak_guess
 
 
 def lowpass(x, dt, f_pass, f_stop):
@@ -334,9 +397,10 @@ def lowpass(x, dt, f_pass, f_stop):
     return np.fft.irfft(np.fft.rfft(x, n) * gain, n)[:len(x)]
 
 
-def pulse_params(w, vdd):
-    """h(tau) of the lone 1 against the zero level. The samplers' kickback is periodic in their clocks:
-    a template of whole clock periods from the zeros before the pulse arrives takes out its steady part.
+def pulse_params(w, vdd, plan=None):
+    """h(tau) of the lone 1 against the zero level, on the window of the plan (default SPEC_PLAN). The
+    samplers' kickback is periodic in their clocks: a template of whole clock periods from the zeros
+    before the pulse arrives takes out its steady part.
     What the decisions add while the pulse passes stays in h at this run's clock phase, where it does not
     belong at another code; it lies around the four phases' 32 GHz, so h is low-passed from 18 to 26 GHz,
     where the pulse itself has little left. Against PRBS7 runs of this deck with the clocks at two phases
@@ -348,26 +412,32 @@ def pulse_params(w, vdd):
     pulses, worst over 20 UI as a share of the peak (7 % at typical, 11 % at slow_hot, the pair standing
     5 and 10 % higher than the sum at its peak: the CTLE is not linear at these swings; the same run with
     the samplers' clocks stopped gave 8 % at typical, so the kickback is not the cause). level_sum_v, the mean over a UI of the sum of all
-    the window's cursors, falls short of the all-ones less the all-zeros level, -2 v0, by what the 40 UI
-    window and the nonlinearity leave out: the model's levels sit about 6 mV low at typical."""
+    the window's cursors, falls short of the all-ones less the all-zeros level, -2 v0, by what the window
+    and the nonlinearity leave out: the model's levels sit about 6 mV low at typical (15 dB channel).
+
+    The window must hold the pulse (channel_model.window_check). h is read, low-passed as in the window,
+    from SEEN_BEFORE before the window (no earlier than the template's start or the bit's) to the pair's
+    arrival at the pins, so after the window only until the pair arrives (190 ps on the 15 dB channel).
+    outside_before_pct and outside_after_pct give the largest |h| there as a share of the peak."""
+    plan = plan or SPEC_PLAN
     t = w["time"]
     v = w["v(sp)"] - w["v(sn)"]
     per = int(round(T8 / DT))
     grid = np.arange(int(t[-1] / DT)) * DT
     vg = np.interp(grid, t, v)
     phase = np.arange(len(grid)) % per
-    n0 = int(np.ceil(TEMPLATE[0] / T8)) * per
-    n1 = int(TEMPLATE[1] / T8) * per
+    first, last = template_periods(plan.template)
+    n0, n1 = first * per, last * per
     if n1 - n0 < 4 * per:
         raise RunError("pulse run: fewer than four clock periods of zeros before the pulse")
     template = vg[n0:n1].reshape(-1, per).mean(axis=0)
     h_all = vg - template[phase]
     v0 = float(template.mean())
 
-    tau = H_START + np.arange(int(round(H_SPAN / DT))) * DT
-    raw = h_all[np.rint((T0 + PULSE_BIT * UI + tau) / DT).astype(int)]
-    tau2 = H_START + np.arange(int(round(PAIR_SPAN / DT))) * DT
-    i2 = np.rint((T0 + PAIR_BIT * UI + tau2) / DT).astype(int)
+    tau = plan.start + np.arange(int(round(plan.span / DT))) * DT
+    raw = h_all[np.rint((T0 + plan.pulse_bit * UI + tau) / DT).astype(int)]
+    tau2 = plan.start + np.arange(int(round(PAIR_SPAN / DT))) * DT
+    i2 = np.rint((T0 + plan.pair_bit * UI + tau2) / DT).astype(int)
     if i2[-1] >= len(grid):
         raise RunError("pulse run: the waveform ends before the pair's window")
     pair = h_all[i2]
@@ -378,20 +448,33 @@ def pulse_params(w, vdd):
         raise RunError(f"pulse run: the pulse peaks at {peak * 1e3:.1f} mV; the front end is not working")
     level_sum = float(h.sum() * DT / UI)
 
+    # the window check, on all that is known of the lone 1
+    bit_start = T0 + plan.pulse_bit * UI
+    reach = (plan.pair_bit - plan.pulse_bit) * UI + plan.window.arrival
+    first_seen = max(plan.template[0] - bit_start, plan.start - SEEN_BEFORE, 0.0)
+    tau_known = first_seen + np.arange(int((reach - first_seen) / DT)) * DT
+    known = lowpass(h_all[np.rint((bit_start + tau_known) / DT).astype(int)], DT, 18e9, 26e9)
+    try:
+        found = channel_model.window_check(tau_known, known, plan.start, plan.span)
+    except channel_model.WindowError as e:
+        raise RunError(f"pulse run, {os.path.basename(plan.spice)} at code {plan.code}: {e}") from None
+
     kick = []
     for k in range(4):
         e = wave.crossings(t, w[f"v(ck{k})"], vdd / 2, rising=True)
-        e = e[(e > TEMPLATE[0]) & (e < TEMPLATE[1])]
+        e = e[(e > plan.template[0]) & (e < plan.template[1])]
         kick.append(float(np.mean(template[np.rint(e / DT).astype(int) % per]) - v0))
     return {
-        "tau_start_s": H_START, "dt_s": DT, "h_v": [round(float(x), 7) for x in h],
+        "tau_start_s": plan.start, "dt_s": DT, "h_v": [round(float(x), 7) for x in h],
         "v0_v": v0, "peak_v": peak, "tau_peak_s": float(tau[np.argmax(h)]),
         "level_sum_v": level_sum, "raw_peak_v": float(raw.max()),
         "kick_ripple_pp_v": float(template.max() - template.min()),
         "kick_at_pins_v": kick,
         "pair_error_pct": float(np.abs(pair - linear).max() / raw.max() * 100),
         "pair_peak_ratio": float(pair.max() / linear.max()),
-        "ctle_code": CTLE_CODE,
+        "ctle_code": plan.code, "channel": os.path.basename(plan.spice),
+        "outside_before_pct": found["before_pct"], "outside_after_pct": found["after_pct"],
+        "outside_after_s": found["after_s"],
         "load": "four sampler cells clocked in the lane's four phases by clkbufs sized and loaded as rx_afe's",
     }
 
@@ -978,14 +1061,13 @@ def trim_wake_params(w, log, vdd, trims=TRIM_WAKE_CODES):
 
 # ---- the whole set ---------------------------------------------------------------------------------------
 
-def pulse_run(d, header, cells, vdd):
-    """The CTLE pulse deck through the 15 dB channel: its parameters and its CPU seconds. At typical
-    it is also the yardstick of the CI budget."""
-    channel = os.path.join(ROOT, "benches", "channel.sp")
+def pulse_run(d, header, cells, vdd, plan=None):
+    """The CTLE pulse deck of the plan (default SPEC_PLAN, the 15 dB channel at CTLE_CODE): its parameters
+    and its CPU seconds. SPEC_PLAN's deck at typical is also the yardstick of the CI budget."""
+    plan = plan or SPEC_PLAN
     afe = os.path.join(ROOT, "cells", "rx_afe.sp")
-    tstop = T0 + PAIR_BIT * UI + H_START + PAIR_SPAN + 10e-12
-    w, _, cpu = transient(d, "pulse", pulse_deck(header, cells, channel, afe, tstop), tstop)
-    return pulse_params(w, vdd), cpu
+    w, _, cpu = transient(d, "pulse", pulse_deck(header, cells, plan, afe), plan.tstop)
+    return pulse_params(w, vdd, plan), cpu
 
 
 def measure(run_dir, header, cells, vdd, corner, jobs=1, doubled=False):

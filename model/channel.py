@@ -39,6 +39,7 @@ below -22 dB above 1 GHz, from R/wL and the dielectric dispersion) is left out; 
 """
 import argparse
 import io
+import math
 import os
 import shutil
 import subprocess
@@ -305,6 +306,101 @@ def pulse_response(v_src, df=5e6, f_model=100e9, dt=0.25e-12, width=UI, edge=EDG
     n = 2 * n_half
     t = np.arange(n) * dt
     return t, np.fft.irfft(v, n=n) * n * df
+
+
+# ---- the receiver's pulse window: where h(tau) is taken after its bit's start ----------------------------
+#
+# The window follows the channel's own pulse: it starts PRE_CURSORS before the main lobe and ends once the
+# pulse has fallen under TAIL_LEVEL of its peak for good. The CTLE moves the lobe by CTLE_SHIFT. The
+# figures are rounded (start to 50 ps, clock guess to 10 ps, span up to whole SPAN_STEP), so that the
+# 15 dB channel gets the window that its pulse deck has always had: 1.0 ns, 40 UI, peak guess 1.30 ns.
+
+PRE_CURSORS = 5 * UI
+CTLE_SHIFT = -5e-12         # the pulse deck and the AC-based pulse at code 6 peak about 5 ps early of the channel
+TAIL_LEVEL = 0.0035
+SPAN_STEP = 8 * UI
+WINDOW_DF = 25e6            # the transform's 40 ns period holds the 20 dB tail with room
+WINDOW_DT = 0.5e-12
+
+# The window check. Behind the CTLE's shelf the pulse is 0.1 to 0.25 % of its peak where these windows
+# end, at codes 0 to 15; the fixed 1.0 ns, 40 UI window left 0.36 % of the 20 dB channel's pulse at code 6.
+EDGE_GUARD = 3 * UI         # least distance of the peak from either edge of the window
+OUTSIDE_MAX = 0.003         # largest |h| outside the window, share of the peak
+
+
+class WindowError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Window:
+    start: float            # s after the bit's start
+    span: float             # s
+    peak_guess: float       # s after the bit's start, where the samplers' clocks are placed
+    arrival: float          # s after the bit's start: nothing of the bit reaches the pins before
+    lobe: float             # s after the bit's start, the channel's own pulse's peak
+    tail_end: float         # s after the bit's start, the channel's own pulse's last sample over TAIL_LEVEL
+
+
+def _picoseconds(x, step_ps):
+    """x (s) to the nearest step_ps, as an exact decimal figure of seconds."""
+    return round(x * 1e12 / step_ps) * step_ps / 1e12
+
+
+@lru_cache(maxsize=None)
+def pulse_window(length=LENGTH, edge=EDGE):
+    """The window of h for a 1 UI pulse with edges `edge` (0-100 %) through the channel of stripline
+    `length` (m): start, span, clock guess, and when the bit first reaches the pins. The last comes from
+    the SPICE form, whose T line holds everything back for T0."""
+    t, v = pulse_response(1.0, df=WINDOW_DF, dt=WINDOW_DT, edge=edge, start=-edge / 2, length=length)
+    half = len(t) // 2
+    t, v = t[:half], v[:half]
+    top = int(np.argmax(v))
+    lobe = float(t[top])
+    over = np.nonzero(np.abs(v) > TAIL_LEVEL * v[top])[0]
+    tail_end = float(t[over[-1]])
+
+    start = _picoseconds(lobe + CTLE_SHIFT - PRE_CURSORS, 50)
+    span_ui = math.ceil((tail_end - start) / SPAN_STEP) * round(SPAN_STEP / UI)
+    return Window(start=start, span=span_ui * UI, peak_guess=_picoseconds(lobe + CTLE_SHIFT, 10),
+                  arrival=float(t0(length) - edge / 2), lobe=lobe, tail_end=tail_end)
+
+
+def window_check(tau, h, start, span, period=None):
+    """Raise WindowError when the pulse h(tau) peaks within EDGE_GUARD of an edge of its window
+    [start, start + span), or when |h| outside the window reaches OUTSIDE_MAX of that peak. tau covers
+    whatever is known of the pulse; the figures say how much of it lay on either side. Returns them.
+    A periodic h (an inverse FFT) gives its period, and tau is taken around the window, half of what
+    the window leaves on either side."""
+    tau, h = np.asarray(tau, dtype=float), np.asarray(h, dtype=float)
+    if period is not None:
+        first = start + span / 2 - period / 2
+        tau = first + np.mod(tau - first, period)
+    inside = (tau >= start) & (tau < start + span)
+    if not inside.any():
+        raise WindowError("pulse window: no sample inside the window")
+    peak = float(h[inside].max())
+    if peak <= 0:
+        raise WindowError("pulse window: the pulse has no positive peak inside its window")
+    at = float(tau[inside][np.argmax(h[inside])])
+    before, after = tau < start, tau >= start + span
+    found = {
+        "peak_v": peak, "tau_peak_s": at, "peak_from_edge_s": min(at - start, start + span - at),
+        "before_pct": float(np.abs(h[before]).max() / peak * 100) if before.any() else 0.0,
+        "after_pct": float(np.abs(h[after]).max() / peak * 100) if after.any() else 0.0,
+        "before_s": float(start - tau.min()) if before.any() else 0.0,
+        "after_s": float(tau.max() - start - span) if after.any() else 0.0,
+    }
+    if found["peak_from_edge_s"] < EDGE_GUARD:
+        raise WindowError(f"pulse window: the peak at {at * 1e9:.3f} ns lies {found['peak_from_edge_s'] * 1e12:.1f} "
+                          f"ps from an edge of the window {start * 1e9:.3f} to {(start + span) * 1e9:.3f} ns, "
+                          f"under {EDGE_GUARD * 1e12:.1f} ps")
+    for side in ("before", "after"):
+        if found[f"{side}_pct"] >= OUTSIDE_MAX * 100:
+            raise WindowError(f"pulse window: the pulse reaches {found[f'{side}_pct']:.2f} % of its peak {side} "
+                              f"the window {start * 1e9:.3f} to {(start + span) * 1e9:.3f} ns, at "
+                              f"{OUTSIDE_MAX * 100:g} % or more")
+    return found
 
 
 # ---- the SPICE form: vector fit of the lines with the delay taken out, then an ideal T line ----------

@@ -33,8 +33,6 @@ except ImportError:
 
 UI = channel.UI
 DT = 0.5e-12                # s, the pulse deck's grid of h
-TAU_START = 1.0e-9          # s, h's window after its bit's start, as the pulse deck's
-SPAN = 40 * UI
 LOWPASS = (18e9, 26e9)      # Hz, the pulse deck's low-pass of h
 CODES = 16
 
@@ -85,13 +83,18 @@ def pin_response(f, pin_over_emf, length=channel.LENGTH, sparams=None):
     return s21 / 2 * (1 + g) / (1 - s22 * g)
 
 
-def pulse(response, code, amp, edge, length=channel.LENGTH, dt=DT, tau_start=TAU_START, span=SPAN,
+def pulse(response, code, amp, edge, length=channel.LENGTH, dt=DT, tau_start=None, span=None,
           filtered=True, sparams=None):
     """h(tau) at the sampler input for a lone 1 of EMF amplitude amp and edges edge (0-100 %) through the
     channel of stripline length (m), at the CTLE code, from response = {"f", "pin", "out"} of the AC run
     (pin and out are V_pin / E and V_sampler / E, one row a code). The product is taken as zero above
     the run's last frequency. Returns a dict in the form of the pulse deck's h: tau_start_s, dt_s, h_v,
-    peak_v, tau_peak_s, and v0_v, the linear response to a long run of zeros (-amp / 2)."""
+    peak_v, tau_peak_s, and v0_v, the linear response to a long run of zeros (-amp / 2). The window is
+    the channel's own (channel.pulse_window) unless tau_start or span is given, and the pulse must lie
+    in it (channel.window_check, over the transform's whole period)."""
+    window = channel.pulse_window(length, edge)
+    tau_start = window.start if tau_start is None else tau_start
+    span = window.span if span is None else span
     f, pin, out = response["f"], np.asarray(response["pin"]), np.asarray(response["out"])
     df, f_max = check_response(f, pin, out)
     if not 0 <= code < len(pin):
@@ -115,6 +118,10 @@ def pulse(response, code, amp, edge, length=channel.LENGTH, dt=DT, tau_start=TAU
     full = np.zeros(n // 2 + 1, dtype=complex)
     full[:len(f)] = v
     h_all = np.fft.irfft(full, n=n) * n * df
+    try:
+        channel.window_check(np.arange(n) * dt, h_all, tau_start, span, period=n * dt)
+    except channel.WindowError as e:
+        raise ResponseError(f"CTLE pulse at code {code}: {e}") from None
 
     # the transform repeats every n dt, so a window before 0 reads the period's end
     tau = tau_start + np.arange(int(round(span / dt))) * dt

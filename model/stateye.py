@@ -30,6 +30,7 @@ except ImportError:
     import pulse
 
 BER_TARGET = 1e-12
+SCAN_BER = 2e-4         # the margin scan counts 512 words (16384 bits) a point: about 3 errors at this rate
 RJ_TX = 0.3e-12
 RJ_CLOCK = 0.3e-12
 QUADRATURE = 21         # nodes to +-7.8 sigma: the jitter tail still counts at 1e-12

@@ -88,8 +88,9 @@ class TransformTest(unittest.TestCase):
         np.testing.assert_allclose(got, rl / (50 + r + rl), rtol=1e-12)
 
     def test_channel_default(self):
-        # with a matched receiver and H = 1 the pulse is the channel's own, as model/channel.py gives it
-        got = ctle_pulse.pulse(one_pole(1.0, 0.0, f_max=100e9), 0, AMP, EDGE, filtered=False)
+        # with a matched receiver and H = 1 the pulse is the channel's own, as model/channel.py gives it;
+        # without the CTLE's shelf its tail outlasts the receiver's window, so the window is longer
+        got = ctle_pulse.pulse(one_pole(1.0, 0.0, f_max=100e9), 0, AMP, EDGE, filtered=False, span=64 * UI)
         t, v = channel.pulse_response(AMP, df=DF, dt=DT, edge=EDGE, start=-EDGE / 2)
         tau = got["tau_start_s"] + np.arange(len(got["h_v"])) * DT
         want = np.interp(tau, t, v)
