@@ -127,8 +127,9 @@ class TransformTest(unittest.TestCase):
         np.testing.assert_allclose(got, rl / (50 + r + rl), rtol=1e-12)
 
     def test_channel_default(self):
-        # with a matched receiver and H = 1 the pulse is the channel's own, as model/channel.py gives it
-        got = ctle_pulse.pulse(one_pole(1.0, 0.0, f_max=100e9), 0, AMP, EDGE, filtered=False)
+        # with a matched receiver and H = 1 the pulse is the channel's own, as model/channel.py gives it;
+        # without the CTLE's shelf its tail outlasts the receiver's window, so the window is longer
+        got = ctle_pulse.pulse(one_pole(1.0, 0.0, f_max=100e9), 0, AMP, EDGE, filtered=False, span=64 * UI)
         t, v = channel.pulse_response(AMP, df=DF, dt=DT, edge=EDGE, start=-EDGE / 2)
         tau = got["tau_start_s"] + np.arange(len(got["h_v"])) * DT
         want = np.interp(tau, t, v)
@@ -136,7 +137,7 @@ class TransformTest(unittest.TestCase):
 
     def test_bad_responses(self):
         good = one_pole(1.0, 10e-12, f_max=30e9)
-        ctle_pulse.pulse(good, 0, AMP, EDGE)
+        ctle_pulse.pulse(good, 0, AMP, EDGE, sparams=delay_line(1.2e-9))
         for key, value in (("pin", good["pin"][:, :-1]), ("out", good["out"] * np.nan),
                            ("f", good["f"] + 1.0), ("pin", good["pin"] * 0), ("source1", good["gate1"]),
                            ("m1", None), ("curve2", good["curve2"][:, :5]), ("curve1", [[0, 1], [0]])):
@@ -144,12 +145,12 @@ class TransformTest(unittest.TestCase):
             if value is None:
                 del bad[key]
             with self.assertRaises(ctle_pulse.ResponseError, msg=key):
-                ctle_pulse.pulse(bad, 0, AMP, EDGE)
+                ctle_pulse.pulse(bad, 0, AMP, EDGE, sparams=delay_line(1.2e-9))
         short = one_pole(1.0, 10e-12, f_max=20e9)
         with self.assertRaises(ctle_pulse.ResponseError):
-            ctle_pulse.pulse(short, 0, AMP, EDGE)
+            ctle_pulse.pulse(short, 0, AMP, EDGE, sparams=delay_line(1.2e-9))
         with self.assertRaises(ctle_pulse.ResponseError):
-            ctle_pulse.pulse(good, 0, AMP, EDGE, form="nokit")
+            ctle_pulse.pulse(good, 0, AMP, EDGE, sparams=delay_line(1.2e-9), form="nokit")
 
 
 STAGE = peaking(1.0, 0.6, 4e9, 15e9)
