@@ -219,7 +219,7 @@ def main():
     # the model's ranking of the codes against the decks'
     print(f"\n# ranking at {RANK_CORNER}: the model's statistical eye at {stateye.SCAN_BER:g} (width, then height) "
           f"with the AC-based pulse on the channel's window and {RANK_CORNER}'s measured noise and sampler (CTLE "
-          f"noise at code {model_runs.CTLE_CODE}), against the decks' peak-distortion eye")
+          f"noise at code {model_runs.CTLE_CODE}), against the decks' peak-distortion eye (its width open, then its height)")
     print("# " + stateye.assumptions(params))
     verdicts = []
     for member in channel.FAMILY:
@@ -234,14 +234,16 @@ def main():
             print(f"{member.name} code {code:>2}: decks' peak-distortion eye {decks[code][0] * 1e3:7.2f} mV (open "
                   f"{decks[code][1] * 1e12:4.1f} ps), model {model[code][0] * 1e12:5.1f} ps, "
                   f"{model[code][1] * 1e3:7.2f} mV")
-        deck_best = max(CODES, key=lambda c: decks[c][0])
+        # both ranked as the training ranks: the time the eye stays open, then its height
+        deck_best = max(CODES, key=lambda c: decks[c][::-1])
         model_best = max(CODES, key=lambda c: model[c])
         overall = max(range(ctle_pulse.CODES), key=lambda c: model[c])
         verdict = "agree" if abs(deck_best - model_best) <= 1 else "miss"
         verdicts.append((member.name, verdict))
-        print(f"{member.name}: best of codes {', '.join(map(str, CODES))} on the decks {deck_best}, on the model "
-              f"{model_best} (by height alone {max(CODES, key=lambda c: model[c][1])}); the model's best of all "
-              f"{ctle_pulse.CODES}: {overall}; {verdict}")
+        print(f"{member.name}: best of codes {', '.join(map(str, CODES))} by width, then height: decks {deck_best}, "
+              f"model {model_best}; by height alone: decks {max(CODES, key=lambda c: decks[c][0])}, model "
+              f"{max(CODES, key=lambda c: model[c][1])}; the model's best of all {ctle_pulse.CODES}: {overall}; "
+              f"{verdict}")
 
     # cost
     spice = {}
