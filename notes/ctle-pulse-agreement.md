@@ -61,7 +61,12 @@ linear form put it 7.5 mV low.
 On the 10 dB channel at typical the pair form gives a main cursor of 355 mV at code 6 and 423 mV at
 code 15, where the linear form gave 386 and 524 mV. The peak-distortion eye (the main cursor less the
 sum of the other cursors' magnitudes) now ranks code 15 below code 6 (206 against 221 mV), where the
-linear form ranked it above (235 against 221 mV). No transistor deck checks the 10 dB channel here.
+linear form ranked it above (235 against 221 mV).
+
+On all three channels `make ctle-pulses` (9181ea1) checks the pair form against transistor decks at
+codes 0, 6 and 15, at typical and slow_hot: every one of the 18 is within 10 %, worst 6.29 % (slow_hot,
+20 dB, code 0), and the main cursor within -5.7 to +4.1 %. The table and the ranking of the codes are
+in note "model: the CTLE pulse window was the 15 dB channel's on every channel".
 
 - Cost: the AC run took 8.3 to 13.8 CPU-s in these runs, as before. Nearly all of it is the 17
   operating points (one before the sweep and one for each code's `ac`), each needing gmin stepping.

@@ -52,31 +52,34 @@ cannot tell that case from the new windows at code 0, which leave up to 0.247 %,
 window of the yardstick cuts the code 0 tail at that level too. The margins are therefore small on both
 sides: the worst good window sits at 0.247 % against 0.3 %, and the review's case at 0.355 %.
 
-**Agreement.** The AC-based pulse misses the decks by more than the plan's 10 % in 17 of the 18 decks,
-worst 23.93 % of the peak on the 20 dB channel at code 0 at slow_hot. The main cursor stands 4 to 19 %
-high, more at slow_hot and at higher codes. This is the CTLE's compression at the deck's 0.4 V swing
-(note "model: the AC-based CTLE pulse misses the pulse deck's by more than 10 %"), not the window.
+**Agreement.** With the linear AC-based pulse of d50aa51, 17 of the 18 decks missed the plan's 10 %,
+worst 23.93 % of the peak on the 20 dB channel at code 0 at slow_hot. That was the CTLE's compression
+(note "model: the AC-based CTLE pulse misses the pulse deck's by more than 10 %"), not the window. With
+the pair form of that note, on 9181ea1, every deck is within 10 %: worst 6.29 % (slow_hot, 20 dB, code
+0), 3.71 to 5.86 % at typical, and the main cursor within -5.7 to +4.1 %.
 
-**Ranking at typical.** The model ranks the codes by its statistical eye's width at 2e-4 (the margin
-scan's rate), its height breaking ties, and the decks by their peak-distortion eye (the best instant's
-c0 less the sum of every other |ck|). The two measures disagree on all three channels:
+**Ranking at typical.** The training ranks codes by how long the eye stays open, its height breaking
+ties, so both sides are ranked so: the model by its statistical eye's width at 2e-4 (the margin scan's
+rate) and the decks by the time over the UI for which their peak-distortion eye (the best instant's c0
+less the sum of every other |ck|) stays open. On d50aa51 the decks were ranked by height alone and the
+verdicts were three misses, because a stronger boost opens the eye upward and narrows it in time. On
+9181ea1, with the pair form:
 
 | Channel | Decks' best of 0, 6, 15 | Model's best of 0, 6, 15 | Model's best of all 16 | Verdict |
 |---|---|---|---|---|
-| 10 dB | 15 | 0 | 2 | miss |
-| 15 dB | 15 | 6 | 3 | miss |
-| 20 dB | 15 | 6 | 6 | miss |
+| 10 dB | 0 (56.0 ps open) | 0 (51.9 ps) | 1 | agree |
+| 15 dB | 6 (50.5 ps) | 6 (46.7 ps) | 5 | agree |
+| 20 dB | 6 (45.0 ps) | 6 (40.1 ps) | 8 | agree |
 
-The model and the transistors agree once they use the same measure. By height alone the model's best is
-code 15 on every channel, as the decks'. By the time over the UI for which the peak-distortion eye stays
-open, the decks' best is 0, 6 and 6, as the model's widths. A wider CTLE boost opens the eye upward and
-narrows it in time, so a training that ranks by width will choose lower codes than a peak-distortion
-eye.
+By height alone the decks pick code 15 on every channel and the model picks 15 on the 15 and 20 dB
+channels but 6 on the 10 dB channel, where it puts code 15's eye at 210 mV against the deck's 241 mV.
 
-**Runs.** On commit d50aa51, from a clean export of it:
+**Runs.** On commit d50aa51 (linear form), from a clean export of it:
 `python3 benches/ctle_pulses.py --dir DIR --jobs 3` (the command of `make ctle-pulses`, which
 exited 1 on the agreement above). Its ngspice runs cost 249.3 CPU-s for the 18 decks, 19.2 for the two
 AC runs and 69.2 for the model's parameters at typical, and the script itself 78.8 CPU-s, 416.7 CPU-s
 in all and 3 minutes 16 s of wall time with 3 runs at once. The model bench at typical,
 `signoff sim signoff/lahar.toml model --corner typical`, gave the pulse of the base commit d07283e
 exactly (h, peak, zero level and pair figures) and `ctle_pulse_agreement_pct` 11.15, as before.
+`make ctle-pulses JOBS=3` on 9181ea1 (pair form): ngspice 243.9 CPU-s for the decks, 21.8 for the two
+AC runs and DC sweeps and 89.6 for the model's parameters, the script 83.2 CPU-s, 202 s of wall time.
