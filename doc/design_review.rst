@@ -5,7 +5,7 @@ This table holds the findings of lahar's design reviews: R1 to R11 from the firs
 from the second, L1 to L4 from the review of the first transistor lane, T1 to T3 from the trained
 lane, C1 to C4 from the crossed corners, V1 to V6 from the review of the trained lane's
 runs, W1 to W12 from the review of the locked lane and the logic's flow, and X1 to X4, X8 and X9
-from the review of the routed sign-off (its rows X5 to X7, on the link model, are not built yet). Each row gives the case that fails, the fix, the test or
+from the review of the routed sign-off. Each row gives the case that fails, the fix, the test or
 run that covers it and where it stands in the repository now, where *met* means that the named run
 shows the figure within its limit and *rule set* means that the built part keeps the rule while its
 check is not built yet (``signoff/pending`` lists every such check).
@@ -686,6 +686,56 @@ Later reviews add their rows to the table.
        SWITCH_TIMEOUT raised to 255 in its first cycle; case 22's first carries came 110 words after
        each acquisition for +300 and -300. On f3ed436 with each fix taken out its case failed (0 steps;
        13 cycles; 127 words).
+   * - X5
+     - The pulse deck's window (1.0 ns and 40 UI after the bit), kickback template and clock placement,
+       and the AC-based pulse's window, were the 15 dB channel's on every channel. On the 10 dB
+       channel the main lobe comes 0.84 ns after its bit, so the window's largest sample was the
+       tail's first and the template would have taken in the pulse; on the 20 dB channel the window
+       left out about 11 % of the main cursor in post-cursors. The only guard asked for the peak to lie
+       inside the window.
+     - medium
+     - The window, template, clock placement and the pair's bit follow the channel's own pulse
+       (``channel.pulse_window``, ``model_runs.pulse_plan``); the 20 dB window is 56 UI. The deck and
+       the model's pulse fail when the peak lies within 3 UI of an edge or the pulse outside reaches
+       0.3 % of its peak. The 15 dB deck at code 6, the CI's yardstick, is the same byte for byte.
+     - ``tests/test_pulse_window.py`` (a pulse early, late and in the window), ``make ctle-pulses``
+     - Met on 9181ea1 (``make ctle-pulses``): windows 0.55 ns + 32 UI, 1.00 ns + 40 UI and 1.45 ns +
+       56 UI; at most 0.21 % of the peak outside them at codes 0, 6 and 15 on both corners, where the
+       old window fails the 10 dB channel at every code and the 20 dB channel at codes 0 and 6 (0.31
+       to 0.49 %). At code 15 the old window leaves 0.21 to 0.22 % of the 20 dB pulse and passes (note
+       "ctle-pulse-window").
+   * - X6
+     - The model's CTLE was linear at balance, where the data's swing compresses the boost (at
+       typical, code 6, the gain about the zero level is 0.82 of the balanced gain at DC and 0.66 at
+       8 GHz). On the 10 dB channel the linear model ranked code 15 above code 6, and it stood 11.2 %
+       (typical) to 18.1 % (slow_hot) off the transistor pulse deck.
+     - high
+     - The pair form (``model/ctle_pulse.py``): each stage's input pair's current inside its
+       degeneration network, from the AC run's gate, source and output series and one DC sweep of the
+       stages at the corner; the Wiener form and the linear one are kept beside it.
+     - model bench (``ctle_pulse_agreement_pct`` at 15 dB, code 6), ``make ctle-pulses``,
+       ``tests/test_ctle_pulse.py``
+     - Met on 9181ea1 (``make ctle-pulses``): 18 transistor decks (codes 0, 6 and 15 on the 10, 15 and
+       20 dB channels at typical and slow_hot) within 6.29 % of their peak (plan 10 %); at typical the
+       model's best code by width, then height, matches the decks' among the codes run on every
+       channel (0, 6 and 6). The Wiener form missed 10 % at slow_hot, code 15 (note
+       "ctle-pulse-agreement").
+   * - X7
+     - At the slow corners the model's code put the samplers about 3.5 ps late: over the bits before
+       the loop's first step, the lane's median zero crossing lay 3.28 and 3.57 ps before the midpoint
+       of the data instants at the model's code, where the model put it within 1 ps, and the lane's loop
+       stepped 13, 12, 11, 10 with no turn.
+     - high
+     - The model's interpolator sweep holds each code two periods and reads the second, the settled
+       phase that the lane holds (the first crossing after a change lands up to 2.6 ps short at
+       slow_hot). The lane prints ``crossing_error_ps`` and the model's figure over the same bits;
+       row ``model_timing_agreement`` holds them within one code.
+     - lane bench (row ``model_timing_agreement``), model bench, ``make lane-long``,
+       ``tests/test_lane_measure.py``
+     - Met on c4a923f (the lane bench at each corner): lane against model 0.72, 0.27, 0.71 and 0.19 ps
+       apart at typical, slow_hot, slow_cold and fast_cold (2.30 and 3.61 ps at the slow corners
+       before). The model's move a code now stands within 0.55 ps of the pi bench's settled phase
+       (note "model-lock-point").
    * - X8
      - Six runs of the typical CTLE pulse deck alone on an idle 8-core machine cost 12.3 to 17.2
        CPU-s, so one run inside the sign-off run set the reference minutes to about 30 %.
