@@ -105,3 +105,9 @@
   | model | 4 | 7.9 |
   | sampler | 6 | 7.7 |
   | idle, logic, channel, tests, yardstick | | 4.8 |
+- Run of fdc0178 (2026-12-23, alone on 8 cores): 35.7 wall and 110.5 CPU minutes, the five lone pulse
+  decks 11.29 to 11.51 CPU-s, 317.0 reference minutes. It added the model's interpolator sweep at two
+  periods a code (review X7; 31 to 33 CPU-s a corner in this run, against about 21), which is in each
+  of the run's fourteen model sets. By bench: lane 32.6, flow 28.7 (23.1 in the detailed route), faults
+  16.7, pi 13.4, model 8.0, sampler 6.8, idle 1.7, logic 1.0 CPU minutes. This machine ran the deck
+  faster than on 64a5476, so the CPU minutes fell while the reference minutes stayed.

@@ -32,3 +32,12 @@
   lane-long` shows where it turns over 800 bits.
 - Cost: the sweep runs 134 periods instead of 69, 44 to 49 CPU-s instead of 21 at each corner, about
   25 CPU-s more in each of the sign-off run's model sets.
+- Long runs (`make lane-long`, 800 bits, on c4a923f at slow_hot and its merge with the pair form at
+  fast_cold): 0 errors in 644 and 645 bits; the code turned at 10, 13 and 10 at slow_hot (model 12) and
+  at 56, 59 and 56 at fast_cold (model 59). At slow_hot the cycle's centre, 11.5, is where the crossing
+  figure puts the data centre. At fast_cold the centre, 57.5, lies a code below it, so there the edge
+  votes balance about a code earlier than the median crossing. That is open: the crossing figures agree
+  (0.19 ps), and nothing in these runs says why the votes do not.
+- The sign-off run of fdc0178 gave the same crossing figures at every corner (0.72, 0.27, 0.71 and
+  0.19 ps; 0.27 and 0.59 ps with doubled loads at slow_hot and slow_cold), with the sweep at 31 to 33
+  CPU-s a corner in that run.
