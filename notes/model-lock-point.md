@@ -40,4 +40,5 @@
   (0.19 ps), and nothing in these runs says why the votes do not.
 - The sign-off run of fdc0178 gave the same crossing figures at every corner (0.72, 0.27, 0.71 and
   0.19 ps; 0.27 and 0.59 ps with doubled loads at slow_hot and slow_cold), with the sweep at 31 to 33
-  CPU-s a corner in that run.
+  CPU-s a corner in that run, and against that run's own pi bench the model's move stood within the
+  same 0.31 to 0.55 ps.
