@@ -2,12 +2,14 @@
 
 16 Gb/s NRZ receiver slice, ASAP7 predictive 7 nm FinFET, 0.7 V +-5 %, 0 to 105 C, pad to a 32-bit word
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
-64a5476 (`.ci/run` from a clean clone with an empty HOME and CI=true, 2026-12-22 from 23:15 UTC:
+fdc0178 (`.ci/run` from a clean clone with an empty HOME and CI=true, 2026-12-23 from 02:18 UTC:
 `signoff run -j 4 signoff/lahar.toml` on 8 cores, alone on the machine), bench as named. It ended in
 SIGNOFF PASS with all four planted faults caught. The eye and training plots were drawn from the lane
-folders of that run. The transistor figures are from ngspice runs of the schematic with estimated wire
-loads (0.15 fF a net), the model figures from the link model with parameters from block runs at the
-same corner, and every error rate of the model is an estimate with the noise and jitter that it states.
+folders of the earlier sign-off run of 64a5476 and were not redrawn, so the slow_hot plots start at
+code 13, the model's code before its interpolator sweep was mended (design review X7). The transistor
+figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net), the model
+figures from the link model with parameters from block runs at the same corner, and every error rate of
+the model is an estimate with the noise and jitter that it states.
 
 ## How the lane is trained
 
@@ -36,28 +38,53 @@ taken at the same instants for the same pattern with its noise off.
 | Corner | Loads | Model's code; trims (D0, E0, D1, E1) | Window (ns), bits, updates | Codes held, offset | Loop delay, newest / oldest decision (word clocks) | Errors / bits, edge errors | Eye, transistors / model (mV), after the pin | Eye error | Trained |
 |---|---|---|---|---|---|---|---|---|---|
 | typical | nominal | 52; 63, 65, 63, 63 | 8.56 to 17.80, 148, 3 | 50 to 52, -1.32 | 2.13 / 4.13 | 0 / 148, 0 | 188.3 / 199.5, 9.7 ps | 5.99 % | 1 |
-| slow_hot | nominal | 13; 63, 65, 63, 63 | 8.53 to 17.74, 148, 3 | 10 to 13, -1.37 | 2.15 / 4.15 | 0 / 148, 0 | 173.9 / 175.9, 13.7 ps | 1.12 % | 1 |
-| slow_cold | nominal | 13; 63, 65, 63, 63 | 8.52 to 17.74, 148, 3 | 10 to 13, -1.37 | 2.15 / 4.14 | 0 / 148, 0 | 210.3 / 218.2, 13.3 ps | 3.75 % | 1 |
+| slow_hot | nominal | 12; 63, 65, 63, 63 | 8.52 to 17.74, 148, 3 | 10 to 12, -1.35 | 2.15 / 4.15 | 0 / 148, 0 | 170.6 / 174.0, 13.7 ps | 1.99 % | 1 |
+| slow_cold | nominal | 11; 63, 65, 63, 63 | 8.51 to 17.74, 148, 3 | 10 to 11, -0.87 | 2.15 / 4.14 | 0 / 148, 0 | 216.7 / 226.5, 13.3 ps | 4.51 % | 1 |
 | fast_cold | nominal | 59; 63, 65, 63, 63 | 8.54 to 17.80, 149, 3 | 56 to 59, -1.38 | 2.13 / 4.12 | 0 / 149, 0 | 168.5 / 181.5, 7.1 ps | 7.70 % | 1 |
-| slow_hot | doubled | 5; 63, 65, 63, 63 | 8.68 to 17.87, 148, 3 | 4 to 6, -0.42 | 2.17 / 4.17 | 0 / 148, 0 | 170.4 / 174.0, 14.2 ps | 2.12 % | 1 |
-| slow_cold | doubled | 7; 63, 65, 63, 63 | 8.67 to 17.86, 148, 3 | 4 to 7, -1.37 | 2.16 / 4.16 | 0 / 148, 0 | 211.3 / 218.8, 13.8 ps | 3.55 % | 1 |
+| slow_hot | doubled | 6; 63, 65, 63, 63 | 8.68 to 17.86, 148, 3 | 3 to 6, -1.36 | 2.17 / 4.17 | 0 / 148, 0 | 170.7 / 174.1, 14.2 ps | 1.97 % | 1 |
+| slow_cold | doubled | 6; 63, 65, 63, 63 | 8.66 to 17.86, 148, 3 | 4 to 6, -1.32 | 2.16 / 4.16 | 0 / 148, 0 | 218.0 / 224.5, 13.8 ps | 2.99 % | 1 |
 
 Each run simulates 300 bits (19.05 ns), with the dividers released at 0.25 ns. The CDR sees the
 deserialiser's first valid word at the fourth word clock edge and takes its first vote at the fifth,
-at 8.52 to 8.56 ns at nominal loads and at 8.67 and 8.68 ns with doubled loads, and one every 4 ns
+at 8.51 to 8.56 ns at nominal loads and at 8.66 and 8.68 ns with doubled loads, and one every 4 ns
 after that. At typical the code went 52 to 51 at 9.56 ns, 50 at 13.56 and back to 51 at 17.56 ns, one
 step after each vote. Until the accumulator was loaded to half a code (review W2) a step 3 ns after
 the first vote followed no vote, because a negative rate borrowed at once, and the window's mean
-code lay 2.00 codes below the model's in all six runs. That step is gone. In five of the six runs the
-first two votes step the code down (at slow_hot, slow_cold and fast_cold, and at slow_cold with
-doubled loads, the third does too), and the mean lies 1.32 to 1.38 codes below the model's. At
-slow_hot with doubled loads the code steps down once and then up twice, and the mean lies 0.42 codes
-below. In those five runs the transistors' centre at these codes therefore lies a code or more below
-the model's. The model takes each code's phase from one period of the interpolator after the code
-change, which the pi bench found up to 5.5 degrees off its settled phase (`signoff/pending`, row
-`model-pi-sweep`). With three updates in the window the offset is what this run saw, not a long-run
-figure. The lane's own word clock falls within 0.13 to 2.50 ps of the table that times the pi bench's
-and the model's code lines (`word_fall_error_ps`), and the bench fails beyond 5 ps.
+code lay 2.00 codes below the model's in all six runs. That step is gone. In all six runs the first
+vote steps the code down. The second steps it down again everywhere but at slow_cold, where it
+leaves the code at 10. The third steps the code back up at typical and at slow_cold at both loads,
+leaves it at slow_hot, and steps it down once more at fast_cold and at slow_hot with doubled loads.
+The window's mean therefore lies 0.87 to 1.38 codes below the model's (`code_offset`). With three
+updates, and votes that act two updates late, that is the start of the loop's limit cycle rather than
+where the loop holds.
+
+Where the data sit against the samplers at the model's code is measured before the loop moves. Over
+the bits decided from 3.0 ns to the loop's first step (55 zero crossings), the lane bench takes the
+median zero crossing at the samplers' input less the midpoint of the data samplers' own instants
+around it (`crossing_error_ps`, negative where the samplers sit late), and the model's same figure
+over the same bits (`model_crossing_error_ps`). Their difference (`crossing_agreement_ps`) is read by
+the row `model_timing_agreement`, which allows one code (1.95 ps) at the four corners. The doubled-load
+runs print the same figures.
+
+| Corner | Loads | Model's code | Crossing less midpoint, transistors / model (ps) | Difference (ps) |
+|---|---|---|---|---|
+| typical | nominal | 52 | +0.18 / +0.90 | 0.72 |
+| slow_hot | nominal | 12 | -1.20 / -1.47 | 0.27 |
+| slow_cold | nominal | 11 | +0.87 / +1.59 | 0.71 |
+| fast_cold | nominal | 59 | -1.02 / -1.21 | 0.19 |
+| slow_hot | doubled | 6 | -0.94 / -1.21 | 0.27 |
+| slow_cold | doubled | 6 | +0.09 / +0.68 | 0.59 |
+
+At every corner and load the lane's crossing lies within 1.20 ps, about 0.6 of a code, of the midpoint,
+and the model puts it within 0.72 ps of the lane. The model used to take each code's phase from the
+first crossing after a one-period code change, which at the slow corners landed up to 2.6 ps short of
+the settled phase, so its code put the samplers about two codes late there. Its interpolator sweep now
+holds each code two periods and reads the second, the settled phase that the lane holds for two words.
+Against the sign-off run of 64a5476 the model's code moved from 13 to 12 at slow_hot and to 11 at
+slow_cold, and with doubled loads from 5 to 6 and from 7 to 6 (design review X7, note
+"model-lock-point"). The 800-bit runs at the end of this section show where the loop turns. The lane's
+own word clock falls within 0.12 to 2.50 ps of the table that times the pi bench's and the model's code
+lines (`word_fall_error_ps`), and the bench fails beyond 5 ps.
 
 The loop delay runs from a vote's decisions to the first interpolator line that moves at the
 latches' outputs, the largest over the window's updates: 2.13 to 2.17 word clocks from the newest
@@ -65,11 +92,11 @@ decision in a vote and 4.12 to 4.17 from the oldest, 64 bits earlier (the first 
 which has no carried-over pair, is left out of the second figure). The horizontal budget counts a
 dither of (2D + 1) = 5 codes (9.8 ps pp) for a delay of 3.5 word clocks from the oldest decision, D =
 2 updates. The measured 4.1 word clocks is still 2 updates, so the limit cycle is 5 codes. On the
-transistors the runs held 2 to 3 codes (`code_high` less `code_low`) over three updates. On the model
-at +-200 ppm, over 2000 words after RUN, the code's peak-to-peak about its trend was 7.9 to 8.5 codes
+transistors the runs held 1 to 3 codes (`code_high` less `code_low`) over three updates. On the model
+at +-200 ppm, over 2000 words after RUN, the code's peak-to-peak about its trend was 7.1 to 7.8 codes
 at the four corners (`model_dither_codes`), and the logic bench's stub at +-200 ppm with 0.01 UI rms
 of phase noise held -3.7 to +3.7 codes about the lane's centre (case 12). Both exceed the 5 codes of
-the budget by 2.4 to 3.5 codes, because their noise and jitter move the votes beyond the noiseless
+the budget by 2.1 to 2.8 codes, because their noise and jitter move the votes beyond the noiseless
 limit cycle. The jitter tolerance below carries the loop's own tracking error, dither included.
 
 Pull-in from far off is the model's job. `make lane-pullin` starts the transistor lane at typical 4 codes
@@ -83,6 +110,26 @@ typical runs cross the same codes in opposite directions (52 to 50 down, 48 to 5
 two words the bang-bang votes near the centre of this wide eye depend on which stretch of PRBS7 they see,
 and the loop wanders over a few codes there, inside the dither budget above.
 
+### The loop over 800 bits (`make lane-long`)
+
+The sign-off lane holds three updates, too few to show where the loop settles. `make lane-long`
+runs the same lane for 800 bits from the model's code, eleven updates after the first. The runs were
+made on c4a923f (slow_hot) and on its merge with the pair form (fast_cold); the lane's decks and the
+model's block runs are the same on fdc0178. Both ran without an error, and the code walked a limit cycle
+of four codes, turning about every three updates, as a bang-bang loop with two updates of delay does.
+
+| Corner | Model's code | Codes after each update | Turns at | Mean less the model's code | Errors / bits |
+|---|---|---|---|---|---|
+| slow_hot | 12 | 11, 10, 11, 12, 13, 12, 11, 10, 11, 12 | 10, 13, 10 | -0.88 | 0 / 644 |
+| fast_cold | 59 | 58, 57, 56, 57, 58, 59, 58, 57, 56, 57, 58 | 56, 59, 56 | -1.65 | 0 / 645 |
+
+At slow_hot the cycle's centre (11.5) lies where the crossing figure puts the lane's data centre at the
+model's code (half a code below it, `crossing_error_ps` -1.20). At fast_cold the centre (57.5) lies 1.5
+codes below the model's code, although the crossing figure puts the data centre only half a code below
+(-1.02 ps) and agrees with the model's within 0.19 ps. There the edge votes balance about a code
+earlier than the median crossing, which this run does not explain. It is not a row, but it is an open
+finding for the scan's time margins at fast_cold.
+
 ## Clock pins (design review L1, L2)
 
 The four 8 GHz phases at the samplers' clock pins, averaged over every whole cycle of the counted
@@ -93,8 +140,8 @@ and the duty at vdd/2.
 | Corner | Spacing I-Q, Q-Ib, Ib-Qb, Qb-I (ps) | Low, high at the pins (V) | Duty (%) |
 |---|---|---|---|
 | typical | 31.21 to 31.26 | -0.0095 / 0.7143 (vdd 0.700) | 50.01 to 50.06 |
-| slow_hot | 31.22 to 31.24 | 0.0030 / 0.6715 (vdd 0.665) | 50.07 to 50.11 |
-| slow_cold | 31.21 to 31.25 | -0.0052 / 0.6774 (vdd 0.665) | 50.15 to 50.18 |
+| slow_hot | 31.23 to 31.25 | 0.0030 / 0.6714 (vdd 0.665) | 50.09 to 50.12 |
+| slow_cold | 31.24 to 31.26 | -0.0052 / 0.6773 (vdd 0.665) | 50.19 to 50.23 |
 | fast_cold | 31.21 to 31.25 | -0.0149 / 0.7534 (vdd 0.735) | 50.22 to 50.24 |
 
 ## Retiming handoffs (design review R1, R2)
@@ -107,17 +154,17 @@ slow_hot: setup 3.6 to 6.6 ps, hold at most 2.4 ps, `benches/blocks/demux_apertu
 
 | Handoff (setup / hold, ps) | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| samplers->align (CKIb) | 66.3 / 28.9 | 51.9 / 39.1 | 58.3 / 36.6 | 72.5 / 22.2 |
-| samplers->align (CKI) | 67.3 / 28.8 | 52.4 / 39.0 | 56.1 / 36.6 | 72.3 / 22.2 |
-| align->1:2 at 4 GHz | 78.1 / 42.6 | 79.7 / 35.9 | 77.6 / 38.9 | 75.9 / 46.3 |
+| samplers->align (CKIb) | 66.3 / 28.9 | 55.9 / 39.1 | 57.5 / 36.6 | 72.5 / 22.2 |
+| samplers->align (CKI) | 67.3 / 28.8 | 54.8 / 39.1 | 57.1 / 36.6 | 72.3 / 22.2 |
+| align->1:2 at 4 GHz | 78.1 / 42.6 | 79.6 / 35.9 | 77.6 / 39.1 | 75.9 / 46.3 |
 | 4 GHz->1:2 at 2 GHz | 123.5 / 110.4 | 125.2 / 106.1 | 124.3 / 107.8 | 123.6 / 112.9 |
-| 2 GHz->logic 1 GHz | 231.8 / 258.6 | 228.0 / 260.2 | 228.9 / 259.5 | 234.4 / 257.2 |
+| 2 GHz->logic 1 GHz | 231.8 / 258.6 | 228.0 / 260.4 | 228.9 / 259.8 | 234.4 / 257.2 |
 
 With the loop closed the edge samplers decide on the data crossings. In the first such run one E0
 decision at slow_hot took about 62 ps, and through the hold inverters that align then had on its edge
 flops it left 14.0 ps of setup into CKI (`.ci/run` from a clean clone of b247012, which failed on it).
 The edge flops now take E0 and E1 straight from their samplers, where the edge samples have a quarter
-period more hold than the data samples, and the least setup into align at slow_hot is 51.9 ps. The
+period more hold than the data samples, and the least setup into align at slow_hot is 54.8 ps. The
 logic's clock tree delay comes off the last hold figure. The flow's SDC takes its input delays on
 `d` and `e` from this table's least figures (section "The logic through the ASAP7 flow").
 
@@ -192,9 +239,9 @@ The sign-off runs the first two of the 16 named seeds (11 and 23) at each corner
 of its whole run. Its budget is 200 reference minutes, that is CPU minutes scaled by the typical CTLE
 pulse deck's CPU on the reference machine (32.4 CPU-s) over its CPU on the machine that ran. The
 machine's figure now comes from `make yardstick`, the least of five lone runs of that deck before
-`make test`, in place of the one deck inside the run. In the run of 64a5476 the five cost 13.04, 12.35,
-12.00, 12.49 and 12.31 CPU-s, so its 117.5 CPU minutes (36.7 wall minutes, `make yardstick` and
-`make test`) make 317.4 reference minutes, over the budget (pending row `ci-budget`).
+`make test`, in place of the one deck inside the run. In the run of fdc0178 the five cost 11.50, 11.45,
+11.29, 11.51 and 11.31 CPU-s, so its 110.5 CPU minutes (35.7 wall minutes, `make yardstick` and
+`make test`) make 317.0 reference minutes, over the budget (pending row `ci-budget`).
 `make -j6 sampler-seeds` runs all 16 at the same corners; the next table is its run on commit c060ab9,
 whose bench holds each ramp's start level one period and refuses a crossing wider than two of its steps
 (review W5). That run predates the CTLE's
@@ -326,12 +373,12 @@ their SPICE forms lose 0.04 and 0.07 dB more than the model, against 0.01 dB les
 
 ## The link model
 
-| Corner | Code found | Model eye (mV) | Eye at 1e-12, estimate (mV) | Noise at the sampler input, CTLE / sampler (mV rms) | Sampling instant after the clock pin (ps) | Trim LSB (mV) |
-|---|---|---|---|---|---|---|
-| typical | 52 | 197.54 | 150.61 | 2.74 / 0.80 | 9.7 | 2.13 |
-| slow_hot | 13 | 175.55 | 133.34 | 2.62 / 0.91 | 13.7 | 1.96 |
-| slow_cold | 13 | 218.16 | 174.43 | 2.56 / 0.67 | 13.3 | 1.96 |
-| fast_cold | 59 | 179.16 | 127.52 | 2.80 / 0.82 | 7.1 | 2.37 |
+| Corner | Code found | Model eye (mV) | Eye at 1e-12, estimate (mV) | Noise at the sampler input, CTLE / sampler (mV rms) | Sampling instant after the clock pin (ps) | Trim LSB (mV) | Interpolator INL, model's sweep (deg) | Crossing less midpoint, one PRBS7 period (ps) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 52 | 196.60 | 149.54 | 2.74 / 0.80 | 9.7 | 2.13 | 2.61 | +0.81 |
+| slow_hot | 12 | 174.19 | 132.80 | 2.62 / 0.91 | 13.7 | 1.96 | 1.96 | -1.31 |
+| slow_cold | 11 | 222.76 | 179.45 | 2.56 / 0.67 | 13.3 | 1.96 | 3.38 | +1.14 |
+| fast_cold | 59 | 179.11 | 127.46 | 2.80 / 0.82 | 7.1 | 2.37 | 5.20 | -0.85 |
 
 The model's eye is PRBS7 at the data samplers' own instants at the code that the logic found, noise
 off. The eye at 1e-12 is an estimate from the statistical eye: the ISI distribution of the measured
@@ -342,45 +389,101 @@ is low-passed above 18 GHz to leave out the samplers' kickback (note "sampler: k
 output"), and the superposition of pulses is linear only to within 6 to 13 % of the peak (the CTLE
 compresses; `model_params.json` of each run gives the figure).
 
-For the CTLE training the model also needs the pulse for any channel and code, so we build it from the
-CTLE's small-signal response (`model/ctle_pulse.py`). One ngspice AC run at the corner holds the
-termination, both CTLE stages and the four samplers as the pulse deck has them, and drives the pins from
-50 ohm a side with no pads, because the pads belong to the channel's S21. It gives the pins' voltage and
-the sampler input at all 16 codes, from 0 to 30 GHz in steps of 50 MHz. The pulse is the inverse FFT of
-the transmitter's pulse times S21, the pins' mismatch against the channel's S22 and the CTLE's response,
-low-passed as the deck's h. An AC run cannot clock the samplers, so two of their clocks are held high and
-two low, as the lane's four phases are at any instant.
+The model's phase at each code comes from its own interpolator sweep, which holds each code two periods
+and reads the second (design review X7). Its INL is in the table, against the pi bench's 3.66, 2.25,
+3.40 and 5.59 degrees at the same corners (section "The interpolators at the sampler pins"). At
+slow_hot the sweep's least step is -0.16 degrees, a reversal of 0.055 ps that the pi bench, which reads
+the sampler pins, does not show (no reversal at any corner). The lane bench's own model runs with
+doubled loads give 2.93 degrees at slow_hot and 5.41 at slow_cold, where the least step is -0.88
+degrees (0.30 ps), and the pi bench with doubled loads shows no reversal there either. The last column
+is the lane bench's crossing figure (section "How the lane is trained") taken on the model alone over
+one PRBS7 period, 64 crossings from 3.0 to 10.94 ns.
 
-| Corner | Worst difference (% of the deck's peak) | Peak | Main cursor | First post-cursor | AC run (CPU-s) |
-|---|---|---|---|---|---|
-| typical | 11.15 | +7.24 % | +7.21 % | +25.30 % | 10.80 |
-| slow_hot | 18.12 | +13.52 % | +13.34 % | +125.48 % | 8.20 |
-| slow_cold | 13.78 | +9.29 % | +9.19 % | +31.54 % | 10.04 |
-| fast_cold | 7.97 | +4.47 % | +4.49 % | +31.87 % | 12.85 |
+For the CTLE training the model also needs the pulse for any channel and code (`model/ctle_pulse.py`).
+One ngspice AC run at the corner holds the termination, both CTLE stages and the four samplers as the
+pulse deck has them, and drives the pins from 50 ohm a side with no pads, because the pads belong to the
+channel's S21. It gives the pins' voltage, each stage's gates, sources and output at all 16 codes, from 0
+to 30 GHz in steps of 50 MHz. An AC run cannot clock the samplers, so two of their clocks are held high
+and two low, as the lane's four phases are at any instant. One DC sweep of the pins' differential EMF
+gives each stage's static curve, and it serves every code, because the code switches only the
+degeneration capacitors.
 
-The table compares the AC-based pulse with the pulse deck's on the 15 dB channel at code 6
-(`ctle_pulse_agreement_pct` is the first column), from the model bench. Only fast_cold is within the
-plan's 10 %. The deck's 0.4 V swing compresses the CTLE, and at a tenth of that swing the same comparison
-gives 2.57 % at typical and 2.99 % at slow_hot (note "model: the AC-based CTLE pulse misses the pulse
-deck's by more than 10 %"). The post-cursors are a few millivolts, so their percentages are large. The
-AC-based pulse therefore overstates the eye at the lane's swing by the CTLE's compression.
+At the lane's swing the stages compress, and more at the pulse's edges than at DC, where the source
+resistor takes up most of the input. The model therefore passes the pins' waveform for a lone 1 and for
+all zeros through the two stages in the time domain, each stage as its input pair's large-signal current
+inside its degeneration network (the pair form; its equations are in the module). The pins' waveform is
+the transmitter's pulse times S21 and the pins' mismatch against the channel's S22. The pulse is the
+difference of the two outputs, low-passed as the deck's h. Each channel has its own window, taken from
+its own pulse: it opens 5 UI before the main lobe and lasts until the channel's pulse stays under
+0.35 % of its peak, and the pulse deck places its kickback template and clocks from the same delay.
+Both the deck and the model fail a pulse whose peak lies within 3 UI of the window's edge or whose part
+outside the window reaches 0.3 % of its peak.
+
+| Channel | Window after the bit (ns) | Length (UI) | Clocks placed for a peak at (ns) |
+|---|---|---|---|
+| 10 dB | 0.55 | 32 | 0.85 |
+| 15 dB | 1.00 | 40 | 1.30 |
+| 20 dB | 1.45 | 56 | 1.76 |
+
+The model bench compares the pair form's pulse with the pulse deck's on the 15 dB channel at code 6 at
+every corner and prints the figures below (`ctle_pulse_agreement_pct` and its cursor lines, the
+linear and Wiener forms beside it, and the CPU of the AC run and the DC sweep). The cursors are in %
+of the deck's own cursor. The deck's first post-cursor at slow_hot is only 1.89 mV and its second at
+fast_cold 0.95 mV, which is why those two figures are large.
+
+| Corner | Worst difference, pair form (% of the deck's peak) | Peak | Main cursor | First post-cursor | Second post-cursor | Worst difference, linear / Wiener form (%) | AC run / DC sweep (CPU-s) |
+|---|---|---|---|---|---|---|---|
+| typical | 4.12 | +2.17 % | +2.19 % | -4.22 % | +6.30 % | 11.15 / 6.95 | 9.36 / 0.65 |
+| slow_hot | 4.89 | +3.10 % | +3.06 % | +75.60 % | -2.68 % | 18.12 / 9.82 | 7.13 / 0.65 |
+| slow_cold | 5.79 | +3.17 % | +3.14 % | +7.15 % | +5.69 % | 13.78 / 9.16 | 9.65 / 0.68 |
+| fast_cold | 3.54 | +1.53 % | +1.56 % | +2.16 % | +105.95 % | 7.97 / 5.20 | 11.69 / 0.65 |
+
+`make ctle-pulses` runs the transistor pulse deck at codes 0, 6 and 15 on the three channels at typical
+and slow_hot. On 9181ea1 every deck agrees with the model within the plan's 10 % of its peak. The
+largest difference in the table is the worst over the window, and the cursors' differences are in % of
+the deck's own cursor (the second post-cursors are a few millivolts).
+
+| Corner | Channel | Code 0: worst / main | Code 6: worst / main | Code 15: worst / main |
+|---|---|---|---|---|
+| typical | 10 dB | 4.60 / +0.70 % | 3.71 / -0.82 % | 5.86 / -5.72 % |
+| typical | 15 dB | 4.81 / +1.42 % | 4.12 / +2.19 % | 3.78 / +0.42 % |
+| typical | 20 dB | 5.50 / +1.65 % | 5.40 / +2.75 % | 4.99 / +2.96 % |
+| slow_hot | 10 dB | 5.09 / +1.71 % | 4.12 / -0.40 % | 4.03 / -4.04 % |
+| slow_hot | 15 dB | 5.61 / +3.22 % | 4.89 / +3.06 % | 4.41 / +2.08 % |
+| slow_hot | 20 dB | 6.29 / +3.87 % | 5.95 / +4.08 % | 5.59 / +3.96 % |
+
+The training will rank codes by how long the eye stays open, its height breaking ties. At typical the
+model's statistical eye at 2e-4 (the rate that the margin scan's 512 words a point resolve) and the
+decks' peak-distortion eye, each ranked that way, pick the same code among 0, 6 and 15 on every channel.
+
+| Channel | Decks' best (open) | Model's best among 0, 6, 15 (width at 2e-4) | Model's best of all 16 |
+|---|---|---|---|
+| 10 dB | 0 (56.0 ps) | 0 (51.9 ps) | 1 |
+| 15 dB | 6 (50.5 ps) | 6 (46.7 ps) | 5 |
+| 20 dB | 6 (45.0 ps) | 6 (40.1 ps) | 8 |
+
+By height alone the decks pick code 15 on every channel and the model picks 15 on the 15 and 20 dB
+channels but 6 on the 10 dB channel, where it puts code 15's eye at 210 mV against the deck's 241 mV.
+The run cost 244 CPU-s of decks, 22 of AC runs and DC sweeps and 90 of the model's other runs (202 s of
+wall time, three runs at once). The linear form, kept beside the pair form, stood 9.8 to 23.9 % off the
+same decks (notes "ctle-pulse-window" and "ctle-pulse-agreement").
 
 ## The logic on the model
 
 | Corner | Code found | Trims (D0, E0, D1, E1) | Relock after 10 us idle, +200 / -200 ppm (word clocks) | Lock held both ways (ppm) |
 |---|---|---|---|---|
 | typical | 52 | 63, 65, 63, 63 | 86 / 86 | 900 |
-| slow_hot | 13 | 63, 65, 63, 63 | 86 / 86 | 900 |
-| slow_cold | 13 | 63, 65, 63, 63 | 86 / 86 | 900 |
-| fast_cold | 59 | 63, 65, 63, 63 | 86 / 91 | 900 |
+| slow_hot | 12 | 63, 65, 63, 63 | 91 / 86 | 900 |
+| slow_cold | 11 | 63, 65, 63, 63 | 91 / 86 | 900 |
+| fast_cold | 59 | 63, 65, 63, 63 | 86 / 91 | 800 |
 
 Relock counts reference word clocks from the exit request to the first received word that matches the
 bits sent and starts a clean run of 64 words; the limit is 128. The lock search holds each offset for
 2000 words after RUN with every word matching the bits sent, at 200, 500, 800, 900, 1000, 1500 and
 2000 ppm in turn, both signs, and stops at the first that fails: 1000 ppm is past the integrator's
-limit of one code a word (976.6 ppm). Every corner held 900 ppm, against the 200 ppm that the row
-asks for. The same holds at +-200 ppm give the dither above (`model_dither_codes`, 7.9 to 8.5 codes
-peak to peak about the trend).
+limit of one code a word (976.6 ppm). Typical and both slow corners held 900 ppm and fast_cold held
+800 ppm (it missed at 900), against the 200 ppm that the row asks for. The same holds at +-200 ppm give
+the dither above (`model_dither_codes`, 7.1 to 7.8 codes peak to peak about the trend).
 
 The logic bench (`benches/logic.py`, cocotb on Verilator and a reset test in Icarus) runs 23 cases with
 no failure in the same run: bring-up, calibration beyond the trim range, the design review's R9 cases,
@@ -412,15 +515,15 @@ in the tracking error.
 
 | Corner | Tolerated at 10 MHz (UIpp) | First miss (UIpp) | Tracking error at the tolerated step, pp (ps) | Estimated BER there | Noise at the sampler input, rms (mV) |
 |---|---|---|---|---|---|
-| typical | 0.497 | 0.508 | 38.1 | 5.7e-15 | 2.86 |
-| slow_hot | 0.409 | 0.418 | 35.9 | 2.4e-14 | 2.77 |
-| slow_cold | 0.418 | 0.427 | 36.8 | 2.8e-18 | 2.65 |
-| fast_cold | 0.497 | 0.508 | 38.9 | 2.7e-13 | 2.92 |
+| typical | 0.456 | 0.465 | 37.9 | 6.7e-16 | 2.86 |
+| slow_hot | 0.409 | 0.418 | 35.3 | 1.5e-14 | 2.77 |
+| slow_cold | 0.456 | 0.465 | 37.1 | 7.8e-13 | 2.65 |
+| fast_cold | 0.497 | 0.508 | 39.4 | 4.9e-13 | 2.92 |
 
 The row asks for 0.3 UIpp at every corner, and the least, 0.409 UIpp, is at slow_hot. Each step counted 8192
 data bits, none wrong, and its BER is the bathtub's estimate, not a count. Over frequency (`make jtol`,
 typical, `doc/plots/jtol_typical.png`, run on 532232d) the tolerance falls from 2.87 UIpp at 1 MHz (1.60
-at 2 MHz, 0.67 at 5 MHz, 0.436 at 10 MHz in that run, 0.497 in the sign-off run) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
+at 2 MHz, 0.67 at 5 MHz, 0.436 at 10 MHz in that run, 0.456 in the sign-off run) as the loop's slew limits its tracking, has its least, 0.35 UIpp, at 20 MHz,
 where the loop's two-word update and its delay make the tracking error larger than the jitter itself
 (37.3 ps pp against 21.9 ps), and rises again to 0.47 and 0.51 UIpp at 50 and 100 MHz, where the loop no
 longer follows and the eye's own width at 1e-12 (about 39 ps at typical, less the dither) is what
@@ -449,19 +552,19 @@ corner"). The SDC (`flow/lahar_logic.sdc`, in ps) gives the three clocks and the
 The bounds once came from the sign-off run of 50847eb with nothing to spare, and the lane later came
 0.2 ps inside the hold bound at fast_cold (note "flow: the SDC's lane inputs from an older lane, with
 no guard"). The lane bench now reads the two bounds from the SDC and fails where its own handoff into
-the logic leaves them: in the sign-off run of 64a5476 it lands 4.64 to 8.91 ps inside them
+the logic leaves them: in the sign-off run of fdc0178 it lands 4.55 to 8.92 ps inside them
 (`logic_input_margin_ps`, least at slow_hot with doubled loads). The clocks are propagated from the pins, so the logic's own clock tree comes off
 the hold side of the 1 GHz capture. `flow/timing.tcl` times the design at each Liberty corner on its own (slow: SS, 0.63 V,
 100 C; fast: FF, 0.77 V, 25 C).
 
 | Run | Parasitics | Setup slack, slow / fast (ps) | Hold slack, slow / fast (ps) | DRC |
 |---|---|---|---|---|
-| sign-off flow bench, 64a5476, after the clock tree | estimated from the placement | 15.0 / 214.6 | 52.6 / 20.1 | not checked there |
+| sign-off flow bench, fdc0178, after the clock tree | estimated from the placement | 15.0 / 214.6 | 52.6 / 20.1 | not checked there |
 | the same run, routed | extracted from the routed layout | 16.5 / 214.2 | 53.0 / 19.4 | 0 violations left by the detailed router |
 
 The logic's size is printed by the flow bench in every run: 6,323 cells and 862 flops after synthesis,
 and 6,849 cells, 6,907 nets and 23,514 pins after the floorplan's tie repair (sign-off run of
-64a5476), against the plan's 7,000 cells. Before the review's cut (W11) it was 8,003 cells and 1,249
+fdc0178), against the plan's 7,000 cells. Before the review's cut (W11) it was 8,003 cells and 1,249
 flops after synthesis and 9,254 cells after tie repair, because every register and status bit was
 copied across the clock domains and every flop was the kit's set-and-reset flop with a tie cell on
 its unused pin. The registers now live in the domain that uses them and cross one at a time, the data
@@ -475,10 +578,10 @@ is timed on the flow's extracted parasitics. Every step runs on 2 threads on a m
 more, 1 below that: the sign-off run keeps up to four single-threaded benches beside the flow on 8
 cores, so 2 threads take cores that would otherwise idle, and 2 was also the cheapest count in CPU
 (the route of nearly the same logic cost 27.5 CPU minutes on 8 threads, 19.2 on 2 and 19.8 on 1).
-In the sign-off run of 64a5476 the flow bench took 29.5 CPU minutes, 23.4 of them in the detailed
+In the sign-off run of fdc0178 the flow bench took 28.7 CPU minutes, 23.1 of them in the detailed
 route's step (pin access and routing; 1,551 violations after its first pass and none after its fifth).
-With the least of the five lone pulse decks of `make yardstick` before the run, 12.00 CPU-s, that
-makes 63.2 reference minutes for the route, against the plan's 35 (pending row `flow-route-cpu`).
+With the least of the five lone pulse decks of `make yardstick` before the run, 11.29 CPU-s, that
+makes 66.3 reference minutes for the route, against the plan's 35 (pending row `flow-route-cpu`).
 Fourteen settings of the flow (utilisation, density, padding,
 layers, routability-driven placement, the global router's capacity on M2, ABC's area script) moved
 it between -3 and +44 % or did not route (note "flow: the detailed route's CPU hardly moves with the
@@ -489,7 +592,7 @@ minutes.
 The layout's fault, `tests/faults/flow_clk_1g_period.patch`, writes clk_1g's period as 500 ps in the
 SDC: the lane inputs arrive 250 to 280 ps after each edge and the other edge then comes 250 ps
 after it, so the placed design has -33.4 ps of setup slack and the bench stops there, in 2.1 CPU
-minutes (sign-off run of 64a5476) (a first try, the lane inputs' latest arrival written 472.2 ps for 272.2, left 22.7 ps of
+minutes (sign-off run of fdc0178) (a first try, the lane inputs' latest arrival written 472.2 ps for 272.2, left 22.7 ps of
 setup slack at the fast corner after the clock tree's repair and was not caught).
 
 ## Margins at every corner
@@ -502,15 +605,15 @@ worst of the 16 seeds of `make sampler-seeds` on c060ab9 (an earlier run with no
 | Corner | Loads | Eye (mV) | Least handoff (ps) | Residual offset (mV) | INL (deg) | Relock, +200 / -200 ppm (word clocks) | Lock range (ppm) | Jitter tolerance at 10 MHz (UIpp) | Model eye error (%) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | | >= 40 (slow) | >= 15 | <= 12 | <= 12 (slow) | <= 128 | >= 200 | >= 0.3 (stretch) | <= 20 | <= 1.1 (typical) |
-| typical | nominal | 188.3 | 28.8 | 1.92 (5.08) | 3.66 | 86 / 86 | 900 | 0.497 | 5.99 | 0.1836 |
-| slow_hot | nominal | 173.9 | 35.9 | 1.62 (3.94) | 2.25 | 86 / 86 | 900 | 0.409 | 1.12 | 0.1595 |
-| slow_cold | nominal | 210.3 | 36.6 | 1.16 (5.85) | 3.40 | 86 / 86 | 900 | 0.418 | 3.75 | 0.1564 |
-| fast_cold | nominal | 168.5 | 22.2 | 1.20 (3.08) | 5.59 | 86 / 91 | 900 | 0.497 | 7.70 | 0.2170 |
-| slow_hot | doubled | 170.4 | 27.4 | 0.76 (3.97) | 3.41 | | | | 2.12 | 0.1629 |
-| slow_cold | doubled | 211.3 | 32.1 | 1.47 (5.79) | 6.33 | | | | 3.55 | 0.1601 |
+| typical | nominal | 188.3 | 28.8 | 1.92 (5.08) | 3.66 | 86 / 86 | 900 | 0.456 | 5.99 | 0.1836 |
+| slow_hot | nominal | 170.6 | 35.9 | 1.62 (3.94) | 2.25 | 91 / 86 | 900 | 0.409 | 1.99 | 0.1598 |
+| slow_cold | nominal | 216.7 | 36.6 | 1.16 (5.85) | 3.40 | 91 / 86 | 900 | 0.456 | 4.51 | 0.1567 |
+| fast_cold | nominal | 168.5 | 22.2 | 1.20 (3.08) | 5.59 | 86 / 91 | 800 | 0.497 | 7.70 | 0.2170 |
+| slow_hot | doubled | 170.7 | 27.4 | 0.76 (3.97) | 3.41 | | | | 1.97 | 0.1630 |
+| slow_cold | doubled | 218.0 | 32.2 | 1.47 (5.79) | 6.33 | | | | 2.99 | 0.1599 |
 
 The smallest margins, as fractions of their limits, are the hold into align at fast_cold (22.2 ps
-against 15 ps) and the relock at fast_cold (91 against 128 word clocks).
+against 15 ps) and the relock at slow_hot, slow_cold and fast_cold (91 against 128 word clocks).
 
 ## With every wire load doubled (cwire 0.3 fF; stretch rows)
 
@@ -520,16 +623,16 @@ where the table says.
 
 | Corner | Loads | Model's code | Eye at the samplers' instants (mV) | Residual offset, worst (mV) | Interpolator INL (deg) | Least handoff (ps) | align to 4 GHz hold (ps) | Energy (pJ/bit) |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot | nominal | 13 | 173.9 | 1.62 | 2.25 | 35.9 | 35.9 | 0.1595 |
-| slow_hot | doubled | 5 | 170.4 | 0.76 | 3.41 | 27.4 | 27.4 | 0.1629 |
-| slow_cold | nominal | 13 | 210.3 | 1.16 | 3.40 | 36.6 | 38.9 | 0.1564 |
-| slow_cold | doubled | 7 | 211.3 | 1.47 | 6.33 | 32.1 | 32.1 | 0.1601 |
+| slow_hot | nominal | 12 | 170.6 | 1.62 | 2.25 | 35.9 | 35.9 | 0.1598 |
+| slow_hot | doubled | 6 | 170.7 | 0.76 | 3.41 | 27.4 | 27.4 | 0.1630 |
+| slow_cold | nominal | 11 | 216.7 | 1.16 | 3.40 | 36.6 | 39.1 | 0.1567 |
+| slow_cold | doubled | 6 | 218.0 | 1.47 | 6.33 | 32.2 | 32.2 | 0.1599 |
 
 Both loads are read the same way: one run from the code and trims that the logic found on the model
 at that load, the eye at the samplers' own instants (13.7 and 14.2 ps after the pins at slow_hot, 13.3
 and 13.8 ps at slow_cold) over the window that opens at the loop's first update, 148 bits and three
 updates in each, with no error, no edge error and `trained` 1 in all four. With doubled loads the
-eye moves by -3.6 and +1.0 mV, the residual offset (two seeds) by -0.86 and +0.32 mV, the INL by
+eye moves by +0.1 and +1.2 mV, the residual offset (two seeds) by -0.86 and +0.32 mV, the INL by
 +1.2 and +2.9 degrees, the least handoff by -8.5 and -4.4 ps, and the energy by +2 %. The least
 handoff with doubled loads is the hold from align into the 4 GHz cells, 27.4 ps at slow_hot, where
 it was 10.7 ps before the clock repair of L1 and L2. The pi bench leaves its backward pass out with
