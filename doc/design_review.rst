@@ -703,7 +703,7 @@ Later reviews add their rows to the table.
        56 UI; at most 0.21 % of the peak outside them at codes 0, 6 and 15 on both corners, where the
        old window fails the 10 dB channel at every code and the 20 dB channel at codes 0 and 6 (0.31
        to 0.49 %). At code 15 the old window leaves 0.21 to 0.22 % of the 20 dB pulse and passes (note
-       "ctle-pulse-window"). The sign-off run of fdc0178 ran the 15 dB deck on this plan at every
+       "model: the CTLE pulse window was the 15 dB channel's on every channel"). The sign-off run of fdc0178 ran the 15 dB deck on this plan at every
        corner, byte for byte the deck of d07283e.
    * - X6
      - The model's CTLE was linear at balance, where the data's swing compresses the boost (at
@@ -720,7 +720,7 @@ Later reviews add their rows to the table.
        20 dB channels at typical and slow_hot) within 6.29 % of their peak (plan 10 %); at typical the
        model's best code by width, then height, matches the decks' among the codes run on every
        channel (0, 6 and 6). The Wiener form missed 10 % at slow_hot, code 15 (note
-       "ctle-pulse-agreement"). In the sign-off run of fdc0178 the model bench's figure at 15 dB, code
+       "model: the AC-based CTLE pulse misses the pulse deck's by more than 10 %"). In the sign-off run of fdc0178 the model bench's figure at 15 dB, code
        6 was 4.12, 4.89, 5.79 and 3.54 % at typical, slow_hot, slow_cold and fast_cold.
    * - X7
      - At the slow corners the model's code put the samplers about 3.5 ps late: over the bits before
@@ -737,7 +737,7 @@ Later reviews add their rows to the table.
      - Met on c4a923f (the lane bench at each corner): lane against model 0.72, 0.27, 0.71 and 0.19 ps
        apart at typical, slow_hot, slow_cold and fast_cold (2.30 and 3.61 ps at the slow corners
        before). The model's move a code now stands within 0.55 ps of the pi bench's settled phase
-       (note "model-lock-point"). The sign-off run of fdc0178 gave the same four figures, row
+       (note "model: the code put the samplers about two codes late at the slow corners"). The sign-off run of fdc0178 gave the same four figures, row
        ``model_timing_agreement`` met at every corner. ``make lane-long`` (800 bits) turned at 10, 13
        and 10 at slow_hot and at 56, 59 and 56 at fast_cold, 0 errors in 644 and 645 bits. At fast_cold
        the cycle's centre lies 1.5 codes below the model's code although the crossing figures agree

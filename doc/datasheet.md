@@ -4,9 +4,8 @@
 at 500 MHz. Unless a table says otherwise, every figure below comes from the sign-off run of commit
 fdc0178 (`.ci/run` from a clean clone with an empty HOME and CI=true, 2026-12-23 from 02:18 UTC:
 `signoff run -j 4 signoff/lahar.toml` on 8 cores, alone on the machine), bench as named. It ended in
-SIGNOFF PASS with all four planted faults caught. The eye and training plots were drawn from the lane
-folders of the earlier sign-off run of 64a5476 and were not redrawn, so the slow_hot plots start at
-code 13, the model's code before its interpolator sweep was mended (design review X7). The transistor
+SIGNOFF PASS with all four planted faults caught. The eye and training plots are drawn from this run's
+lane folders at typical and slow_hot, and the two 800-bit training traces from `make lane-long`. The transistor
 figures are from ngspice runs of the schematic with estimated wire loads (0.15 fF a net), the model
 figures from the link model with parameters from block runs at the same corner, and every error rate of
 the model is an estimate with the noise and jitter that it states.
@@ -82,7 +81,7 @@ the settled phase, so its code put the samplers about two codes late there. Its 
 holds each code two periods and reads the second, the settled phase that the lane holds for two words.
 Against the sign-off run of 64a5476 the model's code moved from 13 to 12 at slow_hot and to 11 at
 slow_cold, and with doubled loads from 5 to 6 and from 7 to 6 (design review X7, note
-"model-lock-point"). The 800-bit runs at the end of this section show where the loop turns. The lane's
+"model: the code put the samplers about two codes late at the slow corners"). The 800-bit runs at the end of this section show where the loop turns. The lane's
 own word clock falls within 0.12 to 2.50 ps of the table that times the pi bench's and the model's code
 lines (`word_fall_error_ps`), and the bench fails beyond 5 ps.
 
@@ -118,7 +117,7 @@ made on c4a923f (slow_hot) and on its merge with the pair form (fast_cold); the 
 model's block runs are the same on fdc0178. Both ran without an error, and the code walked a limit cycle
 of four codes, turning about every three updates, as a bang-bang loop with two updates of delay does.
 
-| Corner | Model's code | Codes after each update | Turns at | Mean less the model's code | Errors / bits |
+| Corner | Model's code | Codes after each step | Turns at | Mean less the model's code | Errors / bits |
 |---|---|---|---|---|---|
 | slow_hot | 12 | 11, 10, 11, 12, 13, 12, 11, 10, 11, 12 | 10, 13, 10 | -0.88 | 0 / 644 |
 | fast_cold | 59 | 58, 57, 56, 57, 58, 59, 58, 57, 56, 57, 58 | 56, 59, 56 | -1.65 | 0 / 645 |
@@ -129,6 +128,8 @@ codes below the model's code, although the crossing figure puts the data centre 
 (-1.02 ps) and agrees with the model's within 0.19 ps. There the edge votes balance about a code
 earlier than the median crossing, which this run does not explain. It is not a row, but it is an open
 finding for the scan's time margins at fast_cold.
+The traces are plotted in `doc/plots/lane_long_training_slow_hot.png` and
+`doc/plots/lane_long_training_fast_cold.png`.
 
 ## Clock pins (design review L1, L2)
 
@@ -466,7 +467,7 @@ By height alone the decks pick code 15 on every channel and the model picks 15 o
 channels but 6 on the 10 dB channel, where it puts code 15's eye at 210 mV against the deck's 241 mV.
 The run cost 244 CPU-s of decks, 22 of AC runs and DC sweeps and 90 of the model's other runs (202 s of
 wall time, three runs at once). The linear form, kept beside the pair form, stood 9.8 to 23.9 % off the
-same decks (notes "ctle-pulse-window" and "ctle-pulse-agreement").
+same decks (notes "model: the CTLE pulse window was the 15 dB channel's on every channel" and "model: the AC-based CTLE pulse misses the pulse deck's by more than 10 %").
 
 ## The logic on the model
 
