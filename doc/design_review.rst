@@ -739,10 +739,9 @@ Later reviews add their rows to the table.
        before). The model's move a code now stands within 0.55 ps of the pi bench's settled phase
        (note "model: the code put the samplers about two codes late at the slow corners"). The sign-off run of fdc0178 gave the same four figures, row
        ``model_timing_agreement`` met at every corner. ``make lane-long`` (800 bits) turned at 10, 13
-       and 10 at slow_hot and at 56, 59 and 56 at fast_cold, 0 errors in 644 and 645 bits. At fast_cold
-       the cycle's centre lies 1.5 codes below the model's code although the crossing figures agree
-       within 0.19 ps: the edge votes balance about a code earlier than the median crossing there, not
-       explained yet.
+       and 10 at slow_hot and at 56, 59 and 56 at fast_cold, 0 errors in 644 and 645 bits. Read code by
+       code, the lane balances 0.25 and 0.75 codes below the model's own balance there; the model's
+       code, its loop's mean, sits about half a code above that balance.
    * - X8
      - Six runs of the typical CTLE pulse deck alone on an idle 8-core machine cost 12.3 to 17.2
        CPU-s, so one run inside the sign-off run set the reference minutes to about 30 %.

@@ -122,12 +122,16 @@ of four codes, turning about every three updates, as a bang-bang loop with two u
 | slow_hot | 12 | 11, 10, 11, 12, 13, 12, 11, 10, 11, 12 | 10, 13, 10 | -0.88 | 0 / 644 |
 | fast_cold | 59 | 58, 57, 56, 57, 58, 59, 58, 57, 56, 57, 58 | 56, 59, 56 | -1.65 | 0 / 645 |
 
-At slow_hot the cycle's centre (11.5) lies where the crossing figure puts the lane's data centre at the
-model's code (half a code below it, `crossing_error_ps` -1.20). At fast_cold the centre (57.5) lies 1.5
-codes below the model's code, although the crossing figure puts the data centre only half a code below
-(-1.02 ps) and agrees with the model's within 0.19 ps. There the edge votes balance about a code
-earlier than the median crossing, which this run does not explain. It is not a row, but it is an open
-finding for the scan's time margins at fast_cold.
+Where the loop balances can be read code by code from these runs: over the stretches that each code
+was held, the median zero crossing less the edge samplers' nearest instant changes sign between codes 11
+(+0.46 ps) and 12 (-2.20 ps) at slow_hot and between 57 (+2.80 ps) and 58 (-1.21 ps) at fast_cold, so
+the lane balances near 11.2 and 57.7. The model, on its own waveform over one PRBS7 period, balances
+between 11 (+0.98) and 12 (-1.20), near 11.45, and between 58 (+0.75) and 59 (-0.91), near 58.45 (sign-off
+run of fdc0178). The lane's balance therefore lies 0.25 and 0.75 codes below the model's. The model's
+code, its loop's mean over the last 256 words, lies about half a code above the model's own balance at
+both corners, so the cycles' centres (11.5 and 57.5) lie 0.5 and 1.5 codes below the model's code. The
+medians of a stretch move by about a picosecond with the bits it holds, which limits these figures to
+about half a code.
 The traces are plotted in `doc/plots/lane_long_training_slow_hot.png` and
 `doc/plots/lane_long_training_fast_cold.png`.
 
