@@ -466,6 +466,42 @@ def model_crossing_error(params, bits, code, t_from, t_to, step=0.1e-12):
                           lane_model.data_instants(params, code, t_from - UI, t_to + UI), t_from, t_to)
 
 
+def edge_balance(t, v, edges, t_from, t_to):
+    """The zero crossings of v between t_from and t_to less the edge samplers' instant nearest to each
+    (s). The bang-bang loop balances where their median is zero; a positive median moves it later."""
+    keep = (t >= t_from) & (t <= t_to)
+    cross = wave.crossings(t[keep], v[keep], 0.0)
+    edges = np.sort(np.asarray(edges))
+    i = np.clip(np.searchsorted(edges, cross), 1, len(edges) - 1)
+    nearest = np.where(cross - edges[i - 1] < edges[i] - cross, edges[i - 1], edges[i])
+    return cross - nearest
+
+
+def balance_by_code(w, vdd, params, bits, times, codes, settle=0.3e-9):
+    """For each code the loop held after T_SETTLE: (code, lane's median of edge_balance, the model's over
+    the same stretches at its clock table, crossings), over every stretch the code was held, each from
+    `settle` after the code's lines moved."""
+    t = w["time"]
+    vd = w["v(x1.sp)"] - w["v(x1.sn)"]
+    aperture = params["sampler"]["aperture_s"]
+    edges = np.concatenate([wave.crossings(t, w[f"v(x1.{pin})"], vdd / 2, rising=True) for pin in ("ckq", "ckqb")])
+    edges = edges + aperture
+    ends = list(times[1:]) + [t[-1] - WORD / 4]
+    found = {}
+    for start, end, code in zip(times, ends, codes):
+        start = max(start + settle, T_SETTLE)
+        if end - start < 20 * UI:
+            continue
+        grid = np.arange(start, end, 0.1e-12)
+        model = edge_balance(grid, pulse.waveform(params, bits, grid),
+                             lane_model.data_instants(params, int(code), start - UI, end + UI, ("ckq", "ckqb")),
+                             start, end)
+        lane_part = edge_balance(t, vd, edges, start, end)
+        old = found.get(int(code), (np.zeros(0), np.zeros(0)))
+        found[int(code)] = (np.r_[old[0], lane_part], np.r_[old[1], model])
+    return [(code, float(np.median(a)), float(np.median(b)), len(a)) for code, (a, b) in sorted(found.items())]
+
+
 def logic_build(sim, d):
     """The RTL built in Icarus for the cocotb tests, in this run's own folder. Icarus, not Verilator:
     the tests are bound by cocotb's Python, and Verilator's C++ build cost 29 CPU-s a bench against
@@ -562,7 +598,7 @@ def transistor_run(d, name, bits, trims, header, cells, channel, vdd, params, co
     model_crossing, _ = model_crossing_error(params, bits, start, T_SETTLE, first_step)
 
     r.update({"crossing_error_s": crossing, "crossings": crossings, "model_crossing_error_s": model_crossing,
-              "first_step_s": first_step})
+              "first_step_s": first_step, "balance": balance_by_code(w, vdd, params, bits, times, codes)})
     r.update({"start_code": int(start), "updates": updates, "cdr_updates": len(inside),
               "code_low": low, "code_high": high, "code_mean": mean, "code_spread": spread,
               **loop_delays(ends, np.array(moves), r["captures"], r["decided"], r["lead"], carried),
@@ -774,6 +810,11 @@ def main():
     print(f"crossing_error_ps = {r['crossing_error_s'] * 1e12:.2f}")
     print(f"model_crossing_error_ps = {r['model_crossing_error_s'] * 1e12:.2f}")
     print(f"crossing_agreement_ps = {abs(r['crossing_error_s'] - r['model_crossing_error_s']) * 1e12:.2f}")
+    print("# where the loop balances: for each code held, the median zero crossing less the edge samplers' "
+          "nearest instant over its stretches (from 0.3 ns after its lines moved), lane and model on the same "
+          "bits; the loop balances where it changes sign")
+    for held, on_lane, on_model, n in r["balance"]:
+        print(f"# code {held}: lane {on_lane * 1e12:+.2f} ps, model {on_model * 1e12:+.2f} ps, {n} crossings")
     if r["loop_delay_s"] is None:
         print("# no update in the window moved a latched line, so no loop delay was seen")
     else:

@@ -315,15 +315,16 @@ def sampling_taus(params, code):
     return out
 
 
-def data_instants(params, code, t_from, t_to):
+def data_instants(params, code, t_from, t_to, pins=("cki", "ckib")):
     """The data samplers' instants (s, lane deck timing) between t_from and t_to at a code held still:
-    CKI and CKIb rising at the clock table's delays, plus the sampler's aperture."""
+    CKI and CKIb rising at the clock table's delays, plus the sampler's aperture. With pins ("ckq",
+    "ckqb"), the edge samplers' instants."""
     clock = params["clock"]
     period = clock["period_s"]
     n = np.arange(int(math.floor((t_from - clock["i_cross_s"]) / period)) - 2,
                   int(math.ceil((t_to - clock["i_cross_s"]) / period)) + 2)
     out = np.sort(np.concatenate([clock["i_cross_s"] + n * period + clock["delay_s"][pin][code]
-                                  for pin in ("cki", "ckib")])) + params["sampler"]["aperture_s"]
+                                  for pin in pins])) + params["sampler"]["aperture_s"]
     return out[(out >= t_from) & (out <= t_to)]
 
 

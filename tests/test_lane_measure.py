@@ -363,3 +363,16 @@ class CrossingError(unittest.TestCase):
         t, v, inst = self.case([1e-12])
         with self.assertRaises(lane.BenchError):
             lane.crossing_error(t, v, inst, 3e-9, 3e-9 + 10 * self.UI)
+
+
+class EdgeBalance(unittest.TestCase):
+    def test_crossings_against_the_nearest_edge_instant(self):
+        # the CrossingError waveform crosses a UI apart, 2 ps after each midpoint of the instants, which
+        # are the edge samplers' instants here; the instants on either side are half a UI away
+        t, v, instants = CrossingError().case([2e-12])
+        edges = instants[:-1] + 62.5e-12 / 2
+        got = lane.edge_balance(t, v, edges, 3e-9, 7e-9)
+        self.assertGreater(len(got), 50)
+        self.assertAlmostEqual(float(np.median(got)), 2e-12, delta=0.05e-12)
+        got = lane.edge_balance(t, v, edges + 3e-12, 3e-9, 7e-9)
+        self.assertAlmostEqual(float(np.median(got)), -1e-12, delta=0.05e-12)
