@@ -739,9 +739,9 @@ Later reviews add their rows to the table.
        before). The model's move a code now stands within 0.55 ps of the pi bench's settled phase
        (note "model: the code put the samplers about two codes late at the slow corners"). The sign-off run of fdc0178 gave the same four figures, row
        ``model_timing_agreement`` met at every corner. ``make lane-long`` (800 bits) turned at 10, 13
-       and 10 at slow_hot and at 56, 59 and 56 at fast_cold, 0 errors in 644 and 645 bits. Read code by
-       code, the lane balances 0.25 and 0.75 codes below the model's own balance there; the model's
-       code, its loop's mean, sits about half a code above that balance.
+       and 10 at slow_hot and at 56, 59 and 56 at fast_cold, 0 errors in 644 and 645 bits (22255a2). Read
+       code by code, the lane balances 0.15 and 0.57 codes below the model's own balance there; the
+       model's code, its loop's mean, sits about half a code above that balance.
    * - X8
      - Six runs of the typical CTLE pulse deck alone on an idle 8-core machine cost 12.3 to 17.2
        CPU-s, so one run inside the sign-off run set the reference minutes to about 30 %.

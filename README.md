@@ -111,8 +111,8 @@ its own folder; no result is shared between benches or kept between runs.
 Plots in `doc/plots/`: the loss of the three channels (`python3
 model/channel.py --plot`), the eye and the CDR's training trace at typical and slow_hot from the lane
 folders of the sign-off run of fdc0178 (`make plots CORNER=... LANE_RUN=...`), the CDR's trace over
-800 bits at slow_hot and fast_cold from `make lane-long` (on c4a923f and its merge with the pair form,
-`tools/lane_plots.py build/lane-long/CORNER ...`), and the jitter
+800 bits at slow_hot and fast_cold from `make lane-long` on 22255a2
+(`tools/lane_plots.py build/lane-long/CORNER ...`), and the jitter
 tolerance from 1 to 100 MHz at typical (`make jtol` on 532232d, whose code at typical is that of 10c2348).
 
 `signoff run signoff/lahar.toml --release` was run once, from a clean clone of 28a7c51, when the

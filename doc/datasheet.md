@@ -113,8 +113,8 @@ and the loop wanders over a few codes there, inside the dither budget above.
 
 The sign-off lane holds three updates, too few to show where the loop settles. `make lane-long`
 runs the same lane for 800 bits from the model's code, eleven updates after the first. The runs were
-made on c4a923f (slow_hot) and on its merge with the pair form (fast_cold); the lane's decks and the
-model's block runs are the same on fdc0178. Both ran without an error, and the code walked a limit cycle
+made on 22255a2, which prints the balance below; the lane's decks and the model's block runs are those
+of fdc0178. Both ran without an error, and the code walked a limit cycle
 of four codes, turning about every three updates, as a bang-bang loop with two updates of delay does.
 
 | Corner | Model's code | Codes after each step | Turns at | Mean less the model's code | Errors / bits |
@@ -122,16 +122,18 @@ of four codes, turning about every three updates, as a bang-bang loop with two u
 | slow_hot | 12 | 11, 10, 11, 12, 13, 12, 11, 10, 11, 12 | 10, 13, 10 | -0.88 | 0 / 644 |
 | fast_cold | 59 | 58, 57, 56, 57, 58, 59, 58, 57, 56, 57, 58 | 56, 59, 56 | -1.65 | 0 / 645 |
 
-Where the loop balances can be read code by code from these runs: over the stretches that each code
-was held, the median zero crossing less the edge samplers' nearest instant changes sign between codes 11
-(+0.46 ps) and 12 (-2.20 ps) at slow_hot and between 57 (+2.80 ps) and 58 (-1.21 ps) at fast_cold, so
-the lane balances near 11.2 and 57.7. The model, on its own waveform over one PRBS7 period, balances
-between 11 (+0.98) and 12 (-1.20), near 11.45, and between 58 (+0.75) and 59 (-0.91), near 58.45 (sign-off
-run of fdc0178). The lane's balance therefore lies 0.25 and 0.75 codes below the model's. The model's
-code, its loop's mean over the last 256 words, lies about half a code above the model's own balance at
-both corners, so the cycles' centres (11.5 and 57.5) lie 0.5 and 1.5 codes below the model's code. The
-medians of a stretch move by about a picosecond with the bits it holds, which limits these figures to
-about half a code.
+Where the loop balances is printed code by code: over the stretches that each code was held, from
+0.3 ns after its lines moved, the median zero crossing less the edge samplers' nearest instant, on the
+lane and on the model over the same bits. The loop balances where it changes sign.
+
+| Corner | Code: transistors / model (ps) | Balance, transistors / model (code, by interpolation) |
+|---|---|---|
+| slow_hot | 10: +2.30 / +2.97; 11: +0.52 / +0.82; 12: -1.60 / -1.24; 13: -3.54 / -3.57 | 11.25 / 11.40 |
+| fast_cold | 56: +3.65 / +5.22; 57: +2.75 / +2.14; 58: -0.12 / +1.50; 59: -1.06 / -1.35 | 57.96 / 58.53 |
+
+The lane balances 0.15 and 0.57 codes below the model. The model's code, its loop's mean over the last
+256 words rounded, lies about half a code above the model's own balance at both corners, so the cycles'
+centres (11.5 and 57.5) lie 0.5 and 1.5 codes below the model's code.
 The traces are plotted in `doc/plots/lane_long_training_slow_hot.png` and
 `doc/plots/lane_long_training_fast_cold.png`.
 

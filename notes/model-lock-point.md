@@ -32,15 +32,15 @@
   lane-long` shows where it turns over 800 bits.
 - Cost: the sweep runs 134 periods instead of 69, 44 to 49 CPU-s instead of 21 at each corner, about
   25 CPU-s more in each of the sign-off run's model sets.
-- Long runs (`make lane-long`, 800 bits, on c4a923f at slow_hot and its merge with the pair form at
-  fast_cold): 0 errors in 644 and 645 bits; the code turned at 10, 13 and 10 at slow_hot (model 12) and
-  at 56, 59 and 56 at fast_cold (model 59). Over the stretches each code was held, the median crossing
-  less the edge samplers' nearest instant changes sign between codes 11 and 12 at slow_hot (+0.46 and
-  -2.20 ps) and between 57 and 58 at fast_cold (+2.80 and -1.21 ps). The model on its own waveform
-  balances near 11.45 and 58.45 (sign-off run of fdc0178), so the lane balances 0.25 and 0.75 codes below
-  it. The model's code, its loop's mean rounded, sits about half a code above its own balance, which is
-  why the fast_cold cycle's centre (57.5) lies 1.5 codes below the model's code. A stretch's median
-  moves by about a picosecond with its bits.
+- Long runs (`make lane-long` on 22255a2, 800 bits): 0 errors in 644 and 645 bits; the code turned at
+  10, 13 and 10 at slow_hot (model 12) and at 56, 59 and 56 at fast_cold (model 59). The bench prints,
+  for each code held, the median crossing less the edge samplers' nearest instant, lane and model on
+  the same bits. It changes sign between codes 11 and 12 at slow_hot (lane +0.52 and -1.60 ps, model
+  +0.82 and -1.24) and between 57 and 58 on the lane at fast_cold (+2.75 and -0.12 ps) but between 58
+  and 59 on the model (+1.50 and -1.35). By interpolation the lane balances at 11.25 and 57.96, the
+  model at 11.40 and 58.53, 0.15 and 0.57 codes apart. The model's code, its loop's mean rounded, sits
+  about half a code above its own balance, which is why the fast_cold cycle's centre (57.5) lies 1.5
+  codes below the model's code.
 - The sign-off run of fdc0178 gave the same crossing figures at every corner (0.72, 0.27, 0.71 and
   0.19 ps; 0.27 and 0.59 ps with doubled loads at slow_hot and slow_cold), with the sweep at 31 to 33
   CPU-s a corner in that run, and against that run's own pi bench the model's move stood within the
