@@ -111,3 +111,8 @@
   of the run's fourteen model sets. By bench: lane 32.6, flow 28.7 (23.1 in the detailed route), faults
   16.7, pi 13.4, model 8.0, sampler 6.8, idle 1.7, logic 1.0 CPU minutes. This machine ran the deck
   faster than on 64a5476, so the CPU minutes fell while the reference minutes stayed.
+- Run of fe294bb (2026-12-23 from 03:22, alone on 8 cores; the decks of fdc0178, the lane bench also
+  printing its balance by code): 43.8 wall and 137.4 CPU minutes, the five lone pulse decks 13.40 to
+  15.64 CPU-s, 332.1 reference minutes. Every bench took 20 to 30 % more CPU than in the run of fdc0178
+  (the lane benches' own pulse decks 13.40 to 16.14 CPU-s against 10.59 to 11.56), and the least lone
+  deck rose by less than the run, so the reference minutes rose with it.
