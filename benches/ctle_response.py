@@ -229,12 +229,18 @@ def dc_run(d, header, cells, vdd):
     return read_dc(d), cpu
 
 
-def run(d, header, cells, vdd, high=HIGH):
-    """The AC run and the DC sweep in d; returns (response, CPU seconds of both)."""
+def both_runs(d, header, cells, vdd, high=HIGH):
+    """The AC run and the DC sweep in d; returns (response, AC run's CPU seconds, DC sweep's)."""
     tables, ac_cpu = ac_run(d, header, cells, vdd, high)
     curves, dc_cpu = dc_run(d, header, cells, vdd)
     response = dict(tables, **curves)
     ctle_pulse.check_response(response)
+    return response, ac_cpu, dc_cpu
+
+
+def run(d, header, cells, vdd, high=HIGH):
+    """The AC run and the DC sweep in d; returns (response, CPU seconds of both)."""
+    response, ac_cpu, dc_cpu = both_runs(d, header, cells, vdd, high)
     return response, ac_cpu + dc_cpu
 
 
@@ -253,10 +259,7 @@ def compare(response, deck_pulse, target_db=channel.SPEC.target_db, code=model_r
 def report(d, header, cells, vdd, deck_pulse, high=HIGH):
     """The AC run and the DC sweep in d and the agreement at the specification's channel and the pulse
     deck's code, printed for the model's form, with the worst difference of every form."""
-    tables, ac_cpu = ac_run(d, header, cells, vdd, high)
-    curves, dc_cpu = dc_run(d, header, cells, vdd)
-    response = dict(tables, **curves)
-    ctle_pulse.check_response(response)
+    response, ac_cpu, dc_cpu = both_runs(d, header, cells, vdd, high)
     forms = {form: compare(response, deck_pulse, form=form) for form in ctle_pulse.FORMS}
     ours, found = forms[ctle_pulse.FORM]
     print(f"# CTLE AC run, codes 0 to 15, {POINTS} points from 0 to {F_MAX / 1e9:g} GHz: {ac_cpu:.2f} CPU-s; "
@@ -298,10 +301,7 @@ def main():
 
     # the deck and the model both read the swing from model_runs
     model_runs.TX_SWING = a.swing
-    tstop = model_runs.T0 + model_runs.PAIR_BIT * model_runs.UI + model_runs.H_START + model_runs.PAIR_SPAN + 10e-12
-    text = model_runs.pulse_deck(header, cells, model_runs.SPEC_PLAN, os.path.join(ROOT, "cells", "rx_afe.sp"))
-    w, _, deck_cpu = model_runs.transient(d, "pulse", text, tstop)
-    deck_pulse = model_runs.pulse_params(w, vdd)
+    deck_pulse, deck_cpu = model_runs.pulse_run(d, header, cells, vdd)
     print(f"# corner {a.corner}, transmitter swing {a.swing:g} V a side; the pulse deck cost {deck_cpu:.2f} CPU-s")
     report(d, header, cells, vdd, deck_pulse, () if a.clocks_low else HIGH)
 

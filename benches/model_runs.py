@@ -386,9 +386,7 @@ Xdq ck1 ck3 vdd 0 clkdummy
 # this window, template and clock placement since before they followed the channel.
 SPEC_PLAN = pulse_plan()
 PULSE_BIT, PAIR_BIT = SPEC_PLAN.pulse_bit, SPEC_PLAN.pair_bit
-H_START, H_SPAN = SPEC_PLAN.start, SPEC_PLAN.span
-TEMPLATE = SPEC_PLAN.template
-PEAK_GUESS = SPEC_PLAN.window.peak_guess
+H_START = SPEC_PLAN.start
 
 
 def lowpass(x, dt, f_pass, f_stop):
