@@ -116,3 +116,7 @@
   15.64 CPU-s, 332.1 reference minutes. Every bench took 20 to 30 % more CPU than in the run of fdc0178
   (the lane benches' own pulse decks 13.40 to 16.14 CPU-s against 10.59 to 11.56), and the least lone
   deck rose by less than the run, so the reference minutes rose with it.
+- Run of 5b82677 (2026-12-23 from 04:13, alone on 8 cores; the same decks and figures as fe294bb):
+  48.0 wall and 152.5 CPU minutes, the five lone pulse decks 16.46 to 19.06 CPU-s, 300.2 reference
+  minutes. The machine was slower again, and the yardstick slowed a little more than the run, so the
+  lower reading is the machine's, not a saving.
